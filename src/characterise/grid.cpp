@@ -52,7 +52,7 @@ std::string table_name(Quantity quantity, Transition edge) {
 }
 
 Table table_of(const Grid& grid, size_t state, Quantity quantity, Transition edge) {
-  return slowest_table(grid, {state}, quantity, edge);
+  return default_table(grid, {state}, quantity, edge);
 }
 
 bool refinement_misses(double interpolated, double simulated) {
@@ -114,7 +114,7 @@ size_t slowest(const std::vector<const Point*>& points, Transition edge) {
   return best;
 }
 
-Table slowest_table(const Grid& grid, const std::vector<size_t>& states, Quantity quantity, Transition edge) {
+Table default_table(const Grid& grid, const std::vector<size_t>& states, Quantity quantity, Transition edge) {
   if (states.empty()) throw Error("a default arc needs at least one side state");
   Table table;
   table.index1 = grid.slew;
@@ -129,7 +129,13 @@ Table slowest_table(const Grid& grid, const std::vector<size_t>& states, Quantit
           throw Error(fmt::format("no simulated point at slew {:.4g} ns and load {:.4g} pF", slew * 1e9, load * 1e12));
         points.push_back(&found->second);
       }
-      row.push_back(value_of(*points[slowest(points, edge)], quantity, edge));
+      if (quantity == Quantity::slew) {
+        double largest = points.front()->slew[edge];
+        for (auto* point : points) largest = std::max(largest, point->slew[edge]);
+        row.push_back(largest);
+      } else {
+        row.push_back(value_of(*points[slowest(points, edge)], quantity, edge));
+      }
     }
     table.values.push_back(row);
   }

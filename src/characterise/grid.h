@@ -50,9 +50,10 @@ Table table_of(const Grid& grid, size_t state, Quantity quantity, Transition edg
 std::string table_name(Quantity quantity, Transition edge);
 double value_of(const Point& point, Quantity quantity, Transition edge);
 
-// A pin's default arc: at each point, the quantity of whichever listed state has the
-// largest delay for that output edge.
-Table slowest_table(const Grid& grid, const std::vector<size_t>& states, Quantity quantity, Transition edge);
+// A pin's default arc, for a late check: at each point, the delay and energy of the
+// listed state with the largest delay for that output edge, and the largest slew of
+// any listed state, taken on its own.
+Table default_table(const Grid& grid, const std::vector<size_t>& states, Quantity quantity, Transition edge);
 
 // Index of the state with the largest delay for this output edge; the first wins a tie.
 size_t slowest(const std::vector<const Point*>& points, Transition edge);

@@ -76,9 +76,9 @@ void write_arc(Writer& writer, const characterise::CellResult& result, const std
   writer.line(4, "timing_type : combinational;");
   for (auto edge : {Transition::rise, Transition::fall}) {
     writer.table(4, characterise::table_name(Quantity::delay, edge), "delay_" + templates,
-                 characterise::slowest_table(result.grid, states, Quantity::delay, edge), units.time);
+                 characterise::default_table(result.grid, states, Quantity::delay, edge), units.time);
     writer.table(4, characterise::table_name(Quantity::slew, edge), "delay_" + templates,
-                 characterise::slowest_table(result.grid, states, Quantity::slew, edge), units.time);
+                 characterise::default_table(result.grid, states, Quantity::slew, edge), units.time);
   }
   writer.line(3, "}");
 
@@ -87,7 +87,7 @@ void write_arc(Writer& writer, const characterise::CellResult& result, const std
   if (state) writer.line(4, fmt::format("when : \"{}\";", state->when()));
   for (auto edge : {Transition::rise, Transition::fall})
     writer.table(4, characterise::table_name(Quantity::energy, edge), "energy_" + templates,
-                 characterise::slowest_table(result.grid, states, Quantity::energy, edge), units.energy());
+                 characterise::default_table(result.grid, states, Quantity::energy, edge), units.energy());
   writer.line(3, "}");
 }
 

@@ -18,7 +18,7 @@ using snaq::characterise::refine;
 using snaq::characterise::refinement_misses;
 using snaq::characterise::rise;
 using snaq::characterise::slowest;
-using snaq::characterise::slowest_table;
+using snaq::characterise::default_table;
 using snaq::characterise::table_of;
 
 namespace {
@@ -150,8 +150,8 @@ TEST(Slowest, EmptyThrows) {
 
 namespace {
 
-// Two states whose order of slowness flips between points. The slower state always has
-// the smaller slew and energy, so taking the larger slew would show.
+// Two states whose order of slowness flips between points. The slower state mostly has
+// the smaller slew and energy, so a slew that followed the delay would show.
 Grid flipping() {
   Grid grid = two_by_two();
   double s0 = grid.slew[0], s1 = grid.slew[1], l0 = grid.load[0], l1 = grid.load[1];
@@ -170,47 +170,65 @@ Grid flipping() {
 
 }  // namespace
 
-TEST(SlowestTable, TakesTheSlewOfTheSlowerState) {
+TEST(DefaultTable, TakesTheLargestSlewOnItsOwn) {
   auto grid = flipping();
-  auto slew_rise = slowest_table(grid, {0, 1}, Quantity::slew, rise);
+  auto slew_rise = default_table(grid, {0, 1}, Quantity::slew, rise);
   ASSERT_EQ(slew_rise.values.size(), 2u);
-  EXPECT_EQ(slew_rise.values[0], (std::vector<double>{10 * ps, 50 * ps}));
-  EXPECT_EQ(slew_rise.values[1], (std::vector<double>{30 * ps, 12 * ps}));
+  EXPECT_EQ(slew_rise.values[0], (std::vector<double>{90 * ps, 80 * ps}));
+  EXPECT_EQ(slew_rise.values[1], (std::vector<double>{40 * ps, 15 * ps}));
 
-  auto slew_fall = slowest_table(grid, {0, 1}, Quantity::slew, fall);
-  EXPECT_EQ(slew_fall.values[0], (std::vector<double>{15 * ps, 60 * ps}));
-  EXPECT_EQ(slew_fall.values[1], (std::vector<double>{40 * ps, 20 * ps}));
+  auto slew_fall = default_table(grid, {0, 1}, Quantity::slew, fall);
+  EXPECT_EQ(slew_fall.values[0], (std::vector<double>{35 * ps, 70 * ps}));
+  EXPECT_EQ(slew_fall.values[1], (std::vector<double>{45 * ps, 30 * ps}));
 }
 
-TEST(SlowestTable, TakesTheLargestDelay) {
+// The trial's case: two states at one point, 37.6 and 83.1 ps, the smaller slew on the
+// slower state, put first and then second
+TEST(DefaultTable, LargerSlewInTheFirstStateAndInTheSecond) {
+  for (bool larger_first : {true, false}) {
+    Grid grid;
+    grid.slew = {100 * ps};
+    grid.load = {10 * ff};
+    grid.points.resize(2);
+    auto slow = point(300 * ps, 200 * ps, 37.6 * ps, 50 * ps, 1 * ff, 1 * ff);
+    auto fast = point(250 * ps, 180 * ps, 83.1 * ps, 20 * ps, 1 * ff, 1 * ff);
+    grid.points[0][{100 * ps, 10 * ff}] = larger_first ? fast : slow;
+    grid.points[1][{100 * ps, 10 * ff}] = larger_first ? slow : fast;
+    EXPECT_EQ(default_table(grid, {0, 1}, Quantity::slew, rise).values[0][0], 83.1 * ps) << larger_first;
+    EXPECT_EQ(default_table(grid, {0, 1}, Quantity::delay, rise).values[0][0], 300 * ps) << larger_first;
+    EXPECT_EQ(default_table(grid, {0, 1}, Quantity::slew, fall).values[0][0], 50 * ps) << larger_first;
+  }
+}
+
+TEST(DefaultTable, TakesTheLargestDelay) {
   auto grid = flipping();
-  auto delay_rise = slowest_table(grid, {0, 1}, Quantity::delay, rise);
+  auto delay_rise = default_table(grid, {0, 1}, Quantity::delay, rise);
   EXPECT_EQ(delay_rise.values[0], (std::vector<double>{50 * ps, 75 * ps}));
   EXPECT_EQ(delay_rise.values[1], (std::vector<double>{95 * ps, 70 * ps}));
-  auto delay_fall = slowest_table(grid, {0, 1}, Quantity::delay, fall);
+  auto delay_fall = default_table(grid, {0, 1}, Quantity::delay, fall);
   EXPECT_EQ(delay_fall.values[0], (std::vector<double>{25 * ps, 90 * ps}));
   EXPECT_EQ(delay_fall.values[1], (std::vector<double>{65 * ps, 120 * ps}));
 }
 
-TEST(SlowestTable, EnergyFollowsTheSlowerState) {
+TEST(DefaultTable, EnergyFollowsTheSlowerState) {
   auto grid = flipping();
-  auto energy_rise = slowest_table(grid, {0, 1}, Quantity::energy, rise);
+  auto energy_rise = default_table(grid, {0, 1}, Quantity::energy, rise);
   EXPECT_EQ(energy_rise.values[0], (std::vector<double>{1 * ff, 2 * ff}));
   EXPECT_EQ(energy_rise.values[1], (std::vector<double>{4 * ff, 3 * ff}));
-  auto energy_fall = slowest_table(grid, {0, 1}, Quantity::energy, fall);
+  auto energy_fall = default_table(grid, {0, 1}, Quantity::energy, fall);
   EXPECT_EQ(energy_fall.values[0], (std::vector<double>{2 * ff, 2 * ff}));
   EXPECT_EQ(energy_fall.values[1], (std::vector<double>{3 * ff, 4 * ff}));
 }
 
-TEST(SlowestTable, StateOrderDoesNotMatter) {
+TEST(DefaultTable, StateOrderDoesNotMatter) {
   auto grid = flipping();
   for (auto quantity : {Quantity::delay, Quantity::slew, Quantity::energy})
     for (auto edge : {rise, fall})
-      EXPECT_EQ(slowest_table(grid, {0, 1}, quantity, edge).values,
-                slowest_table(grid, {1, 0}, quantity, edge).values);
+      EXPECT_EQ(default_table(grid, {0, 1}, quantity, edge).values,
+                default_table(grid, {1, 0}, quantity, edge).values);
 }
 
-TEST(SlowestTable, OneStateIsItsOwnTable) {
+TEST(DefaultTable, OneStateIsItsOwnTable) {
   auto grid = flipping();
   auto table = table_of(grid, 1, Quantity::slew, rise);
   EXPECT_EQ(table.index1, grid.slew);
@@ -219,14 +237,14 @@ TEST(SlowestTable, OneStateIsItsOwnTable) {
   EXPECT_EQ(table.values[1], (std::vector<double>{40 * ps, 12 * ps}));
 }
 
-TEST(SlowestTable, MissingPointOrStateThrows) {
+TEST(DefaultTable, MissingPointOrStateThrows) {
   auto grid = flipping();
-  EXPECT_THROW(slowest_table(grid, {}, Quantity::delay, rise), snaq::Error);
+  EXPECT_THROW(default_table(grid, {}, Quantity::delay, rise), snaq::Error);
 
   auto holed = flipping();
   holed.points[1].erase({holed.slew[1], holed.load[0]});
-  EXPECT_THROW(slowest_table(holed, {0, 1}, Quantity::delay, rise), snaq::Error);
-  EXPECT_NO_THROW(slowest_table(holed, {0}, Quantity::delay, rise));
+  EXPECT_THROW(default_table(holed, {0, 1}, Quantity::delay, rise), snaq::Error);
+  EXPECT_NO_THROW(default_table(holed, {0}, Quantity::delay, rise));
 }
 
 // Refinement

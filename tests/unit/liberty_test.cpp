@@ -376,15 +376,16 @@ void expect_table(const Group& parent, const std::string& name, const Values& va
                     name + " row " + std::to_string(i));
 }
 
-// The slowest of two states at each point, by delay on that edge, built by hand
-Values slowest_of(const Values& first, const Values& second) {
+// The default arc of two states at each point, built by hand: delay and energy of the
+// state with the larger delay on that edge, and the larger of the two slews
+Values default_of(const Values& first, const Values& second) {
   Values result{};
   for (int edge = 0; edge < 2; ++edge)
     for (int i = 0; i < 2; ++i)
       for (int j = 0; j < 2; ++j) {
         auto& pick = second.delay[edge][i][j] > first.delay[edge][i][j] ? second : first;
         result.delay[edge][i][j] = pick.delay[edge][i][j];
-        result.slew[edge][i][j] = pick.slew[edge][i][j];
+        result.slew[edge][i][j] = std::max(first.slew[edge][i][j], second.slew[edge][i][j]);
         result.energy[edge][i][j] = pick.energy[edge][i][j];
       }
   return result;
@@ -504,11 +505,11 @@ TEST(LibertyWriter, DefaultAndStateArcsPerPin) {
   }
 }
 
-TEST(LibertyWriter, DefaultArcHoldsTheSlowestState) {
+TEST(LibertyWriter, DefaultArcHoldsTheSlowestDelayAndTheLargestSlew) {
   auto* output = output_pin("sg13g2_xor2_1", "X");
   ASSERT_NE(output, nullptr);
-  std::vector<std::pair<std::string, Values>> pins = {{"A", slowest_of(xor_values[0], xor_values[1])},
-                                                       {"B", slowest_of(xor_values[2], xor_values[3])}};
+  std::vector<std::pair<std::string, Values>> pins = {{"A", default_of(xor_values[0], xor_values[1])},
+                                                       {"B", default_of(xor_values[2], xor_values[3])}};
   for (auto& [pin, expected] : pins) {
     SCOPED_TRACE("pin " + pin);
     auto* timing = with_when(for_pin(*output, "timing", pin), nullptr);
@@ -520,7 +521,7 @@ TEST(LibertyWriter, DefaultArcHoldsTheSlowestState) {
   }
 }
 
-TEST(LibertyWriter, DefaultArcSlewIsNotTheLargest) {
+TEST(LibertyWriter, DefaultArcSlewIsTheLargest) {
   // at 20 ps and 1 fF pin A's rise is slowest in state 0, whose slew is 10 ps against 90 ps
   auto* output = output_pin("sg13g2_xor2_1", "X");
   ASSERT_NE(output, nullptr);
@@ -528,7 +529,7 @@ TEST(LibertyWriter, DefaultArcSlewIsNotTheLargest) {
   ASSERT_NE(timing, nullptr);
   auto table = rows(*timing, "rise_transition");
   ASSERT_EQ(table.size(), 2u);
-  EXPECT_NEAR(table[0][0], 0.01, 1e-12);
+  EXPECT_NEAR(table[0][0], 0.09, 1e-12);
 }
 
 TEST(LibertyWriter, StateArcsHoldTheirOwnValues) {
