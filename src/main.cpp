@@ -1,3 +1,6 @@
+#include <sys/resource.h>
+
+#include <chrono>
 #include <cstdio>
 #include <filesystem>
 #include <map>
@@ -71,10 +74,12 @@ struct Project {
 
   std::vector<const characterise::Cell*> cells(const Options& options) const {
     std::vector<const characterise::Cell*> chosen;
-    if (options.cells.empty())
-      for (auto& cell : all_cells) chosen.push_back(&cell);
-    else
+    if (!options.cells.empty()) {
       for (auto& name : options.cells) chosen.push_back(&characterise::find_cell(all_cells, name));
+      return chosen;
+    }
+    for (auto& cell : all_cells)
+      if (!cell.release_only) chosen.push_back(&cell);
     return chosen;
   }
 };
@@ -89,6 +94,32 @@ std::string library_name(const characterise::Corner& corner, const std::optional
 }
 
 std::string channel_name(bti::Channel channel) { return channel == bti::Channel::pmos ? "pmos" : "nmos"; }
+
+// CPU and wall seconds of one job in its worker, and the decks it loaded
+class JobClock {
+ public:
+  explicit JobClock(const spice::Session& session)
+      : session_(session), loads_(session.loads()), cpu_(cpu_seconds()), wall_(std::chrono::steady_clock::now()) {}
+
+  void stop(characterise::Cost& cost) const {
+    cost.deck_loads = session_.loads() - loads_;
+    cost.cpu_seconds = cpu_seconds() - cpu_;
+    cost.wall_seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - wall_).count();
+  }
+
+ private:
+  static double cpu_seconds() {
+    rusage usage{};
+    getrusage(RUSAGE_SELF, &usage);
+    auto seconds = [](const timeval& time) { return time.tv_sec + 1e-6 * time.tv_usec; };
+    return seconds(usage.ru_utime) + seconds(usage.ru_stime);
+  }
+
+  const spice::Session& session_;
+  int loads_;
+  double cpu_;
+  std::chrono::steady_clock::time_point wall_;
+};
 
 // Fails the run, naming every job that failed
 void check_outcomes(const std::vector<std::string>& jobs, const std::vector<spice::Outcome>& outcomes) {
@@ -214,8 +245,10 @@ int characterise_verb(const Project& project, const Options& options) {
     for (double slew : index.slew) slews.push_back(slew * header.units.time);
     for (double load : index.load) loads.push_back(load * header.units.capacitance);
     auto netlist = project.build / "netlists" / state / (cell.name + ".sp");
+    JobClock clock(session);
     auto result = characterise::characterise_cell(session, cell, corner, state, header.thresholds, slews, loads,
                                                   netlist, project.decks);
+    clock.stop(result.cost);
     write_file_atomic(tables / (cell.name + ".json"), characterise::to_json(result).dump(1));
   });
   check_outcomes(jobs, outcomes);
@@ -226,9 +259,11 @@ int characterise_verb(const Project& project, const Options& options) {
     liberty::LibraryCell entry{cell, characterise::cell_result_from_json(json, *cell),
                                liberty::lef_area(liberty::kit_lef(), cell->name)};
     auto& grid = entry.result.grid;
-    fmt::print("{} at {}: index {} by {}, {} side states, {} edges run again at a finer step, {} windows doubled\n",
-               cell->name, state, grid.slew.size(), grid.load.size(), entry.result.states.size(), entry.result.reruns,
-               entry.result.extensions);
+    auto& cost = entry.result.cost;
+    fmt::print("{} at {}: index {} by {}, {} side states, {} edges of which {} run again at a finer step, {} windows "
+               "doubled, {:.1f} s of CPU\n",
+               cell->name, state, grid.slew.size(), grid.load.size(), entry.result.states.size(), cost.edges,
+               cost.reruns, cost.extensions, cost.cpu_seconds);
     for (auto& miss : entry.result.misses)
       fmt::print("  miss {} {} at {:.4g} ns, {:.4g} pF: table {:.4g} ns, ngspice {:.4g} ns; pin left out\n",
                  entry.result.states[miss.state].key(), miss.table, miss.slew * 1e9, miss.load * 1e12,

@@ -53,6 +53,12 @@ std::vector<Cell> read_cells(const std::filesystem::path& path) {
       if (!name) throw Error(fmt::format("{}: an input is not a string", where));
       cell.inputs.push_back(*name);
     }
+    auto release_only = (*cell_table)["release_only"];
+    if (release_only) {
+      auto value = release_only.value<bool>();
+      if (!value) throw Error(fmt::format("{}: field 'release_only' is not true or false", where));
+      cell.release_only = *value;
+    }
     for (auto& variable : cell.function.variables())
       if (std::find(cell.inputs.begin(), cell.inputs.end(), variable) == cell.inputs.end())
         throw Error(fmt::format("{}: function names {}, which is not an input", where, variable));

@@ -13,6 +13,7 @@ struct Cell {
   std::vector<std::string> inputs;
   std::string output;
   Function function;
+  bool release_only = false;  // left out of the default cell list
 };
 
 struct Corner {

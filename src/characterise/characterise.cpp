@@ -1,6 +1,7 @@
 #include "characterise/characterise.h"
 
 #include <algorithm>
+#include <chrono>
 #include <cmath>
 
 #include <fmt/format.h>
@@ -15,6 +16,8 @@ namespace {
 constexpr double start_time = 20e-12;
 constexpr double step_cap = 20e-12;
 constexpr int least_edge_samples = 20;
+constexpr int chosen_edge_samples = 25;
+constexpr double window_margin = 1.3;
 constexpr int most_extensions = 3;
 constexpr double settle_fraction = 0.01;
 
@@ -25,17 +28,83 @@ double net_charge(const std::vector<double>& time, const std::vector<double>& cu
 }
 
 // Time from the input's start to the end of the energy window, roughly
-double settle_time(const Point& point) {
-  double settle = 0;
-  for (auto edge : {rise, fall}) settle = std::max(settle, std::max(point.delay[edge], 0.0) + 5 * point.slew[edge]);
-  return settle;
+double settle_time(const Point& point, Transition edge) {
+  return std::max(point.delay[edge], 0.0) + 5 * point.slew[edge];
 }
 
-// A first window from the points already run, in this order: this state at this load
-// and the nearest slew, any state at this load and the nearest slew, this state at this
-// slew extrapolated along the load axis. Too long a window costs time, too short a
-// window costs up to three runs more.
-double first_window(const std::vector<std::map<PointKey, Point>>& states, size_t state, double slew, double load) {
+}  // namespace
+
+double first_step(double ramp, double expected_edge) {
+  if (expected_edge > 0) return std::min(step_cap, expected_edge / chosen_edge_samples);
+  return std::min(step_cap, ramp / 20);
+}
+
+namespace {
+
+// Edge at `at` on a line through the points of one axis, keyed by their place on it
+double along_line(const std::map<double, double>& line, double at) {
+  auto above = line.lower_bound(at);
+  if (above != line.end() && above->first == at) return above->second;
+  std::pair<double, double> first, second;
+  if (above != line.begin() && above != line.end()) {
+    first = *std::prev(above);
+    second = *above;
+  } else if (above == line.end() && line.size() >= 2) {
+    second = *std::prev(line.end());
+    first = *std::prev(line.end(), 2);
+  } else if (above == line.begin() && line.size() >= 2) {
+    first = *line.begin();
+    second = *std::next(line.begin());
+  } else {
+    return 0;
+  }
+  return first.second + (second.second - first.second) * (at - first.first) / (second.first - first.first);
+}
+
+}  // namespace
+
+double expected_edge(const std::vector<std::map<PointKey, Point>>& states, size_t state, double slew, double load,
+                     Transition edge, double slew_derate) {
+  auto edge_of = [&](const Point& point) { return point.slew[edge] * slew_derate; };
+
+  if (state < states.size()) {
+    std::map<double, double> by_load, by_slew;
+    for (auto& [key, point] : states[state]) {
+      if (key.first == slew) by_load[key.second] = edge_of(point);
+      if (key.second == load) by_slew[key.first] = edge_of(point);
+    }
+    for (double estimate : {along_line(by_load, load), along_line(by_slew, slew)})
+      if (estimate > 0) return estimate;
+  }
+
+  for (auto& points : states) {
+    auto found = points.find({slew, load});
+    if (found != points.end()) return edge_of(found->second);
+  }
+
+  auto nearest_in = [&](const std::map<PointKey, Point>& points) -> const Point* {
+    const Point* nearest = nullptr;
+    double distance = 0;
+    for (auto& [key, point] : points) {
+      double here = std::abs(std::log(key.first / slew)) + std::abs(std::log(key.second / load));
+      if (!nearest || here < distance) {
+        nearest = &point;
+        distance = here;
+      }
+    }
+    return nearest;
+  };
+  if (state < states.size())
+    if (auto* found = nearest_in(states[state])) return edge_of(*found);
+  for (auto& points : states)
+    if (auto* found = nearest_in(points)) return edge_of(*found);
+  return 0;
+}
+
+double stop_time(double start, double ramp, double window) { return start + ramp + window; }
+
+double first_window(const std::vector<std::map<PointKey, Point>>& states, size_t state, double slew, double load,
+                    Transition edge) {
   auto nearest_at_load = [&](const std::map<PointKey, Point>& points) -> const Point* {
     const Point* nearest = nullptr;
     double distance = 0;
@@ -47,16 +116,16 @@ double first_window(const std::vector<std::map<PointKey, Point>>& states, size_t
     return nearest;
   };
 
-  const Point* reference = nearest_at_load(states[state]);
+  const Point* reference = state < states.size() ? nearest_at_load(states[state]) : nullptr;
   for (size_t other = 0; other < states.size() && !reference; ++other) reference = nearest_at_load(states[other]);
 
   double estimate = 0.3e-9;
   if (reference) {
-    estimate = settle_time(*reference);
-  } else {
+    estimate = settle_time(*reference, edge);
+  } else if (state < states.size()) {
     std::vector<std::pair<double, double>> below;
     for (auto& [key, point] : states[state])
-      if (key.first == slew && key.second < load) below.emplace_back(key.second, settle_time(point));
+      if (key.first == slew && key.second < load) below.emplace_back(key.second, settle_time(point, edge));
     if (below.size() == 1) {
       estimate = below.back().second * std::min(load / below.back().first, 4.0);
     } else if (below.size() >= 2) {
@@ -65,10 +134,44 @@ double first_window(const std::vector<std::map<PointKey, Point>>& states, size_t
       estimate = near_settle + (near_settle - far_settle) / (near_load - far_load) * (load - near_load);
     }
   }
-  return std::max(0.2e-9, 2.0 * estimate);
+  return std::max(0.2e-9, window_margin * estimate);
 }
 
-}  // namespace
+Capacitance pin_capacitance(const CellResult& result, const std::string& pin) {
+  auto& grid = result.grid;
+  if (grid.slew.empty() || grid.load.empty()) throw Error(fmt::format("{}: empty grid", result.cell));
+  double middle_slew = grid.slew[grid.slew.size() / 2];
+  double least_load = grid.load.front();
+
+  Capacitance capacitance;
+  bool first = true;
+  for (size_t state = 0; state < result.states.size(); ++state) {
+    if (result.states[state].pin != pin) continue;
+    auto& points = grid.points.at(state);
+    for (double slew : grid.slew)
+      for (double load : grid.load) {
+        auto& point = points.at({slew, load});
+        double rise_value = point.input_capacitance[rise];
+        double fall_value = point.input_capacitance[fall];
+        if (first) {
+          auto& nominal = points.at({middle_slew, least_load});
+          capacitance.rise = nominal.input_capacitance[rise];
+          capacitance.fall = nominal.input_capacitance[fall];
+          capacitance.rise_low = capacitance.rise_high = rise_value;
+          capacitance.fall_low = capacitance.fall_high = fall_value;
+          first = false;
+        }
+        capacitance.rise_low = std::min(capacitance.rise_low, rise_value);
+        capacitance.rise_high = std::max(capacitance.rise_high, rise_value);
+        capacitance.fall_low = std::min(capacitance.fall_low, fall_value);
+        capacitance.fall_high = std::max(capacitance.fall_high, fall_value);
+      }
+  }
+  if (first) throw Error(fmt::format("{} pin {}: no side state", result.cell, pin));
+  if (!(capacitance.rise > 0 && capacitance.fall > 0))
+    throw Error(fmt::format("{} pin {}: input capacitance is not positive", result.cell, pin));
+  return capacitance;
+}
 
 std::set<std::string> CellResult::excluded_pins() const {
   std::set<std::string> pins;
@@ -83,7 +186,8 @@ Bench::Bench(spice::Session& session, const Cell& cell, const Corner& corner, co
   session_.load(cell_deck(decks / "arc.sp", cell, corner, subckt, netlist, {{"load", "1e-15"}}));
 }
 
-Point Bench::arc(const SideState& state, double slew, double load, double window, double step) {
+Point Bench::arc(const SideState& state, double slew, double load, const std::array<double, 2>& windows,
+                 const std::array<double, 2>& expected) {
   for (auto& [pin, level] : state.others) session_.command(hold_command(pin, level ? corner_.vdd : 0));
   session_.command(fmt::format("alter cload {:.6e}", load));
 
@@ -92,8 +196,26 @@ Point Bench::arc(const SideState& state, double slew, double load, double window
   // edge's delay depended on how long the first was held.
   Point point;
   for (bool input_rising : {true, false}) {
-    auto edge = input_edge(state, input_rising, slew, load, window, step);
     Transition output = input_rising == state.positive ? rise : fall;
+    double step = first_step(thresholds_.full_ramp(slew, input_rising), expected[output]);
+    auto edge = input_edge(state, input_rising, slew, load, windows[output], step, false);
+    point.delay[output] = edge.delay;
+    point.slew[output] = edge.slew;
+    point.energy[output] = edge.energy;
+    point.input_capacitance[input_rising ? rise : fall] = edge.input_capacitance;
+  }
+  return point;
+}
+
+Point Bench::arc_at_step(const SideState& state, double slew, double load, const std::array<double, 2>& windows,
+                         double step) {
+  for (auto& [pin, level] : state.others) session_.command(hold_command(pin, level ? corner_.vdd : 0));
+  session_.command(fmt::format("alter cload {:.6e}", load));
+
+  Point point;
+  for (bool input_rising : {true, false}) {
+    Transition output = input_rising == state.positive ? rise : fall;
+    auto edge = input_edge(state, input_rising, slew, load, windows[output], step, true);
     point.delay[output] = edge.delay;
     point.slew[output] = edge.slew;
     point.energy[output] = edge.energy;
@@ -103,7 +225,7 @@ Point Bench::arc(const SideState& state, double slew, double load, double window
 }
 
 Bench::InputEdge Bench::input_edge(const SideState& state, bool input_rising, double slew, double load, double window,
-                                   double step) {
+                                   double step, bool fixed) {
   double vdd = corner_.vdd;
   bool output_rising = input_rising == state.positive;
   auto where = [&] {
@@ -112,15 +234,18 @@ Bench::InputEdge Bench::input_edge(const SideState& state, bool input_rising, do
   };
 
   double ramp = thresholds_.full_ramp(slew, input_rising);
-  double time_step = step > 0 ? step : std::min(step_cap, ramp / 20);
-  bool rerun = step > 0;
+  double time_step = step;
+  bool rerun = fixed;
   int extension = 0;
+  ++cost_.edges;
 
   while (true) {
-    double stop = start_time + ramp + window;
+    double stop = stop_time(start_time, ramp, window);
     double from = input_rising ? 0 : vdd;
     session_.command(pulse_command(state.pin, from, vdd - from, start_time, ramp, ramp, 2 * stop, 4 * stop));
+    auto started = std::chrono::steady_clock::now();
     session_.command(fmt::format("tran {:.6e} {:.6e} 0 {:.6e}", time_step, stop, time_step));
+    cost_.analysis_seconds += std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
 
     auto time = session_.vector("time");
 
@@ -154,7 +279,7 @@ Bench::InputEdge Bench::input_edge(const SideState& state, bool input_rising, do
       if (extension == most_extensions)
         throw Error(fmt::format("{}: output not settled after {} window extensions", where(), most_extensions));
       ++extension;
-      ++extensions_;
+      ++cost_.extensions;
       window *= 2;
       continue;
     }
@@ -163,7 +288,7 @@ Bench::InputEdge Bench::input_edge(const SideState& state, bool input_rising, do
     if (measured.samples < least_edge_samples && !rerun) {
       time_step = std::min(time_step, measured.slew * thresholds_.slew_derate / least_edge_samples);
       rerun = true;
-      ++reruns_;
+      ++cost_.reruns;
       continue;
     }
 
@@ -224,45 +349,23 @@ CellResult characterise_cell(spice::Session& session, const Cell& cell, const Co
 
   Bench bench(session, cell, corner, thresholds, netlist, decks);
   auto simulate = [&](size_t state, double slew, double load) {
-    double window = first_window(result.grid.points, state, slew, load);
-    return bench.arc(result.states[state], slew, load, window);
+    std::array<double, 2> windows, expected;
+    for (auto edge : {rise, fall}) {
+      windows[edge] = first_window(result.grid.points, state, slew, load, edge);
+      expected[edge] = expected_edge(result.grid.points, state, slew, load, edge, thresholds.slew_derate);
+    }
+    return bench.arc(result.states[state], slew, load, windows, expected);
   };
   result.misses = refine(result.grid, result.states.size(), simulate);
 
-  // Pin capacitance at the kit's middle slew and least load, range over the grid
-  double middle_slew = slew_index[slew_index.size() / 2];
-  double least_load = load_index.front();
-  for (auto& pin : cell.inputs) {
-    Capacitance capacitance;
-    bool first = true;
-    for (size_t state = 0; state < result.states.size(); ++state) {
-      if (result.states[state].pin != pin) continue;
-      for (double slew : result.grid.slew)
-        for (double load : result.grid.load) {
-          auto& point = result.grid.points[state].at({slew, load});
-          double rise_value = point.input_capacitance[rise];
-          double fall_value = point.input_capacitance[fall];
-          if (first) {
-            capacitance.rise = result.grid.points[state].at({middle_slew, least_load}).input_capacitance[rise];
-            capacitance.fall = result.grid.points[state].at({middle_slew, least_load}).input_capacitance[fall];
-            capacitance.rise_low = capacitance.rise_high = rise_value;
-            capacitance.fall_low = capacitance.fall_high = fall_value;
-            first = false;
-          }
-          capacitance.rise_low = std::min(capacitance.rise_low, rise_value);
-          capacitance.rise_high = std::max(capacitance.rise_high, rise_value);
-          capacitance.fall_low = std::min(capacitance.fall_low, fall_value);
-          capacitance.fall_high = std::max(capacitance.fall_high, fall_value);
-        }
-    }
-    if (!(capacitance.rise > 0 && capacitance.fall > 0))
-      throw Error(fmt::format("{} pin {}: input capacitance is not positive", cell.name, pin));
-    result.capacitance[pin] = capacitance;
-  }
+  for (auto& pin : cell.inputs) result.capacitance[pin] = pin_capacitance(result, pin);
 
   for (auto& inputs : input_vectors(cell.inputs)) result.leakage.push_back({inputs, bench.leakage(inputs)});
-  result.reruns = bench.reruns();
-  result.extensions = bench.extensions();
+  auto cost = bench.cost();
+  result.cost.edges = cost.edges;
+  result.cost.reruns = cost.reruns;
+  result.cost.extensions = cost.extensions;
+  result.cost.analysis_seconds = cost.analysis_seconds;
   return result;
 }
 
@@ -270,8 +373,11 @@ nlohmann::json to_json(const CellResult& result) {
   nlohmann::json json;
   json["cell"] = result.cell;
   json["corner_state"] = result.corner_state;
-  json["reruns"] = result.reruns;
-  json["extensions"] = result.extensions;
+  auto& cost = result.cost;
+  json["cost"] = {{"edges", cost.edges},           {"reruns", cost.reruns},
+                  {"extensions", cost.extensions}, {"deck_loads", cost.deck_loads},
+                  {"analysis_seconds", cost.analysis_seconds}, {"cpu_seconds", cost.cpu_seconds},
+                  {"wall_seconds", cost.wall_seconds}};
   json["slew_index"] = result.grid.slew;
   json["load_index"] = result.grid.load;
   for (size_t state = 0; state < result.states.size(); ++state) {
@@ -304,8 +410,14 @@ CellResult cell_result_from_json(const nlohmann::json& json, const Cell& cell) {
     result.cell = json.at("cell").get<std::string>();
     if (result.cell != cell.name) throw Error(fmt::format("result is for {}, not {}", result.cell, cell.name));
     result.corner_state = json.at("corner_state").get<std::string>();
-    result.reruns = json.at("reruns").get<int>();
-    result.extensions = json.at("extensions").get<int>();
+    auto& cost = json.at("cost");
+    result.cost.edges = cost.at("edges").get<int>();
+    result.cost.reruns = cost.at("reruns").get<int>();
+    result.cost.extensions = cost.at("extensions").get<int>();
+    result.cost.deck_loads = cost.at("deck_loads").get<int>();
+    result.cost.analysis_seconds = cost.at("analysis_seconds").get<double>();
+    result.cost.cpu_seconds = cost.at("cpu_seconds").get<double>();
+    result.cost.wall_seconds = cost.at("wall_seconds").get<double>();
     result.grid.slew = json.at("slew_index").get<std::vector<double>>();
     result.grid.load = json.at("load_index").get<std::vector<double>>();
     for (auto& entry : json.at("states")) {

@@ -1,5 +1,6 @@
 #pragma once
 
+#include <array>
 #include <filesystem>
 #include <map>
 #include <set>
@@ -27,6 +28,19 @@ struct Leakage {
   double power = 0;  // W
 };
 
+// What one cell at one corner state cost: input edges run, their second runs at a
+// finer step, window doublings, deck loads, seconds inside ngspice's tran, and the
+// worker's CPU and wall seconds for the job
+struct Cost {
+  int edges = 0;
+  int reruns = 0;
+  int extensions = 0;
+  int deck_loads = 0;
+  double analysis_seconds = 0;
+  double cpu_seconds = 0;
+  double wall_seconds = 0;
+};
+
 struct CellResult {
   std::string cell;
   std::string corner_state;
@@ -35,8 +49,7 @@ struct CellResult {
   std::vector<Miss> misses;
   std::map<std::string, Capacitance> capacitance;
   std::vector<Leakage> leakage;
-  int reruns = 0;      // points run again with a finer step
-  int extensions = 0;  // window doublings
+  Cost cost;
 
   std::set<std::string> excluded_pins() const;
 };
@@ -47,13 +60,20 @@ class Bench {
   Bench(spice::Session& session, const Cell& cell, const Corner& corner, const Thresholds& thresholds,
         const std::filesystem::path& netlist, const std::filesystem::path& decks);
 
-  // window is the time the output gets to switch and settle after each input ramp;
-  // a step of zero applies the step rule.
-  Point arc(const SideState& state, double slew, double load, double window, double step = 0);
+  // `windows` holds the time that the output gets to switch and settle after the input
+  // ramp, and `expected` the output edge time that the step is chosen for (zero where
+  // none is known), both by output edge.
+  Point arc(const SideState& state, double slew, double load, const std::array<double, 2>& windows,
+            const std::array<double, 2>& expected = {});
+
+  // One point at a fixed step, with no second run
+  Point arc_at_step(const SideState& state, double slew, double load, const std::array<double, 2>& windows,
+                    double step);
+
   double leakage(const std::map<std::string, bool>& inputs);
 
-  int reruns() const { return reruns_; }
-  int extensions() const { return extensions_; }
+  // Counts of edges, second runs, window doublings and tran seconds so far
+  const Cost& cost() const { return cost_; }
 
  private:
   struct InputEdge {
@@ -61,7 +81,7 @@ class Bench {
   };
 
   InputEdge input_edge(const SideState& state, bool input_rising, double slew, double load, double window,
-                       double step);
+                       double step, bool fixed);
 
   // Settled supply and input source currents with every input held, by input vector
   struct Settled {
@@ -75,9 +95,37 @@ class Bench {
   const Cell& cell_;
   const Corner& corner_;
   Thresholds thresholds_;
-  int reruns_ = 0;
-  int extensions_ = 0;
+  Cost cost_;
 };
+
+// Largest time step for one input edge: 20 ps at most, and a twenty-fifth of the
+// output edge expected from a point already run, or a twentieth of the input ramp where
+// no edge is known yet. The ramp's own corners are breakpoints of the source, and its
+// crossing is exact between them, so only the output edge needs the fine step.
+double first_step(double ramp, double expected_edge);
+
+// Output edge time (slew thresholds apart) expected at a point from the points already
+// run, or zero where none is known. In order: a line through this state's points at
+// this slew (between the nearest loads on either side, or from the two nearest on one
+// side), the same along the slew axis at this load, another state's point here, and
+// the nearest point of this state, then of any state, by the distance of the
+// logarithms of slew and load.
+double expected_edge(const std::vector<std::map<PointKey, Point>>& states, size_t state, double slew, double load,
+                     Transition edge, double slew_derate);
+
+// A first window for one output edge from the points already run, in this order: this
+// state at this load and the nearest slew, any state at this load and the nearest
+// slew, this state at this slew extrapolated along the load axis. Too long a window
+// costs time, too short a window costs up to three runs more.
+double first_window(const std::vector<std::map<PointKey, Point>>& states, size_t state, double slew, double load,
+                    Transition edge);
+
+// Stop time of a run whose input ramp starts at `start`
+double stop_time(double start, double ramp, double window);
+
+// A pin's rise and fall capacitance at the grid's middle slew and least load, the
+// first state's, with the range over every point of its states. Each must be positive.
+Capacitance pin_capacitance(const CellResult& result, const std::string& pin);
 
 CellResult characterise_cell(spice::Session& session, const Cell& cell, const Corner& corner,
                              const std::string& corner_state, const Thresholds& thresholds,

@@ -82,6 +82,7 @@ void Session::load(const std::string& deck) {
   for (auto& line : lines) circuit.push_back(line.data());
   circuit.push_back(nullptr);
   log_ << "* load\n";
+  ++loads_;
   if (ngSpice_Circ(circuit.data()) != 0) throw Error("ngspice refused the deck");
   check("load");
 }

@@ -20,6 +20,7 @@ class Session {
   void clear();
 
   const std::filesystem::path& folder() const { return folder_; }
+  int loads() const { return loads_; }
 
  private:
   explicit Session(const std::filesystem::path& folder);
@@ -35,6 +36,7 @@ class Session {
   std::filesystem::path folder_;
   std::ofstream log_;
   std::string first_error_;
+  int loads_ = 0;
 };
 
 std::filesystem::path spiceinit();

@@ -34,8 +34,7 @@ CellResult sample() {
   result.capacitance["A"] = {2.1e-14, 2.2e-14, 2e-14, 2.3e-14, 2.05e-14, 2.35e-14};
   result.leakage.push_back({{{"A", false}}, 1.06e-9});
   result.leakage.push_back({{{"A", true}}, 3.77e-9});
-  result.reruns = 3;
-  result.extensions = 1;
+  result.cost = {441, 3, 1, 2, 7.5, 8.25, 9.125};
   return result;
 }
 
@@ -59,8 +58,13 @@ TEST(CellResultJson, RoundTripKeepsEveryFigure) {
   EXPECT_EQ(copy.misses.at(0).table, "cell_rise");
   EXPECT_EQ(copy.capacitance.at("A").fall_high, 2.35e-14);
   EXPECT_EQ(copy.leakage.at(1).power, 3.77e-9);
-  EXPECT_EQ(copy.reruns, 3);
-  EXPECT_EQ(copy.extensions, 1);
+  EXPECT_EQ(copy.cost.edges, 441);
+  EXPECT_EQ(copy.cost.reruns, 3);
+  EXPECT_EQ(copy.cost.extensions, 1);
+  EXPECT_EQ(copy.cost.deck_loads, 2);
+  EXPECT_EQ(copy.cost.analysis_seconds, 7.5);
+  EXPECT_EQ(copy.cost.cpu_seconds, 8.25);
+  EXPECT_EQ(copy.cost.wall_seconds, 9.125);
   EXPECT_EQ(copy.excluded_pins(), std::set<std::string>{"A"});
 }
 

@@ -1,0 +1,143 @@
+#include <array>
+#include <map>
+#include <vector>
+
+#include <gtest/gtest.h>
+
+#include "characterise/characterise.h"
+#include "text.h"
+
+using namespace snaq::characterise;
+
+namespace {
+
+constexpr double ps = 1e-12;
+constexpr double ff = 1e-15;
+
+// A point whose output slews are the given rise and fall values
+Point with_slews(double rise_slew, double fall_slew) {
+  Point point;
+  point.slew[rise] = rise_slew;
+  point.slew[fall] = fall_slew;
+  return point;
+}
+
+}  // namespace
+
+// Step choice
+
+TEST(FirstStep, NoNeighbourTakesATwentiethOfTheRamp) {
+  EXPECT_DOUBLE_EQ(first_step(31 * ps, 0), 1.55 * ps);
+  EXPECT_DOUBLE_EQ(first_step(4178 * ps, 0), 20 * ps);
+}
+
+TEST(FirstStep, NeighbourEdgeTakesATwentyFifth) {
+  EXPECT_DOUBLE_EQ(first_step(31 * ps, 100 * ps), 4 * ps);
+  EXPECT_DOUBLE_EQ(first_step(4178 * ps, 6.5 * ps), 0.26 * ps);
+  EXPECT_DOUBLE_EQ(first_step(31 * ps, 1000 * ps), 20 * ps);
+}
+
+TEST(ExpectedEdge, NoPointRunYet) {
+  std::vector<std::map<PointKey, Point>> states(2);
+  EXPECT_EQ(expected_edge(states, 0, 100 * ps, 10 * ff, rise, 1.0), 0);
+  EXPECT_EQ(expected_edge({}, 0, 100 * ps, 10 * ff, rise, 1.0), 0);
+}
+
+TEST(ExpectedEdge, BetweenTwoLoadsAtThisSlew) {
+  std::vector<std::map<PointKey, Point>> states(1);
+  states[0][{100 * ps, 10 * ff}] = with_slews(20 * ps, 30 * ps);
+  states[0][{100 * ps, 30 * ff}] = with_slews(60 * ps, 90 * ps);
+  states[0][{200 * ps, 20 * ff}] = with_slews(500 * ps, 500 * ps);
+  EXPECT_NEAR(expected_edge(states, 0, 100 * ps, 20 * ff, rise, 1.0), 40 * ps, 1e-18);
+  EXPECT_NEAR(expected_edge(states, 0, 100 * ps, 20 * ff, fall, 1.0), 60 * ps, 1e-18);
+  EXPECT_NEAR(expected_edge(states, 0, 100 * ps, 20 * ff, fall, 0.5), 30 * ps, 1e-18);
+}
+
+TEST(ExpectedEdge, BeyondTwoLoadsOnEitherSide) {
+  std::vector<std::map<PointKey, Point>> states(1);
+  states[0][{100 * ps, 10 * ff}] = with_slews(20 * ps, 30 * ps);
+  states[0][{100 * ps, 20 * ff}] = with_slews(40 * ps, 50 * ps);
+  EXPECT_NEAR(expected_edge(states, 0, 100 * ps, 40 * ff, rise, 1.0), 80 * ps, 1e-18);
+  EXPECT_NEAR(expected_edge(states, 0, 100 * ps, 5 * ff, rise, 1.0), 10 * ps, 1e-18);
+}
+
+TEST(ExpectedEdge, AlongTheSlewAxisWhereTheLoadLineHasOnePoint) {
+  std::vector<std::map<PointKey, Point>> states(1);
+  states[0][{100 * ps, 10 * ff}] = with_slews(20 * ps, 30 * ps);
+  states[0][{300 * ps, 10 * ff}] = with_slews(60 * ps, 70 * ps);
+  EXPECT_NEAR(expected_edge(states, 0, 200 * ps, 10 * ff, rise, 1.0), 40 * ps, 1e-18);
+}
+
+TEST(ExpectedEdge, AnotherStateAtThisPointBeforeTheNearest) {
+  std::vector<std::map<PointKey, Point>> states(2);
+  states[0][{100 * ps, 10 * ff}] = with_slews(20 * ps, 30 * ps);
+  states[1][{100 * ps, 10 * ff}] = with_slews(25 * ps, 35 * ps);
+  states[1][{300 * ps, 10 * ff}] = with_slews(90 * ps, 95 * ps);
+  EXPECT_NEAR(expected_edge(states, 0, 300 * ps, 10 * ff, rise, 1.0), 90 * ps, 1e-18);
+  EXPECT_NEAR(expected_edge(states, 0, 300 * ps, 30 * ff, fall, 1.0), 30 * ps, 1e-18);
+}
+
+// Nearest by the logarithms of slew and load, with the nearer point first in key order
+// and then second
+TEST(ExpectedEdge, NearestPointByLogarithms) {
+  std::vector<std::map<PointKey, Point>> states(1);
+  states[0][{100 * ps, 10 * ff}] = with_slews(11 * ps, 12 * ps);
+  states[0][{400 * ps, 110 * ff}] = with_slews(77 * ps, 78 * ps);
+  EXPECT_NEAR(expected_edge(states, 0, 150 * ps, 30 * ff, rise, 1.0), 11 * ps, 1e-18);
+  EXPECT_NEAR(expected_edge(states, 0, 300 * ps, 80 * ff, fall, 1.0), 78 * ps, 1e-18);
+}
+
+TEST(StopTime, RampAndWindowAfterTheStart) {
+  EXPECT_DOUBLE_EQ(stop_time(20 * ps, 310 * ps, 1000 * ps), 1330 * ps);
+}
+
+// Pin capacitance
+
+namespace {
+
+CellResult capacitance_result(double nominal_rise, double nominal_fall) {
+  CellResult result;
+  result.cell = "sg13g2_inv_8";
+  result.states = side_states(Cell{"sg13g2_inv_8", {"A"}, "Y", Function::parse("!A")});
+  result.grid.slew = {10 * ps, 100 * ps, 1000 * ps};
+  result.grid.load = {1 * ff, 100 * ff};
+  result.grid.points.resize(1);
+  double value = 20 * ff;
+  for (double slew : result.grid.slew)
+    for (double load : result.grid.load) {
+      Point point;
+      point.input_capacitance[rise] = value += 0.5 * ff;
+      point.input_capacitance[fall] = value + 0.25 * ff;
+      result.grid.points[0][{slew, load}] = point;
+    }
+  auto& nominal = result.grid.points[0][{100 * ps, 1 * ff}];
+  nominal.input_capacitance[rise] = nominal_rise;
+  nominal.input_capacitance[fall] = nominal_fall;
+  return result;
+}
+
+}  // namespace
+
+TEST(PinCapacitance, MiddleSlewLeastLoadWithItsRange) {
+  auto capacitance = pin_capacitance(capacitance_result(22 * ff, 23 * ff), "A");
+  EXPECT_DOUBLE_EQ(capacitance.rise, 22 * ff);
+  EXPECT_DOUBLE_EQ(capacitance.fall, 23 * ff);
+  EXPECT_DOUBLE_EQ(capacitance.rise_low, 20.5 * ff);
+  EXPECT_DOUBLE_EQ(capacitance.rise_high, 23 * ff);
+  EXPECT_DOUBLE_EQ(capacitance.fall_low, 20.75 * ff);
+  EXPECT_DOUBLE_EQ(capacitance.fall_high, 23.25 * ff);
+}
+
+TEST(PinCapacitance, EitherEdgeNotPositiveFails) {
+  EXPECT_THROW(pin_capacitance(capacitance_result(22 * ff, 0), "A"), snaq::Error);
+  EXPECT_THROW(pin_capacitance(capacitance_result(0, 23 * ff), "A"), snaq::Error);
+  EXPECT_THROW(pin_capacitance(capacitance_result(-1 * ff, 23 * ff), "A"), snaq::Error);
+  EXPECT_THROW(pin_capacitance(capacitance_result(0, 0), "A"), snaq::Error);
+}
+
+TEST(PinCapacitance, UnknownPinOrMissingPointFails) {
+  EXPECT_THROW(pin_capacitance(capacitance_result(22 * ff, 23 * ff), "B"), snaq::Error);
+  auto holed = capacitance_result(22 * ff, 23 * ff);
+  holed.grid.points[0].erase({1000 * ps, 100 * ff});
+  EXPECT_ANY_THROW(pin_capacitance(holed, "A"));
+}
