@@ -34,22 +34,36 @@ characterise::SideState first_state(const characterise::Cell& cell) {
   return characterise::side_states(cell, cell.inputs.front()).front();
 }
 
+std::string pin_text(const characterise::Cell& cell, const characterise::SideState& state) {
+  auto when = written_when(cell, state);
+  return when.empty() ? fmt::format("{} {}", cell.name, state.pin) : fmt::format("{} {} when {}", cell.name, state.pin, when);
+}
+
 std::filesystem::path netlist_of(const Written& written, const characterise::Cell& cell) {
   return written.netlists / (cell.name + ".sp");
 }
 
-// Output switching and settling time from the written tables, for a first window
-double written_window(const Written& written, const characterise::Cell& cell, const std::string& pin, double slew,
-                      double load) {
+// A written table of the state's own timing group
+characterise::Table state_table(const Written& written, const characterise::Cell& cell,
+                                const characterise::SideState& state, const std::string& table) {
+  return liberty::read_table(written.library, cell.name, cell.output, state.pin, table, written_when(cell, state));
+}
+
+// Output switching and settling time from the written tables, for a first window, by
+// output edge
+std::array<double, 2> written_windows(const Written& written, const characterise::Cell& cell,
+                                      const characterise::SideState& state, double slew, double load) {
   double time = written.header.units.time;
   double x1 = slew / time, x2 = load / written.header.units.capacitance;
-  double settle = 0;
-  for (auto [delay, transition] : {std::pair{"cell_rise", "rise_transition"}, std::pair{"cell_fall", "fall_transition"}}) {
-    double d = liberty::read_table(written.library, cell.name, cell.output, pin, delay).lookup(x1, x2) * time;
-    double t = liberty::read_table(written.library, cell.name, cell.output, pin, transition).lookup(x1, x2) * time;
-    settle = std::max(settle, std::max(d, 0.0) + 2 * t);
+  std::array<double, 2> windows{};
+  for (auto edge : {characterise::rise, characterise::fall}) {
+    double delay = state_table(written, cell, state, characterise::table_name(characterise::Quantity::delay, edge))
+                       .lookup(x1, x2) * time;
+    double transition = state_table(written, cell, state, characterise::table_name(characterise::Quantity::slew, edge))
+                            .lookup(x1, x2) * time;
+    windows[edge] = std::max(0.2e-9, 1.5 * (std::max(delay, 0.0) + 2 * transition));
   }
-  return std::max(0.2e-9, 1.5 * settle);
+  return windows;
 }
 
 // Twenty steps on the input ramp and on the written output edge, at most 20 ps
@@ -57,8 +71,7 @@ double check_step(const Written& written, const characterise::Cell& cell, const 
                   bool input_rising, double slew, double load) {
   auto& units = written.header.units;
   auto output = input_rising == state.positive ? characterise::rise : characterise::fall;
-  auto transition = liberty::read_table(written.library, cell.name, cell.output, state.pin,
-                                        characterise::table_name(characterise::Quantity::slew, output));
+  auto transition = state_table(written, cell, state, characterise::table_name(characterise::Quantity::slew, output));
   double edge = transition.lookup(slew / units.time, load / units.capacitance) * units.time *
                 written.header.thresholds.slew_derate;
   return std::min({20e-12, written.header.thresholds.full_ramp(slew, input_rising) / 20, edge / 20});
@@ -151,7 +164,90 @@ Integrated integrated_edge(spice::Session& session, const characterise::Cell& ce
   return integrated;
 }
 
+// Written energy of one state at the least load against ngspice's integral, and the
+// supply energy at two loads against (C2 - C1)*V^2
+std::vector<Comparison> energy_of_state(spice::Session& session, const characterise::Cell& cell, const Written& written,
+                                        const characterise::SideState& state) {
+  auto& units = written.header.units;
+  double vdd = written.corner.vdd;
+  auto rise_power = state_table(written, cell, state, "rise_power");
+  auto fall_power = state_table(written, cell, state, "fall_power");
+  double slew = rise_power.index1[rise_power.index1.size() / 2];
+  double loads[2] = {rise_power.index2.front(), rise_power.index2[rise_power.index2.size() / 2]};
+  double slew_si = slew * units.time;
+
+  std::vector<Comparison> comparisons;
+  double rising_supply[2] = {0, 0};
+  double written_rising_supply[2] = {0, 0};
+  for (int which = 0; which < 2; ++which) {
+    double load_si = loads[which] * units.capacitance;
+    double load_energy = load_si * vdd * vdd;
+    auto windows = written_windows(written, cell, state, slew_si, load_si);
+
+    double energy[2] = {0, 0};
+    for (bool input_rising : {true, false}) {
+      auto output = input_rising == state.positive ? characterise::rise : characterise::fall;
+      double step = check_step(written, cell, state, input_rising, slew_si, load_si);
+      energy[output] =
+          integrated_edge(session, cell, written, state, input_rising, slew_si, load_si, 2 * windows[output], step)
+              .supply_energy;
+    }
+    rising_supply[which] = energy[characterise::rise];
+    written_rising_supply[which] = rise_power.lookup(slew, loads[which]) * units.energy() + load_energy;
+    if (which > 0) continue;
+
+    double written_rise = rise_power.lookup(slew, loads[which]) * units.energy();
+    double written_fall = fall_power.lookup(slew, loads[which]) * units.energy();
+    double internal_rise = energy[characterise::rise] - load_energy;
+    double internal_fall = energy[characterise::fall];
+    comparisons.push_back({fmt::format("energy:{}/{}/rise_power", cell.name, state.key()),
+                           fmt::format("{} rise_power {}, J", pin_text(cell, state), point_text(slew_si, load_si)), written_rise,
+                           internal_rise, "factor 1.1", within_factor(written_rise, internal_rise, energy_factor)});
+    comparisons.push_back({fmt::format("energy:{}/{}/fall_power", cell.name, state.key()),
+                           fmt::format("{} fall_power {}, J", pin_text(cell, state), point_text(slew_si, load_si)), written_fall,
+                           internal_fall, "factor 1.1", within_factor(written_fall, internal_fall, energy_factor)});
+  }
+
+  double load_term = (loads[1] - loads[0]) * units.capacitance * vdd * vdd;
+  auto between = fmt::format("{:.4g} and {:.4g} pF", loads[0] * units.capacitance * 1e12, loads[1] * units.capacitance * 1e12);
+  comparisons.push_back({fmt::format("energy:{}/{}/supply_load_term", cell.name, state.key()),
+                         fmt::format("{} supply energy difference between {}, J", pin_text(cell, state), between),
+                         rising_supply[1] - rising_supply[0], load_term, "factor 1.1 of (C2 - C1)*V^2",
+                         within_factor(rising_supply[1] - rising_supply[0], load_term, energy_factor)});
+  comparisons.push_back({fmt::format("energy:{}/{}/written_load_term", cell.name, state.key()),
+                         fmt::format("{} written energy difference between {}, J", pin_text(cell, state), between),
+                         written_rising_supply[1] - written_rising_supply[0], load_term, "factor 1.1 of (C2 - C1)*V^2",
+                         within_factor(written_rising_supply[1] - written_rising_supply[0], load_term, energy_factor)});
+  return comparisons;
+}
+
 }  // namespace
+
+std::string written_when(const characterise::Cell& cell, const characterise::SideState& state) {
+  return characterise::side_states(cell, state.pin).size() > 1 ? state.when() : "";
+}
+
+size_t slowest_of(const std::vector<std::array<double, 2>>& delays) {
+  if (delays.empty()) throw Error("no side state to choose the slowest from");
+  size_t best = 0;
+  for (size_t i = 1; i < delays.size(); ++i)
+    if (std::max(delays[i][0], delays[i][1]) > std::max(delays[best][0], delays[best][1])) best = i;
+  return best;
+}
+
+characterise::SideState slowest_state(const characterise::Cell& cell, const Written& written, const std::string& pin) {
+  auto states = characterise::side_states(cell, pin);
+  std::vector<std::array<double, 2>> delays;
+  for (auto& state : states) {
+    std::array<double, 2> centre{};
+    for (auto edge : {characterise::rise, characterise::fall}) {
+      auto table = state_table(written, cell, state, characterise::table_name(characterise::Quantity::delay, edge));
+      centre[edge] = table.values.at(table.index1.size() / 2).at(table.index2.size() / 2);
+    }
+    delays.push_back(centre);
+  }
+  return states[slowest_of(delays)];
+}
 
 bool within_percent(double value, double reference, double percent) {
   return std::abs(value - reference) <= percent / 100.0 * std::abs(reference);
@@ -165,83 +261,41 @@ bool within_factor(double value, double reference, double factor) {
 }
 
 std::vector<Comparison> time_step_check(spice::Session& session, const characterise::Cell& cell, const Written& written) {
-  auto state = first_state(cell);
   auto& units = written.header.units;
   characterise::Bench bench(session, cell, written.corner, written.header.thresholds, netlist_of(written, cell),
                             written.decks);
 
   std::vector<Comparison> comparisons;
-  auto delay = liberty::read_table(written.library, cell.name, cell.output, state.pin, "cell_rise");
-  for (double slew : {delay.index1.front(), delay.index1.back()})
-    for (double load : {delay.index2.front(), delay.index2.back()}) {
-      double slew_si = slew * units.time, load_si = load * units.capacitance;
-      auto window = written_window(written, cell, state.pin, slew_si, load_si);
-      auto point = bench.arc(state, slew_si, load_si, window, step_check_step);
-      for (auto quantity : {characterise::Quantity::delay, characterise::Quantity::slew})
-        for (auto edge : {characterise::rise, characterise::fall}) {
-          auto name = characterise::table_name(quantity, edge);
-          double table = liberty::read_table(written.library, cell.name, cell.output, state.pin, name).lookup(slew, load);
-          double simulated = characterise::value_of(point, quantity, edge) / units.time;
-          comparisons.push_back({fmt::format("time_step:{}/{}/{:g}/{:g}", cell.name, name, slew, load),
-                                 fmt::format("{} {} {}", cell.name, name, point_text(slew_si, load_si)), table,
-                                 simulated, "0.5 % of a 1 ps step run",
-                                 within_percent(table, simulated, step_check_percent)});
-        }
-    }
+  for (auto& pin : cell.inputs) {
+    auto state = slowest_state(cell, written, pin);
+    auto delay = state_table(written, cell, state, "cell_rise");
+    for (double slew : {delay.index1.front(), delay.index1.back()})
+      for (double load : {delay.index2.front(), delay.index2.back()}) {
+        double slew_si = slew * units.time, load_si = load * units.capacitance;
+        auto windows = written_windows(written, cell, state, slew_si, load_si);
+        auto point = bench.arc_at_step(state, slew_si, load_si, windows, step_check_step);
+        for (auto quantity : {characterise::Quantity::delay, characterise::Quantity::slew})
+          for (auto edge : {characterise::rise, characterise::fall}) {
+            auto name = characterise::table_name(quantity, edge);
+            double table = state_table(written, cell, state, name).lookup(slew, load);
+            double simulated = characterise::value_of(point, quantity, edge) / units.time;
+            comparisons.push_back({fmt::format("time_step:{}/{}/{}/{:g}/{:g}", cell.name, state.key(), name, slew, load),
+                                   fmt::format("{} {} {}", pin_text(cell, state), name, point_text(slew_si, load_si)),
+                                   table, simulated, "0.5 % of a 1 ps step run",
+                                   within_percent(table, simulated, step_check_percent)});
+          }
+      }
+  }
   session.clear();
   return comparisons;
 }
 
 std::vector<Comparison> energy_check(spice::Session& session, const characterise::Cell& cell, const Written& written) {
-  auto state = first_state(cell);
-  auto& units = written.header.units;
-  double vdd = written.corner.vdd;
-  auto rise_power = liberty::read_table(written.library, cell.name, cell.output, state.pin, "rise_power");
-  auto fall_power = liberty::read_table(written.library, cell.name, cell.output, state.pin, "fall_power");
-  double slew = rise_power.index1[rise_power.index1.size() / 2];
-  double loads[2] = {rise_power.index2.front(), rise_power.index2[rise_power.index2.size() / 2]};
-  double slew_si = slew * units.time;
-
   std::vector<Comparison> comparisons;
-  double rising_supply[2] = {0, 0};
-  double written_rising_supply[2] = {0, 0};
-  for (int which = 0; which < 2; ++which) {
-    double load_si = loads[which] * units.capacitance;
-    double load_energy = load_si * vdd * vdd;
-    double window = 2 * written_window(written, cell, state.pin, slew_si, load_si);
-
-    double energy[2] = {0, 0};
-    for (bool input_rising : {true, false}) {
-      auto output = input_rising == state.positive ? characterise::rise : characterise::fall;
-      double step = check_step(written, cell, state, input_rising, slew_si, load_si);
-      energy[output] = integrated_edge(session, cell, written, state, input_rising, slew_si, load_si, window, step).supply_energy;
-    }
-    rising_supply[which] = energy[characterise::rise];
-    written_rising_supply[which] = rise_power.lookup(slew, loads[which]) * units.energy() + load_energy;
-    if (which > 0) continue;
-
-    double written_rise = rise_power.lookup(slew, loads[which]) * units.energy();
-    double written_fall = fall_power.lookup(slew, loads[which]) * units.energy();
-    double internal_rise = energy[characterise::rise] - load_energy;
-    double internal_fall = energy[characterise::fall];
-    comparisons.push_back({fmt::format("energy:{}/rise_power", cell.name),
-                           fmt::format("{} rise_power {}, J", cell.name, point_text(slew_si, load_si)), written_rise,
-                           internal_rise, "factor 1.1", within_factor(written_rise, internal_rise, energy_factor)});
-    comparisons.push_back({fmt::format("energy:{}/fall_power", cell.name),
-                           fmt::format("{} fall_power {}, J", cell.name, point_text(slew_si, load_si)), written_fall,
-                           internal_fall, "factor 1.1", within_factor(written_fall, internal_fall, energy_factor)});
+  for (auto& pin : cell.inputs) {
+    auto pin_comparisons = energy_of_state(session, cell, written, slowest_state(cell, written, pin));
+    comparisons.insert(comparisons.end(), pin_comparisons.begin(), pin_comparisons.end());
   }
-
-  double load_term = (loads[1] - loads[0]) * units.capacitance * vdd * vdd;
-  auto between = fmt::format("{:.4g} and {:.4g} pF", loads[0] * units.capacitance * 1e12, loads[1] * units.capacitance * 1e12);
-  comparisons.push_back({fmt::format("energy:{}/supply_load_term", cell.name),
-                         fmt::format("{} supply energy difference between {}, J", cell.name, between),
-                         rising_supply[1] - rising_supply[0], load_term, "factor 1.1 of (C2 - C1)*V^2",
-                         within_factor(rising_supply[1] - rising_supply[0], load_term, energy_factor)});
-  comparisons.push_back({fmt::format("energy:{}/written_load_term", cell.name),
-                         fmt::format("{} written energy difference between {}, J", cell.name, between),
-                         written_rising_supply[1] - written_rising_supply[0], load_term, "factor 1.1 of (C2 - C1)*V^2",
-                         within_factor(written_rising_supply[1] - written_rising_supply[0], load_term, energy_factor)});
   return comparisons;
 }
 
@@ -253,11 +307,13 @@ std::vector<Comparison> capacitance_check(spice::Session& session, const charact
     auto state = characterise::side_states(cell, pin).front();
     auto delay = liberty::read_table(written.library, cell.name, cell.output, pin, "cell_rise");
     double load = delay.index2.front() * units.capacitance;
-    double window = 2 * written_window(written, cell, pin, slew, load);
+    auto windows = written_windows(written, cell, state, slew, load);
 
     for (bool input_rising : {true, false}) {
+      auto output = input_rising == state.positive ? characterise::rise : characterise::fall;
       double step = check_step(written, cell, state, input_rising, slew, load);
-      double charge = integrated_edge(session, cell, written, state, input_rising, slew, load, window, step).input_charge;
+      double charge =
+          integrated_edge(session, cell, written, state, input_rising, slew, load, 2 * windows[output], step).input_charge;
       double simulated = (input_rising ? charge : -charge) / written.corner.vdd;
 
       auto name = input_rising ? "rise_capacitance" : "fall_capacitance";
@@ -319,7 +375,7 @@ std::vector<Comparison> sense_check(spice::Session& session, const characterise:
   std::filesystem::path netlists[2] = {fresh, aged};
   for (int which = 0; which < 2; ++which) {
     characterise::Bench bench(session, cell, corner, thresholds, netlists[which], decks);
-    points[which] = bench.arc(state, slew, load, 2e-9);
+    points[which] = bench.arc(state, slew, load, {2e-9, 2e-9});
     session.clear();
   }
   for (auto edge : {characterise::rise, characterise::fall}) {

@@ -1,9 +1,11 @@
 #pragma once
 
+#include <array>
 #include <filesystem>
 #include <string>
 #include <vector>
 
+#include "characterise/arcs.h"
 #include "characterise/cells.h"
 #include "liberty/kit.h"
 #include "liberty/parser.h"
@@ -32,11 +34,23 @@ struct Written {
   std::filesystem::path decks;
 };
 
-// The four grid corners of the cell's first arc against runs with a 1 ps step
+// The `when` of a state's own timing group: its condition, or none where the pin has
+// one state and so one group
+std::string written_when(const characterise::Cell& cell, const characterise::SideState& state);
+
+// Index of the state whose larger delay of the two edges is the largest; the first
+// wins a tie
+size_t slowest_of(const std::vector<std::array<double, 2>>& delays);
+
+// A pin's slowest side state at the centre of its written tables
+characterise::SideState slowest_state(const characterise::Cell& cell, const Written& written, const std::string& pin);
+
+// The four grid corners of each pin's slowest state against runs with a 1 ps step
 std::vector<Comparison> time_step_check(spice::Session& session, const characterise::Cell& cell, const Written& written);
 
-// Written energy at the least load against ngspice's own integral of the supply
-// current, and the supply energy at two loads against (C2 - C1)*V^2
+// For each pin's slowest state: written energy at the least load against ngspice's own
+// integral of the supply current, and the supply energy at two loads against
+// (C2 - C1)*V^2
 std::vector<Comparison> energy_check(spice::Session& session, const characterise::Cell& cell, const Written& written);
 
 // Written rise and fall capacitance of every input pin, at `slew` and the least load,

@@ -381,3 +381,10 @@ TEST(Profile, RelaxationReading) {
   EXPECT_NE(refusal(profile_with("relaxation", "1")).find("'relaxation'"), std::string::npos);
   EXPECT_THROW(snaq::bti::reading_from_name("Per_cycle"), Error);
 }
+
+TEST(ReadingName, EachReadingByItsOwnName) {
+  EXPECT_EQ(snaq::bti::reading_name(snaq::bti::Reading::single_pair), "single_pair");
+  EXPECT_EQ(snaq::bti::reading_name(snaq::bti::Reading::per_cycle), "per_cycle");
+  for (auto name : {"single_pair", "per_cycle"})
+    EXPECT_EQ(snaq::bti::reading_name(snaq::bti::reading_from_name(name)), name);
+}

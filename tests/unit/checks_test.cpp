@@ -1,3 +1,4 @@
+#include <array>
 #include <filesystem>
 #include <string>
 #include <vector>
@@ -160,4 +161,46 @@ TEST(NetlistSense, MissingNetlistFails) {
   Scratch scratch("snaq_sense");
   auto run = sense_of(scratch.path() / "none.sp", scratch.path() / "none_aged.sp", scratch.path());
   EXPECT_FALSE(run.outcome.ok);
+}
+
+TEST(NetlistSense, ZeroVoltSourcesFail) {
+  Scratch scratch("snaq_sense");
+  auto fresh = scratch.path() / "fresh.sp";
+  snaq::write_file_atomic(fresh, snaq::netlist::write_fresh(snaq::netlist::read_subckt(snaq::netlist::kit_netlist(), "sg13g2_inv_8")));
+
+  auto run = sense_of(fresh, source_root / "tests/cases/netlists/inv_8_zero_volt.sp", scratch.path());
+  ASSERT_TRUE(run.outcome.ok) << run.outcome.message;
+  int sources = 0;
+  for (auto& comparison : run.comparisons)
+    if (comparison.key.find("VBTI_") != std::string::npos) {
+      ++sources;
+      EXPECT_FALSE(comparison.pass) << comparison.key;
+    }
+  EXPECT_EQ(sources, 2);
+}
+
+// The same netlist fresh and aged gives the same delays, which are not above fresh
+TEST(NetlistSense, EqualDelaysAreNotSlower) {
+  Scratch scratch("snaq_sense");
+  auto unaged = source_root / "tests/cases/netlists/inv_8_unaged.sp";
+  auto run = sense_of(unaged, unaged, scratch.path());
+  ASSERT_TRUE(run.outcome.ok) << run.outcome.message;
+  int delays = 0;
+  for (auto& comparison : run.comparisons)
+    if (comparison.key.find("/cell_") != std::string::npos) {
+      ++delays;
+      EXPECT_EQ(comparison.value, comparison.reference) << comparison.key;
+      EXPECT_FALSE(comparison.pass) << comparison.key;
+    }
+  EXPECT_EQ(delays, 2);
+}
+
+TEST(SlowestOf, LargerDelayOnEitherEdgeInEitherOrder) {
+  using Delays = std::vector<std::array<double, 2>>;
+  EXPECT_EQ(snaq::checks::slowest_of(Delays{{100e-12, 80e-12}, {90e-12, 120e-12}}), 1u);
+  EXPECT_EQ(snaq::checks::slowest_of(Delays{{90e-12, 120e-12}, {100e-12, 80e-12}}), 0u);
+  EXPECT_EQ(snaq::checks::slowest_of(Delays{{130e-12, 80e-12}, {90e-12, 120e-12}}), 0u);
+  EXPECT_EQ(snaq::checks::slowest_of(Delays{{90e-12, 120e-12}, {130e-12, 80e-12}}), 1u);
+  EXPECT_EQ(snaq::checks::slowest_of(Delays{{90e-12, 120e-12}, {120e-12, 90e-12}}), 0u);
+  EXPECT_THROW(snaq::checks::slowest_of(Delays{}), snaq::Error);
 }

@@ -56,6 +56,16 @@ TEST(NetlistReader, GarbledNetlistsFail) {
   EXPECT_THROW(snaq::netlist::read_subckt("/nonexistent/cells.spice", "cell"), Error);
 }
 
+TEST(NetlistReader, SourceLineOfTheWrongLengthFails) {
+  auto with_source = [](const std::string& line) {
+    return ".subckt cell Y A VDD VSS\nXN0 Y A_bti_XN0 VSS VSS sg13_lv_nmos\n" + line + "\n.ends\n";
+  };
+  EXPECT_NO_THROW(parse_subckt(with_source("VBTI_XN0 A A_bti_XN0 DC 0.02"), "cell", "inline"));
+  EXPECT_THROW(parse_subckt(with_source("VBTI_XN0 A A_bti_XN0 DC 0.02 0.03"), "cell", "inline"), Error);
+  EXPECT_THROW(parse_subckt(with_source("VBTI_XN0 A A_bti_XN0 DC"), "cell", "inline"), Error);
+  EXPECT_THROW(parse_subckt(with_source("VBTI_XN0 A A_bti_XN0 AC 0.02"), "cell", "inline"), Error);
+}
+
 TEST(AgedNetlist, SourcesAndGateNodes) {
   auto subckt = parse_subckt(inverter, "cell", "inline");
   auto aged = parse_subckt(snaq::netlist::write_aged(subckt, {{"XN0", 0.02}, {"XP0", 0.06}}, "test"), "cell", "aged");
