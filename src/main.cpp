@@ -1,5 +1,6 @@
 #include <sys/resource.h>
 
+#include <algorithm>
 #include <chrono>
 #include <cstdio>
 #include <filesystem>
@@ -72,14 +73,23 @@ struct Project {
   std::vector<characterise::Cell> all_cells = characterise::read_cells(root / "cells/cells.toml");
   std::vector<characterise::Corner> corners = characterise::read_corners(root / "cells/corners.toml");
 
+  // The chosen cells, longest job first, so that the pool's last jobs are short
   std::vector<const characterise::Cell*> cells(const Options& options) const {
     std::vector<const characterise::Cell*> chosen;
     if (!options.cells.empty()) {
       for (auto& name : options.cells) chosen.push_back(&characterise::find_cell(all_cells, name));
-      return chosen;
+    } else {
+      for (auto& cell : all_cells)
+        if (!cell.release_only) chosen.push_back(&cell);
     }
-    for (auto& cell : all_cells)
-      if (!cell.release_only) chosen.push_back(&cell);
+
+    // A cell's runs grow with its side states and its transistors
+    std::map<std::string, size_t> work;
+    for (auto* cell : chosen)
+      work[cell->name] = characterise::side_states(*cell).size() *
+                         netlist::read_subckt(netlist::kit_netlist(), cell->name).transistors.size();
+    std::stable_sort(chosen.begin(), chosen.end(),
+                     [&](auto* a, auto* b) { return work.at(a->name) > work.at(b->name); });
     return chosen;
   }
 };

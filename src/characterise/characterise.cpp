@@ -116,23 +116,25 @@ double first_window(const std::vector<std::map<PointKey, Point>>& states, size_t
     return nearest;
   };
 
-  const Point* reference = state < states.size() ? nearest_at_load(states[state]) : nullptr;
-  for (size_t other = 0; other < states.size() && !reference; ++other) reference = nearest_at_load(states[other]);
-
-  double estimate = 0.3e-9;
-  if (reference) {
-    estimate = settle_time(*reference, edge);
-  } else if (state < states.size()) {
-    std::vector<std::pair<double, double>> below;
+  std::vector<std::pair<double, double>> below;
+  if (state < states.size())
     for (auto& [key, point] : states[state])
       if (key.first == slew && key.second < load) below.emplace_back(key.second, settle_time(point, edge));
-    if (below.size() == 1) {
+
+  double estimate = 0.3e-9;
+  const Point* reference = state < states.size() ? nearest_at_load(states[state]) : nullptr;
+  if (reference) {
+    estimate = settle_time(*reference, edge);
+  } else if (below.size() >= 2) {
+    auto& [near_load, near_settle] = below[below.size() - 1];
+    auto& [far_load, far_settle] = below[below.size() - 2];
+    estimate = near_settle + (near_settle - far_settle) / (near_load - far_load) * (load - near_load);
+  } else {
+    for (size_t other = 0; other < states.size() && !reference; ++other) reference = nearest_at_load(states[other]);
+    if (reference)
+      estimate = settle_time(*reference, edge);
+    else if (below.size() == 1)
       estimate = below.back().second * std::min(load / below.back().first, 4.0);
-    } else if (below.size() >= 2) {
-      auto& [near_load, near_settle] = below[below.size() - 1];
-      auto& [far_load, far_settle] = below[below.size() - 2];
-      estimate = near_settle + (near_settle - far_settle) / (near_load - far_load) * (load - near_load);
-    }
   }
   return std::max(0.2e-9, window_margin * estimate);
 }

@@ -114,9 +114,10 @@ double expected_edge(const std::vector<std::map<PointKey, Point>>& states, size_
                      Transition edge, double slew_derate);
 
 // A first window for one output edge from the points already run, in this order: this
-// state at this load and the nearest slew, any state at this load and the nearest
-// slew, this state at this slew extrapolated along the load axis. Too long a window
-// costs time, too short a window costs up to three runs more.
+// state at this load and the nearest slew, this state at this slew extrapolated along
+// the load axis from two loads, any state at this load and the nearest slew, this
+// state at this slew scaled from one load. Too long a window costs time, too short a
+// window costs up to three runs more.
 double first_window(const std::vector<std::map<PointKey, Point>>& states, size_t state, double slew, double load,
                     Transition edge);
 

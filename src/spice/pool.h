@@ -14,9 +14,10 @@ struct Outcome {
   std::string message;
 };
 
-// Forks `workers` processes. Worker k runs jobs k, k + workers, ... in that order,
-// each in the folder runs/worker<k> with its own ngspice session. A job reports
-// failure by throwing; a worker that dies fails every job it has not finished.
+// Forks `workers` processes, each with its own ngspice session in the folder
+// runs/worker<k>. Jobs are handed out in list order, each to the next worker that is
+// free, so the longest should come first. A job reports failure by throwing; a worker
+// that dies fails the job it was running.
 std::vector<Outcome> run_pool(const std::vector<std::string>& jobs, int workers,
                               const std::filesystem::path& runs,
                               const std::function<void(size_t, Session&)>& work);

@@ -141,3 +141,53 @@ TEST(PinCapacitance, UnknownPinOrMissingPointFails) {
   holed.grid.points[0].erase({1000 * ps, 100 * ff});
   EXPECT_ANY_THROW(pin_capacitance(holed, "A"));
 }
+
+// First window
+
+namespace {
+
+// A point whose rise delay and slew give a settle time of delay + 5*slew
+Point settling(double delay, double slew) {
+  Point point;
+  point.delay[rise] = delay;
+  point.slew[rise] = slew;
+  return point;
+}
+
+}  // namespace
+
+TEST(FirstWindow, ThisStateAtThisLoadFromTheNearestSlew) {
+  std::vector<std::map<PointKey, Point>> states(1);
+  states[0][{100 * ps, 50 * ff}] = settling(100 * ps, 40 * ps);
+  states[0][{400 * ps, 50 * ff}] = settling(300 * ps, 80 * ps);
+  states[0][{200 * ps, 10 * ff}] = settling(50 * ps, 10 * ps);
+  states[0][{200 * ps, 20 * ff}] = settling(60 * ps, 20 * ps);
+  EXPECT_NEAR(first_window(states, 0, 200 * ps, 50 * ff, rise), 1.3 * 300 * ps, 1e-18);
+  EXPECT_NEAR(first_window(states, 0, 300 * ps, 50 * ff, rise), 1.3 * 700 * ps, 1e-18);
+}
+
+TEST(FirstWindow, ExtrapolatedAlongTheLoadBeforeAnotherState) {
+  std::vector<std::map<PointKey, Point>> states(2);
+  states[0][{200 * ps, 10 * ff}] = settling(50 * ps, 10 * ps);
+  states[0][{200 * ps, 20 * ff}] = settling(60 * ps, 20 * ps);
+  states[1][{200 * ps, 40 * ff}] = settling(900 * ps, 900 * ps);
+  EXPECT_NEAR(first_window(states, 0, 200 * ps, 40 * ff, rise), 1.3 * 280 * ps, 1e-18);
+}
+
+TEST(FirstWindow, AnotherStateBeforeOneLoadScaled) {
+  std::vector<std::map<PointKey, Point>> states(2);
+  states[0][{200 * ps, 10 * ff}] = settling(50 * ps, 10 * ps);
+  states[1][{200 * ps, 20 * ff}] = settling(100 * ps, 100 * ps);
+  EXPECT_NEAR(first_window(states, 0, 200 * ps, 20 * ff, rise), 1.3 * 600 * ps, 1e-18);
+
+  states[1].clear();
+  EXPECT_NEAR(first_window(states, 0, 200 * ps, 20 * ff, rise), 1.3 * 200 * ps, 1e-18);
+  EXPECT_NEAR(first_window(states, 0, 200 * ps, 100 * ff, rise), 1.3 * 400 * ps, 1e-18);
+}
+
+TEST(FirstWindow, NothingRunYetAndTheFloor) {
+  std::vector<std::map<PointKey, Point>> states(1);
+  EXPECT_NEAR(first_window(states, 0, 200 * ps, 20 * ff, rise), 1.3 * 300 * ps, 1e-18);
+  states[0][{200 * ps, 20 * ff}] = settling(10 * ps, 2 * ps);
+  EXPECT_NEAR(first_window(states, 0, 100 * ps, 20 * ff, rise), 200 * ps, 1e-18);
+}

@@ -1,4 +1,7 @@
+#include <chrono>
 #include <cstdlib>
+#include <filesystem>
+#include <thread>
 #include <string>
 
 #include <gtest/gtest.h>
@@ -9,15 +12,30 @@
 
 using snaq::spice::run_pool;
 
-TEST(Pool, EveryJobRunsOnceInItsWorker) {
+TEST(Pool, EveryJobRunsOnce) {
   Scratch scratch("snaq_pool");
   auto outcomes = run_pool({"a", "b", "c"}, 2, scratch.path() / "runs", [&](size_t job, snaq::spice::Session& session) {
+    auto mark = scratch.path() / ("job" + std::to_string(job));
+    if (std::filesystem::exists(mark)) throw snaq::Error("ran twice");
+    snaq::write_file_atomic(mark, session.folder().filename().string());
+  });
+  for (auto& outcome : outcomes) EXPECT_TRUE(outcome.ok) << outcome.message;
+  for (auto job : {"job0", "job1", "job2"}) {
+    auto worker = snaq::read_file(scratch.path() / job);
+    EXPECT_TRUE(worker == "worker0" || worker == "worker1") << job << " ran in " << worker;
+  }
+}
+
+// The first job holds its worker for a second, so the other worker takes the rest
+TEST(Pool, AFreeWorkerTakesTheNextJob) {
+  Scratch scratch("snaq_pool");
+  auto outcomes = run_pool({"long", "b", "c", "d"}, 2, scratch.path() / "runs", [&](size_t job, snaq::spice::Session& session) {
+    if (job == 0) std::this_thread::sleep_for(std::chrono::seconds(1));
     snaq::write_file_atomic(scratch.path() / ("job" + std::to_string(job)), session.folder().filename().string());
   });
   for (auto& outcome : outcomes) EXPECT_TRUE(outcome.ok) << outcome.message;
-  EXPECT_EQ(snaq::read_file(scratch.path() / "job0"), "worker0");
-  EXPECT_EQ(snaq::read_file(scratch.path() / "job1"), "worker1");
-  EXPECT_EQ(snaq::read_file(scratch.path() / "job2"), "worker0");
+  auto first = snaq::read_file(scratch.path() / "job0");
+  for (auto job : {"job1", "job2", "job3"}) EXPECT_NE(snaq::read_file(scratch.path() / job), first) << job;
 }
 
 TEST(Pool, AJobThatThrowsFailsAlone) {
@@ -36,6 +54,7 @@ TEST(Pool, AWorkerThatDiesFailsItsJobs) {
   EXPECT_FALSE(outcomes[0].ok);
   EXPECT_FALSE(outcomes[1].ok);
   EXPECT_NE(outcomes[0].message.find("signal"), std::string::npos) << outcomes[0].message;
+  EXPECT_NE(outcomes[1].message.find("not run"), std::string::npos) << outcomes[1].message;
 }
 
 TEST(Pool, AnNgspiceErrorFailsTheJob) {
