@@ -2,7 +2,7 @@
 
 SNAQ tells a space electronics team which IHP SG13G2 standard cells and timing arcs will age beyond their timing margin over a mission. It works out the stress fraction of every transistor from the mission profile, turns it into a threshold shift with the BTI method of "BTI Impact on Logical Gates in Nano-scale CMOS Technology", writes that shift into the kit netlist as a gate-series voltage source, and characterises the fresh and the aged cell through libngspice. The results are NLDM Liberty files that OpenSTA and Yosys read.
 
-This first slice covers `sg13g2_inv_8` and `sg13g2_nor3_2` at the slow corner, fresh and aged under `hot10y`. Everything else that the statement of work asks for stands in `signoff/pending`, one row each, with its reason.
+CI builds nine cells at the slow corner, fresh and aged under `hot10y`: the six of the statement of work (`sg13g2_inv_8`, `sg13g2_nor3_2`, `sg13g2_a22oi_1`, `sg13g2_o21ai_1`, `sg13g2_mux2_1`, `sg13g2_xor2_1`) and `sg13g2_nand2_1`, `sg13g2_nor2_1` and `sg13g2_buf_1`, which a mapped design needs. `sg13g2_a221oi_1` is in `cells/cells.toml` but marked `release_only`. Everything else that the statement of work asks for stands in `signoff/pending`, one row each, with its reason.
 
 ## Setting up
 

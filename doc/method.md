@@ -69,11 +69,11 @@ The kit subcircuit is copied as it is for the fresh netlist. For the aged one, e
 
 ## Characterisation
 
-Each cell at each corner state is one job in a worker process of its own, with one ngspice thread. ngspice sets its own OpenMP thread count unless its `num_threads` variable is set, whatever OMP_NUM_THREADS says, and the threads then spent most of their time waiting on each other (nor3_2 took 5.6 minutes at slow on one core, and 2.7 with one thread), so each worker sets it to 1. The worker loads `decks/arc.sp` once, with the corner's model section, the cell netlist and one pulse source per input, and runs every table point with `alter` on the sources and the load.
+Each cell at each corner state is one job. The pool forks one worker process per core, each with its own libngspice and one ngspice thread, and hands the jobs out in a fixed order, longest first (side states times transistors), each to the next worker that is free. With the cells in list order and a fixed job per worker, one of the two CI workers got a22oi_1 and mux2_1 and ran about 60 % longer than the other. ngspice sets its own OpenMP thread count unless its `num_threads` variable is set, whatever OMP_NUM_THREADS says, and the threads then spent most of their time waiting on each other (nor3_2 took 5.6 minutes at slow on one core, and 2.7 with one thread), so each worker sets it to 1. The worker loads `decks/arc.sp` once, with the corner's model section, the cell netlist and one pulse source per input, and runs every table point with `alter` on the sources and the load.
 
 ### Arcs
 
-The side states of a pin are the assignments of the other inputs under which the output follows it, and the sense in each comes from the function. A pin with one side state gets one timing group with no `when`. A pin with several gets one group per state, with `when` and `sdf_cond`, and a default group that holds, at each point, the values of the state with the largest delay for that output edge.
+The side states of a pin are the assignments of the other inputs under which the output follows it, and the sense in each comes from the function. A pin with one side state gets one timing group with no `when`. A pin with several gets one group per state, with `when` and `sdf_cond`, and a default group for the tools that know no state. At each point the default group holds the delay and energy of the state with the largest delay for that output edge, and the largest output slew of any state, taken on its own. A late check wants both pessimistic, and the slowest state need not have the slowest edge (on one point of a trial cell the two states gave 37.6 and 83.1 ps).
 
 ### One point
 
@@ -83,13 +83,15 @@ Each input edge is its own transient, started from its own operating point. We f
 |---|---|
 | input | a straight ramp, its 20 to 80 % time equal to the table's slew (full ramp slew/0.6) |
 | delay and slew thresholds | read from the kit library's header (50 %, 20 % and 80 %) |
-| time step | at most 20 ps and a twentieth of the ramp; where the output edge holds fewer than 20 samples, run once more with a twentieth of that edge |
-| window | from the nearest point already run; doubled at most three times until the output is within 1 % of its rail and the energy window fits, then the point fails |
+| time step | at most 20 ps and a twenty-fifth of the output edge expected from the points already run (a twentieth of the ramp for a cell's first point); where the output edge holds fewer than 20 samples, run once more with a twentieth of that edge |
+| window | per output edge, 1.3 times the delay plus five output slews expected from the points already run; doubled at most three times until the output is within 1 % of its rail and the energy window fits, then the point fails |
 | energy | supply energy from the start of the ramp to the output's 50 % crossing plus four of its 20 to 80 % times, less the settled supply current of the state before and after that crossing, less C*V^2 on a rising output |
 | input capacitance | charge from the input source over the same span, less its settled current, over VDD; the figure at the kit's middle slew and least load, the range over the grid |
 | leakage | supply current at the operating point of each input vector, times VDD |
 
 The energy window ends a fixed number of output edge times after the crossing, and not at the end of the run. On nor3_2's falling output the supply keeps feeding the stack nodes for nanoseconds (we take it to be their junctions to the well), and an energy taken to the end of the run, less the current there, moved from -0.23 fJ to +0.10 fJ as the run grew from 0.3 to 2.4 ns.
+
+Only the output edge needs a fine step. The input ramp's corners are breakpoints of its source, so its threshold crossing is exact at any step, and ngspice's own error control follows the circuit between samples. The cap of a twentieth of the input ramp, which we used first, held over the whole window, so inv_8 at 18.6 ps slew and 2.4 pF ran 21 ns at 1.55 ps. The expected edge comes, in this order, from a line through the state's points at the same slew (between the loads on either side, or from the two nearest on one side), the same along the slew axis, another state at the same point, and the nearest point already run. A step of a twenty-fifth leaves room for the estimate to be 20 % long before the rerun rule fires, and it fired on 33 of the 8732 input edges at slow. The window is taken per output edge, because a fast falling output of nor3_2 at 0.6 pF otherwise waited 65 ns for the slow rising one.
 
 A falling output can have a negative internal energy at small loads. The rising input pushes charge through the PMOS gate capacitance back into VDD, and the falling input draws it again on the other edge, so the sum of both edges is what power analysis sees.
 
