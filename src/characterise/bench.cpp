@@ -56,14 +56,23 @@ std::string cell_deck(const std::filesystem::path& deck_template, const Cell& ce
   return fill_template(read_file(deck_template), all_fields);
 }
 
+std::string held_values(double volts) { return fmt::format("{:.6e} {:.6e} 0 1e-12 1e-12 1 2", volts, volts); }
+
+std::string pulse_values(double low, double high, double delay, double rise, double fall, double width, double period) {
+  return fmt::format("{:.6e} {:.6e} {:.6e} {:.6e} {:.6e} {:.6e} {:.6e}", low, high, delay, rise, fall, width, period);
+}
+
 std::string hold_command(const std::string& pin, double volts) {
-  return fmt::format("alter @{}[pulse] = [ {:.6e} {:.6e} 0 1e-12 1e-12 1 2 ]", source_name(pin), volts, volts);
+  return fmt::format("alter @{}[pulse] = [ {} ]", source_name(pin), held_values(volts));
 }
 
 std::string pulse_command(const std::string& pin, double low, double high, double delay, double rise,
                           double fall, double width, double period) {
-  return fmt::format("alter @{}[pulse] = [ {:.6e} {:.6e} {:.6e} {:.6e} {:.6e} {:.6e} {:.6e} ]", source_name(pin),
-                     low, high, delay, rise, fall, width, period);
+  return pulse_command(pin, pulse_values(low, high, delay, rise, fall, width, period));
+}
+
+std::string pulse_command(const std::string& pin, const std::string& values) {
+  return fmt::format("alter @{}[pulse] = [ {} ]", source_name(pin), values);
 }
 
 }  // namespace snaq::characterise

@@ -21,8 +21,13 @@ std::string source_name(const std::string& pin);
 std::string net_name(const std::string& pin);
 std::string branch(const std::string& source);
 
+// Pulse values of a held and of a switching input, as a PULSE source line and `alter` take them
+std::string held_values(double volts);
+std::string pulse_values(double low, double high, double delay, double rise, double fall, double width, double period);
+
 std::string hold_command(const std::string& pin, double volts);
 std::string pulse_command(const std::string& pin, double low, double high, double delay, double rise,
                           double fall, double width, double period);
+std::string pulse_command(const std::string& pin, const std::string& values);
 
 }  // namespace snaq::characterise
