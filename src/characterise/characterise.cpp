@@ -224,6 +224,14 @@ Point Bench::arc_at_step(const SideState& state, double slew, double load, const
   return point;
 }
 
+Bench::EdgeRun Bench::edge_at_step(const SideState& state, bool input_rising, double slew, double load,
+                                    double window, double step) {
+  for (auto& [pin, level] : state.others) session_.command(hold_command(pin, level ? corner_.vdd : 0));
+  session_.command(fmt::format("alter cload {:.6e}", load));
+  auto edge = input_edge(state, input_rising, slew, load, window, step, true);
+  return {edge.pulse, edge.stop, edge.delay};
+}
+
 Bench::InputEdge Bench::input_edge(const SideState& state, bool input_rising, double slew, double load, double window,
                                    double step, bool fixed) {
   double vdd = corner_.vdd;
@@ -242,7 +250,8 @@ Bench::InputEdge Bench::input_edge(const SideState& state, bool input_rising, do
   while (true) {
     double stop = stop_time(start_time, ramp, window);
     double from = input_rising ? 0 : vdd;
-    session_.command(pulse_command(state.pin, from, vdd - from, start_time, ramp, ramp, 2 * stop, 4 * stop));
+    auto pulse = pulse_values(from, vdd - from, start_time, ramp, ramp, 2 * stop, 4 * stop);
+    session_.command(pulse_command(state.pin, pulse));
     auto started = std::chrono::steady_clock::now();
     session_.command(fmt::format("tran {:.6e} {:.6e} 0 {:.6e}", time_step, stop, time_step));
     cost_.analysis_seconds += std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
@@ -310,6 +319,8 @@ Bench::InputEdge Bench::input_edge(const SideState& state, bool input_rising, do
     edge.slew = measured.slew;
     edge.energy = vdd * supply_charge - (output_rising ? load * vdd * vdd : 0);
     edge.input_capacitance = (input_rising ? gate_charge : -gate_charge) / vdd;
+    edge.pulse = pulse;
+    edge.stop = stop_time(start_time, ramp, window);
     return edge;
   }
 }

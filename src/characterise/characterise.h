@@ -70,6 +70,16 @@ class Bench {
   Point arc_at_step(const SideState& state, double slew, double load, const std::array<double, 2>& windows,
                     double step);
 
+  // One input edge at a fixed step with no second run, and the pin's pulse values and
+  // stop time it ran with. A window too short for the output still doubles.
+  struct EdgeRun {
+    std::string pulse;
+    double stop = 0;
+    double delay = 0;
+  };
+  EdgeRun edge_at_step(const SideState& state, bool input_rising, double slew, double load, double window,
+                       double step);
+
   double leakage(const std::map<std::string, bool>& inputs);
 
   // Counts of edges, second runs, window doublings and tran seconds so far
@@ -78,6 +88,8 @@ class Bench {
  private:
   struct InputEdge {
     double delay = 0, slew = 0, energy = 0, input_capacitance = 0;
+    std::string pulse;
+    double stop = 0;
   };
 
   InputEdge input_edge(const SideState& state, bool input_rising, double slew, double load, double window,
