@@ -225,20 +225,19 @@ CornerState corner_state(const Project& project, const Options& options) {
   return {corner, profile, corner_state(corner.name, profile)};
 }
 
-int characterise_verb(const Project& project, const Options& options) {
-  auto target = corner_state(project, options);
+// Characterises the chosen cells at one corner state into `folder`/tables/<state>, one
+// pool job each, and reads the results back in the order of the cells
+std::vector<characterise::CellResult> characterise_state(const Project& project, const Options& options,
+                                                         const CornerState& target, const liberty::Group& kit,
+                                                         const liberty::Header& header, const fs::path& folder) {
   auto& corner = target.corner;
-  auto& profile = target.profile;
   auto& state = target.name;
   auto cells = project.cells(options);
-
-  auto kit = liberty::read_library(corner.kit_liberty());
-  auto header = liberty::read_header(kit);
-  auto tables = project.build / "tables" / state;
+  auto tables = folder / "tables" / state;
 
   std::vector<std::string> jobs;
   for (auto* cell : cells) jobs.push_back(fmt::format("{} at {}", cell->name, state));
-  auto outcomes = spice::run_pool(jobs, options.jobs, project.build / "runs", [&](size_t job, spice::Session& session) {
+  auto outcomes = spice::run_pool(jobs, options.jobs, folder / "runs", [&](size_t job, spice::Session& session) {
     auto& cell = *cells[job];
     auto index = liberty::cell_index(kit, cell.name);
     std::vector<double> slews, loads;
@@ -253,11 +252,28 @@ int characterise_verb(const Project& project, const Options& options) {
   });
   check_outcomes(jobs, outcomes);
 
+  std::vector<characterise::CellResult> results;
+  for (auto* cell : cells)
+    results.push_back(
+        characterise::cell_result_from_json(nlohmann::json::parse(read_file(tables / (cell->name + ".json"))), *cell));
+  return results;
+}
+
+int characterise_verb(const Project& project, const Options& options) {
+  auto target = corner_state(project, options);
+  auto& corner = target.corner;
+  auto& profile = target.profile;
+  auto& state = target.name;
+  auto cells = project.cells(options);
+
+  auto kit = liberty::read_library(corner.kit_liberty());
+  auto header = liberty::read_header(kit);
+  auto results = characterise_state(project, options, target, kit, header, project.build);
+
   std::vector<liberty::LibraryCell> entries;
-  for (auto* cell : cells) {
-    auto json = nlohmann::json::parse(read_file(tables / (cell->name + ".json")));
-    liberty::LibraryCell entry{cell, characterise::cell_result_from_json(json, *cell),
-                               liberty::lef_area(liberty::kit_lef(), cell->name)};
+  for (size_t place = 0; place < cells.size(); ++place) {
+    auto* cell = cells[place];
+    liberty::LibraryCell entry{cell, std::move(results[place]), liberty::lef_area(liberty::kit_lef(), cell->name)};
     auto& grid = entry.result.grid;
     auto& cost = entry.result.cost;
     fmt::print("{} at {}: index {} by {}, {} side states, {} edges of which {} run again at a finer step, {} windows "
