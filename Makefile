@@ -6,7 +6,7 @@ SNAQ = $(BUILD)/snaq
 export OMP_NUM_THREADS = 1
 export TMPDIR = /tmp
 
-.PHONY: all unit run check clean
+.PHONY: all unit run check bench clean
 
 all: $(BUILD)/Makefile
 	cmake --build $(BUILD) -j $(JOBS)
@@ -28,6 +28,11 @@ check: unit run
 	$(SNAQ) check --corner slow --jobs $(JOBS)
 	$(SNAQ) check --corner slow --profile $(PROFILE) --jobs $(JOBS)
 	signoff run signoff/ci.toml
+
+# Cost of a fresh characterisation at slow, and of one ngspice process per point, into reports/bench.md
+bench: all
+	$(SNAQ) age --corner slow --jobs $(JOBS)
+	$(SNAQ) bench --corner slow --jobs $(JOBS)
 
 clean:
 	rm -rf build
