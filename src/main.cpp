@@ -3,6 +3,7 @@
 #include <algorithm>
 #include <chrono>
 #include <cstdio>
+#include <cstdlib>
 #include <filesystem>
 #include <map>
 #include <optional>
@@ -21,6 +22,7 @@
 #include "liberty/kit.h"
 #include "liberty/writer.h"
 #include "netlist/netlist.h"
+#include "report/bench.h"
 #include "spice/pool.h"
 #include "text.h"
 
@@ -33,7 +35,8 @@ const char* usage =
     "usage: snaq stress        --corner NAME --profile FILE [--cells A,B] [--jobs N]\n"
     "       snaq age           --corner NAME [--profile FILE] [--cells A,B] [--jobs N]\n"
     "       snaq characterise  --corner NAME [--profile FILE] [--cells A,B] [--jobs N]\n"
-    "       snaq check         --corner NAME [--profile FILE] [--cells A,B] [--jobs N]\n";
+    "       snaq check         --corner NAME [--profile FILE] [--cells A,B] [--jobs N]\n"
+    "       snaq bench         --corner NAME [--profile FILE] [--cells A,B] [--jobs N]\n";
 
 struct Options {
   std::string verb;
@@ -235,20 +238,19 @@ CornerState corner_state(const Project& project, const Options& options) {
   return {corner, profile, corner_state(corner.name, profile)};
 }
 
-int characterise_verb(const Project& project, const Options& options) {
-  auto target = corner_state(project, options);
+// Characterises the chosen cells at one corner state into `folder`/tables/<state>, one
+// pool job each, and reads the results back in the order of the cells
+std::vector<characterise::CellResult> characterise_state(const Project& project, const Options& options,
+                                                         const CornerState& target, const liberty::Group& kit,
+                                                         const liberty::Header& header, const fs::path& folder) {
   auto& corner = target.corner;
-  auto& profile = target.profile;
   auto& state = target.name;
   auto cells = project.cells(options);
-
-  auto kit = liberty::read_library(corner.kit_liberty());
-  auto header = liberty::read_header(kit);
-  auto tables = project.build / "tables" / state;
+  auto tables = folder / "tables" / state;
 
   std::vector<std::string> jobs;
   for (auto* cell : cells) jobs.push_back(fmt::format("{} at {}", cell->name, state));
-  auto outcomes = spice::run_pool(jobs, options.jobs, project.build / "runs", [&](size_t job, spice::Session& session) {
+  auto outcomes = spice::run_pool(jobs, options.jobs, folder / "runs", [&](size_t job, spice::Session& session) {
     auto& cell = *cells[job];
     auto index = liberty::cell_index(kit, cell.name);
     std::vector<double> slews, loads;
@@ -263,11 +265,28 @@ int characterise_verb(const Project& project, const Options& options) {
   });
   check_outcomes(jobs, outcomes);
 
+  std::vector<characterise::CellResult> results;
+  for (auto* cell : cells)
+    results.push_back(
+        characterise::cell_result_from_json(nlohmann::json::parse(read_file(tables / (cell->name + ".json"))), *cell));
+  return results;
+}
+
+int characterise_verb(const Project& project, const Options& options) {
+  auto target = corner_state(project, options);
+  auto& corner = target.corner;
+  auto& profile = target.profile;
+  auto& state = target.name;
+  auto cells = project.cells(options);
+
+  auto kit = liberty::read_library(corner.kit_liberty());
+  auto header = liberty::read_header(kit);
+  auto results = characterise_state(project, options, target, kit, header, project.build);
+
   std::vector<liberty::LibraryCell> entries;
-  for (auto* cell : cells) {
-    auto json = nlohmann::json::parse(read_file(tables / (cell->name + ".json")));
-    liberty::LibraryCell entry{cell, characterise::cell_result_from_json(json, *cell),
-                               liberty::lef_area(liberty::kit_lef(), cell->name)};
+  for (size_t place = 0; place < cells.size(); ++place) {
+    auto* cell = cells[place];
+    liberty::LibraryCell entry{cell, std::move(results[place]), liberty::lef_area(liberty::kit_lef(), cell->name)};
     auto& grid = entry.result.grid;
     auto& cost = entry.result.cost;
     fmt::print("{} at {}: index {} by {}, {} side states, {} edges of which {} run again at a finer step, {} windows "
@@ -347,6 +366,46 @@ int check_verb(const Project& project, const Options& options) {
   return 0;
 }
 
+// Cost of characterising one corner state into build/bench, then the fixed sample run
+// in one session and as one ngspice -b process per point, into reports/bench.md
+int bench_verb(const Project& project, const Options& options) {
+  auto target = corner_state(project, options);
+  auto& corner = target.corner;
+  auto cells = project.cells(options);
+  auto kit = liberty::read_library(corner.kit_liberty());
+  auto header = liberty::read_header(kit);
+  auto folder = project.build / "bench";
+
+  auto started = std::chrono::steady_clock::now();
+  auto results = characterise_state(project, options, target, kit, header, folder);
+  double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
+
+  std::vector<report::CostRow> rows;
+  for (auto& result : results) rows.push_back({result.cell, result.cost});
+  int workers = std::min<int>(options.jobs, static_cast<int>(cells.size()));
+  auto total = report::total_cost(rows, wall, workers);
+
+  auto sample = report::run_sample({project.all_cells, corner, kit, header, project.build / "netlists" / target.name,
+                                    project.decks, folder / "sample"},
+                                   results);
+
+  auto command = fmt::format("snaq bench --corner {}", corner.name);
+  if (options.profile) command += " --profile " + options.profile->string();
+  for (size_t place = 0; place < options.cells.size(); ++place)
+    command += (place ? "," : " --cells ") + options.cells[place];
+  command += fmt::format(" --jobs {}", options.jobs);
+  auto first_line = fmt::format("Generated by {}{}, on a machine with {} cores", command,
+                                std::getenv("MAKELEVEL") ? " in make bench" : "", spice::default_workers());
+  auto text = report::bench_report(first_line, target.name, rows, total, sample);
+  fmt::print("{}", text);
+
+  report::check_agreement(sample.runs, report::agreement_percent);
+  auto path = project.root / "reports" / "bench.md";
+  write_file_atomic(path, text);
+  fmt::print("wrote {}\n", fs::relative(path, project.root).string());
+  return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -357,6 +416,7 @@ int main(int argc, char** argv) {
     if (options.verb == "age") return age_verb(project, options);
     if (options.verb == "characterise") return characterise_verb(project, options);
     if (options.verb == "check") return check_verb(project, options);
+    if (options.verb == "bench") return bench_verb(project, options);
     throw Error(fmt::format("unknown verb {}\n{}", options.verb, usage));
   } catch (const std::exception& error) {
     std::fprintf(stderr, "snaq: %s\n", error.what());
