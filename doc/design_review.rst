@@ -111,3 +111,43 @@ Our own checks and runs found three more faults in the plan while the first slic
      - high
      - Each worker sets num_threads to 1 when its session starts.
      - CI time on two cores.
+
+Second round
+------------
+
+The changed parts of the plan (relaxation reading, temperature law, finer jobs, derates as the increase, timed paths, findings, the accuracy-row guard and the CI budget) went to one more reviewer with the statement of work and the whole plan. It ran plain ngspice decks, read the kit's slow library and queried OpenSTA, and reported five faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 40 8 27 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - The plan refined the grid once. inv_8's rise at 2.507 ns misses its new midpoint at 47.55 fF by 13.7 % (293.0 against 339.3 ps) after 94.1 fF joins the index, and a derate played back there is 15 % low. The code already repeated the rounds, so only the plan was wrong.
+     - high (plan)
+     - Probe and split rounds repeat until every probe holds 2 % or 1 ps, or an axis reaches 13 points and the pin leaves the library.
+     - ``WrittenInv8.RiseDelayAtTheTwiceRefinedPoint``: the committed fresh library against a direct run at that point, within 5 % or 2 ps; the ``Refine`` tests.
+   * - 11
+     - OpenSTA keeps a cell's default arc beside the ``when`` arcs that case analysis leaves on, so a stage is timed as the slower of its state and the slowest state (xor2_1 with B tied high fell in 186 ps, where the state's own table gives 131 ps).
+     - high
+     - The path script sets ``sta_cond_default_arcs_enabled 0`` and reports the arc used at each stage.
+     - Not built yet: the timed paths stand on ``signoff/pending``.
+   * - 12
+     - With the parity taken over the sum, the longest adder paths are false, because a carry that ripples through four bits leaves the sum's parity unchanged, so the transistor-level run finds no final crossing.
+     - high
+     - The parity is taken over the eight operand bits, and each timed path comes with a vector that holds every side input constant.
+     - Not built yet: the timed paths stand on ``signoff/pending``.
+   * - 13
+     - The budget was not recomputed from the measured figures: about 1940 s of CPU per corner state for the nine cells, and 53 to 62 minutes of CI on two cores.
+     - medium
+     - The CPU per corner state comes down first, measured by a benchmark, and finer jobs wait.
+     - ``make bench`` (``reports/bench.md``) and the CI time on two cores, below.
+   * - 14
+     - A guard that fails CI on accuracy rows in ``signoff/pending`` would fail at once on ``own:derate_playback``, which was to come two steps later, and on the rows that the grid's drop rule writes for a pin left out.
+     - medium
+     - The guard works by key, so rows that name a part as absent are allowed, and the derate increase and its playback come forward, before the guard.
+     - The playback is built and gates CI, and ``snaq check`` refuses a ``check:`` row that would excuse it. The guard on the rest of the list is not built yet.
