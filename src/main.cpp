@@ -2,6 +2,7 @@
 #include <filesystem>
 #include <map>
 #include <optional>
+#include <set>
 #include <string>
 #include <vector>
 
@@ -17,6 +18,7 @@
 #include "liberty/kit.h"
 #include "liberty/writer.h"
 #include "netlist/netlist.h"
+#include "report/derate.h"
 #include "spice/pool.h"
 #include "text.h"
 
@@ -29,7 +31,8 @@ const char* usage =
     "usage: snaq stress        --corner NAME --profile FILE [--cells A,B] [--jobs N]\n"
     "       snaq age           --corner NAME [--profile FILE] [--cells A,B] [--jobs N]\n"
     "       snaq characterise  --corner NAME [--profile FILE] [--cells A,B] [--jobs N]\n"
-    "       snaq check         --corner NAME [--profile FILE] [--cells A,B] [--jobs N]\n";
+    "       snaq check         --corner NAME [--profile FILE] [--cells A,B] [--jobs N]\n"
+    "       snaq derate        --corner NAME --profile FILE [--cells A,B]\n";
 
 struct Options {
   std::string verb;
@@ -302,6 +305,39 @@ int check_verb(const Project& project, const Options& options) {
   return 0;
 }
 
+// Fresh and aged results of one cell, with the pins either leaves out named on stderr
+struct ResultPair {
+  characterise::CellResult fresh, aged;
+  std::set<std::string> left_out;
+};
+
+ResultPair read_results(const Project& project, const CornerState& target, const characterise::Cell& cell) {
+  auto tables = project.build / "tables";
+  ResultPair pair{report::read_result(tables / target.corner.name / (cell.name + ".json"), cell),
+                  report::read_result(tables / target.name / (cell.name + ".json"), cell), {}};
+  pair.left_out = report::left_out_pins(cell, pair.fresh, pair.aged);
+  for (auto& pin : pair.left_out)
+    std::fprintf(stderr, "%s pin %s is left out: its tables missed in refinement\n", cell.name.c_str(), pin.c_str());
+  return pair;
+}
+
+int derate_verb(const Project& project, const Options& options) {
+  if (!options.profile) throw Error("snaq derate needs --profile");
+  auto target = corner_state(project, options);
+  auto kit = liberty::read_library(target.corner.kit_liberty());
+  report::Derate derate{liberty::read_header(kit).units, {}};
+  for (auto* cell : project.cells(options)) {
+    auto results = read_results(project, target, *cell);
+    auto rows = report::derate_rows(*cell, results.fresh, results.aged, liberty::cell_index(kit, cell->name),
+                                    derate.units, results.left_out);
+    derate.rows.insert(derate.rows.end(), rows.begin(), rows.end());
+  }
+  auto path = project.build / "derate" / (target.name + ".csv");
+  write_file_atomic(path, report::derate_csv(derate));
+  fmt::print("wrote {}, {} rows\n", fs::relative(path, project.root).string(), derate.rows.size());
+  return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -312,6 +348,7 @@ int main(int argc, char** argv) {
     if (options.verb == "age") return age_verb(project, options);
     if (options.verb == "characterise") return characterise_verb(project, options);
     if (options.verb == "check") return check_verb(project, options);
+    if (options.verb == "derate") return derate_verb(project, options);
     throw Error(fmt::format("unknown verb {}\n{}", options.verb, usage));
   } catch (const std::exception& error) {
     std::fprintf(stderr, "snaq: %s\n", error.what());

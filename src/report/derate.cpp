@@ -1,0 +1,206 @@
+#include "report/derate.h"
+
+#include <algorithm>
+#include <cmath>
+#include <map>
+
+#include <fmt/format.h>
+
+#include "characterise/grid.h"
+#include "text.h"
+
+namespace snaq::report {
+
+namespace {
+
+constexpr double point_tolerance = 1e-9;
+
+bool same(double a, double b) { return std::abs(a - b) <= point_tolerance * std::max(std::abs(a), std::abs(b)); }
+
+std::string point_text(double slew, double load) {
+  return fmt::format("{:.4g} ns, {:.4g} pF", slew * 1e9, load * 1e12);
+}
+
+const characterise::Point* find_point(const std::map<characterise::PointKey, characterise::Point>& points,
+                                      double slew, double load) {
+  for (auto& [key, point] : points)
+    if (same(key.first, slew) && same(key.second, load)) return &point;
+  return nullptr;
+}
+
+double number_field(const std::string& text, const std::string& where) {
+  try {
+    size_t used = 0;
+    double value = std::stod(text, &used);
+    if (used == text.size() && std::isfinite(value)) return value;
+  } catch (const std::exception&) {
+  }
+  throw Error(fmt::format("{}: '{}' is not a number", where, text));
+}
+
+std::string header_line(const liberty::Units& units) {
+  return fmt::format("cell,pin,when,table,input_slew_{0},load_{1},fresh_{0},aged_{0},increase_{0}",
+                     unit_name(units.time, "s"), unit_name(units.capacitance, "f"));
+}
+
+}  // namespace
+
+std::string Arc::table() const { return characterise::table_name(characterise::Quantity::delay, edge); }
+
+bool Arc::input_rising(const characterise::SideState& state) const {
+  return (edge == characterise::rise) == state.positive;
+}
+
+std::string Arc::name(const std::string& cell) const { return fmt::format("{}/{}/{}/{}", cell, pin, when, table()); }
+
+std::vector<Arc> library_arcs(const characterise::Cell& cell, const std::set<std::string>& left_out) {
+  std::vector<Arc> arcs;
+  for (auto& pin : cell.inputs) {
+    if (left_out.count(pin)) continue;
+    auto states = characterise::side_states(cell, pin);
+    for (auto edge : {characterise::rise, characterise::fall}) {
+      arcs.push_back({pin, "default", edge, states});
+      if (states.size() > 1)
+        for (auto& state : states) arcs.push_back({pin, state.when(), edge, {state}});
+    }
+  }
+  return arcs;
+}
+
+Arc library_arc(const characterise::Cell& cell, const std::string& pin, const std::string& when,
+                const std::string& table) {
+  if (std::find(cell.inputs.begin(), cell.inputs.end(), pin) == cell.inputs.end())
+    throw Error(fmt::format("{} has no input pin {}", cell.name, pin));
+  for (auto& arc : library_arcs(cell))
+    if (arc.pin == pin && arc.when == when && arc.table() == table) return arc;
+  throw Error(fmt::format("{} has no library arc {}/{}/{}", cell.name, pin, when, table));
+}
+
+characterise::CellResult read_result(const std::filesystem::path& path, const characterise::Cell& cell) {
+  try {
+    return characterise::cell_result_from_json(nlohmann::json::parse(read_file(path)), cell);
+  } catch (const std::exception& error) {
+    throw Error(fmt::format("table file {} does not read: {}", path.string(), error.what()));
+  }
+}
+
+std::set<std::string> left_out_pins(const characterise::Cell& cell, const characterise::CellResult& fresh,
+                                    const characterise::CellResult& aged) {
+  std::set<std::string> pins;
+  for (auto* result : {&fresh, &aged})
+    for (auto& pin : result->excluded_pins())
+      if (std::find(cell.inputs.begin(), cell.inputs.end(), pin) != cell.inputs.end()) pins.insert(pin);
+  return pins;
+}
+
+double arc_delay(const characterise::CellResult& result, const Arc& arc, double slew, double load,
+                 const std::string& source) {
+  std::vector<const characterise::Point*> points;
+  for (auto& state : arc.states) {
+    auto found = std::find_if(result.states.begin(), result.states.end(),
+                              [&](const characterise::SideState& other) { return other.key() == state.key(); });
+    if (found == result.states.end())
+      throw Error(fmt::format("{}: side state {} is missing in {}", arc.name(result.cell), state.key(), source));
+    size_t index = static_cast<size_t>(found - result.states.begin());
+    if (index >= result.grid.points.size())
+      throw Error(fmt::format("{}: side state {} has no points in {}", arc.name(result.cell), state.key(), source));
+    auto* point = find_point(result.grid.points[index], slew, load);
+    if (!point)
+      throw Error(fmt::format("{}: no point at {} for {} in {}", arc.name(result.cell), point_text(slew, load),
+                              state.key(), source));
+    points.push_back(point);
+  }
+  if (points.empty()) throw Error(fmt::format("{}: the arc has no side state", arc.name(result.cell)));
+  return points[characterise::slowest(points, arc.edge)]->delay[arc.edge];
+}
+
+std::string unit_name(double scale, const std::string& base) {
+  static const std::vector<std::pair<double, std::string>> prefixes = {
+      {1, ""}, {1e-3, "m"}, {1e-6, "u"}, {1e-9, "n"}, {1e-12, "p"}, {1e-15, "f"}};
+  for (auto& [value, prefix] : prefixes)
+    if (same(scale, value)) return prefix + base;
+  throw Error(fmt::format("a library unit of {:g} {} has no plain name", scale, base));
+}
+
+std::vector<DerateRow> derate_rows(const characterise::Cell& cell, const characterise::CellResult& fresh,
+                                   const characterise::CellResult& aged, const liberty::Index& index,
+                                   const liberty::Units& units, const std::set<std::string>& left_out) {
+  auto fresh_source = fmt::format("the fresh tables of {}", fresh.corner_state);
+  auto aged_source = fmt::format("the aged tables of {}", aged.corner_state);
+  std::vector<DerateRow> rows;
+  for (auto& arc : library_arcs(cell, left_out))
+    for (double slew : index.slew)
+      for (double load : index.load) {
+        double fresh_delay = arc_delay(fresh, arc, slew * units.time, load * units.capacitance, fresh_source);
+        double aged_delay = arc_delay(aged, arc, slew * units.time, load * units.capacitance, aged_source);
+        rows.push_back({cell.name, arc.pin, arc.when, arc.table(), slew, load, fresh_delay / units.time,
+                        aged_delay / units.time, (aged_delay - fresh_delay) / units.time});
+      }
+  return rows;
+}
+
+std::string derate_csv(const Derate& derate) {
+  std::string text = header_line(derate.units) + "\n";
+  for (auto& row : derate.rows)
+    text += fmt::format("{},{},{},{},{:.9g},{:.9g},{:.9g},{:.9g},{:.9g}\n", row.cell, row.pin, row.when, row.table,
+                        row.slew, row.load, row.fresh, row.aged, row.increase);
+  return text;
+}
+
+Derate parse_derate(const std::string& text, const liberty::Units& units, const std::string& source) {
+  Derate derate{units, {}};
+  auto lines = split(text, '\n');
+  if (lines.empty() || trim(lines[0]) != header_line(units))
+    throw Error(fmt::format("{}: first line is not '{}'", source, header_line(units)));
+  for (size_t line = 1; line < lines.size(); ++line) {
+    if (trim(lines[line]).empty()) continue;
+    auto where = fmt::format("{} line {}", source, line + 1);
+    auto fields = split(trim(lines[line]), ',');
+    if (fields.size() != 9) throw Error(fmt::format("{}: {} fields, not 9", where, fields.size()));
+    DerateRow row{fields[0], fields[1], fields[2], fields[3]};
+    if (row.table != "cell_rise" && row.table != "cell_fall")
+      throw Error(fmt::format("{}: table '{}' is neither cell_rise nor cell_fall", where, row.table));
+    row.slew = number_field(fields[4], where);
+    row.load = number_field(fields[5], where);
+    row.fresh = number_field(fields[6], where);
+    row.aged = number_field(fields[7], where);
+    row.increase = number_field(fields[8], where);
+    derate.rows.push_back(row);
+  }
+  if (derate.rows.empty()) throw Error(fmt::format("{}: no rows", source));
+  return derate;
+}
+
+characterise::Table increase_table(const Derate& derate, const std::string& cell, const std::string& pin,
+                                   const std::string& when, const std::string& table) {
+  auto name = fmt::format("{}/{}/{}/{}", cell, pin, when, table);
+  std::map<std::pair<double, double>, double> values;
+  characterise::Table result;
+  for (auto& row : derate.rows) {
+    if (row.cell != cell || row.pin != pin || row.when != when || row.table != table) continue;
+    if (!values.emplace(std::pair{row.slew, row.load}, row.increase).second)
+      throw Error(fmt::format("derate file: {} has two rows at {:g}, {:g}", name, row.slew, row.load));
+    result.index1.push_back(row.slew);
+    result.index2.push_back(row.load);
+  }
+  if (values.empty()) throw Error(fmt::format("derate file has no arc {}", name));
+
+  for (auto* axis : {&result.index1, &result.index2}) {
+    std::sort(axis->begin(), axis->end());
+    axis->erase(std::unique(axis->begin(), axis->end()), axis->end());
+  }
+  for (double slew : result.index1) {
+    std::vector<double> row;
+    for (double load : result.index2) {
+      auto found = values.find({slew, load});
+      if (found == values.end())
+        throw Error(fmt::format("derate file: {} has no row at {:g}, {:g}", name, slew, load));
+      row.push_back(found->second);
+    }
+    result.values.push_back(row);
+  }
+  result.check();
+  return result;
+}
+
+}  // namespace snaq::report

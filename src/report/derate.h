@@ -1,0 +1,72 @@
+#pragma once
+
+#include <filesystem>
+#include <set>
+#include <string>
+#include <vector>
+
+#include "characterise/characterise.h"
+#include "characterise/table.h"
+#include "liberty/kit.h"
+
+namespace snaq::report {
+
+// One timing group of the written library, with one of its delay tables. A pin with
+// one side state has a single group without a condition; a pin with several has a
+// default group, which takes the slowest state at each point, and one group per state.
+struct Arc {
+  std::string pin;
+  std::string when;  // "default" for the group without a condition
+  characterise::Transition edge = characterise::rise;
+  std::vector<characterise::SideState> states;
+
+  std::string table() const;  // cell_rise or cell_fall
+  bool input_rising(const characterise::SideState& state) const;
+  std::string name(const std::string& cell) const;  // cell/pin/when/table
+};
+
+std::vector<Arc> library_arcs(const characterise::Cell& cell, const std::set<std::string>& left_out = {});
+
+// The arc with these names; one the library would not hold fails
+Arc library_arc(const characterise::Cell& cell, const std::string& pin, const std::string& when,
+                const std::string& table);
+
+// A result file from build/tables; anything unreadable fails and names the file
+characterise::CellResult read_result(const std::filesystem::path& path, const characterise::Cell& cell);
+
+// Pins that either result leaves out of the library
+std::set<std::string> left_out_pins(const characterise::Cell& cell, const characterise::CellResult& fresh,
+                                    const characterise::CellResult& aged);
+
+// Delay of an arc at one point of a result, in seconds. The point is matched with a
+// relative tolerance of 1e-9, and a missing state or point fails.
+double arc_delay(const characterise::CellResult& result, const Arc& arc, double slew, double load,
+                 const std::string& source);
+
+// Name of a library unit, such as "ns" for 1e-9 s
+std::string unit_name(double scale, const std::string& base);
+
+struct DerateRow {
+  std::string cell, pin, when, table;
+  double slew = 0, load = 0;                  // library units
+  double fresh = 0, aged = 0, increase = 0;   // library units
+};
+
+struct Derate {
+  liberty::Units units;
+  std::vector<DerateRow> rows;
+};
+
+// Every library arc of the cell at every point of the kit index (library units)
+std::vector<DerateRow> derate_rows(const characterise::Cell& cell, const characterise::CellResult& fresh,
+                                   const characterise::CellResult& aged, const liberty::Index& index,
+                                   const liberty::Units& units, const std::set<std::string>& left_out);
+
+std::string derate_csv(const Derate& derate);
+Derate parse_derate(const std::string& text, const liberty::Units& units, const std::string& source);
+
+// The increase of one arc on its kit index, library units
+characterise::Table increase_table(const Derate& derate, const std::string& cell, const std::string& pin,
+                                   const std::string& when, const std::string& table);
+
+}  // namespace snaq::report
