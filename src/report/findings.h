@@ -1,0 +1,111 @@
+#pragma once
+
+#include <filesystem>
+#include <map>
+#include <set>
+#include <string>
+#include <utility>
+#include <vector>
+
+#include "characterise/characterise.h"
+#include "liberty/kit.h"
+#include "netlist/netlist.h"
+#include "report/derate.h"
+
+namespace snaq::report {
+
+// One static CMOS stage on the way from a pin to the output: the stage output net
+// with its edge, and the devices gated by the stage's input net that turn on.
+struct PathStep {
+  std::string net;
+  bool rising = false;
+  std::vector<std::string> devices;
+};
+
+using Path = std::vector<PathStep>;
+
+// Every path of stages from `pin` to `output` whose last stage gives the output edge.
+// A stage output is a net where PMOS and NMOS meet, and every stage inverts.
+std::vector<Path> switching_paths(const netlist::Subckt& subckt, const std::string& pin, bool input_rising,
+                                  const std::string& output, bool output_rising);
+
+// A row of build/bti/<profile>.csv
+struct Shift {
+  std::string type;
+  int stack_position = 0;
+  double gamma = 0;
+  double millivolts = 0;
+};
+
+// Shifts by cell and device
+std::map<std::string, std::map<std::string, Shift>> parse_shifts(const std::string& text, const std::string& source);
+
+struct Degradation {
+  double slew = 0, load = 0;   // library units
+  double fresh = 0, aged = 0;  // seconds
+
+  double picoseconds() const { return (aged - fresh) * 1e12; }
+  double percent() const { return 100 * (aged - fresh) / fresh; }
+};
+
+// Largest and smallest degradation in percent, by position; the first wins a tie
+std::pair<size_t, size_t> extremes(const std::vector<Degradation>& points);
+
+bool past_margin(const Degradation& point, double margin);
+
+struct Finding {
+  std::string cell, pin, when, table;
+  std::string devices;
+  Degradation centre, largest, smallest;
+  bool centre_past = false;
+  int points = 0;
+  int points_past = 0;  // the worst of them is the largest
+};
+
+// Degradation of one arc on the kit's index. A fresh delay that is not positive fails,
+// because the percentage has no meaning there.
+Finding find_arc(const characterise::Cell& cell, const Arc& arc, const characterise::CellResult& fresh,
+                 const characterise::CellResult& aged, const liberty::Index& index, const liberty::Units& units,
+                 double margin);
+
+// Path devices of an arc with their shifts, as one line of text; paths of a default
+// arc's states that differ are all listed
+std::string path_text(const netlist::Subckt& subckt, const characterise::Cell& cell, const Arc& arc,
+                      const std::map<std::string, Shift>& shifts);
+
+std::vector<Finding> cell_findings(const characterise::Cell& cell, const characterise::CellResult& fresh,
+                                   const characterise::CellResult& aged, const liberty::Index& index,
+                                   const liberty::Units& units, const netlist::Subckt& subckt,
+                                   const std::map<std::string, Shift>& shifts, double margin,
+                                   const std::set<std::string>& left_out);
+
+// Largest degradation at the centre first
+void sort_findings(std::vector<Finding>& findings);
+
+double profile_margin(const std::filesystem::path& profile);
+
+struct Report {
+  std::string first_line;
+  std::string state;
+  double margin = 0;
+  liberty::Units units;
+  int cells = 0;
+  std::vector<Finding> findings;
+  std::vector<std::string> left_out;  // "cell pin" entries
+};
+
+std::string findings_csv(const Report& report);
+std::string findings_markdown(const Report& report);
+
+// The written centre figures of each row, as the check reads them back
+struct WrittenFinding {
+  std::string cell, pin, when, table;
+  double slew = 0, load = 0;  // library units
+  double centre_ps = 0;
+  double centre_percent = 0;
+};
+
+std::vector<WrittenFinding> parse_findings(const std::string& text, const liberty::Units& units,
+                                           const std::string& source);
+
+}  // namespace snaq::report
