@@ -1,4 +1,5 @@
 #include <cstdio>
+#include <ctime>
 #include <filesystem>
 #include <map>
 #include <optional>
@@ -14,6 +15,7 @@
 #include "bti/stress.h"
 #include "characterise/cells.h"
 #include "checks/checks.h"
+#include "checks/playback.h"
 #include "characterise/characterise.h"
 #include "liberty/kit.h"
 #include "liberty/writer.h"
@@ -250,6 +252,42 @@ int characterise_verb(const Project& project, const Options& options) {
   return 0;
 }
 
+// Derate playback of every cell and the findings check of the first findings row, for
+// an aged state
+struct ReportChecks {
+  report::Derate derate;
+  liberty::Group fresh_library;
+  report::WrittenFinding first;
+};
+
+ReportChecks read_report_checks(const Project& project, const CornerState& target, const liberty::Units& units) {
+  auto derate = project.build / "derate" / (target.name + ".csv");
+  auto findings = project.build / "findings" / (target.name + ".csv");
+  auto fresh = project.build / "lib" / target.corner.name / (library_name(target.corner, std::nullopt) + ".lib");
+  return {report::parse_derate(read_file(derate), units, derate.string()), liberty::read_library(fresh),
+          report::parse_findings(read_file(findings), units, findings.string()).front()};
+}
+
+void run_report_check(const Project& project, const CornerState& target, const ReportChecks& report_checks,
+                      const std::vector<const characterise::Cell*>& cells, const checks::Written& written,
+                      size_t index, spice::Session& session, const fs::path& folder) {
+  std::clock_t start = std::clock();
+  checks::TimedComparisons timed;
+  fs::path path;
+  if (index < cells.size()) {
+    auto& cell = *cells[index];
+    timed.comparisons = checks::playback_check(session, cell, report_checks.derate, report_checks.fresh_library, written);
+    path = folder / (cell.name + "_playback.json");
+  } else {
+    auto& cell = characterise::find_cell(project.all_cells, report_checks.first.cell);
+    auto fresh = project.build / "netlists" / target.corner.name / (cell.name + ".sp");
+    timed.comparisons = checks::findings_check(session, cell, report_checks.first, fresh, written);
+    path = folder / "findings.json";
+  }
+  timed.cpu_seconds = static_cast<double>(std::clock() - start) / CLOCKS_PER_SEC;
+  checks::write_timed(path, timed);
+}
+
 int check_verb(const Project& project, const Options& options) {
   auto target = corner_state(project, options);
   auto& corner = target.corner;
@@ -265,7 +303,16 @@ int check_verb(const Project& project, const Options& options) {
 
   std::vector<std::string> jobs;
   for (auto* cell : cells) jobs.push_back(fmt::format("checks of {} at {}", cell->name, state));
+  size_t own_jobs = jobs.size();
+  std::optional<ReportChecks> report_checks;
+  if (profile) {
+    report_checks = read_report_checks(project, target, written.header.units);
+    for (auto* cell : cells) jobs.push_back(fmt::format("derate playback of {} at {}", cell->name, state));
+    jobs.push_back(fmt::format("findings check at {}", state));
+  }
   auto outcomes = spice::run_pool(jobs, options.jobs, project.build / "runs", [&](size_t job, spice::Session& session) {
+    if (job >= own_jobs)
+      return run_report_check(project, target, *report_checks, cells, written, job - own_jobs, session, folder);
     auto& cell = *cells[job];
     std::vector<checks::Comparison> comparisons;
     auto index = liberty::cell_index(kit, cell.name);
@@ -294,6 +341,17 @@ int check_verb(const Project& project, const Options& options) {
     for (auto& entry : nlohmann::json::parse(read_file(folder / (cell->name + ".json"))))
       comparisons.push_back({entry.at("key"), entry.at("item"), entry.at("value"), entry.at("reference"),
                              entry.at("bound"), entry.at("pass")});
+  if (profile) {
+    std::vector<std::pair<std::string, fs::path>> timed_files;
+    for (auto* cell : cells)
+      timed_files.emplace_back("derate playback of " + cell->name, folder / (cell->name + "_playback.json"));
+    timed_files.emplace_back("findings check", folder / "findings.json");
+    for (auto& [name, path] : timed_files) {
+      auto timed = checks::read_timed(path);
+      comparisons.insert(comparisons.end(), timed.comparisons.begin(), timed.comparisons.end());
+      fmt::print("{} at {}: {} comparisons, {:.1f} CPU s\n", name, state, timed.comparisons.size(), timed.cpu_seconds);
+    }
+  }
 
   auto listed = checks::listed_misses(read_file(project.root / "signoff/pending"), state);
   auto verdict = checks::judge(comparisons, listed);

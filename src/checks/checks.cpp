@@ -354,6 +354,10 @@ std::vector<std::string> listed_misses(const std::string& pending, const std::st
   for (auto& line : split(pending, '\n')) {
     auto words = split_words(line);
     if (words.empty() || !starts_with(words[0], prefix)) continue;
+    if (starts_with(words[0], prefix + "playback:"))
+      throw Error(fmt::format("pending row {} excuses a derate playback point, and an accuracy check cannot stand "
+                              "on the list",
+                              words[0]));
     if (words.size() < 2) throw Error(fmt::format("pending row {} has no reason", words[0]));
     keys.push_back(words[0].substr(prefix.size()));
   }

@@ -65,7 +65,8 @@ struct Verdict {
 
 Verdict judge(const std::vector<Comparison>& comparisons, const std::vector<std::string>& listed);
 
-// Keys of the pending list's rows "check:STATE:KEY reason"
+// Keys of the pending list's rows "check:STATE:KEY reason". A playback row is refused,
+// because the derate playback is an accuracy check.
 std::vector<std::string> listed_misses(const std::string& pending, const std::string& state);
 
 }  // namespace snaq::checks
