@@ -23,6 +23,8 @@ run: all
 	$(SNAQ) age --corner slow --profile $(PROFILE) --jobs $(JOBS)
 	$(SNAQ) characterise --corner slow --jobs $(JOBS)
 	$(SNAQ) characterise --corner slow --profile $(PROFILE) --jobs $(JOBS)
+	$(SNAQ) derate --corner slow --profile $(PROFILE)
+	$(SNAQ) findings --corner slow --profile $(PROFILE)
 
 check: unit run
 	$(SNAQ) check --corner slow --jobs $(JOBS)
