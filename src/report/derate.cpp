@@ -28,16 +28,6 @@ const characterise::Point* find_point(const std::map<characterise::PointKey, cha
   return nullptr;
 }
 
-double number_field(const std::string& text, const std::string& where) {
-  try {
-    size_t used = 0;
-    double value = std::stod(text, &used);
-    if (used == text.size() && std::isfinite(value)) return value;
-  } catch (const std::exception&) {
-  }
-  throw Error(fmt::format("{}: '{}' is not a number", where, text));
-}
-
 std::string header_line(const liberty::Units& units) {
   return fmt::format("cell,pin,when,table,input_slew_{0},load_{1},fresh_{0},aged_{0},increase_{0}",
                      unit_name(units.time, "s"), unit_name(units.capacitance, "f"));
@@ -122,6 +112,16 @@ std::string unit_name(double scale, const std::string& base) {
   throw Error(fmt::format("a library unit of {:g} {} has no plain name", scale, base));
 }
 
+double csv_number(const std::string& text, const std::string& where) {
+  try {
+    size_t used = 0;
+    double value = std::stod(text, &used);
+    if (used == text.size() && std::isfinite(value)) return value;
+  } catch (const std::exception&) {
+  }
+  throw Error(fmt::format("{}: '{}' is not a number", where, text));
+}
+
 std::vector<DerateRow> derate_rows(const characterise::Cell& cell, const characterise::CellResult& fresh,
                                    const characterise::CellResult& aged, const liberty::Index& index,
                                    const liberty::Units& units, const std::set<std::string>& left_out) {
@@ -160,11 +160,11 @@ Derate parse_derate(const std::string& text, const liberty::Units& units, const 
     DerateRow row{fields[0], fields[1], fields[2], fields[3]};
     if (row.table != "cell_rise" && row.table != "cell_fall")
       throw Error(fmt::format("{}: table '{}' is neither cell_rise nor cell_fall", where, row.table));
-    row.slew = number_field(fields[4], where);
-    row.load = number_field(fields[5], where);
-    row.fresh = number_field(fields[6], where);
-    row.aged = number_field(fields[7], where);
-    row.increase = number_field(fields[8], where);
+    row.slew = csv_number(fields[4], where);
+    row.load = csv_number(fields[5], where);
+    row.fresh = csv_number(fields[6], where);
+    row.aged = csv_number(fields[7], where);
+    row.increase = csv_number(fields[8], where);
     derate.rows.push_back(row);
   }
   if (derate.rows.empty()) throw Error(fmt::format("{}: no rows", source));

@@ -12,7 +12,7 @@
 namespace snaq::report {
 
 // One timing group of the written library, with one of its delay tables. A pin with
-// one side state has a single group without a condition; a pin with several has a
+// one side state has a single group without a condition. A pin with several has a
 // default group, which takes the slowest state at each point, and one group per state.
 struct Arc {
   std::string pin;
@@ -31,7 +31,7 @@ std::vector<Arc> library_arcs(const characterise::Cell& cell, const std::set<std
 Arc library_arc(const characterise::Cell& cell, const std::string& pin, const std::string& when,
                 const std::string& table);
 
-// A result file from build/tables; anything unreadable fails and names the file
+// A result file from build/tables. One that does not read fails, naming the file.
 characterise::CellResult read_result(const std::filesystem::path& path, const characterise::Cell& cell);
 
 // Pins that either result leaves out of the library
@@ -46,10 +46,13 @@ double arc_delay(const characterise::CellResult& result, const Arc& arc, double 
 // Name of a library unit, such as "ns" for 1e-9 s
 std::string unit_name(double scale, const std::string& base);
 
+// A number field of a CSV file we write; anything else fails, naming `where`
+double csv_number(const std::string& text, const std::string& where);
+
 struct DerateRow {
   std::string cell, pin, when, table;
-  double slew = 0, load = 0;                  // library units
-  double fresh = 0, aged = 0, increase = 0;   // library units
+  double slew = 0, load = 0;                 // library units
+  double fresh = 0, aged = 0, increase = 0;  // library units
 };
 
 struct Derate {

@@ -21,7 +21,7 @@ struct Stage {
 
 bool is_rail(const std::string& net) { return net == "VDD" || net == "VSS"; }
 
-// Channel-connected groups of devices, split at the rails; each must meet in one net
+// Channel-connected groups of devices, split at the rails
 std::vector<Stage> stages_of(const netlist::Subckt& subckt) {
   std::map<std::string, std::string> parent;
   std::function<std::string(const std::string&)> root = [&](const std::string& net) -> std::string {
@@ -84,16 +84,6 @@ std::string point_text(double slew, double load, const liberty::Units& units) {
   return fmt::format("{:g} {}, {:g} {}", slew, unit_name(units.time, "s"), load, unit_name(units.capacitance, "F"));
 }
 
-double number_field(const std::string& text, const std::string& where) {
-  try {
-    size_t used = 0;
-    double value = std::stod(text, &used);
-    if (used == text.size() && std::isfinite(value)) return value;
-  } catch (const std::exception&) {
-  }
-  throw Error(fmt::format("{}: '{}' is not a number", where, text));
-}
-
 std::string findings_header(const liberty::Units& units) {
   return fmt::format(
       "cell,pin,when,table,centre_slew_{0},centre_load_{1},centre_fresh_{0},centre_aged_{0},centre_ps,centre_pct,"
@@ -133,11 +123,11 @@ std::map<std::string, std::map<std::string, Shift>> parse_shifts(const std::stri
     if (fields.size() != 6) throw Error(fmt::format("{}: {} fields, not 6", where, fields.size()));
     if (fields[2] != "pmos" && fields[2] != "nmos")
       throw Error(fmt::format("{}: type '{}' is neither pmos nor nmos", where, fields[2]));
-    double position = number_field(fields[3], where);
+    double position = csv_number(fields[3], where);
     if (position < 1 || position != std::floor(position))
       throw Error(fmt::format("{}: stack position '{}' is not a whole number from 1", where, fields[3]));
-    shifts[fields[0]][fields[1]] = {fields[2], static_cast<int>(position), number_field(fields[4], where),
-                                    number_field(fields[5], where)};
+    shifts[fields[0]][fields[1]] = {fields[2], static_cast<int>(position), csv_number(fields[4], where),
+                                    csv_number(fields[5], where)};
   }
   if (shifts.empty()) throw Error(fmt::format("{}: no rows", source));
   return shifts;
@@ -321,10 +311,10 @@ std::vector<WrittenFinding> parse_findings(const std::string& text, const libert
     WrittenFinding finding{fields[0], fields[1], fields[2], fields[3]};
     if (finding.table != "cell_rise" && finding.table != "cell_fall")
       throw Error(fmt::format("{}: table '{}' is neither cell_rise nor cell_fall", where, finding.table));
-    finding.slew = number_field(fields[4], where);
-    finding.load = number_field(fields[5], where);
-    finding.centre_ps = number_field(fields[8], where);
-    finding.centre_percent = number_field(fields[9], where);
+    finding.slew = csv_number(fields[4], where);
+    finding.load = csv_number(fields[5], where);
+    finding.centre_ps = csv_number(fields[8], where);
+    finding.centre_percent = csv_number(fields[9], where);
     if (!findings.empty() && finding.centre_percent > findings.back().centre_percent)
       throw Error(fmt::format("{}: rows are not sorted by the degradation at the centre", where));
     findings.push_back(finding);

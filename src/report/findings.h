@@ -48,7 +48,7 @@ struct Degradation {
   double percent() const { return 100 * (aged - fresh) / fresh; }
 };
 
-// Largest and smallest degradation in percent, by position; the first wins a tie
+// Positions of the largest and smallest degradation in percent. The first wins a tie.
 std::pair<size_t, size_t> extremes(const std::vector<Degradation>& points);
 
 bool past_margin(const Degradation& point, double margin);
@@ -68,8 +68,8 @@ Finding find_arc(const characterise::Cell& cell, const Arc& arc, const character
                  const characterise::CellResult& aged, const liberty::Index& index, const liberty::Units& units,
                  double margin);
 
-// Path devices of an arc with their shifts, as one line of text; paths of a default
-// arc's states that differ are all listed
+// Path devices of an arc with their shifts, as one line of text. A default arc lists
+// the distinct paths of its states.
 std::string path_text(const netlist::Subckt& subckt, const characterise::Cell& cell, const Arc& arc,
                       const std::map<std::string, Shift>& shifts);
 
