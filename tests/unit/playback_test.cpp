@@ -44,25 +44,24 @@ snaq::report::Derate inverter_derate() {
 double fresh_ps(double slew, double load) { return 20 + 30 * slew + 400 * load + 100 * slew * load; }
 double increase_ps(double slew, double load) { return 1 + 2 * slew + 10 * load + 5 * slew * load; }
 
+// A fresh library written from a result with fresh_ps at every point, plus `offset`
+// ps for each side state
 struct FreshLibrary {
+  Cell cell;
   snaq::liberty::Group library;
 
-  FreshLibrary() {
-    auto header = snaq::liberty::read_header(
-        snaq::liberty::read_library(snaq::characterise::Corner{"slow", "mos_ss", 1.08, 125,
-                                                               "sg13g2_stdcell_slow_1p08V_125C"}
-                                        .kit_liberty()));
-    static const Cell cell = inverter();
+  explicit FreshLibrary(const Cell& written = inverter(), const std::vector<double>& offset = {}) : cell(written) {
+    snaq::characterise::Corner corner{"slow", "mos_ss", 1.08, 125, "sg13g2_stdcell_slow_1p08V_125C"};
+    auto header = snaq::liberty::read_header(snaq::liberty::read_library(corner.kit_liberty()));
     snaq::liberty::LibraryCell entry;
     entry.cell = &cell;
     entry.area = 1;
     entry.result = result_of(cell, "slow", index_7.slew, index_7.load, header.units,
-                             [](size_t, Transition, double slew, double load) {
-                               return fresh_ps(slew * 1e9, load * 1e12) * ps;
+                             [&](size_t state, Transition, double slew, double load) {
+                               return (fresh_ps(slew * 1e9, load * 1e12) + (offset.empty() ? 0 : offset[state])) * ps;
                              });
-    entry.result.capacitance["A"] = {1e-15, 1e-15, 1e-15, 1e-15, 1e-15, 1e-15};
-    entry.result.leakage = {{{{"A", false}}, 1e-9}, {{{"A", true}}, 1e-9}};
-    snaq::characterise::Corner corner{"slow", "mos_ss", 1.08, 125, "sg13g2_stdcell_slow_1p08V_125C"};
+    for (auto& pin : cell.inputs) entry.result.capacitance[pin] = {1e-15, 1e-15, 1e-15, 1e-15, 1e-15, 1e-15};
+    for (auto& inputs : snaq::characterise::input_vectors(cell.inputs)) entry.result.leakage.push_back({inputs, 1e-9});
     library = snaq::liberty::parse(
         snaq::liberty::write_library("snaq_slow_1p08V_125C", "playback test", header, corner, {entry}), "fresh");
   }
@@ -180,6 +179,37 @@ TEST(Playback, SixPercentOffFails) {
   int failed = 0;
   for (auto& comparison : comparisons) failed += comparison.pass ? 0 : 1;
   EXPECT_EQ(failed, 6) << "every point is above 33 ps, where 6 % is more than 2 ps";
+}
+
+// xor2 has two side states per pin, 5 ps apart in the fresh library, so a state arc
+// played back from the default group or against the other state's run misses by 5 ps
+TEST(Playback, StateArcsUseTheirOwnGroupAndRun) {
+  std::vector<double> offset = {0, 5, 10, 15};
+  FreshLibrary fresh(xor2(), offset);
+  auto states = snaq::characterise::side_states(xor2());
+  snaq::report::Derate derate{nanoseconds_and_picofarads(), {}};
+  for (auto& pin : xor2().inputs)
+    for (auto when : {std::string("default"), std::string("!") + (pin == "A" ? "B" : "A"), pin == "A" ? std::string("B") : std::string("A")})
+      for (auto table : {"cell_rise", "cell_fall"})
+        for (double slew : index_7.slew)
+          for (double load : index_7.load)
+            derate.rows.push_back({"sg13g2_xor2_1", pin, when, table, slew, load, 0, 0, increase_ps(slew, load) * 1e-3});
+
+  auto direct = [&](const SideState& state, double slew, double load) {
+    size_t position = 0;
+    while (states[position].key() != state.key()) ++position;
+    Point point;
+    for (auto edge : {snaq::characterise::rise, snaq::characterise::fall})
+      point.delay[edge] =
+          (fresh_ps(slew * 1e9, load * 1e12) + offset[position] + increase_ps(slew * 1e9, load * 1e12)) * ps;
+    return point;
+  };
+  auto comparisons = snaq::checks::playback_comparisons(xor2(), derate, fresh.library, direct);
+  ASSERT_EQ(comparisons.size(), 36u) << "two pins, three groups, two edges, three points";
+  for (auto& comparison : comparisons) {
+    EXPECT_TRUE(comparison.pass) << comparison.item;
+    EXPECT_NEAR(comparison.value, comparison.reference, 1e-5 * comparison.reference) << comparison.item;
+  }
 }
 
 TEST(Playback, CellWithoutDerateRowsFails) {
