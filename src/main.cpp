@@ -3,9 +3,11 @@
 #include <algorithm>
 #include <chrono>
 #include <cstdio>
+#include <ctime>
 #include <filesystem>
 #include <map>
 #include <optional>
+#include <set>
 #include <string>
 #include <vector>
 
@@ -17,11 +19,14 @@
 #include "bti/stress.h"
 #include "characterise/cells.h"
 #include "checks/checks.h"
+#include "checks/playback.h"
 #include "characterise/characterise.h"
 #include "liberty/kit.h"
 #include "liberty/writer.h"
 #include "netlist/netlist.h"
 #include "report/bench.h"
+#include "report/derate.h"
+#include "report/findings.h"
 #include "spice/pool.h"
 #include "text.h"
 
@@ -35,7 +40,9 @@ const char* usage =
     "       snaq age           --corner NAME [--profile FILE] [--cells A,B] [--jobs N]\n"
     "       snaq characterise  --corner NAME [--profile FILE] [--cells A,B] [--jobs N]\n"
     "       snaq check         --corner NAME [--profile FILE] [--cells A,B] [--jobs N]\n"
-    "       snaq bench         --corner NAME [--profile FILE] [--cells A,B] [--jobs N]\n";
+    "       snaq bench         --corner NAME [--profile FILE] [--cells A,B] [--jobs N]\n"
+    "       snaq derate        --corner NAME --profile FILE [--cells A,B]\n"
+    "       snaq findings      --corner NAME --profile FILE [--cells A,B]\n";
 
 struct Options {
   std::string verb;
@@ -308,6 +315,42 @@ int characterise_verb(const Project& project, const Options& options) {
   return 0;
 }
 
+// Derate playback of every cell and the findings check of the first findings row, for
+// an aged state
+struct ReportChecks {
+  report::Derate derate;
+  liberty::Group fresh_library;
+  report::WrittenFinding first;
+};
+
+ReportChecks read_report_checks(const Project& project, const CornerState& target, const liberty::Units& units) {
+  auto derate = project.build / "derate" / (target.name + ".csv");
+  auto findings = project.build / "findings" / (target.name + ".csv");
+  auto fresh = project.build / "lib" / target.corner.name / (library_name(target.corner, std::nullopt) + ".lib");
+  return {report::parse_derate(read_file(derate), units, derate.string()), liberty::read_library(fresh),
+          report::parse_findings(read_file(findings), units, findings.string()).front()};
+}
+
+void run_report_check(const Project& project, const CornerState& target, const ReportChecks& report_checks,
+                      const std::vector<const characterise::Cell*>& cells, const checks::Written& written,
+                      size_t index, spice::Session& session, const fs::path& folder) {
+  std::clock_t start = std::clock();
+  checks::TimedComparisons timed;
+  fs::path path;
+  if (index < cells.size()) {
+    auto& cell = *cells[index];
+    timed.comparisons = checks::playback_check(session, cell, report_checks.derate, report_checks.fresh_library, written);
+    path = folder / (cell.name + "_playback.json");
+  } else {
+    auto& cell = characterise::find_cell(project.all_cells, report_checks.first.cell);
+    auto fresh = project.build / "netlists" / target.corner.name / (cell.name + ".sp");
+    timed.comparisons = checks::findings_check(session, cell, report_checks.first, fresh, written);
+    path = folder / "findings.json";
+  }
+  timed.cpu_seconds = static_cast<double>(std::clock() - start) / CLOCKS_PER_SEC;
+  checks::write_timed(path, timed);
+}
+
 int check_verb(const Project& project, const Options& options) {
   auto target = corner_state(project, options);
   auto& corner = target.corner;
@@ -323,7 +366,16 @@ int check_verb(const Project& project, const Options& options) {
 
   std::vector<std::string> jobs;
   for (auto* cell : cells) jobs.push_back(fmt::format("checks of {} at {}", cell->name, state));
+  size_t own_jobs = jobs.size();
+  std::optional<ReportChecks> report_checks;
+  if (profile) {
+    report_checks = read_report_checks(project, target, written.header.units);
+    for (auto* cell : cells) jobs.push_back(fmt::format("derate playback of {} at {}", cell->name, state));
+    jobs.push_back(fmt::format("findings check at {}", state));
+  }
   auto outcomes = spice::run_pool(jobs, options.jobs, project.build / "runs", [&](size_t job, spice::Session& session) {
+    if (job >= own_jobs)
+      return run_report_check(project, target, *report_checks, cells, written, job - own_jobs, session, folder);
     auto& cell = *cells[job];
     std::vector<checks::Comparison> comparisons;
     auto index = liberty::cell_index(kit, cell.name);
@@ -352,6 +404,17 @@ int check_verb(const Project& project, const Options& options) {
     for (auto& entry : nlohmann::json::parse(read_file(folder / (cell->name + ".json"))))
       comparisons.push_back({entry.at("key"), entry.at("item"), entry.at("value"), entry.at("reference"),
                              entry.at("bound"), entry.at("pass")});
+  if (profile) {
+    std::vector<std::pair<std::string, fs::path>> timed_files;
+    for (auto* cell : cells)
+      timed_files.emplace_back("derate playback of " + cell->name, folder / (cell->name + "_playback.json"));
+    timed_files.emplace_back("findings check", folder / "findings.json");
+    for (auto& [name, path] : timed_files) {
+      auto timed = checks::read_timed(path);
+      comparisons.insert(comparisons.end(), timed.comparisons.begin(), timed.comparisons.end());
+      fmt::print("{} at {}: {} comparisons, {:.1f} CPU s\n", name, state, timed.comparisons.size(), timed.cpu_seconds);
+    }
+  }
 
   auto listed = checks::listed_misses(read_file(project.root / "signoff/pending"), state);
   auto verdict = checks::judge(comparisons, listed);
@@ -404,6 +467,79 @@ int bench_verb(const Project& project, const Options& options) {
   return 0;
 }
 
+// Fresh and aged results of one cell, with the pins either leaves out named on stderr
+struct ResultPair {
+  characterise::CellResult fresh, aged;
+  std::set<std::string> left_out;
+};
+
+ResultPair read_results(const Project& project, const CornerState& target, const characterise::Cell& cell) {
+  auto tables = project.build / "tables";
+  ResultPair pair{report::read_result(tables / target.corner.name / (cell.name + ".json"), cell),
+                  report::read_result(tables / target.name / (cell.name + ".json"), cell), {}};
+  pair.left_out = report::left_out_pins(cell, pair.fresh, pair.aged);
+  for (auto& pin : pair.left_out)
+    std::fprintf(stderr, "%s pin %s is left out: its tables missed in refinement\n", cell.name.c_str(), pin.c_str());
+  return pair;
+}
+
+int derate_verb(const Project& project, const Options& options) {
+  if (!options.profile) throw Error("snaq derate needs --profile");
+  auto target = corner_state(project, options);
+  auto kit = liberty::read_library(target.corner.kit_liberty());
+  report::Derate derate{liberty::read_header(kit).units, {}};
+  for (auto* cell : project.cells(options)) {
+    auto results = read_results(project, target, *cell);
+    auto rows = report::derate_rows(*cell, results.fresh, results.aged, liberty::cell_index(kit, cell->name),
+                                    derate.units, results.left_out);
+    derate.rows.insert(derate.rows.end(), rows.begin(), rows.end());
+  }
+  auto path = project.build / "derate" / (target.name + ".csv");
+  write_file_atomic(path, report::derate_csv(derate));
+  fmt::print("wrote {}, {} rows\n", fs::relative(path, project.root).string(), derate.rows.size());
+  return 0;
+}
+
+int findings_verb(const Project& project, const Options& options) {
+  if (!options.profile) throw Error("snaq findings needs --profile");
+  double margin = report::profile_margin(*options.profile);
+  auto target = corner_state(project, options);
+  auto& profile = *target.profile;
+  auto kit = liberty::read_library(target.corner.kit_liberty());
+  auto shifts_path = project.build / "bti" / (profile.name + ".csv");
+  auto shifts = report::parse_shifts(read_file(shifts_path), shifts_path.string());
+
+  report::Report findings;
+  findings.first_line = fmt::format(
+      "Generated by snaq findings --corner {} --profile profiles/{}.toml in make run; every figure is from SNAQ's "
+      "own ngspice runs",
+      target.corner.name, profile.name);
+  findings.state = target.name;
+  findings.margin = margin;
+  findings.units = liberty::read_header(kit).units;
+  for (auto* cell : project.cells(options)) {
+    auto results = read_results(project, target, *cell);
+    for (auto& pin : results.left_out) findings.left_out.push_back(cell->name + " " + pin);
+    auto found = shifts.find(cell->name);
+    if (found == shifts.end()) throw Error(fmt::format("{} has no rows for {}", shifts_path.string(), cell->name));
+    auto subckt = netlist::read_subckt(project.build / "netlists" / target.corner.name / (cell->name + ".sp"),
+                                       cell->name);
+    auto rows = report::cell_findings(*cell, results.fresh, results.aged, liberty::cell_index(kit, cell->name),
+                                      findings.units, subckt, found->second, margin, results.left_out);
+    findings.findings.insert(findings.findings.end(), rows.begin(), rows.end());
+    ++findings.cells;
+  }
+  report::sort_findings(findings.findings);
+
+  auto csv = project.build / "findings" / (target.name + ".csv");
+  auto markdown = project.root / "reports" / "findings" / (target.name + ".md");
+  write_file_atomic(csv, report::findings_csv(findings));
+  write_file_atomic(markdown, report::findings_markdown(findings));
+  fmt::print("wrote {} and {}, {} arcs\n", fs::relative(csv, project.root).string(),
+             fs::relative(markdown, project.root).string(), findings.findings.size());
+  return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -415,6 +551,8 @@ int main(int argc, char** argv) {
     if (options.verb == "characterise") return characterise_verb(project, options);
     if (options.verb == "check") return check_verb(project, options);
     if (options.verb == "bench") return bench_verb(project, options);
+    if (options.verb == "derate") return derate_verb(project, options);
+    if (options.verb == "findings") return findings_verb(project, options);
     throw Error(fmt::format("unknown verb {}\n{}", options.verb, usage));
   } catch (const std::exception& error) {
     std::fprintf(stderr, "snaq: %s\n", error.what());

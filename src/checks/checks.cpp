@@ -49,23 +49,6 @@ characterise::Table state_table(const Written& written, const characterise::Cell
   return liberty::read_table(written.library, cell.name, cell.output, state.pin, table, written_when(cell, state));
 }
 
-// Output switching and settling time from the written tables, for a first window, by
-// output edge
-std::array<double, 2> written_windows(const Written& written, const characterise::Cell& cell,
-                                      const characterise::SideState& state, double slew, double load) {
-  double time = written.header.units.time;
-  double x1 = slew / time, x2 = load / written.header.units.capacitance;
-  std::array<double, 2> windows{};
-  for (auto edge : {characterise::rise, characterise::fall}) {
-    double delay = state_table(written, cell, state, characterise::table_name(characterise::Quantity::delay, edge))
-                       .lookup(x1, x2) * time;
-    double transition = state_table(written, cell, state, characterise::table_name(characterise::Quantity::slew, edge))
-                            .lookup(x1, x2) * time;
-    windows[edge] = std::max(0.2e-9, 1.5 * (std::max(delay, 0.0) + 2 * transition));
-  }
-  return windows;
-}
-
 // Twenty steps on the input ramp and on the written output edge, at most 20 ps
 double check_step(const Written& written, const characterise::Cell& cell, const characterise::SideState& state,
                   bool input_rising, double slew, double load) {
@@ -249,6 +232,21 @@ characterise::SideState slowest_state(const characterise::Cell& cell, const Writ
   return states[slowest_of(delays)];
 }
 
+std::array<double, 2> written_windows(const Written& written, const characterise::Cell& cell,
+                                      const characterise::SideState& state, double slew, double load) {
+  double time = written.header.units.time;
+  double x1 = slew / time, x2 = load / written.header.units.capacitance;
+  std::array<double, 2> windows{};
+  for (auto edge : {characterise::rise, characterise::fall}) {
+    double delay = state_table(written, cell, state, characterise::table_name(characterise::Quantity::delay, edge))
+                       .lookup(x1, x2) * time;
+    double transition = state_table(written, cell, state, characterise::table_name(characterise::Quantity::slew, edge))
+                            .lookup(x1, x2) * time;
+    windows[edge] = std::max(0.2e-9, 1.5 * (std::max(delay, 0.0) + 2 * transition));
+  }
+  return windows;
+}
+
 bool within_percent(double value, double reference, double percent) {
   return std::abs(value - reference) <= percent / 100.0 * std::abs(reference);
 }
@@ -410,6 +408,10 @@ std::vector<std::string> listed_misses(const std::string& pending, const std::st
   for (auto& line : split(pending, '\n')) {
     auto words = split_words(line);
     if (words.empty() || !starts_with(words[0], prefix)) continue;
+    if (starts_with(words[0], prefix + "playback:"))
+      throw Error(fmt::format("pending row {} excuses a derate playback point, and an accuracy check cannot stand "
+                              "on the list",
+                              words[0]));
     if (words.size() < 2) throw Error(fmt::format("pending row {} has no reason", words[0]));
     keys.push_back(words[0].substr(prefix.size()));
   }

@@ -38,6 +38,11 @@ struct Written {
 // one state and so one group
 std::string written_when(const characterise::Cell& cell, const characterise::SideState& state);
 
+// Output switching and settling time from the state's own written tables, by output
+// edge, for a first window
+std::array<double, 2> written_windows(const Written& written, const characterise::Cell& cell,
+                                      const characterise::SideState& state, double slew, double load);
+
 // Index of the state whose larger delay of the two edges is the largest; the first
 // wins a tie
 size_t slowest_of(const std::vector<std::array<double, 2>>& delays);
@@ -79,7 +84,8 @@ struct Verdict {
 
 Verdict judge(const std::vector<Comparison>& comparisons, const std::vector<std::string>& listed);
 
-// Keys of the pending list's rows "check:STATE:KEY reason"
+// Keys of the pending list's rows "check:STATE:KEY reason". A playback row is refused,
+// because the derate playback is an accuracy check.
 std::vector<std::string> listed_misses(const std::string& pending, const std::string& state);
 
 }  // namespace snaq::checks
