@@ -18,6 +18,7 @@ constexpr double step_cap = 20e-12;
 constexpr int least_edge_samples = 20;
 constexpr int chosen_edge_samples = 25;
 constexpr double window_margin = 1.3;
+constexpr double least_window = 0.2e-9;
 constexpr int most_extensions = 3;
 constexpr double settle_fraction = 0.01;
 
@@ -28,9 +29,9 @@ double net_charge(const std::vector<double>& time, const std::vector<double>& cu
 }
 
 // Time from the input's start to the end of the energy window, roughly
-double settle_time(const Point& point, Transition edge) {
-  return std::max(point.delay[edge], 0.0) + 5 * point.slew[edge];
-}
+double settle_time(double delay, double slew) { return std::max(delay, 0.0) + 5 * slew; }
+
+double settle_time(const Point& point, Transition edge) { return settle_time(point.delay[edge], point.slew[edge]); }
 
 }  // namespace
 
@@ -136,8 +137,10 @@ double first_window(const std::vector<std::map<PointKey, Point>>& states, size_t
     else if (below.size() == 1)
       estimate = below.back().second * std::min(load / below.back().first, 4.0);
   }
-  return std::max(0.2e-9, window_margin * estimate);
+  return std::max(least_window, window_margin * estimate);
 }
+
+double window_for(double delay, double slew) { return std::max(least_window, window_margin * settle_time(delay, slew)); }
 
 Capacitance pin_capacitance(const CellResult& result, const std::string& pin) {
   auto& grid = result.grid;

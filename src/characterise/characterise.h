@@ -133,6 +133,9 @@ double expected_edge(const std::vector<std::map<PointKey, Point>>& states, size_
 double first_window(const std::vector<std::map<PointKey, Point>>& states, size_t state, double slew, double load,
                     Transition edge);
 
+// A window for an output edge of this delay and slew, by the same rule
+double window_for(double delay, double slew);
+
 // Stop time of a run whose input ramp starts at `start`
 double stop_time(double start, double ramp, double window);
 

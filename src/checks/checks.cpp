@@ -242,7 +242,7 @@ std::array<double, 2> written_windows(const Written& written, const characterise
                        .lookup(x1, x2) * time;
     double transition = state_table(written, cell, state, characterise::table_name(characterise::Quantity::slew, edge))
                             .lookup(x1, x2) * time;
-    windows[edge] = std::max(0.2e-9, 1.5 * (std::max(delay, 0.0) + 2 * transition));
+    windows[edge] = characterise::window_for(delay, transition);
   }
   return windows;
 }

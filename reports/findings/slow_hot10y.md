@@ -5,16 +5,100 @@ Each row is one timing arc of the written library with one output edge. The degr
 
 | past the 10 % margin | cells | arcs |
 |---|---|---|
-| at the centre | 2 of 2 | 4 of 8 |
-| at any index point | 2 of 2 | 4 of 8 |
+| at the centre | 9 of 9 | 51 of 92 |
+| at any index point | 9 of 9 | 68 of 92 |
 
 | cell | pin | when | table | centre | largest | smallest | margin | devices on the path |
 |---|---|---|---|---|---|---|---|---|
-| sg13g2_nor3_2 | A | default | cell_rise | 229.79 ps, 21.24 % at 0.3294 ns, 0.1296 pF | 68.58 % (202.26 ps) at 2.5074 ns, 0.001 pF | 17.51 % (21.65 ps) at 0.0966 ns, 0.001 pF | past at the centre, 49 of 49 points past, worst 68.58 % | XP0 pmos position 1 gamma 0.8 65.52 mV |
-| sg13g2_nor3_2 | B | default | cell_rise | 224.86 ps, 20.87 % at 0.3294 ns, 0.1296 pF | 51.78 % (158.87 ps) at 2.5074 ns, 0.001 pF | 17.75 % (20.09 ps) at 0.0966 ns, 0.001 pF | past at the centre, 49 of 49 points past, worst 51.78 % | XP1 pmos position 2 gamma 0.8 65.52 mV |
-| sg13g2_nor3_2 | C | default | cell_rise | 216.47 ps, 20.53 % at 0.3294 ns, 0.1296 pF | 44.06 % (126.36 ps) at 2.5074 ns, 0.001 pF | 16.22 % (13.77 ps) at 0.0966 ns, 0.001 pF | past at the centre, 49 of 49 points past, worst 44.06 % | XP2 pmos position 3 gamma 0.8 65.52 mV |
-| sg13g2_inv_8 | A | default | cell_rise | 68.54 ps, 15.52 % at 0.3294 ns, 0.5184 pF | 126.10 % (116.83 ps) at 2.5074 ns, 0.001 pF | 12.88 % (2.38 ps) at 0.0186 ns, 0.001 pF | past at the centre, 49 of 49 points past, worst 126.10 % | XP0 pmos position 1 gamma 0.8 65.52 mV |
-| sg13g2_inv_8 | A | default | cell_fall | 20.84 ps, 5.18 % at 0.3294 ns, 0.5184 pF | 9.24 % (4.52 ps) at 0.174 ns, 0.001 pF | -25.18 % (-34.11 ps) at 2.5074 ns, 0.001 pF | within | XN0 nmos position 1 gamma 0.2 23.84 mV |
-| sg13g2_nor3_2 | C | default | cell_fall | 21.15 ps, 5.18 % at 0.3294 ns, 0.1296 pF | 9.53 % (11.63 ps) at 0.6408 ns, 0.001 pF | 1.02 % (1.89 ps) at 2.5074 ns, 0.001 pF | within | XN2 nmos position 1 gamma 0.2 23.84 mV |
-| sg13g2_nor3_2 | B | default | cell_fall | 21.27 ps, 5.12 % at 0.3294 ns, 0.1296 pF | 8.71 % (66.53 ps) at 2.5074 ns, 0.0468 pF | 3.45 % (9.48 ps) at 2.5074 ns, 0.001 pF | within | XN1 nmos position 1 gamma 0.2 23.84 mV |
+| sg13g2_nor3_2 | A | default | cell_rise | 229.79 ps, 21.24 % at 0.3294 ns, 0.1296 pF | 68.57 % (202.25 ps) at 2.5074 ns, 0.001 pF | 17.50 % (21.64 ps) at 0.0966 ns, 0.001 pF | past at the centre, 49 of 49 points past, worst 68.57 % | XP0 pmos position 1 gamma 0.8 65.52 mV |
+| sg13g2_nor3_2 | B | default | cell_rise | 224.86 ps, 20.87 % at 0.3294 ns, 0.1296 pF | 51.78 % (158.87 ps) at 2.5074 ns, 0.001 pF | 17.76 % (20.09 ps) at 0.0966 ns, 0.001 pF | past at the centre, 49 of 49 points past, worst 51.78 % | XP1 pmos position 2 gamma 0.8 65.52 mV |
+| sg13g2_nor3_2 | C | default | cell_rise | 216.47 ps, 20.53 % at 0.3294 ns, 0.1296 pF | 44.07 % (126.41 ps) at 2.5074 ns, 0.001 pF | 16.21 % (13.76 ps) at 0.0966 ns, 0.001 pF | past at the centre, 49 of 49 points past, worst 44.07 % | XP2 pmos position 3 gamma 0.8 65.52 mV |
+| sg13g2_nor2_1 | A | default | cell_rise | 151.22 ps, 19.96 % at 0.3294 ns, 0.0648 pF | 62.25 % (177.76 ps) at 2.5074 ns, 0.001 pF | 16.67 % (16.04 ps) at 0.0966 ns, 0.001 pF | past at the centre, 49 of 49 points past, worst 62.25 % | XP0 pmos position 1 gamma 0.8 65.52 mV |
+| sg13g2_a22oi_1 | A1 | A2&B1&!B2 | cell_rise | 155.29 ps, 19.86 % at 0.3294 ns, 0.0648 pF | 62.00 % (213.73 ps) at 2.5074 ns, 0.001 pF | 16.34 % (19.03 ps) at 0.0966 ns, 0.001 pF | past at the centre, 49 of 49 points past, worst 62.00 % | XP0 pmos position 1 gamma 0.8 65.52 mV |
+| sg13g2_a22oi_1 | A2 | A1&B1&!B2 | cell_rise | 158.22 ps, 19.86 % at 0.3294 ns, 0.0648 pF | 53.51 % (222.03 ps) at 2.5074 ns, 0.001 pF | 16.73 % (21.89 ps) at 0.0966 ns, 0.001 pF | past at the centre, 49 of 49 points past, worst 53.51 % | XP2 pmos position 1 gamma 0.8 65.52 mV |
+| sg13g2_a22oi_1 | A1 | default | cell_rise | 158.71 ps, 19.86 % at 0.3294 ns, 0.0648 pF | 53.29 % (221.87 ps) at 2.5074 ns, 0.001 pF | 16.74 % (26.92 ps) at 0.174 ns, 0.001 pF | past at the centre, 49 of 49 points past, worst 53.29 % | XP0 pmos position 1 gamma 0.8 65.52 mV |
+| sg13g2_a22oi_1 | A1 | A2&!B1&B2 | cell_rise | 158.71 ps, 19.86 % at 0.3294 ns, 0.0648 pF | 53.29 % (221.87 ps) at 2.5074 ns, 0.001 pF | 16.74 % (26.92 ps) at 0.174 ns, 0.001 pF | past at the centre, 49 of 49 points past, worst 53.29 % | XP0 pmos position 1 gamma 0.8 65.52 mV |
+| sg13g2_a22oi_1 | A2 | default | cell_rise | 161.65 ps, 19.86 % at 0.3294 ns, 0.0648 pF | 47.75 % (228.21 ps) at 2.5074 ns, 0.001 pF | 16.98 % (29.82 ps) at 0.174 ns, 0.001 pF | past at the centre, 49 of 49 points past, worst 47.75 % | XP2 pmos position 1 gamma 0.8 65.52 mV |
+| sg13g2_a22oi_1 | A2 | A1&!B1&B2 | cell_rise | 161.65 ps, 19.86 % at 0.3294 ns, 0.0648 pF | 47.75 % (228.21 ps) at 2.5074 ns, 0.001 pF | 16.98 % (29.82 ps) at 0.174 ns, 0.001 pF | past at the centre, 49 of 49 points past, worst 47.75 % | XP2 pmos position 1 gamma 0.8 65.52 mV |
+| sg13g2_o21ai_1 | A1 | default | cell_rise | 176.79 ps, 19.75 % at 0.3294 ns, 0.0648 pF | 41.78 % (184.82 ps) at 2.5074 ns, 0.001 pF | 16.98 % (27.39 ps) at 0.174 ns, 0.001 pF | past at the centre, 49 of 49 points past, worst 41.78 % | XP0 pmos position 1 gamma 0.8 65.52 mV |
+| sg13g2_a22oi_1 | A2 | A1&!B1&!B2 | cell_rise | 127.18 ps, 19.27 % at 0.3294 ns, 0.0648 pF | 54.34 % (219.89 ps) at 2.5074 ns, 0.001 pF | 15.75 % (23.40 ps) at 0.174 ns, 0.001 pF | past at the centre, 49 of 49 points past, worst 54.34 % | XP2 pmos position 1 gamma 0.8 65.52 mV |
+| sg13g2_a22oi_1 | A1 | A2&!B1&!B2 | cell_rise | 124.89 ps, 19.25 % at 0.3294 ns, 0.0648 pF | 62.95 % (211.68 ps) at 2.5074 ns, 0.001 pF | 15.78 % (16.83 ps) at 0.0966 ns, 0.001 pF | past at the centre, 49 of 49 points past, worst 62.95 % | XP0 pmos position 1 gamma 0.8 65.52 mV |
+| sg13g2_a22oi_1 | B1 | default | cell_rise | 151.90 ps, 19.22 % at 0.3294 ns, 0.0648 pF | 39.60 % (177.44 ps) at 2.5074 ns, 0.001 pF | 15.15 % (22.25 ps) at 0.174 ns, 0.001 pF | past at the centre, 49 of 49 points past, worst 39.60 % | XP1 pmos position 2 gamma 0.8 65.52 mV |
+| sg13g2_a22oi_1 | B1 | A1&!A2&B2 | cell_rise | 151.90 ps, 19.22 % at 0.3294 ns, 0.0648 pF | 39.60 % (177.44 ps) at 2.5074 ns, 0.001 pF | 15.15 % (22.25 ps) at 0.174 ns, 0.001 pF | past at the centre, 49 of 49 points past, worst 39.60 % | XP1 pmos position 2 gamma 0.8 65.52 mV |
+| sg13g2_a22oi_1 | B1 | !A1&A2&B2 | cell_rise | 148.46 ps, 19.21 % at 0.3294 ns, 0.0648 pF | 43.70 % (166.06 ps) at 2.5074 ns, 0.001 pF | 15.37 % (79.89 ps) at 0.6408 ns, 0.0234 pF | past at the centre, 49 of 49 points past, worst 43.70 % | XP1 pmos position 2 gamma 0.8 65.52 mV |
+| sg13g2_a22oi_1 | B2 | default | cell_rise | 148.91 ps, 19.21 % at 0.3294 ns, 0.0648 pF | 44.02 % (167.19 ps) at 2.5074 ns, 0.001 pF | 15.31 % (20.12 ps) at 0.174 ns, 0.001 pF | past at the centre, 49 of 49 points past, worst 44.02 % | XP3 pmos position 2 gamma 0.8 65.52 mV |
+| sg13g2_a22oi_1 | B2 | A1&!A2&B1 | cell_rise | 148.91 ps, 19.21 % at 0.3294 ns, 0.0648 pF | 44.02 % (167.19 ps) at 2.5074 ns, 0.001 pF | 15.31 % (20.12 ps) at 0.174 ns, 0.001 pF | past at the centre, 49 of 49 points past, worst 44.02 % | XP3 pmos position 2 gamma 0.8 65.52 mV |
+| sg13g2_a22oi_1 | B2 | !A1&A2&B1 | cell_rise | 145.48 ps, 19.19 % at 0.3294 ns, 0.0648 pF | 50.52 % (153.08 ps) at 2.5074 ns, 0.001 pF | 15.37 % (307.81 ps) at 2.5074 ns, 0.108 pF | past at the centre, 49 of 49 points past, worst 50.52 % | XP3 pmos position 2 gamma 0.8 65.52 mV |
+| sg13g2_nor2_1 | B | default | cell_rise | 143.85 ps, 19.16 % at 0.3294 ns, 0.0648 pF | 51.56 % (139.89 ps) at 2.5074 ns, 0.001 pF | 14.86 % (12.00 ps) at 0.0966 ns, 0.001 pF | past at the centre, 49 of 49 points past, worst 51.56 % | XP1 pmos position 2 gamma 0.8 65.52 mV |
+| sg13g2_o21ai_1 | A2 | default | cell_rise | 169.04 ps, 19.07 % at 0.3294 ns, 0.0648 pF | 33.77 % (154.57 ps) at 2.5074 ns, 0.001 pF | 14.66 % (21.18 ps) at 0.174 ns, 0.001 pF | past at the centre, 49 of 49 points past, worst 33.77 % | XP1 pmos position 2 gamma 0.8 65.52 mV |
+| sg13g2_a22oi_1 | B1 | !A1&!A2&B2 | cell_rise | 109.66 ps, 17.91 % at 0.3294 ns, 0.0648 pF | 49.01 % (167.62 ps) at 2.5074 ns, 0.001 pF | 14.39 % (144.59 ps) at 1.263 ns, 0.0648 pF | past at the centre, 49 of 49 points past, worst 49.01 % | XP1 pmos position 2 gamma 0.8 65.52 mV |
+| sg13g2_a22oi_1 | B2 | !A1&!A2&B1 | cell_rise | 107.57 ps, 17.88 % at 0.3294 ns, 0.0648 pF | 57.62 % (155.78 ps) at 2.5074 ns, 0.001 pF | 14.14 % (11.03 ps) at 0.0966 ns, 0.001 pF | past at the centre, 49 of 49 points past, worst 57.62 % | XP3 pmos position 2 gamma 0.8 65.52 mV |
+| sg13g2_xor2_1 | B | A | cell_rise | 128.73 ps, 16.72 % at 0.3294 ns, 0.0648 pF | 66.47 % (194.33 ps) at 2.5074 ns, 0.001 pF | 15.29 % (16.02 ps) at 0.0966 ns, 0.001 pF | past at the centre, 49 of 49 points past, worst 66.47 % | XP4 pmos position 1 gamma 0.8 65.52 mV |
+| sg13g2_xor2_1 | A | B | cell_rise | 130.97 ps, 16.72 % at 0.3294 ns, 0.0648 pF | 55.70 % (205.49 ps) at 2.5074 ns, 0.001 pF | 15.18 % (18.06 ps) at 0.0966 ns, 0.001 pF | past at the centre, 49 of 49 points past, worst 55.70 % | XP2 pmos position 1 gamma 0.8 65.52 mV |
+| sg13g2_o21ai_1 | B1 | !A1&A2 | cell_rise | 80.49 ps, 15.92 % at 0.3294 ns, 0.0648 pF | 53.99 % (143.03 ps) at 2.5074 ns, 0.001 pF | 12.90 % (66.32 ps) at 0.6408 ns, 0.039 pF | past at the centre, 49 of 49 points past, worst 53.99 % | XP2 pmos position 1 gamma 0.8 65.52 mV |
+| sg13g2_o21ai_1 | B1 | A1&A2 | cell_rise | 80.40 ps, 15.92 % at 0.3294 ns, 0.0648 pF | 51.65 % (139.72 ps) at 2.5074 ns, 0.001 pF | 12.90 % (66.24 ps) at 0.6408 ns, 0.039 pF | past at the centre, 49 of 49 points past, worst 51.65 % | XP2 pmos position 1 gamma 0.8 65.52 mV |
+| sg13g2_o21ai_1 | B1 | default | cell_rise | 80.03 ps, 15.79 % at 0.3294 ns, 0.0648 pF | 49.79 % (138.10 ps) at 2.5074 ns, 0.001 pF | 12.79 % (65.89 ps) at 0.6408 ns, 0.039 pF | past at the centre, 49 of 49 points past, worst 49.79 % | XP2 pmos position 1 gamma 0.8 65.52 mV |
+| sg13g2_o21ai_1 | B1 | A1&!A2 | cell_rise | 80.03 ps, 15.79 % at 0.3294 ns, 0.0648 pF | 49.79 % (138.10 ps) at 2.5074 ns, 0.001 pF | 12.79 % (65.89 ps) at 0.6408 ns, 0.039 pF | past at the centre, 49 of 49 points past, worst 49.79 % | XP2 pmos position 1 gamma 0.8 65.52 mV |
+| sg13g2_nand2_1 | B | default | cell_rise | 71.38 ps, 15.63 % at 0.3294 ns, 0.0648 pF | 60.23 % (164.94 ps) at 2.5074 ns, 0.001 pF | 13.08 % (254.91 ps) at 2.5074 ns, 0.18 pF | past at the centre, 49 of 49 points past, worst 60.23 % | XP1 pmos position 1 gamma 0.8 65.52 mV |
+| sg13g2_nand2_1 | A | default | cell_rise | 70.11 ps, 15.58 % at 0.3294 ns, 0.0648 pF | 74.95 % (152.61 ps) at 2.5074 ns, 0.001 pF | 13.01 % (35.16 ps) at 0.3294 ns, 0.0234 pF | past at the centre, 49 of 49 points past, worst 74.95 % | XP0 pmos position 1 gamma 0.8 65.52 mV |
+| sg13g2_inv_8 | A | default | cell_rise | 68.51 ps, 15.51 % at 0.3294 ns, 0.5184 pF | 126.14 % (116.85 ps) at 2.5074 ns, 0.001 pF | 12.88 % (2.38 ps) at 0.0186 ns, 0.001 pF | past at the centre, 49 of 49 points past, worst 126.14 % | XP0 pmos position 1 gamma 0.8 65.52 mV |
+| sg13g2_xor2_1 | B | default | cell_rise | 119.23 ps, 14.90 % at 0.3294 ns, 0.0648 pF | 28.92 % (254.26 ps) at 2.5074 ns, 0.0234 pF | 8.04 % (41.43 ps) at 2.5074 ns, 0.001 pF | past at the centre, 44 of 49 points past, worst 28.92 % | XN1 nmos position 1 gamma 0.2 23.84 mV > XP3 pmos position 2 gamma 0.36 48.22 mV; XP4 pmos position 1 gamma 0.8 65.52 mV |
+| sg13g2_xor2_1 | B | !A | cell_rise | 119.23 ps, 14.90 % at 0.3294 ns, 0.0648 pF | 16.83 % (471.70 ps) at 0.0186 ns, 0.3 pF | 8.04 % (41.43 ps) at 2.5074 ns, 0.001 pF | past at the centre, 43 of 49 points past, worst 16.83 % | XN1 nmos position 1 gamma 0.2 23.84 mV > XP3 pmos position 2 gamma 0.36 48.22 mV |
+| sg13g2_mux2_1 | S | !A0&A1 | cell_fall | 78.84 ps, 14.58 % at 0.3294 ns, 0.0648 pF | 38.46 % (225.64 ps) at 2.5074 ns, 0.001 pF | 11.86 % (153.26 ps) at 0.0186 ns, 0.3 pF | past at the centre, 49 of 49 points past, worst 38.46 % | XP1 pmos position 1 gamma 0.8 65.52 mV > XN5 nmos position 1 gamma 0.8 37.25 mV |
+| sg13g2_xor2_1 | A | default | cell_rise | 117.61 ps, 14.41 % at 0.3294 ns, 0.0648 pF | 28.04 % (255.63 ps) at 2.5074 ns, 0.0234 pF | 7.63 % (44.49 ps) at 2.5074 ns, 0.001 pF | past at the centre, 43 of 49 points past, worst 28.04 % | XN0 nmos position 1 gamma 0.2 23.84 mV > XP3 pmos position 2 gamma 0.36 48.22 mV; XP2 pmos position 1 gamma 0.8 65.52 mV |
+| sg13g2_xor2_1 | A | !B | cell_rise | 117.61 ps, 14.41 % at 0.3294 ns, 0.0648 pF | 16.77 % (472.07 ps) at 0.0186 ns, 0.3 pF | 7.63 % (44.49 ps) at 2.5074 ns, 0.001 pF | past at the centre, 42 of 49 points past, worst 16.77 % | XN0 nmos position 1 gamma 0.2 23.84 mV > XP3 pmos position 2 gamma 0.36 48.22 mV |
+| sg13g2_buf_1 | A | default | cell_fall | 60.61 ps, 14.14 % at 0.3294 ns, 0.0648 pF | 46.58 % (183.56 ps) at 2.5074 ns, 0.001 pF | 11.00 % (133.36 ps) at 0.0966 ns, 0.3 pF | past at the centre, 49 of 49 points past, worst 46.58 % | XP0 pmos position 1 gamma 0.8 65.52 mV > XN1 nmos position 1 gamma 0.8 37.25 mV |
+| sg13g2_xor2_1 | A | !B | cell_fall | 68.39 ps, 13.85 % at 0.3294 ns, 0.0648 pF | 46.85 % (217.61 ps) at 2.5074 ns, 0.001 pF | 10.36 % (129.14 ps) at 0.0186 ns, 0.3 pF | past at the centre, 49 of 49 points past, worst 46.85 % | XP0 pmos position 1 gamma 0.8 65.52 mV > XN2 nmos position 1 gamma 0.64 33.17 mV |
+| sg13g2_mux2_1 | S | default | cell_rise | 79.52 ps, 13.83 % at 0.3294 ns, 0.0648 pF | 27.74 % (118.84 ps) at 1.263 ns, 0.001 pF | 11.68 % (37.19 ps) at 0.0966 ns, 0.0234 pF | past at the centre, 49 of 49 points past, worst 27.74 % | XN4 nmos position 1 gamma 0.2 23.84 mV > XP5 pmos position 1 gamma 0.2 41.93 mV; XP0 pmos position 1 gamma 0.8 65.52 mV > XN2 nmos position 1 gamma 0.8 37.25 mV > XP5 pmos position 1 gamma 0.2 41.93 mV |
+| sg13g2_mux2_1 | S | A0&!A1 | cell_rise | 79.52 ps, 13.83 % at 0.3294 ns, 0.0648 pF | 37.41 % (197.05 ps) at 2.5074 ns, 0.001 pF | 11.68 % (37.19 ps) at 0.0966 ns, 0.0234 pF | past at the centre, 49 of 49 points past, worst 37.41 % | XP0 pmos position 1 gamma 0.8 65.52 mV > XN2 nmos position 1 gamma 0.8 37.25 mV > XP5 pmos position 1 gamma 0.2 41.93 mV |
+| sg13g2_mux2_1 | A0 | A1&!S | cell_fall | 70.97 ps, 13.27 % at 0.3294 ns, 0.0648 pF | 33.19 % (198.23 ps) at 2.5074 ns, 0.001 pF | 11.67 % (156.52 ps) at 0.174 ns, 0.3 pF | past at the centre, 49 of 49 points past, worst 33.19 % | XP2 pmos position 2 gamma 0.8 65.52 mV > XN5 nmos position 1 gamma 0.8 37.25 mV |
+| sg13g2_mux2_1 | A0 | default | cell_fall | 71.57 ps, 13.21 % at 0.3294 ns, 0.0648 pF | 33.19 % (198.23 ps) at 2.5074 ns, 0.001 pF | 11.59 % (156.21 ps) at 0.174 ns, 0.3 pF | past at the centre, 49 of 49 points past, worst 33.19 % | XP2 pmos position 2 gamma 0.8 65.52 mV > XN5 nmos position 1 gamma 0.8 37.25 mV |
+| sg13g2_mux2_1 | A0 | !A1&!S | cell_fall | 71.57 ps, 13.21 % at 0.3294 ns, 0.0648 pF | 31.25 % (176.11 ps) at 2.5074 ns, 0.001 pF | 11.59 % (156.21 ps) at 0.174 ns, 0.3 pF | past at the centre, 49 of 49 points past, worst 31.25 % | XP2 pmos position 2 gamma 0.8 65.52 mV > XN5 nmos position 1 gamma 0.8 37.25 mV |
+| sg13g2_xor2_1 | B | !A | cell_fall | 63.09 ps, 13.13 % at 0.3294 ns, 0.0648 pF | 40.48 % (185.39 ps) at 2.5074 ns, 0.001 pF | 10.27 % (129.50 ps) at 0.0966 ns, 0.3 pF | past at the centre, 49 of 49 points past, worst 40.48 % | XP1 pmos position 2 gamma 0.8 65.52 mV > XN2 nmos position 1 gamma 0.64 33.17 mV |
+| sg13g2_mux2_1 | A1 | A0&S | cell_fall | 67.70 ps, 12.65 % at 0.3294 ns, 0.0648 pF | 32.61 % (194.81 ps) at 2.5074 ns, 0.001 pF | 11.39 % (152.76 ps) at 0.174 ns, 0.3 pF | past at the centre, 49 of 49 points past, worst 32.61 % | XP4 pmos position 2 gamma 0.8 65.52 mV > XN5 nmos position 1 gamma 0.8 37.25 mV |
+| sg13g2_mux2_1 | A1 | default | cell_fall | 68.27 ps, 12.60 % at 0.3294 ns, 0.0648 pF | 32.61 % (194.81 ps) at 2.5074 ns, 0.001 pF | 11.32 % (152.50 ps) at 0.174 ns, 0.3 pF | past at the centre, 49 of 49 points past, worst 32.61 % | XP4 pmos position 2 gamma 0.8 65.52 mV > XN5 nmos position 1 gamma 0.8 37.25 mV |
+| sg13g2_mux2_1 | A1 | !A0&S | cell_fall | 68.27 ps, 12.60 % at 0.3294 ns, 0.0648 pF | 30.74 % (173.20 ps) at 2.5074 ns, 0.001 pF | 11.32 % (152.50 ps) at 0.174 ns, 0.3 pF | past at the centre, 49 of 49 points past, worst 30.74 % | XP4 pmos position 2 gamma 0.8 65.52 mV > XN5 nmos position 1 gamma 0.8 37.25 mV |
+| sg13g2_mux2_1 | S | default | cell_fall | 66.61 ps, 11.39 % at 0.3294 ns, 0.0648 pF | 32.97 % (201.41 ps) at 2.5074 ns, 0.001 pF | 10.99 % (154.15 ps) at 0.174 ns, 0.3 pF | past at the centre, 49 of 49 points past, worst 32.97 % | XP1 pmos position 1 gamma 0.8 65.52 mV > XN5 nmos position 1 gamma 0.8 37.25 mV; XN0 nmos position 1 gamma 0.2 23.84 mV > XP3 pmos position 1 gamma 0.2 41.93 mV > XN5 nmos position 1 gamma 0.8 37.25 mV |
+| sg13g2_mux2_1 | S | A0&!A1 | cell_fall | 66.61 ps, 11.39 % at 0.3294 ns, 0.0648 pF | 14.67 % (30.59 ps) at 0.0186 ns, 0.001 pF | 8.71 % (53.20 ps) at 2.5074 ns, 0.001 pF | past at the centre, 42 of 49 points past, worst 14.67 % | XN0 nmos position 1 gamma 0.2 23.84 mV > XP3 pmos position 1 gamma 0.2 41.93 mV > XN5 nmos position 1 gamma 0.8 37.25 mV |
+| sg13g2_buf_1 | A | default | cell_rise | 47.10 ps, 10.15 % at 0.3294 ns, 0.0648 pF | 11.60 % (158.08 ps) at 0.0186 ns, 0.3 pF | 6.38 % (28.18 ps) at 2.5074 ns, 0.001 pF | past at the centre, 26 of 49 points past, worst 11.60 % | XN0 nmos position 1 gamma 0.2 23.84 mV > XP1 pmos position 1 gamma 0.2 41.93 mV |
+| sg13g2_mux2_1 | A0 | A1&!S | cell_rise | 51.64 ps, 9.89 % at 0.3294 ns, 0.0648 pF | 11.65 % (165.43 ps) at 0.0186 ns, 0.3 pF | 8.23 % (40.69 ps) at 2.5074 ns, 0.001 pF | 29 of 49 points past, worst 11.65 % | XN1 nmos position 2 gamma 0.2 23.84 mV > XP5 pmos position 1 gamma 0.2 41.93 mV |
+| sg13g2_mux2_1 | A1 | A0&S | cell_rise | 50.56 ps, 9.68 % at 0.3294 ns, 0.0648 pF | 11.53 % (163.82 ps) at 0.0186 ns, 0.3 pF | 8.06 % (39.87 ps) at 2.5074 ns, 0.001 pF | 25 of 49 points past, worst 11.53 % | XN3 nmos position 2 gamma 0.2 23.84 mV > XP5 pmos position 1 gamma 0.2 41.93 mV |
+| sg13g2_mux2_1 | S | !A0&A1 | cell_rise | 50.74 ps, 9.54 % at 0.3294 ns, 0.0648 pF | 11.39 % (162.72 ps) at 0.0186 ns, 0.3 pF | 7.29 % (13.62 ps) at 0.174 ns, 0.001 pF | 27 of 49 points past, worst 11.39 % | XN4 nmos position 1 gamma 0.2 23.84 mV > XP5 pmos position 1 gamma 0.2 41.93 mV |
+| sg13g2_mux2_1 | A0 | default | cell_rise | 49.89 ps, 9.49 % at 0.3294 ns, 0.0648 pF | 11.53 % (164.05 ps) at 0.0186 ns, 0.3 pF | 7.28 % (13.08 ps) at 0.174 ns, 0.001 pF | 22 of 49 points past, worst 11.53 % | XN1 nmos position 2 gamma 0.2 23.84 mV > XP5 pmos position 1 gamma 0.2 41.93 mV |
+| sg13g2_mux2_1 | A0 | !A1&!S | cell_rise | 49.89 ps, 9.49 % at 0.3294 ns, 0.0648 pF | 11.53 % (164.05 ps) at 0.0186 ns, 0.3 pF | 7.28 % (13.08 ps) at 0.174 ns, 0.001 pF | 22 of 49 points past, worst 11.53 % | XN1 nmos position 2 gamma 0.2 23.84 mV > XP5 pmos position 1 gamma 0.2 41.93 mV |
+| sg13g2_mux2_1 | A1 | default | cell_rise | 48.58 ps, 9.24 % at 0.3294 ns, 0.0648 pF | 11.40 % (162.16 ps) at 0.0186 ns, 0.3 pF | 6.62 % (11.88 ps) at 0.174 ns, 0.001 pF | 18 of 49 points past, worst 11.40 % | XN3 nmos position 2 gamma 0.2 23.84 mV > XP5 pmos position 1 gamma 0.2 41.93 mV |
+| sg13g2_mux2_1 | A1 | !A0&S | cell_rise | 48.58 ps, 9.24 % at 0.3294 ns, 0.0648 pF | 11.40 % (162.16 ps) at 0.0186 ns, 0.3 pF | 6.62 % (11.88 ps) at 0.174 ns, 0.001 pF | 17 of 49 points past, worst 11.40 % | XN3 nmos position 2 gamma 0.2 23.84 mV > XP5 pmos position 1 gamma 0.2 41.93 mV |
+| sg13g2_nand2_1 | B | default | cell_fall | 42.36 ps, 6.94 % at 0.3294 ns, 0.0648 pF | 11.91 % (22.92 ps) at 0.6408 ns, 0.001 pF | 4.05 % (13.57 ps) at 2.5074 ns, 0.001 pF | 2 of 49 points past, worst 11.91 % | XN1 nmos position 1 gamma 0.2 23.84 mV |
+| sg13g2_a22oi_1 | B1 | !A1&!A2&B2 | cell_fall | 42.66 ps, 6.93 % at 0.3294 ns, 0.0648 pF | 11.73 % (31.84 ps) at 1.263 ns, 0.001 pF | 6.19 % (139.14 ps) at 2.5074 ns, 0.18 pF | 2 of 49 points past, worst 11.73 % | XN1 nmos position 1 gamma 0.2 23.84 mV |
+| sg13g2_a22oi_1 | B1 | !A1&A2&B2 | cell_fall | 42.62 ps, 6.91 % at 0.3294 ns, 0.0648 pF | 12.02 % (32.55 ps) at 1.263 ns, 0.001 pF | 6.19 % (139.25 ps) at 2.5074 ns, 0.18 pF | 2 of 49 points past, worst 12.02 % | XN1 nmos position 1 gamma 0.2 23.84 mV |
+| sg13g2_xor2_1 | A | default | cell_fall | 43.12 ps, 6.85 % at 0.3294 ns, 0.0648 pF | 46.85 % (217.61 ps) at 2.5074 ns, 0.001 pF | 6.10 % (60.61 ps) at 1.263 ns, 0.0648 pF | 11 of 49 points past, worst 46.85 % | XP0 pmos position 1 gamma 0.8 65.52 mV > XN2 nmos position 1 gamma 0.64 33.17 mV; XN4 nmos position 1 gamma 0.2 23.84 mV |
+| sg13g2_xor2_1 | A | B | cell_fall | 43.12 ps, 6.85 % at 0.3294 ns, 0.0648 pF | 10.62 % (34.10 ps) at 1.263 ns, 0.001 pF | 5.61 % (5.55 ps) at 0.0966 ns, 0.001 pF | 1 of 49 points past, worst 10.62 % | XN4 nmos position 1 gamma 0.2 23.84 mV |
+| sg13g2_a22oi_1 | B1 | default | cell_fall | 42.35 ps, 6.85 % at 0.3294 ns, 0.0648 pF | 11.68 % (32.01 ps) at 1.263 ns, 0.001 pF | 6.15 % (138.63 ps) at 2.5074 ns, 0.18 pF | 2 of 49 points past, worst 11.68 % | XN1 nmos position 1 gamma 0.2 23.84 mV |
+| sg13g2_a22oi_1 | B1 | A1&!A2&B2 | cell_fall | 42.35 ps, 6.85 % at 0.3294 ns, 0.0648 pF | 11.68 % (32.01 ps) at 1.263 ns, 0.001 pF | 6.15 % (138.63 ps) at 2.5074 ns, 0.18 pF | 2 of 49 points past, worst 11.68 % | XN1 nmos position 1 gamma 0.2 23.84 mV |
+| sg13g2_a22oi_1 | A2 | A1&B1&!B2 | cell_fall | 43.25 ps, 6.75 % at 0.3294 ns, 0.0648 pF | 9.62 % (34.34 ps) at 1.263 ns, 0.001 pF | 4.63 % (3.59 ps) at 0.0186 ns, 0.001 pF | within | XN3 nmos position 1 gamma 0.2 23.84 mV |
+| sg13g2_a22oi_1 | A2 | default | cell_fall | 43.58 ps, 6.73 % at 0.3294 ns, 0.0648 pF | 9.14 % (34.51 ps) at 1.263 ns, 0.001 pF | 4.38 % (3.75 ps) at 0.0186 ns, 0.001 pF | within | XN3 nmos position 1 gamma 0.2 23.84 mV |
+| sg13g2_a22oi_1 | A2 | A1&!B1&!B2 | cell_fall | 43.58 ps, 6.73 % at 0.3294 ns, 0.0648 pF | 9.14 % (34.51 ps) at 1.263 ns, 0.001 pF | 4.38 % (3.75 ps) at 0.0186 ns, 0.001 pF | within | XN3 nmos position 1 gamma 0.2 23.84 mV |
+| sg13g2_a22oi_1 | A2 | A1&!B1&B2 | cell_fall | 42.95 ps, 6.68 % at 0.3294 ns, 0.0648 pF | 9.38 % (33.76 ps) at 1.263 ns, 0.001 pF | 4.54 % (3.54 ps) at 0.0186 ns, 0.001 pF | within | XN3 nmos position 1 gamma 0.2 23.84 mV |
+| sg13g2_nand2_1 | A | default | cell_fall | 40.28 ps, 6.67 % at 0.3294 ns, 0.0648 pF | 7.93 % (9.97 ps) at 0.3294 ns, 0.001 pF | -3.96 % (-11.77 ps) at 2.5074 ns, 0.001 pF | within | XN0 nmos position 2 gamma 0.2 23.84 mV |
+| sg13g2_a22oi_1 | B2 | !A1&!A2&B1 | cell_fall | 40.59 ps, 6.66 % at 0.3294 ns, 0.0648 pF | 7.80 % (10.67 ps) at 0.3294 ns, 0.001 pF | -0.59 % (-1.90 ps) at 2.5074 ns, 0.001 pF | within | XN0 nmos position 2 gamma 0.2 23.84 mV |
+| sg13g2_a22oi_1 | B2 | !A1&A2&B1 | cell_fall | 40.55 ps, 6.64 % at 0.3294 ns, 0.0648 pF | 7.96 % (14.50 ps) at 0.6408 ns, 0.001 pF | 0.61 % (1.92 ps) at 2.5074 ns, 0.001 pF | within | XN0 nmos position 2 gamma 0.2 23.84 mV |
+| sg13g2_o21ai_1 | A2 | default | cell_fall | 41.01 ps, 6.63 % at 0.3294 ns, 0.0648 pF | 13.03 % (29.19 ps) at 1.263 ns, 0.001 pF | 5.93 % (3.58 ps) at 0.0186 ns, 0.001 pF | 2 of 49 points past, worst 13.03 % | XN0 nmos position 1 gamma 0.2 23.84 mV |
+| sg13g2_xor2_1 | B | default | cell_fall | 41.07 ps, 6.59 % at 0.3294 ns, 0.0648 pF | 40.48 % (185.39 ps) at 2.5074 ns, 0.001 pF | 5.23 % (52.90 ps) at 1.263 ns, 0.0648 pF | 11 of 49 points past, worst 40.48 % | XP1 pmos position 2 gamma 0.8 65.52 mV > XN2 nmos position 1 gamma 0.64 33.17 mV; XN3 nmos position 2 gamma 0.2 23.84 mV |
+| sg13g2_xor2_1 | B | A | cell_fall | 41.07 ps, 6.59 % at 0.3294 ns, 0.0648 pF | 7.59 % (158.27 ps) at 0.0186 ns, 0.3 pF | 2.27 % (9.01 ps) at 2.5074 ns, 0.001 pF | within | XN3 nmos position 2 gamma 0.2 23.84 mV |
+| sg13g2_a22oi_1 | B2 | default | cell_fall | 40.27 ps, 6.58 % at 0.3294 ns, 0.0648 pF | 7.72 % (14.22 ps) at 0.6408 ns, 0.001 pF | 0.21 % (0.67 ps) at 2.5074 ns, 0.001 pF | within | XN0 nmos position 2 gamma 0.2 23.84 mV |
+| sg13g2_a22oi_1 | B2 | A1&!A2&B1 | cell_fall | 40.27 ps, 6.58 % at 0.3294 ns, 0.0648 pF | 7.72 % (14.22 ps) at 0.6408 ns, 0.001 pF | 0.21 % (0.67 ps) at 2.5074 ns, 0.001 pF | within | XN0 nmos position 2 gamma 0.2 23.84 mV |
+| sg13g2_o21ai_1 | A1 | default | cell_fall | 41.49 ps, 6.55 % at 0.3294 ns, 0.0648 pF | 10.72 % (30.99 ps) at 1.263 ns, 0.001 pF | 4.80 % (3.50 ps) at 0.0186 ns, 0.001 pF | 1 of 49 points past, worst 10.72 % | XN2 nmos position 1 gamma 0.2 23.84 mV |
+| sg13g2_a22oi_1 | A1 | A2&B1&!B2 | cell_fall | 41.22 ps, 6.49 % at 0.3294 ns, 0.0648 pF | 7.57 % (158.63 ps) at 0.0186 ns, 0.3 pF | 3.18 % (14.34 ps) at 2.5074 ns, 0.001 pF | within | XN2 nmos position 2 gamma 0.2 23.84 mV |
+| sg13g2_a22oi_1 | A1 | default | cell_fall | 41.53 ps, 6.48 % at 0.3294 ns, 0.0648 pF | 7.56 % (158.90 ps) at 0.0186 ns, 0.3 pF | 3.34 % (16.15 ps) at 2.5074 ns, 0.001 pF | within | XN2 nmos position 2 gamma 0.2 23.84 mV |
+| sg13g2_a22oi_1 | A1 | A2&!B1&!B2 | cell_fall | 41.53 ps, 6.48 % at 0.3294 ns, 0.0648 pF | 7.56 % (158.90 ps) at 0.0186 ns, 0.3 pF | 3.34 % (16.15 ps) at 2.5074 ns, 0.001 pF | within | XN2 nmos position 2 gamma 0.2 23.84 mV |
+| sg13g2_a22oi_1 | A1 | A2&!B1&B2 | cell_fall | 40.92 ps, 6.43 % at 0.3294 ns, 0.0648 pF | 7.51 % (157.75 ps) at 0.0186 ns, 0.3 pF | 2.83 % (12.97 ps) at 2.5074 ns, 0.001 pF | within | XN2 nmos position 2 gamma 0.2 23.84 mV |
+| sg13g2_o21ai_1 | B1 | !A1&A2 | cell_fall | 38.52 ps, 6.36 % at 0.3294 ns, 0.0648 pF | 7.47 % (8.90 ps) at 0.3294 ns, 0.001 pF | -7.56 % (-18.46 ps) at 2.5074 ns, 0.001 pF | within | XN1 nmos position 2 gamma 0.2 23.84 mV |
+| sg13g2_o21ai_1 | B1 | default | cell_fall | 38.98 ps, 6.24 % at 0.3294 ns, 0.0648 pF | 7.10 % (150.39 ps) at 0.0186 ns, 0.3 pF | -1.77 % (-6.07 ps) at 2.5074 ns, 0.001 pF | within | XN1 nmos position 2 gamma 0.2 23.84 mV |
+| sg13g2_o21ai_1 | B1 | A1&!A2 | cell_fall | 38.98 ps, 6.24 % at 0.3294 ns, 0.0648 pF | 7.10 % (150.39 ps) at 0.0186 ns, 0.3 pF | -1.77 % (-6.07 ps) at 2.5074 ns, 0.001 pF | within | XN1 nmos position 2 gamma 0.2 23.84 mV |
+| sg13g2_o21ai_1 | B1 | A1&A2 | cell_fall | 29.12 ps, 5.83 % at 0.3294 ns, 0.0648 pF | 7.92 % (8.71 ps) at 0.3294 ns, 0.001 pF | -6.57 % (-14.49 ps) at 2.5074 ns, 0.001 pF | within | XN1 nmos position 2 gamma 0.2 23.84 mV |
+| sg13g2_nor2_1 | B | default | cell_fall | 21.30 ps, 5.20 % at 0.3294 ns, 0.0648 pF | 9.15 % (12.73 ps) at 0.6408 ns, 0.001 pF | 0.53 % (1.22 ps) at 2.5074 ns, 0.001 pF | within | XN1 nmos position 1 gamma 0.2 23.84 mV |
+| sg13g2_inv_8 | A | default | cell_fall | 20.90 ps, 5.19 % at 0.3294 ns, 0.5184 pF | 9.25 % (4.53 ps) at 0.174 ns, 0.001 pF | -25.18 % (-34.11 ps) at 2.5074 ns, 0.001 pF | within | XN0 nmos position 1 gamma 0.2 23.84 mV |
+| sg13g2_nor3_2 | C | default | cell_fall | 21.14 ps, 5.17 % at 0.3294 ns, 0.1296 pF | 9.54 % (11.65 ps) at 0.6408 ns, 0.001 pF | 1.05 % (1.94 ps) at 2.5074 ns, 0.001 pF | within | XN2 nmos position 1 gamma 0.2 23.84 mV |
+| sg13g2_nor2_1 | A | default | cell_fall | 21.43 ps, 5.14 % at 0.3294 ns, 0.0648 pF | 8.33 % (64.51 ps) at 2.5074 ns, 0.0234 pF | 2.81 % (8.98 ps) at 2.5074 ns, 0.001 pF | within | XN0 nmos position 1 gamma 0.2 23.84 mV |
+| sg13g2_nor3_2 | B | default | cell_fall | 21.27 ps, 5.12 % at 0.3294 ns, 0.1296 pF | 8.71 % (66.53 ps) at 2.5074 ns, 0.0468 pF | 3.47 % (9.54 ps) at 2.5074 ns, 0.001 pF | within | XN1 nmos position 1 gamma 0.2 23.84 mV |
 | sg13g2_nor3_2 | A | default | cell_fall | 21.25 ps, 5.05 % at 0.3294 ns, 0.1296 pF | 8.32 % (65.69 ps) at 2.5074 ns, 0.0468 pF | 3.04 % (0.93 ps) at 0.0186 ns, 0.001 pF | within | XN0 nmos position 1 gamma 0.2 23.84 mV |
