@@ -191,10 +191,29 @@ Bench::Bench(spice::Session& session, const Cell& cell, const Corner& corner, co
   session_.load(cell_deck(decks / "arc.sp", cell, corner, subckt, netlist, {{"load", "1e-15"}}));
 }
 
-Point Bench::arc(const SideState& state, double slew, double load, const std::array<double, 2>& windows,
-                 const std::array<double, 2>& expected) {
+void Bench::hold(const SideState& state, double load) {
   for (auto& [pin, level] : state.others) session_.command(hold_command(pin, level ? corner_.vdd : 0));
   session_.command(fmt::format("alter cload {:.6e}", load));
+}
+
+Point Bench::arc(const SideState& state, double slew, double load, const std::array<double, 2>& windows,
+                 const std::array<double, 2>& expected) {
+  std::array<double, 2> steps{};
+  for (bool input_rising : {true, false}) {
+    Transition output = input_rising == state.positive ? rise : fall;
+    steps[output] = first_step(thresholds_.full_ramp(slew, input_rising), expected[output]);
+  }
+  return point(state, slew, load, windows, steps, false);
+}
+
+Point Bench::arc_at_step(const SideState& state, double slew, double load, const std::array<double, 2>& windows,
+                         double step) {
+  return point(state, slew, load, windows, {step, step}, true);
+}
+
+Point Bench::point(const SideState& state, double slew, double load, const std::array<double, 2>& windows,
+                   const std::array<double, 2>& steps, bool fixed) {
+  hold(state, load);
 
   // Each edge starts from its own operating point. After a single transient with both
   // edges, the stack nodes of nor3_2 hold |Vtp| and leak down slowly, so the second
@@ -202,25 +221,7 @@ Point Bench::arc(const SideState& state, double slew, double load, const std::ar
   Point point;
   for (bool input_rising : {true, false}) {
     Transition output = input_rising == state.positive ? rise : fall;
-    double step = first_step(thresholds_.full_ramp(slew, input_rising), expected[output]);
-    auto edge = input_edge(state, input_rising, slew, load, windows[output], step, false);
-    point.delay[output] = edge.delay;
-    point.slew[output] = edge.slew;
-    point.energy[output] = edge.energy;
-    point.input_capacitance[input_rising ? rise : fall] = edge.input_capacitance;
-  }
-  return point;
-}
-
-Point Bench::arc_at_step(const SideState& state, double slew, double load, const std::array<double, 2>& windows,
-                         double step) {
-  for (auto& [pin, level] : state.others) session_.command(hold_command(pin, level ? corner_.vdd : 0));
-  session_.command(fmt::format("alter cload {:.6e}", load));
-
-  Point point;
-  for (bool input_rising : {true, false}) {
-    Transition output = input_rising == state.positive ? rise : fall;
-    auto edge = input_edge(state, input_rising, slew, load, windows[output], step, true);
+    auto edge = input_edge(state, input_rising, slew, load, windows[output], steps[output], fixed);
     point.delay[output] = edge.delay;
     point.slew[output] = edge.slew;
     point.energy[output] = edge.energy;
@@ -231,8 +232,7 @@ Point Bench::arc_at_step(const SideState& state, double slew, double load, const
 
 Bench::EdgeRun Bench::edge_at_step(const SideState& state, bool input_rising, double slew, double load,
                                     double window, double step) {
-  for (auto& [pin, level] : state.others) session_.command(hold_command(pin, level ? corner_.vdd : 0));
-  session_.command(fmt::format("alter cload {:.6e}", load));
+  hold(state, load);
   auto edge = input_edge(state, input_rising, slew, load, window, step, true);
   return {edge.pulse, edge.stop, edge.delay};
 }

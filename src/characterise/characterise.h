@@ -92,6 +92,14 @@ class Bench {
     double stop = 0;
   };
 
+  // Side inputs held and the load set for one point
+  void hold(const SideState& state, double load);
+
+  // Both input edges at one point, each at its output edge's window and step; a fixed
+  // step gets no second run
+  Point point(const SideState& state, double slew, double load, const std::array<double, 2>& windows,
+              const std::array<double, 2>& steps, bool fixed);
+
   InputEdge input_edge(const SideState& state, bool input_rising, double slew, double load, double window,
                        double step, bool fixed);
 

@@ -10,10 +10,10 @@ Two commands do all of it on a machine with the kit and the tools below:
 
 | command | what it does |
 |---|---|
-| `make run` | builds SNAQ and runs the main job: the `hot10y` profile at the slow corner, fresh and aged, into `build/` |
+| `make run` | builds SNAQ and runs the main job: the `hot10y` profile at the slow corner, fresh and aged, with its derates and findings, into `build/` |
 | `make check` | the unit tests, the main job, our own checks on what it wrote, and `signoff run signoff/ci.toml` |
 
-`make unit` builds and runs the unit tests alone. `.ci/run` installs the Debian packages, prints `signoff/pending` and calls `make check`.
+`make unit` builds and runs the unit tests alone. `make bench` measures what a corner state costs (see below). `.ci/run` installs the Debian packages, prints `signoff/pending` and calls `make check`.
 
 SNAQ needs:
 
@@ -33,9 +33,14 @@ Sign-off is `signoff run signoff/ci.toml`. Its last line gives the verdict, and 
 | stress | `snaq stress --corner slow --profile profiles/hot10y.toml` | the stress fraction of every transistor, from one DC operating point per input vector |
 | ageing | `snaq age --corner slow --profile profiles/hot10y.toml` | `build/netlists/slow/` (fresh), `build/netlists/slow_hot10y/` (aged), `build/bti/hot10y.csv` |
 | characterisation | `snaq characterise --corner slow [--profile ...]` | `build/lib/<corner>[_<profile>]/snaq_*.lib` and the tables behind it in `build/tables/` |
+| derates | `snaq derate --corner slow --profile profiles/hot10y.toml` | `build/derate/slow_hot10y.csv`, the aged delay less the fresh one per arc and edge on the kit's index |
+| findings | `snaq findings --corner slow --profile profiles/hot10y.toml` | `build/findings/slow_hot10y.csv` and `reports/findings/slow_hot10y.md`, every arc against the profile's margin |
 | own checks | `snaq check --corner slow [--profile ...]` | `build/checks/<corner>[_<profile>]/report.txt` |
+| benchmark | `snaq bench --corner slow` (after `snaq age`) | `reports/bench.md`, from a characterisation into `build/bench/` |
 
-Every verb takes `--cells A,B` (default: all of `cells/cells.toml`) and `--jobs N` (default: the number of cores). Each job runs in a worker process of its own, with its own run folder under `build/runs/` and one ngspice thread.
+Every verb takes `--cells A,B` (default: every cell of `cells/cells.toml` not marked `release_only`) and `--jobs N` (default: the number of cores). Each job runs in a worker process of its own, with its own run folder under `build/runs/` and one ngspice thread.
+
+The findings list is the answer to the team's question. Each row is one timing arc and output edge, with the transistors on its path, their stress and shift, and the delay increase at the centre of the kit's index, the largest and the smallest over the index, flagged where they pass the profile's `margin_pct`. The derate file gives the same increase at every index point, in the kit library's units, to be added to the kit's own tables.
 
 A mission profile is a small TOML file:
 

@@ -104,6 +104,12 @@ Every table starts on the kit's own 7 by 7 index for the cell, read from its tab
 | sg13g2_inv_8 | 9 by 12 | 10 by 12 |
 | sg13g2_nor3_2 | 9 by 11 | 11 by 11 |
 
+## Derates and findings
+
+The derate of an arc is its aged delay less its fresh one, kept at every point of the cell's kit index (`build/derate/<corner>_<profile>.csv`, in the kit library's time unit and at its thresholds). We keep the increase and not a ratio because the shift mostly adds a time: a slow input ramp crosses the moved threshold later, whatever the load. The arcs are the timing groups of the written library, so a pin with several side states has a row for each state and one for its default group, whose delay is the slowest state's at each point.
+
+The findings list (`reports/findings/<corner>_<profile>.md`) takes the same increase per arc and output edge, in ps and in percent of the fresh delay, at the index centre and at its largest and smallest point. An arc is flagged where the centre passes the profile's `margin_pct`, and noted where any point does. Each row names the transistors that switch the output on the pin's path. At each static CMOS stage between the pin and the output these are the devices gated by the stage's input whose channel turns on for that input's edge (an NMOS on a rising input, a PMOS on a falling one), and only paths whose last stage gives the arc's output edge count. For xor2_1's pin A with B low and the output rising, that is XN0 (net1 falls) and then XP3. Series devices that the side inputs hold on are aged too but are not listed.
+
 ## Measured errors
 
 Sign-off (`signoff run signoff/ci.toml`, run by `make check` on this tree) gave:
@@ -118,10 +124,14 @@ Our own checks (`snaq check`) compare what we wrote with second runs:
 
 | check | how | bound |
 |---|---|---|
-| time step | the four grid corners of each cell's first arc against a run with a 1 ps step | 0.5 % |
-| energy | rise and fall energy at the least load and middle slew against a run whose supply charge ngspice's `meas` integrates, and the supply energy at two loads against (C2 - C1)*V^2 | factor 1.1, same sign |
+| time step | the four grid corners of every pin's slowest state (by its larger delay at the index centre) against a run with a 1 ps step | 0.5 % |
+| energy | rise and fall energy of every pin's slowest state at the least load and middle slew against a run whose supply charge ngspice's `meas` integrates, and the supply energy at two loads against (C2 - C1)*V^2 | factor 1.1, same sign |
 | capacitance | every input pin's rise and fall capacitance against the charge from its source that `meas` integrates in the same run, at the kit's middle slew and least load | factor 1.1 |
 | leakage | every input state against an operating point of `decks/leakage.sp` | factor 1.1 |
 | netlist sense | signs of the aged netlist's sources, and aged rise and fall delays above fresh at the kit index's centre | sign |
+| derate playback | for every arc and output edge, at three points off the kit index (a third along the slew interval and two thirds along the load interval, in intervals 1, 3 and the last), the fresh library's delay plus the derate, both looked up bilinearly, against a direct run of the aged netlist | 5 % or 2 ps |
+| findings | the first finding's degradation at the centre against a second pair of direct fresh and aged runs | 5 % or 2 ps |
+
+The derate playback is an accuracy check. A `check:` row on the pending list cannot excuse it, and `snaq check` refuses such a row.
 
 At slow they made 58 comparisons and at slow_hot10y 70, and none failed. The unit tests hold the shift hand calculation for inv_8 under hot10y (0.5 %), the recursion against its closed form after 10^5 cycles at 83, 166 and 333 MHz (1 %), the per-pin stress of a22oi_1 and mux2_1 under unequal duties, internal nets included, and the bilinear lookup off the grid.
