@@ -16,12 +16,12 @@ The plan was given, with the statement of work and the reference, to reviewers w
      - CI aged the slow corner but built fresh tables only at typ, so the derate, its playback and the sense check had nothing fresh to compare with at that corner, and a typ against slow ratio (1.34 for inv_8) is corner, not age.
      - high
      - CI characterises one corner fresh and aged, slow and slow_hot10y.
-     - ``signoff/ci.toml``; the sense check in ``snaq check``. Derate playback is not built yet.
+     - ``signoff/ci.toml``; the sense check and the derate playback in ``snaq check``.
    * - 2
      - A single derate per arc. inv_8's rise ratio at slow_hot10y runs from 1.11 at the smallest point to 2.1 at 2.51 ns and 1 fF, and its fall gets faster there, so any one figure is far off somewhere. The sense check failed on a correct netlist at that corner.
      - high
      - The derate is a table on the kit's index, and the Tcl file is a one-sided bound. The sense check uses the table centre.
-     - The sense check at the centre (``snaq check``, ``NetlistSense``). The derate table and bound are not built yet.
+     - The sense check at the centre (``snaq check``, ``NetlistSense``); the derate table on the kit's index and its playback at three points per arc off the grid. The Tcl bound is not built yet.
    * - 3
      - The load axis of the template (to 300 fF) is not the kit's for inv_8 (to 2.4 pF) or nor3_2 (to 0.6 pF), so most points could not be compared and OpenSTA would extrapolate.
      - medium

@@ -1,5 +1,3 @@
-#include <algorithm>
-#include <cmath>
 #include <filesystem>
 
 #include <gtest/gtest.h>
@@ -8,6 +6,7 @@
 #include "characterise/arcs.h"
 #include "characterise/cells.h"
 #include "characterise/characterise.h"
+#include "checks/playback.h"
 #include "liberty/kit.h"
 #include "liberty/tables.h"
 #include "netlist/netlist.h"
@@ -49,5 +48,5 @@ TEST(WrittenInv8, RiseDelayAtTheTwiceRefinedPoint) {
   });
   ASSERT_TRUE(outcomes.at(0).ok) << outcomes.at(0).message;
   double direct = nlohmann::json::parse(snaq::read_file(result)).get<double>();
-  EXPECT_LE(std::abs(written - direct), std::max(0.05 * direct, 2e-12)) << written << " against " << direct;
+  EXPECT_TRUE(snaq::checks::within_playback_bound(written, direct)) << written << " against " << direct;
 }
