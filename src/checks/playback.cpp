@@ -18,6 +18,8 @@ namespace snaq::checks {
 
 namespace {
 
+constexpr double findings_step = 1e-12;
+
 constexpr double bound_percent = 5;
 constexpr double bound_floor = 2e-12;
 
@@ -164,7 +166,9 @@ Comparison findings_comparison(const report::WrittenFinding& finding, const char
 std::vector<Comparison> findings_check(spice::Session& session, const characterise::Cell& cell,
                                        const report::WrittenFinding& finding, const std::filesystem::path& fresh_netlist,
                                        const Written& aged) {
-  // One netlist is loaded at a time, so the runs are made first and looked up after
+  // One netlist is loaded at a time, so the runs are made first and looked up after.
+  // They take a fixed 1 ps step, because the centre is a grid point and runs by the
+  // characterisation's own step rule would repeat its runs exactly.
   std::map<std::string, characterise::Point> points[2];
   std::string errors[2];
   std::filesystem::path netlists[2] = {fresh_netlist, aged.netlists / (cell.name + ".sp")};
@@ -174,7 +178,8 @@ std::vector<Comparison> findings_check(spice::Session& session, const characteri
     try {
       characterise::Bench bench(session, cell, aged.corner, aged.header.thresholds, netlists[which], aged.decks);
       for (auto& state : arc.states)
-        points[which][state.key()] = bench.arc(state, slew, load, written_windows(aged, cell, state, slew, load));
+        points[which][state.key()] =
+            bench.arc_at_step(state, slew, load, written_windows(aged, cell, state, slew, load), findings_step);
     } catch (const std::exception& error) {
       errors[which] = error.what();
     }
