@@ -84,7 +84,7 @@ A second reading of the plan and the specification brought four more cases. Each
      - One bound per cell with neither -rise nor -fall, checked by sourcing the Tcl file in OpenSTA against direct aged runs.
      - Not built yet; the rule stands in its pending rows.
 
-The fourth case took nor3_2's falling delay at 2.51 ns slew and a small load to be negative, which would break a ratio derate. At slow it is +335 ps fresh, and no delay of inv_8 or nor3_2 is below 17 ps. The derate is still to be applied as an increase, as its pending row says.
+The fourth case took nor3_2's falling delay at 2.51 ns slew and a small load to be negative, which would break a ratio derate. At slow it is +335 ps fresh, and no delay of inv_8 or nor3_2 is below 17 ps. The derate is kept as that increase, in ``build/derate/``.
 
 Found while building
 --------------------
@@ -99,7 +99,7 @@ Our own checks and runs found three more faults in the plan while the first slic
      - Severity
      - Fix
      - Covered by
-   * - Both edges in one transient. nor3_2's stack nodes hold about |Vtp| after the output falls and leak down slowly, so its rise delay at the smallest point went from 79.5 to 89.1 ps as the input was held high from 0.1 to 3 ns, and the written value was 1.3 % off a 1 ps step run.
+   * - Both edges in one transient. nor3_2's stack nodes hold about \|Vtp\| after the output falls and leak down slowly, so its rise delay at the smallest point went from 79.5 to 89.1 ps as the input was held high from 0.1 to 3 ns, and the written value was 1.3 % off a 1 ps step run.
      - medium
      - Each input edge is its own transient from its own operating point.
      - The time-step check.
@@ -112,8 +112,8 @@ Our own checks and runs found three more faults in the plan while the first slic
      - Each worker sets num_threads to 1 when its session starts.
      - CI time on two cores.
 
-Second round
-------------
+Review of the second plan
+-------------------------
 
 The changed parts of the plan (relaxation reading, temperature law, finer jobs, derates as the increase, timed paths, findings, the accuracy-row guard and the CI budget) went to one more reviewer with the statement of work and the whole plan. It ran plain ngspice decks, read the kit's slow library and queried OpenSTA, and reported five faults.
 
@@ -151,3 +151,23 @@ The changed parts of the plan (relaxation reading, temperature law, finer jobs, 
      - medium
      - The guard works by key, so rows that name a part as absent are allowed, and the derate increase and its playback come forward, before the guard.
      - The playback is built and gates CI, and ``snaq check`` refuses a ``check:`` row that would excuse it. The guard on the rest of the list is not built yet.
+
+The budget as measured, by CI on clean clones with an empty HOME on two cores (``taskset -c 0,1``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - CPU per corner state, slow and slow_hot10y
+     - Sign-off faults
+     - CI
+   * - 2797f4d
+     - 965 and 892 s
+     - 939 s
+     - 2724 s
+   * - 8a9c091
+     - 869 and 997 s
+     - 248 s
+     - 2057 s
+
+The faults took most of the difference. Each fault's copy built every unit test at full optimisation, six times over, and now builds the two suites that catch the faults, without optimisation, under one shared command.

@@ -91,7 +91,7 @@ Each input edge is its own transient, started from its own operating point. We f
 
 The energy window ends a fixed number of output edge times after the crossing, and not at the end of the run. On nor3_2's falling output the supply keeps feeding the stack nodes for nanoseconds (we take it to be their junctions to the well), and an energy taken to the end of the run, less the current there, moved from -0.23 fJ to +0.10 fJ as the run grew from 0.3 to 2.4 ns.
 
-Only the output edge needs a fine step. The input ramp's corners are breakpoints of its source, so its threshold crossing is exact at any step, and ngspice's own error control follows the circuit between samples. The cap of a twentieth of the input ramp, which we used first, held over the whole window, so inv_8 at 18.6 ps slew and 2.4 pF ran 21 ns at 1.55 ps. The expected edge comes, in this order, from a line through the state's points at the same slew (between the loads on either side, or from the two nearest on one side), the same along the slew axis, another state at the same point, and the nearest point already run. A step of a twenty-fifth leaves room for the estimate to be 20 % long before the rerun rule fires, and it fired on 33 of the 8732 input edges at slow. The window is taken per output edge, because a fast falling output of nor3_2 at 0.6 pF otherwise waited 65 ns for the slow rising one.
+Only the output edge needs a fine step. The input ramp's corners are breakpoints of its source, so its threshold crossing is exact at any step, and ngspice's own error control follows the circuit between samples. The cap of a twentieth of the input ramp, which we used first, held over the whole window, so inv_8 at 18.6 ps slew and 2.4 pF ran 21 ns at 1.55 ps. The expected edge comes, in this order, from a line through the state's points at the same slew (between the loads on either side, or from the two nearest on one side), the same along the slew axis, another state at the same point, and the nearest point already run. A step of a twenty-fifth leaves room for the estimate to be 20 % long before the rerun rule fires, and it fired on 33 of the 8732 input edges at slow in CI on 8a9c091 (two cores). The window is taken per output edge, because with one window for both, a fast falling output of nor3_2 at 0.6 pF waited 65 ns for the slow rising one (seen in a profile of nor3_2 alone at slow).
 
 A falling output can have a negative internal energy at small loads. The rising input pushes charge through the PMOS gate capacitance back into VDD, and the falling input draws it again on the other edge, so the sum of both edges is what power analysis sees.
 
@@ -99,10 +99,21 @@ A falling output can have a negative internal energy at small loads. The rising 
 
 Every table starts on the kit's own 7 by 7 index for the cell, read from its tables in the shipped library. After the grid is run, the midpoint of every interval of each axis is run along the two outer lines of the other axis. Where bilinear interpolation misses a midpoint by more than 2 % or 1 ps, the midpoint joins the index, and its row or column is run for every arc of the cell. Refinement stops at 13 points per axis. A pin whose tables still miss then leaves the library with its default arc and goes on the pending list.
 
+Refined indexes, slew by load, from CI on 8a9c091 (two cores):
+
 | cell | slow | slow_hot10y |
 |---|---|---|
-| sg13g2_inv_8 | 9 by 12 | 10 by 12 |
+| sg13g2_inv_8 | 9 by 12 | 11 by 12 |
 | sg13g2_nor3_2 | 9 by 11 | 11 by 11 |
+| sg13g2_a22oi_1 | 9 by 10 | 9 by 10 |
+| sg13g2_o21ai_1 | 9 by 10 | 11 by 10 |
+| sg13g2_mux2_1 | 8 by 10 | 7 by 11 |
+| sg13g2_xor2_1 | 8 by 10 | 7 by 10 |
+| sg13g2_nand2_1 | 9 by 10 | 8 by 10 |
+| sg13g2_nor2_1 | 9 by 10 | 10 by 10 |
+| sg13g2_buf_1 | 7 by 9 | 7 by 9 |
+
+No pin missed at the cap.
 
 ## Derates and findings
 
@@ -112,13 +123,13 @@ The findings list (`reports/findings/<corner>_<profile>.md`) takes the same incr
 
 ## Measured errors
 
-Sign-off (`signoff run signoff/ci.toml`, run by `make check` on this tree) gave:
+Sign-off (`signoff run signoff/ci.toml`, run by `make check`) gave, in CI on 8a9c091 (two cores):
 
 | figure | slow | slow_hot10y |
 |---|---|---|
-| median error of delays and slews against the kit's tables | 4.9 % | not compared (aged) |
-| worst error at a grid point against ngspice | 0.50 % (inv_8 fall slew) | 0.56 % (nor3_2 B rise slew) |
-| worst error between grid points against ngspice | 2.1 %, 1.6 ps (inv_8 fall slew) | 1.9 %, 12.3 ps (inv_8 rise delay) |
+| median error of delays and slews against the kit's tables | 2.53 % (inv_8 furthest, median 6.5 %) | not compared (aged) |
+| worst arcs item at a grid point, of its bound of 5 % or 2 ps | 0.78 %, 0.37 ps (nand2_1 A rise slew at 96.6 ps, 3.8 fF) | 0.76 %, 10.9 ps (o21ai_1 B1 fall slew when A1&A2, at 1885 ps, 180 fF) |
+| worst arcs item between grid points | 2.40 %, 6.2 ps (o21ai_1 B1 fall slew when A1&A2, at 951.9 ps, 9.4 fF) | 2.85 %, 11.3 ps (xor2_1 A default fall delay at 251.7 ps, 31.2 fF) |
 
 Our own checks (`snaq check`) compare what we wrote with second runs:
 
@@ -130,8 +141,26 @@ Our own checks (`snaq check`) compare what we wrote with second runs:
 | leakage | every input state against an operating point of `decks/leakage.sp` | factor 1.1 |
 | netlist sense | signs of the aged netlist's sources, and aged rise and fall delays above fresh at the kit index's centre | sign |
 | derate playback | for every arc and output edge, at three points off the kit index (a third along the slew interval and two thirds along the load interval, in intervals 1, 3 and the last), the fresh library's delay plus the derate, both looked up bilinearly, against a direct run of the aged netlist | 5 % or 2 ps |
-| findings | the first finding's degradation at the centre against a second pair of direct fresh and aged runs | 5 % or 2 ps |
+| findings | the first finding's degradation at the centre against a second pair of direct fresh and aged runs at a fixed 1 ps step | 5 % or 2 ps |
 
 The derate playback is an accuracy check. A `check:` row on the pending list cannot excuse it, and `snaq check` refuses such a row.
 
-At slow they made 58 comparisons and at slow_hot10y 70, and none failed. The unit tests hold the shift hand calculation for inv_8 under hot10y (0.5 %), the recursion against its closed form after 10^5 cycles at 83, 166 and 333 MHz (1 %), the per-pin stress of a22oi_1 and mux2_1 under unequal duties, internal nets included, and the bilinear lookup off the grid.
+| figure, CI on 8a9c091 (two cores) | slow | slow_hot10y |
+|---|---|---|
+| comparisons, all passed | 518 | 869 |
+| worst time step | 0.39 % (inv_8 fall slew at 18.6 ps, 1 fF) | 0.29 % (the same) |
+| worst energy | 1.2 % (mux2_1 S when A0&!A1, load term) | 1.7 % (the same) |
+| worst derate playback | | 2.47 %, 8.9 ps (xor2_1 A default fall delay at 122.4 ps, 33.8 fF) |
+
+The unit tests hold the shift hand calculation for inv_8 under hot10y (0.5 %), the recursion against its closed form after 10^5 cycles at 83, 166 and 333 MHz (1 %), the per-pin stress of a22oi_1 and mux2_1 under unequal duties, internal nets included, the bilinear lookup off the grid, and the written inv_8 rise delay at 2.507 ns and 47.55 fF against a direct run.
+
+## Cost
+
+`make bench` (`reports/bench.md`) characterises slow fresh on two workers and prints what each cell cost. The CPU per corner state of the nine cells, from CI on 8a9c091 (two cores):
+
+| corner state | CPU | edges | run again | windows doubled |
+|---|---|---|---|---|
+| slow | 869 s | 8732 | 33 | 18 |
+| slow_hot10y | 997 s | 9052 | 30 | 34 |
+
+Before the step came from the output edges already run, a trial of four of these cells at slow took 1127 s, and 2214 of about 6900 edges ran a second time. The bench also runs 20 fixed points of inv_8 and a22oi_1 once in one session and once as one `ngspice -b` process per point on the same deck, and the process per point took 2.7 times the wall time, mostly in loading the models 20 times.
