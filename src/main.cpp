@@ -502,9 +502,9 @@ int derate_verb(const Project& project, const Options& options) {
 
 int findings_verb(const Project& project, const Options& options) {
   if (!options.profile) throw Error("snaq findings needs --profile");
-  double margin = report::profile_margin(*options.profile);
   auto target = corner_state(project, options);
   auto& profile = *target.profile;
+  double margin = profile.margin;
   auto kit = liberty::read_library(target.corner.kit_liberty());
   auto shifts_path = project.build / "bti" / (profile.name + ".csv");
   auto shifts = report::parse_shifts(read_file(shifts_path), shifts_path.string());

@@ -32,6 +32,10 @@ void fill(Grid& grid, size_t states, const std::function<Point(size_t, double, d
 
 }  // namespace
 
+std::string point_text(double slew, double load) {
+  return fmt::format("{:.4g} ns, {:.4g} pF", slew * 1e9, load * 1e12);
+}
+
 double value_of(const Point& point, Quantity quantity, Transition edge) {
   switch (quantity) {
     case Quantity::delay: return point.delay[edge];

@@ -50,6 +50,9 @@ Table table_of(const Grid& grid, size_t state, Quantity quantity, Transition edg
 std::string table_name(Quantity quantity, Transition edge);
 double value_of(const Point& point, Quantity quantity, Transition edge);
 
+// A point for messages, such as "0.3294 ns, 0.1296 pF"
+std::string point_text(double slew, double load);
+
 // A pin's default arc, for a late check: at each point, the delay and energy of the
 // listed state with the largest delay for that output edge, and the largest slew of
 // any listed state, taken on its own.

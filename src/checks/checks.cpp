@@ -25,10 +25,6 @@ constexpr double energy_factor = 1.1;
 constexpr double leakage_factor = 1.1;
 constexpr double capacitance_factor = 1.1;
 
-std::string point_text(double slew, double load) {
-  return fmt::format("at {:.4g} ns, {:.4g} pF", slew * 1e9, load * 1e12);
-}
-
 // The cell's first arc: its first pin in its first side state
 characterise::SideState first_state(const characterise::Cell& cell) {
   return characterise::side_states(cell, cell.inputs.front()).front();
@@ -183,11 +179,12 @@ std::vector<Comparison> energy_of_state(spice::Session& session, const character
     double written_fall = fall_power.lookup(slew, loads[which]) * units.energy();
     double internal_rise = energy[characterise::rise] - load_energy;
     double internal_fall = energy[characterise::fall];
+    auto where = characterise::point_text(slew_si, load_si);
     comparisons.push_back({fmt::format("energy:{}/{}/rise_power", cell.name, state.key()),
-                           fmt::format("{} rise_power {}, J", pin_text(cell, state), point_text(slew_si, load_si)), written_rise,
+                           fmt::format("{} rise_power at {}, J", pin_text(cell, state), where), written_rise,
                            internal_rise, "factor 1.1", within_factor(written_rise, internal_rise, energy_factor)});
     comparisons.push_back({fmt::format("energy:{}/{}/fall_power", cell.name, state.key()),
-                           fmt::format("{} fall_power {}, J", pin_text(cell, state), point_text(slew_si, load_si)), written_fall,
+                           fmt::format("{} fall_power at {}, J", pin_text(cell, state), where), written_fall,
                            internal_fall, "factor 1.1", within_factor(written_fall, internal_fall, energy_factor)});
   }
 
@@ -278,7 +275,7 @@ std::vector<Comparison> time_step_check(spice::Session& session, const character
             double table = state_table(written, cell, state, name).lookup(slew, load);
             double simulated = characterise::value_of(point, quantity, edge) / units.time;
             comparisons.push_back({fmt::format("time_step:{}/{}/{}/{:g}/{:g}", cell.name, state.key(), name, slew, load),
-                                   fmt::format("{} {} {}", pin_text(cell, state), name, point_text(slew_si, load_si)),
+                                   fmt::format("{} {} at {}", pin_text(cell, state), name, characterise::point_text(slew_si, load_si)),
                                    table, simulated, "0.5 % of a 1 ps step run",
                                    within_percent(table, simulated, step_check_percent)});
           }
@@ -317,7 +314,7 @@ std::vector<Comparison> capacitance_check(spice::Session& session, const charact
       auto name = input_rising ? "rise_capacitance" : "fall_capacitance";
       double table = liberty::read_pin_number(written.library, cell.name, pin, name) * units.capacitance;
       comparisons.push_back({fmt::format("capacitance:{}/{}/{}", cell.name, pin, name),
-                             fmt::format("{} {} {} {}, F", cell.name, pin, name, point_text(slew, load)), table,
+                             fmt::format("{} {} {} at {}, F", cell.name, pin, name, characterise::point_text(slew, load)), table,
                              simulated, "factor 1.1", within_factor(table, simulated, capacitance_factor)});
     }
   }
@@ -379,7 +376,7 @@ std::vector<Comparison> sense_check(spice::Session& session, const characterise:
   for (auto edge : {characterise::rise, characterise::fall}) {
     auto name = characterise::table_name(characterise::Quantity::delay, edge);
     comparisons.push_back({fmt::format("sense:{}/{}", cell.name, name),
-                           fmt::format("{} aged {} {}, s", cell.name, name, point_text(slew, load)),
+                           fmt::format("{} aged {} at {}, s", cell.name, name, characterise::point_text(slew, load)),
                            points[1].delay[edge], points[0].delay[edge], "above fresh",
                            points[1].delay[edge] > points[0].delay[edge]});
   }

@@ -23,10 +23,6 @@ constexpr double findings_step = 1e-12;
 constexpr double bound_percent = 5;
 constexpr double bound_floor = 2e-12;
 
-std::string point_text(double slew, double load) {
-  return fmt::format("at {:.4g} ns, {:.4g} pF", slew * 1e9, load * 1e12);
-}
-
 std::string group_when(const report::Arc& arc) { return arc.when == "default" ? "" : arc.when; }
 
 // Arcs of the cell in the order the derate file lists them
@@ -113,8 +109,8 @@ std::vector<Comparison> playback_comparisons(const characterise::Cell& cell, con
       double slew_si = slew * units.time, load_si = load * units.capacitance;
       Comparison comparison;
       comparison.key = fmt::format("playback:{}/{:g}/{:g}", arc.name(cell.name), slew, load);
-      comparison.item = fmt::format("{} {} {} {} {}, s", cell.name, arc.pin, arc.when, arc.table(),
-                                    point_text(slew_si, load_si));
+      comparison.item = fmt::format("{} {} {} {} at {}, s", cell.name, arc.pin, arc.when, arc.table(),
+                                    characterise::point_text(slew_si, load_si));
       comparison.bound = "5 % or 2 ps of a direct aged run";
       comparison.value = playback_delay(fresh, increase, slew, load, units.time);
       try {
@@ -149,8 +145,8 @@ Comparison findings_comparison(const report::WrittenFinding& finding, const char
   double slew = finding.slew * units.time, load = finding.load * units.capacitance;
   Comparison comparison;
   comparison.key = fmt::format("findings:{}", arc.name(cell.name));
-  comparison.item = fmt::format("{} {} {} {} degradation {}, s", cell.name, arc.pin, arc.when, arc.table(),
-                                point_text(slew, load));
+  comparison.item = fmt::format("{} {} {} {} degradation at {}, s", cell.name, arc.pin, arc.when, arc.table(),
+                                characterise::point_text(slew, load));
   comparison.bound = "5 % or 2 ps of direct aged less fresh runs";
   comparison.value = finding.centre_ps * 1e-12;
   try {

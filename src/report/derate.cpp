@@ -17,10 +17,6 @@ constexpr double point_tolerance = 1e-9;
 
 bool same(double a, double b) { return std::abs(a - b) <= point_tolerance * std::max(std::abs(a), std::abs(b)); }
 
-std::string point_text(double slew, double load) {
-  return fmt::format("{:.4g} ns, {:.4g} pF", slew * 1e9, load * 1e12);
-}
-
 const characterise::Point* find_point(const std::map<characterise::PointKey, characterise::Point>& points,
                                       double slew, double load) {
   for (auto& [key, point] : points)
@@ -96,7 +92,7 @@ double arc_delay(const characterise::CellResult& result, const Arc& arc, double 
       throw Error(fmt::format("{}: side state {} has no points in {}", arc.name(result.cell), state.key(), source));
     auto* point = find_point(result.grid.points[index], slew, load);
     if (!point)
-      throw Error(fmt::format("{}: no point at {} for {} in {}", arc.name(result.cell), point_text(slew, load),
+      throw Error(fmt::format("{}: no point at {} for {} in {}", arc.name(result.cell), characterise::point_text(slew, load),
                               state.key(), source));
     points.push_back(point);
   }

@@ -226,14 +226,6 @@ void sort_findings(std::vector<Finding>& findings) {
   });
 }
 
-double profile_margin(const std::filesystem::path& profile) {
-  try {
-    return bti::read_profile(profile).margin;
-  } catch (const Error& error) {
-    throw Error(fmt::format("the findings need the timing margin of {}: {}", profile.string(), error.what()));
-  }
-}
-
 std::string findings_csv(const Report& report) {
   auto& units = report.units;
   auto text = findings_header(units) + "\n";

@@ -82,8 +82,6 @@ std::vector<Finding> cell_findings(const characterise::Cell& cell, const charact
 // Largest degradation at the centre first
 void sort_findings(std::vector<Finding>& findings);
 
-double profile_margin(const std::filesystem::path& profile);
-
 struct Report {
   std::string first_line;
   std::string state;

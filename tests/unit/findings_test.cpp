@@ -3,6 +3,8 @@
 
 #include <gtest/gtest.h>
 
+#include "bti/profile.h"
+
 #include "netlist/netlist.h"
 #include "report/findings.h"
 #include "report_cases.h"
@@ -158,13 +160,13 @@ TEST(Findings, ProfileWithoutMarginFails) {
   auto path = scratch.path() / "nomargin.toml";
   snaq::write_file_atomic(path, "years = 10\ntemperature = 125\nduty = 0.2\nfrequency_mhz = 166.66\n");
   try {
-    snaq::report::profile_margin(path);
+    snaq::bti::read_profile(path);
     FAIL() << "a profile without a margin must fail";
   } catch (const snaq::Error& error) {
     EXPECT_NE(std::string(error.what()).find("margin_pct"), std::string::npos) << error.what();
   }
   snaq::write_file_atomic(path, "years = 10\ntemperature = 125\nduty = 0.2\nfrequency_mhz = 166.66\nmargin_pct = 10\n");
-  EXPECT_EQ(snaq::report::profile_margin(path), 10);
+  EXPECT_EQ(snaq::bti::read_profile(path).margin, 10);
 }
 
 TEST(Findings, FileRoundTripsAndMustBeSorted) {
