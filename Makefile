@@ -6,7 +6,7 @@ SNAQ = $(BUILD)/snaq
 export OMP_NUM_THREADS = 1
 export TMPDIR = /tmp
 
-.PHONY: all unit run check bench clean
+.PHONY: all unit run pending check bench clean
 
 all: $(BUILD)/Makefile
 	cmake --build $(BUILD) -j $(JOBS)
@@ -26,7 +26,11 @@ run: all
 	$(SNAQ) derate --corner slow --profile $(PROFILE)
 	$(SNAQ) findings --corner slow --profile $(PROFILE)
 
-check: unit run
+# Listed first, so that an accuracy row on the pending list fails before any ngspice run
+pending: all
+	$(SNAQ) pending
+
+check: pending unit run
 	$(SNAQ) check --corner slow --jobs $(JOBS)
 	$(SNAQ) check --corner slow --profile $(PROFILE) --jobs $(JOBS)
 	signoff run signoff/ci.toml

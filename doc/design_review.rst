@@ -150,7 +150,7 @@ The changed parts of the plan (relaxation reading, temperature law, finer jobs, 
      - A guard that fails CI on accuracy rows in ``signoff/pending`` would fail at once on ``own:derate_playback``, which was to come two steps later, and on the rows that the grid's drop rule writes for a pin left out.
      - medium
      - The guard works by key, so rows that name a part as absent are allowed, and the derate increase and its playback come forward, before the guard.
-     - The playback is built and gates CI, and ``snaq check`` refuses a ``check:`` row that would excuse it. The guard on the rest of the list is not built yet.
+     - The playback is built and gates CI, and ``snaq check`` refuses a ``check:`` row that would excuse it. ``snaq pending`` runs first in ``make check`` and fails on every row keyed to an accuracy check. Its tests are the suites ``PendingRefused``, ``PendingAllowed``, ``PendingGarbled`` and ``PendingCommitted`` in ``tests/unit/pending_test.cpp``, where a file with ``own:derate_playback`` is refused and one with a ``present`` row is allowed.
 
 The budget as measured, by CI on clean clones with an empty HOME on two cores (``taskset -c 0,1``):
 

@@ -19,6 +19,7 @@
 #include "bti/stress.h"
 #include "characterise/cells.h"
 #include "checks/checks.h"
+#include "checks/pending.h"
 #include "checks/playback.h"
 #include "characterise/characterise.h"
 #include "liberty/kit.h"
@@ -42,7 +43,8 @@ const char* usage =
     "       snaq check         --corner NAME [--profile FILE] [--cells A,B] [--jobs N]\n"
     "       snaq bench         --corner NAME [--profile FILE] [--cells A,B] [--jobs N]\n"
     "       snaq derate        --corner NAME --profile FILE [--cells A,B]\n"
-    "       snaq findings      --corner NAME --profile FILE [--cells A,B]\n";
+    "       snaq findings      --corner NAME --profile FILE [--cells A,B]\n"
+    "       snaq pending\n";
 
 struct Options {
   std::string verb;
@@ -70,6 +72,10 @@ Options parse_options(int argc, char** argv) {
       options.jobs = std::stoi(value);
     else
       throw Error(fmt::format("unknown option {}\n{}", flag, usage));
+  }
+  if (options.verb == "pending") {
+    if (argc > 2) throw Error(fmt::format("snaq pending takes no options\n{}", usage));
+    return options;
   }
   if (options.corner.empty()) throw Error(fmt::format("--corner is required\n{}", usage));
   return options;
@@ -540,11 +546,23 @@ int findings_verb(const Project& project, const Options& options) {
   return 0;
 }
 
+// Refuses every row of signoff/pending that would excuse a miss of an accuracy check
+int pending_verb(const fs::path& root) {
+  auto refused = checks::accuracy_rows(read_file(root / "signoff/pending"), "signoff/pending");
+  for (auto& row : refused)
+    std::fprintf(stderr, "signoff/pending:%d: row %s is keyed to %s, and an accuracy check cannot stand on the list\n",
+                 row.line, row.key.c_str(), row.check.c_str());
+  if (!refused.empty()) return 1;
+  fmt::print("signoff/pending: no row is keyed to an accuracy check\n");
+  return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
   try {
     auto options = parse_options(argc, argv);
+    if (options.verb == "pending") return pending_verb(fs::current_path());
     Project project;
     if (options.verb == "stress") return stress_verb(project, options);
     if (options.verb == "age") return age_verb(project, options);
