@@ -130,6 +130,14 @@ void write_cell(Writer& writer, const LibraryCell& entry) {
   writer.line(3, fmt::format("function : \"{}\";", cell.function.text()));
   writer.line(3, fmt::format("max_capacitance : {};", number(result.grid.load.back() / units.capacitance)));
   auto excluded = result.excluded_pins();
+
+  // The installed OpenSTA marks every arc without a condition into an output that
+  // has conditional arcs as a default arc, even a pin's only one, and turns it off
+  // with sta_cond_default_arcs_enabled 0. Such a cell gives every state a when.
+  std::map<std::string, int> state_count;
+  for (auto& state : result.states) state_count[state.pin] += 1;
+  bool conditional = std::any_of(state_count.begin(), state_count.end(), [](auto& entry) { return entry.second > 1; });
+
   for (auto& pin : cell.inputs) {
     if (excluded.count(pin)) continue;
     std::vector<size_t> states;
@@ -141,7 +149,7 @@ void write_cell(Writer& writer, const LibraryCell& entry) {
       }
     auto sense = senses.size() == 1 ? *senses.begin() : std::string("non_unate");
     write_arc(writer, result, states, pin, sense, nullptr);
-    if (states.size() > 1)
+    if (conditional)
       for (size_t state : states)
         write_arc(writer, result, {state}, pin, result.states[state].sense(), &result.states[state]);
   }
