@@ -33,6 +33,8 @@ pending: all
 check: pending unit run
 	$(SNAQ) check --corner slow --jobs $(JOBS)
 	$(SNAQ) check --corner slow --profile $(PROFILE) --jobs $(JOBS)
+	$(SNAQ) paths --corner slow
+	$(SNAQ) paths --corner slow --profile $(PROFILE)
 	signoff run signoff/ci.toml
 
 # Cost of a fresh characterisation at slow, and of one ngspice process per point, into reports/bench.md

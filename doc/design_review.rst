@@ -134,13 +134,13 @@ The changed parts of the plan (relaxation reading, temperature law, finer jobs, 
    * - 11
      - OpenSTA keeps a cell's default arc beside the ``when`` arcs that case analysis leaves on, so a stage is timed as the slower of its state and the slowest state (xor2_1 with B tied high fell in 186 ps, where the state's own table gives 131 ps).
      - high
-     - The path script sets ``sta_cond_default_arcs_enabled 0`` and reports the arc used at each stage.
-     - Not built yet: the timed paths stand on ``signoff/pending``.
+     - The path script sets ``sta_cond_default_arcs_enabled 0`` and reports the arc used at each stage. Building it showed that the installed OpenSTA then also turns off a pin's only arc when another pin of the cell has ``when`` groups (o21ai_1's A1 and A2), so the writer gives every side state its own ``when`` group in such a cell.
+     - ``PathSta.XorWithBTiedHighUsesTheBTable``: xor2_1 of the committed slow library with B tied high by case analysis, at 130 ps and 17 fF, must time both edges on the ``B`` group within 0.1 %, where the default group differs by more than 2 %. The stage table of ``reports/paths/``.
    * - 12
      - With the parity taken over the sum, the longest adder paths are false, because a carry that ripples through four bits leaves the sum's parity unchanged, so the transistor-level run finds no final crossing.
      - high
      - The parity is taken over the eight operand bits, and each timed path comes with a vector that holds every side input constant.
-     - Not built yet: the timed paths stand on ``signoff/pending``.
+     - The three paths and their vectors in ``tests/cases/designs/adder4_paths.toml``. ``snaq paths`` refuses a vector that leaves an input free (``PathDesign.VectorMustHoldEveryOtherInput``), and its ngspice runs fail where the output does not settle at the other rail.
    * - 13
      - The budget was not recomputed from the measured figures: about 1940 s of CPU per corner state for the nine cells, and 53 to 62 minutes of CI on two cores.
      - medium

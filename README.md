@@ -11,7 +11,7 @@ Two commands do all of it on a machine with the kit and the tools below:
 | command | what it does |
 |---|---|
 | `make run` | builds SNAQ and runs the main job: the `hot10y` profile at the slow corner, fresh and aged, with its derates and findings, into `build/` |
-| `make check` | the unit tests, the main job, our own checks on what it wrote, and `signoff run signoff/ci.toml` |
+| `make check` | the unit tests, the main job, our own checks on what it wrote, the timed paths, and `signoff run signoff/ci.toml` |
 
 `make unit` builds and runs the unit tests alone. `make bench` measures what a corner state costs (see below). `.ci/run` installs the Debian packages, prints `signoff/pending` and calls `make check`.
 
@@ -21,6 +21,7 @@ SNAQ needs:
 |---|---|
 | GoogleTest, toml++, nlohmann-json, fmt, Eigen, gnuplot, CMake | Debian (`.ci/run` installs them) |
 | libngspice from ngspice 45 | the machine's build in /usr/local |
+| Yosys and OpenSTA (`yosys`, `sta`) | the machine's builds on PATH |
 | the IHP SG13G2 kit | `$PDK_ROOT/ihp-sg13g2` |
 | `signoff` | the machine's sign-off command, a tool the project needs |
 
@@ -36,9 +37,11 @@ Sign-off is `signoff run signoff/ci.toml`. Its last line gives the verdict, and 
 | derates | `snaq derate --corner slow --profile profiles/hot10y.toml` | `build/derate/slow_hot10y.csv`, the aged delay less the fresh one per arc and edge on the kit's index |
 | findings | `snaq findings --corner slow --profile profiles/hot10y.toml` | `build/findings/slow_hot10y.csv` and `reports/findings/slow_hot10y.md`, every arc against the profile's margin |
 | own checks | `snaq check --corner slow [--profile ...]` | `build/checks/<corner>[_<profile>]/report.txt` |
+| timed paths | `snaq paths --corner slow [--profile ...]` | `reports/paths/<corner>[_<profile>].md`, and the mapped design, its SDF and the path decks in `build/paths/` |
+| accuracy rows | `snaq pending` | no file, but it fails on any row of `signoff/pending` keyed to an accuracy check (the kit median, the arcs, the derate playback, the timed paths) |
 | benchmark | `snaq bench --corner slow` (after `snaq age`) | `reports/bench.md`, from a characterisation into `build/bench/` |
 
-Every verb takes `--cells A,B` (default: every cell of `cells/cells.toml` not marked `release_only`) and `--jobs N` (default: the number of cores). Each job runs in a worker process of its own, with its own run folder under `build/runs/` and one ngspice thread.
+Every verb but `paths` and `pending` takes `--cells A,B` (default: every cell of `cells/cells.toml` not marked `release_only`) and `--jobs N` (default: the number of cores). Each job runs in a worker process of its own, with its own run folder under `build/runs/` and one ngspice thread.
 
 The findings list is the answer to the team's question. Each row is one timing arc and output edge, with the transistors on its path, their stress and shift, and the delay increase at the centre of the kit's index, the largest and the smallest over the index, flagged where they pass the profile's `margin_pct`. The derate file gives the same increase at every index point, in the kit library's units, to be added to the kit's own tables.
 

@@ -121,6 +121,26 @@ The derate of an arc is its aged delay less its fresh one, kept at every point o
 
 The findings list (`reports/findings/<corner>_<profile>.md`) takes the same increase per arc and output edge, in ps and in percent of the fresh delay, at the index centre and at its largest and smallest point. An arc is flagged where the centre passes the profile's `margin_pct`, and noted where any point does. Each row names the transistors that switch the output on the pin's path. At each static CMOS stage between the pin and the output these are the devices gated by the stage's input whose channel turns on for that input's edge (an NMOS on a rising input, a PMOS on a falling one), and only paths whose last stage gives the arc's output edge count. For xor2_1's pin A with B low and the output rising, that is XN0 (net1 falls) and then XP3. Series devices that the side inputs hold on are aged too but are not listed.
 
+## Mapping and timed paths
+
+We also use each written library as a timing engineer would, on a small design of our own (`tests/cases/designs/adder4.v`): a 4-bit ripple-carry adder with a carry in, the parity of its eight operand bits, and a 2:1 select between the sum and operand b. `snaq paths` maps it with Yosys (`synth/map.tcl`, `abc -liberty`) onto every library that CI writes, fresh and aged. A library that ABC refuses, or a result with any cell that is not the library's, fails the run with the library's name.
+
+OpenSTA (`sta/paths.tcl`) then times three paths of the mapped netlist. Each comes with a vector that holds every other input constant (`tests/cases/designs/adder4_paths.toml`):
+
+| path | from | to | side inputs |
+|---|---|---|---|
+| carry | cin | cout | a = 1010, b = 0101, sel = 0 |
+| parity | a[0] | parity | a[3:1] = 101, b = 0110, cin = 0, sel = 0 |
+| select | sel | y[3] | a = 1001, b = 0010, cin = 0 |
+
+The parity is over the operands and not over the sum, because a carry that ripples through all four bits toggles every sum bit and leaves a sum parity unchanged. Case analysis sets the side inputs, and `sta_cond_default_arcs_enabled` is 0, so that each stage is timed on its own state's `when` group and not also on the default group, which holds the slowest state. The installed OpenSTA (3.1.0) treats every group without a `when` into an output that has conditional groups as a default arc, even a pin's only one. `report_edges` shows o21ai_1's A1 to Y as "Disabled by cond_default" on the kit's own library too. So in a cell where any pin has more than one side state, the writer gives every state its own `when` group, which for our cells adds A1 and A2 of o21ai_1. In inv_8, nand2_1 and nor2_1 each pin has one arc and no `when`, and OpenSTA keeps it.
+
+Every input has a slew of 100 ps and every output a load of 10 fF. The slew is like those inside the design at slow, where nets switch in about 60 to 200 ps, so the first stage sees a realistic edge, and 10 fF is about three X1 input pins.
+
+ngspice runs the same mapped netlist (`decks/path.sp`) on the very cell netlists of the library's corner state in `build/netlists/`, with the side inputs at their rails, the path's input ramped up and back down, and every output loaded. The delay runs from the input's 50 % crossing to the output's last 50 % crossing, and the output must settle within 10 % of the other rail. The step is 5 ps, which moved the parity path's delays at slow by 0.005 % from a 1 ps step. Each edge must be within 10 % of the ngspice delay. This is an accuracy gate, so a miss fails CI.
+
+OpenSTA also writes the design's SDF, with the default arcs on, because a simulator that does not know the states needs them. A second OpenSTA session reads it back with the library and netlist, and a warning, an error or a cell arc left without a delay fails. `PathSdf.IopathMatchesTheHandLookup` compares the IOPATH of a lone nand2_1 at 130 ps and 17 fF, off the grid in both axes, with a bilinear lookup worked out by hand in the test.
+
 ## Measured errors
 
 Sign-off (`signoff run signoff/ci.toml`, run by `make check`) gave, in CI on 8a9c091 (two cores):
