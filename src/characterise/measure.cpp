@@ -32,9 +32,14 @@ double Thresholds::full_ramp(double slew, bool rising) const {
   return slew * slew_derate / (span / 100.0);
 }
 
-double crossing(const std::vector<double>& time, const std::vector<double>& wave, double level,
-                bool rising, double from, double to) {
+namespace {
+
+// Crossings of `level` in one direction within [from, to], linearly interpolated
+// between samples, earliest first; the first alone when `all` is false
+std::vector<double> crossings(const std::vector<double>& time, const std::vector<double>& wave, double level,
+                              bool rising, double from, double to, bool all) {
   check_trace(time, wave);
+  std::vector<double> found;
   for (size_t i = 1; i < time.size(); ++i) {
     if (time[i] < from) continue;
     if (time[i - 1] > to) break;
@@ -42,10 +47,26 @@ double crossing(const std::vector<double>& time, const std::vector<double>& wave
     bool crossed = rising ? (before < level && after >= level) : (before > level && after <= level);
     if (!crossed) continue;
     double at = time[i - 1] + (level - before) / (after - before) * (time[i] - time[i - 1]);
-    if (at >= from && at <= to) return at;
+    if (at < from || at > to) continue;
+    found.push_back(at);
+    if (!all) break;
   }
-  throw Error(fmt::format("no {} crossing of {:.4g} V between {:.4g} and {:.4g} ns", rising ? "rising" : "falling",
-                          level, from * 1e9, to * 1e9));
+  if (found.empty())
+    throw Error(fmt::format("no {} crossing of {:.4g} V between {:.4g} and {:.4g} ns", rising ? "rising" : "falling",
+                            level, from * 1e9, to * 1e9));
+  return found;
+}
+
+}  // namespace
+
+double crossing(const std::vector<double>& time, const std::vector<double>& wave, double level,
+                bool rising, double from, double to) {
+  return crossings(time, wave, level, rising, from, to, false).front();
+}
+
+double last_crossing(const std::vector<double>& time, const std::vector<double>& wave, double level, bool rising,
+                     double from, double to) {
+  return crossings(time, wave, level, rising, from, to, true).back();
 }
 
 Edge measure_edge(const std::vector<double>& time, const std::vector<double>& input,

@@ -29,6 +29,10 @@ struct Edge {
 double crossing(const std::vector<double>& time, const std::vector<double>& wave, double level,
                 bool rising, double from, double to);
 
+// The same, for the last crossing
+double last_crossing(const std::vector<double>& time, const std::vector<double>& wave, double level, bool rising,
+                     double from, double to);
+
 Edge measure_edge(const std::vector<double>& time, const std::vector<double>& input,
                   const std::vector<double>& output, bool input_rising, bool output_rising,
                   double from, double to, const Thresholds& thresholds, double vdd);

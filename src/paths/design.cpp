@@ -175,10 +175,12 @@ Netlist read_netlist(const std::string& json, const std::string& top, const std:
 void check_vector(const PathSpec& path, const Netlist& netlist) {
   auto inputs = netlist.input_bits();
   auto is_input = [&](const std::string& bit) { return std::find(inputs.begin(), inputs.end(), bit) != inputs.end(); };
-  if (!is_input(path.from)) throw Error(fmt::format("path {}: {} is not an input of {}", path.name, path.from, netlist.top));
+  if (!is_input(path.from))
+    throw Error(fmt::format("path {}: {} is not an input of {}", path.name, path.from, netlist.top));
   auto* to = netlist.port_of_bit(path.to);
   if (!to || to->input) throw Error(fmt::format("path {}: {} is not an output of {}", path.name, path.to, netlist.top));
-  if (path.side.count(path.from)) throw Error(fmt::format("path {}: the vector holds its own start {}", path.name, path.from));
+  if (path.side.count(path.from))
+    throw Error(fmt::format("path {}: the vector holds its own start {}", path.name, path.from));
   for (auto& [bit, level] : path.side)
     if (!is_input(bit)) throw Error(fmt::format("path {}: {} is not an input of {}", path.name, bit, netlist.top));
   for (auto& bit : inputs)

@@ -69,7 +69,8 @@ std::string path_deck(const fs::path& deck_template, const Netlist& netlist, con
       else if (auto found = instance.pins.find(port); found != instance.pins.end())
         node = node_name(found->second);
       else
-        throw Error(fmt::format("path {}: {} leaves port {} of {} open", path.name, instance.name, port, instance.cell));
+        throw Error(
+            fmt::format("path {}: {} leaves port {} of {} open", path.name, instance.name, port, instance.cell));
       nodes += node + " ";
     }
     for (auto& [pin, bit] : instance.pins)
@@ -116,25 +117,6 @@ std::string path_deck(const fs::path& deck_template, const Netlist& netlist, con
                                                  });
 }
 
-double last_crossing(const std::vector<double>& time, const std::vector<double>& wave, double level, bool rising,
-                     double from, double to) {
-  if (time.size() < 2 || time.size() != wave.size()) throw Error("waveform is empty or its length differs from time");
-  double found = NAN;
-  for (size_t i = 1; i < time.size(); ++i) {
-    if (time[i] < from) continue;
-    if (time[i - 1] > to) break;
-    double before = wave[i - 1], after = wave[i];
-    bool crossed = rising ? (before < level && after >= level) : (before > level && after <= level);
-    if (!crossed) continue;
-    double at = time[i - 1] + (level - before) / (after - before) * (time[i] - time[i - 1]);
-    if (at >= from && at <= to) found = at;
-  }
-  if (std::isnan(found))
-    throw Error(fmt::format("no {} crossing of {:.4g} V between {:.4g} and {:.4g} ns", rising ? "rising" : "falling",
-                            level, from * 1e9, to * 1e9));
-  return found;
-}
-
 std::vector<PathEdge> measure_path(const std::vector<double>& time, const std::vector<double>& input,
                                    const std::vector<double>& output, const Drive& drive,
                                    const characterise::Thresholds& thresholds, double vdd, const std::string& path) {
@@ -160,7 +142,8 @@ std::vector<PathEdge> measure_path(const std::vector<double>& time, const std::v
       double input_level = vdd * (input_rising ? thresholds.input_rise : thresholds.input_fall) / 100.0;
       double output_level = vdd * (edge.output_rising ? thresholds.output_rise : thresholds.output_fall) / 100.0;
       double input_time = characterise::crossing(time, input, input_level, input_rising, from, to);
-      double output_time = last_crossing(time, output, output_level, edge.output_rising, input_time, to);
+      double output_time =
+          characterise::last_crossing(time, output, output_level, edge.output_rising, input_time, to);
       edge.delay = output_time - input_time;
     } catch (const Error& error) {
       throw Error(fmt::format("path {}, input {}: {}", path, edge_name, error.what()));
@@ -220,10 +203,10 @@ std::vector<double> stage_delays(const Waves& waves, const Netlist& netlist, con
       return node_name(found->second);
     };
     try {
-      double start = last_crossing(waves.time, waves.node(pin_node(stage.from_pin)), level(stage.from_rising, false),
-                                   stage.from_rising, from, to);
-      double end = last_crossing(waves.time, waves.node(pin_node(stage.to_pin)), level(stage.to_rising, true),
-                                 stage.to_rising, start, to);
+      double start = characterise::last_crossing(waves.time, waves.node(pin_node(stage.from_pin)),
+                                                 level(stage.from_rising, false), stage.from_rising, from, to);
+      double end = characterise::last_crossing(waves.time, waves.node(pin_node(stage.to_pin)),
+                                               level(stage.to_rising, true), stage.to_rising, start, to);
       delays.push_back(end - start);
     } catch (const Error& error) {
       throw Error(fmt::format("stage {} {} to {}: {}", stage.instance, stage.from_pin, stage.to_pin, error.what()));

@@ -36,10 +36,6 @@ struct PathEdge {
   double delay = 0;  // s
 };
 
-// Last crossing of `level` in the given direction within [from, to]; none is an error
-double last_crossing(const std::vector<double>& time, const std::vector<double>& wave, double level, bool rising,
-                     double from, double to);
-
 // Both input edges of one run. The output must leave one rail and settle within 10 %
 // of the other inside each window, and its delay is taken at its last crossing.
 std::vector<PathEdge> measure_path(const std::vector<double>& time, const std::vector<double>& input,

@@ -209,8 +209,8 @@ TEST(PathMeasure, DelayAtTheLastCrossing) {
 TEST(PathMeasure, LastCrossingInBothOrders) {
   auto time = picoseconds(1e-9);
   auto early_high = ramp_wave(time, {{0, 0}, {0.1e-9, 1}, {0.2e-9, 0}, {0.6e-9, 0}, {0.7e-9, 1}});
-  EXPECT_NEAR(last_crossing(time, early_high, 0.5, true, 0, 1e-9), 0.65e-9, 1e-13);
-  EXPECT_NEAR(last_crossing(time, early_high, 0.5, false, 0, 1e-9), 0.15e-9, 1e-13);
+  EXPECT_NEAR(characterise::last_crossing(time, early_high, 0.5, true, 0, 1e-9), 0.65e-9, 1e-13);
+  EXPECT_NEAR(characterise::last_crossing(time, early_high, 0.5, false, 0, 1e-9), 0.15e-9, 1e-13);
 }
 
 TEST(PathMeasure, OutputThatNeverSwitchesFails) {
@@ -223,7 +223,7 @@ TEST(PathMeasure, OutputThatNeverSwitchesFails) {
   auto stuck_halfway = ramp_wave(time, {{0, 0}, {0.5e-9, 0}, {0.7e-9, 0.5}});
   EXPECT_FALSE(
       error_of([&] { measure_path(time, input, stuck_halfway, drive, half_thresholds(), 1.0, "carry"); }).empty());
-  EXPECT_FALSE(error_of([&] { last_crossing(time, flat, 0.5, true, 0, 4e-9); }).empty());
+  EXPECT_FALSE(error_of([&] { characterise::last_crossing(time, flat, 0.5, true, 0, 4e-9); }).empty());
 }
 
 // Design and vectors
