@@ -174,6 +174,19 @@ The derate playback is an accuracy check. A `check:` row on the pending list can
 
 The unit tests hold the shift hand calculation for inv_8 under hot10y (0.5 %), the recursion against its closed form after 10^5 cycles at 83, 166 and 333 MHz (1 %), the per-pin stress of a22oi_1 and mux2_1 under unequal duties, internal nets included, the bilinear lookup off the grid, and the written inv_8 rise delay at 2.507 ns and 47.55 fF against a direct run.
 
+The timed paths (`snaq paths`, `reports/paths/`) gave, in CI on 3ea475a (two cores), against ngspice on the same cell netlists:
+
+| path | edge | slow | slow_hot10y |
+|---|---|---|---|
+| carry | rise | 831.8 against 820.1 ps, +1.42 % | 957.1 against 945.5 ps, +1.22 % |
+| carry | fall | 813.0 against 781.2 ps, +4.06 % | 899.0 against 874.0 ps, +2.87 % |
+| parity | rise | 586.1 against 584.4 ps, +0.30 % | 664.0 against 662.2 ps, +0.26 % |
+| parity | fall | 531.9 against 505.4 ps, +5.25 % | 605.1 against 573.9 ps, +5.43 % |
+| select | rise | 296.2 against 297.0 ps, -0.26 % | 333.3 against 334.1 ps, -0.25 % |
+| select | fall | 259.2 against 264.2 ps, -1.89 % | 289.7 against 294.8 ps, -1.70 % |
+
+Both libraries map the design onto the same 32 cells (1 inv_8, 3 mux2_1, 11 nand2_1, 1 nor2_1, 2 o21ai_1, 14 xor2_1). OpenSTA is mostly slow of ngspice. Its stages are further off than its paths: on the parity path's fall at slow, xor2_1's A to X rising stage comes out 173.0 ps against 142.7 ps in ngspice, and the next stage 161.0 against 173.1 ps. We take part of this to be the load. Each input pin has one capacitance, which we measure with the cell's output switching, so it holds the Miller charge of the gate to drain overlap. A fanout whose output a side input holds still draws less.
+
 ## Cost
 
 `make bench` (`reports/bench.md`) characterises slow fresh on two workers and prints what each cell cost. The CPU per corner state of the nine cells, from CI on 8a9c091 (two cores):
