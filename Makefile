@@ -6,7 +6,7 @@ SNAQ = $(BUILD)/snaq
 export OMP_NUM_THREADS = 1
 export TMPDIR = /tmp
 
-.PHONY: all unit run pending check bench clean
+.PHONY: all unit run sample pending check bench release release_states clean
 
 all: $(BUILD)/Makefile
 	cmake --build $(BUILD) -j $(JOBS)
@@ -26,21 +26,86 @@ run: all
 	$(SNAQ) derate --corner slow --profile $(PROFILE)
 	$(SNAQ) findings --corner slow --profile $(PROFILE)
 
+# CI's corner sample: whole cells at typ and fast, fresh, and at slow under leo5y
+SAMPLE_CELLS = sg13g2_inv_8,sg13g2_nor3_2,sg13g2_nand2_1,sg13g2_nor2_1,sg13g2_buf_1
+SAMPLE = --cells $(SAMPLE_CELLS) --jobs $(JOBS)
+LEO5Y = profiles/leo5y.toml
+
+sample: all
+	$(SNAQ) age --corner typ $(SAMPLE)
+	$(SNAQ) characterise --corner typ $(SAMPLE)
+	$(SNAQ) age --corner fast $(SAMPLE)
+	$(SNAQ) characterise --corner fast $(SAMPLE)
+	$(SNAQ) age --corner slow --profile $(LEO5Y) $(SAMPLE)
+	$(SNAQ) characterise --corner slow --profile $(LEO5Y) $(SAMPLE)
+	$(SNAQ) derate --corner slow --profile $(LEO5Y) --cells $(SAMPLE_CELLS)
+	$(SNAQ) findings --corner slow --profile $(LEO5Y) --cells $(SAMPLE_CELLS)
+
 # Listed first, so that an accuracy row on the pending list fails before any ngspice run
 pending: all
 	$(SNAQ) pending
 
-check: pending unit run
+check: pending unit run sample
 	$(SNAQ) check --corner slow --jobs $(JOBS)
 	$(SNAQ) check --corner slow --profile $(PROFILE) --jobs $(JOBS)
+	$(SNAQ) check --corner typ $(SAMPLE)
+	$(SNAQ) check --corner fast $(SAMPLE)
+	$(SNAQ) check --corner slow --profile $(LEO5Y) $(SAMPLE)
 	$(SNAQ) paths --corner slow
 	$(SNAQ) paths --corner slow --profile $(PROFILE)
+	$(SNAQ) paths --corner typ
+	$(SNAQ) paths --corner fast
+	$(SNAQ) paths --corner slow --profile $(LEO5Y)
 	signoff run signoff/ci.toml
+	signoff run signoff/corners.toml
 
 # Cost of a fresh characterisation at slow, and of one ngspice process per point, into reports/bench.md
 bench: all
 	$(SNAQ) age --corner slow --jobs $(JOBS)
 	$(SNAQ) bench --corner slow --jobs $(JOBS)
+
+# The release: every cell at typ, slow and fast, fresh and under each profile. Four
+# corner states run at a time on two workers each, so that no state waits long on its
+# slowest cell.
+RELEASE_CELLS = $(SAMPLE_CELLS),sg13g2_a22oi_1,sg13g2_o21ai_1,sg13g2_mux2_1,sg13g2_xor2_1,sg13g2_a221oi_1
+RELEASE_CORNERS = typ slow fast
+RELEASE_PROFILES = hot10y leo5y geo15y
+RELEASE_AGED = $(foreach corner,$(RELEASE_CORNERS),$(foreach profile,$(RELEASE_PROFILES),$(corner)_$(profile)))
+RELEASE_DONE = build/release
+RELEASE_WORKERS = 2
+RELEASE = --cells $(RELEASE_CELLS) --jobs $(RELEASE_WORKERS)
+
+release: all
+	rm -rf $(RELEASE_DONE)
+	$(MAKE) -j $$(( $(JOBS) / $(RELEASE_WORKERS) )) release_states
+	signoff run signoff/snaq.toml
+
+release_states: $(RELEASE_CORNERS:%=$(RELEASE_DONE)/%.checked) $(RELEASE_AGED:%=$(RELEASE_DONE)/%.checked)
+
+corner_of = $(word 1,$(subst _, ,$(1)))
+profile_of = $(if $(word 2,$(subst _, ,$(1))),--profile profiles/$(word 2,$(subst _, ,$(1))).toml)
+
+# Fresh and aged netlists of one corner
+$(RELEASE_DONE)/%.netlists:
+	mkdir -p $(RELEASE_DONE)
+	for profile in $(RELEASE_PROFILES); do \
+	  $(SNAQ) age --corner $* --profile profiles/$$profile.toml $(RELEASE) || exit 1; \
+	done
+	touch $@
+
+.SECONDEXPANSION:
+
+$(RELEASE_DONE)/%.lib: $(RELEASE_DONE)/$$(call corner_of,$$*).netlists
+	$(SNAQ) characterise --corner $(call corner_of,$*) $(call profile_of,$*) $(RELEASE)
+	touch $@
+
+# An aged state's derates and findings need the fresh tables of its corner
+$(RELEASE_DONE)/%.checked: $(RELEASE_DONE)/%.lib $(RELEASE_DONE)/$$(call corner_of,$$*).lib
+	$(if $(call profile_of,$*),$(SNAQ) derate --corner $(call corner_of,$*) $(call profile_of,$*) --cells $(RELEASE_CELLS))
+	$(if $(call profile_of,$*),$(SNAQ) findings --corner $(call corner_of,$*) $(call profile_of,$*) --cells $(RELEASE_CELLS))
+	$(SNAQ) check --corner $(call corner_of,$*) $(call profile_of,$*) $(RELEASE)
+	$(SNAQ) paths --corner $(call corner_of,$*) $(call profile_of,$*)
+	touch $@
 
 clean:
 	rm -rf build

@@ -19,7 +19,11 @@ namespace {
 
 using characterise::Transition;
 
+// The reference run's step: 1 ps, or a hundredth of the written output edge where
+// that is shorter. At typ and fast, inv_8's edges at 1 fF take 5 to 7 ps, where a
+// 1 ps run is coarser than the characterisation's own step.
 constexpr double step_check_step = 1e-12;
+constexpr double step_check_samples = 100;
 constexpr double step_check_percent = 0.5;
 constexpr double energy_factor = 1.1;
 constexpr double leakage_factor = 1.1;
@@ -268,7 +272,11 @@ std::vector<Comparison> time_step_check(spice::Session& session, const character
       for (double load : {delay.index2.front(), delay.index2.back()}) {
         double slew_si = slew * units.time, load_si = load * units.capacitance;
         auto windows = written_windows(written, cell, state, slew_si, load_si);
-        auto point = bench.arc_at_step(state, slew_si, load_si, windows, step_check_step);
+        double edge = std::min(state_table(written, cell, state, "rise_transition").lookup(slew, load),
+                               state_table(written, cell, state, "fall_transition").lookup(slew, load)) *
+                      units.time;
+        double step = std::min(step_check_step, edge / step_check_samples);
+        auto point = bench.arc_at_step(state, slew_si, load_si, windows, step);
         for (auto quantity : {characterise::Quantity::delay, characterise::Quantity::slew})
           for (auto edge : {characterise::rise, characterise::fall}) {
             auto name = characterise::table_name(quantity, edge);
@@ -276,7 +284,7 @@ std::vector<Comparison> time_step_check(spice::Session& session, const character
             double simulated = characterise::value_of(point, quantity, edge) / units.time;
             comparisons.push_back({fmt::format("time_step:{}/{}/{}/{:g}/{:g}", cell.name, state.key(), name, slew, load),
                                    fmt::format("{} {} at {}", pin_text(cell, state), name, characterise::point_text(slew_si, load_si)),
-                                   table, simulated, "0.5 % of a 1 ps step run",
+                                   table, simulated, fmt::format("0.5 % of a run at a {:.3g} ps step", step * 1e12),
                                    within_percent(table, simulated, step_check_percent)});
           }
       }
