@@ -219,7 +219,11 @@ int age_verb(const Project& project, const Options& options) {
   if (!options.profile) return 0;
 
   auto profile = bti::read_profile(*options.profile);
-  bti::Model model(bti::kit_oxide(), profile.reading);
+  bti::Model model(bti::kit_oxide(), profile.reading,
+                   profile.activation_energy.value_or(bti::parameters::activation_energy));
+  if (profile.activation_energy)
+    fmt::print(stderr, "profile {}: activation energy {} eV from {}\n", profile.name, *profile.activation_energy,
+               profile.activation_energy_source);
   double seconds = bti::seconds_from_years(profile.years);
   auto stresses = run_stress(project, options, corner, profile);
 

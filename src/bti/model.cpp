@@ -14,6 +14,9 @@ namespace {
 
 constexpr double electron_charge = 1.602176634e-19;      // C
 constexpr double vacuum_permittivity = 8.8541878128e-12;  // F/m
+constexpr double boltzmann = 8.617333262e-5;               // eV/K
+constexpr double zero_celsius = 273.15;                    // K
+
 double relaxation_divisor(double gamma) {
   return 1.0 + std::sqrt(parameters::xi * (1.0 - gamma));
 }
@@ -70,9 +73,12 @@ Oxide kit_oxide() {
 
 double seconds_from_years(double years) { return years * 365.25 * 86400.0; }
 
-Model::Model(const Oxide& oxide, Reading reading) : oxide_(oxide), reading_(reading) {
+Model::Model(const Oxide& oxide, Reading reading, double activation_energy)
+    : oxide_(oxide), reading_(reading), activation_energy_(activation_energy) {
   if (oxide.pmos_thickness <= 0 || oxide.nmos_thickness <= 0 || oxide.relative_permittivity <= 0)
     throw Error("oxide thickness and permittivity must be positive");
+  if (!(activation_energy > 0 && std::isfinite(activation_energy)))
+    throw Error(fmt::format("activation energy {} eV is not a positive number", activation_energy));
 
   // Solve kH/kH2 so that the PMOS meets the calibration shift at T_ref.
   double target_traps = parameters::calibration_shift * oxide_capacitance(Channel::pmos) /
@@ -89,11 +95,17 @@ double Model::oxide_capacitance(Channel channel) const {
 }
 
 double Model::growth_constant_without_hydrogen(double celsius) const {
-  if (celsius != parameters::reference_celsius)
-    throw Error(fmt::format("stress at {} C needs an activation energy, and none is cited yet; "
-                            "only {} C is modelled", celsius, parameters::reference_celsius));
-  return std::pow(parameters::kf * parameters::n0 / parameters::kr, 2.0 / 3.0) *
-         std::pow(6.0 * parameters::d_h2, 1.0 / 6.0);
+  if (!(celsius >= parameters::lowest_celsius && celsius <= parameters::highest_celsius))
+    throw Error(fmt::format("stress temperature {} C is outside {} to {} C", celsius, parameters::lowest_celsius,
+                            parameters::highest_celsius));
+
+  // Arrhenius on D_H2 from the calibration temperature
+  double kelvin = celsius + zero_celsius;
+  double reference_kelvin = parameters::reference_celsius + zero_celsius;
+  double diffusion =
+      parameters::d_h2 * std::exp(-(activation_energy_ / boltzmann) * (1.0 / kelvin - 1.0 / reference_kelvin));
+
+  return std::pow(parameters::kf * parameters::n0 / parameters::kr, 2.0 / 3.0) * std::pow(6.0 * diffusion, 1.0 / 6.0);
 }
 
 double Model::growth_constant(double celsius) const {

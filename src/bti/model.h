@@ -3,6 +3,8 @@
 #include <filesystem>
 #include <string>
 
+#include "bti/parameters.h"
+
 namespace snaq::bti {
 
 enum class Channel { pmos, nmos };
@@ -28,7 +30,8 @@ Oxide kit_oxide();
 
 class Model {
  public:
-  explicit Model(const Oxide& oxide, Reading reading = Reading::single_pair);
+  explicit Model(const Oxide& oxide, Reading reading = Reading::single_pair,
+                 double activation_energy = parameters::activation_energy);
 
   // Threshold shift in volts after `seconds` of operation at stress fraction gamma.
   double shift(Channel channel, double gamma, double seconds, double celsius) const;
@@ -43,12 +46,14 @@ class Model {
   double hydrogen_ratio() const { return hydrogen_ratio_; }
   double oxide_capacitance(Channel channel) const;
   Reading reading() const { return reading_; }
+  double activation_energy() const { return activation_energy_; }
 
  private:
   double growth_constant_without_hydrogen(double celsius) const;
 
   Oxide oxide_;
   Reading reading_;
+  double activation_energy_ = 0;  // eV
   double hydrogen_ratio_ = 0;
 };
 

@@ -39,8 +39,14 @@ constexpr double calibration_gamma = 0.5;
 // the kit's slow corner temperature.
 constexpr double reference_celsius = 125.0;
 
-// We found no published activation energy for N_IT in the reaction-diffusion model that
-// we can cite by title and section, so the model serves this temperature only and
-// refuses any other.
+// Activation energy of D_H2, eV. Bhardwaj, Wang, Vattikonda, Cao and Vrudhula,
+// "Predictive Modeling of the NBTI Effect for Reliable Design" (CICC 2006), as public
+// implementations of that model use it. The paper's own text has not been read here.
+// kf, kr and kH/kH2 are held at their values at reference_celsius.
+constexpr double activation_energy = 0.49;
+
+// Stress temperatures served, C
+constexpr double lowest_celsius = -40.0;
+constexpr double highest_celsius = 125.0;
 
 }  // namespace snaq::bti::parameters

@@ -5,6 +5,7 @@
 #include <fmt/format.h>
 #include <toml++/toml.hpp>
 
+#include "bti/parameters.h"
 #include "text.h"
 
 namespace snaq::bti {
@@ -41,8 +42,8 @@ Profile parse_profile(const std::string& text, const std::string& name) {
     throw Error(fmt::format("profile {}: {}", name, error.description()));
   }
 
-  static const std::set<std::string> known = {"years", "temperature", "duty", "frequency_mhz",
-                                              "margin_pct", "relaxation"};
+  static const std::set<std::string> known = {"years", "temperature", "duty", "frequency_mhz", "margin_pct",
+                                              "relaxation", "activation_energy_ev", "activation_energy_source"};
   for (auto& [key, node] : table)
     if (!known.count(std::string(key.str())))
       throw Error(fmt::format("profile {}: unknown field '{}'", name, key.str()));
@@ -55,9 +56,9 @@ Profile parse_profile(const std::string& text, const std::string& name) {
     throw Error(fmt::format("profile {}: field 'years' = {} is not positive", name, profile.years));
 
   profile.temperature = number(table, name, "temperature");
-  if (!(profile.temperature >= -40 && profile.temperature <= 125))
-    throw Error(fmt::format("profile {}: field 'temperature' = {} is outside -40 to 125 C", name,
-                            profile.temperature));
+  if (!(profile.temperature >= parameters::lowest_celsius && profile.temperature <= parameters::highest_celsius))
+    throw Error(fmt::format("profile {}: field 'temperature' = {} is outside {} to {} C", name, profile.temperature,
+                            parameters::lowest_celsius, parameters::highest_celsius));
 
   double frequency_mhz = number(table, name, "frequency_mhz");
   if (!(frequency_mhz > 0))
@@ -93,6 +94,28 @@ Profile parse_profile(const std::string& text, const std::string& name) {
     auto value = relaxation.value<std::string>();
     if (!value) throw Error(fmt::format("profile {}: field 'relaxation' is not a string", name));
     profile.reading = reading_from_name(*value);
+  }
+
+  // Activation energy override, only with its source
+  bool has_energy = static_cast<bool>(table["activation_energy_ev"]);
+  bool has_source = static_cast<bool>(table["activation_energy_source"]);
+  if (has_energy && !has_source)
+    throw Error(fmt::format("profile {}: field 'activation_energy_source' is missing, so the activation "
+                            "energy given has no source", name));
+  if (has_source && !has_energy)
+    throw Error(fmt::format("profile {}: field 'activation_energy_ev' is missing, so the source given "
+                            "has no value", name));
+  if (has_energy) {
+    double energy = number(table, name, "activation_energy_ev");
+    if (!(energy > 0 && energy <= 2))
+      throw Error(fmt::format("profile {}: field 'activation_energy_ev' = {} is not above 0 and at most 2 eV", name,
+                              energy));
+    auto source = table["activation_energy_source"].value<std::string>();
+    if (!source) throw Error(fmt::format("profile {}: field 'activation_energy_source' is not a string", name));
+    if (source->find_first_not_of(" \t") == std::string::npos)
+      throw Error(fmt::format("profile {}: field 'activation_energy_source' is empty", name));
+    profile.activation_energy = energy;
+    profile.activation_energy_source = *source;
   }
   return profile;
 }

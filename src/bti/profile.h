@@ -19,6 +19,10 @@ struct Profile {
   std::optional<double> default_duty;
   std::map<std::string, double> pin_duty;
 
+  // Team override of parameters::activation_energy, eV, with the document it comes from
+  std::optional<double> activation_energy;
+  std::string activation_energy_source;
+
   double duty(const std::string& pin) const;
 };
 

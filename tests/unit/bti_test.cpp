@@ -112,6 +112,26 @@ void expect_refused(const std::string& field, const std::string& value, const st
       << field << " = " << value << " refused without naming " << named << ": " << message;
 }
 
+// A valid profile at 55 C with the activation energy lines given, each dropped when empty
+std::string profile_with_energy(const std::string& energy, const std::string& source) {
+  auto text = profile_with("temperature", "55");
+  if (!energy.empty()) text += "activation_energy_ev = " + energy + "\n";
+  if (!source.empty()) text += "activation_energy_source = " + source + "\n";
+  return text;
+}
+
+void expect_energy_refused(const std::string& energy, const std::string& source, const std::string& named) {
+  auto message = refusal(profile_with_energy(energy, source));
+  EXPECT_FALSE(message.empty()) << "accepted energy " << energy << ", source " << source;
+  EXPECT_NE(message.find("'" + named + "'"), std::string::npos)
+      << "energy " << energy << ", source " << source << " refused without naming " << named << ": " << message;
+}
+
+// N_IT at a stress temperature over N_IT at 125 C, same stress
+double ratio_to_reference(const Model& model, double celsius) {
+  return model.traps(0.5, ten_years, celsius) / model.traps(0.5, ten_years, 125);
+}
+
 Profile accepted(const std::string& field, const std::string& value) {
   auto text = profile_with(field, value);
   try {
@@ -155,6 +175,40 @@ TEST(ShiftHandCalculation, Inv8UnderHot10y) {
       53.16e-3 * 0.5 * (2.2404 / 1.9704) * std::pow(0.2 / 0.5, 1.0 / 6) * 1.5 / (1 + std::sqrt(0.5 * 0.8));
   EXPECT_NEAR(pmos_shift, pmos_by_hand, 0.005 * pmos_by_hand) << "inv_8 PMOS shift under hot10y";
   EXPECT_NEAR(nmos_shift, nmos_by_hand, 0.005 * nmos_by_hand) << "inv_8 NMOS shift under hot10y";
+}
+
+// Under leo5y A is high half the time, so both inv_8 devices are stressed half of it
+TEST(ShiftHandCalculation, Inv8UnderLeo5y) {
+  auto profile = snaq::bti::read_profile(source_root / "profiles/leo5y.toml");
+  ASSERT_EQ(profile.name, "leo5y");
+  ASSERT_EQ(profile.years, 5);
+  ASSERT_EQ(profile.temperature, 55);
+  ASSERT_EQ(profile.duty("A"), 0.5);
+  ASSERT_FALSE(profile.activation_energy);
+
+  auto run = stress_of("sg13g2_inv_8", profile);
+  ASSERT_TRUE(run.outcome.ok) << "inv_8 stress run: " << run.outcome.message;
+  ASSERT_EQ(run.stresses.size(), 2u);
+  auto* pmos = find_device(run, "XP0");
+  auto* nmos = find_device(run, "XN0");
+  ASSERT_NE(pmos, nullptr) << "inv_8 has no XP0";
+  ASSERT_NE(nmos, nullptr) << "inv_8 has no XN0";
+  ASSERT_EQ(pmos->channel, Channel::pmos);
+  ASSERT_EQ(nmos->channel, Channel::nmos);
+
+  EXPECT_NEAR(pmos->gamma, 0.5, 1e-9) << "inv_8 PMOS gamma under leo5y";
+  EXPECT_NEAR(nmos->gamma, 0.5, 1e-9) << "inv_8 NMOS gamma under leo5y";
+
+  Model model(snaq::bti::kit_oxide(), profile.reading);
+  double seconds = snaq::bti::seconds_from_years(profile.years);
+  double pmos_shift = model.shift(pmos->channel, pmos->gamma, seconds, profile.temperature);
+  double nmos_shift = model.shift(nmos->channel, nmos->gamma, seconds, profile.temperature);
+
+  // Worked outside the model at gamma 0.5, E_a 0.49 eV, toxo 1.9704 and 2.2404 nm
+  const double pmos_by_hand = 28.50e-3;
+  const double nmos_by_hand = 16.20e-3;
+  EXPECT_NEAR(pmos_shift, pmos_by_hand, 0.005 * pmos_by_hand) << "inv_8 PMOS shift under leo5y";
+  EXPECT_NEAR(nmos_shift, nmos_by_hand, 0.005 * nmos_by_hand) << "inv_8 NMOS shift under leo5y";
 }
 
 TEST(Calibration, OxideFromTheKit) {
@@ -213,19 +267,113 @@ TEST(Calibration, StressFractionOutsideZeroToOneIsRefused) {
   }
 }
 
-TEST(Calibration, OnlyTheReferenceTemperatureIsModelled) {
+TEST(Temperature, LawAgainstItsClosedForm) {
+  for (auto reading : {Reading::single_pair, Reading::per_cycle}) {
+    Model model(snaq::bti::kit_oxide(), reading);
+    for (double celsius : {-40.0, 25.0, 85.0, 125.0}) {
+      double arrhenius = std::exp(-(0.49 / 8.617333262e-5) * (1 / (celsius + 273.15) - 1 / (125 + 273.15)));
+      double by_hand = std::pow(arrhenius, 1.0 / 6);
+      EXPECT_NEAR(ratio_to_reference(model, celsius), by_hand, 1e-9 * by_hand)
+          << snaq::bti::reading_name(reading) << " at " << celsius << " C";
+    }
+  }
+}
+
+TEST(Temperature, RatiosToThreeDigits) {
   Model model(snaq::bti::kit_oxide());
-  for (double celsius : {124.9, 125.1}) {
+  EXPECT_NEAR(ratio_to_reference(model, 85), 0.767, 0.0005);
+  EXPECT_NEAR(ratio_to_reference(model, 55), 0.602, 0.0005);
+  EXPECT_NEAR(ratio_to_reference(model, -40), 0.186, 0.0005);
+}
+
+TEST(Temperature, CalibrationDoesNotDependOnActivationEnergy) {
+  Model given(snaq::bti::kit_oxide());
+  Model doubled(snaq::bti::kit_oxide(), Reading::single_pair, 0.98);
+  EXPECT_EQ(given.hydrogen_ratio(), doubled.hydrogen_ratio());
+  EXPECT_EQ(given.growth_constant(125), doubled.growth_constant(125));
+  EXPECT_NEAR(doubled.shift(Channel::pmos, 0.5, ten_years, 125), 53.16e-3, 53.16e-3 * 1e-9);
+}
+
+TEST(Temperature, ModelRefusesOutsideMinus40To125) {
+  Model model(snaq::bti::kit_oxide());
+  for (double celsius : {-40.1, 125.1}) {
     try {
       model.shift(Channel::pmos, 0.5, ten_years, celsius);
       ADD_FAILURE() << "shift at " << celsius << " C was computed";
     } catch (const Error& error) {
       std::string message = error.what();
-      EXPECT_NE(message.find("activation energy"), std::string::npos) << message;
-      EXPECT_NE(message.find("only 125 C"), std::string::npos) << message;
+      EXPECT_NE(message.find("temperature"), std::string::npos) << message;
+      EXPECT_NE(message.find(fmt::format("{} C", celsius)), std::string::npos) << message;
     }
   }
+  EXPECT_NO_THROW(model.shift(Channel::pmos, 0.5, ten_years, -40));
   EXPECT_NO_THROW(model.shift(Channel::pmos, 0.5, ten_years, 125));
+}
+
+TEST(Temperature, ProfileRefusesOutsideMinus40To125) {
+  expect_refused("temperature", "-40.1", "temperature");
+  expect_refused("temperature", "125.1", "temperature");
+}
+
+TEST(Temperature, ModelRefusesActivationEnergyNotAboveZero) {
+  EXPECT_THROW(Model(snaq::bti::kit_oxide(), Reading::single_pair, 0), Error);
+  EXPECT_THROW(Model(snaq::bti::kit_oxide(), Reading::single_pair, -0.49), Error);
+  EXPECT_THROW(Model(snaq::bti::kit_oxide(), Reading::single_pair, std::nan("")), Error);
+  EXPECT_NO_THROW(Model(snaq::bti::kit_oxide(), Reading::single_pair, 1e-6));
+  EXPECT_EQ(Model(snaq::bti::kit_oxide()).activation_energy(), 0.49);
+}
+
+TEST(ActivationEnergy, OverrideSquaresTheRatios) {
+  auto profile = snaq::bti::parse_profile(profile_with_energy("0.98", "\"doubled for this test\""), "doubled");
+  ASSERT_TRUE(profile.activation_energy);
+  EXPECT_EQ(*profile.activation_energy, 0.98);
+  EXPECT_EQ(profile.activation_energy_source, "doubled for this test");
+
+  Model given(snaq::bti::kit_oxide(), profile.reading);
+  Model doubled(snaq::bti::kit_oxide(), profile.reading, *profile.activation_energy);
+  for (double celsius : {-40.0, 25.0, 55.0, 85.0}) {
+    double squared = std::pow(ratio_to_reference(given, celsius), 2);
+    EXPECT_NEAR(ratio_to_reference(doubled, celsius), squared, 1e-9 * squared) << celsius << " C";
+  }
+
+  // 0.602 squared
+  EXPECT_NEAR(ratio_to_reference(doubled, 55), 0.3622, 0.00005);
+}
+
+TEST(ActivationEnergy, ProfileWithoutOverrideKeepsNone) {
+  auto profile = accepted("temperature", "55");
+  EXPECT_FALSE(profile.activation_energy);
+  EXPECT_EQ(profile.activation_energy_source, "");
+}
+
+TEST(ActivationEnergy, OneWithoutTheOtherIsRefused) {
+  expect_energy_refused("0.98", "", "activation_energy_source");
+  expect_energy_refused("", "\"doubled for this test\"", "activation_energy_ev");
+}
+
+TEST(ActivationEnergy, Limits) {
+  expect_energy_refused("0", "\"doubled for this test\"", "activation_energy_ev");
+  expect_energy_refused("-0.49", "\"doubled for this test\"", "activation_energy_ev");
+  expect_energy_refused("2.5", "\"doubled for this test\"", "activation_energy_ev");
+  expect_energy_refused("2.001", "\"doubled for this test\"", "activation_energy_ev");
+  expect_energy_refused("nan", "\"doubled for this test\"", "activation_energy_ev");
+
+  for (double energy : {1e-6, 2.0}) {
+    auto text = profile_with_energy(fmt::format("{}", energy), "\"doubled for this test\"");
+    try {
+      EXPECT_EQ(snaq::bti::parse_profile(text, "limits").activation_energy, energy);
+    } catch (const Error& error) {
+      ADD_FAILURE() << energy << " eV refused: " << error.what();
+    }
+  }
+}
+
+TEST(ActivationEnergy, WrongTypesAreRefused) {
+  expect_energy_refused("\"0.49\"", "\"doubled for this test\"", "activation_energy_ev");
+  expect_energy_refused("true", "\"doubled for this test\"", "activation_energy_ev");
+  expect_energy_refused("0.49", "0.49", "activation_energy_source");
+  expect_energy_refused("0.49", "\"\"", "activation_energy_source");
+  expect_energy_refused("0.49", "\"  \"", "activation_energy_source");
 }
 
 TEST(Recursion, ClosedFormIsKTimesSixthRootOfRhoGammaT) {
@@ -276,6 +424,25 @@ TEST(Profile, ShippedProfileIsRead) {
   EXPECT_EQ(profile.reading, Reading::single_pair);
   EXPECT_EQ(profile.duty("A"), 0.2);
   EXPECT_EQ(profile.duty("B"), 0.2);
+}
+
+TEST(Profile, LongMissionProfilesAreRead) {
+  auto leo = snaq::bti::read_profile(source_root / "profiles/leo5y.toml");
+  EXPECT_EQ(leo.name, "leo5y");
+  EXPECT_EQ(leo.years, 5);
+  EXPECT_EQ(leo.temperature, 55);
+  EXPECT_EQ(leo.duty("A"), 0.5);
+  EXPECT_EQ(leo.frequency, 166.66e6);
+  EXPECT_EQ(leo.margin, 10);
+
+  auto geo = snaq::bti::read_profile(source_root / "profiles/geo15y.toml");
+  EXPECT_EQ(geo.name, "geo15y");
+  EXPECT_EQ(geo.years, 15);
+  EXPECT_EQ(geo.temperature, 85);
+  EXPECT_EQ(geo.duty("A"), 0.5);
+  EXPECT_EQ(geo.frequency, 166.66e6);
+  EXPECT_EQ(geo.margin, 10);
+  EXPECT_FALSE(geo.activation_energy);
 }
 
 TEST(Profile, MissingFileIsRefused) {

@@ -50,11 +50,13 @@ A mission profile is a small TOML file:
 | field | meaning | range |
 |---|---|---|
 | `years` | mission length | above 0 |
-| `temperature` | stress temperature, C | -40 to 125 (only 125 is modelled yet) |
+| `temperature` | stress temperature, C, which scales N_IT from 125 C by the sixth root of an Arrhenius factor on D_H2 (0.49 eV unless the profile overrides it) | -40 to 125 |
 | `duty` | share of time an input is high: one number, or a table by pin with an optional `default` | 0 to 1 |
 | `frequency_mhz` | input toggle frequency, used by the frequency study only | above 0 |
 | `margin_pct` | timing margin the findings are judged against | 0 to 100 |
 | `relaxation` | `single_pair` (default) or `per_cycle`, see `doc/method.md` | |
+| `activation_energy_ev` | activation energy of D_H2 in place of 0.49 eV, given only with its source | above 0, at most 2 |
+| `activation_energy_source` | the document the override is taken from | non-empty text |
 
 A field out of range or missing is refused with a message that names it.
 

@@ -18,7 +18,7 @@ and the shift follows equation 3, `dVth = (1 + m) * chi * q * N_IT / Cox`, with 
 | m | 0 | not given; kH/kH2 carries the calibration |
 | Cox | 17.53 mF/m^2 (PMOS), 15.41 mF/m^2 (NMOS) | 3.9*eps0/toxo, toxo 1.9704 nm and 2.2404 nm from the kit's `sg13g2_moslv_parm.lib` |
 | kH/kH2 | 1.918e-21 | solved so that a PMOS at 50 % stress shifts 53.16 mV after 10 years (the reference, Section III-B) |
-| temperature | 125 C only | see below |
+| E_a of D_H2 | 0.49 eV, from 125 C | see below |
 
 A year is 365.25 days. The corner multiplier on toxo (1.04 at mos_ss) is not applied, because the calibration point is a property of the device and not of the process corner.
 
@@ -43,7 +43,23 @@ The reference's own duty trend (Section IV-B, Fig. 6) is steeper than either rea
 
 ### Temperature
 
-The reference gives no stress temperature. We take its calibration to hold at 125 C, the kit's slow corner. Any other stress temperature needs an effective activation energy for N_IT in the reaction-diffusion model, cited by title and section. We found none that we could cite that way, so the model refuses every temperature but 125 C, and the profiles leo5y (55 C) and geo15y (85 C) stand on `signoff/pending`.
+D_H2 follows an Arrhenius law from T_ref = 125 C, with T in kelvin:
+
+    D_H2(T) = D_H2(T_ref) * exp(-(E_a/k_B) * (1/T - 1/T_ref)),    E_a = 0.49 eV
+
+K carries D_H2 to the power 1/6, so N_IT and the shift scale with the sixth root of that factor. kf, kr and kH/kH2 do not change with temperature, and kH/kH2 is still solved at 125 C. Against 125 C the model gives these ratios, which `Temperature.RatiosToThreeDigits` in `snaq_unit` checks:
+
+| stress temperature | N_IT and shift against 125 C |
+|---|---|
+| 85 C | 0.767 |
+| 55 C | 0.602 |
+| -40 C | 0.186 |
+
+E_a is the activation energy of the diffusion constant in Bhardwaj, Wang, Vattikonda, Cao and Vrudhula, "Predictive Modeling of the NBTI Effect for Reliable Design" (CICC 2006), as public implementations of that model use it. The paper's own text has not been read here, so the value stays on `signoff/pending`. The reference gives no stress temperature, and T_ref = 125 C (the kit's slow corner) is our assumption.
+
+A profile can replace E_a with `activation_energy_ev`, and must then name the document it comes from in `activation_energy_source`. The model refuses a stress temperature outside -40 to 125 C.
+
+The stress temperature only sets the shift. Each aged netlist is characterised at the analysis corner's own temperature, so leo5y at slow is a 55 C stress timed at 125 C.
 
 ## Stress per transistor
 
