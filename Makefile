@@ -27,7 +27,7 @@ run: all
 	$(SNAQ) findings --corner slow --profile $(PROFILE)
 
 # CI's corner sample: whole cells at typ and fast, fresh, and at slow under leo5y
-SAMPLE_CELLS = sg13g2_inv_8,sg13g2_nor3_2,sg13g2_nand2_1,sg13g2_nor2_1,sg13g2_buf_1
+SAMPLE_CELLS = sg13g2_inv_8,sg13g2_nor3_2,sg13g2_nand2_1,sg13g2_nor2_1,sg13g2_buf_1,sg13g2_xor2_1
 SAMPLE = --cells $(SAMPLE_CELLS) --jobs $(JOBS)
 LEO5Y = profiles/leo5y.toml
 
@@ -67,7 +67,7 @@ bench: all
 # The release: every cell at typ, slow and fast, fresh and under each profile. Four
 # corner states run at a time on two workers each, so that no state waits long on its
 # slowest cell.
-RELEASE_CELLS = $(SAMPLE_CELLS),sg13g2_a22oi_1,sg13g2_o21ai_1,sg13g2_mux2_1,sg13g2_xor2_1,sg13g2_a221oi_1
+RELEASE_CELLS = $(SAMPLE_CELLS),sg13g2_a22oi_1,sg13g2_o21ai_1,sg13g2_mux2_1,sg13g2_a221oi_1
 RELEASE_CORNERS = typ slow fast
 RELEASE_PROFILES = hot10y leo5y geo15y
 RELEASE_AGED = $(foreach corner,$(RELEASE_CORNERS),$(foreach profile,$(RELEASE_PROFILES),$(corner)_$(profile)))

@@ -2,7 +2,7 @@
 
 SNAQ tells a space electronics team which IHP SG13G2 standard cells and timing arcs will age beyond their timing margin over a mission. It works out the stress fraction of every transistor from the mission profile, turns it into a threshold shift with the BTI method of "BTI Impact on Logical Gates in Nano-scale CMOS Technology", writes that shift into the kit netlist as a gate-series voltage source, and characterises the fresh and the aged cell through libngspice. The results are NLDM Liberty files that OpenSTA and Yosys read.
 
-CI builds nine cells at the slow corner, fresh and aged under `hot10y`: the six of the statement of work (`sg13g2_inv_8`, `sg13g2_nor3_2`, `sg13g2_a22oi_1`, `sg13g2_o21ai_1`, `sg13g2_mux2_1`, `sg13g2_xor2_1`) and `sg13g2_nand2_1`, `sg13g2_nor2_1` and `sg13g2_buf_1`, which a mapped design needs. `sg13g2_a221oi_1` is in `cells/cells.toml` but marked `release_only`. Everything else that the statement of work asks for stands in `signoff/pending`, one row each, with its reason.
+CI builds nine cells at the slow corner, fresh and aged under `hot10y`: the six of the statement of work (`sg13g2_inv_8`, `sg13g2_nor3_2`, `sg13g2_a22oi_1`, `sg13g2_o21ai_1`, `sg13g2_mux2_1`, `sg13g2_xor2_1`) and `sg13g2_nand2_1`, `sg13g2_nor2_1` and `sg13g2_buf_1`, which a mapped design needs. Its corner sample builds six whole cells (`sg13g2_inv_8`, `sg13g2_nor3_2`, `sg13g2_nand2_1`, `sg13g2_nor2_1`, `sg13g2_buf_1`, `sg13g2_xor2_1`) at typ and fast, fresh, and at slow under `leo5y`. The release builds all ten cells, `sg13g2_a221oi_1` too, at the three corners, fresh and under each of the three profiles. Everything else that the statement of work asks for, and what CI leaves to the release, stands in `signoff/pending`, one row each, with its reason.
 
 ## Setting up
 
@@ -11,9 +11,9 @@ Two commands do all of it on a machine with the kit and the tools below:
 | command | what it does |
 |---|---|
 | `make run` | builds SNAQ and runs the main job: the `hot10y` profile at the slow corner, fresh and aged, with its derates and findings, into `build/` |
-| `make check` | the unit tests, the main job, our own checks on what it wrote, the timed paths, and `signoff run signoff/ci.toml` |
+| `make check` | the unit tests, the main job, the corner sample, our own checks on what they wrote, the timed paths, and `signoff run` of `signoff/ci.toml` and `signoff/corners.toml` |
 
-`make unit` builds and runs the unit tests alone. `make bench` measures what a corner state costs (see below). `.ci/run` installs the Debian packages, prints `signoff/pending` and calls `make check`.
+`make release` builds the release into `build/` and runs `signoff run signoff/snaq.toml`, four corner states at a time on two workers each. It is not part of CI. `make unit` builds and runs the unit tests alone. `make bench` measures what a corner state costs (see below). `.ci/run` installs the Debian packages, prints `signoff/pending` and calls `make check`.
 
 SNAQ needs:
 
@@ -25,7 +25,7 @@ SNAQ needs:
 | the IHP SG13G2 kit | `$PDK_ROOT/ihp-sg13g2` |
 | `signoff` | the machine's sign-off command, a tool the project needs |
 
-Sign-off is `signoff run signoff/ci.toml`. Its last line gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is on `signoff/pending`.
+Sign-off is `signoff run` on a configuration in `signoff/`: `ci.toml` for the nine cells at slow and slow_hot10y, `corners.toml` for the corner sample, and `snaq.toml` for the release. Its last line gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is on `signoff/pending`.
 
 ## The flow
 
@@ -41,7 +41,7 @@ Sign-off is `signoff run signoff/ci.toml`. Its last line gives the verdict, and 
 | accuracy rows | `snaq pending` | no file, but it fails on any row of `signoff/pending` keyed to an accuracy check (the kit median, the arcs, the derate playback, the timed paths) |
 | benchmark | `snaq bench --corner slow` (after `snaq age`) | `reports/bench.md`, from a characterisation into `build/bench/` |
 
-Every verb but `paths` and `pending` takes `--cells A,B` (default: every cell of `cells/cells.toml` not marked `release_only`) and `--jobs N` (default: the number of cores). Each job runs in a worker process of its own, with its own run folder under `build/runs/` and one ngspice thread.
+Every verb but `paths` and `pending` takes `--cells A,B` (default: every cell of `cells/cells.toml` not marked `release_only`) and `--jobs N` (default: the number of cores). Each job runs in a worker process of its own, with its own run folder under `build/runs/` (by verb and corner state, so that several states can run at once) and one ngspice thread.
 
 The findings list is the answer to the team's question. Each row is one timing arc and output edge, with the transistors on its path, their stress and shift, and the delay increase at the centre of the kit's index, the largest and the smallest over the index, flagged where they pass the profile's `margin_pct`. The derate file gives the same increase at every index point, in the kit library's units, to be added to the kit's own tables.
 
@@ -68,5 +68,8 @@ The committed samples in `lib/` are the libraries that `make run` writes, and si
 |---|---|---|
 | `snaq_slow_1p08V_125C` | mos_ss, 1.08 V, 125 C | fresh |
 | `snaq_slow_1p08V_125C_hot10y` | mos_ss, 1.08 V, 125 C | 10 years at 125 C, 20 % duty on every input |
+| `snaq_slow_1p08V_125C_leo5y` | mos_ss, 1.08 V, 125 C | 5 years at 55 C, 50 % duty on every input (corner sample) |
+| `snaq_typ_1p20V_25C` | mos_tt, 1.20 V, 25 C | fresh (corner sample) |
+| `snaq_fast_1p32V_m40C` | mos_ff, 1.32 V, -40 C | fresh (corner sample) |
 
-Units and thresholds are read from the kit's `sg13g2_stdcell_slow_1p08V_125C` header, each cell's index from its own tables there, and its area from the kit's LEF. Every value in a table is from our own ngspice runs. `doc/method.md` describes the method and its measured errors, and `doc/design_review.rst` the design review.
+An aged library is characterised at its corner's own temperature, and the profile's stress temperature only sets the shift. Units and thresholds are read from the header of the kit's library at the same corner, each cell's index from its own tables there, and its area from the kit's LEF. Every value in a table is from our own ngspice runs. `doc/method.md` describes the method and its measured errors, and `doc/design_review.rst` the design review.
