@@ -89,7 +89,7 @@ Each cell at each corner state is one job. The pool forks one worker process per
 
 ### Arcs
 
-The side states of a pin are the assignments of the other inputs under which the output follows it, and the sense in each comes from the function. A pin with one side state gets one timing group with no `when`. A pin with several gets one group per state, with `when` and `sdf_cond`, and a default group for the tools that know no state. At each point the default group holds the delay and energy of the state with the largest delay for that output edge, and the largest output slew of any state, taken on its own. A late check wants both pessimistic, and the slowest state need not have the slowest edge (on one point of a trial cell the two states gave 37.6 and 83.1 ps).
+The side states of a pin are the assignments of the other inputs under which the output follows it, and the sense in each comes from the function. In a cell where every pin has one side state (inv_8, buf_1, nand2_1, nor2_1, nor3_2), each pin gets one timing group with no `when`. Elsewhere a pin gets one group per state, with `when` and `sdf_cond`, and a default group for the tools that know no state, even where it has one state (o21ai_1's A1 and A2), for the reason given under mapping and timed paths. At each point the default group holds the delay and energy of the state with the largest delay for that output edge, and the largest output slew of any state, taken on its own. A late check wants both pessimistic, and the slowest state need not have the slowest edge (on one point of a trial cell the two states gave 37.6 and 83.1 ps).
 
 ### One point
 
