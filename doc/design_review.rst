@@ -145,7 +145,7 @@ The changed parts of the plan (relaxation reading, temperature law, finer jobs, 
      - The budget was not recomputed from the measured figures: about 1940 s of CPU per corner state for the nine cells, and 53 to 62 minutes of CI on two cores.
      - medium
      - The CPU per corner state comes down first, measured by a benchmark, and finer jobs wait.
-     - ``make bench`` (``reports/bench.md``) and the CI time on two cores, below.
+     - ``make bench`` (``reports/bench.md``) and the CI time on two cores, below. With the timed paths and the corner sample (six cells at typ, fast and slow_leo5y), CI on 55c07e0 took 3188 s, and ``doc/method.md`` gives it step by step.
    * - 14
      - A guard that fails CI on accuracy rows in ``signoff/pending`` would fail at once on ``own:derate_playback``, which was to come two steps later, and on the rows that the grid's drop rule writes for a pin left out.
      - medium
@@ -169,5 +169,13 @@ The budget as measured, by CI on clean clones with an empty HOME on two cores (`
      - 869 and 997 s
      - 248 s
      - 2057 s
+   * - 3ea475a (timed paths; other runs shared the machine)
+     - 1177 and 1285 s
+     - 344 s
+     - 2650 s
+   * - 55c07e0 (timed paths and the corner sample)
+     - 1124 and 1162 s
+     - 180 s
+     - 3188 s
 
-The faults took most of the difference. Each fault's copy built every unit test at full optimisation, six times over, and now builds the two suites that catch the faults, without optimisation, under one shared command.
+Between 2797f4d and 8a9c091 the faults took most of the difference. Each fault's copy built every unit test at full optimisation, six times over, and now builds the two suites that catch the faults, without optimisation, under one shared command. On 55c07e0 the same nine cells took about a fifth more CPU than on 8a9c091 running the same simulations (the code since writes more ``when`` groups and shares one crossing search), which we take to be the machine. The corner sample added about 14 minutes.

@@ -131,6 +131,28 @@ Refined indexes, slew by load, from CI on 8a9c091 (two cores):
 
 No pin missed at the cap.
 
+## Corners and profiles
+
+We build the three corners that the kit ships Liberty for at 1.2 V. Each one is characterised on its own kit library's per-cell index, with that library's units and thresholds, and compared with its tables:
+
+| corner | models | supply | temperature | kit library |
+|---|---|---|---|---|
+| typ | mos_tt | 1.20 V | 25 C | sg13g2_stdcell_typ_1p20V_25C |
+| slow | mos_ss | 1.08 V | 125 C | sg13g2_stdcell_slow_1p08V_125C |
+| fast | mos_ff | 1.32 V | -40 C | sg13g2_stdcell_fast_1p32V_m40C |
+
+Each corner is built fresh and under each of the three profiles, twelve corner states in all. An aged netlist is run at its corner's own temperature, and the profile's stress temperature only sets the shift. The stress fractions come from logic levels, so a transistor has the same shift at every corner. For inv_8, as `snaq age` writes them to `build/bti/<profile>.csv`:
+
+| profile | years | duty | stress | margin | inv_8 PMOS | inv_8 NMOS |
+|---|---|---|---|---|---|---|
+| hot10y | 10 | 20 % | 125 C | 10 % | 65.52 mV (gamma 0.8) | 23.84 mV (gamma 0.2) |
+| leo5y | 5 | 50 % | 55 C | 10 % | 28.50 mV | 16.20 mV |
+| geo15y | 15 | 50 % | 85 C | 10 % | 43.60 mV | 24.79 mV |
+
+An independent calculation gives 28.50 and 16.20 mV under leo5y, and `ShiftHandCalculation.Inv8UnderLeo5y` holds the model to it within 0.5 %.
+
+CI builds the nine cells at slow and slow_hot10y (`signoff/ci.toml`). It also builds a corner sample of six whole cells (inv_8, nor3_2, nand2_1, nor2_1, buf_1 and xor2_1) at typ and fast, fresh, and at slow under leo5y, a stress away from 125 C (`signoff/corners.toml`). The sample holds xor2_1 so that its libraries map the design's parity tree onto xor2_1 as the full library does. Without it the tree maps onto nor2_1 gates, and the timed paths then meet the load error described under mapping and timed paths. `make release` builds all ten cells at all twelve states (`signoff/snaq.toml`), four states at a time on two workers each. What CI leaves to the release is named on `signoff/pending`.
+
 ## Derates and findings
 
 The derate of an arc is its aged delay less its fresh one, kept at every point of the cell's kit index (`build/derate/<corner>_<profile>.csv`, in the kit library's time unit and at its thresholds). We keep the increase and not a ratio because the shift mostly adds a time: a slow input ramp crosses the moved threshold later, whatever the load. The arcs are the timing groups of the written library, so a pin with several side states has a row for each state and one for its default group, whose delay is the slowest state's at each point.
@@ -159,19 +181,21 @@ OpenSTA also writes the design's SDF, with the default arcs on, because a simula
 
 ## Measured errors
 
-Sign-off (`signoff run signoff/ci.toml`, run by `make check`) gave, in CI on 8a9c091 (two cores):
+Sign-off (`signoff run`, twice in `make check`) gave, in CI on 55c07e0 (two cores), for the nine cells at slow and slow_hot10y (`signoff/ci.toml`) and the six sample cells at the other states (`signoff/corners.toml`). An item's bound is 5 % or 2 ps.
 
-| figure | slow | slow_hot10y |
-|---|---|---|
-| median error of delays and slews against the kit's tables | 2.53 % (inv_8 furthest, median 6.5 %) | not compared (aged) |
-| worst arcs item at a grid point, of its bound of 5 % or 2 ps | 0.78 %, 0.37 ps (nand2_1 A rise slew at 96.6 ps, 3.8 fF) | 0.76 %, 10.9 ps (o21ai_1 B1 fall slew when A1&A2, at 1885 ps, 180 fF) |
-| worst arcs item between grid points | 2.40 %, 6.2 ps (o21ai_1 B1 fall slew when A1&A2, at 951.9 ps, 9.4 fF) | 2.85 %, 11.3 ps (xor2_1 A default fall delay at 251.7 ps, 31.2 fF) |
+| corner state | median error against the kit's tables | worst arcs item at a grid point | worst arcs item between grid points |
+|---|---|---|---|
+| slow | 2.49 % | 0.78 %, 0.37 ps (nand2_1 A rise slew at 96.6 ps, 3.8 fF) | 2.40 %, 6.2 ps (o21ai_1 B1 fall slew when A1&A2, at 951.9 ps, 9.4 fF) |
+| slow_hot10y | not compared (aged) | 0.76 %, 10.9 ps (o21ai_1 B1 fall slew when A1&A2, at 1885 ps, 180 fF) | 2.85 %, 11.3 ps (xor2_1 A default fall delay at 251.7 ps, 31.2 fF) |
+| typ | 2.95 % | 0.59 %, 14.5 ps (xor2_1 A rise slew when !B, at 57.6 ps, 300 fF) | 3.05 %, 11.5 ps (inv_8 rise delay at 1885 ps, 140.7 fF) |
+| fast | 3.37 % | 0.67 %, 0.27 ps (xor2_1 A fall slew when !B, at 640.8 ps, 6.6 fF) | 2.41 %, 15.4 ps (inv_8 fall slew at 1885 ps, 1152 fF) |
+| slow_leo5y | not compared (aged) | 0.80 %, 32.8 ps (xor2_1 A rise slew when !B, at 174 ps, 300 fF) | 2.61 %, 7.9 ps (nand2_1 B rise slew at 1885 ps, 2.4 fF) |
 
 Our own checks (`snaq check`) compare what we wrote with second runs:
 
 | check | how | bound |
 |---|---|---|
-| time step | the four grid corners of every pin's slowest state (by its larger delay at the index centre) against a run with a 1 ps step | 0.5 % |
+| time step | the four grid corners of every pin's slowest state (by its larger delay at the index centre) against a run with a 1 ps step, or a hundredth of the written output edge where that is shorter | 0.5 % |
 | energy | rise and fall energy of every pin's slowest state at the least load and middle slew against a run whose supply charge ngspice's `meas` integrates, and the supply energy at two loads against (C2 - C1)*V^2 | factor 1.1, same sign |
 | capacitance | every input pin's rise and fall capacitance against the charge from its source that `meas` integrates in the same run, at the kit's middle slew and least load | factor 1.1 |
 | leakage | every input state against an operating point of `decks/leakage.sp` | factor 1.1 |
@@ -181,16 +205,20 @@ Our own checks (`snaq check`) compare what we wrote with second runs:
 
 The derate playback is an accuracy check. A `check:` row on the pending list cannot excuse it, and `snaq check` refuses such a row.
 
-| figure, CI on 8a9c091 (two cores) | slow | slow_hot10y |
-|---|---|---|
-| comparisons, all passed | 518 | 869 |
-| worst time step | 0.39 % (inv_8 fall slew at 18.6 ps, 1 fF) | 0.29 % (the same) |
-| worst energy | 1.2 % (mux2_1 S when A0&!A1, load term) | 1.7 % (the same) |
-| worst derate playback | | 2.47 %, 8.9 ps (xor2_1 A default fall delay at 122.4 ps, 33.8 fF) |
+The reference step shrinks with short edges because inv_8's output edges at 1 fF take 5 to 7 ps at typ and fast, where a 1 ps run was coarser than the characterisation's own step, and the check failed on it at 0.7 % (a run of `snaq check --corner typ` while building the corner sample).
 
-The unit tests hold the shift hand calculation for inv_8 under hot10y (0.5 %), the recursion against its closed form after 10^5 cycles at 83, 166 and 333 MHz (1 %), the per-pin stress of a22oi_1 and mux2_1 under unequal duties, internal nets included, the bilinear lookup off the grid, and the written inv_8 rise delay at 2.507 ns and 47.55 fF against a direct run.
+| figure, CI on 55c07e0 (two cores) | slow | slow_hot10y | typ | fast | slow_leo5y |
+|---|---|---|---|---|---|
+| comparisons, all passed | 518 | 869 | 266 | 266 | 399 |
+| worst time step | 0.15 % | 0.12 % | 0.14 % | 0.26 % | 0.11 % |
+| worst energy | 1.2 % | 1.7 % | 1.0 % | 5.0 % | 0.9 % |
+| worst derate playback | | 2.47 %, 8.9 ps | | | 0.86 %, 3.1 ps |
 
-The timed paths (`snaq paths`, `reports/paths/`) gave, in CI on 3ea475a (two cores), against ngspice on the same cell netlists:
+The worst time step at slow was 0.39 % (inv_8's fall slew at 18.6 ps and 1 fF) while the reference ran at 1 ps, so part of that was the reference's own error. The worst derate playback under hot10y is xor2_1 A's default fall delay at 122.4 ps and 33.8 fF (369.9 against 360.9 ps), and under leo5y the same point (356.3 against 353.2 ps). The worst energy at fast is nand2_1 A's supply energy between 1 and 23.4 fF.
+
+The unit tests hold the shift hand calculations for inv_8 under hot10y and leo5y (0.5 %), the temperature law against its closed form at -40, 25, 85 and 125 C, the recursion against its closed form after 10^5 cycles at 83, 166 and 333 MHz (1 %), the per-pin stress of a22oi_1 and mux2_1 under unequal duties, internal nets included, the bilinear lookup off the grid, and the written inv_8 rise delay at 2.507 ns and 47.55 fF against a direct run.
+
+The timed paths (`snaq paths`, `reports/paths/`) gave, in CI on 3ea475a and again on 55c07e0 (two cores), against ngspice on the same cell netlists:
 
 | path | edge | slow | slow_hot10y |
 |---|---|---|---|
@@ -201,15 +229,43 @@ The timed paths (`snaq paths`, `reports/paths/`) gave, in CI on 3ea475a (two cor
 | select | rise | 296.2 against 297.0 ps, -0.26 % | 333.3 against 334.1 ps, -0.25 % |
 | select | fall | 259.2 against 264.2 ps, -1.89 % | 289.7 against 294.8 ps, -1.70 % |
 
-Both libraries map the design onto the same 32 cells (1 inv_8, 3 mux2_1, 11 nand2_1, 1 nor2_1, 2 o21ai_1, 14 xor2_1). OpenSTA is mostly slow of ngspice. Its stages are further off than its paths: on the parity path's fall at slow, xor2_1's A to X rising stage comes out 173.0 ps against 142.7 ps in ngspice, and the next stage 161.0 against 173.1 ps. We take part of this to be the load. Each input pin has one capacitance, which we measure with the cell's output switching, so it holds the Miller charge of the gate to drain overlap. A fanout whose output a side input holds still draws less.
+On the corner sample's libraries (CI on 55c07e0), each mapped onto 39 cells (1 inv_8, 24 nand2_1, 14 xor2_1):
+
+| path | edge | typ | fast | slow_leo5y |
+|---|---|---|---|---|
+| carry | rise | 474.7 against 470.0 ps, +0.99 % | 328.5 against 322.1 ps, +1.99 % | 773.5 against 771.7 ps, +0.24 % |
+| carry | fall | 526.0 against 499.6 ps, +5.28 % | 362.9 against 342.0 ps, +6.10 % | 873.2 against 834.9 ps, +4.59 % |
+| parity | rise | 414.7 against 412.4 ps, +0.56 % | 276.3 against 274.8 ps, +0.54 % | 684.7 against 680.3 ps, +0.64 % |
+| parity | fall | 362.5 against 340.0 ps, +6.60 % | 248.2 against 232.7 ps, +6.64 % | 594.4 against 553.9 ps, +7.31 % |
+| select | fall | 151.5 against 147.8 ps, +2.46 % | 106.4 against 102.5 ps, +3.86 % | 241.5 against 238.0 ps, +1.46 % |
+| select | rise | 145.1 against 141.2 ps, +2.81 % | 99.9 against 96.1 ps, +3.99 % | 231.5 against 227.9 ps, +1.58 % |
+
+The two slow libraries map the design onto the same 32 cells (1 inv_8, 3 mux2_1, 11 nand2_1, 1 nor2_1, 2 o21ai_1, 14 xor2_1). OpenSTA is mostly slow of ngspice. Its stages are further off than its paths: on the parity path's fall at slow, xor2_1's A to X rising stage comes out 173.0 ps against 142.7 ps in ngspice, and the next stage 161.0 against 173.1 ps. We take part of this to be the load. Each input pin has one capacitance, which we measure with the cell's output switching, so it holds the Miller charge of the gate to drain overlap. A fanout whose output a side input holds still draws less. The error grows where such a fanout is a large pin. In a trial run of `snaq paths --corner typ` on a five-cell library (inv_8, nor3_2, nand2_1, nor2_1, buf_1), made while building the corner sample, the parity tree mapped onto nor2_1 gates. The first one drove a nor3_2 input held by a controlling side input, and its stage took 120.3 ps in OpenSTA against 95.6 ps in ngspice. The parity path's fall came out 476.1 ps against 411.8 ps, 15.6 % slow. That library is not one that CI writes, and the case stands on `signoff/pending` as `study:blocked_fanout`.
 
 ## Cost
 
-`make bench` (`reports/bench.md`) characterises slow fresh on two workers and prints what each cell cost. The CPU per corner state of the nine cells, from CI on 8a9c091 (two cores):
+`make bench` (`reports/bench.md`) characterises slow fresh on two workers and prints what each cell cost. The CPU per corner state, from CI on 55c07e0 (two cores), nine cells at slow and six at the sample's states:
 
-| corner state | CPU | edges | run again | windows doubled |
-|---|---|---|---|---|
-| slow | 869 s | 8732 | 33 | 18 |
-| slow_hot10y | 997 s | 9052 | 30 | 34 |
+| corner state | cells | CPU |
+|---|---|---|
+| slow | 9 | 1124 s |
+| slow_hot10y | 9 | 1162 s |
+| typ | 6 | 290 s |
+| fast | 6 | 330 s |
+| slow_leo5y | 6 | 303 s |
+
+The same nine cells took 869 and 997 s in CI on 8a9c091, on another day, running the same simulations (the code since writes more `when` groups and shares one crossing search). We take the difference to be the machine's. CI's whole run on 55c07e0 took 3188 s of its 3600:
+
+| step | wall time |
+|---|---|
+| set-up, build and unit tests | 220 s |
+| slow and slow_hot10y, with derates and findings | 1136 s |
+| corner sample | 467 s |
+| own checks, slow and slow_hot10y | 658 s |
+| own checks, corner sample | 286 s |
+| timed paths, five libraries | 95 s |
+| sign-off, ci.toml (faults 180 s) and corners.toml | 327 s |
+
+So the sample costs about 14 minutes. The cells it leaves out took 108 s (o21ai_1), 254 s (mux2_1), 343 s (a22oi_1) and 701 s (a221oi_1) of CPU each at slow on 8a9c091. o21ai_1 at the three sample states would add about 5 minutes with its checks and leave about 2 of the hour, which we keep as margin for a slower machine. The others would not fit.
 
 Before the step came from the output edges already run, a trial of four of these cells at slow took 1127 s, and 2214 of about 6900 edges ran a second time. The bench also runs 20 fixed points of inv_8 and a22oi_1 once in one session and once as one `ngspice -b` process per point on the same deck, and the process per point took 2.7 times the wall time, mostly in loading the models 20 times.
