@@ -93,6 +93,9 @@ $(RELEASE_DONE)/%.netlists:
 	done
 	touch $@
 
+# Keep every stamp, so that a release run again after a failure skips what is done
+.SECONDARY:
+
 .SECONDEXPANSION:
 
 $(RELEASE_DONE)/%.lib: $(RELEASE_DONE)/$$(call corner_of,$$*).netlists

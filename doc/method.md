@@ -242,6 +242,37 @@ On the corner sample's libraries (CI on 55c07e0), each mapped onto 39 cells (1 i
 
 The two slow libraries map the design onto the same 32 cells (1 inv_8, 3 mux2_1, 11 nand2_1, 1 nor2_1, 2 o21ai_1, 14 xor2_1). OpenSTA is mostly slow of ngspice. Its stages are further off than its paths: on the parity path's fall at slow, xor2_1's A to X rising stage comes out 173.0 ps against 142.7 ps in ngspice, and the next stage 161.0 against 173.1 ps. We take part of this to be the load. Each input pin has one capacitance, which we measure with the cell's output switching, so it holds the Miller charge of the gate to drain overlap. A fanout whose output a side input holds still draws less. The error grows where such a fanout is a large pin. In a trial run of `snaq paths --corner typ` on a five-cell library (inv_8, nor3_2, nand2_1, nor2_1, buf_1), made while building the corner sample, the parity tree mapped onto nor2_1 gates. The first one drove a nor3_2 input held by a controlling side input, and its stage took 120.3 ps in OpenSTA against 95.6 ps in ngspice. The parity path's fall came out 476.1 ps against 411.8 ps, 15.6 % slow. That library is not one that CI writes, and the case stands on `signoff/pending` as `study:blocked_fanout`.
 
+## The release
+
+`make release` ran once, on 55c07e0, on eight cores, and took 95 minutes from its start to the last state's checks, with the remaining states run again by `make -k` after the first run stopped at the failures below. Ten of the twelve corner states were written. At slow_geo15y and fast_geo15y one ngspice transient each stopped with "Timestep too small", of mux2_1 and of a221oi_1 (at 0.02 and 0.001 ns). A cell job that fails writes nothing, so neither library was written, and both stand on `signoff/pending` with sign-off's `present` key. Their other nine cells were characterised, and their derates and findings were written for those nine. Own checks failed at two points that only the release runs (a221oi_1 at fast, xor2_1's fall capacitance at fast_leo5y), and both are on the list. The timed paths held at every written state:
+
+| corner state | cells | own checks | worst timed path |
+|---|---|---|---|
+| typ | 10 | 660, all passed | parity fall, 347.2 against 330.5 ps, +5.03 % |
+| typ_hot10y | 10 | 1179, all passed | parity fall, 387.0 against 367.2 ps, +5.39 % |
+| typ_leo5y | 10 | 1179, all passed | parity fall, 366.5 against 348.1 ps, +5.28 % |
+| typ_geo15y | 10 | 1179, all passed | parity fall, 377.5 against 358.1 ps, +5.41 % |
+| slow | 10 | 660, all passed | parity fall, 531.9 against 505.4 ps, +5.25 % |
+| slow_hot10y | 10 | 1179, all passed | parity fall, 605.1 against 573.9 ps, +5.43 % |
+| slow_leo5y | 10 | 1179, all passed | parity fall, 567.5 against 538.0 ps, +5.49 % |
+| slow_geo15y | not written | | |
+| fast | 10 | 660, one failed | carry fall, 351.8 against 332.8 ps, +5.71 % |
+| fast_hot10y | 10 | 1179, all passed | parity fall, 261.4 against 247.8 ps, +5.47 % |
+| fast_leo5y | 10 | 1179, two failed | carry fall, 367.2 against 348.0 ps, +5.52 % |
+| fast_geo15y | not written | | |
+
+Sign-off (`signoff run signoff/snaq.toml`) ended SIGNOFF OPEN, and its two open items are the two corner states left out, both on the list. It passed 6634 of 6634 arcs items, and gave kit medians of 3.18 % at typ, 2.55 % at slow and 3.72 % at fast over the ten cells. The worst arcs item was a221oi_1's C1 rise delay at typ_hot10y at 38.1 ps and 39 fF, 498.7 ps against 480 ps for its slowest state (3.89 %, 78 % of its bound).
+
+The findings at slow, at the centre of the kit's index, against each profile's 10 % margin:
+
+| profile | cells past at the centre | arcs past at the centre | largest at the centre |
+|---|---|---|---|
+| hot10y (10 years, 125 C, 20 %) | 10 of 10 | 77 of 144 | nor3_2 A default cell_rise, 229.8 ps, 21.24 %; a221oi_1 A1 when A2&!B1&B2&!C1 cell_rise, 237.6 ps, 20.92 % |
+| leo5y (5 years, 55 C, 50 %) | 0 of 10 | 0 of 144 | xor2_1 B when A cell_rise, 68.3 ps, 8.87 % |
+| geo15y (15 years, 85 C, 50 %), nine cells without mux2_1 | 7 of 9 | 60 of 126 | xor2_1 B when A cell_rise, 108.3 ps, 14.07 % |
+
+Under leo5y no arc passes the 10 % margin at slow, and under hot10y every cell does. A 50 % duty stresses both devices of a stage equally, so the rising output of xor2_1 leads under leo5y and geo15y. Under hot10y's 20 % duty, the series PMOS stacks of nor3_2 and a221oi_1 lead.
+
 ## Cost
 
 `make bench` (`reports/bench.md`) characterises slow fresh on two workers and prints what each cell cost. The CPU per corner state, from CI on 55c07e0 (two cores), nine cells at slow and six at the sample's states:
