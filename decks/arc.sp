@@ -1,6 +1,7 @@
 SNAQ cell bench {cell} at {corner}
-* Inputs are pulse sources; the program alters them for each table point, so the
-* models and the netlist are loaded once for all the cell's runs.
+* Each input is a DC level in series with its share of one edge source. The program
+* alters levels, shares, edge and load for each table point, so the models and the
+* netlist are loaded once for all the cell's runs, and held inputs add no breakpoints.
 .lib cornerMOSlv.lib {process}
 .include {netlist}
 .temp {temperature}

@@ -20,6 +20,7 @@
 #include "characterise/cells.h"
 #include "checks/checks.h"
 #include "checks/pending.h"
+#include "checks/reports.h"
 #include "checks/playback.h"
 #include "characterise/characterise.h"
 #include "liberty/kit.h"
@@ -47,9 +48,10 @@ const char* usage =
     "       snaq check         --corner NAME [--profile FILE] [--cells A,B] [--jobs N]\n"
     "       snaq bench         --corner NAME [--profile FILE] [--cells A,B] [--jobs N]\n"
     "       snaq derate        --corner NAME --profile FILE [--cells A,B]\n"
-    "       snaq findings      --corner NAME --profile FILE [--cells A,B]\n"
-    "       snaq paths         --corner NAME [--profile FILE]\n"
-    "       snaq pending\n";
+    "       snaq findings      --corner NAME --profile FILE [--cells A,B] [--reports FOLDER]\n"
+    "       snaq paths         --corner NAME [--profile FILE] [--reports FOLDER]\n"
+    "       snaq pending\n"
+    "       snaq reports       FILE...\n";
 
 struct Options {
   std::string verb;
@@ -57,12 +59,19 @@ struct Options {
   std::optional<fs::path> profile;
   std::vector<std::string> cells;
   int jobs = spice::default_workers();
+  fs::path reports = "reports";
+  std::vector<std::string> files;
 };
 
 Options parse_options(int argc, char** argv) {
   if (argc < 2) throw Error(usage);
   Options options;
   options.verb = argv[1];
+  if (options.verb == "reports") {
+    if (argc < 3) throw Error(fmt::format("snaq reports needs the reports to compare\n{}", usage));
+    options.files.assign(argv + 2, argv + argc);
+    return options;
+  }
   for (int i = 2; i < argc; ++i) {
     std::string flag = argv[i];
     if (i + 1 >= argc) throw Error(fmt::format("{} needs a value\n{}", flag, usage));
@@ -75,6 +84,8 @@ Options parse_options(int argc, char** argv) {
       options.cells = split(value, ',');
     else if (flag == "--jobs")
       options.jobs = std::stoi(value);
+    else if (flag == "--reports")
+      options.reports = value;
     else
       throw Error(fmt::format("unknown option {}\n{}", flag, usage));
   }
@@ -94,6 +105,7 @@ std::string command_line(const std::string& verb, const Options& options) {
     line += " --cells ";
     for (size_t i = 0; i < options.cells.size(); ++i) line += (i ? "," : "") + options.cells[i];
   }
+  if (options.reports != "reports") line += " --reports " + options.reports.string();
   return line;
 }
 
@@ -324,9 +336,9 @@ int characterise_verb(const Project& project, const Options& options) {
     auto& grid = entry.result.grid;
     auto& cost = entry.result.cost;
     fmt::print("{} at {}: index {} by {}, {} side states, {} edges of which {} run again at a finer step, {} windows "
-               "doubled, {:.1f} s of CPU\n",
+               "doubled, {} aborted transients run again, {:.1f} s of CPU\n",
                cell->name, state, grid.slew.size(), grid.load.size(), entry.result.states.size(), cost.edges,
-               cost.reruns, cost.extensions, cost.cpu_seconds);
+               cost.reruns, cost.extensions, cost.retries, cost.cpu_seconds);
     for (auto& miss : entry.result.misses)
       fmt::print("  miss {} {} at {:.4g} ns, {:.4g} pF: table {:.4g} ns, ngspice {:.4g} ns; pin left out\n",
                  entry.result.states[miss.state].key(), miss.table, miss.slew * 1e9, miss.load * 1e12,
@@ -559,7 +571,7 @@ int findings_verb(const Project& project, const Options& options) {
   report::sort_findings(findings.findings);
 
   auto csv = project.build / "findings" / (target.name + ".csv");
-  auto markdown = project.root / "reports" / "findings" / (target.name + ".md");
+  auto markdown = project.root / options.reports / "findings" / (target.name + ".md");
   write_file_atomic(csv, report::findings_csv(findings));
   write_file_atomic(markdown, report::findings_markdown(findings));
   fmt::print("wrote {} and {}, {} arcs\n", fs::relative(csv, project.root).string(),
@@ -575,6 +587,22 @@ int pending_verb(const fs::path& root) {
                  row.line, row.key.c_str(), row.check.c_str());
   if (!refused.empty()) return 1;
   fmt::print("signoff/pending: no row is keyed to an accuracy check\n");
+  return 0;
+}
+
+// Compares each report that a run wrote with its committed copy, which git gives
+int reports_verb(const fs::path& root, const std::vector<std::string>& files) {
+  auto folder = root / "build" / "reports";
+  fs::create_directories(folder);
+  auto verdict = checks::compare_reports(root, files, [&](const std::string& file) {
+    return report::run_process({"git", "show", "HEAD:" + file}, root, folder / "git.log", {});
+  });
+  fmt::print("{}", verdict.text);
+  if (verdict.differing) {
+    std::fprintf(stderr, "%d of %zu reports differ from the committed ones; commit them with the change that moved them\n",
+                 verdict.differing, files.size());
+    return 1;
+  }
   return 0;
 }
 
@@ -631,7 +659,7 @@ int paths_verb(const Project& project, const Options& options) {
                result.output_rising ? "rise" : "fall", result.sta * 1e12, result.spice * 1e12, 100 * result.error);
     if (!result.pass) ++failed;
   }
-  auto markdown = project.root / "reports" / "paths" / (target.name + ".md");
+  auto markdown = project.root / options.reports / "paths" / (target.name + ".md");
   write_file_atomic(markdown, report::paths_markdown(report));
   fmt::print("wrote {}\n", fs::relative(markdown, project.root).string());
   if (failed) {
@@ -647,6 +675,7 @@ int main(int argc, char** argv) {
   try {
     auto options = parse_options(argc, argv);
     if (options.verb == "pending") return pending_verb(fs::current_path());
+    if (options.verb == "reports") return reports_verb(fs::current_path(), options.files);
     Project project;
     if (options.verb == "stress") return stress_verb(project, options);
     if (options.verb == "age") return age_verb(project, options);

@@ -43,7 +43,8 @@ std::vector<VectorLevels> run_vectors(spice::Session& session, const characteris
 
   std::vector<VectorLevels> levels;
   for (auto& inputs : characterise::input_vectors(cell.inputs)) {
-    for (auto& [pin, level] : inputs) session.command(characterise::hold_command(pin, level ? corner.vdd : 0));
+    for (auto& [pin, level] : inputs)
+      for (auto& command : characterise::hold_commands(pin, level ? corner.vdd : 0)) session.command(command);
     session.command("op");
 
     VectorLevels vector;

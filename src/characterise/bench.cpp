@@ -10,6 +10,8 @@ namespace snaq::characterise {
 
 std::string source_name(const std::string& pin) { return "vin_" + lower(pin); }
 
+std::string share_name(const std::string& pin) { return "ein_" + lower(pin); }
+
 std::string net_name(const std::string& pin) { return lower(pin); }
 
 std::string branch(const std::string& source) { return lower(source) + "#branch"; }
@@ -17,12 +19,21 @@ std::string branch(const std::string& source) { return lower(source) + "#branch"
 std::string cell_deck(const std::filesystem::path& deck_template, const Cell& cell, const Corner& corner,
                       const netlist::Subckt& subckt, const std::filesystem::path& netlist,
                       const Fields& fields, const std::map<std::string, std::string>& sources) {
+  // Held inputs are DC levels, so that only the edge source puts breakpoints into a run
   std::string source_lines;
+  bool edge = false;
   for (auto& pin : cell.inputs) {
     auto given = sources.find(pin);
-    source_lines += fmt::format("{} {} 0 {}\n", source_name(pin), net_name(pin),
-                                given == sources.end() ? "PULSE(0 0 0 1e-12 1e-12 1 2)" : given->second);
+    if (given != sources.end()) {
+      source_lines += fmt::format("{} {} 0 {}\n", source_name(pin), net_name(pin), given->second);
+      continue;
+    }
+    auto share = net_name(pin) + "_edge";
+    source_lines += fmt::format("{} {} {} DC 0\n", source_name(pin), net_name(pin), share);
+    source_lines += fmt::format("{} {} 0 edge 0 0\n", share_name(pin), share);
+    edge = true;
   }
+  if (edge) source_lines += fmt::format("{} edge 0 DC 0\n", edge_source);
 
   std::string connections;
   for (auto& port : subckt.ports) {
@@ -56,23 +67,17 @@ std::string cell_deck(const std::filesystem::path& deck_template, const Cell& ce
   return fill_template(read_file(deck_template), all_fields);
 }
 
-std::string held_values(double volts) { return fmt::format("{:.6e} {:.6e} 0 1e-12 1e-12 1 2", volts, volts); }
-
 std::string pulse_values(double low, double high, double delay, double rise, double fall, double width, double period) {
   return fmt::format("{:.6e} {:.6e} {:.6e} {:.6e} {:.6e} {:.6e} {:.6e}", low, high, delay, rise, fall, width, period);
 }
 
-std::string hold_command(const std::string& pin, double volts) {
-  return fmt::format("alter @{}[pulse] = [ {} ]", source_name(pin), held_values(volts));
+std::vector<std::string> hold_commands(const std::string& pin, double volts) {
+  return {fmt::format("alter {} dc = {:.6e}", source_name(pin), volts), fmt::format("alter {} gain = 0", share_name(pin))};
 }
 
-std::string pulse_command(const std::string& pin, double low, double high, double delay, double rise,
-                          double fall, double width, double period) {
-  return pulse_command(pin, pulse_values(low, high, delay, rise, fall, width, period));
-}
-
-std::string pulse_command(const std::string& pin, const std::string& values) {
-  return fmt::format("alter @{}[pulse] = [ {} ]", source_name(pin), values);
+std::vector<std::string> edge_commands(const std::string& pin, const std::string& pulse) {
+  return {fmt::format("alter {} dc = 0", source_name(pin)), fmt::format("alter {} gain = 1", share_name(pin)),
+          fmt::format("alter @{}[pulse] = [ {} ]", edge_source, pulse)};
 }
 
 }  // namespace snaq::characterise

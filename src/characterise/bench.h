@@ -3,6 +3,7 @@
 #include <filesystem>
 #include <map>
 #include <string>
+#include <vector>
 
 #include "characterise/cells.h"
 #include "netlist/netlist.h"
@@ -12,22 +13,31 @@ namespace snaq::characterise {
 using Fields = std::vector<std::pair<std::string, std::string>>;
 
 // Fills a deck template from decks/ for one cell at one corner. An input without an
-// entry in `sources` gets a pulse source that starts flat at 0 V.
+// entry in `sources` gets a DC level at 0 V in series with its share of the edge
+// source, which starts at zero.
 std::string cell_deck(const std::filesystem::path& deck_template, const Cell& cell, const Corner& corner,
                       const netlist::Subckt& subckt, const std::filesystem::path& netlist,
                       const Fields& fields = {}, const std::map<std::string, std::string>& sources = {});
 
+// The pin's DC level, whose branch carries the pin's current
 std::string source_name(const std::string& pin);
+
+// The voltage-controlled source that adds the edge source's ramp to the pin
+std::string share_name(const std::string& pin);
+
 std::string net_name(const std::string& pin);
 std::string branch(const std::string& source);
 
-// Pulse values of a held and of a switching input, as a PULSE source line and `alter` take them
-std::string held_values(double volts);
+// The one source with a time function; a switching pin takes its ramp whole
+inline const std::string edge_source = "vedge";
+
+// PULSE values as a source line and `alter` take them
 std::string pulse_values(double low, double high, double delay, double rise, double fall, double width, double period);
 
-std::string hold_command(const std::string& pin, double volts);
-std::string pulse_command(const std::string& pin, double low, double high, double delay, double rise,
-                          double fall, double width, double period);
-std::string pulse_command(const std::string& pin, const std::string& values);
+// A pin held at a DC level, with no share of the edge
+std::vector<std::string> hold_commands(const std::string& pin, double volts);
+
+// A pin that follows the edge source, which is given these PULSE values
+std::vector<std::string> edge_commands(const std::string& pin, const std::string& pulse);
 
 }  // namespace snaq::characterise

@@ -21,6 +21,8 @@ constexpr double window_margin = 1.3;
 constexpr double least_window = 0.2e-9;
 constexpr int most_extensions = 3;
 constexpr double settle_fraction = 0.01;
+constexpr double retry_delay = 20e-12;
+constexpr double retry_step_scale = 0.999;
 
 // Charge drawn over [from, to], less the settled currents before and after `split`
 double net_charge(const std::vector<double>& time, const std::vector<double>& current, double from, double split,
@@ -103,6 +105,27 @@ double expected_edge(const std::vector<std::map<PointKey, Point>>& states, size_
 }
 
 double stop_time(double start, double ramp, double window) { return start + ramp + window; }
+
+std::vector<Try> transient_tries(double start, double maximum_step) {
+  return {{start, maximum_step}, {start + retry_delay, maximum_step}, {start, maximum_step * retry_step_scale}};
+}
+
+Try first_complete(const std::vector<Try>& tries, const std::function<void(const Try&)>& run, int& retries,
+                   const std::string& where) {
+  std::string failures;
+  for (size_t place = 0; place < tries.size(); ++place) {
+    if (place > 0) ++retries;
+    auto& one = tries[place];
+    try {
+      run(one);
+      return one;
+    } catch (const spice::Aborted& error) {
+      failures += fmt::format("\n  try {} (ramp from {:.6g} ps, maximum step {:.6e} s): {}", place + 1,
+                              one.start * 1e12, one.maximum_step, error.what());
+    }
+  }
+  throw Error(fmt::format("{}: ngspice aborted the transient at each of {} tries:{}", where, tries.size(), failures));
+}
 
 double first_window(const std::vector<std::map<PointKey, Point>>& states, size_t state, double slew, double load,
                     Transition edge) {
@@ -192,7 +215,8 @@ Bench::Bench(spice::Session& session, const Cell& cell, const Corner& corner, co
 }
 
 void Bench::hold(const SideState& state, double load) {
-  for (auto& [pin, level] : state.others) session_.command(hold_command(pin, level ? corner_.vdd : 0));
+  for (auto& [pin, level] : state.others)
+    for (auto& command : hold_commands(pin, level ? corner_.vdd : 0)) session_.command(command);
   session_.command(fmt::format("alter cload {:.6e}", load));
 }
 
@@ -234,7 +258,46 @@ Bench::EdgeRun Bench::edge_at_step(const SideState& state, bool input_rising, do
                                     double window, double step) {
   hold(state, load);
   auto edge = input_edge(state, input_rising, slew, load, window, step, true);
-  return {edge.pulse, edge.stop, edge.delay};
+  return {edge.pulse, edge.stop, edge.delay, edge.slew};
+}
+
+Bench::Transient Bench::transient(const SideState& state, bool input_rising, double ramp, double window, double step,
+                                  const std::string& where) {
+  double from = input_rising ? 0 : corner_.vdd;
+  Transient run;
+  auto attempt = [&](const Try& one) {
+    run.stop = stop_time(one.start, ramp, window);
+    run.pulse = pulse_values(from, corner_.vdd - from, one.start, ramp, ramp, 2 * run.stop, 4 * run.stop);
+    for (auto& command : edge_commands(state.pin, run.pulse)) session_.command(command);
+
+    auto started = std::chrono::steady_clock::now();
+    auto tran = fmt::format("tran {:.6e} {:.6e} 0 {:.6e}", step, run.stop, one.maximum_step);
+    try {
+      session_.command(tran);
+    } catch (const spice::Aborted&) {
+      cost_.analysis_seconds += std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
+      session_.command("destroy all");
+      throw;
+    }
+    cost_.analysis_seconds += std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
+
+    // A run that ends short of its stop time was aborted, whether or not ngspice said so
+    run.time = session_.vector("time");
+    double end = run.time.back();
+    if (std::abs(end - run.stop) > std::max(0.01 * step, 1e-6 * run.stop)) {
+      session_.command("destroy all");
+      throw spice::Aborted(fmt::format("run ended at {:.6g} ns, not {:.6g} ns", end * 1e9, run.stop * 1e9));
+    }
+    run.input = session_.vector(net_name(state.pin));
+    run.output = session_.vector(net_name(cell_.output));
+    run.supply = session_.vector(branch("vdd"));
+    run.source = session_.vector(branch(source_name(state.pin)));
+
+    // Every run leaves a plot behind, and thousands of them slow ngspice down
+    session_.command("destroy all");
+  };
+  run.used = first_complete(transient_tries(start_time, step), attempt, cost_.retries, where);
+  return run;
 }
 
 Bench::InputEdge Bench::input_edge(const SideState& state, bool input_rising, double slew, double load, double window,
@@ -253,37 +316,20 @@ Bench::InputEdge Bench::input_edge(const SideState& state, bool input_rising, do
   ++cost_.edges;
 
   while (true) {
-    double stop = stop_time(start_time, ramp, window);
-    double from = input_rising ? 0 : vdd;
-    auto pulse = pulse_values(from, vdd - from, start_time, ramp, ramp, 2 * stop, 4 * stop);
-    session_.command(pulse_command(state.pin, pulse));
-    auto started = std::chrono::steady_clock::now();
-    session_.command(fmt::format("tran {:.6e} {:.6e} 0 {:.6e}", time_step, stop, time_step));
-    cost_.analysis_seconds += std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
-
-    auto time = session_.vector("time");
-
-    // ngspice may end a run a little short of its stop time
-    if (std::abs(time.back() - stop) > std::max(0.01 * time_step, 1e-6 * stop))
-      throw Error(fmt::format("{}: run ended at {:.6g} ns, not {:.6g} ns", where(), time.back() * 1e9, stop * 1e9));
-    stop = time.back();
-    auto input = session_.vector(net_name(state.pin));
-    auto output = session_.vector(net_name(cell_.output));
-    auto supply = session_.vector(branch("vdd"));
-    auto source = session_.vector(branch(source_name(state.pin)));
-
-    // Every run leaves a plot behind, and thousands of them slow ngspice down
-    session_.command("destroy all");
-    for (auto& value : supply) value = -value;
-    for (auto& value : source) value = -value;
+    auto run = transient(state, input_rising, ramp, window, time_step, where());
+    double start = run.used.start;
+    double stop = run.time.back();
+    auto& time = run.time;
+    for (auto& value : run.supply) value = -value;
+    for (auto& value : run.source) value = -value;
 
     // Output settled at the end, with room for the energy window, or the window doubles
     double rail = output_rising ? vdd : 0;
-    bool done = std::abs(value_at(time, output, stop) - rail) < settle_fraction * vdd;
+    bool done = std::abs(value_at(time, run.output, stop) - rail) < settle_fraction * vdd;
     Edge measured;
     if (done) {
       try {
-        measured = measure_edge(time, input, output, input_rising, output_rising, start_time, stop, thresholds_, vdd);
+        measured = measure_edge(time, run.input, run.output, input_rising, output_rising, start, stop, thresholds_, vdd);
       } catch (const Error& error) {
         throw Error(fmt::format("{}: {}", where(), error.what()));
       }
@@ -313,9 +359,9 @@ Bench::InputEdge Bench::input_edge(const SideState& state, bool input_rising, do
     auto& settled_before = settled(before);
     auto& settled_after = settled(after);
     double end = energy_end(measured, thresholds_);
-    double supply_charge = net_charge(time, supply, start_time, measured.output_time, end, settled_before.supply,
+    double supply_charge = net_charge(time, run.supply, start, measured.output_time, end, settled_before.supply,
                                       settled_after.supply);
-    double gate_charge = net_charge(time, source, start_time, measured.output_time, end,
+    double gate_charge = net_charge(time, run.source, start, measured.output_time, end,
                                     settled_before.sources.at(state.pin), settled_after.sources.at(state.pin));
 
     // The supply charges the load on the output's rising edge; Liberty leaves that to the tool
@@ -324,8 +370,8 @@ Bench::InputEdge Bench::input_edge(const SideState& state, bool input_rising, do
     edge.slew = measured.slew;
     edge.energy = vdd * supply_charge - (output_rising ? load * vdd * vdd : 0);
     edge.input_capacitance = (input_rising ? gate_charge : -gate_charge) / vdd;
-    edge.pulse = pulse;
-    edge.stop = stop_time(start_time, ramp, window);
+    edge.pulse = run.pulse;
+    edge.stop = run.stop;
     return edge;
   }
 }
@@ -335,7 +381,8 @@ const Bench::Settled& Bench::settled(const std::map<std::string, bool>& inputs) 
   auto found = settled_.find(key);
   if (found != settled_.end()) return found->second;
 
-  for (auto& [pin, level] : inputs) session_.command(hold_command(pin, level ? corner_.vdd : 0));
+  for (auto& [pin, level] : inputs)
+    for (auto& command : hold_commands(pin, level ? corner_.vdd : 0)) session_.command(command);
   session_.command("op");
   Settled currents;
   currents.supply = -session_.vector(branch("vdd")).at(0);
@@ -381,6 +428,7 @@ CellResult characterise_cell(spice::Session& session, const Cell& cell, const Co
   result.cost.edges = cost.edges;
   result.cost.reruns = cost.reruns;
   result.cost.extensions = cost.extensions;
+  result.cost.retries = cost.retries;
   result.cost.analysis_seconds = cost.analysis_seconds;
   return result;
 }
@@ -391,7 +439,8 @@ nlohmann::json to_json(const CellResult& result) {
   json["corner_state"] = result.corner_state;
   auto& cost = result.cost;
   json["cost"] = {{"edges", cost.edges},           {"reruns", cost.reruns},
-                  {"extensions", cost.extensions}, {"deck_loads", cost.deck_loads},
+                  {"extensions", cost.extensions}, {"retries", cost.retries},
+                  {"deck_loads", cost.deck_loads},
                   {"analysis_seconds", cost.analysis_seconds}, {"cpu_seconds", cost.cpu_seconds},
                   {"wall_seconds", cost.wall_seconds}};
   json["slew_index"] = result.grid.slew;
@@ -430,6 +479,7 @@ CellResult cell_result_from_json(const nlohmann::json& json, const Cell& cell) {
     result.cost.edges = cost.at("edges").get<int>();
     result.cost.reruns = cost.at("reruns").get<int>();
     result.cost.extensions = cost.at("extensions").get<int>();
+    result.cost.retries = cost.at("retries").get<int>();
     result.cost.deck_loads = cost.at("deck_loads").get<int>();
     result.cost.analysis_seconds = cost.at("analysis_seconds").get<double>();
     result.cost.cpu_seconds = cost.at("cpu_seconds").get<double>();

@@ -2,6 +2,7 @@
 
 #include <array>
 #include <filesystem>
+#include <functional>
 #include <map>
 #include <set>
 #include <string>
@@ -29,12 +30,14 @@ struct Leakage {
 };
 
 // What one cell at one corner state cost: input edges run, their second runs at a
-// finer step, window doublings, deck loads, seconds inside ngspice's tran, and the
-// worker's CPU and wall seconds for the job
+// finer step, window doublings, transients that ngspice aborted and that ran again,
+// deck loads, seconds inside ngspice's tran, and the worker's CPU and wall seconds for
+// the job
 struct Cost {
   int edges = 0;
   int reruns = 0;
   int extensions = 0;
+  int retries = 0;
   int deck_loads = 0;
   double analysis_seconds = 0;
   double cpu_seconds = 0;
@@ -53,6 +56,24 @@ struct CellResult {
 
   std::set<std::string> excluded_pins() const;
 };
+
+// One try of a transient: where the input ramp starts, and the tran command's
+// maximum step
+struct Try {
+  double start = 0;
+  double maximum_step = 0;
+};
+
+// The tries of a transient that ngspice aborts, in order: as asked, with the ramp
+// started 20 ps later (the stop time later by as much), and with the maximum step times
+// 0.999. Each retry moves the time grid and nothing else.
+std::vector<Try> transient_tries(double start, double maximum_step);
+
+// Runs each try in turn until one is not aborted, and returns it. Every try after the
+// first adds one to `retries`. Where every try is aborted, the error names `where` and
+// each try with its message.
+Try first_complete(const std::vector<Try>& tries, const std::function<void(const Try&)>& run, int& retries,
+                   const std::string& where);
 
 // Runs every arc of one cell on one loaded deck, with `alter` for each point.
 class Bench {
@@ -76,6 +97,7 @@ class Bench {
     std::string pulse;
     double stop = 0;
     double delay = 0;
+    double slew = 0;
   };
   EdgeRun edge_at_step(const SideState& state, bool input_rising, double slew, double load, double window,
                        double step);
@@ -91,6 +113,16 @@ class Bench {
     std::string pulse;
     double stop = 0;
   };
+
+  // The waves of one complete transient, with the try that completed it
+  struct Transient {
+    Try used;
+    std::string pulse;
+    double stop = 0;
+    std::vector<double> time, input, output, supply, source;
+  };
+  Transient transient(const SideState& state, bool input_rising, double ramp, double window, double step,
+                      const std::string& where);
 
   // Side inputs held and the load set for one point
   void hold(const SideState& state, double load);

@@ -109,6 +109,7 @@ CostTotal total_cost(const std::vector<CostRow>& rows, double run_wall_seconds, 
     total.cost.edges += row.cost.edges;
     total.cost.reruns += row.cost.reruns;
     total.cost.extensions += row.cost.extensions;
+    total.cost.retries += row.cost.retries;
     total.cost.deck_loads += row.cost.deck_loads;
     total.cost.analysis_seconds += row.cost.analysis_seconds;
     total.cost.cpu_seconds += row.cost.cpu_seconds;
@@ -193,8 +194,7 @@ std::string baseline_deck(const SampleSetup& setup, const SampleRun& run) {
   double vdd = setup.corner.vdd;
 
   std::map<std::string, std::string> sources;
-  for (auto& [pin, level] : state.others)
-    sources[pin] = fmt::format("PULSE({})", characterise::held_values(level ? vdd : 0));
+  for (auto& [pin, level] : state.others) sources[pin] = fmt::format("DC {}", level ? vdd : 0);
   sources[state.pin] = fmt::format("PULSE({})", run.pulse);
 
   auto netlist = setup.netlists / (cell.name + ".sp");
@@ -307,9 +307,11 @@ Sample run_sample(const SampleSetup& setup, const std::vector<characterise::Cell
       if (run.point.cell != cell.name) continue;
       auto state = state_of(setup.cells, run.point);
       int extensions = bench.cost().extensions;
+      int retries = bench.cost().retries;
       auto edge = bench.edge_at_step(state, run.point.input_rising, run.slew, run.load, run.window, run.step);
       json.push_back({{"pulse", edge.pulse}, {"stop", edge.stop}, {"delay", edge.delay},
-                      {"extensions", bench.cost().extensions - extensions}});
+                      {"extensions", bench.cost().extensions - extensions},
+                      {"retries", bench.cost().retries - retries}});
     }
     nlohmann::json record = {{"points", json}, {"analysis_seconds", bench.cost().analysis_seconds},
                              {"deck_loads", session.loads() - loads}};
@@ -332,6 +334,7 @@ Sample run_sample(const SampleSetup& setup, const std::vector<characterise::Cell
       run.stop = values.at("stop").get<double>();
       run.delay = values.at("delay").get<double>();
       run.extensions = values.at("extensions").get<int>();
+      run.retries = values.at("retries").get<int>();
     }
     if (entry != points.size())
       throw Error(fmt::format("sample of {}: {} results for {} points", cell, points.size(), entry));
@@ -400,9 +403,9 @@ void check_agreement(const std::vector<SampleRun>& runs, double percent) {
 void check_single_runs(const std::vector<SampleRun>& runs) {
   std::string failed;
   for (size_t place = 0; place < runs.size(); ++place)
-    if (runs[place].extensions)
-      failed += fmt::format("\n  {}: window doubled {} times", point_name(runs[place], place + 1),
-                            runs[place].extensions);
+    if (runs[place].extensions || runs[place].retries)
+      failed += fmt::format("\n  {}: window doubled {} times, aborted transient run again {} times",
+                            point_name(runs[place], place + 1), runs[place].extensions, runs[place].retries);
   if (!failed.empty()) throw Error("SNAQ ran these sample points more than once:" + failed);
 }
 
@@ -419,13 +422,13 @@ std::string bench_report(const std::string& first_line, const std::string& state
       rows.size(), state, total.workers);
 
   text += "## Characterisation cost\n\n";
-  text += "| cell | edges | run again | windows doubled | deck loads | analysis (s) | CPU (s) | wall (s) | "
-          "wall × cores / analysis |\n";
-  text += "|---|--:|--:|--:|--:|--:|--:|--:|--:|\n";
+  text += "| cell | edges | run again | windows doubled | aborted and run again | deck loads | analysis (s) | "
+          "CPU (s) | wall (s) | wall × cores / analysis |\n";
+  text += "|---|--:|--:|--:|--:|--:|--:|--:|--:|--:|\n";
   auto cost_line = [](const std::string& name, const characterise::Cost& cost, double ratio) {
-    return fmt::format("| {} | {} | {} | {} | {} | {:.2f} | {:.2f} | {:.2f} | {:.3f} |\n", name, cost.edges,
-                       cost.reruns, cost.extensions, cost.deck_loads, cost.analysis_seconds, cost.cpu_seconds,
-                       cost.wall_seconds, ratio);
+    return fmt::format("| {} | {} | {} | {} | {} | {} | {:.2f} | {:.2f} | {:.2f} | {:.3f} |\n", name, cost.edges,
+                       cost.reruns, cost.extensions, cost.retries, cost.deck_loads, cost.analysis_seconds,
+                       cost.cpu_seconds, cost.wall_seconds, ratio);
   };
   for (auto& row : rows) text += cost_line(row.cell, row.cost, row_ratio(row));
   text += cost_line(fmt::format("all, {} workers", total.workers), total.cost, total.ratio);

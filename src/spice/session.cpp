@@ -48,11 +48,19 @@ Session& Session::start(const std::filesystem::path& folder) {
   return *session;
 }
 
+bool is_abort_line(const std::string& line) { return lower(line).find("timestep too small") != std::string::npos; }
+
+bool is_error_line(const std::string& line) {
+  return lower(line).find("error") != std::string::npos || is_abort_line(line);
+}
+
 int Session::on_output(char* text, int, void* user) {
   auto* session = static_cast<Session*>(user);
   session->log_ << text << '\n';
-  if (session->first_error_.empty() && lower(text).find("error") != std::string::npos)
+  if (session->first_error_.empty() && is_error_line(text)) {
     session->first_error_ = text;
+    session->aborted_ = is_abort_line(text);
+  }
   return 0;
 }
 
@@ -72,7 +80,10 @@ void Session::check(const std::string& what) {
   log_.flush();
   if (first_error_.empty()) return;
   auto message = fmt::format("ngspice {}: {}", what, trim(first_error_));
+  bool aborted = aborted_;
   first_error_.clear();
+  aborted_ = false;
+  if (aborted) throw Aborted(message);
   throw Error(message);
 }
 
@@ -90,8 +101,9 @@ void Session::load(const std::string& deck) {
 void Session::command(const std::string& line) {
   log_ << "* " << line << '\n';
   std::string text = line;
-  if (ngSpice_Command(text.data()) != 0) throw Error(fmt::format("ngspice command failed: {}", line));
+  int status = ngSpice_Command(text.data());
   check(line);
+  if (status != 0) throw Error(fmt::format("ngspice command failed: {}", line));
 }
 
 bool Session::has_vector(const std::string& name) const {

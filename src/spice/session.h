@@ -5,7 +5,20 @@
 #include <string>
 #include <vector>
 
+#include "text.h"
+
 namespace snaq::spice {
+
+// A transient that ngspice gave up on ("Timestep too small"). The characterisation
+// runs such a point again on a fixed schedule before the cell fails.
+struct Aborted : Error {
+  using Error::Error;
+};
+
+// Whether an output line of ngspice fails the command it came from, and whether it
+// tells of an aborted transient
+bool is_error_line(const std::string& line);
+bool is_abort_line(const std::string& line);
 
 // libngspice holds global state, so there is one session per process and the pool
 // gives every worker a process of its own.
@@ -36,6 +49,7 @@ class Session {
   std::filesystem::path folder_;
   std::ofstream log_;
   std::string first_error_;
+  bool aborted_ = false;
   int loads_ = 0;
 };
 

@@ -88,9 +88,12 @@ TEST(CostTable, RatioOfEachCellHasOneCore) {
 
 TEST(CostTable, TotalTakesTheRunsWallOnEveryWorker) {
   std::vector<CostRow> rows = {{"a", cost_of(10, 1, 1, 2.0, 2.5, 3.0)}, {"b", cost_of(30, 4, 2, 4.0, 9.0, 10.0)}};
+  rows[0].cost.retries = 2;
+  rows[1].cost.retries = 1;
   auto total = snaq::report::total_cost(rows, 12.0, 2);
   EXPECT_EQ(total.cost.edges, 40);
   EXPECT_EQ(total.cost.reruns, 5);
+  EXPECT_EQ(total.cost.retries, 3);
   EXPECT_EQ(total.cost.deck_loads, 3);
   EXPECT_DOUBLE_EQ(total.cost.analysis_seconds, 6.0);
   EXPECT_DOUBLE_EQ(total.cost.cpu_seconds, 11.5);
@@ -184,6 +187,15 @@ TEST(SingleRuns, DoubledWindowFails) {
   EXPECT_NO_THROW(snaq::report::check_single_runs({once, once}));
   auto message = error_of([&] { snaq::report::check_single_runs({once, twice}); });
   EXPECT_NE(message.find("point 2 "), std::string::npos) << message;
+}
+
+TEST(SingleRuns, AbortedAndRunAgainFails) {
+  auto once = run_with(1e-12, 1e-12);
+  auto retried = once;
+  retried.retries = 1;
+  auto message = error_of([&] { snaq::report::check_single_runs({retried, once}); });
+  EXPECT_NE(message.find("point 1 "), std::string::npos) << message;
+  EXPECT_EQ(message.find("point 2 "), std::string::npos) << message;
 }
 
 TEST(Largest, UnequalValuesInBothOrders) {
