@@ -6,7 +6,7 @@ SNAQ = $(BUILD)/snaq
 export OMP_NUM_THREADS = 1
 export TMPDIR = /tmp
 
-.PHONY: all unit run sample pending check bench release release_states clean
+.PHONY: all unit run sample pending check reports bench release release_states clean
 
 all: $(BUILD)/Makefile
 	cmake --build $(BUILD) -j $(JOBS)
@@ -58,6 +58,15 @@ check: pending unit run sample
 	$(SNAQ) paths --corner slow --profile $(LEO5Y)
 	signoff run signoff/ci.toml
 	signoff run signoff/corners.toml
+	$(MAKE) reports
+
+# The reports that CI writes must equal the committed ones, so that a figure in them
+# always comes from the tree it is committed with
+CI_REPORTS = reports/findings/slow_hot10y.md reports/findings/slow_leo5y.md \
+  $(foreach state,slow slow_hot10y typ fast slow_leo5y,reports/paths/$(state).md)
+
+reports: all
+	$(SNAQ) reports $(CI_REPORTS)
 
 # Cost of a fresh characterisation at slow, and of one ngspice process per point, into reports/bench.md
 bench: all
@@ -66,7 +75,7 @@ bench: all
 
 # The release: every cell at typ, slow and fast, fresh and under each profile. Four
 # corner states run at a time on two workers each, so that no state waits long on its
-# slowest cell.
+# slowest cell. Its reports go to reports/release, apart from the ones CI writes.
 RELEASE_CELLS = $(SAMPLE_CELLS),sg13g2_a22oi_1,sg13g2_o21ai_1,sg13g2_mux2_1,sg13g2_a221oi_1
 RELEASE_CORNERS = typ slow fast
 RELEASE_PROFILES = hot10y leo5y geo15y
@@ -74,9 +83,9 @@ RELEASE_AGED = $(foreach corner,$(RELEASE_CORNERS),$(foreach profile,$(RELEASE_P
 RELEASE_DONE = build/release
 RELEASE_WORKERS = 2
 RELEASE = --cells $(RELEASE_CELLS) --jobs $(RELEASE_WORKERS)
+RELEASE_REPORTS = --reports reports/release
 
 release: all
-	rm -rf $(RELEASE_DONE)
 	$(MAKE) -j $$(( $(JOBS) / $(RELEASE_WORKERS) )) release_states
 	signoff run signoff/snaq.toml
 
@@ -93,7 +102,8 @@ $(RELEASE_DONE)/%.netlists:
 	done
 	touch $@
 
-# Keep every stamp, so that a release run again after a failure skips what is done
+# Every stamp is kept, so that `make release` run again after a failure resumes with
+# the states not yet done. Delete build/release to start the release over.
 .SECONDARY:
 
 .SECONDEXPANSION:
@@ -105,9 +115,9 @@ $(RELEASE_DONE)/%.lib: $(RELEASE_DONE)/$$(call corner_of,$$*).netlists
 # An aged state's derates and findings need the fresh tables of its corner
 $(RELEASE_DONE)/%.checked: $(RELEASE_DONE)/%.lib $(RELEASE_DONE)/$$(call corner_of,$$*).lib
 	$(if $(call profile_of,$*),$(SNAQ) derate --corner $(call corner_of,$*) $(call profile_of,$*) --cells $(RELEASE_CELLS))
-	$(if $(call profile_of,$*),$(SNAQ) findings --corner $(call corner_of,$*) $(call profile_of,$*) --cells $(RELEASE_CELLS))
+	$(if $(call profile_of,$*),$(SNAQ) findings --corner $(call corner_of,$*) $(call profile_of,$*) --cells $(RELEASE_CELLS) $(RELEASE_REPORTS))
 	$(SNAQ) check --corner $(call corner_of,$*) $(call profile_of,$*) $(RELEASE)
-	$(SNAQ) paths --corner $(call corner_of,$*) $(call profile_of,$*)
+	$(SNAQ) paths --corner $(call corner_of,$*) $(call profile_of,$*) $(RELEASE_REPORTS)
 	touch $@
 
 clean:

@@ -11,9 +11,9 @@ Two commands do all of it on a machine with the kit and the tools below:
 | command | what it does |
 |---|---|
 | `make run` | builds SNAQ and runs the main job: the `hot10y` profile at the slow corner, fresh and aged, with its derates and findings, into `build/` |
-| `make check` | the unit tests, the main job, the corner sample, our own checks on what they wrote, the timed paths, and `signoff run` of `signoff/ci.toml` and `signoff/corners.toml` |
+| `make check` | the unit tests, the main job, the corner sample, our own checks on what they wrote, the timed paths, `signoff run` of `signoff/ci.toml` and `signoff/corners.toml`, and a comparison of the reports it wrote with the committed ones |
 
-`make release` builds the release into `build/` and runs `signoff run signoff/snaq.toml`, four corner states at a time on two workers each. It is not part of CI. `make unit` builds and runs the unit tests alone. `make bench` measures what a corner state costs (see below). `.ci/run` installs the Debian packages, prints `signoff/pending` and calls `make check`.
+`make release` builds the release into `build/` and runs `signoff run signoff/snaq.toml`, four corner states at a time on two workers each. It is not part of CI. Its findings and timed paths go to `reports/release/`, so that they never overwrite the reports that CI writes and compares. Each finished step leaves a stamp in `build/release/`, and `make release` run again after a failure goes on from the stamps. Delete `build/release` to start it over. `make unit` builds and runs the unit tests alone. `make bench` measures what a corner state costs (see below). `.ci/run` installs the Debian packages, prints `signoff/pending` and calls `make check`.
 
 SNAQ needs:
 
@@ -39,11 +39,12 @@ Sign-off is `signoff run` on a configuration in `signoff/`: `ci.toml` for the ni
 | own checks | `snaq check --corner slow [--profile ...]` | `build/checks/<corner>[_<profile>]/report.txt` |
 | timed paths | `snaq paths --corner slow [--profile ...]` | `reports/paths/<corner>[_<profile>].md`, and the mapped design, its SDF and the path decks in `build/paths/` |
 | accuracy rows | `snaq pending` | no file, but it fails on any row of `signoff/pending` keyed to an accuracy check (the kit median, the arcs, the derate playback, the timed paths) |
+| committed reports | `snaq reports FILE...` | no file, but it fails on any report that differs from its committed copy (`git show HEAD:FILE`), but for a generator line at its top |
 | benchmark | `snaq bench --corner slow` (after `snaq age`) | `reports/bench.md`, from a characterisation into `build/bench/` |
 
-Every verb but `paths` and `pending` takes `--cells A,B` (default: every cell of `cells/cells.toml` not marked `release_only`) and `--jobs N` (default: the number of cores). Each job runs in a worker process of its own, with its own run folder under `build/runs/` (by verb and corner state, so that several states can run at once) and one ngspice thread.
+`findings` and `paths` take `--reports FOLDER` (default `reports`), which the release sets to `reports/release`. Every verb but `paths`, `pending` and `reports` takes `--cells A,B` (default: every cell of `cells/cells.toml` not marked `release_only`) and `--jobs N` (default: the number of cores). Each job runs in a worker process of its own, with its own run folder under `build/runs/` (by verb and corner state, so that several states can run at once) and one ngspice thread.
 
-The findings list is the answer to the team's question. Each row is one timing arc and output edge, with the transistors on its path, their stress and shift, and the delay increase at the centre of the kit's index, the largest and the smallest over the index, flagged where they pass the profile's `margin_pct`. The derate file gives the same increase at every index point, in the kit library's units, to be added to the kit's own tables.
+The findings list is the answer to the team's question. Each row is one timing arc and output edge, with the transistors on its path, their stress and shift, and the delay increase at the centre of the kit's index, the largest and the smallest over the index, flagged where they pass the profile's `margin_pct`. The derate file gives the same increase at every index point, in the kit library's units, to be added to the kit's own tables. CI writes the findings of slow_hot10y and slow_leo5y over its samples, and the release writes them over all ten cells at every aged state, in `reports/release/findings/`.
 
 A mission profile is a small TOML file:
 
@@ -62,7 +63,7 @@ A field out of range or missing is refused with a message that names it.
 
 ## Written libraries
 
-The committed samples in `lib/` are the libraries that `make run` writes, and sign-off compares them with the ones just built. Each begins with a line naming its generator and run.
+The committed samples in `lib/` are the libraries that `make run` and `make sample` write, and sign-off compares them with the ones just built. Each begins with a line naming its generator and run.
 
 | library | corner | profile |
 |---|---|---|

@@ -85,7 +85,7 @@ The kit subcircuit is copied as it is for the fresh netlist. For the aged one, e
 
 ## Characterisation
 
-Each cell at each corner state is one job. The pool forks one worker process per core, each with its own libngspice and one ngspice thread, and hands the jobs out in a fixed order, longest first (side states times transistors), each to the next worker that is free. With the cells in list order and a fixed job per worker, one of the two CI workers got a22oi_1 and mux2_1 and ran about 60 % longer than the other. ngspice sets its own OpenMP thread count unless its `num_threads` variable is set, whatever OMP_NUM_THREADS says, and the threads then spent most of their time waiting on each other (nor3_2 took 5.6 minutes at slow on one core, and 2.7 with one thread), so each worker sets it to 1. The worker loads `decks/arc.sp` once, with the corner's model section, the cell netlist and one pulse source per input, and runs every table point with `alter` on the sources and the load.
+Each cell at each corner state is one job. The pool forks one worker process per core, each with its own libngspice and one ngspice thread, and hands the jobs out in a fixed order, longest first (side states times transistors), each to the next worker that is free. With the cells in list order and a fixed job per worker, one of the two CI workers got a22oi_1 and mux2_1 and ran about 60 % longer than the other. ngspice sets its own OpenMP thread count unless its `num_threads` variable is set, whatever OMP_NUM_THREADS says, and the threads then spent most of their time waiting on each other (nor3_2 took 5.6 minutes at slow on one core, and 2.7 with one thread), so each worker sets it to 1. The worker loads `decks/arc.sp` once, with the corner's model section and the cell netlist, and runs every table point with `alter` on the sources and the load. Each input is a DC source in series with a voltage-controlled source that adds its share (0 or 1) of one edge source, `vedge`. A held input is its DC level alone, and the switching input takes the edge whole, so `vedge` is the only source with a time function and held inputs add no breakpoints to a run.
 
 ### Arcs
 
@@ -101,6 +101,7 @@ Each input edge is its own transient, started from its own operating point. We f
 | delay and slew thresholds | read from the kit library's header (50 %, 20 % and 80 %) |
 | time step | at most 20 ps and a twenty-fifth of the output edge expected from the points already run (a twentieth of the ramp for a cell's first point); where the output edge holds fewer than 20 samples, run once more with a twentieth of that edge |
 | window | per output edge, 1.3 times the delay plus five output slews expected from the points already run; doubled at most three times until the output is within 1 % of its rail and the energy window fits, then the point fails |
+| aborted transient | a run that ngspice ends short ("Timestep too small", or a last time point short of the stop time) runs again with the ramp 20 ps later and the stop time later by as much, then with the maximum step of `tran` times 0.999, then the cell fails naming the point and each try |
 | energy | supply energy from the start of the ramp to the output's 50 % crossing plus four of its 20 to 80 % times, less the settled supply current of the state before and after that crossing, less C*V^2 on a rising output |
 | input capacitance | charge from the input source over the same span, less its settled current, over VDD; the figure at the kit's middle slew and least load, the range over the grid |
 | leakage | supply current at the operating point of each input vector, times VDD |
