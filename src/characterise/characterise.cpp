@@ -142,10 +142,9 @@ double first_window(const std::vector<std::map<PointKey, Point>>& states, size_t
 
 double window_for(double delay, double slew) { return std::max(least_window, window_margin * settle_time(delay, slew)); }
 
-Capacitance pin_capacitance(const CellResult& result, const std::string& pin) {
+Capacitance pin_capacitance(const CellResult& result, const std::string& pin, double slew) {
   auto& grid = result.grid;
   if (grid.slew.empty() || grid.load.empty()) throw Error(fmt::format("{}: empty grid", result.cell));
-  double middle_slew = grid.slew[grid.slew.size() / 2];
   double least_load = grid.load.front();
 
   Capacitance capacitance;
@@ -153,13 +152,13 @@ Capacitance pin_capacitance(const CellResult& result, const std::string& pin) {
   for (size_t state = 0; state < result.states.size(); ++state) {
     if (result.states[state].pin != pin) continue;
     auto& points = grid.points.at(state);
-    for (double slew : grid.slew)
+    for (double point_slew : grid.slew)
       for (double load : grid.load) {
-        auto& point = points.at({slew, load});
+        auto& point = points.at({point_slew, load});
         double rise_value = point.input_capacitance[rise];
         double fall_value = point.input_capacitance[fall];
         if (first) {
-          auto& nominal = points.at({middle_slew, least_load});
+          auto& nominal = points.at({slew, least_load});
           capacitance.rise = nominal.input_capacitance[rise];
           capacitance.fall = nominal.input_capacitance[fall];
           capacitance.rise_low = capacitance.rise_high = rise_value;
@@ -315,7 +314,11 @@ Bench::InputEdge Bench::input_edge(const SideState& state, bool input_rising, do
     double end = energy_end(measured, thresholds_);
     double supply_charge = net_charge(time, supply, start_time, measured.output_time, end, settled_before.supply,
                                       settled_after.supply);
-    double gate_charge = net_charge(time, source, start_time, measured.output_time, end,
+
+    // A slow ramp can still be moving when the energy window ends, so the gate charge
+    // runs on to the end of the ramp and always covers the whole swing.
+    double charge_end = std::max(end, start_time + ramp);
+    double gate_charge = net_charge(time, source, start_time, measured.output_time, charge_end,
                                     settled_before.sources.at(state.pin), settled_after.sources.at(state.pin));
 
     // The supply charges the load on the output's rising edge; Liberty leaves that to the tool
@@ -374,7 +377,9 @@ CellResult characterise_cell(spice::Session& session, const Cell& cell, const Co
   };
   result.misses = refine(result.grid, result.states.size(), simulate);
 
-  for (auto& pin : cell.inputs) result.capacitance[pin] = pin_capacitance(result, pin);
+  // Refinement can move the grid's middle slew, so the figure is read at the kit's own
+  double middle_slew = slew_index.at(slew_index.size() / 2);
+  for (auto& pin : cell.inputs) result.capacitance[pin] = pin_capacitance(result, pin, middle_slew);
 
   for (auto& inputs : input_vectors(cell.inputs)) result.leakage.push_back({inputs, bench.leakage(inputs)});
   auto cost = bench.cost();

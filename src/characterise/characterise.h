@@ -147,9 +147,10 @@ double window_for(double delay, double slew);
 // Stop time of a run whose input ramp starts at `start`
 double stop_time(double start, double ramp, double window);
 
-// A pin's rise and fall capacitance at the grid's middle slew and least load, the
-// first state's, with the range over every point of its states. Each must be positive.
-Capacitance pin_capacitance(const CellResult& result, const std::string& pin);
+// A pin's rise and fall capacitance at `slew` (the kit's middle slew) and the least
+// load, the first state's, with the range over every point of its states. Each must be
+// positive.
+Capacitance pin_capacitance(const CellResult& result, const std::string& pin, double slew);
 
 CellResult characterise_cell(spice::Session& session, const Cell& cell, const Corner& corner,
                              const std::string& corner_state, const Thresholds& thresholds,

@@ -86,7 +86,8 @@ struct Integrated {
 };
 
 // One input edge from an operating point, with ngspice's meas doing the integrals over
-// the same span as the product's measurement
+// the same spans as the product's measurement. The input charge runs to the later of the
+// energy window's end and the ramp's end.
 Integrated integrated_edge(spice::Session& session, const characterise::Cell& cell, const Written& written,
                            const characterise::SideState& state, bool input_rising, double slew, double load,
                            double window, double step) {
@@ -130,20 +131,21 @@ Integrated integrated_edge(spice::Session& session, const characterise::Cell& ce
   double at_lower = measure("output_lower", fmt::format("WHEN v({})={:.12e} {}=1", output, lower, direction));
   double at_upper = measure("output_upper", fmt::format("WHEN v({})={:.12e} {}=1", output, upper, direction));
   double end = cross + 4.0 * std::abs(at_upper - at_lower);
-  if (end > session.vector("time").back())
+  double charge_end = std::max(end, start + ramp);
+  if (charge_end > session.vector("time").back())
     throw Error(fmt::format("{}: check run ends before its energy window", cell.name));
 
   // A source's current flows into its positive node, so what it gives is the negative
   auto source = characterise::source_name(state.pin);
   double supply = -measure("supply", fmt::format("INTEG i(vdd) from={:.12e} to={:.12e}", start, end));
   double supply_before = -measure("supply_start", fmt::format("FIND i(vdd) AT={:.12e}", start));
-  double charge = -measure("charge", fmt::format("INTEG i({}) from={:.12e} to={:.12e}", source, start, end));
+  double charge = -measure("charge", fmt::format("INTEG i({}) from={:.12e} to={:.12e}", source, start, charge_end));
   double charge_before = -measure("charge_start", fmt::format("FIND i({}) AT={:.12e}", source, start));
   session.clear();
 
   Integrated integrated;
   integrated.supply_energy = vdd * (supply - supply_before * (cross - start) - settled_after.supply * (end - cross));
-  integrated.input_charge = charge - charge_before * (cross - start) - settled_after.source * (end - cross);
+  integrated.input_charge = charge - charge_before * (cross - start) - settled_after.source * (charge_end - cross);
   return integrated;
 }
 

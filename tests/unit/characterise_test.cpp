@@ -1,10 +1,16 @@
 #include <array>
+#include <filesystem>
 #include <map>
 #include <vector>
 
 #include <gtest/gtest.h>
+#include <nlohmann/json.hpp>
 
 #include "characterise/characterise.h"
+#include "liberty/kit.h"
+#include "netlist/netlist.h"
+#include "spice/pool.h"
+#include "scratch.h"
 #include "text.h"
 
 using namespace snaq::characterise;
@@ -119,7 +125,7 @@ CellResult capacitance_result(double nominal_rise, double nominal_fall) {
 }  // namespace
 
 TEST(PinCapacitance, MiddleSlewLeastLoadWithItsRange) {
-  auto capacitance = pin_capacitance(capacitance_result(22 * ff, 23 * ff), "A");
+  auto capacitance = pin_capacitance(capacitance_result(22 * ff, 23 * ff), "A", 100 * ps);
   EXPECT_DOUBLE_EQ(capacitance.rise, 22 * ff);
   EXPECT_DOUBLE_EQ(capacitance.fall, 23 * ff);
   EXPECT_DOUBLE_EQ(capacitance.rise_low, 20.5 * ff);
@@ -128,18 +134,74 @@ TEST(PinCapacitance, MiddleSlewLeastLoadWithItsRange) {
   EXPECT_DOUBLE_EQ(capacitance.fall_high, 23.25 * ff);
 }
 
+// Two slews added below the kit's middle one move the grid's middle down to 40 ps
+TEST(PinCapacitance, KitMiddleSlewAfterRefinement) {
+  auto result = capacitance_result(22 * ff, 23 * ff);
+  result.grid.slew = {10 * ps, 20 * ps, 40 * ps, 100 * ps, 1000 * ps};
+  for (double slew : {20 * ps, 40 * ps})
+    for (double load : result.grid.load) {
+      Point point;
+      point.input_capacitance[rise] = 24 * ff;
+      point.input_capacitance[fall] = 25 * ff;
+      result.grid.points[0][{slew, load}] = point;
+    }
+  auto capacitance = pin_capacitance(result, "A", 100 * ps);
+  EXPECT_DOUBLE_EQ(capacitance.rise, 22 * ff);
+  EXPECT_DOUBLE_EQ(capacitance.fall, 23 * ff);
+  EXPECT_DOUBLE_EQ(capacitance.rise_high, 24 * ff);
+  EXPECT_DOUBLE_EQ(capacitance.fall_high, 25 * ff);
+}
+
 TEST(PinCapacitance, EitherEdgeNotPositiveFails) {
-  EXPECT_THROW(pin_capacitance(capacitance_result(22 * ff, 0), "A"), snaq::Error);
-  EXPECT_THROW(pin_capacitance(capacitance_result(0, 23 * ff), "A"), snaq::Error);
-  EXPECT_THROW(pin_capacitance(capacitance_result(-1 * ff, 23 * ff), "A"), snaq::Error);
-  EXPECT_THROW(pin_capacitance(capacitance_result(0, 0), "A"), snaq::Error);
+  EXPECT_THROW(pin_capacitance(capacitance_result(22 * ff, 0), "A", 100 * ps), snaq::Error);
+  EXPECT_THROW(pin_capacitance(capacitance_result(0, 23 * ff), "A", 100 * ps), snaq::Error);
+  EXPECT_THROW(pin_capacitance(capacitance_result(-1 * ff, 23 * ff), "A", 100 * ps), snaq::Error);
+  EXPECT_THROW(pin_capacitance(capacitance_result(0, 0), "A", 100 * ps), snaq::Error);
 }
 
 TEST(PinCapacitance, UnknownPinOrMissingPointFails) {
-  EXPECT_THROW(pin_capacitance(capacitance_result(22 * ff, 23 * ff), "B"), snaq::Error);
+  EXPECT_THROW(pin_capacitance(capacitance_result(22 * ff, 23 * ff), "B", 100 * ps), snaq::Error);
   auto holed = capacitance_result(22 * ff, 23 * ff);
   holed.grid.points[0].erase({1000 * ps, 100 * ff});
-  EXPECT_ANY_THROW(pin_capacitance(holed, "A"));
+  EXPECT_ANY_THROW(pin_capacitance(holed, "A", 100 * ps));
+}
+
+// xor2_1's A with B low at fast and 1 fF. The energy window ends before the input ramp at
+// both slews, with the falling input still at 0.53 V at the largest. A gate charge that
+// stopped there gave 5.46 and 4.02 fF, where the whole swing gives 6.19 and 6.21 fF.
+TEST(InputCapacitance, SlowRampTakesTheWholeSwing) {
+  const std::filesystem::path source_root = SNAQ_SOURCE_DIR;
+  auto cells = read_cells(source_root / "cells/cells.toml");
+  auto corners = read_corners(source_root / "cells/corners.toml");
+  auto& cell = find_cell(cells, "sg13g2_xor2_1");
+  auto& corner = find_corner(corners, "fast");
+  auto header = snaq::liberty::read_header(snaq::liberty::read_library(corner.kit_liberty()));
+
+  Scratch scratch("snaq_capacitance");
+  auto netlist = scratch.path() / "sg13g2_xor2_1.sp";
+  snaq::write_file_atomic(
+      netlist, snaq::netlist::write_fresh(snaq::netlist::read_subckt(snaq::netlist::kit_netlist(), cell.name)));
+  auto result = scratch.path() / "capacitance.json";
+
+  auto work = [&](size_t, snaq::spice::Session& session) {
+    Bench bench(session, cell, corner, header.thresholds, netlist, source_root / "decks");
+    auto state = side_states(cell, "A").front();
+    nlohmann::json json = nlohmann::json::array();
+    for (double slew : {0.3294e-9, 2.5074e-9}) {
+      auto point = bench.arc(state, slew, 1 * ff, {1e-9, 1e-9});
+      json.push_back({point.input_capacitance[rise], point.input_capacitance[fall]});
+    }
+    snaq::write_file_atomic(result, json.dump());
+  };
+  auto outcomes = snaq::spice::run_pool({"capacitance"}, 1, scratch.path() / "runs", work);
+  ASSERT_TRUE(outcomes.at(0).ok) << outcomes.at(0).message;
+
+  auto values = nlohmann::json::parse(snaq::read_file(result));
+  for (auto edge : {rise, fall}) {
+    double middle = values[0][static_cast<int>(edge)], slowest = values[1][static_cast<int>(edge)];
+    EXPECT_GT(middle, 5 * ff);
+    EXPECT_NEAR(slowest / middle, 1.0, 0.01) << "middle " << middle << " F, slowest " << slowest << " F";
+  }
 }
 
 // First window

@@ -102,10 +102,12 @@ Each input edge is its own transient, started from its own operating point. We f
 | time step | at most 20 ps and a twenty-fifth of the output edge expected from the points already run (a twentieth of the ramp for a cell's first point); where the output edge holds fewer than 20 samples, run once more with a twentieth of that edge |
 | window | per output edge, 1.3 times the delay plus five output slews expected from the points already run; doubled at most three times until the output is within 1 % of its rail and the energy window fits, then the point fails |
 | energy | supply energy from the start of the ramp to the output's 50 % crossing plus four of its 20 to 80 % times, less the settled supply current of the state before and after that crossing, less C*V^2 on a rising output |
-| input capacitance | charge from the input source over the same span, less its settled current, over VDD; the figure at the kit's middle slew and least load, the range over the grid |
+| input capacitance | charge from the input source from the start of the ramp to the later of its end and the energy window's end, less its settled current, over VDD; the figure at the kit's middle slew and least load, the range over the grid |
 | leakage | supply current at the operating point of each input vector, times VDD |
 
 The energy window ends a fixed number of output edge times after the crossing, and not at the end of the run. On nor3_2's falling output the supply keeps feeding the stack nodes for nanoseconds (we take it to be their junctions to the well), and an energy taken to the end of the run, less the current there, moved from -0.23 fJ to +0.10 fJ as the run grew from 0.3 to 2.4 ns.
+
+The input charge runs on to the end of the ramp where the energy window closes first. At a slow ramp the output switches while the input is still moving, and the window can close well before the input arrives. On xor2_1's pin A at fast_leo5y (0.3294 ns, 1 fF, input falling), the window closed at 503 ps with the input still at 0.16 V, 66 ps before the ramp's end. The charge up to there gave 5.52 fF, against 6.15 fF over the whole swing, and at the kit's largest slew it gave 4.05 fF. Over the whole swing the figure hardly depends on the slew, because the charge on the input node is set by the states before and after the edge. At fast, pin A with B low gave 6.15 and 6.18 fF rising, and 6.19 and 6.21 fF falling, at the kit's middle and largest slews (`InputCapacitance.SlowRampTakesTheWholeSwing`). The figure is read at the kit's own middle slew, which refinement can move off the middle of the grid. At fast_leo5y, xor2_1's slew axis gained two points below it and none above, so the middle of the grid fell to 0.174 ns.
 
 Only the output edge needs a fine step. The input ramp's corners are breakpoints of its source, so its threshold crossing is exact at any step, and ngspice's own error control follows the circuit between samples. The cap of a twentieth of the input ramp, which we used first, held over the whole window, so inv_8 at 18.6 ps slew and 2.4 pF ran 21 ns at 1.55 ps. The expected edge comes, in this order, from a line through the state's points at the same slew (between the loads on either side, or from the two nearest on one side), the same along the slew axis, another state at the same point, and the nearest point already run. A step of a twenty-fifth leaves room for the estimate to be 20 % long before the rerun rule fires, and it fired on 33 of the 8732 input edges at slow in CI on 8a9c091 (two cores). The window is taken per output edge, because with one window for both, a fast falling output of nor3_2 at 0.6 pF waited 65 ns for the slow rising one (seen in a profile of nor3_2 alone at slow).
 
@@ -197,7 +199,7 @@ Our own checks (`snaq check`) compare what we wrote with second runs:
 |---|---|---|
 | time step | the four grid corners of every pin's slowest state (by its larger delay at the index centre) against a run with a 1 ps step, or a hundredth of the written output edge where that is shorter | 0.5 % |
 | energy | rise and fall energy of every pin's slowest state at the least load and middle slew against a run whose supply charge ngspice's `meas` integrates, and the supply energy at two loads against (C2 - C1)*V^2 | factor 1.1, same sign |
-| capacitance | every input pin's rise and fall capacitance against the charge from its source that `meas` integrates in the same run, at the kit's middle slew and least load | factor 1.1 |
+| capacitance | every input pin's rise and fall capacitance against the charge from its source that `meas` integrates in the same run over the same span, at the kit's middle slew and least load | factor 1.1 |
 | leakage | every input state against an operating point of `decks/leakage.sp` | factor 1.1 |
 | netlist sense | signs of the aged netlist's sources, and aged rise and fall delays above fresh at the kit index's centre | sign |
 | derate playback | for every arc and output edge, at three points off the kit index (a third along the slew interval and two thirds along the load interval, in intervals 1, 3 and the last), the fresh library's delay plus the derate, both looked up bilinearly, against a direct run of the aged netlist | 5 % or 2 ps |
