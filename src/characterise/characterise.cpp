@@ -3,6 +3,7 @@
 #include <algorithm>
 #include <chrono>
 #include <cmath>
+#include <optional>
 
 #include <fmt/format.h>
 
@@ -17,6 +18,7 @@ constexpr double start_time = 20e-12;
 constexpr double step_cap = 20e-12;
 constexpr int least_edge_samples = 20;
 constexpr int chosen_edge_samples = 25;
+constexpr double least_delay_step = 1e-12;
 constexpr double window_margin = 1.3;
 constexpr double least_window = 0.2e-9;
 constexpr int most_extensions = 3;
@@ -35,15 +37,18 @@ double settle_time(const Point& point, Transition edge) { return settle_time(poi
 
 }  // namespace
 
-double first_step(double ramp, double expected_edge) {
-  if (expected_edge > 0) return std::min(step_cap, expected_edge / chosen_edge_samples);
-  return std::min(step_cap, ramp / 20);
+double delay_step(double delay, int samples) { return std::max(least_delay_step, std::abs(delay) / samples); }
+
+double first_step(double ramp, double expected_edge, std::optional<double> expected_delay) {
+  double step = expected_edge > 0 ? expected_edge / chosen_edge_samples : ramp / 20;
+  if (expected_delay) step = std::min(step, delay_step(*expected_delay, chosen_edge_samples));
+  return std::min(step_cap, step);
 }
 
 namespace {
 
-// Edge at `at` on a line through the points of one axis, keyed by their place on it
-double along_line(const std::map<double, double>& line, double at) {
+// Value at `at` on a line through the points of one axis, keyed by their place on it
+std::optional<double> along_line(const std::map<double, double>& line, double at) {
   auto above = line.lower_bound(at);
   if (above != line.end() && above->first == at) return above->second;
   std::pair<double, double> first, second;
@@ -57,30 +62,29 @@ double along_line(const std::map<double, double>& line, double at) {
     first = *line.begin();
     second = *std::next(line.begin());
   } else {
-    return 0;
+    return std::nullopt;
   }
   return first.second + (second.second - first.second) * (at - first.first) / (second.first - first.first);
 }
 
-}  // namespace
-
-double expected_edge(const std::vector<std::map<PointKey, Point>>& states, size_t state, double slew, double load,
-                     Transition edge, double slew_derate) {
-  auto edge_of = [&](const Point& point) { return point.slew[edge] * slew_derate; };
-
+// One quantity of a point expected from the points already run, by the order that
+// expected_edge gives. An extrapolated line is taken only where `usable` accepts it.
+template <typename Value, typename Usable>
+std::optional<double> expected_value(const std::vector<std::map<PointKey, Point>>& states, size_t state, double slew,
+                                     double load, Value value_of, Usable usable) {
   if (state < states.size()) {
     std::map<double, double> by_load, by_slew;
     for (auto& [key, point] : states[state]) {
-      if (key.first == slew) by_load[key.second] = edge_of(point);
-      if (key.second == load) by_slew[key.first] = edge_of(point);
+      if (key.first == slew) by_load[key.second] = value_of(point);
+      if (key.second == load) by_slew[key.first] = value_of(point);
     }
-    for (double estimate : {along_line(by_load, load), along_line(by_slew, slew)})
-      if (estimate > 0) return estimate;
+    for (auto estimate : {along_line(by_load, load), along_line(by_slew, slew)})
+      if (estimate && usable(*estimate)) return estimate;
   }
 
   for (auto& points : states) {
     auto found = points.find({slew, load});
-    if (found != points.end()) return edge_of(found->second);
+    if (found != points.end()) return value_of(found->second);
   }
 
   auto nearest_in = [&](const std::map<PointKey, Point>& points) -> const Point* {
@@ -96,10 +100,26 @@ double expected_edge(const std::vector<std::map<PointKey, Point>>& states, size_
     return nearest;
   };
   if (state < states.size())
-    if (auto* found = nearest_in(states[state])) return edge_of(*found);
+    if (auto* found = nearest_in(states[state])) return value_of(*found);
   for (auto& points : states)
-    if (auto* found = nearest_in(points)) return edge_of(*found);
-  return 0;
+    if (auto* found = nearest_in(points)) return value_of(*found);
+  return std::nullopt;
+}
+
+}  // namespace
+
+double expected_edge(const std::vector<std::map<PointKey, Point>>& states, size_t state, double slew, double load,
+                     Transition edge, double slew_derate) {
+  auto edge_of = [&](const Point& point) { return point.slew[edge] * slew_derate; };
+  auto positive = [](double estimate) { return estimate > 0; };
+  return expected_value(states, state, slew, load, edge_of, positive).value_or(0);
+}
+
+std::optional<double> expected_delay(const std::vector<std::map<PointKey, Point>>& states, size_t state,
+                                     double slew, double load, Transition edge) {
+  auto delay_of = [&](const Point& point) { return point.delay[edge]; };
+  auto any = [](double) { return true; };
+  return expected_value(states, state, slew, load, delay_of, any);
 }
 
 double stop_time(double start, double ramp, double window) { return start + ramp + window; }
@@ -197,11 +217,11 @@ void Bench::hold(const SideState& state, double load) {
 }
 
 Point Bench::arc(const SideState& state, double slew, double load, const std::array<double, 2>& windows,
-                 const std::array<double, 2>& expected) {
+                 const std::array<double, 2>& expected, const std::array<std::optional<double>, 2>& delays) {
   std::array<double, 2> steps{};
   for (bool input_rising : {true, false}) {
     Transition output = input_rising == state.positive ? rise : fall;
-    steps[output] = first_step(thresholds_.full_ramp(slew, input_rising), expected[output]);
+    steps[output] = first_step(thresholds_.full_ramp(slew, input_rising), expected[output], delays[output]);
   }
   return point(state, slew, load, windows, steps, false);
 }
@@ -298,9 +318,10 @@ Bench::InputEdge Bench::input_edge(const SideState& state, bool input_rising, do
       continue;
     }
 
-    // Fast output edges get a second run with a finer step
-    if (measured.samples < least_edge_samples && !rerun) {
-      time_step = std::min(time_step, measured.slew * thresholds_.slew_derate / least_edge_samples);
+    // Fast output edges and short delays get a second run with a finer step
+    double delay_limit = delay_step(measured.delay, least_edge_samples);
+    if ((measured.samples < least_edge_samples || time_step > delay_limit) && !rerun) {
+      time_step = std::min({time_step, measured.slew * thresholds_.slew_derate / least_edge_samples, delay_limit});
       rerun = true;
       ++cost_.reruns;
       continue;
@@ -366,11 +387,13 @@ CellResult characterise_cell(spice::Session& session, const Cell& cell, const Co
   Bench bench(session, cell, corner, thresholds, netlist, decks);
   auto simulate = [&](size_t state, double slew, double load) {
     std::array<double, 2> windows, expected;
+    std::array<std::optional<double>, 2> delays;
     for (auto edge : {rise, fall}) {
       windows[edge] = first_window(result.grid.points, state, slew, load, edge);
       expected[edge] = expected_edge(result.grid.points, state, slew, load, edge, thresholds.slew_derate);
+      delays[edge] = expected_delay(result.grid.points, state, slew, load, edge);
     }
-    return bench.arc(result.states[state], slew, load, windows, expected);
+    return bench.arc(result.states[state], slew, load, windows, expected, delays);
   };
   result.misses = refine(result.grid, result.states.size(), simulate);
 

@@ -3,6 +3,7 @@
 #include <array>
 #include <filesystem>
 #include <map>
+#include <optional>
 #include <set>
 #include <string>
 #include <vector>
@@ -61,10 +62,10 @@ class Bench {
         const std::filesystem::path& netlist, const std::filesystem::path& decks);
 
   // `windows` holds the time that the output gets to switch and settle after the input
-  // ramp, and `expected` the output edge time that the step is chosen for (zero where
-  // none is known), both by output edge.
+  // ramp, and `expected` and `delays` the output edge time and delay that the step is
+  // chosen for (zero and empty where none is known), all by output edge.
   Point arc(const SideState& state, double slew, double load, const std::array<double, 2>& windows,
-            const std::array<double, 2>& expected = {});
+            const std::array<double, 2>& expected = {}, const std::array<std::optional<double>, 2>& delays = {});
 
   // One point at a fixed step, with no second run
   Point arc_at_step(const SideState& state, double slew, double load, const std::array<double, 2>& windows,
@@ -122,7 +123,15 @@ class Bench {
 // output edge expected from a point already run, or a twentieth of the input ramp where
 // no edge is known yet. The ramp's own corners are breakpoints of the source, and its
 // crossing is exact between them, so only the output edge needs the fine step.
-double first_step(double ramp, double expected_edge);
+//
+// Where a delay is expected, the step is also at most a twenty-fifth of it. A slow
+// ramp into a light load gives a long output edge and a short delay, and on a221oi_1 at
+// fast the delay crossing sits on a bend that a twenty-fifth of the edge missed by 0.98 %.
+double first_step(double ramp, double expected_edge, std::optional<double> expected_delay);
+
+// The delay's share of the step: its size over `samples`, but never below 1 ps, so that
+// a delay near zero cannot ask for millions of steps
+double delay_step(double delay, int samples);
 
 // Output edge time (slew thresholds apart) expected at a point from the points already
 // run, or zero where none is known. In order: a line through this state's points at
@@ -132,6 +141,11 @@ double first_step(double ramp, double expected_edge);
 // logarithms of slew and load.
 double expected_edge(const std::vector<std::map<PointKey, Point>>& states, size_t state, double slew, double load,
                      Transition edge, double slew_derate);
+
+// Delay expected at a point by the same order, or empty where no point has run. A
+// line may give a delay of any sign.
+std::optional<double> expected_delay(const std::vector<std::map<PointKey, Point>>& states, size_t state,
+                                     double slew, double load, Transition edge);
 
 // A first window for one output edge from the points already run, in this order: this
 // state at this load and the nearest slew, this state at this slew extrapolated along

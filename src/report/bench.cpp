@@ -181,7 +181,8 @@ std::vector<SampleRun> plan_sample(const SampleSetup& setup, const std::vector<c
     run.window = characterise::first_window(result.grid.points, state, run.slew, run.load, edge);
     double expected = characterise::expected_edge(result.grid.points, state, run.slew, run.load, edge,
                                                   thresholds.slew_derate);
-    run.step = characterise::first_step(thresholds.full_ramp(run.slew, point.input_rising), expected);
+    auto delay = characterise::expected_delay(result.grid.points, state, run.slew, run.load, edge);
+    run.step = characterise::first_step(thresholds.full_ramp(run.slew, point.input_rising), expected, delay);
     runs.push_back(run);
   }
   return runs;

@@ -1,5 +1,6 @@
 #include <array>
 #include <map>
+#include <optional>
 #include <vector>
 
 #include <gtest/gtest.h>
@@ -27,14 +28,39 @@ Point with_slews(double rise_slew, double fall_slew) {
 // Step choice
 
 TEST(FirstStep, NoNeighbourTakesATwentiethOfTheRamp) {
-  EXPECT_DOUBLE_EQ(first_step(31 * ps, 0), 1.55 * ps);
-  EXPECT_DOUBLE_EQ(first_step(4178 * ps, 0), 20 * ps);
+  EXPECT_DOUBLE_EQ(first_step(31 * ps, 0, std::nullopt), 1.55 * ps);
+  EXPECT_DOUBLE_EQ(first_step(4178 * ps, 0, std::nullopt), 20 * ps);
 }
 
 TEST(FirstStep, NeighbourEdgeTakesATwentyFifth) {
-  EXPECT_DOUBLE_EQ(first_step(31 * ps, 100 * ps), 4 * ps);
-  EXPECT_DOUBLE_EQ(first_step(4178 * ps, 6.5 * ps), 0.26 * ps);
-  EXPECT_DOUBLE_EQ(first_step(31 * ps, 1000 * ps), 20 * ps);
+  EXPECT_DOUBLE_EQ(first_step(31 * ps, 100 * ps, std::nullopt), 4 * ps);
+  EXPECT_DOUBLE_EQ(first_step(4178 * ps, 6.5 * ps, std::nullopt), 0.26 * ps);
+  EXPECT_DOUBLE_EQ(first_step(31 * ps, 1000 * ps, std::nullopt), 20 * ps);
+}
+
+// a221oi_1 at fast, C1 rising when A1&!A2&B1&!B2 at 2.507 ns and 1 fF, with the edge
+// that the release expected there
+TEST(FirstStep, ShortDelayTakesATwentyFifthOfIt) {
+  EXPECT_NEAR(first_step(4179 * ps, 352.45 * ps, 111.9 * ps), 4.476 * ps, 1e-18);
+  EXPECT_NEAR(first_step(4179 * ps, 352.45 * ps, -111.9 * ps), 4.476 * ps, 1e-18);
+  EXPECT_NEAR(first_step(4179 * ps, 0, 111.9 * ps), 4.476 * ps, 1e-18);
+}
+
+TEST(FirstStep, LongDelayLeavesTheEdgeRule) {
+  EXPECT_DOUBLE_EQ(first_step(31 * ps, 100 * ps, 500 * ps), 4 * ps);
+  EXPECT_DOUBLE_EQ(first_step(4178 * ps, 1000 * ps, 2000 * ps), 20 * ps);
+}
+
+TEST(FirstStep, DelayNearZeroStopsAtOnePicosecond) {
+  EXPECT_DOUBLE_EQ(first_step(4178 * ps, 300 * ps, 0.0), 1 * ps);
+  EXPECT_DOUBLE_EQ(first_step(4178 * ps, 300 * ps, -3 * ps), 1 * ps);
+  EXPECT_DOUBLE_EQ(first_step(31 * ps, 6.5 * ps, 2 * ps), 0.26 * ps);
+}
+
+TEST(DelayStep, ShareOfTheDelayWithItsFloor) {
+  EXPECT_DOUBLE_EQ(delay_step(111.9 * ps, 20), 5.595 * ps);
+  EXPECT_DOUBLE_EQ(delay_step(-40 * ps, 20), 2 * ps);
+  EXPECT_DOUBLE_EQ(delay_step(10 * ps, 20), 1 * ps);
 }
 
 TEST(ExpectedEdge, NoPointRunYet) {
@@ -85,6 +111,40 @@ TEST(ExpectedEdge, NearestPointByLogarithms) {
   states[0][{400 * ps, 110 * ff}] = with_slews(77 * ps, 78 * ps);
   EXPECT_NEAR(expected_edge(states, 0, 150 * ps, 30 * ff, rise, 1.0), 11 * ps, 1e-18);
   EXPECT_NEAR(expected_edge(states, 0, 300 * ps, 80 * ff, fall, 1.0), 78 * ps, 1e-18);
+}
+
+namespace {
+
+Point with_delays(double rise_delay, double fall_delay) {
+  Point point;
+  point.delay[rise] = rise_delay;
+  point.delay[fall] = fall_delay;
+  return point;
+}
+
+}  // namespace
+
+TEST(ExpectedDelay, NoPointRunYet) {
+  std::vector<std::map<PointKey, Point>> states(2);
+  EXPECT_FALSE(expected_delay(states, 0, 100 * ps, 10 * ff, rise));
+  EXPECT_FALSE(expected_delay({}, 0, 100 * ps, 10 * ff, rise));
+}
+
+TEST(ExpectedDelay, LineAcrossZeroIsKept) {
+  std::vector<std::map<PointKey, Point>> states(1);
+  states[0][{2000 * ps, 10 * ff}] = with_delays(30 * ps, 10 * ps);
+  states[0][{2000 * ps, 20 * ff}] = with_delays(50 * ps, 40 * ps);
+  EXPECT_NEAR(*expected_delay(states, 0, 2000 * ps, 15 * ff, fall), 25 * ps, 1e-18);
+  EXPECT_NEAR(*expected_delay(states, 0, 2000 * ps, 1 * ff, rise), 12 * ps, 1e-18);
+  EXPECT_NEAR(*expected_delay(states, 0, 2000 * ps, 5 * ff, fall), -5 * ps, 1e-18);
+}
+
+TEST(ExpectedDelay, AnotherStateAtThisPointBeforeTheNearest) {
+  std::vector<std::map<PointKey, Point>> states(2);
+  states[0][{100 * ps, 10 * ff}] = with_delays(20 * ps, 30 * ps);
+  states[1][{300 * ps, 10 * ff}] = with_delays(90 * ps, 95 * ps);
+  EXPECT_NEAR(*expected_delay(states, 0, 300 * ps, 10 * ff, fall), 95 * ps, 1e-18);
+  EXPECT_NEAR(*expected_delay(states, 0, 300 * ps, 30 * ff, rise), 20 * ps, 1e-18);
 }
 
 TEST(StopTime, RampAndWindowAfterTheStart) {

@@ -99,7 +99,7 @@ Each input edge is its own transient, started from its own operating point. We f
 |---|---|
 | input | a straight ramp, its 20 to 80 % time equal to the table's slew (full ramp slew/0.6) |
 | delay and slew thresholds | read from the kit library's header (50 %, 20 % and 80 %) |
-| time step | at most 20 ps and a twenty-fifth of the output edge expected from the points already run (a twentieth of the ramp for a cell's first point); where the output edge holds fewer than 20 samples, run once more with a twentieth of that edge |
+| time step | at most 20 ps, a twenty-fifth of the output edge expected from the points already run (a twentieth of the ramp for a cell's first point), and a twenty-fifth of the expected delay but not below 1 ps on its account; where the output edge holds fewer than 20 samples or the delay fewer than 20 steps, run once more with a twentieth of that edge or delay, whichever is shorter |
 | window | per output edge, 1.3 times the delay plus five output slews expected from the points already run; doubled at most three times until the output is within 1 % of its rail and the energy window fits, then the point fails |
 | energy | supply energy from the start of the ramp to the output's 50 % crossing plus four of its 20 to 80 % times, less the settled supply current of the state before and after that crossing, less C*V^2 on a rising output |
 | input capacitance | charge from the input source over the same span, less its settled current, over VDD; the figure at the kit's middle slew and least load, the range over the grid |
@@ -107,7 +107,24 @@ Each input edge is its own transient, started from its own operating point. We f
 
 The energy window ends a fixed number of output edge times after the crossing, and not at the end of the run. On nor3_2's falling output the supply keeps feeding the stack nodes for nanoseconds (we take it to be their junctions to the well), and an energy taken to the end of the run, less the current there, moved from -0.23 fJ to +0.10 fJ as the run grew from 0.3 to 2.4 ns.
 
-Only the output edge needs a fine step. The input ramp's corners are breakpoints of its source, so its threshold crossing is exact at any step, and ngspice's own error control follows the circuit between samples. The cap of a twentieth of the input ramp, which we used first, held over the whole window, so inv_8 at 18.6 ps slew and 2.4 pF ran 21 ns at 1.55 ps. The expected edge comes, in this order, from a line through the state's points at the same slew (between the loads on either side, or from the two nearest on one side), the same along the slew axis, another state at the same point, and the nearest point already run. A step of a twenty-fifth leaves room for the estimate to be 20 % long before the rerun rule fires, and it fired on 33 of the 8732 input edges at slow in CI on 8a9c091 (two cores). The window is taken per output edge, because with one window for both, a fast falling output of nor3_2 at 0.6 pF waited 65 ns for the slow rising one (seen in a profile of nor3_2 alone at slow).
+Only the output needs a fine step. The input ramp's corners are breakpoints of its source, so its threshold crossing is exact at any step. The cap of a twentieth of the input ramp, which we used first, held over the whole window, so inv_8 at 18.6 ps slew and 2.4 pF ran 21 ns at 1.55 ps. The expected edge comes, in this order, from a line through the state's points at the same slew (between the loads on either side, or from the two nearest on one side), the same along the slew axis, another state at the same point, and the nearest point already run. A step of a twenty-fifth leaves room for the estimate to be 20 % long before the rerun rule fires, and it fired on 33 of the 8732 input edges at slow in CI on 8a9c091 (two cores). The window is taken per output edge, because with one window for both, a fast falling output of nor3_2 at 0.6 pF waited 65 ns for the slow rising one (seen in a profile of nor3_2 alone at slow).
+
+The step also follows the delay, because a slow ramp into a light load gives a long output edge and a short delay, and a step that suits the edge can miss the delay crossing. The time-step check of the release found this on a221oi_1 at fast, C1 rising when A1&!A2&B1&!B2, at 2.507 ns and 1 fF. With A1 and B1 high, the NMOS stack nodes net2 and net4 sit at 1.14 V, a threshold below VDD. Once the output falls below about 0.8 V they discharge into it through XN0 and XN2, and the output stalls near 0.7 V, just above its 50 % level of 0.66 V. Its slope falls from 2.9 to 1.0 V/ns over 90 ps and is back at 3.2 V/ns 80 ps later, while its 20 to 80 % time is 324 ps. The release ran this edge at 14.1 ps, a twenty-fifth of the 352 ps edge that it expected, and wrote a delay 0.98 % short (`ngspice -b` on the same deck and stop time, held inputs as in the product):
+
+| step (ps) | delay (ps) | against 0.25 ps |
+|--:|--:|--:|
+| 20 | 110.380 | -1.38 % |
+| 14.1 | 110.837 | -0.98 % |
+| 10 | 111.356 | -0.51 % |
+| 5 | 111.810 | -0.11 % |
+| 2 | 111.913 | -0.01 % |
+| 1 | 111.928 | 0.00 % |
+| 0.5 | 111.932 | 0.00 % |
+| 0.25 | 111.929 | |
+
+Of the 1.09 ps at 14.1 ps, 0.74 ps comes from the straight line between two samples across the bend and the rest from samples 0.3 to 0.6 mV low. ngspice's own error control did not shorten the step there. With tmax at 50 or 100 ps every step around the crossing was tmax long, and trtol at 1, 3 or 7 gave the same delays, so tmax alone sets the accuracy. Held inputs as DC sources gave the same 110.837 ps.
+
+The expected delay comes from the same points as the expected edge, and a line through them may give either sign, so the rule takes its size. A delay near zero would ask for millions of steps, so the delay's share stops at 1 ps. With the rule, the point above ran at 5.09 ps and wrote 111.783 ps, 0.13 % short of the 1 ps run. Over the whole of a221oi_1 at fast (11 by 11, 6762 input edges) the time points rose from 2.68 to 2.88 million (7.5 %), and the second runs from 42 to 47. The largest changes were on the same arc, by 0.85 % at 1 fF and 0.57 % at 2.4 fF, both at 2.507 ns.
 
 A falling output can have a negative internal energy at small loads. The rising input pushes charge through the PMOS gate capacitance back into VDD, and the falling input draws it again on the other edge, so the sum of both edges is what power analysis sees.
 
