@@ -112,6 +112,36 @@ Our own checks and runs found three more faults in the plan while the first slic
      - Each worker sets num_threads to 1 when its session starts.
      - CI time on two cores.
 
+Found by the release
+--------------------
+
+The first ``make release`` (on 55c07e0) left two corner states unwritten and failed two of our own checks at states that only it runs, and it wrote its reports over CI's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 8 30 22
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The time grid at the ramp's breakpoint. mux2_1's S falling at slow_geo15y (174 ps, 1 fF, A0 high and A1 low) landed a step 1e-18 s short of the ramp's breakpoint at 20 ps, Newton could not meet abstol on that sliver, and ngspice stopped with "Timestep too small". The session did not take that line as an error, the cell failed only because its run ended short, and slow_geo15y had no library. The held inputs were PULSE sources with 1 ps edges at time 0, which put more breakpoints near the start.
+     - high
+     - Held inputs are DC levels, and only one edge source carries a time function. The session takes "Timestep too small" as an aborted transient, which runs again with the ramp 20 ps later, then with ``tran``'s maximum step times 0.999, and then fails naming the point and each try. No tolerance or method changes for one point.
+     - The aged netlist and the point in ``tests/cases/netlists/mux2_1_slow_geo15y.sp`` and ``AbortedPoint`` (the old held pulses abort there and the later ramp completes; the testbench gives 263.25 ps within 0.1 %), ``FirstComplete`` and ``TransientTries`` for the schedule, ``SessionLog`` for the line.
+   * - A step sized to the output edge misses a delay crossing on a bend. a221oi_1's C1 at fast (2.507 ns, 1 fF, when A1&!A2&B1&!B2) stalls near 0.7 V while its stack nodes discharge into the output, and the 14.1 ps step wrote a fall delay 0.98 % short of a 1 ps run.
+     - medium
+     - The step is also at most a twenty-fifth of the expected delay (not below 1 ps on that account), and a second run fires where the delay holds fewer than 20 steps.
+     - ``StepAtABend.A221oi1FallDelayAtFast``; the time-step check.
+   * - The written pin capacitance was read at the middle of the refined slew axis, not the kit's middle slew, and its charge stopped at the energy window's end, before a slow ramp had finished. xor2_1's fall capacitance at fast_leo5y came out 1.11 times the check's run at 0.3294 ns, and at fast it was 12 % under the charge of the whole swing.
+     - medium
+     - The figure is read at the kit's middle slew, and the input charge runs to the later of the energy window's end and the ramp's end. The capacitance check integrates over the same span.
+     - ``PinCapacitance.KitMiddleSlewAfterRefinement`` and ``InputCapacitance.SlowRampTakesTheWholeSwing``; the capacitance check.
+   * - The release wrote its ten-cell findings and timed paths over the reports that CI writes from its samples, and ``make release`` deleted its own stamps when run again after a failure.
+     - low
+     - The release writes to ``reports/release/``. ``snaq reports`` fails CI where a report it wrote differs from the committed one, but for the generator line. The release keeps its stamps and resumes from them.
+     - ``ReportDifference`` and ``CompareReports``; the last step of ``make check``.
+
 Review of the second plan
 -------------------------
 

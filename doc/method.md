@@ -108,7 +108,7 @@ Each input edge is its own transient, started from its own operating point. We f
 
 The energy window ends a fixed number of output edge times after the crossing, and not at the end of the run. On nor3_2's falling output the supply keeps feeding the stack nodes for nanoseconds (we take it to be their junctions to the well), and an energy taken to the end of the run, less the current there, moved from -0.23 fJ to +0.10 fJ as the run grew from 0.3 to 2.4 ns.
 
-The input charge runs on to the end of the ramp where the energy window closes first. At a slow ramp the output switches while the input is still moving, and the window can close well before the input arrives. On xor2_1's pin A at fast_leo5y (0.3294 ns, 1 fF, input falling), the window closed at 503 ps with the input still at 0.16 V, 66 ps before the ramp's end. The charge up to there gave 5.52 fF, against 6.15 fF over the whole swing, and at the kit's largest slew it gave 4.05 fF. Over the whole swing the figure hardly depends on the slew, because the charge on the input node is set by the states before and after the edge. At fast, pin A with B low gave 6.15 and 6.18 fF rising, and 6.19 and 6.21 fF falling, at the kit's middle and largest slews (`InputCapacitance.SlowRampTakesTheWholeSwing`). The figure is read at the kit's own middle slew, which refinement can move off the middle of the grid. At fast_leo5y, xor2_1's slew axis gained two points below it and none above, so the middle of the grid fell to 0.174 ns.
+The input charge runs on to the end of the ramp where the energy window closes first. At a slow ramp the output switches while the input is still moving, and the window can close well before the input arrives. On xor2_1's pin A at fast_leo5y (0.3294 ns, 1 fF, input falling; `snaq characterise` of xor2_1 on a171801 and plain ngspice decks of the same point), the window closed at 503 ps with the input still at 0.16 V, 66 ps before the ramp's end. The charge up to there gave 5.52 fF, against 6.15 fF over the whole swing, and at the kit's largest slew it gave 4.05 fF. Over the whole swing the figure hardly depends on the slew, because the charge on the input node is set by the states before and after the edge. At fast, pin A with B low gave 6.15 and 6.18 fF rising, and 6.19 and 6.21 fF falling, at the kit's middle and largest slews (`InputCapacitance.SlowRampTakesTheWholeSwing`). The figure is read at the kit's own middle slew, which refinement can move off the middle of the grid. At fast_leo5y, xor2_1's slew axis gained two points below it and none above, so the middle of the grid fell to 0.174 ns.
 
 Only the output needs a fine step. The input ramp's corners are breakpoints of its source, so its threshold crossing is exact at any step. The cap of a twentieth of the input ramp, which we used first, held over the whole window, so inv_8 at 18.6 ps slew and 2.4 pF ran 21 ns at 1.55 ps. The expected edge comes, in this order, from a line through the state's points at the same slew (between the loads on either side, or from the two nearest on one side), the same along the slew axis, another state at the same point, and the nearest point already run. A step of a twenty-fifth leaves room for the estimate to be 20 % long before the rerun rule fires, and it fired on 33 of the 8732 input edges at slow in CI on 8a9c091 (two cores). The window is taken per output edge, because with one window for both, a fast falling output of nor3_2 at 0.6 pF waited 65 ns for the slow rising one (seen in a profile of nor3_2 alone at slow).
 
@@ -127,7 +127,11 @@ The step also follows the delay, because a slow ramp into a light load gives a l
 
 Of the 1.09 ps at 14.1 ps, 0.74 ps comes from the straight line between two samples across the bend and the rest from samples 0.3 to 0.6 mV low. ngspice's own error control did not shorten the step there. With tmax at 50 or 100 ps every step around the crossing was tmax long, and trtol at 1, 3 or 7 gave the same delays, so tmax alone sets the accuracy. Held inputs as DC sources gave the same 110.837 ps.
 
-The expected delay comes from the same points as the expected edge, and a line through them may give either sign, so the rule takes its size. A delay near zero would ask for millions of steps, so the delay's share stops at 1 ps. With the rule, the point above ran at 5.09 ps and wrote 111.783 ps, 0.13 % short of the 1 ps run. Over the whole of a221oi_1 at fast (11 by 11, 6762 input edges) the time points rose from 2.68 to 2.88 million (7.5 %), and the second runs from 42 to 47. The largest changes were on the same arc, by 0.85 % at 1 fF and 0.57 % at 2.4 fF, both at 2.507 ns.
+The expected delay comes from the same points as the expected edge, and a line through them may give either sign, so the rule takes its size. A delay near zero would ask for millions of steps, so the delay's share stops at 1 ps. With the rule (`snaq characterise` and `snaq check` of a221oi_1 at fast on 48cdad3, against the same on a171801), the point above ran at 5.09 ps and wrote 111.783 ps, 0.13 % short of the 1 ps run. Over the whole of a221oi_1 at fast (11 by 11, 6762 input edges) the time points rose from 2.68 to 2.88 million (7.5 %), and the second runs from 42 to 47. The largest changes were on the same arc, by 0.85 % at 1 fF and 0.57 % at 2.4 fF, both at 2.507 ns.
+
+A transient that ngspice aborts runs again before the cell fails. In the release on 55c07e0, mux2_1's S falling at slow_geo15y (174 ps, 1 fF, A0 high and A1 low) stopped at 20 ps with "Timestep too small". The time grid landed 1e-18 s short of the ramp's breakpoint and Newton could not meet abstol on that sliver, so the cause was where the grid fell and not the circuit. With the held inputs as PULSE sources with 1 ps edges, as they were then, the point still aborts, and with the ramp 20 ps later it completes (`AbortedPoint.HeldPulsesAbortThenTheLaterRampCompletes`). With the held inputs as DC levels the first try completes and gives 263.25 ps and a 20 to 80 % time of 32.72 ps (`AbortedPoint.ConvergesToTheStandAloneFigures`). A retry never changes a tolerance or the integration method, because that would make one point of a table unlike its neighbours. In `make run` on 0218713 (four workers), a22oi_1's B2 falling at slow (329 ps, 20 ps step) aborted at its very stop time of 28.879 ns. The ramp 20 ps later moved the stop by exactly one step, so it aborted again there, and the maximum step times 0.999 completed it.
+
+Holding the side inputs at DC levels moved the five committed libraries of a171801, in `make run` and `make sample` on 0218713, by at most 0.18 % (0.94 ps) in delay, 0.056 % (0.23 ps) in slew, 0.018 % in pin capacitance and 0.083 fJ in energy. Leakage, area and every index stayed the same.
 
 A falling output can have a negative internal energy at small loads. The rising input pushes charge through the PMOS gate capacitance back into VDD, and the falling input draws it again on the other edge, so the sum of both edges is what power analysis sees.
 

@@ -11,8 +11,8 @@ Each row is one timing arc of the written library with one output edge. The degr
 | cell | pin | when | table | centre | largest | smallest | margin | devices on the path |
 |---|---|---|---|---|---|---|---|---|
 | sg13g2_nor3_2 | A | default | cell_rise | 229.79 ps, 21.24 % at 0.3294 ns, 0.1296 pF | 68.57 % (202.25 ps) at 2.5074 ns, 0.001 pF | 17.50 % (21.64 ps) at 0.0966 ns, 0.001 pF | past at the centre, 49 of 49 points past, worst 68.57 % | XP0 pmos position 1 gamma 0.8 65.52 mV |
-| sg13g2_nor3_2 | B | default | cell_rise | 224.86 ps, 20.87 % at 0.3294 ns, 0.1296 pF | 51.78 % (158.87 ps) at 2.5074 ns, 0.001 pF | 17.76 % (20.09 ps) at 0.0966 ns, 0.001 pF | past at the centre, 49 of 49 points past, worst 51.78 % | XP1 pmos position 2 gamma 0.8 65.52 mV |
-| sg13g2_nor3_2 | C | default | cell_rise | 216.47 ps, 20.53 % at 0.3294 ns, 0.1296 pF | 44.06 % (126.36 ps) at 2.5074 ns, 0.001 pF | 16.21 % (13.76 ps) at 0.0966 ns, 0.001 pF | past at the centre, 49 of 49 points past, worst 44.06 % | XP2 pmos position 3 gamma 0.8 65.52 mV |
+| sg13g2_nor3_2 | B | default | cell_rise | 224.86 ps, 20.87 % at 0.3294 ns, 0.1296 pF | 51.79 % (158.88 ps) at 2.5074 ns, 0.001 pF | 17.76 % (20.09 ps) at 0.0966 ns, 0.001 pF | past at the centre, 49 of 49 points past, worst 51.79 % | XP1 pmos position 2 gamma 0.8 65.52 mV |
+| sg13g2_nor3_2 | C | default | cell_rise | 216.47 ps, 20.53 % at 0.3294 ns, 0.1296 pF | 44.06 % (126.37 ps) at 2.5074 ns, 0.001 pF | 16.21 % (13.76 ps) at 0.0966 ns, 0.001 pF | past at the centre, 49 of 49 points past, worst 44.06 % | XP2 pmos position 3 gamma 0.8 65.52 mV |
 | sg13g2_nor2_1 | A | default | cell_rise | 151.22 ps, 19.96 % at 0.3294 ns, 0.0648 pF | 62.25 % (177.76 ps) at 2.5074 ns, 0.001 pF | 16.67 % (16.04 ps) at 0.0966 ns, 0.001 pF | past at the centre, 49 of 49 points past, worst 62.25 % | XP0 pmos position 1 gamma 0.8 65.52 mV |
 | sg13g2_a22oi_1 | A1 | A2&B1&!B2 | cell_rise | 155.29 ps, 19.86 % at 0.3294 ns, 0.0648 pF | 62.00 % (213.73 ps) at 2.5074 ns, 0.001 pF | 16.34 % (19.03 ps) at 0.0966 ns, 0.001 pF | past at the centre, 49 of 49 points past, worst 62.00 % | XP0 pmos position 1 gamma 0.8 65.52 mV |
 | sg13g2_a22oi_1 | A2 | A1&B1&!B2 | cell_rise | 158.22 ps, 19.86 % at 0.3294 ns, 0.0648 pF | 53.51 % (222.03 ps) at 2.5074 ns, 0.001 pF | 16.73 % (21.89 ps) at 0.0966 ns, 0.001 pF | past at the centre, 49 of 49 points past, worst 53.51 % | XP2 pmos position 1 gamma 0.8 65.52 mV |
@@ -28,20 +28,20 @@ Each row is one timing arc of the written library with one output edge. The degr
 | sg13g2_a22oi_1 | B1 | !A1&A2&B2 | cell_rise | 148.46 ps, 19.21 % at 0.3294 ns, 0.0648 pF | 43.68 % (166.00 ps) at 2.5074 ns, 0.001 pF | 15.37 % (79.89 ps) at 0.6408 ns, 0.0234 pF | past at the centre, 49 of 49 points past, worst 43.68 % | XP1 pmos position 2 gamma 0.8 65.52 mV |
 | sg13g2_a22oi_1 | B2 | default | cell_rise | 148.91 ps, 19.21 % at 0.3294 ns, 0.0648 pF | 44.03 % (167.23 ps) at 2.5074 ns, 0.001 pF | 15.31 % (20.12 ps) at 0.174 ns, 0.001 pF | past at the centre, 49 of 49 points past, worst 44.03 % | XP3 pmos position 2 gamma 0.8 65.52 mV |
 | sg13g2_a22oi_1 | B2 | A1&!A2&B1 | cell_rise | 148.91 ps, 19.21 % at 0.3294 ns, 0.0648 pF | 44.03 % (167.23 ps) at 2.5074 ns, 0.001 pF | 15.31 % (20.12 ps) at 0.174 ns, 0.001 pF | past at the centre, 49 of 49 points past, worst 44.03 % | XP3 pmos position 2 gamma 0.8 65.52 mV |
-| sg13g2_a22oi_1 | B2 | !A1&A2&B1 | cell_rise | 145.48 ps, 19.19 % at 0.3294 ns, 0.0648 pF | 50.52 % (153.09 ps) at 2.5074 ns, 0.001 pF | 15.37 % (307.81 ps) at 2.5074 ns, 0.108 pF | past at the centre, 49 of 49 points past, worst 50.52 % | XP3 pmos position 2 gamma 0.8 65.52 mV |
-| sg13g2_nor2_1 | B | default | cell_rise | 143.85 ps, 19.16 % at 0.3294 ns, 0.0648 pF | 51.57 % (139.91 ps) at 2.5074 ns, 0.001 pF | 14.86 % (12.00 ps) at 0.0966 ns, 0.001 pF | past at the centre, 49 of 49 points past, worst 51.57 % | XP1 pmos position 2 gamma 0.8 65.52 mV |
+| sg13g2_a22oi_1 | B2 | !A1&A2&B1 | cell_rise | 145.48 ps, 19.19 % at 0.3294 ns, 0.0648 pF | 50.52 % (153.08 ps) at 2.5074 ns, 0.001 pF | 15.37 % (307.81 ps) at 2.5074 ns, 0.108 pF | past at the centre, 49 of 49 points past, worst 50.52 % | XP3 pmos position 2 gamma 0.8 65.52 mV |
+| sg13g2_nor2_1 | B | default | cell_rise | 143.85 ps, 19.16 % at 0.3294 ns, 0.0648 pF | 51.56 % (139.89 ps) at 2.5074 ns, 0.001 pF | 14.86 % (12.00 ps) at 0.0966 ns, 0.001 pF | past at the centre, 49 of 49 points past, worst 51.56 % | XP1 pmos position 2 gamma 0.8 65.52 mV |
 | sg13g2_o21ai_1 | A2 | default | cell_rise | 169.04 ps, 19.07 % at 0.3294 ns, 0.0648 pF | 33.79 % (154.62 ps) at 2.5074 ns, 0.001 pF | 14.66 % (21.18 ps) at 0.174 ns, 0.001 pF | past at the centre, 49 of 49 points past, worst 33.79 % | XP1 pmos position 2 gamma 0.8 65.52 mV |
 | sg13g2_a22oi_1 | B1 | !A1&!A2&B2 | cell_rise | 109.66 ps, 17.91 % at 0.3294 ns, 0.0648 pF | 49.03 % (167.66 ps) at 2.5074 ns, 0.001 pF | 14.38 % (144.57 ps) at 1.263 ns, 0.0648 pF | past at the centre, 49 of 49 points past, worst 49.03 % | XP1 pmos position 2 gamma 0.8 65.52 mV |
-| sg13g2_a22oi_1 | B2 | !A1&!A2&B1 | cell_rise | 107.57 ps, 17.88 % at 0.3294 ns, 0.0648 pF | 57.62 % (155.78 ps) at 2.5074 ns, 0.001 pF | 14.14 % (11.03 ps) at 0.0966 ns, 0.001 pF | past at the centre, 49 of 49 points past, worst 57.62 % | XP3 pmos position 2 gamma 0.8 65.52 mV |
+| sg13g2_a22oi_1 | B2 | !A1&!A2&B1 | cell_rise | 107.57 ps, 17.88 % at 0.3294 ns, 0.0648 pF | 57.61 % (155.76 ps) at 2.5074 ns, 0.001 pF | 14.14 % (11.03 ps) at 0.0966 ns, 0.001 pF | past at the centre, 49 of 49 points past, worst 57.61 % | XP3 pmos position 2 gamma 0.8 65.52 mV |
 | sg13g2_xor2_1 | B | A | cell_rise | 128.73 ps, 16.72 % at 0.3294 ns, 0.0648 pF | 66.47 % (194.33 ps) at 2.5074 ns, 0.001 pF | 15.29 % (16.02 ps) at 0.0966 ns, 0.001 pF | past at the centre, 49 of 49 points past, worst 66.47 % | XP4 pmos position 1 gamma 0.8 65.52 mV |
 | sg13g2_xor2_1 | A | B | cell_rise | 130.97 ps, 16.72 % at 0.3294 ns, 0.0648 pF | 55.70 % (205.50 ps) at 2.5074 ns, 0.001 pF | 15.18 % (18.06 ps) at 0.0966 ns, 0.001 pF | past at the centre, 49 of 49 points past, worst 55.70 % | XP2 pmos position 1 gamma 0.8 65.52 mV |
-| sg13g2_o21ai_1 | B1 | !A1&A2 | cell_rise | 80.49 ps, 15.92 % at 0.3294 ns, 0.0648 pF | 53.99 % (143.04 ps) at 2.5074 ns, 0.001 pF | 12.91 % (66.33 ps) at 0.6408 ns, 0.039 pF | past at the centre, 49 of 49 points past, worst 53.99 % | XP2 pmos position 1 gamma 0.8 65.52 mV |
-| sg13g2_o21ai_1 | B1 | A1&A2 | cell_rise | 80.40 ps, 15.92 % at 0.3294 ns, 0.0648 pF | 51.65 % (139.72 ps) at 2.5074 ns, 0.001 pF | 12.90 % (66.24 ps) at 0.6408 ns, 0.039 pF | past at the centre, 49 of 49 points past, worst 51.65 % | XP2 pmos position 1 gamma 0.8 65.52 mV |
-| sg13g2_o21ai_1 | B1 | default | cell_rise | 80.03 ps, 15.79 % at 0.3294 ns, 0.0648 pF | 49.91 % (138.33 ps) at 2.5074 ns, 0.001 pF | 12.79 % (65.91 ps) at 0.6408 ns, 0.039 pF | past at the centre, 49 of 49 points past, worst 49.91 % | XP2 pmos position 1 gamma 0.8 65.52 mV |
-| sg13g2_o21ai_1 | B1 | A1&!A2 | cell_rise | 80.03 ps, 15.79 % at 0.3294 ns, 0.0648 pF | 49.91 % (138.33 ps) at 2.5074 ns, 0.001 pF | 12.79 % (65.91 ps) at 0.6408 ns, 0.039 pF | past at the centre, 49 of 49 points past, worst 49.91 % | XP2 pmos position 1 gamma 0.8 65.52 mV |
-| sg13g2_nand2_1 | B | default | cell_rise | 71.38 ps, 15.63 % at 0.3294 ns, 0.0648 pF | 60.23 % (164.94 ps) at 2.5074 ns, 0.001 pF | 13.08 % (254.90 ps) at 2.5074 ns, 0.18 pF | past at the centre, 49 of 49 points past, worst 60.23 % | XP1 pmos position 1 gamma 0.8 65.52 mV |
-| sg13g2_nand2_1 | A | default | cell_rise | 70.10 ps, 15.58 % at 0.3294 ns, 0.0648 pF | 74.96 % (152.62 ps) at 2.5074 ns, 0.001 pF | 13.01 % (35.16 ps) at 0.3294 ns, 0.0234 pF | past at the centre, 49 of 49 points past, worst 74.96 % | XP0 pmos position 1 gamma 0.8 65.52 mV |
-| sg13g2_inv_8 | A | default | cell_rise | 68.51 ps, 15.51 % at 0.3294 ns, 0.5184 pF | 126.14 % (116.85 ps) at 2.5074 ns, 0.001 pF | 12.88 % (2.38 ps) at 0.0186 ns, 0.001 pF | past at the centre, 49 of 49 points past, worst 126.14 % | XP0 pmos position 1 gamma 0.8 65.52 mV |
+| sg13g2_o21ai_1 | B1 | !A1&A2 | cell_rise | 80.49 ps, 15.92 % at 0.3294 ns, 0.0648 pF | 53.97 % (143.01 ps) at 2.5074 ns, 0.001 pF | 12.91 % (66.33 ps) at 0.6408 ns, 0.039 pF | past at the centre, 49 of 49 points past, worst 53.97 % | XP2 pmos position 1 gamma 0.8 65.52 mV |
+| sg13g2_o21ai_1 | B1 | A1&A2 | cell_rise | 80.40 ps, 15.92 % at 0.3294 ns, 0.0648 pF | 51.66 % (139.74 ps) at 2.5074 ns, 0.001 pF | 12.90 % (66.24 ps) at 0.6408 ns, 0.039 pF | past at the centre, 49 of 49 points past, worst 51.66 % | XP2 pmos position 1 gamma 0.8 65.52 mV |
+| sg13g2_o21ai_1 | B1 | default | cell_rise | 80.03 ps, 15.79 % at 0.3294 ns, 0.0648 pF | 49.93 % (138.37 ps) at 2.5074 ns, 0.001 pF | 12.79 % (65.91 ps) at 0.6408 ns, 0.039 pF | past at the centre, 49 of 49 points past, worst 49.93 % | XP2 pmos position 1 gamma 0.8 65.52 mV |
+| sg13g2_o21ai_1 | B1 | A1&!A2 | cell_rise | 80.03 ps, 15.79 % at 0.3294 ns, 0.0648 pF | 49.93 % (138.37 ps) at 2.5074 ns, 0.001 pF | 12.79 % (65.91 ps) at 0.6408 ns, 0.039 pF | past at the centre, 49 of 49 points past, worst 49.93 % | XP2 pmos position 1 gamma 0.8 65.52 mV |
+| sg13g2_nand2_1 | B | default | cell_rise | 71.38 ps, 15.63 % at 0.3294 ns, 0.0648 pF | 60.19 % (164.87 ps) at 2.5074 ns, 0.001 pF | 13.08 % (254.90 ps) at 2.5074 ns, 0.18 pF | past at the centre, 49 of 49 points past, worst 60.19 % | XP1 pmos position 1 gamma 0.8 65.52 mV |
+| sg13g2_nand2_1 | A | default | cell_rise | 70.10 ps, 15.58 % at 0.3294 ns, 0.0648 pF | 74.95 % (152.61 ps) at 2.5074 ns, 0.001 pF | 13.01 % (35.16 ps) at 0.3294 ns, 0.0234 pF | past at the centre, 49 of 49 points past, worst 74.95 % | XP0 pmos position 1 gamma 0.8 65.52 mV |
+| sg13g2_inv_8 | A | default | cell_rise | 68.51 ps, 15.51 % at 0.3294 ns, 0.5184 pF | 126.09 % (116.83 ps) at 2.5074 ns, 0.001 pF | 12.88 % (2.38 ps) at 0.0186 ns, 0.001 pF | past at the centre, 49 of 49 points past, worst 126.09 % | XP0 pmos position 1 gamma 0.8 65.52 mV |
 | sg13g2_xor2_1 | B | default | cell_rise | 119.23 ps, 14.90 % at 0.3294 ns, 0.0648 pF | 28.92 % (254.27 ps) at 2.5074 ns, 0.0234 pF | 8.04 % (41.43 ps) at 2.5074 ns, 0.001 pF | past at the centre, 44 of 49 points past, worst 28.92 % | XN1 nmos position 1 gamma 0.2 23.84 mV > XP3 pmos position 2 gamma 0.36 48.22 mV; XP4 pmos position 1 gamma 0.8 65.52 mV |
 | sg13g2_xor2_1 | B | !A | cell_rise | 119.23 ps, 14.90 % at 0.3294 ns, 0.0648 pF | 16.84 % (471.95 ps) at 0.0186 ns, 0.3 pF | 8.04 % (41.43 ps) at 2.5074 ns, 0.001 pF | past at the centre, 43 of 49 points past, worst 16.84 % | XN1 nmos position 1 gamma 0.2 23.84 mV > XP3 pmos position 2 gamma 0.36 48.22 mV |
 | sg13g2_mux2_1 | S | !A0&A1 | cell_fall | 78.84 ps, 14.58 % at 0.3294 ns, 0.0648 pF | 38.46 % (225.64 ps) at 2.5074 ns, 0.001 pF | 11.85 % (153.28 ps) at 0.0186 ns, 0.3 pF | past at the centre, 49 of 49 points past, worst 38.46 % | XP1 pmos position 1 gamma 0.8 65.52 mV > XN5 nmos position 1 gamma 0.8 37.25 mV |
@@ -79,26 +79,26 @@ Each row is one timing arc of the written library with one output edge. The degr
 | sg13g2_a22oi_1 | A2 | default | cell_fall | 43.57 ps, 6.73 % at 0.3294 ns, 0.0648 pF | 9.14 % (34.51 ps) at 1.263 ns, 0.001 pF | 4.38 % (3.75 ps) at 0.0186 ns, 0.001 pF | within | XN3 nmos position 1 gamma 0.2 23.84 mV |
 | sg13g2_a22oi_1 | A2 | A1&!B1&!B2 | cell_fall | 43.57 ps, 6.73 % at 0.3294 ns, 0.0648 pF | 9.14 % (34.51 ps) at 1.263 ns, 0.001 pF | 4.38 % (3.75 ps) at 0.0186 ns, 0.001 pF | within | XN3 nmos position 1 gamma 0.2 23.84 mV |
 | sg13g2_a22oi_1 | A2 | A1&!B1&B2 | cell_fall | 42.95 ps, 6.68 % at 0.3294 ns, 0.0648 pF | 9.38 % (33.76 ps) at 1.263 ns, 0.001 pF | 4.54 % (3.54 ps) at 0.0186 ns, 0.001 pF | within | XN3 nmos position 1 gamma 0.2 23.84 mV |
-| sg13g2_nand2_1 | A | default | cell_fall | 40.28 ps, 6.67 % at 0.3294 ns, 0.0648 pF | 7.93 % (9.97 ps) at 0.3294 ns, 0.001 pF | -3.96 % (-11.78 ps) at 2.5074 ns, 0.001 pF | within | XN0 nmos position 2 gamma 0.2 23.84 mV |
-| sg13g2_a22oi_1 | B2 | !A1&!A2&B1 | cell_fall | 40.59 ps, 6.66 % at 0.3294 ns, 0.0648 pF | 7.80 % (10.67 ps) at 0.3294 ns, 0.001 pF | -0.58 % (-1.86 ps) at 2.5074 ns, 0.001 pF | within | XN0 nmos position 2 gamma 0.2 23.84 mV |
-| sg13g2_a22oi_1 | B2 | !A1&A2&B1 | cell_fall | 40.55 ps, 6.64 % at 0.3294 ns, 0.0648 pF | 7.96 % (14.50 ps) at 0.6408 ns, 0.001 pF | 0.61 % (1.92 ps) at 2.5074 ns, 0.001 pF | within | XN0 nmos position 2 gamma 0.2 23.84 mV |
+| sg13g2_nand2_1 | A | default | cell_fall | 40.28 ps, 6.67 % at 0.3294 ns, 0.0648 pF | 7.93 % (9.97 ps) at 0.3294 ns, 0.001 pF | -3.95 % (-11.75 ps) at 2.5074 ns, 0.001 pF | within | XN0 nmos position 2 gamma 0.2 23.84 mV |
+| sg13g2_a22oi_1 | B2 | !A1&!A2&B1 | cell_fall | 40.59 ps, 6.66 % at 0.3294 ns, 0.0648 pF | 7.80 % (10.67 ps) at 0.3294 ns, 0.001 pF | -0.59 % (-1.87 ps) at 2.5074 ns, 0.001 pF | within | XN0 nmos position 2 gamma 0.2 23.84 mV |
+| sg13g2_a22oi_1 | B2 | !A1&A2&B1 | cell_fall | 40.55 ps, 6.64 % at 0.3294 ns, 0.0648 pF | 7.96 % (14.50 ps) at 0.6408 ns, 0.001 pF | 0.61 % (1.90 ps) at 2.5074 ns, 0.001 pF | within | XN0 nmos position 2 gamma 0.2 23.84 mV |
 | sg13g2_o21ai_1 | A2 | default | cell_fall | 41.01 ps, 6.63 % at 0.3294 ns, 0.0648 pF | 13.03 % (29.19 ps) at 1.263 ns, 0.001 pF | 5.93 % (3.58 ps) at 0.0186 ns, 0.001 pF | 2 of 49 points past, worst 13.03 % | XN0 nmos position 1 gamma 0.2 23.84 mV |
 | sg13g2_xor2_1 | B | default | cell_fall | 41.07 ps, 6.59 % at 0.3294 ns, 0.0648 pF | 40.48 % (185.39 ps) at 2.5074 ns, 0.001 pF | 5.23 % (52.93 ps) at 1.263 ns, 0.0648 pF | 11 of 49 points past, worst 40.48 % | XP1 pmos position 2 gamma 0.8 65.52 mV > XN2 nmos position 1 gamma 0.64 33.17 mV; XN3 nmos position 2 gamma 0.2 23.84 mV |
 | sg13g2_xor2_1 | B | A | cell_fall | 41.07 ps, 6.59 % at 0.3294 ns, 0.0648 pF | 7.60 % (158.29 ps) at 0.0186 ns, 0.3 pF | 2.27 % (9.00 ps) at 2.5074 ns, 0.001 pF | within | XN3 nmos position 2 gamma 0.2 23.84 mV |
-| sg13g2_a22oi_1 | B2 | default | cell_fall | 40.27 ps, 6.58 % at 0.3294 ns, 0.0648 pF | 7.72 % (14.22 ps) at 0.6408 ns, 0.001 pF | 0.19 % (0.60 ps) at 2.5074 ns, 0.001 pF | within | XN0 nmos position 2 gamma 0.2 23.84 mV |
-| sg13g2_a22oi_1 | B2 | A1&!A2&B1 | cell_fall | 40.27 ps, 6.58 % at 0.3294 ns, 0.0648 pF | 7.72 % (14.22 ps) at 0.6408 ns, 0.001 pF | 0.19 % (0.60 ps) at 2.5074 ns, 0.001 pF | within | XN0 nmos position 2 gamma 0.2 23.84 mV |
+| sg13g2_a22oi_1 | B2 | default | cell_fall | 40.27 ps, 6.58 % at 0.3294 ns, 0.0648 pF | 7.72 % (14.22 ps) at 0.6408 ns, 0.001 pF | 0.21 % (0.67 ps) at 2.5074 ns, 0.001 pF | within | XN0 nmos position 2 gamma 0.2 23.84 mV |
+| sg13g2_a22oi_1 | B2 | A1&!A2&B1 | cell_fall | 40.27 ps, 6.58 % at 0.3294 ns, 0.0648 pF | 7.72 % (14.22 ps) at 0.6408 ns, 0.001 pF | 0.21 % (0.67 ps) at 2.5074 ns, 0.001 pF | within | XN0 nmos position 2 gamma 0.2 23.84 mV |
 | sg13g2_o21ai_1 | A1 | default | cell_fall | 41.49 ps, 6.55 % at 0.3294 ns, 0.0648 pF | 10.72 % (30.99 ps) at 1.263 ns, 0.001 pF | 4.80 % (3.50 ps) at 0.0186 ns, 0.001 pF | 1 of 49 points past, worst 10.72 % | XN2 nmos position 1 gamma 0.2 23.84 mV |
 | sg13g2_a22oi_1 | A1 | A2&B1&!B2 | cell_fall | 41.22 ps, 6.49 % at 0.3294 ns, 0.0648 pF | 7.57 % (158.64 ps) at 0.0186 ns, 0.3 pF | 3.20 % (14.43 ps) at 2.5074 ns, 0.001 pF | within | XN2 nmos position 2 gamma 0.2 23.84 mV |
 | sg13g2_a22oi_1 | A1 | default | cell_fall | 41.53 ps, 6.48 % at 0.3294 ns, 0.0648 pF | 7.56 % (158.90 ps) at 0.0186 ns, 0.3 pF | 3.35 % (16.19 ps) at 2.5074 ns, 0.001 pF | within | XN2 nmos position 2 gamma 0.2 23.84 mV |
 | sg13g2_a22oi_1 | A1 | A2&!B1&!B2 | cell_fall | 41.53 ps, 6.48 % at 0.3294 ns, 0.0648 pF | 7.56 % (158.90 ps) at 0.0186 ns, 0.3 pF | 3.35 % (16.19 ps) at 2.5074 ns, 0.001 pF | within | XN2 nmos position 2 gamma 0.2 23.84 mV |
 | sg13g2_a22oi_1 | A1 | A2&!B1&B2 | cell_fall | 40.92 ps, 6.43 % at 0.3294 ns, 0.0648 pF | 7.51 % (157.76 ps) at 0.0186 ns, 0.3 pF | 2.83 % (12.95 ps) at 2.5074 ns, 0.001 pF | within | XN2 nmos position 2 gamma 0.2 23.84 mV |
-| sg13g2_o21ai_1 | B1 | !A1&A2 | cell_fall | 38.52 ps, 6.36 % at 0.3294 ns, 0.0648 pF | 7.47 % (8.89 ps) at 0.3294 ns, 0.001 pF | -7.56 % (-18.47 ps) at 2.5074 ns, 0.001 pF | within | XN1 nmos position 2 gamma 0.2 23.84 mV |
+| sg13g2_o21ai_1 | B1 | !A1&A2 | cell_fall | 38.52 ps, 6.36 % at 0.3294 ns, 0.0648 pF | 7.47 % (8.89 ps) at 0.3294 ns, 0.001 pF | -7.55 % (-18.46 ps) at 2.5074 ns, 0.001 pF | within | XN1 nmos position 2 gamma 0.2 23.84 mV |
 | sg13g2_o21ai_1 | B1 | default | cell_fall | 38.98 ps, 6.24 % at 0.3294 ns, 0.0648 pF | 7.10 % (150.43 ps) at 0.0186 ns, 0.3 pF | -1.74 % (-5.98 ps) at 2.5074 ns, 0.001 pF | within | XN1 nmos position 2 gamma 0.2 23.84 mV |
 | sg13g2_o21ai_1 | B1 | A1&!A2 | cell_fall | 38.98 ps, 6.24 % at 0.3294 ns, 0.0648 pF | 7.10 % (150.43 ps) at 0.0186 ns, 0.3 pF | -1.74 % (-5.98 ps) at 2.5074 ns, 0.001 pF | within | XN1 nmos position 2 gamma 0.2 23.84 mV |
 | sg13g2_o21ai_1 | B1 | A1&A2 | cell_fall | 29.12 ps, 5.83 % at 0.3294 ns, 0.0648 pF | 7.92 % (8.71 ps) at 0.3294 ns, 0.001 pF | -6.57 % (-14.49 ps) at 2.5074 ns, 0.001 pF | within | XN1 nmos position 2 gamma 0.2 23.84 mV |
-| sg13g2_nor2_1 | B | default | cell_fall | 21.30 ps, 5.20 % at 0.3294 ns, 0.0648 pF | 9.15 % (12.73 ps) at 0.6408 ns, 0.001 pF | 0.53 % (1.22 ps) at 2.5074 ns, 0.001 pF | within | XN1 nmos position 1 gamma 0.2 23.84 mV |
-| sg13g2_inv_8 | A | default | cell_fall | 20.90 ps, 5.19 % at 0.3294 ns, 0.5184 pF | 9.25 % (4.53 ps) at 0.174 ns, 0.001 pF | -25.18 % (-34.11 ps) at 2.5074 ns, 0.001 pF | within | XN0 nmos position 1 gamma 0.2 23.84 mV |
-| sg13g2_nor3_2 | C | default | cell_fall | 21.14 ps, 5.17 % at 0.3294 ns, 0.1296 pF | 9.54 % (11.65 ps) at 0.6408 ns, 0.001 pF | 1.05 % (1.94 ps) at 2.5074 ns, 0.001 pF | within | XN2 nmos position 1 gamma 0.2 23.84 mV |
+| sg13g2_nor2_1 | B | default | cell_fall | 21.30 ps, 5.20 % at 0.3294 ns, 0.0648 pF | 9.15 % (12.73 ps) at 0.6408 ns, 0.001 pF | 0.52 % (1.20 ps) at 2.5074 ns, 0.001 pF | within | XN1 nmos position 1 gamma 0.2 23.84 mV |
+| sg13g2_inv_8 | A | default | cell_fall | 20.90 ps, 5.19 % at 0.3294 ns, 0.5184 pF | 9.25 % (4.53 ps) at 0.174 ns, 0.001 pF | -25.17 % (-34.10 ps) at 2.5074 ns, 0.001 pF | within | XN0 nmos position 1 gamma 0.2 23.84 mV |
+| sg13g2_nor3_2 | C | default | cell_fall | 21.14 ps, 5.17 % at 0.3294 ns, 0.1296 pF | 9.54 % (11.65 ps) at 0.6408 ns, 0.001 pF | 1.04 % (1.93 ps) at 2.5074 ns, 0.001 pF | within | XN2 nmos position 1 gamma 0.2 23.84 mV |
 | sg13g2_nor2_1 | A | default | cell_fall | 21.43 ps, 5.14 % at 0.3294 ns, 0.0648 pF | 8.34 % (64.52 ps) at 2.5074 ns, 0.0234 pF | 2.81 % (8.98 ps) at 2.5074 ns, 0.001 pF | within | XN0 nmos position 1 gamma 0.2 23.84 mV |
-| sg13g2_nor3_2 | B | default | cell_fall | 21.27 ps, 5.12 % at 0.3294 ns, 0.1296 pF | 8.71 % (66.55 ps) at 2.5074 ns, 0.0468 pF | 3.47 % (9.54 ps) at 2.5074 ns, 0.001 pF | within | XN1 nmos position 1 gamma 0.2 23.84 mV |
+| sg13g2_nor3_2 | B | default | cell_fall | 21.27 ps, 5.12 % at 0.3294 ns, 0.1296 pF | 8.71 % (66.55 ps) at 2.5074 ns, 0.0468 pF | 3.48 % (9.57 ps) at 2.5074 ns, 0.001 pF | within | XN1 nmos position 1 gamma 0.2 23.84 mV |
 | sg13g2_nor3_2 | A | default | cell_fall | 21.25 ps, 5.05 % at 0.3294 ns, 0.1296 pF | 8.30 % (65.58 ps) at 2.5074 ns, 0.0468 pF | 3.04 % (0.93 ps) at 0.0186 ns, 0.001 pF | within | XN0 nmos position 1 gamma 0.2 23.84 mV |

@@ -18,24 +18,24 @@ Each row is one timing arc of the written library with one output edge. The degr
 | sg13g2_nor3_2 | B | default | cell_rise | 89.85 ps, 8.34 % at 0.3294 ns, 0.1296 pF | 17.87 % (43.93 ps) at 1.263 ns, 0.001 pF | 7.34 % (8.31 ps) at 0.0966 ns, 0.001 pF | 5 of 49 points past, worst 17.87 % | XP1 pmos position 2 gamma 0.5 28.50 mV |
 | sg13g2_xor2_1 | A | default | cell_rise | 67.75 ps, 8.30 % at 0.3294 ns, 0.0648 pF | 12.24 % (111.59 ps) at 2.5074 ns, 0.0234 pF | 5.09 % (9.02 ps) at 0.174 ns, 0.001 pF | 2 of 49 points past, worst 12.24 % | XN0 nmos position 1 gamma 0.5 16.20 mV > XP3 pmos position 2 gamma 0.75 33.80 mV; XP2 pmos position 1 gamma 0.5 28.50 mV |
 | sg13g2_xor2_1 | A | !B | cell_rise | 67.75 ps, 8.30 % at 0.3294 ns, 0.0648 pF | 9.37 % (263.65 ps) at 0.0186 ns, 0.3 pF | 5.09 % (9.02 ps) at 0.174 ns, 0.001 pF | within | XN0 nmos position 1 gamma 0.5 16.20 mV > XP3 pmos position 2 gamma 0.75 33.80 mV |
-| sg13g2_nor3_2 | C | default | cell_rise | 86.25 ps, 8.18 % at 0.3294 ns, 0.1296 pF | 14.53 % (41.68 ps) at 2.5074 ns, 0.001 pF | 6.51 % (5.53 ps) at 0.0966 ns, 0.001 pF | 4 of 49 points past, worst 14.53 % | XP2 pmos position 3 gamma 0.5 28.50 mV |
-| sg13g2_nor2_1 | A | default | cell_rise | 60.73 ps, 8.02 % at 0.3294 ns, 0.0648 pF | 22.42 % (64.03 ps) at 2.5074 ns, 0.001 pF | 6.95 % (6.69 ps) at 0.0966 ns, 0.001 pF | 6 of 49 points past, worst 22.42 % | XP0 pmos position 1 gamma 0.5 28.50 mV |
-| sg13g2_nor2_1 | B | default | cell_rise | 57.52 ps, 7.66 % at 0.3294 ns, 0.0648 pF | 17.98 % (48.79 ps) at 2.5074 ns, 0.001 pF | 6.06 % (4.89 ps) at 0.0966 ns, 0.001 pF | 5 of 49 points past, worst 17.98 % | XP1 pmos position 2 gamma 0.5 28.50 mV |
+| sg13g2_nor3_2 | C | default | cell_rise | 86.25 ps, 8.18 % at 0.3294 ns, 0.1296 pF | 14.54 % (41.69 ps) at 2.5074 ns, 0.001 pF | 6.51 % (5.53 ps) at 0.0966 ns, 0.001 pF | 4 of 49 points past, worst 14.54 % | XP2 pmos position 3 gamma 0.5 28.50 mV |
+| sg13g2_nor2_1 | A | default | cell_rise | 60.73 ps, 8.02 % at 0.3294 ns, 0.0648 pF | 22.42 % (64.04 ps) at 2.5074 ns, 0.001 pF | 6.95 % (6.69 ps) at 0.0966 ns, 0.001 pF | 6 of 49 points past, worst 22.42 % | XP0 pmos position 1 gamma 0.5 28.50 mV |
+| sg13g2_nor2_1 | B | default | cell_rise | 57.52 ps, 7.66 % at 0.3294 ns, 0.0648 pF | 17.98 % (48.80 ps) at 2.5074 ns, 0.001 pF | 6.06 % (4.89 ps) at 0.0966 ns, 0.001 pF | 5 of 49 points past, worst 17.98 % | XP1 pmos position 2 gamma 0.5 28.50 mV |
 | sg13g2_buf_1 | A | default | cell_rise | 31.37 ps, 6.76 % at 0.3294 ns, 0.0648 pF | 7.64 % (104.16 ps) at 0.0186 ns, 0.3 pF | 4.49 % (4.66 ps) at 0.0966 ns, 0.001 pF | within | XN0 nmos position 1 gamma 0.5 16.20 mV > XP1 pmos position 1 gamma 0.5 28.50 mV |
-| sg13g2_nand2_1 | B | default | cell_rise | 28.81 ps, 6.31 % at 0.3294 ns, 0.0648 pF | 22.54 % (61.72 ps) at 2.5074 ns, 0.001 pF | 5.37 % (14.91 ps) at 0.3294 ns, 0.0234 pF | 6 of 49 points past, worst 22.54 % | XP1 pmos position 1 gamma 0.5 28.50 mV |
-| sg13g2_nand2_1 | A | default | cell_rise | 28.34 ps, 6.30 % at 0.3294 ns, 0.0648 pF | 27.78 % (56.55 ps) at 2.5074 ns, 0.001 pF | 5.39 % (14.56 ps) at 0.3294 ns, 0.0234 pF | 6 of 49 points past, worst 27.78 % | XP0 pmos position 1 gamma 0.5 28.50 mV |
-| sg13g2_inv_8 | A | default | cell_rise | 27.70 ps, 6.27 % at 0.3294 ns, 0.5184 pF | 42.52 % (39.39 ps) at 2.5074 ns, 0.001 pF | 5.34 % (0.99 ps) at 0.0186 ns, 0.001 pF | 8 of 49 points past, worst 42.52 % | XP0 pmos position 1 gamma 0.5 28.50 mV |
+| sg13g2_nand2_1 | B | default | cell_rise | 28.81 ps, 6.31 % at 0.3294 ns, 0.0648 pF | 22.50 % (61.64 ps) at 2.5074 ns, 0.001 pF | 5.37 % (14.91 ps) at 0.3294 ns, 0.0234 pF | 6 of 49 points past, worst 22.50 % | XP1 pmos position 1 gamma 0.5 28.50 mV |
+| sg13g2_nand2_1 | A | default | cell_rise | 28.34 ps, 6.30 % at 0.3294 ns, 0.0648 pF | 27.77 % (56.54 ps) at 2.5074 ns, 0.001 pF | 5.39 % (14.56 ps) at 0.3294 ns, 0.0234 pF | 6 of 49 points past, worst 27.77 % | XP0 pmos position 1 gamma 0.5 28.50 mV |
+| sg13g2_inv_8 | A | default | cell_rise | 27.70 ps, 6.27 % at 0.3294 ns, 0.5184 pF | 42.50 % (39.38 ps) at 2.5074 ns, 0.001 pF | 5.34 % (0.99 ps) at 0.0186 ns, 0.001 pF | 8 of 49 points past, worst 42.50 % | XP0 pmos position 1 gamma 0.5 28.50 mV |
 | sg13g2_buf_1 | A | default | cell_fall | 25.37 ps, 5.92 % at 0.3294 ns, 0.0648 pF | 17.54 % (69.13 ps) at 2.5074 ns, 0.001 pF | 4.54 % (54.97 ps) at 0.0966 ns, 0.3 pF | 9 of 49 points past, worst 17.54 % | XP0 pmos position 1 gamma 0.5 28.50 mV > XN1 nmos position 1 gamma 0.5 16.20 mV |
 | sg13g2_xor2_1 | A | !B | cell_fall | 27.82 ps, 5.63 % at 0.3294 ns, 0.0648 pF | 17.87 % (83.00 ps) at 2.5074 ns, 0.001 pF | 4.00 % (49.90 ps) at 0.0186 ns, 0.3 pF | 9 of 49 points past, worst 17.87 % | XP0 pmos position 1 gamma 0.5 28.50 mV > XN2 nmos position 1 gamma 0.25 13.43 mV |
 | sg13g2_xor2_1 | B | !A | cell_fall | 25.42 ps, 5.29 % at 0.3294 ns, 0.0648 pF | 14.93 % (68.37 ps) at 2.5074 ns, 0.001 pF | 3.98 % (50.12 ps) at 0.0966 ns, 0.3 pF | 5 of 49 points past, worst 14.93 % | XP1 pmos position 2 gamma 0.5 28.50 mV > XN2 nmos position 1 gamma 0.25 13.43 mV |
 | sg13g2_nand2_1 | B | default | cell_fall | 28.30 ps, 4.64 % at 0.3294 ns, 0.0648 pF | 8.30 % (20.91 ps) at 1.263 ns, 0.001 pF | 4.13 % (3.50 ps) at 0.0966 ns, 0.001 pF | within | XN1 nmos position 1 gamma 0.5 16.20 mV |
 | sg13g2_xor2_1 | A | default | cell_fall | 28.80 ps, 4.58 % at 0.3294 ns, 0.0648 pF | 17.87 % (83.00 ps) at 2.5074 ns, 0.001 pF | 4.10 % (23.63 ps) at 0.6408 ns, 0.039 pF | 3 of 49 points past, worst 17.87 % | XP0 pmos position 1 gamma 0.5 28.50 mV > XN2 nmos position 1 gamma 0.25 13.43 mV; XN4 nmos position 1 gamma 0.5 16.20 mV |
 | sg13g2_xor2_1 | A | B | cell_fall | 28.80 ps, 4.58 % at 0.3294 ns, 0.0648 pF | 7.36 % (23.64 ps) at 1.263 ns, 0.001 pF | 3.68 % (3.64 ps) at 0.0966 ns, 0.001 pF | within | XN4 nmos position 1 gamma 0.5 16.20 mV |
-| sg13g2_nand2_1 | A | default | cell_fall | 26.89 ps, 4.45 % at 0.3294 ns, 0.0648 pF | 5.67 % (9.48 ps) at 0.6408 ns, 0.001 pF | 2.51 % (7.47 ps) at 2.5074 ns, 0.001 pF | within | XN0 nmos position 2 gamma 0.5 16.20 mV |
+| sg13g2_nand2_1 | A | default | cell_fall | 26.89 ps, 4.45 % at 0.3294 ns, 0.0648 pF | 5.67 % (9.48 ps) at 0.6408 ns, 0.001 pF | 2.52 % (7.48 ps) at 2.5074 ns, 0.001 pF | within | XN0 nmos position 2 gamma 0.5 16.20 mV |
 | sg13g2_xor2_1 | B | default | cell_fall | 27.40 ps, 4.40 % at 0.3294 ns, 0.0648 pF | 14.93 % (68.37 ps) at 2.5074 ns, 0.001 pF | 3.55 % (35.94 ps) at 1.263 ns, 0.0648 pF | 2 of 49 points past, worst 14.93 % | XP1 pmos position 2 gamma 0.5 28.50 mV > XN2 nmos position 1 gamma 0.25 13.43 mV; XN3 nmos position 2 gamma 0.5 16.20 mV |
 | sg13g2_xor2_1 | B | A | cell_fall | 27.40 ps, 4.40 % at 0.3294 ns, 0.0648 pF | 5.30 % (48.05 ps) at 2.5074 ns, 0.0234 pF | 3.23 % (2.85 ps) at 0.0966 ns, 0.001 pF | within | XN3 nmos position 2 gamma 0.5 16.20 mV |
 | sg13g2_nor2_1 | B | default | cell_fall | 14.28 ps, 3.49 % at 0.3294 ns, 0.0648 pF | 7.17 % (13.02 ps) at 1.263 ns, 0.001 pF | 3.07 % (17.07 ps) at 0.6408 ns, 0.0648 pF | within | XN1 nmos position 1 gamma 0.5 16.20 mV |
-| sg13g2_inv_8 | A | default | cell_fall | 14.01 ps, 3.48 % at 0.3294 ns, 0.5184 pF | 6.67 % (4.24 ps) at 0.3294 ns, 0.001 pF | -1.93 % (-2.61 ps) at 2.5074 ns, 0.001 pF | within | XN0 nmos position 1 gamma 0.5 16.20 mV |
+| sg13g2_inv_8 | A | default | cell_fall | 14.01 ps, 3.48 % at 0.3294 ns, 0.5184 pF | 6.67 % (4.24 ps) at 0.3294 ns, 0.001 pF | -1.92 % (-2.60 ps) at 2.5074 ns, 0.001 pF | within | XN0 nmos position 1 gamma 0.5 16.20 mV |
 | sg13g2_nor3_2 | C | default | cell_fall | 14.21 ps, 3.48 % at 0.3294 ns, 0.1296 pF | 8.46 % (15.67 ps) at 2.5074 ns, 0.001 pF | 3.06 % (17.01 ps) at 0.6408 ns, 0.1296 pF | within | XN2 nmos position 1 gamma 0.5 16.20 mV |
 | sg13g2_nor2_1 | A | default | cell_fall | 14.48 ps, 3.48 % at 0.3294 ns, 0.0648 pF | 6.46 % (15.56 ps) at 1.263 ns, 0.001 pF | 3.03 % (7.99 ps) at 0.3294 ns, 0.0234 pF | within | XN0 nmos position 1 gamma 0.5 16.20 mV |
 | sg13g2_nor3_2 | B | default | cell_fall | 14.39 ps, 3.46 % at 0.3294 ns, 0.1296 pF | 7.17 % (15.33 ps) at 1.263 ns, 0.001 pF | 3.05 % (7.99 ps) at 0.3294 ns, 0.0468 pF | within | XN1 nmos position 1 gamma 0.5 16.20 mV |

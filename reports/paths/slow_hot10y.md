@@ -5,10 +5,10 @@ The design maps onto snaq_slow_1p08V_125C_hot10y as 32 cells (1 sg13g2_inv_8, 3 
 
 | path | input | output | OpenSTA | ngspice | difference | within 10 % |
 |---|---|---|---|---|---|---|
-| carry | rise | rise | 957.1 ps | 945.5 ps | +1.22 % | yes |
-| carry | fall | fall | 899.0 ps | 874.0 ps | +2.87 % | yes |
-| parity | rise | rise | 664.0 ps | 662.2 ps | +0.26 % | yes |
-| parity | fall | fall | 605.1 ps | 573.9 ps | +5.43 % | yes |
+| carry | rise | rise | 954.3 ps | 945.5 ps | +0.93 % | yes |
+| carry | fall | fall | 899.1 ps | 873.9 ps | +2.88 % | yes |
+| parity | rise | rise | 662.6 ps | 662.2 ps | +0.05 % | yes |
+| parity | fall | fall | 604.4 ps | 573.9 ps | +5.31 % | yes |
 | select | rise | fall | 333.3 ps | 334.1 ps | -0.25 % | yes |
 | select | fall | rise | 289.7 ps | 294.8 ps | -1.70 % | yes |
 
@@ -17,26 +17,26 @@ The arc that OpenSTA used at each stage, where "default" is the only arc of a ce
 | path | output | instance | cell | from | to | when | OpenSTA | ngspice |
 |---|---|---|---|---|---|---|---|---|
 | carry | rise | _26_ | sg13g2_inv_8 | A rise | Y fall | default | 52.5 ps | 50.0 ps |
-| carry | rise | _31_ | sg13g2_o21ai_1 | A1 fall | Y rise | !A2*B1 | 231.7 ps | 212.7 ps |
-| carry | rise | _33_ | sg13g2_nand2_1 | A rise | Y fall | default | 142.4 ps | 137.0 ps |
-| carry | rise | _34_ | sg13g2_nand2_1 | B fall | Y rise | default | 118.9 ps | 119.6 ps |
-| carry | rise | _37_ | sg13g2_nand2_1 | A rise | Y fall | default | 94.5 ps | 96.1 ps |
-| carry | rise | _46_ | sg13g2_nand2_1 | B fall | Y rise | default | 108.7 ps | 109.3 ps |
-| carry | rise | _48_ | sg13g2_nand2_1 | A rise | Y fall | default | 94.5 ps | 95.8 ps |
-| carry | rise | _49_ | sg13g2_nand2_1 | B fall | Y rise | default | 113.9 ps | 125.0 ps |
-| carry | fall | _26_ | sg13g2_inv_8 | A fall | Y rise | default | 60.2 ps | 58.2 ps |
-| carry | fall | _31_ | sg13g2_o21ai_1 | A1 rise | Y fall | !A2*B1 | 143.8 ps | 129.0 ps |
+| carry | rise | _31_ | sg13g2_o21ai_1 | A1 fall | Y rise | !A2*B1 | 230.9 ps | 212.7 ps |
+| carry | rise | _33_ | sg13g2_nand2_1 | A rise | Y fall | default | 142.0 ps | 137.0 ps |
+| carry | rise | _34_ | sg13g2_nand2_1 | B fall | Y rise | default | 118.4 ps | 119.6 ps |
+| carry | rise | _37_ | sg13g2_nand2_1 | A rise | Y fall | default | 94.3 ps | 96.1 ps |
+| carry | rise | _46_ | sg13g2_nand2_1 | B fall | Y rise | default | 108.3 ps | 109.3 ps |
+| carry | rise | _48_ | sg13g2_nand2_1 | A rise | Y fall | default | 94.2 ps | 95.8 ps |
+| carry | rise | _49_ | sg13g2_nand2_1 | B fall | Y rise | default | 113.8 ps | 125.0 ps |
+| carry | fall | _26_ | sg13g2_inv_8 | A fall | Y rise | default | 60.1 ps | 58.2 ps |
+| carry | fall | _31_ | sg13g2_o21ai_1 | A1 rise | Y fall | !A2*B1 | 144.0 ps | 129.0 ps |
 | carry | fall | _33_ | sg13g2_nand2_1 | A fall | Y rise | default | 100.2 ps | 98.0 ps |
-| carry | fall | _34_ | sg13g2_nand2_1 | B rise | Y fall | default | 133.9 ps | 126.6 ps |
+| carry | fall | _34_ | sg13g2_nand2_1 | B rise | Y fall | default | 134.0 ps | 126.6 ps |
 | carry | fall | _37_ | sg13g2_nand2_1 | A fall | Y rise | default | 92.9 ps | 93.3 ps |
-| carry | fall | _46_ | sg13g2_nand2_1 | B rise | Y fall | default | 133.9 ps | 125.5 ps |
+| carry | fall | _46_ | sg13g2_nand2_1 | B rise | Y fall | default | 134.0 ps | 125.5 ps |
 | carry | fall | _48_ | sg13g2_nand2_1 | A fall | Y rise | default | 92.9 ps | 93.4 ps |
-| carry | fall | _49_ | sg13g2_nand2_1 | B rise | Y fall | default | 141.1 ps | 150.0 ps |
-| parity | rise | _30_ | sg13g2_xor2_1 | B rise | X rise | !A | 263.6 ps | 245.3 ps |
-| parity | rise | _56_ | sg13g2_xor2_1 | A rise | X fall | B | 180.9 ps | 187.2 ps |
+| carry | fall | _49_ | sg13g2_nand2_1 | B rise | Y fall | default | 141.0 ps | 150.0 ps |
+| parity | rise | _30_ | sg13g2_xor2_1 | B rise | X rise | !A | 262.7 ps | 245.3 ps |
+| parity | rise | _56_ | sg13g2_xor2_1 | A rise | X fall | B | 180.4 ps | 187.2 ps |
 | parity | rise | _57_ | sg13g2_xor2_1 | B fall | X rise | A | 219.5 ps | 229.7 ps |
-| parity | fall | _30_ | sg13g2_xor2_1 | B fall | X fall | !A | 226.3 ps | 217.2 ps |
-| parity | fall | _56_ | sg13g2_xor2_1 | A fall | X rise | B | 202.2 ps | 167.4 ps |
-| parity | fall | _57_ | sg13g2_xor2_1 | B rise | X fall | A | 176.5 ps | 189.3 ps |
+| parity | fall | _30_ | sg13g2_xor2_1 | B fall | X fall | !A | 226.4 ps | 217.2 ps |
+| parity | fall | _56_ | sg13g2_xor2_1 | A fall | X rise | B | 201.8 ps | 167.4 ps |
+| parity | fall | _57_ | sg13g2_xor2_1 | B rise | X fall | A | 176.3 ps | 189.3 ps |
 | select | fall | _51_ | sg13g2_mux2_1 | S rise | X fall | A0*!A1 | 333.3 ps | 334.1 ps |
 | select | rise | _51_ | sg13g2_mux2_1 | S fall | X rise | A0*!A1 | 289.7 ps | 294.8 ps |
