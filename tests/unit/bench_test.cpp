@@ -15,6 +15,7 @@
 #include "netlist/netlist.h"
 #include "report/bench.h"
 #include "spice/pool.h"
+#include "error_text.h"
 #include "scratch.h"
 #include "text.h"
 
@@ -36,15 +37,6 @@ Cost cost_of(int edges, int reruns, int deck_loads, double analysis, double cpu,
   cost.cpu_seconds = cpu;
   cost.wall_seconds = wall;
   return cost;
-}
-
-std::string error_of(const std::function<void()>& work) {
-  try {
-    work();
-  } catch (const Error& error) {
-    return error.what();
-  }
-  return "";
 }
 
 std::string point_log() { return snaq::read_file(source_root / "tests/cases/bench/point01.out"); }

@@ -15,6 +15,7 @@
 #include "paths/design.h"
 #include "paths/spice.h"
 #include "paths/sta.h"
+#include "error_text.h"
 #include "scratch.h"
 #include "text.h"
 
@@ -26,15 +27,6 @@ namespace {
 
 const fs::path source_root = SNAQ_SOURCE_DIR;
 const fs::path committed_slow = source_root / "lib/snaq_slow_1p08V_125C.lib";
-
-std::string error_of(const std::function<void()>& body) {
-  try {
-    body();
-  } catch (const Error& error) {
-    return error.what();
-  }
-  return "";
-}
 
 bool contains(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
 

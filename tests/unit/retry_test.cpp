@@ -13,6 +13,7 @@
 #include "netlist/netlist.h"
 #include "spice/pool.h"
 #include "spice/session.h"
+#include "error_text.h"
 #include "scratch.h"
 #include "text.h"
 
@@ -37,15 +38,6 @@ struct FlakyRun {
   int calls = 0;
 };
 
-std::string error_of(const std::function<void()>& action) {
-  try {
-    action();
-  } catch (const Error& error) {
-    return error.what();
-  }
-  return "";
-}
-
 }  // namespace
 
 TEST(TransientTries, LaterRampThenSmallerMaximumStep) {
@@ -59,36 +51,48 @@ TEST(TransientTries, LaterRampThenSmallerMaximumStep) {
   EXPECT_DOUBLE_EQ(tries[2].maximum_step, 0.999 * 1.308923e-12);
 }
 
-TEST(FirstComplete, NoAbortNoRetry) {
-  FlakyRun run;
+namespace {
+
+// The try that completes a transient which ngspice aborts on its first `failures` tries
+struct Completed {
+  Try used;
+  int calls = 0;
   int retries = 0;
+};
+
+Completed complete_after(int failures, int retries_before = 0) {
+  FlakyRun run(failures);
+  Completed completed;
+  completed.retries = retries_before;
   auto tries = snaq::characterise::transient_tries(20e-12, 1e-12);
-  auto used = snaq::characterise::first_complete(tries, std::ref(run), retries, "point");
-  EXPECT_EQ(run.calls, 1);
-  EXPECT_EQ(retries, 0);
-  EXPECT_DOUBLE_EQ(used.start, 20e-12);
+  completed.used = snaq::characterise::first_complete(tries, std::ref(run), completed.retries, "point");
+  completed.calls = run.calls;
+  return completed;
+}
+
+}  // namespace
+
+TEST(FirstComplete, NoAbortNoRetry) {
+  auto completed = complete_after(0);
+  EXPECT_EQ(completed.calls, 1);
+  EXPECT_EQ(completed.retries, 0);
+  EXPECT_DOUBLE_EQ(completed.used.start, 20e-12);
 }
 
 TEST(FirstComplete, AbortedOnceRunsWithTheLaterRamp) {
-  FlakyRun run{1};
-  int retries = 5;
-  auto tries = snaq::characterise::transient_tries(20e-12, 1e-12);
-  auto used = snaq::characterise::first_complete(tries, std::ref(run), retries, "point");
-  EXPECT_EQ(run.calls, 2);
-  EXPECT_EQ(retries, 6);
-  EXPECT_DOUBLE_EQ(used.start, 40e-12);
-  EXPECT_DOUBLE_EQ(used.maximum_step, 1e-12);
+  auto completed = complete_after(1, 5);
+  EXPECT_EQ(completed.calls, 2);
+  EXPECT_EQ(completed.retries, 6);
+  EXPECT_DOUBLE_EQ(completed.used.start, 40e-12);
+  EXPECT_DOUBLE_EQ(completed.used.maximum_step, 1e-12);
 }
 
 TEST(FirstComplete, AbortedTwiceRunsWithTheSmallerStep) {
-  FlakyRun run{2};
-  int retries = 0;
-  auto tries = snaq::characterise::transient_tries(20e-12, 1e-12);
-  auto used = snaq::characterise::first_complete(tries, std::ref(run), retries, "point");
-  EXPECT_EQ(run.calls, 3);
-  EXPECT_EQ(retries, 2);
-  EXPECT_DOUBLE_EQ(used.start, 20e-12);
-  EXPECT_DOUBLE_EQ(used.maximum_step, 0.999e-12);
+  auto completed = complete_after(2);
+  EXPECT_EQ(completed.calls, 3);
+  EXPECT_EQ(completed.retries, 2);
+  EXPECT_DOUBLE_EQ(completed.used.start, 20e-12);
+  EXPECT_DOUBLE_EQ(completed.used.maximum_step, 0.999e-12);
 }
 
 TEST(FirstComplete, AbortedThreeTimesFailsNamingThePointAndEachTry) {

@@ -205,11 +205,11 @@ OpenSTA also writes the design's SDF, with the default arcs on, because a simula
 
 ## Measured errors
 
-Sign-off (`signoff run`, twice in `make check`) gave, in CI on 55c07e0 (two cores), for the nine cells at slow and slow_hot10y (`signoff/ci.toml`) and the six sample cells at the other states (`signoff/corners.toml`). An item's bound is 5 % or 2 ps.
+Sign-off (`signoff run`, twice in `make check`) gave, in the steps of `make check` on 5dac104 (eight workers), for the nine cells at slow and slow_hot10y (`signoff/ci.toml`) and the six sample cells at the other states (`signoff/corners.toml`). An item's bound is 5 % or 2 ps.
 
 | corner state | median error against the kit's tables | worst arcs item at a grid point | worst arcs item between grid points |
 |---|---|---|---|
-| slow | 2.49 % | 0.78 %, 0.37 ps (nand2_1 A rise slew at 96.6 ps, 3.8 fF) | 2.40 %, 6.2 ps (o21ai_1 B1 fall slew when A1&A2, at 951.9 ps, 9.4 fF) |
+| slow | 2.49 % | 0.77 %, 0.36 ps (nand2_1 A rise slew at 96.6 ps, 3.8 fF) | 2.40 %, 6.2 ps (o21ai_1 B1 fall slew when A1&A2, at 951.9 ps, 9.4 fF) |
 | slow_hot10y | not compared (aged) | 0.76 %, 10.9 ps (o21ai_1 B1 fall slew when A1&A2, at 1885 ps, 180 fF) | 2.85 %, 11.3 ps (xor2_1 A default fall delay at 251.7 ps, 31.2 fF) |
 | typ | 2.95 % | 0.59 %, 14.5 ps (xor2_1 A rise slew when !B, at 57.6 ps, 300 fF) | 3.05 %, 11.5 ps (inv_8 rise delay at 1885 ps, 140.7 fF) |
 | fast | 3.37 % | 0.67 %, 0.27 ps (xor2_1 A fall slew when !B, at 640.8 ps, 6.6 fF) | 2.41 %, 15.4 ps (inv_8 fall slew at 1885 ps, 1152 fF) |
@@ -231,40 +231,41 @@ The derate playback is an accuracy check. A `check:` row on the pending list can
 
 The reference step shrinks with short edges because inv_8's output edges at 1 fF take 5 to 7 ps at typ and fast, where a 1 ps run was coarser than the characterisation's own step, and the check failed on it at 0.7 % (a run of `snaq check --corner typ` while building the corner sample).
 
-| figure, CI on 55c07e0 (two cores) | slow | slow_hot10y | typ | fast | slow_leo5y |
+| figure, `make check` steps on 5dac104 (eight workers) | slow | slow_hot10y | typ | fast | slow_leo5y |
 |---|---|---|---|---|---|
 | comparisons, all passed | 518 | 869 | 266 | 266 | 399 |
-| worst time step | 0.15 % | 0.12 % | 0.14 % | 0.26 % | 0.11 % |
-| worst energy | 1.2 % | 1.7 % | 1.0 % | 5.0 % | 0.9 % |
-| worst derate playback | | 2.47 %, 8.9 ps | | | 0.86 %, 3.1 ps |
+| worst time step | 0.09 % | 0.09 % | 0.13 % | 0.19 % | 0.08 % |
+| worst energy | 1.2 % | 1.7 % | 2.5 % | 5.0 % | 0.9 % |
+| worst capacitance | 0.04 % | 0.02 % | 0.02 % | 0.01 % | 0.02 % |
+| worst derate playback | | 2.47 %, 8.9 ps | | | 0.87 %, 3.1 ps |
 
-The worst time step at slow was 0.39 % (inv_8's fall slew at 18.6 ps and 1 fF) while the reference ran at 1 ps, so part of that was the reference's own error. The worst derate playback under hot10y is xor2_1 A's default fall delay at 122.4 ps and 33.8 fF (369.9 against 360.9 ps), and under leo5y the same point (356.3 against 353.2 ps). The worst energy at fast is nand2_1 A's supply energy between 1 and 23.4 fF.
+The worst time step was nor2_1 A's fall delay at 18.6 ps and 300 fF at fast (455.98 against 456.87 ps). The capacitance check now runs over the product's own span (the whole input swing), so it agrees to a few hundredths of a percent. An earlier reference run at 1 ps gave 0.39 % at slow (inv_8's fall slew at 18.6 ps and 1 fF), part of it the reference's own error. The worst derate playback under hot10y is xor2_1 A's default fall delay at 122.4 ps and 33.8 fF (369.9 against 360.9 ps), and under leo5y the same point (356.3 against 353.2 ps). The worst energy at fast is nand2_1 A's supply energy between 1 and 23.4 fF.
 
 The unit tests hold the shift hand calculations for inv_8 under hot10y and leo5y (0.5 %), the temperature law against its closed form at -40, 25, 85 and 125 C, the recursion against its closed form after 10^5 cycles at 83, 166 and 333 MHz (1 %), the per-pin stress of a22oi_1 and mux2_1 under unequal duties, internal nets included, the bilinear lookup off the grid, and the written inv_8 rise delay at 2.507 ns and 47.55 fF against a direct run.
 
-The timed paths (`snaq paths`, `reports/paths/`) gave, in CI on 3ea475a and again on 55c07e0 (two cores), against ngspice on the same cell netlists:
+The timed paths (`snaq paths`, `reports/paths/`) gave, in the steps of `make check` on 5dac104, against ngspice on the same cell netlists:
 
 | path | edge | slow | slow_hot10y |
 |---|---|---|---|
-| carry | rise | 831.8 against 820.1 ps, +1.42 % | 957.1 against 945.5 ps, +1.22 % |
-| carry | fall | 813.0 against 781.2 ps, +4.06 % | 899.0 against 874.0 ps, +2.87 % |
-| parity | rise | 586.1 against 584.4 ps, +0.30 % | 664.0 against 662.2 ps, +0.26 % |
-| parity | fall | 531.9 against 505.4 ps, +5.25 % | 605.1 against 573.9 ps, +5.43 % |
+| carry | rise | 829.7 against 820.1 ps, +1.17 % | 954.3 against 945.5 ps, +0.93 % |
+| carry | fall | 812.4 against 781.2 ps, +3.99 % | 899.1 against 873.9 ps, +2.88 % |
+| parity | rise | 584.9 against 584.4 ps, +0.09 % | 662.6 against 662.2 ps, +0.05 % |
+| parity | fall | 531.3 against 505.4 ps, +5.12 % | 604.4 against 573.9 ps, +5.31 % |
 | select | rise | 296.2 against 297.0 ps, -0.26 % | 333.3 against 334.1 ps, -0.25 % |
 | select | fall | 259.2 against 264.2 ps, -1.89 % | 289.7 against 294.8 ps, -1.70 % |
 
-On the corner sample's libraries (CI on 55c07e0), each mapped onto 39 cells (1 inv_8, 24 nand2_1, 14 xor2_1):
+On the corner sample's libraries (the same run), each mapped onto 39 cells (1 inv_8, 24 nand2_1, 14 xor2_1):
 
 | path | edge | typ | fast | slow_leo5y |
 |---|---|---|---|---|
-| carry | rise | 474.7 against 470.0 ps, +0.99 % | 328.5 against 322.1 ps, +1.99 % | 773.5 against 771.7 ps, +0.24 % |
-| carry | fall | 526.0 against 499.6 ps, +5.28 % | 362.9 against 342.0 ps, +6.10 % | 873.2 against 834.9 ps, +4.59 % |
-| parity | rise | 414.7 against 412.4 ps, +0.56 % | 276.3 against 274.8 ps, +0.54 % | 684.7 against 680.3 ps, +0.64 % |
-| parity | fall | 362.5 against 340.0 ps, +6.60 % | 248.2 against 232.7 ps, +6.64 % | 594.4 against 553.9 ps, +7.31 % |
-| select | fall | 151.5 against 147.8 ps, +2.46 % | 106.4 against 102.5 ps, +3.86 % | 241.5 against 238.0 ps, +1.46 % |
-| select | rise | 145.1 against 141.2 ps, +2.81 % | 99.9 against 96.1 ps, +3.99 % | 231.5 against 227.9 ps, +1.58 % |
+| carry | rise | 474.0 against 470.0 ps, +0.84 % | 328.4 against 322.1 ps, +1.98 % | 771.6 against 771.7 ps, -0.01 % |
+| carry | fall | 525.5 against 499.6 ps, +5.17 % | 362.7 against 342.0 ps, +6.06 % | 872.5 against 834.9 ps, +4.50 % |
+| parity | rise | 414.1 against 412.4 ps, +0.41 % | 276.0 against 274.8 ps, +0.46 % | 683.0 against 680.3 ps, +0.40 % |
+| parity | fall | 362.0 against 340.0 ps, +6.46 % | 247.9 against 232.7 ps, +6.53 % | 593.8 against 553.9 ps, +7.19 % |
+| select | fall | 151.4 against 147.8 ps, +2.44 % | 106.4 against 102.5 ps, +3.85 % | 241.3 against 238.0 ps, +1.37 % |
+| select | rise | 145.0 against 141.2 ps, +2.75 % | 99.9 against 96.1 ps, +4.01 % | 231.4 against 227.9 ps, +1.50 % |
 
-The two slow libraries map the design onto the same 32 cells (1 inv_8, 3 mux2_1, 11 nand2_1, 1 nor2_1, 2 o21ai_1, 14 xor2_1). OpenSTA is mostly slow of ngspice. Its stages are further off than its paths: on the parity path's fall at slow, xor2_1's A to X rising stage comes out 173.0 ps against 142.7 ps in ngspice, and the next stage 161.0 against 173.1 ps. We take part of this to be the load. Each input pin has one capacitance, which we measure with the cell's output switching, so it holds the Miller charge of the gate to drain overlap. A fanout whose output a side input holds still draws less. The error grows where such a fanout is a large pin. In a trial run of `snaq paths --corner typ` on a five-cell library (inv_8, nor3_2, nand2_1, nor2_1, buf_1), made while building the corner sample, the parity tree mapped onto nor2_1 gates. The first one drove a nor3_2 input held by a controlling side input, and its stage took 120.3 ps in OpenSTA against 95.6 ps in ngspice. The parity path's fall came out 476.1 ps against 411.8 ps, 15.6 % slow. That library is not one that CI writes, and the case stands on `signoff/pending` as `study:blocked_fanout`.
+The two slow libraries map the design onto the same 32 cells (1 inv_8, 3 mux2_1, 11 nand2_1, 1 nor2_1, 2 o21ai_1, 14 xor2_1). OpenSTA is mostly slow of ngspice. Its stages are further off than its paths: on the parity path's fall at slow, xor2_1's A to X rising stage comes out 172.6 ps against 142.7 ps in ngspice, and the next stage 160.8 against 173.1 ps. We take part of this to be the load. Each input pin has one capacitance, which we measure with the cell's output switching, so it holds the Miller charge of the gate to drain overlap. A fanout whose output a side input holds still draws less. The error grows where such a fanout is a large pin. In a trial run of `snaq paths --corner typ` on a five-cell library (inv_8, nor3_2, nand2_1, nor2_1, buf_1), made while building the corner sample, the parity tree mapped onto nor2_1 gates. The first one drove a nor3_2 input held by a controlling side input, and its stage took 120.3 ps in OpenSTA against 95.6 ps in ngspice. The parity path's fall came out 476.1 ps against 411.8 ps, 15.6 % slow. That library is not one that CI writes, and the case stands on `signoff/pending` as `study:blocked_fanout`.
 
 ## The release
 
