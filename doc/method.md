@@ -269,34 +269,40 @@ The two slow libraries map the design onto the same 32 cells (1 inv_8, 3 mux2_1,
 
 ## The release
 
-`make release` ran once, on 55c07e0, on eight cores, and took 95 minutes from its start to the last state's checks, with the remaining states run again by `make -k` after the first run stopped at the failures below. Ten of the twelve corner states were written. At slow_geo15y and fast_geo15y one ngspice transient each stopped with "Timestep too small", of mux2_1 and of a221oi_1 (at 0.02 and 0.001 ns). A cell job that fails writes nothing, so neither library was written, and both stand on `signoff/pending` with sign-off's `present` key. Their other nine cells were characterised, and their derates and findings were written for those nine. Own checks failed at two points that only the release runs (a221oi_1 at fast, xor2_1's fall capacitance at fast_leo5y), and both are on the list. The timed paths held at every written state:
+`make release` on 65904f6, on eight cores, wrote all twelve corner states with their derates, findings, own checks and timed paths in 48.7 minutes, and sign-off (`signoff run signoff/snaq.toml`) ended SIGNOFF PASS. Its findings and timed paths are in `reports/release/`. An earlier release on 55c07e0 left slow_geo15y and fast_geo15y unwritten, each on one transient that ngspice aborted, and failed two own checks at fast and fast_leo5y. The retry, the DC side inputs, the step that follows the delay and the whole-swing capacitance above are what changed. Four transients were aborted and completed on a later try at slow_geo15y, two each at slow and fast_hot10y, and none elsewhere:
 
-| corner state | cells | own checks | worst timed path |
-|---|---|---|---|
-| typ | 10 | 660, all passed | parity fall, 347.2 against 330.5 ps, +5.03 % |
-| typ_hot10y | 10 | 1179, all passed | parity fall, 387.0 against 367.2 ps, +5.39 % |
-| typ_leo5y | 10 | 1179, all passed | parity fall, 366.5 against 348.1 ps, +5.28 % |
-| typ_geo15y | 10 | 1179, all passed | parity fall, 377.5 against 358.1 ps, +5.41 % |
-| slow | 10 | 660, all passed | parity fall, 531.9 against 505.4 ps, +5.25 % |
-| slow_hot10y | 10 | 1179, all passed | parity fall, 605.1 against 573.9 ps, +5.43 % |
-| slow_leo5y | 10 | 1179, all passed | parity fall, 567.5 against 538.0 ps, +5.49 % |
-| slow_geo15y | not written | | |
-| fast | 10 | 660, one failed | carry fall, 351.8 against 332.8 ps, +5.71 % |
-| fast_hot10y | 10 | 1179, all passed | parity fall, 261.4 against 247.8 ps, +5.47 % |
-| fast_leo5y | 10 | 1179, two failed | carry fall, 367.2 against 348.0 ps, +5.52 % |
-| fast_geo15y | not written | | |
+| corner state | aborted and run again | own checks | worst arcs item between grid points | worst timed path |
+|---|--:|---|---|---|
+| typ | 0 | 660, all passed | 3.05 %, 11.5 ps (inv_8 rise delay at 1885 ps, 140.7 fF) | parity fall, 346.7 against 330.5 ps, +4.89 % |
+| typ_hot10y | 0 | 1179, all passed | 3.87 %, 19.6 ps (a221oi_1 C1 default rise slew at 485.1 ps, 31.2 fF) | parity fall, 386.4 against 367.2 ps, +5.22 % |
+| typ_leo5y | 0 | 1179, all passed | 2.85 %, 1.9 ps (mux2_1 A1 rise slew when A0&S at 951.9 ps, 2.4 fF) | parity fall, 365.9 against 348.1 ps, +5.11 % |
+| typ_geo15y | 0 | 1179, all passed | 2.57 %, 13.3 ps (a22oi_1 B1 rise slew when A1&!A2&B2 at 1885 ps, 17.8 fF) | parity fall, 376.9 against 358.1 ps, +5.24 % |
+| slow | 2 (a22oi_1) | 660, all passed | 2.65 %, 12.0 ps (a221oi_1 C1 fall slew when !A1&!A2&!B1&B2 at 1885 ps, 17.8 fF) | parity fall, 531.3 against 505.4 ps, +5.12 % |
+| slow_hot10y | 0 | 1179, all passed | 2.85 %, 11.3 ps (xor2_1 A default fall delay at 251.7 ps, 31.2 fF) | parity fall, 604.4 against 573.9 ps, +5.31 % |
+| slow_leo5y | 0 | 1179, all passed | 2.61 %, 7.9 ps (nand2_1 B rise slew at 1885 ps, 2.4 fF) | parity fall, 566.9 against 538.0 ps, +5.37 % |
+| slow_geo15y | 4 (a22oi_1) | 1179, all passed | 2.77 %, 5.4 ps (nand2_1 A rise slew at 951.9 ps, 2.4 fF) | parity fall, 587.3 against 556.8 ps, +5.48 % |
+| fast | 0 | 660, all passed | 3.46 %, 6.8 ps (a221oi_1 C1 default fall slew at 251.7 ps, 86.4 fF) | carry fall, 351.7 against 332.8 ps, +5.67 % |
+| fast_hot10y | 2 (nor3_2) | 1179, all passed | 3.87 %, 1.4 ps (inv_8 fall delay at 1885 ps, 3.9 fF) | parity fall, 261.4 against 247.8 ps, +5.45 % |
+| fast_leo5y | 0 | 1179, all passed | 2.84 %, 2.1 ps (nor2_1 B fall delay at 485.1 ps, 2.4 fF) | carry fall, 367.2 against 348.0 ps, +5.52 % |
+| fast_geo15y | 0 | 1179, all passed | 2.72 %, 4.4 ps (inv_8 rise slew at 951.9 ps, 70.8 fF) | parity fall, 255.4 against 242.3 ps, +5.40 % |
 
-Sign-off (`signoff run signoff/snaq.toml`) ended SIGNOFF OPEN, and its two open items are the two corner states left out, both on the list. It passed 6634 of 6634 arcs items, and gave kit medians of 3.18 % at typ, 2.55 % at slow and 3.72 % at fast over the ten cells. The worst arcs item was a221oi_1's C1 rise delay at typ_hot10y at 38.1 ps and 39 fF, 498.7 ps against 480 ps for its slowest state (3.89 %, 78 % of its bound).
+Sign-off passed 7961 of 7961 arcs items and gave kit medians of 3.18 % at typ, 2.55 % at slow and 3.72 % at fast over the ten cells. The worst arcs item was a221oi_1's C1 default rise delay at typ_hot10y at 38.1 ps and 39 fF, 498.6 ps against 480.0 ps for its slowest state (3.88 %, 78 % of its bound).
 
-The findings at slow, at the centre of the kit's index, against each profile's 10 % margin:
+The findings at the centre of the kit's index, against each profile's 10 % margin:
 
-| profile | cells past at the centre | arcs past at the centre | largest at the centre |
-|---|---|---|---|
-| hot10y (10 years, 125 C, 20 %) | 10 of 10 | 77 of 144 | nor3_2 A default cell_rise, 229.8 ps, 21.24 %; a221oi_1 A1 when A2&!B1&B2&!C1 cell_rise, 237.6 ps, 20.92 % |
-| leo5y (5 years, 55 C, 50 %) | 0 of 10 | 0 of 144 | xor2_1 B when A cell_rise, 68.3 ps, 8.87 % |
-| geo15y (15 years, 85 C, 50 %), nine cells without mux2_1 | 7 of 9 | 60 of 126 | xor2_1 B when A cell_rise, 108.3 ps, 14.07 % |
+| profile | corner | cells past at the centre | arcs past at the centre | largest at the centre |
+|---|---|---|---|---|
+| hot10y (10 years, 125 C, 20 %) | typ | 10 of 10 | 74 of 144 | nor3_2 A default cell_rise, 127.3 ps, 17.93 % |
+| | slow | 10 of 10 | 77 of 144 | nor3_2 A default cell_rise, 229.8 ps, 21.24 % |
+| | fast | 10 of 10 | 70 of 144 | nor3_2 A default cell_rise, 71.7 ps, 15.59 % |
+| leo5y (5 years, 55 C, 50 %) | typ | 0 of 10 | 0 of 144 | xor2_1 B when A cell_rise, 38.5 ps, 7.39 % |
+| | slow | 0 of 10 | 0 of 144 | xor2_1 B when A cell_rise, 68.3 ps, 8.87 % |
+| | fast | 0 of 10 | 0 of 144 | nor3_2 A default cell_rise, 29.6 ps, 6.43 % |
+| geo15y (15 years, 85 C, 50 %) | typ | 7 of 10 | 46 of 144 | xor2_1 B when A cell_rise, 60.6 ps, 11.64 % |
+| | slow | 8 of 10 | 65 of 144 | xor2_1 B when A cell_rise, 108.3 ps, 14.07 % |
+| | fast | 2 of 10 | 2 of 144 | nor3_2 A default cell_rise, 46.2 ps, 10.05 % |
 
-Under leo5y no arc passes the 10 % margin at slow, and under hot10y every cell does. A 50 % duty stresses both devices of a stage equally, so the rising output of xor2_1 leads under leo5y and geo15y. Under hot10y's 20 % duty, the series PMOS stacks of nor3_2 and a221oi_1 lead.
+Under leo5y no arc passes the 10 % margin at any corner, and under hot10y every cell does at every corner. A 50 % duty stresses both devices of a stage equally, so the rising output of xor2_1 leads under leo5y and geo15y at typ and slow. Under hot10y's 20 % duty, the series PMOS stack of nor3_2 leads. The slow corner degrades most in percent, and fast least.
 
 ## Cost
 
