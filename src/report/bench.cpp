@@ -442,8 +442,9 @@ std::string bench_report(const std::string& first_line, const std::string& state
   text += "\n## One session against one process per point\n\n";
   text += fmt::format(
       "The {} points below were run one after another on one core. SNAQ ran them in one worker session, which loads "
-      "each cell's deck once. The baseline ran each point as an `ngspice -b` process of its own on the same deck text, "
-      "with `.meas` lines for the input and output threshold crossings. Both ways use the step and stop time given "
+      "each cell's deck once. The baseline ran each point as an `ngspice -b` process of its own on the same deck "
+      "template, with the held inputs as DC sources, the switching input as a PULSE source of the same edge, and `.meas` "
+      "lines for the input and output threshold crossings. Both ways use the step and stop time given "
       "in the table, and SNAQ runs no point a second time at a finer step. As in characterisation, SNAQ also works "
       "out each edge's switching energy, which takes one operating point per input vector outside `tran`.\n\n",
       runs.size());

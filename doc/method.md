@@ -330,4 +330,4 @@ The same nine cells took 869 and 997 s in CI on 8a9c091, on another day, running
 
 So the sample costs about 14 minutes. The cells it leaves out took 108 s (o21ai_1), 254 s (mux2_1), 343 s (a22oi_1) and 701 s (a221oi_1) of CPU each at slow on 8a9c091. o21ai_1 at the three sample states would add about 5 minutes with its checks and leave about 2 of the hour, which we keep as margin for a slower machine. The others would not fit.
 
-Before the step came from the output edges already run, a trial of four of these cells at slow took 1127 s, and 2214 of about 6900 edges ran a second time. The bench also runs 20 fixed points of inv_8 and a22oi_1 once in one session and once as one `ngspice -b` process per point on the same deck, and the process per point took 2.7 times the wall time, mostly in loading the models 20 times.
+Before the step came from the output edges already run, a trial of four of these cells at slow took 1127 s, and 2214 of about 6900 edges ran a second time. The bench also runs 20 fixed points of inv_8 and a22oi_1 once in one session and once as one `ngspice -b` process per point on the same deck template, and the process per point took 2.7 times the wall time, mostly in loading the models 20 times.

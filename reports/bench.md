@@ -5,49 +5,49 @@ SNAQ characterised 9 cells at slow on 2 workers. Each cell runs in one worker, w
 
 ## Characterisation cost
 
-| cell | edges | run again | windows doubled | deck loads | analysis (s) | CPU (s) | wall (s) | wall × cores / analysis |
-|---|--:|--:|--:|--:|--:|--:|--:|--:|
-| sg13g2_a22oi_1 | 2976 | 6 | 1 | 1 | 324.87 | 325.21 | 325.81 | 1.003 |
-| sg13g2_mux2_1 | 1344 | 1 | 0 | 1 | 252.77 | 252.28 | 253.43 | 1.003 |
-| sg13g2_xor2_1 | 896 | 0 | 0 | 1 | 134.38 | 134.58 | 134.91 | 1.004 |
-| sg13g2_o21ai_1 | 1240 | 17 | 1 | 1 | 95.51 | 95.90 | 95.94 | 1.005 |
-| sg13g2_nor3_2 | 810 | 2 | 4 | 1 | 78.94 | 79.22 | 79.41 | 1.006 |
-| sg13g2_nand2_1 | 496 | 1 | 2 | 1 | 26.18 | 26.47 | 26.52 | 1.013 |
-| sg13g2_nor2_1 | 496 | 2 | 3 | 1 | 24.72 | 24.93 | 24.95 | 1.009 |
-| sg13g2_buf_1 | 182 | 2 | 0 | 1 | 12.08 | 12.26 | 12.28 | 1.017 |
-| sg13g2_inv_8 | 292 | 2 | 7 | 1 | 8.89 | 9.16 | 9.17 | 1.031 |
-| all, 2 workers | 8732 | 33 | 18 | 9 | 958.35 | 960.02 | 482.49 | 1.007 |
+| cell | edges | run again | windows doubled | aborted and run again | deck loads | analysis (s) | CPU (s) | wall (s) | wall × cores / analysis |
+|---|--:|--:|--:|--:|--:|--:|--:|--:|--:|
+| sg13g2_a22oi_1 | 2976 | 6 | 1 | 2 | 1 | 200.90 | 201.60 | 201.66 | 1.004 |
+| sg13g2_mux2_1 | 1344 | 1 | 0 | 0 | 1 | 171.04 | 171.43 | 171.57 | 1.003 |
+| sg13g2_xor2_1 | 896 | 0 | 0 | 0 | 1 | 78.51 | 78.76 | 78.81 | 1.004 |
+| sg13g2_o21ai_1 | 1240 | 17 | 1 | 0 | 1 | 58.68 | 59.02 | 59.03 | 1.006 |
+| sg13g2_nor3_2 | 810 | 2 | 4 | 0 | 1 | 49.26 | 49.54 | 49.57 | 1.006 |
+| sg13g2_nand2_1 | 496 | 1 | 2 | 0 | 1 | 15.08 | 15.34 | 15.35 | 1.018 |
+| sg13g2_nor2_1 | 496 | 2 | 3 | 0 | 1 | 20.61 | 20.81 | 20.81 | 1.010 |
+| sg13g2_buf_1 | 182 | 2 | 0 | 0 | 1 | 7.63 | 7.84 | 7.84 | 1.028 |
+| sg13g2_inv_8 | 292 | 2 | 7 | 0 | 1 | 5.05 | 5.27 | 5.27 | 1.042 |
+| all, 2 workers | 8732 | 33 | 18 | 2 | 9 | 606.76 | 609.60 | 305.32 | 1.006 |
 
 ## One session against one process per point
 
-The 20 points below were run one after another on one core. SNAQ ran them in one worker session, which loads each cell's deck once. The baseline ran each point as an `ngspice -b` process of its own on the same deck text, with `.meas` lines for the input and output threshold crossings. Both ways use the step and stop time given in the table, and SNAQ runs no point a second time at a finer step. As in characterisation, SNAQ also works out each edge's switching energy, which takes one operating point per input vector outside `tran`.
+The 20 points below were run one after another on one core. SNAQ ran them in one worker session, which loads each cell's deck once. The baseline ran each point as an `ngspice -b` process of its own on the same deck template, with the held inputs as DC sources, the switching input as a PULSE source of the same edge, and `.meas` lines for the input and output threshold crossings. Both ways use the step and stop time given in the table, and SNAQ runs no point a second time at a finer step. As in characterisation, SNAQ also works out each edge's switching energy, which takes one operating point per input vector outside `tran`.
 
 | way | wall (s) | analysis (s) | deck loads |
 |---|--:|--:|--:|
-| SNAQ, one session | 2.38 | 1.78 | 2 |
-| `ngspice -b`, one process per point | 6.46 | 1.69 | 20 |
+| SNAQ, one session | 1.67 | 1.26 | 2 |
+| `ngspice -b`, one process per point | 4.86 | 1.21 | 20 |
 
-The baseline took 2.71 times the wall time of SNAQ. The delays of the two ways differ by 0.00337 % at most (point 3), and the bench fails above 0.1 %. ngspice prints each crossing to six significant digits, so the baseline's delay is rounded by up to 0.01 ps where the crossings lie beyond 1 ns. SNAQ's analysis time is measured around each `tran` command, and the baseline's is the total analysis time that ngspice prints.
+The baseline took 2.92 times the wall time of SNAQ. The delays of the two ways differ by 0.00145 % at most (point 3), and the bench fails above 0.1 %. ngspice prints each crossing to six significant digits, so the baseline's delay is rounded by up to 0.01 ps where the crossings lie beyond 1 ns. SNAQ's analysis time is measured around each `tran` command, and the baseline's is the total analysis time that ngspice prints.
 
 | point | cell | side state | input | slew (ns) | load (pF) | step (ps) | stop (ns) | SNAQ delay (ps) | `ngspice -b` delay (ps) | difference (%) |
 |--:|---|---|---|--:|--:|--:|--:|--:|--:|--:|
 | 1 | sg13g2_inv_8 | A | rise | 0.0186 | 0.001 | 0.2588 | 0.251 | 17.6549 | 17.6549 | 1.92e-04 |
 | 2 | sg13g2_inv_8 | A | fall | 0.0186 | 2.4 | 20 | 13.85 | 1314.2954 | 1314.3000 | 3.53e-04 |
-| 3 | sg13g2_inv_8 | A | rise | 2.507 | 0.001 | 8.756 | 5.798 | 135.4946 | 135.4900 | 3.37e-03 |
+| 3 | sg13g2_inv_8 | A | rise | 2.507 | 0.001 | 5.42 | 5.797 | 135.4920 | 135.4900 | 1.45e-03 |
 | 4 | sg13g2_inv_8 | A | fall | 2.507 | 2.4 | 20 | 20.08 | 2457.9791 | 2457.9800 | 3.59e-05 |
-| 5 | sg13g2_inv_8 | A | rise | 0.3294 | 0.5184 | 13.05 | 3.213 | 402.5504 | 402.5500 | 8.75e-05 |
-| 6 | sg13g2_inv_8 | A | fall | 0.3294 | 0.5184 | 16.32 | 3.796 | 441.6597 | 441.6600 | 5.99e-05 |
+| 5 | sg13g2_inv_8 | A | rise | 0.3294 | 0.5184 | 13.05 | 3.213 | 402.5503 | 402.5500 | 8.52e-05 |
+| 6 | sg13g2_inv_8 | A | fall | 0.3294 | 0.5184 | 16.32 | 3.796 | 441.6597 | 441.6600 | 5.97e-05 |
 | 7 | sg13g2_inv_8 | A | rise | 0.0966 | 1.44 | 20 | 6.908 | 715.2205 | 715.2200 | 6.29e-05 |
-| 8 | sg13g2_inv_8 | A | fall | 1.263 | 0.1872 | 15.89 | 5.387 | 522.9105 | 522.9100 | 9.64e-05 |
+| 8 | sg13g2_inv_8 | A | fall | 1.263 | 0.1872 | 15.89 | 5.387 | 522.9105 | 522.9100 | 9.17e-05 |
 | 9 | sg13g2_inv_8 | A | fall | 0.174 | 0.864 | 20 | 5.418 | 556.9214 | 556.9210 | 7.21e-05 |
 | 10 | sg13g2_inv_8 | A | rise | 0.6408 | 0.312 | 11 | 3.453 | 444.7945 | 444.7940 | 1.11e-04 |
 | 11 | sg13g2_a22oi_1 | A1:A2&!B1&!B2 | rise | 0.0186 | 0.001 | 2.515 | 0.5605 | 77.4594 | 77.4590 | 4.79e-04 |
-| 12 | sg13g2_a22oi_1 | A2:A1&!B1&B2 | fall | 0.0186 | 0.3 | 20 | 28.43 | 2816.9884 | 2816.9900 | 5.66e-05 |
-| 13 | sg13g2_a22oi_1 | B1:A1&!A2&B2 | fall | 2.507 | 0.001 | 15.49 | 7.298 | 448.1215 | 448.1200 | 3.30e-04 |
-| 14 | sg13g2_a22oi_1 | B2:!A1&!A2&B1 | rise | 2.507 | 0.3 | 20 | 25.93 | 3097.5292 | 3097.5300 | 2.61e-05 |
-| 15 | sg13g2_a22oi_1 | A1:A2&B1&!B2 | fall | 0.3294 | 0.0648 | 20 | 7.115 | 781.7821 | 781.7800 | 2.63e-04 |
-| 16 | sg13g2_a22oi_1 | B1:!A1&A2&B2 | rise | 0.174 | 0.108 | 20 | 7.871 | 847.6822 | 847.6800 | 2.59e-04 |
-| 17 | sg13g2_a22oi_1 | A2:A1&B1&!B2 | rise | 1.263 | 0.0234 | 16.19 | 5.622 | 665.9806 | 665.9800 | 9.45e-05 |
-| 18 | sg13g2_a22oi_1 | B2:A1&!A2&B1 | fall | 0.0966 | 0.18 | 20 | 17.35 | 1727.1463 | 1727.1500 | 2.15e-04 |
-| 19 | sg13g2_a22oi_1 | A1:A2&!B1&B2 | rise | 0.6408 | 0.039 | 17.83 | 4.752 | 589.9342 | 589.9300 | 7.17e-04 |
-| 20 | sg13g2_a22oi_1 | B1:!A1&!A2&B2 | fall | 0.0966 | 0.039 | 16.13 | 3.249 | 343.8625 | 343.8620 | 1.45e-04 |
+| 12 | sg13g2_a22oi_1 | A2:A1&!B1&B2 | fall | 0.0186 | 0.3 | 20 | 28.43 | 2817.2839 | 2817.2800 | 1.40e-04 |
+| 13 | sg13g2_a22oi_1 | B1:A1&!A2&B2 | fall | 2.507 | 0.001 | 15.49 | 7.298 | 448.1163 | 448.1200 | 8.24e-04 |
+| 14 | sg13g2_a22oi_1 | B2:!A1&!A2&B1 | rise | 2.507 | 0.3 | 20 | 25.93 | 3097.5292 | 3097.5300 | 2.49e-05 |
+| 15 | sg13g2_a22oi_1 | A1:A2&B1&!B2 | fall | 0.3294 | 0.0648 | 20 | 7.115 | 781.7803 | 781.7800 | 4.42e-05 |
+| 16 | sg13g2_a22oi_1 | B1:!A1&A2&B2 | rise | 0.174 | 0.108 | 20 | 7.871 | 847.6693 | 847.6700 | 8.54e-05 |
+| 17 | sg13g2_a22oi_1 | A2:A1&B1&!B2 | rise | 1.263 | 0.0234 | 16.19 | 5.622 | 666.0017 | 666.0000 | 2.54e-04 |
+| 18 | sg13g2_a22oi_1 | B2:A1&!A2&B1 | fall | 0.0966 | 0.18 | 20 | 17.35 | 1727.1477 | 1727.1500 | 1.33e-04 |
+| 19 | sg13g2_a22oi_1 | A1:A2&!B1&B2 | rise | 0.6408 | 0.039 | 17.83 | 4.752 | 589.9354 | 589.9400 | 7.72e-04 |
+| 20 | sg13g2_a22oi_1 | B1:!A1&!A2&B2 | fall | 0.0966 | 0.039 | 13.76 | 3.249 | 343.9438 | 343.9440 | 4.45e-05 |
