@@ -43,8 +43,7 @@ std::vector<VectorLevels> run_vectors(spice::Session& session, const characteris
 
   std::vector<VectorLevels> levels;
   for (auto& inputs : characterise::input_vectors(cell.inputs)) {
-    for (auto& [pin, level] : inputs)
-      for (auto& command : characterise::hold_commands(pin, level ? corner.vdd : 0)) session.command(command);
+    for (auto& command : characterise::hold_commands(inputs, corner.vdd)) session.command(command);
     session.command("op");
 
     VectorLevels vector;

@@ -71,8 +71,13 @@ std::string pulse_values(double low, double high, double delay, double rise, dou
   return fmt::format("{:.6e} {:.6e} {:.6e} {:.6e} {:.6e} {:.6e} {:.6e}", low, high, delay, rise, fall, width, period);
 }
 
-std::vector<std::string> hold_commands(const std::string& pin, double volts) {
-  return {fmt::format("alter {} dc = {:.6e}", source_name(pin), volts), fmt::format("alter {} gain = 0", share_name(pin))};
+std::vector<std::string> hold_commands(const std::map<std::string, bool>& levels, double vdd) {
+  std::vector<std::string> commands;
+  for (auto& [pin, level] : levels) {
+    commands.push_back(fmt::format("alter {} dc = {:.6e}", source_name(pin), level ? vdd : 0.0));
+    commands.push_back(fmt::format("alter {} gain = 0", share_name(pin)));
+  }
+  return commands;
 }
 
 std::vector<std::string> edge_commands(const std::string& pin, const std::string& pulse) {

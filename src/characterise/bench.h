@@ -34,8 +34,8 @@ inline const std::string edge_source = "vedge";
 // PULSE values as a source line and `alter` take them
 std::string pulse_values(double low, double high, double delay, double rise, double fall, double width, double period);
 
-// A pin held at a DC level, with no share of the edge
-std::vector<std::string> hold_commands(const std::string& pin, double volts);
+// Pins held at their logic levels as DC sources, with no share of the edge
+std::vector<std::string> hold_commands(const std::map<std::string, bool>& levels, double vdd);
 
 // A pin that follows the edge source, which is given these PULSE values
 std::vector<std::string> edge_commands(const std::string& pin, const std::string& pulse);

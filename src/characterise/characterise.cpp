@@ -234,8 +234,7 @@ Bench::Bench(spice::Session& session, const Cell& cell, const Corner& corner, co
 }
 
 void Bench::hold(const SideState& state, double load) {
-  for (auto& [pin, level] : state.others)
-    for (auto& command : hold_commands(pin, level ? corner_.vdd : 0)) session_.command(command);
+  for (auto& command : hold_commands(state.others, corner_.vdd)) session_.command(command);
   session_.command(fmt::format("alter cload {:.6e}", load));
 }
 
@@ -289,23 +288,25 @@ Bench::Transient Bench::transient(const SideState& state, bool input_rising, dou
     run.pulse = pulse_values(from, corner_.vdd - from, one.start, ramp, ramp, 2 * run.stop, 4 * run.stop);
     for (auto& command : edge_commands(state.pin, run.pulse)) session_.command(command);
 
+    std::string aborted;
     auto started = std::chrono::steady_clock::now();
-    auto tran = fmt::format("tran {:.6e} {:.6e} 0 {:.6e}", step, run.stop, one.maximum_step);
     try {
-      session_.command(tran);
-    } catch (const spice::Aborted&) {
-      cost_.analysis_seconds += std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
-      session_.command("destroy all");
-      throw;
+      session_.command(fmt::format("tran {:.6e} {:.6e} 0 {:.6e}", step, run.stop, one.maximum_step));
+    } catch (const spice::Aborted& error) {
+      aborted = error.what();
     }
     cost_.analysis_seconds += std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
 
     // A run that ends short of its stop time was aborted, whether or not ngspice said so
-    run.time = session_.vector("time");
-    double end = run.time.back();
-    if (std::abs(end - run.stop) > std::max(0.01 * step, 1e-6 * run.stop)) {
+    if (aborted.empty()) {
+      run.time = session_.vector("time");
+      double end = run.time.back();
+      if (std::abs(end - run.stop) > std::max(0.01 * step, 1e-6 * run.stop))
+        aborted = fmt::format("run ended at {:.6g} ns, not {:.6g} ns", end * 1e9, run.stop * 1e9);
+    }
+    if (!aborted.empty()) {
       session_.command("destroy all");
-      throw spice::Aborted(fmt::format("run ended at {:.6g} ns, not {:.6g} ns", end * 1e9, run.stop * 1e9));
+      throw spice::Aborted(aborted);
     }
     run.input = session_.vector(net_name(state.pin));
     run.output = session_.vector(net_name(cell_.output));
@@ -405,8 +406,7 @@ const Bench::Settled& Bench::settled(const std::map<std::string, bool>& inputs) 
   auto found = settled_.find(key);
   if (found != settled_.end()) return found->second;
 
-  for (auto& [pin, level] : inputs)
-    for (auto& command : hold_commands(pin, level ? corner_.vdd : 0)) session_.command(command);
+  for (auto& command : hold_commands(inputs, corner_.vdd)) session_.command(command);
   session_.command("op");
   Settled currents;
   currents.supply = -session_.vector(branch("vdd")).at(0);
