@@ -422,9 +422,11 @@ int check_verb(const Project& project, const Options& options) {
     auto index = liberty::cell_index(kit, cell.name);
     double slew = index.slew[index.slew.size() / 2] * written.header.units.time;
     double load = index.load[index.load.size() / 2] * written.header.units.capacitance;
-    for (auto& list : {checks::time_step_check(session, cell, written), checks::energy_check(session, cell, written),
-                       checks::capacitance_check(session, cell, written, slew),
-                       checks::leakage_check(session, cell, written)})
+    checks::SettledStates settled(session, cell, written);
+    for (auto& list : {checks::time_step_check(session, cell, written),
+                       checks::energy_check(session, cell, written, settled),
+                       checks::capacitance_check(session, cell, written, settled, slew),
+                       checks::leakage_check(cell, written, settled)})
       comparisons.insert(comparisons.end(), list.begin(), list.end());
     if (profile) {
       auto sense = checks::sense_check(session, cell, corner, written.header.thresholds,
@@ -637,17 +639,20 @@ int paths_verb(const Project& project, const Options& options) {
     double longest = std::max(paths::find_arrival(arrivals, path.name, true).arrival,
                               paths::find_arrival(arrivals, path.name, false).arrival);
     auto drive = paths::path_drive(design.input_slew, design.output_load, longest);
-    auto deck = paths::path_deck(project.decks / "path.sp", mapping.netlist, path,
-                                 project.build / "netlists" / target.name, target.corner, header.thresholds, drive, name);
-    write_file_atomic(folder / (path.name + ".sp"), deck);
-    auto waves = paths::run_path(session, deck, mapping.netlist, drive);
-    auto edges = paths::measure_path(waves.time, waves.node(paths::node_name(path.from)),
-                                     waves.node(paths::node_name(path.to)), drive, header.thresholds,
-                                     target.corner.vdd, path.name);
-    for (auto& edge : edges) {
+
+    // Each input edge from the operating point of the vector before it
+    for (bool input_rising : {true, false}) {
+      auto deck = paths::path_deck(project.decks / "path.sp", mapping.netlist, path,
+                                   project.build / "netlists" / target.name, target.corner, header.thresholds, drive,
+                                   input_rising, name);
+      write_file_atomic(folder / fmt::format("{}_{}.sp", path.name, input_rising ? "rise" : "fall"), deck);
+      auto waves = paths::run_path(session, deck, mapping.netlist, drive);
+      auto edge = paths::measure_path(waves.time, waves.node(paths::node_name(path.from)),
+                                      waves.node(paths::node_name(path.to)), drive, input_rising, header.thresholds,
+                                      target.corner.vdd, path.name);
       auto result = paths::compare_edge(edge, arrivals, path.name);
-      result.spice_stages = paths::stage_delays(waves, mapping.netlist, result.stages, edge.input_rising, drive,
-                                                header.thresholds, target.corner.vdd);
+      result.spice_stages =
+          paths::stage_delays(waves, mapping.netlist, result.stages, drive, header.thresholds, target.corner.vdd);
       report.results.push_back(result);
     }
   }

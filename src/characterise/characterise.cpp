@@ -20,6 +20,7 @@ constexpr int least_edge_samples = 20;
 constexpr int chosen_edge_samples = 25;
 constexpr double least_delay_step = 1e-12;
 constexpr double window_margin = 1.3;
+constexpr double expected_window_margin = 1.2;
 constexpr double least_window = 0.2e-9;
 constexpr int most_extensions = 3;
 constexpr double settle_fraction = 0.01;
@@ -183,7 +184,14 @@ double first_window(const std::vector<std::map<PointKey, Point>>& states, size_t
   return std::max(least_window, window_margin * estimate);
 }
 
-double window_for(double delay, double slew) { return std::max(least_window, window_margin * settle_time(delay, slew)); }
+double expected_window(double delay, double edge, double lead) {
+  double span = std::max(delay, 0.0) + energy_window_edges * edge;
+  return std::max(least_window, expected_window_margin * span - lead);
+}
+
+double timing_window(double delay, double edge, double lead) {
+  return std::max(least_window, expected_window_margin * (std::max(delay, 0.0) + edge) - lead);
+}
 
 Capacitance pin_capacitance(const CellResult& result, const std::string& pin, double slew) {
   auto& grid = result.grid;
@@ -245,16 +253,21 @@ Point Bench::arc(const SideState& state, double slew, double load, const std::ar
     Transition output = input_rising == state.positive ? rise : fall;
     steps[output] = first_step(thresholds_.full_ramp(slew, input_rising), expected[output], delays[output]);
   }
-  return point(state, slew, load, windows, steps, false);
+  return point(state, slew, load, windows, steps, Stepping::chosen);
 }
 
 Point Bench::arc_at_step(const SideState& state, double slew, double load, const std::array<double, 2>& windows,
                          double step) {
-  return point(state, slew, load, windows, {step, step}, true);
+  return point(state, slew, load, windows, {step, step}, Stepping::fixed);
+}
+
+Point Bench::timing_at_step(const SideState& state, double slew, double load, const std::array<double, 2>& windows,
+                            double step) {
+  return point(state, slew, load, windows, {step, step}, Stepping::timing_only);
 }
 
 Point Bench::point(const SideState& state, double slew, double load, const std::array<double, 2>& windows,
-                   const std::array<double, 2>& steps, bool fixed) {
+                   const std::array<double, 2>& steps, Stepping stepping) {
   hold(state, load);
 
   // Each edge starts from its own operating point. After a single transient with both
@@ -263,7 +276,7 @@ Point Bench::point(const SideState& state, double slew, double load, const std::
   Point point;
   for (bool input_rising : {true, false}) {
     Transition output = input_rising == state.positive ? rise : fall;
-    auto edge = input_edge(state, input_rising, slew, load, windows[output], steps[output], fixed);
+    auto edge = input_edge(state, input_rising, slew, load, windows[output], steps[output], stepping);
     point.delay[output] = edge.delay;
     point.slew[output] = edge.slew;
     point.energy[output] = edge.energy;
@@ -275,7 +288,7 @@ Point Bench::point(const SideState& state, double slew, double load, const std::
 Bench::EdgeRun Bench::edge_at_step(const SideState& state, bool input_rising, double slew, double load,
                                     double window, double step) {
   hold(state, load);
-  auto edge = input_edge(state, input_rising, slew, load, window, step, true);
+  auto edge = input_edge(state, input_rising, slew, load, window, step, Stepping::fixed);
   return {edge.pulse, edge.stop, edge.delay, edge.slew};
 }
 
@@ -321,7 +334,7 @@ Bench::Transient Bench::transient(const SideState& state, bool input_rising, dou
 }
 
 Bench::InputEdge Bench::input_edge(const SideState& state, bool input_rising, double slew, double load, double window,
-                                   double step, bool fixed) {
+                                   double step, Stepping stepping) {
   double vdd = corner_.vdd;
   bool output_rising = input_rising == state.positive;
   auto where = [&] {
@@ -331,7 +344,7 @@ Bench::InputEdge Bench::input_edge(const SideState& state, bool input_rising, do
 
   double ramp = thresholds_.full_ramp(slew, input_rising);
   double time_step = step;
-  bool rerun = fixed;
+  bool rerun = stepping != Stepping::chosen;
   int extension = 0;
   ++cost_.edges;
 
@@ -344,25 +357,43 @@ Bench::InputEdge Bench::input_edge(const SideState& state, bool input_rising, do
     for (auto& value : run.source) value = -value;
 
     // Output settled at the end, with room for the energy window, or the window doubles
-    double rail = output_rising ? vdd : 0;
-    bool done = std::abs(value_at(time, run.output, stop) - rail) < settle_fraction * vdd;
     Edge measured;
-    if (done) {
+    std::string unfinished;
+    if (stepping == Stepping::timing_only) {
       try {
         measured = measure_edge(time, run.input, run.output, input_rising, output_rising, start, stop, thresholds_, vdd);
       } catch (const Error& error) {
-        throw Error(fmt::format("{}: {}", where(), error.what()));
+        unfinished = error.what();
       }
-      done = energy_end(measured, thresholds_) <= stop;
+    } else {
+      double rail = output_rising ? vdd : 0;
+      if (std::abs(value_at(time, run.output, stop) - rail) >= settle_fraction * vdd) {
+        unfinished = "output not settled";
+      } else {
+        try {
+          measured =
+              measure_edge(time, run.input, run.output, input_rising, output_rising, start, stop, thresholds_, vdd);
+        } catch (const Error& error) {
+          throw Error(fmt::format("{}: {}", where(), error.what()));
+        }
+        if (energy_end(measured, thresholds_) > stop) unfinished = "energy window past the end of the run";
+      }
     }
-    if (!done) {
+    if (!unfinished.empty()) {
       if (extension == most_extensions)
-        throw Error(fmt::format("{}: output not settled after {} window extensions", where(), most_extensions));
+        throw Error(fmt::format("{}: {} after {} window extensions", where(), unfinished, most_extensions));
       ++extension;
       ++cost_.extensions;
       window *= 2;
       continue;
     }
+
+    InputEdge edge;
+    edge.delay = measured.delay;
+    edge.slew = measured.slew;
+    edge.pulse = run.pulse;
+    edge.stop = run.stop;
+    if (stepping == Stepping::timing_only) return edge;
 
     // Fast output edges and short delays get a second run with a finer step
     double delay_limit = delay_step(measured.delay, least_edge_samples);
@@ -390,13 +421,8 @@ Bench::InputEdge Bench::input_edge(const SideState& state, bool input_rising, do
                                     settled_before.sources.at(state.pin), settled_after.sources.at(state.pin));
 
     // The supply charges the load on the output's rising edge; Liberty leaves that to the tool
-    InputEdge edge;
-    edge.delay = measured.delay;
-    edge.slew = measured.slew;
     edge.energy = vdd * supply_charge - (output_rising ? load * vdd * vdd : 0);
     edge.input_capacitance = (input_rising ? gate_charge : -gate_charge) / vdd;
-    edge.pulse = run.pulse;
-    edge.stop = run.stop;
     return edge;
   }
 }
@@ -439,9 +465,13 @@ CellResult characterise_cell(spice::Session& session, const Cell& cell, const Co
     std::array<double, 2> windows, expected;
     std::array<std::optional<double>, 2> delays;
     for (auto edge : {rise, fall}) {
-      windows[edge] = first_window(result.grid.points, state, slew, load, edge);
       expected[edge] = expected_edge(result.grid.points, state, slew, load, edge, thresholds.slew_derate);
       delays[edge] = expected_delay(result.grid.points, state, slew, load, edge);
+      bool input_rising = (edge == rise) == result.states[state].positive;
+      windows[edge] = expected[edge] > 0 && delays[edge]
+                          ? expected_window(*delays[edge], expected[edge],
+                                            thresholds.ramp_after_threshold(slew, input_rising))
+                          : first_window(result.grid.points, state, slew, load, edge);
     }
     return bench.arc(result.states[state], slew, load, windows, expected, delays);
   };

@@ -92,6 +92,13 @@ class Bench {
   Point arc_at_step(const SideState& state, double slew, double load, const std::array<double, 2>& windows,
                     double step);
 
+  // Delay and slew of one point at a fixed step, each edge's run stopped once the
+  // output has passed its far slew threshold. ngspice's time points up to a stop time do
+  // not depend on it, so the figures are those of a run to the settled rail. Energy and
+  // input capacitance are not measured and stay zero.
+  Point timing_at_step(const SideState& state, double slew, double load, const std::array<double, 2>& windows,
+                       double step);
+
   // One input edge at a fixed step with no second run, and the pin's pulse values and
   // stop time it ran with. A window too short for the output still doubles.
   struct EdgeRun {
@@ -128,13 +135,17 @@ class Bench {
   // Side inputs held and the load set for one point
   void hold(const SideState& state, double load);
 
-  // Both input edges at one point, each at its output edge's window and step; a fixed
-  // step gets no second run
+  // How an input edge is run: at its chosen step with a second run where the edge or
+  // the delay holds too few steps, at a fixed step, or at a fixed step for delay and
+  // slew alone
+  enum class Stepping { chosen, fixed, timing_only };
+
+  // Both input edges at one point, each at its output edge's window and step
   Point point(const SideState& state, double slew, double load, const std::array<double, 2>& windows,
-              const std::array<double, 2>& steps, bool fixed);
+              const std::array<double, 2>& steps, Stepping stepping);
 
   InputEdge input_edge(const SideState& state, bool input_rising, double slew, double load, double window,
-                       double step, bool fixed);
+                       double step, Stepping stepping);
 
   // Settled supply and input source currents with every input held, by input vector
   struct Settled {
@@ -187,8 +198,14 @@ std::optional<double> expected_delay(const std::vector<std::map<PointKey, Point>
 double first_window(const std::vector<std::map<PointKey, Point>>& states, size_t state, double slew, double load,
                     Transition edge);
 
-// A window for an output edge of this delay and slew, by the same rule
-double window_for(double delay, double slew);
+// A first window for an output edge whose delay and edge time are expected: from the
+// end of the input ramp to the end of the energy window, with a margin of 20 %. `lead`
+// is the part of the ramp after its threshold crossing, which the window need not
+// cover again.
+double expected_window(double delay, double edge, double lead);
+
+// The same for a run that only needs the output past its far slew threshold
+double timing_window(double delay, double edge, double lead);
 
 // Stop time of a run whose input ramp starts at `start`
 double stop_time(double start, double ramp, double window);

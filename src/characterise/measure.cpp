@@ -32,6 +32,11 @@ double Thresholds::full_ramp(double slew, bool rising) const {
   return slew * slew_derate / (span / 100.0);
 }
 
+double Thresholds::ramp_after_threshold(double slew, bool rising) const {
+  double share = rising ? 1 - input_rise / 100.0 : input_fall / 100.0;
+  return full_ramp(slew, rising) * share;
+}
+
 namespace {
 
 // Crossings of `level` in one direction within [from, to], linearly interpolated
@@ -93,7 +98,7 @@ Edge measure_edge(const std::vector<double>& time, const std::vector<double>& in
 }
 
 double energy_end(const Edge& edge, const Thresholds& thresholds) {
-  return edge.output_time + 4.0 * edge.slew * thresholds.slew_derate;
+  return edge.output_time + energy_window_edges * edge.slew * thresholds.slew_derate;
 }
 
 double value_at(const std::vector<double>& time, const std::vector<double>& wave, double at) {

@@ -14,6 +14,9 @@ struct Thresholds {
 
   // Full swing time of a straight ramp whose library slew is `slew`.
   double full_ramp(double slew, bool rising) const;
+
+  // Time from the ramp's delay threshold crossing to its end
+  double ramp_after_threshold(double slew, bool rising) const;
   void check() const;
 };
 
@@ -41,6 +44,7 @@ Edge measure_edge(const std::vector<double>& time, const std::vector<double>& in
 // output's delay crossing plus four of its 20 to 80 % times. Ending it there, and not
 // at the end of the run, keeps the slow tail of stack nodes that leak towards a rail
 // from making the figure depend on how long the run was.
+constexpr double energy_window_edges = 4.0;
 double energy_end(const Edge& edge, const Thresholds& thresholds);
 
 double value_at(const std::vector<double>& time, const std::vector<double>& wave, double at);

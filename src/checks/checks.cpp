@@ -60,26 +60,6 @@ double check_step(const Written& written, const characterise::Cell& cell, const 
   return std::min({20e-12, written.header.thresholds.full_ramp(slew, input_rising) / 20, edge / 20});
 }
 
-struct Settled {
-  double supply = 0;  // current out of VDD
-  double source = 0;  // current out of the switching pin's source
-};
-
-// Settled currents of one input state, from an operating point of decks/leakage.sp
-Settled settled_currents(spice::Session& session, const characterise::Cell& cell, const Written& written,
-                         const std::map<std::string, bool>& inputs, const std::string& pin) {
-  auto netlist = netlist_of(written, cell);
-  auto subckt = netlist::read_subckt(netlist, cell.name);
-  std::map<std::string, std::string> sources;
-  for (auto& [name, level] : inputs) sources[name] = fmt::format("DC {}", level ? written.corner.vdd : 0);
-  session.load(characterise::cell_deck(written.decks / "leakage.sp", cell, written.corner, subckt, netlist, {}, sources));
-  session.command("run");
-  Settled settled{-session.vector(characterise::branch("vdd")).at(0),
-                  -session.vector(characterise::branch(characterise::source_name(pin))).at(0)};
-  session.clear();
-  return settled;
-}
-
 struct Integrated {
   double supply_energy = 0;  // beyond leakage
   double input_charge = 0;   // from the switching pin's source, beyond its settled current
@@ -89,8 +69,8 @@ struct Integrated {
 // the same spans as the product's measurement. The input charge runs to the later of the
 // energy window's end and the ramp's end.
 Integrated integrated_edge(spice::Session& session, const characterise::Cell& cell, const Written& written,
-                           const characterise::SideState& state, bool input_rising, double slew, double load,
-                           double window, double step) {
+                           const SettledStates& settled, const characterise::SideState& state, bool input_rising,
+                           double slew, double load, double window, double step) {
   auto& corner = written.corner;
   auto& thresholds = written.header.thresholds;
   double vdd = corner.vdd;
@@ -102,7 +82,7 @@ Integrated integrated_edge(spice::Session& session, const characterise::Cell& ce
 
   auto after = state.others;
   after[state.pin] = input_rising;
-  auto settled_after = settled_currents(session, cell, written, after, state.pin);
+  auto& settled_after = settled.at(after);
 
   std::map<std::string, std::string> sources;
   for (auto& [pin, level] : state.others) sources[pin] = fmt::format("DC {}", level ? vdd : 0);
@@ -145,14 +125,15 @@ Integrated integrated_edge(spice::Session& session, const characterise::Cell& ce
 
   Integrated integrated;
   integrated.supply_energy = vdd * (supply - supply_before * (cross - start) - settled_after.supply * (end - cross));
-  integrated.input_charge = charge - charge_before * (cross - start) - settled_after.source * (charge_end - cross);
+  integrated.input_charge =
+      charge - charge_before * (cross - start) - settled_after.sources.at(state.pin) * (charge_end - cross);
   return integrated;
 }
 
 // Written energy of one state at the least load against ngspice's integral, and the
 // supply energy at two loads against (C2 - C1)*V^2
 std::vector<Comparison> energy_of_state(spice::Session& session, const characterise::Cell& cell, const Written& written,
-                                        const characterise::SideState& state) {
+                                        const SettledStates& settled, const characterise::SideState& state) {
   auto& units = written.header.units;
   double vdd = written.corner.vdd;
   auto rise_power = state_table(written, cell, state, "rise_power");
@@ -167,14 +148,14 @@ std::vector<Comparison> energy_of_state(spice::Session& session, const character
   for (int which = 0; which < 2; ++which) {
     double load_si = loads[which] * units.capacitance;
     double load_energy = load_si * vdd * vdd;
-    auto windows = written_windows(written, cell, state, slew_si, load_si);
+    auto windows = written_windows(written, cell, state, slew_si, load_si, Span::energy);
 
     double energy[2] = {0, 0};
     for (bool input_rising : {true, false}) {
       auto output = input_rising == state.positive ? characterise::rise : characterise::fall;
       double step = check_step(written, cell, state, input_rising, slew_si, load_si);
       energy[output] =
-          integrated_edge(session, cell, written, state, input_rising, slew_si, load_si, 2 * windows[output], step)
+          integrated_edge(session, cell, written, settled, state, input_rising, slew_si, load_si, windows[output], step)
               .supply_energy;
     }
     rising_supply[which] = energy[characterise::rise];
@@ -236,16 +217,20 @@ characterise::SideState slowest_state(const characterise::Cell& cell, const Writ
 }
 
 std::array<double, 2> written_windows(const Written& written, const characterise::Cell& cell,
-                                      const characterise::SideState& state, double slew, double load) {
-  double time = written.header.units.time;
-  double x1 = slew / time, x2 = load / written.header.units.capacitance;
+                                      const characterise::SideState& state, double slew, double load, Span span) {
+  auto& units = written.header.units;
+  auto& thresholds = written.header.thresholds;
+  double x1 = slew / units.time, x2 = load / units.capacitance;
   std::array<double, 2> windows{};
   for (auto edge : {characterise::rise, characterise::fall}) {
     double delay = state_table(written, cell, state, characterise::table_name(characterise::Quantity::delay, edge))
-                       .lookup(x1, x2) * time;
+                       .lookup(x1, x2) * units.time;
     double transition = state_table(written, cell, state, characterise::table_name(characterise::Quantity::slew, edge))
-                            .lookup(x1, x2) * time;
-    windows[edge] = characterise::window_for(delay, transition);
+                            .lookup(x1, x2) * units.time;
+    double output_edge = transition * thresholds.slew_derate;
+    double lead = thresholds.ramp_after_threshold(slew, (edge == characterise::rise) == state.positive);
+    windows[edge] = span == Span::energy ? characterise::expected_window(delay, output_edge, lead)
+                                         : characterise::timing_window(delay, output_edge, lead);
   }
   return windows;
 }
@@ -261,6 +246,35 @@ bool within_factor(double value, double reference, double factor) {
   return ratio <= factor && ratio >= 1.0 / factor;
 }
 
+SettledStates::SettledStates(spice::Session& session, const characterise::Cell& cell, const Written& written)
+    : cell_(cell) {
+  auto netlist = netlist_of(written, cell);
+  auto subckt = netlist::read_subckt(netlist, cell.name);
+  std::map<std::string, std::string> sources;
+  for (auto& pin : cell.inputs) sources[pin] = "DC 0";
+  session.load(characterise::cell_deck(written.decks / "leakage.sp", cell, written.corner, subckt, netlist, {}, sources));
+
+  for (auto& inputs : characterise::input_vectors(cell.inputs)) {
+    for (auto& [pin, level] : inputs)
+      session.command(fmt::format("alter {} dc = {:.6e}", characterise::source_name(pin), level ? written.corner.vdd : 0.0));
+    session.command("op");
+    Settled settled;
+    settled.supply = -session.vector(characterise::branch("vdd")).at(0);
+    for (auto& pin : cell.inputs)
+      settled.sources[pin] = -session.vector(characterise::branch(characterise::source_name(pin))).at(0);
+    states_[characterise::condition(inputs, cell.inputs)] = settled;
+    session.command("destroy all");
+  }
+  session.clear();
+}
+
+const Settled& SettledStates::at(const std::map<std::string, bool>& inputs) const {
+  auto found = states_.find(characterise::condition(inputs, cell_.inputs));
+  if (found == states_.end())
+    throw Error(fmt::format("{}: no operating point for {}", cell_.name, characterise::condition(inputs, cell_.inputs)));
+  return found->second;
+}
+
 std::vector<Comparison> time_step_check(spice::Session& session, const characterise::Cell& cell, const Written& written) {
   auto& units = written.header.units;
   characterise::Bench bench(session, cell, written.corner, written.header.thresholds, netlist_of(written, cell),
@@ -273,12 +287,12 @@ std::vector<Comparison> time_step_check(spice::Session& session, const character
     for (double slew : {delay.index1.front(), delay.index1.back()})
       for (double load : {delay.index2.front(), delay.index2.back()}) {
         double slew_si = slew * units.time, load_si = load * units.capacitance;
-        auto windows = written_windows(written, cell, state, slew_si, load_si);
+        auto windows = written_windows(written, cell, state, slew_si, load_si, Span::timing);
         double edge = std::min(state_table(written, cell, state, "rise_transition").lookup(slew, load),
                                state_table(written, cell, state, "fall_transition").lookup(slew, load)) *
                       units.time;
         double step = std::min(step_check_step, edge / step_check_samples);
-        auto point = bench.arc_at_step(state, slew_si, load_si, windows, step);
+        auto point = bench.timing_at_step(state, slew_si, load_si, windows, step);
         for (auto quantity : {characterise::Quantity::delay, characterise::Quantity::slew})
           for (auto edge : {characterise::rise, characterise::fall}) {
             auto name = characterise::table_name(quantity, edge);
@@ -295,30 +309,32 @@ std::vector<Comparison> time_step_check(spice::Session& session, const character
   return comparisons;
 }
 
-std::vector<Comparison> energy_check(spice::Session& session, const characterise::Cell& cell, const Written& written) {
+std::vector<Comparison> energy_check(spice::Session& session, const characterise::Cell& cell, const Written& written,
+                                     const SettledStates& settled) {
   std::vector<Comparison> comparisons;
   for (auto& pin : cell.inputs) {
-    auto pin_comparisons = energy_of_state(session, cell, written, slowest_state(cell, written, pin));
+    auto pin_comparisons = energy_of_state(session, cell, written, settled, slowest_state(cell, written, pin));
     comparisons.insert(comparisons.end(), pin_comparisons.begin(), pin_comparisons.end());
   }
   return comparisons;
 }
 
 std::vector<Comparison> capacitance_check(spice::Session& session, const characterise::Cell& cell,
-                                          const Written& written, double slew) {
+                                          const Written& written, const SettledStates& settled, double slew) {
   auto& units = written.header.units;
   std::vector<Comparison> comparisons;
   for (auto& pin : cell.inputs) {
     auto state = characterise::side_states(cell, pin).front();
     auto delay = liberty::read_table(written.library, cell.name, cell.output, pin, "cell_rise");
     double load = delay.index2.front() * units.capacitance;
-    auto windows = written_windows(written, cell, state, slew, load);
+    auto windows = written_windows(written, cell, state, slew, load, Span::energy);
 
     for (bool input_rising : {true, false}) {
       auto output = input_rising == state.positive ? characterise::rise : characterise::fall;
       double step = check_step(written, cell, state, input_rising, slew, load);
       double charge =
-          integrated_edge(session, cell, written, state, input_rising, slew, load, 2 * windows[output], step).input_charge;
+          integrated_edge(session, cell, written, settled, state, input_rising, slew, load, windows[output], step)
+              .input_charge;
       double simulated = (input_rising ? charge : -charge) / written.corner.vdd;
 
       auto name = input_rising ? "rise_capacitance" : "fall_capacitance";
@@ -331,10 +347,11 @@ std::vector<Comparison> capacitance_check(spice::Session& session, const charact
   return comparisons;
 }
 
-std::vector<Comparison> leakage_check(spice::Session& session, const characterise::Cell& cell, const Written& written) {
+std::vector<Comparison> leakage_check(const characterise::Cell& cell, const Written& written,
+                                      const SettledStates& settled) {
   std::vector<Comparison> comparisons;
   for (auto& inputs : characterise::input_vectors(cell.inputs)) {
-    double simulated = settled_currents(session, cell, written, inputs, cell.inputs.front()).supply * written.corner.vdd;
+    double simulated = settled.at(inputs).supply * written.corner.vdd;
     auto when = characterise::condition(inputs, cell.inputs);
     double table = liberty::read_leakage(written.library, cell.name, when) * written.header.units.leakage_power;
     comparisons.push_back({fmt::format("leakage:{}/{}", cell.name, when),
@@ -350,7 +367,9 @@ std::vector<Comparison> sense_check(spice::Session& session, const characterise:
                                     const std::filesystem::path& decks, double slew, double load) {
   std::vector<Comparison> comparisons;
 
-  // An NMOS gate must sit below its net and a PMOS gate above it
+  // An NMOS gate must sit below its net and a PMOS gate above it. A source wired the
+  // other way round with a negative value puts the gate on the same side, so only the
+  // gate's place is judged, and not the sign of the value written.
   auto subckt = netlist::read_subckt(aged, cell.name);
   for (auto& source : subckt.sources) {
     const netlist::Transistor* device = nullptr;
@@ -363,8 +382,7 @@ std::vector<Comparison> sense_check(spice::Session& session, const characterise:
       bool wired = source.positive == node ? source.negative + "_bti_" + device->name == node
                                            : source.negative == node && source.positive + "_bti_" + device->name == node;
       gate_above_net = source.positive == node ? source.volts : -source.volts;
-      pass = wired && source.volts > 0 &&
-             (device->channel == bti::Channel::pmos ? gate_above_net > 0 : gate_above_net < 0);
+      pass = wired && (device->channel == bti::Channel::pmos ? gate_above_net > 0 : gate_above_net < 0);
     }
     comparisons.push_back({fmt::format("sense:{}/{}", cell.name, source.name),
                            fmt::format("{} {} gate above its net, V", cell.name, source.name), gate_above_net, 0,

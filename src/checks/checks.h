@@ -2,6 +2,7 @@
 
 #include <array>
 #include <filesystem>
+#include <map>
 #include <string>
 #include <vector>
 
@@ -38,10 +39,13 @@ struct Written {
 // one state and so one group
 std::string written_when(const characterise::Cell& cell, const characterise::SideState& state);
 
-// Output switching and settling time from the state's own written tables, by output
-// edge, for a first window
+// What a run must cover after the input ramp: the energy window, or the output's
+// far slew threshold for delay and slew alone
+enum class Span { energy, timing };
+
+// A first window for each output edge, from the state's own written tables
 std::array<double, 2> written_windows(const Written& written, const characterise::Cell& cell,
-                                      const characterise::SideState& state, double slew, double load);
+                                      const characterise::SideState& state, double slew, double load, Span span);
 
 // Index of the state whose larger delay of the two edges is the largest; the first
 // wins a tie
@@ -50,21 +54,43 @@ size_t slowest_of(const std::vector<std::array<double, 2>>& delays);
 // A pin's slowest side state at the centre of its written tables
 characterise::SideState slowest_state(const characterise::Cell& cell, const Written& written, const std::string& pin);
 
-// The four grid corners of each pin's slowest state against runs with a 1 ps step
+// Settled supply current and the current out of each input source, by input state
+struct Settled {
+  double supply = 0;
+  std::map<std::string, double> sources;
+};
+
+// Operating points of decks/leakage.sp for every input state of one cell, from one
+// load of the deck with each input's DC level altered
+class SettledStates {
+ public:
+  SettledStates(spice::Session& session, const characterise::Cell& cell, const Written& written);
+
+  const Settled& at(const std::map<std::string, bool>& inputs) const;
+
+ private:
+  const characterise::Cell& cell_;
+  std::map<std::string, Settled> states_;
+};
+
+// The four grid corners of each pin's slowest state against runs with a 1 ps step, or
+// a hundredth of the written output edge where that is shorter
 std::vector<Comparison> time_step_check(spice::Session& session, const characterise::Cell& cell, const Written& written);
 
 // For each pin's slowest state: written energy at the least load against ngspice's own
 // integral of the supply current, and the supply energy at two loads against
 // (C2 - C1)*V^2
-std::vector<Comparison> energy_check(spice::Session& session, const characterise::Cell& cell, const Written& written);
+std::vector<Comparison> energy_check(spice::Session& session, const characterise::Cell& cell, const Written& written,
+                                     const SettledStates& settled);
 
 // Written rise and fall capacitance of every input pin, at `slew` and the least load,
 // against the charge from its source that ngspice's meas integrates
 std::vector<Comparison> capacitance_check(spice::Session& session, const characterise::Cell& cell,
-                                          const Written& written, double slew);
+                                          const Written& written, const SettledStates& settled, double slew);
 
 // Written leakage of every input state against an operating point of decks/leakage.sp
-std::vector<Comparison> leakage_check(spice::Session& session, const characterise::Cell& cell, const Written& written);
+std::vector<Comparison> leakage_check(const characterise::Cell& cell, const Written& written,
+                                      const SettledStates& settled);
 
 // Signs of the gate-series sources in the aged netlist, and aged delays above fresh
 // ones at one point of the cell's first arc

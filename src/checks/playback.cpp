@@ -132,7 +132,7 @@ std::vector<Comparison> playback_check(spice::Session& session, const characteri
   characterise::Bench bench(session, cell, aged.corner, aged.header.thresholds, aged.netlists / (cell.name + ".sp"),
                             aged.decks);
   auto direct = [&](const characterise::SideState& state, double slew, double load) {
-    return bench.arc(state, slew, load, written_windows(aged, cell, state, slew, load));
+    return bench.arc(state, slew, load, written_windows(aged, cell, state, slew, load, Span::energy));
   };
   auto comparisons = playback_comparisons(cell, derate, fresh_library, direct);
   session.clear();
@@ -164,7 +164,8 @@ std::vector<Comparison> findings_check(spice::Session& session, const characteri
                                        const Written& aged) {
   // One netlist is loaded at a time, so the runs are made first and looked up after.
   // They take a fixed 1 ps step, because the centre is a grid point and runs by the
-  // characterisation's own step rule would repeat its runs exactly.
+  // characterisation's own step rule would repeat its runs exactly. Each stops once its
+  // output has passed the far slew threshold.
   std::map<std::string, characterise::Point> points[2];
   std::string errors[2];
   std::filesystem::path netlists[2] = {fresh_netlist, aged.netlists / (cell.name + ".sp")};
@@ -175,7 +176,8 @@ std::vector<Comparison> findings_check(spice::Session& session, const characteri
       characterise::Bench bench(session, cell, aged.corner, aged.header.thresholds, netlists[which], aged.decks);
       for (auto& state : arc.states)
         points[which][state.key()] =
-            bench.arc_at_step(state, slew, load, written_windows(aged, cell, state, slew, load), findings_step);
+            bench.timing_at_step(state, slew, load, written_windows(aged, cell, state, slew, load, Span::timing),
+                                 findings_step);
     } catch (const std::exception& error) {
       errors[which] = error.what();
     }

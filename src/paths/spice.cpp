@@ -22,8 +22,7 @@ Drive path_drive(double input_slew, double output_load, double longest_arrival) 
   drive.input_slew = input_slew;
   drive.output_load = output_load;
   drive.window = std::max(1e-9, 3 * longest_arrival) + 4 * input_slew;
-  drive.rise_at = 0.1e-9;
-  drive.fall_at = drive.rise_at + drive.window;
+  drive.start = 0.1e-9;
   return drive;
 }
 
@@ -42,7 +41,8 @@ std::string node_name(const std::string& bit) {
 
 std::string path_deck(const fs::path& deck_template, const Netlist& netlist, const PathSpec& path,
                       const fs::path& cell_netlists, const characterise::Corner& corner,
-                      const characterise::Thresholds& thresholds, const Drive& drive, const std::string& library) {
+                      const characterise::Thresholds& thresholds, const Drive& drive, bool input_rising,
+                      const std::string& library) {
   check_vector(path, netlist);
 
   // Each cell's own netlist, once
@@ -80,14 +80,14 @@ std::string path_deck(const fs::path& deck_template, const Netlist& netlist, con
   }
 
   double vdd = corner.vdd;
-  double rise_ramp = thresholds.full_ramp(drive.input_slew, true);
-  double fall_ramp = thresholds.full_ramp(drive.input_slew, false);
+  double ramp = thresholds.full_ramp(drive.input_slew, input_rising);
+  double from = input_rising ? 0 : vdd;
   std::string sources;
   for (auto& bit : netlist.input_bits()) {
     auto node = node_name(bit);
     if (bit == path.from)
-      sources += fmt::format("VIN_{0} {0} 0 PWL(0 0 {1:.6e} 0 {2:.6e} {5} {3:.6e} {5} {4:.6e} 0)\n", node,
-                             drive.rise_at, drive.rise_at + rise_ramp, drive.fall_at, drive.fall_at + fall_ramp, vdd);
+      sources += fmt::format("VIN_{0} {0} 0 PWL(0 {1} {2:.6e} {1} {3:.6e} {4})\n", node, from, drive.start,
+                             drive.start + ramp, vdd - from);
     else
       sources += fmt::format("VIN_{0} {0} 0 {1}\n", node, path.side.at(bit) ? vdd : 0.0);
   }
@@ -105,6 +105,7 @@ std::string path_deck(const fs::path& deck_template, const Netlist& netlist, con
 
   return fill_template(read_file(deck_template), {
                                                      {"path", path.name},
+                                                     {"edge", input_rising ? "rising" : "falling"},
                                                      {"design", netlist.top},
                                                      {"library", library},
                                                      {"process", corner.process},
@@ -117,40 +118,35 @@ std::string path_deck(const fs::path& deck_template, const Netlist& netlist, con
                                                  });
 }
 
-std::vector<PathEdge> measure_path(const std::vector<double>& time, const std::vector<double>& input,
-                                   const std::vector<double>& output, const Drive& drive,
-                                   const characterise::Thresholds& thresholds, double vdd, const std::string& path) {
-  std::vector<PathEdge> edges;
-  for (bool input_rising : {true, false}) {
-    double from = input_rising ? drive.rise_at : drive.fall_at;
-    double to = from + drive.window;
-    auto edge_name = input_rising ? "rise" : "fall";
+PathEdge measure_path(const std::vector<double>& time, const std::vector<double>& input,
+                      const std::vector<double>& output, const Drive& drive, bool input_rising,
+                      const characterise::Thresholds& thresholds, double vdd, const std::string& path) {
+  double from = drive.start;
+  double to = from + drive.window;
+  auto edge_name = input_rising ? "rise" : "fall";
 
-    double before = characterise::value_at(time, output, from);
-    double after = characterise::value_at(time, output, to);
-    bool low_to_high = before < 0.1 * vdd && after > 0.9 * vdd;
-    bool high_to_low = before > 0.9 * vdd && after < 0.1 * vdd;
-    if (!low_to_high && !high_to_low)
-      throw Error(fmt::format("path {}: after the input's {} the output goes from {:.3f} to {:.3f} V, not from one "
-                              "rail to within 10 % of the other",
-                              path, edge_name, before, after));
+  double before = characterise::value_at(time, output, from);
+  double after = characterise::value_at(time, output, to);
+  bool low_to_high = before < 0.1 * vdd && after > 0.9 * vdd;
+  bool high_to_low = before > 0.9 * vdd && after < 0.1 * vdd;
+  if (!low_to_high && !high_to_low)
+    throw Error(fmt::format("path {}: after the input's {} the output goes from {:.3f} to {:.3f} V, not from one "
+                            "rail to within 10 % of the other",
+                            path, edge_name, before, after));
 
-    PathEdge edge;
-    edge.input_rising = input_rising;
-    edge.output_rising = low_to_high;
-    try {
-      double input_level = vdd * (input_rising ? thresholds.input_rise : thresholds.input_fall) / 100.0;
-      double output_level = vdd * (edge.output_rising ? thresholds.output_rise : thresholds.output_fall) / 100.0;
-      double input_time = characterise::crossing(time, input, input_level, input_rising, from, to);
-      double output_time =
-          characterise::last_crossing(time, output, output_level, edge.output_rising, input_time, to);
-      edge.delay = output_time - input_time;
-    } catch (const Error& error) {
-      throw Error(fmt::format("path {}, input {}: {}", path, edge_name, error.what()));
-    }
-    edges.push_back(edge);
+  PathEdge edge;
+  edge.input_rising = input_rising;
+  edge.output_rising = low_to_high;
+  try {
+    double input_level = vdd * (input_rising ? thresholds.input_rise : thresholds.input_fall) / 100.0;
+    double output_level = vdd * (edge.output_rising ? thresholds.output_rise : thresholds.output_fall) / 100.0;
+    double input_time = characterise::crossing(time, input, input_level, input_rising, from, to);
+    double output_time = characterise::last_crossing(time, output, output_level, edge.output_rising, input_time, to);
+    edge.delay = output_time - input_time;
+  } catch (const Error& error) {
+    throw Error(fmt::format("path {}, input {}: {}", path, edge_name, error.what()));
   }
-  return edges;
+  return edge;
 }
 
 const std::vector<double>& Waves::node(const std::string& name) const {
@@ -162,7 +158,7 @@ const std::vector<double>& Waves::node(const std::string& name) const {
 Waves run_path(spice::Session& session, const std::string& deck, const Netlist& netlist, const Drive& drive) {
   // A 5 ps step moved the parity path's delays at slow by 0.005 % from a 1 ps step,
   // at a quarter of the time
-  double stop = drive.fall_at + drive.window;
+  double stop = drive.start + drive.window;
   double step = 5e-12;
   session.load(deck);
   session.command(fmt::format("tran {:.6e} {:.6e} 0 {:.6e}", step, stop, step));
@@ -181,9 +177,8 @@ Waves run_path(spice::Session& session, const std::string& deck, const Netlist& 
 }
 
 std::vector<double> stage_delays(const Waves& waves, const Netlist& netlist, const std::vector<Stage>& stages,
-                                 bool input_rising, const Drive& drive, const characterise::Thresholds& thresholds,
-                                 double vdd) {
-  double from = input_rising ? drive.rise_at : drive.fall_at;
+                                 const Drive& drive, const characterise::Thresholds& thresholds, double vdd) {
+  double from = drive.start;
   double to = from + drive.window;
   auto level = [&](bool rising, bool output) {
     double percent = output ? (rising ? thresholds.output_rise : thresholds.output_fall)

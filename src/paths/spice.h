@@ -13,21 +13,24 @@
 
 namespace snaq::paths {
 
-// The input ramp of a path run: up at `rise_at`, back down at `fall_at`, each edge
-// given `window` to settle
+// The input edge of a path run: a ramp that starts at `start`, with `window` for the
+// path to switch and settle
 struct Drive {
   double input_slew = 0;   // s, between the library's slew thresholds
   double output_load = 0;  // F, on every output
-  double rise_at = 0, fall_at = 0, window = 0;
+  double start = 0, window = 0;
 };
 
 Drive path_drive(double input_slew, double output_load, double longest_arrival);
 
 std::string node_name(const std::string& bit);
 
+// A deck for one input edge. The run starts from the operating point of the vector
+// before that edge, as each edge of the characterisation does.
 std::string path_deck(const std::filesystem::path& deck_template, const Netlist& netlist, const PathSpec& path,
                       const std::filesystem::path& cell_netlists, const characterise::Corner& corner,
-                      const characterise::Thresholds& thresholds, const Drive& drive, const std::string& library);
+                      const characterise::Thresholds& thresholds, const Drive& drive, bool input_rising,
+                      const std::string& library);
 
 // ngspice's delay from the path's input to its output, for one input edge
 struct PathEdge {
@@ -36,11 +39,11 @@ struct PathEdge {
   double delay = 0;  // s
 };
 
-// Both input edges of one run. The output must leave one rail and settle within 10 %
-// of the other inside each window, and its delay is taken at its last crossing.
-std::vector<PathEdge> measure_path(const std::vector<double>& time, const std::vector<double>& input,
-                                   const std::vector<double>& output, const Drive& drive,
-                                   const characterise::Thresholds& thresholds, double vdd, const std::string& path);
+// The input edge of one run. The output must leave one rail and settle within 10 % of
+// the other inside the window, and its delay is taken at its last crossing.
+PathEdge measure_path(const std::vector<double>& time, const std::vector<double>& input,
+                      const std::vector<double>& output, const Drive& drive, bool input_rising,
+                      const characterise::Thresholds& thresholds, double vdd, const std::string& path);
 
 // Every node of a path run, by its deck name
 struct Waves {
@@ -53,10 +56,9 @@ struct Waves {
 Waves run_path(spice::Session& session, const std::string& deck, const Netlist& netlist, const Drive& drive);
 
 // ngspice's delay of each stage that OpenSTA timed, from its input's last crossing
-// to its output's last crossing after that, in the window of the path's input edge
+// to its output's last crossing after that, in the run's window
 std::vector<double> stage_delays(const Waves& waves, const Netlist& netlist, const std::vector<Stage>& stages,
-                                 bool input_rising, const Drive& drive, const characterise::Thresholds& thresholds,
-                                 double vdd);
+                                 const Drive& drive, const characterise::Thresholds& thresholds, double vdd);
 
 constexpr double path_bound = 0.10;
 

@@ -25,7 +25,8 @@ std::string paths_markdown(const PathsReport& report) {
       "The design maps onto {} as {} cells ({}). Every input has a slew of {:.4g} ps and every output a load of "
       "{:.4g} fF. Each arrival is OpenSTA's with the path's side inputs set by case analysis and the default arcs "
       "off, and each delay is ngspice's on the cell netlists of {}, from the input's 50 % crossing to the output's "
-      "last. The bound is 10 % of the ngspice delay.\n\n",
+      "last. Each input edge runs in a transient of its own from the operating point of the vector before it, as "
+      "the characterisation's edges do. The bound is 10 % of the ngspice delay.\n\n",
       report.library, total, counts, report.input_slew * 1e12, report.output_load * 1e15, report.state);
 
   text += "| path | input | output | OpenSTA | ngspice | difference | within 10 % |\n|---|---|---|---|---|---|---|\n";

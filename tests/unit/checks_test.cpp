@@ -179,6 +179,20 @@ TEST(NetlistSense, ZeroVoltSourcesFail) {
   EXPECT_EQ(sources, 2);
 }
 
+// Sources wired the other way round with negative values still raise the PMOS gate
+// and lower the NMOS gate, and the check judges the gate's place alone
+TEST(NetlistSense, NegativeSourcesWiredTheOtherWayPass) {
+  Scratch scratch("snaq_sense");
+  auto fresh = scratch.path() / "fresh.sp";
+  snaq::write_file_atomic(fresh, snaq::netlist::write_fresh(snaq::netlist::read_subckt(snaq::netlist::kit_netlist(), "sg13g2_inv_8")));
+
+  auto run = sense_of(fresh, source_root / "tests/cases/netlists/inv_8_negative_reversed.sp", scratch.path());
+  ASSERT_TRUE(run.outcome.ok) << run.outcome.message;
+  ASSERT_EQ(run.comparisons.size(), 4u);
+  for (auto& comparison : run.comparisons)
+    EXPECT_TRUE(comparison.pass) << comparison.key << ": " << comparison.value << " against " << comparison.reference;
+}
+
 // The same netlist fresh and aged gives the same delays, which are not above fresh
 TEST(NetlistSense, EqualDelaysAreNotSlower) {
   Scratch scratch("snaq_sense");

@@ -7,14 +7,17 @@
 #include <string>
 #include <vector>
 
+#include <fmt/format.h>
 #include <gtest/gtest.h>
 
 #include "characterise/cells.h"
 #include "liberty/kit.h"
 #include "liberty/tables.h"
+#include "netlist/netlist.h"
 #include "paths/design.h"
 #include "paths/spice.h"
 #include "paths/sta.h"
+#include "spice/pool.h"
 #include "error_text.h"
 #include "scratch.h"
 #include "text.h"
@@ -184,18 +187,30 @@ TEST(StaLog, ComplaintsAndAnnotation) {
 // ngspice measurement
 
 TEST(PathMeasure, DelayAtTheLastCrossing) {
-  auto time = picoseconds(4.2e-9);
-  Drive drive{100e-12, 10e-15, 0.1e-9, 2.1e-9, 2e-9};
-  auto input = ramp_wave(time, {{0, 0}, {0.1e-9, 0}, {0.2e-9, 1.0}, {2.1e-9, 1.0}, {2.2e-9, 0}});
+  auto time = picoseconds(2.1e-9);
+  Drive drive{100e-12, 10e-15, 0.1e-9, 2e-9};
+  auto input = ramp_wave(time, {{0, 0}, {0.1e-9, 0}, {0.2e-9, 1.0}});
   // The output glitches up and back before its real rise
-  auto output = ramp_wave(time, {{0, 0}, {0.3e-9, 0}, {0.35e-9, 0.6}, {0.4e-9, 0}, {0.6e-9, 0},
-                                 {0.7e-9, 1.0}, {2.3e-9, 1.0}, {2.5e-9, 0}});
-  auto edges = measure_path(time, input, output, drive, half_thresholds(), 1.0, "carry");
-  ASSERT_EQ(edges.size(), 2u);
-  EXPECT_TRUE(edges[0].input_rising && edges[0].output_rising);
-  EXPECT_NEAR(edges[0].delay, 0.65e-9 - 0.15e-9, 1e-13);
-  EXPECT_FALSE(edges[1].input_rising || edges[1].output_rising);
-  EXPECT_NEAR(edges[1].delay, 2.4e-9 - 2.15e-9, 1e-13);
+  auto output = ramp_wave(time, {{0, 0}, {0.3e-9, 0}, {0.35e-9, 0.6}, {0.4e-9, 0}, {0.6e-9, 0}, {0.7e-9, 1.0}});
+  auto edge = measure_path(time, input, output, drive, true, half_thresholds(), 1.0, "carry");
+  EXPECT_TRUE(edge.input_rising && edge.output_rising);
+  EXPECT_NEAR(edge.delay, 0.65e-9 - 0.15e-9, 1e-13);
+
+  auto falling = ramp_wave(time, {{0, 1.0}, {0.1e-9, 1.0}, {0.2e-9, 0}});
+  auto held_high = ramp_wave(time, {{0, 1.0}, {0.3e-9, 1.0}, {0.5e-9, 0}});
+  auto back = measure_path(time, falling, held_high, drive, false, half_thresholds(), 1.0, "carry");
+  EXPECT_FALSE(back.input_rising || back.output_rising);
+  EXPECT_NEAR(back.delay, 0.4e-9 - 0.15e-9, 1e-13);
+}
+
+// A falling input read as rising finds no rising crossing and fails
+TEST(PathMeasure, InputEdgeOfTheWrongSenseFails) {
+  auto time = picoseconds(2.1e-9);
+  Drive drive{100e-12, 10e-15, 0.1e-9, 2e-9};
+  auto falling = ramp_wave(time, {{0, 1.0}, {0.1e-9, 1.0}, {0.2e-9, 0}});
+  auto output = ramp_wave(time, {{0, 0}, {0.3e-9, 0}, {0.5e-9, 1.0}});
+  EXPECT_FALSE(error_of([&] { measure_path(time, falling, output, drive, true, half_thresholds(), 1.0, "carry"); })
+                   .empty());
 }
 
 TEST(PathMeasure, LastCrossingInBothOrders) {
@@ -206,16 +221,17 @@ TEST(PathMeasure, LastCrossingInBothOrders) {
 }
 
 TEST(PathMeasure, OutputThatNeverSwitchesFails) {
-  auto time = picoseconds(4.2e-9);
-  Drive drive{100e-12, 10e-15, 0.1e-9, 2.1e-9, 2e-9};
-  auto input = ramp_wave(time, {{0, 0}, {0.1e-9, 0}, {0.2e-9, 1.0}, {2.1e-9, 1.0}, {2.2e-9, 0}});
-  auto flat = ramp_wave(time, {{0, 0}, {4e-9, 0}});
-  EXPECT_TRUE(contains(error_of([&] { measure_path(time, input, flat, drive, half_thresholds(), 1.0, "carry"); }),
+  auto time = picoseconds(2.1e-9);
+  Drive drive{100e-12, 10e-15, 0.1e-9, 2e-9};
+  auto input = ramp_wave(time, {{0, 0}, {0.1e-9, 0}, {0.2e-9, 1.0}});
+  auto flat = ramp_wave(time, {{0, 0}, {2e-9, 0}});
+  EXPECT_TRUE(contains(error_of([&] { measure_path(time, input, flat, drive, true, half_thresholds(), 1.0, "carry"); }),
                        "not from one rail"));
   auto stuck_halfway = ramp_wave(time, {{0, 0}, {0.5e-9, 0}, {0.7e-9, 0.5}});
   EXPECT_FALSE(
-      error_of([&] { measure_path(time, input, stuck_halfway, drive, half_thresholds(), 1.0, "carry"); }).empty());
-  EXPECT_FALSE(error_of([&] { characterise::last_crossing(time, flat, 0.5, true, 0, 4e-9); }).empty());
+      error_of([&] { measure_path(time, input, stuck_halfway, drive, true, half_thresholds(), 1.0, "carry"); })
+          .empty());
+  EXPECT_FALSE(error_of([&] { characterise::last_crossing(time, flat, 0.5, true, 0, 2e-9); }).empty());
 }
 
 // Design and vectors
@@ -381,30 +397,72 @@ TEST(PathStages, EachStageBetweenLastCrossingsAddsUpToThePath) {
     "cells": {"_1_": {"type": "sg13g2_inv_8", "connections": {"A": [2], "Y": [3]}},
               "_2_": {"type": "sg13g2_inv_8", "connections": {"A": [3], "Y": [4]}}}}}})";
   auto netlist = read_netlist(json, "top", "json");
-  Drive drive{100e-12, 10e-15, 0.1e-9, 2.1e-9, 2e-9};
+  Drive drive{100e-12, 10e-15, 0.1e-9, 2e-9};
   Waves waves;
-  waves.time = picoseconds(4.2e-9);
-  waves.nodes["a"] = ramp_wave(waves.time, {{0.1e-9, 0}, {0.2e-9, 1}, {2.1e-9, 1}, {2.2e-9, 0}});
+  waves.time = picoseconds(2.1e-9);
+  waves.nodes["a"] = ramp_wave(waves.time, {{0.1e-9, 0}, {0.2e-9, 1}});
   // The middle node glitches low early on before its real fall
-  waves.nodes["n3"] = ramp_wave(waves.time, {{0.12e-9, 1}, {0.14e-9, 0.3}, {0.16e-9, 1}, {0.3e-9, 1}, {0.4e-9, 0},
-                                             {2.3e-9, 0}, {2.5e-9, 1}});
-  waves.nodes["y"] = ramp_wave(waves.time, {{0.5e-9, 0}, {0.7e-9, 1}, {2.6e-9, 1}, {2.7e-9, 0}});
+  waves.nodes["n3"] = ramp_wave(waves.time, {{0.12e-9, 1}, {0.14e-9, 0.3}, {0.16e-9, 1}, {0.3e-9, 1}, {0.4e-9, 0}});
+  waves.nodes["y"] = ramp_wave(waves.time, {{0.5e-9, 0}, {0.7e-9, 1}});
   std::vector<Stage> rising = {{"_1_", "sg13g2_inv_8", "A", "Y", true, false, 0, "default"},
                                {"_2_", "sg13g2_inv_8", "A", "Y", false, true, 0, "default"}};
-  auto delays = stage_delays(waves, netlist, rising, true, drive, half_thresholds(), 1.0);
+  auto delays = stage_delays(waves, netlist, rising, drive, half_thresholds(), 1.0);
   ASSERT_EQ(delays.size(), 2u);
   EXPECT_NEAR(delays[0], 0.35e-9 - 0.15e-9, 1e-13);
   EXPECT_NEAR(delays[1], 0.6e-9 - 0.35e-9, 1e-13);
-  auto edges = measure_path(waves.time, waves.node("a"), waves.node("y"), drive, half_thresholds(), 1.0, "pair");
-  EXPECT_NEAR(delays[0] + delays[1], edges[0].delay, 1e-13);
+  auto edge = measure_path(waves.time, waves.node("a"), waves.node("y"), drive, true, half_thresholds(), 1.0, "pair");
+  EXPECT_NEAR(delays[0] + delays[1], edge.delay, 1e-13);
 
+  Waves back;
+  back.time = waves.time;
+  back.nodes["a"] = ramp_wave(back.time, {{0.1e-9, 1}, {0.2e-9, 0}});
+  back.nodes["n3"] = ramp_wave(back.time, {{0.2e-9, 0}, {0.4e-9, 1}});
+  back.nodes["y"] = ramp_wave(back.time, {{0.5e-9, 1}, {0.6e-9, 0}});
   std::vector<Stage> falling = {{"_1_", "sg13g2_inv_8", "A", "Y", false, true, 0, "default"},
                                 {"_2_", "sg13g2_inv_8", "A", "Y", true, false, 0, "default"}};
-  auto back = stage_delays(waves, netlist, falling, false, drive, half_thresholds(), 1.0);
-  EXPECT_NEAR(back[0], 2.4e-9 - 2.15e-9, 1e-13);
-  EXPECT_NEAR(back[1], 2.65e-9 - 2.4e-9, 1e-13);
+  auto back_delays = stage_delays(back, netlist, falling, drive, half_thresholds(), 1.0);
+  EXPECT_NEAR(back_delays[0], 0.3e-9 - 0.15e-9, 1e-13);
+  EXPECT_NEAR(back_delays[1], 0.55e-9 - 0.3e-9, 1e-13);
 
   std::vector<Stage> stranger = {{"_9_", "sg13g2_inv_8", "A", "Y", true, false, 0, "default"}};
-  EXPECT_TRUE(contains(error_of([&] { stage_delays(waves, netlist, stranger, true, drive, half_thresholds(), 1.0); }),
+  EXPECT_TRUE(contains(error_of([&] { stage_delays(waves, netlist, stranger, drive, half_thresholds(), 1.0); }),
                        "no instance"));
+}
+
+// The adder's carry with cin falling, mapped onto the committed slow library and run
+// from the operating point with cin high. An independent deck of the same mapped
+// netlist, each edge from a settled circuit at a 0.5 ps step, gave 794.6 ps.
+TEST(PathSettledStart, CarryFallAtSlow) {
+  Scratch scratch;
+  auto design = read_design(source_root / "tests/cases/designs/adder4_paths.toml");
+  auto mapping = map_design(design, committed_slow, source_root / "synth/map.tcl", scratch.path());
+  auto corners = characterise::read_corners(source_root / "cells/corners.toml");
+  auto& corner = characterise::find_corner(corners, "slow");
+  auto thresholds = liberty::read_header(liberty::read_library(committed_slow)).thresholds;
+
+  auto netlists = scratch.path() / "netlists";
+  fs::create_directories(netlists);
+  for (auto& [cell, count] : mapping.netlist.cell_count())
+    write_file_atomic(netlists / (cell + ".sp"),
+                      netlist::write_fresh(netlist::read_subckt(netlist::kit_netlist(), cell)));
+
+  auto& carry = design.paths.at(0);
+  ASSERT_EQ(carry.name, "carry");
+  auto drive = path_drive(design.input_slew, design.output_load, 0.83e-9);
+  auto deck = path_deck(source_root / "decks/path.sp", mapping.netlist, carry, netlists, corner, thresholds, drive,
+                        false, "snaq_slow_1p08V_125C");
+  auto result = scratch.path() / "carry.json";
+  auto outcomes = spice::run_pool({"carry"}, 1, scratch.path() / "runs", [&](size_t, spice::Session& session) {
+    auto waves = run_path(session, deck, mapping.netlist, drive);
+    auto edge = measure_path(waves.time, waves.node(node_name(carry.from)), waves.node(node_name(carry.to)), drive,
+                             false, thresholds, corner.vdd, carry.name);
+    write_file_atomic(result, fmt::format("{:.9e} {}", edge.delay, edge.output_rising ? 1 : 0));
+  });
+  ASSERT_TRUE(outcomes.at(0).ok) << outcomes.at(0).message;
+
+  double delay = 0;
+  int output_rising = 1;
+  ASSERT_EQ(std::sscanf(read_file(result).c_str(), "%lf %d", &delay, &output_rising), 2);
+  EXPECT_EQ(output_rising, 0);
+  EXPECT_NEAR(delay, 794.6e-12, 0.005 * 794.6e-12);
 }

@@ -1,0 +1,78 @@
+#include <array>
+#include <cmath>
+#include <filesystem>
+
+#include <gtest/gtest.h>
+#include <nlohmann/json.hpp>
+
+#include "characterise/arcs.h"
+#include "characterise/cells.h"
+#include "characterise/characterise.h"
+#include "liberty/kit.h"
+#include "spice/pool.h"
+#include "scratch.h"
+#include "text.h"
+
+namespace fs = std::filesystem;
+using namespace snaq::characterise;
+
+namespace {
+
+const fs::path source_root = SNAQ_SOURCE_DIR;
+
+// A tenth of the time-step check's 0.5 % bound
+constexpr double tenth_of_bound_percent = 0.05;
+
+double percent_off(double value, double reference) { return 100 * std::abs(value - reference) / std::abs(reference); }
+
+}  // namespace
+
+// The time-step check's reference at 1 ps, run to the settled rail as it was, and
+// stopped once the output has passed its far slew threshold as it is now, on the
+// committed inv_8 netlist at slow, 0.3294 ns and 0.5184 pF
+TEST(TimingOnlyReference, EqualsTheSettledRunOnInv8) {
+  Scratch scratch("snaq_reference");
+  auto cells = read_cells(source_root / "cells/cells.toml");
+  auto corners = read_corners(source_root / "cells/corners.toml");
+  auto& cell = find_cell(cells, "sg13g2_inv_8");
+  auto& corner = find_corner(corners, "slow");
+  auto thresholds = snaq::liberty::read_header(snaq::liberty::read_library(corner.kit_liberty())).thresholds;
+  auto netlist = source_root / "tests/cases/netlists/inv_8_unaged.sp";
+  double slew = 0.3294e-9, load = 0.5184e-12, step = 1e-12;
+
+  auto result = scratch.path() / "points.json";
+  auto work = [&](size_t, snaq::spice::Session& session) {
+    Bench bench(session, cell, corner, thresholds, netlist, source_root / "decks");
+    auto state = side_states(cell, "A").front();
+    auto settled = bench.arc_at_step(state, slew, load, {3e-9, 3e-9}, step);
+
+    std::array<double, 2> windows{};
+    for (auto edge : {rise, fall}) {
+      bool input_rising = (edge == rise) == state.positive;
+      windows[edge] = timing_window(settled.delay[edge], settled.slew[edge] * thresholds.slew_derate,
+                                    thresholds.ramp_after_threshold(slew, input_rising));
+    }
+    auto timing = bench.timing_at_step(state, slew, load, windows, step);
+
+    nlohmann::json json;
+    for (auto edge : {rise, fall}) {
+      json["settled"].push_back({settled.delay[edge], settled.slew[edge]});
+      json["timing"].push_back({timing.delay[edge], timing.slew[edge]});
+      json["window"].push_back(windows[edge]);
+    }
+    snaq::write_file_atomic(result, json.dump());
+  };
+  auto outcomes = snaq::spice::run_pool({"inv_8"}, 1, scratch.path() / "runs", work);
+  ASSERT_TRUE(outcomes.at(0).ok) << outcomes.at(0).message;
+
+  auto json = nlohmann::json::parse(snaq::read_file(result));
+  for (int edge : {0, 1}) {
+    for (int quantity : {0, 1})
+      EXPECT_LT(percent_off(json["timing"][edge][quantity].get<double>(), json["settled"][edge][quantity].get<double>()),
+                tenth_of_bound_percent)
+          << json.dump();
+
+    // A quarter of the settled run's window at most
+    EXPECT_LT(json["window"][edge].get<double>(), 0.75e-9) << json.dump();
+  }
+}

@@ -6,11 +6,11 @@ The design maps onto snaq_slow_1p08V_125C as 32 cells (1 sg13g2_inv_8, 3 sg13g2_
 | path | input | output | OpenSTA | ngspice | difference | within 10 % |
 |---|---|---|---|---|---|---|
 | carry | rise | rise | 829.7 ps | 820.1 ps | +1.17 % | yes |
-| carry | fall | fall | 812.4 ps | 781.2 ps | +3.99 % | yes |
+| carry | fall | fall | 812.4 ps | 795.0 ps | +2.18 % | yes |
 | parity | rise | rise | 584.9 ps | 584.4 ps | +0.09 % | yes |
-| parity | fall | fall | 531.3 ps | 505.4 ps | +5.12 % | yes |
+| parity | fall | fall | 531.3 ps | 510.3 ps | +4.12 % | yes |
 | select | rise | fall | 296.2 ps | 297.0 ps | -0.26 % | yes |
-| select | fall | rise | 259.2 ps | 264.2 ps | -1.89 % | yes |
+| select | fall | rise | 259.2 ps | 267.4 ps | -3.07 % | yes |
 
 The arc that OpenSTA used at each stage, where "default" is the only arc of a cell with no `when` groups, and the same stage in ngspice, between the last crossings of its input and output:
 
@@ -25,18 +25,18 @@ The arc that OpenSTA used at each stage, where "default" is the only arc of a ce
 | carry | rise | _48_ | sg13g2_nand2_1 | A rise | Y fall | default | 84.5 ps | 86.0 ps |
 | carry | rise | _49_ | sg13g2_nand2_1 | B fall | Y rise | default | 96.7 ps | 105.6 ps |
 | carry | fall | _26_ | sg13g2_inv_8 | A fall | Y rise | default | 50.1 ps | 48.1 ps |
-| carry | fall | _31_ | sg13g2_o21ai_1 | A1 rise | Y fall | !A2*B1 | 137.3 ps | 123.6 ps |
-| carry | fall | _33_ | sg13g2_nand2_1 | A fall | Y rise | default | 85.6 ps | 82.4 ps |
-| carry | fall | _34_ | sg13g2_nand2_1 | B rise | Y fall | default | 124.9 ps | 117.1 ps |
-| carry | fall | _37_ | sg13g2_nand2_1 | A fall | Y rise | default | 79.5 ps | 78.1 ps |
-| carry | fall | _46_ | sg13g2_nand2_1 | B rise | Y fall | default | 124.9 ps | 116.0 ps |
-| carry | fall | _48_ | sg13g2_nand2_1 | A fall | Y rise | default | 79.5 ps | 78.1 ps |
-| carry | fall | _49_ | sg13g2_nand2_1 | B rise | Y fall | default | 130.5 ps | 137.7 ps |
+| carry | fall | _31_ | sg13g2_o21ai_1 | A1 rise | Y fall | !A2*B1 | 137.3 ps | 126.0 ps |
+| carry | fall | _33_ | sg13g2_nand2_1 | A fall | Y rise | default | 85.6 ps | 83.5 ps |
+| carry | fall | _34_ | sg13g2_nand2_1 | B rise | Y fall | default | 124.9 ps | 119.8 ps |
+| carry | fall | _37_ | sg13g2_nand2_1 | A fall | Y rise | default | 79.5 ps | 79.2 ps |
+| carry | fall | _46_ | sg13g2_nand2_1 | B rise | Y fall | default | 124.9 ps | 118.7 ps |
+| carry | fall | _48_ | sg13g2_nand2_1 | A fall | Y rise | default | 79.5 ps | 79.3 ps |
+| carry | fall | _49_ | sg13g2_nand2_1 | B rise | Y fall | default | 130.5 ps | 140.4 ps |
 | parity | rise | _30_ | sg13g2_xor2_1 | B rise | X rise | !A | 235.2 ps | 219.7 ps |
 | parity | rise | _56_ | sg13g2_xor2_1 | A rise | X fall | B | 162.3 ps | 168.9 ps |
 | parity | rise | _57_ | sg13g2_xor2_1 | B fall | X rise | A | 187.5 ps | 195.8 ps |
-| parity | fall | _30_ | sg13g2_xor2_1 | B fall | X fall | !A | 197.9 ps | 189.6 ps |
-| parity | fall | _56_ | sg13g2_xor2_1 | A fall | X rise | B | 172.6 ps | 142.7 ps |
-| parity | fall | _57_ | sg13g2_xor2_1 | B rise | X fall | A | 160.8 ps | 173.1 ps |
+| parity | fall | _30_ | sg13g2_xor2_1 | B fall | X fall | !A | 197.9 ps | 189.7 ps |
+| parity | fall | _56_ | sg13g2_xor2_1 | A fall | X rise | B | 172.6 ps | 147.6 ps |
+| parity | fall | _57_ | sg13g2_xor2_1 | B rise | X fall | A | 160.8 ps | 173.0 ps |
 | select | fall | _51_ | sg13g2_mux2_1 | S rise | X fall | A0*!A1 | 296.2 ps | 297.0 ps |
-| select | rise | _51_ | sg13g2_mux2_1 | S fall | X rise | A0*!A1 | 259.2 ps | 264.2 ps |
+| select | rise | _51_ | sg13g2_mux2_1 | S fall | X rise | A0*!A1 | 259.2 ps | 267.4 ps |
