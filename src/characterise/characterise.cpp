@@ -20,7 +20,7 @@ constexpr int least_edge_samples = 20;
 constexpr int chosen_edge_samples = 25;
 constexpr double least_delay_step = 1e-12;
 constexpr double window_margin = 1.3;
-constexpr double expected_window_margin = 1.2;
+constexpr double expected_window_margin = 1.1;
 constexpr double least_window = 0.2e-9;
 constexpr int most_extensions = 3;
 constexpr double settle_fraction = 0.01;
@@ -356,9 +356,10 @@ Bench::InputEdge Bench::input_edge(const SideState& state, bool input_rising, do
     for (auto& value : run.supply) value = -value;
     for (auto& value : run.source) value = -value;
 
-    // Output settled at the end, with room for the energy window, or the window doubles
+    // Output settled at the end, with room for the energy window, or a longer window
     Edge measured;
     std::string unfinished;
+    double needed = 0;
     if (stepping == Stepping::timing_only) {
       try {
         measured = measure_edge(time, run.input, run.output, input_rising, output_rising, start, stop, thresholds_, vdd);
@@ -376,7 +377,11 @@ Bench::InputEdge Bench::input_edge(const SideState& state, bool input_rising, do
         } catch (const Error& error) {
           throw Error(fmt::format("{}: {}", where(), error.what()));
         }
-        if (energy_end(measured, thresholds_) > stop) unfinished = "energy window past the end of the run";
+        double end = energy_end(measured, thresholds_);
+        if (end > stop) {
+          unfinished = "energy window past the end of the run";
+          needed = expected_window_margin * (end - start - ramp);
+        }
       }
     }
     if (!unfinished.empty()) {
@@ -384,7 +389,9 @@ Bench::InputEdge Bench::input_edge(const SideState& state, bool input_rising, do
         throw Error(fmt::format("{}: {} after {} window extensions", where(), unfinished, most_extensions));
       ++extension;
       ++cost_.extensions;
-      window *= 2;
+
+      // Where the edge was measured, the run's length is known, and otherwise it doubles
+      window = needed > window ? needed : 2 * window;
       continue;
     }
 

@@ -313,3 +313,38 @@ TEST(FirstWindow, NothingRunYetAndTheFloor) {
   states[0][{200 * ps, 20 * ff}] = settling(10 * ps, 2 * ps);
   EXPECT_NEAR(first_window(states, 0, 100 * ps, 20 * ff, rise), 200 * ps, 1e-18);
 }
+
+// Window from an expected delay and edge
+
+TEST(ExpectedWindow, EnergyWindowLessTheLeadWithItsMargin) {
+  // 1.2 * (300 + 4 * 100) - 150 = 690 ps
+  EXPECT_NEAR(expected_window(300 * ps, 100 * ps, 150 * ps), 690 * ps, 1e-18);
+  // A negative delay counts as none
+  EXPECT_NEAR(expected_window(-50 * ps, 100 * ps, 150 * ps), 330 * ps, 1e-18);
+}
+
+TEST(ExpectedWindow, FloorJustAboveAndJustBelow) {
+  // 1.2 * (100 + 4 * 30) - 63 = 201 ps, and 1 ps more of lead falls to the floor of 200 ps
+  EXPECT_NEAR(expected_window(100 * ps, 30 * ps, 63 * ps), 201 * ps, 1e-18);
+  EXPECT_NEAR(expected_window(100 * ps, 30 * ps, 65 * ps), 200 * ps, 1e-18);
+}
+
+TEST(TimingWindow, DelayAndOneEdgeLessTheLead) {
+  // 1.2 * (800 + 500) - 300 = 1260 ps
+  EXPECT_NEAR(timing_window(800 * ps, 500 * ps, 300 * ps), 1260 * ps, 1e-18);
+  EXPECT_NEAR(timing_window(100 * ps, 50 * ps, 100 * ps), 200 * ps, 1e-18);
+}
+
+// The ramp after its delay threshold, where the two thresholds differ
+TEST(RampAfterThreshold, RisingAndFallingAtUnequalThresholds) {
+  Thresholds thresholds;
+  thresholds.input_rise = 40;
+  thresholds.input_fall = 70;
+  thresholds.slew_lower_rise = thresholds.slew_lower_fall = 20;
+  thresholds.slew_upper_rise = thresholds.slew_upper_fall = 80;
+  thresholds.slew_derate = 1;
+  // A 60 ps slew is a 100 ps ramp. Rising, 40 % is reached after 40 ps; falling from
+  // the rail, 70 % is reached after 30 ps.
+  EXPECT_NEAR(thresholds.ramp_after_threshold(60 * ps, true), 60 * ps, 1e-18);
+  EXPECT_NEAR(thresholds.ramp_after_threshold(60 * ps, false), 70 * ps, 1e-18);
+}

@@ -13,13 +13,13 @@ Two commands do all of it on a machine with the kit and the tools below:
 | `make run` | builds SNAQ and runs the main job: the `hot10y` profile at the slow corner, fresh and aged, with its derates and findings, into `build/` |
 | `make check` | the unit tests, the main job, the corner sample, our own checks on what they wrote, the timed paths, `signoff run` of `signoff/ci.toml` and `signoff/corners.toml`, and a comparison of the reports it wrote with the committed ones |
 
-`make release` builds the release into `build/` and runs `signoff run signoff/snaq.toml`, four corner states at a time on two workers each. It is not part of CI. Its findings and timed paths go to `reports/release/`, so that they never overwrite the reports that CI writes and compares. Each finished step leaves a stamp in `build/release/`, and `make release` run again after a failure goes on from the stamps. Delete `build/release` to start it over. `make unit` builds and runs the unit tests alone. `make bench` measures what a corner state costs (see below). `.ci/run` installs the Debian packages, prints `signoff/pending` and calls `make check`.
+`make release` builds the release into `build/` and runs `signoff run signoff/snaq.toml`, four corner states at a time on two workers each. It is not part of CI. Its findings and timed paths go to `reports/release/`, so that they never overwrite the reports that CI writes and compares. Each finished step leaves a stamp in `build/release/`, and `make release` run again after a failure goes on from the stamps. Delete `build/release` to start it over. `make unit` builds and runs the unit tests alone. `make bench` measures what a corner state costs (see below). `.ci/run` installs the Debian packages, prints `signoff/pending`, calls `make check` and prints its wall time and its CPU time (user and sys, its children's included).
 
 SNAQ needs:
 
 | what | where it comes from |
 |---|---|
-| GoogleTest, toml++, nlohmann-json, fmt, Eigen, gnuplot, CMake | Debian (`.ci/run` installs them) |
+| GoogleTest, toml++, nlohmann-json, fmt, Eigen, gnuplot, CMake, ccache (for the builds of the sign-off faults) | Debian (`.ci/run` installs them) |
 | libngspice from ngspice 45 | the machine's build in /usr/local |
 | Yosys and OpenSTA (`yosys`, `sta`) | the machine's builds on PATH |
 | the IHP SG13G2 kit | `$PDK_ROOT/ihp-sg13g2` |

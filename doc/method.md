@@ -100,7 +100,7 @@ Each input edge is its own transient, started from its own operating point. We f
 | input | a straight ramp, its 20 to 80 % time equal to the table's slew (full ramp slew/0.6) |
 | delay and slew thresholds | read from the kit library's header (50 %, 20 % and 80 %) |
 | time step | at most 20 ps, a twenty-fifth of the output edge expected from the points already run (a twentieth of the ramp for a cell's first point), and a twenty-fifth of the expected delay but not below 1 ps on its account; where the output edge holds fewer than 20 samples or the delay fewer than 20 steps, run once more with a twentieth of that edge or delay, whichever is shorter |
-| window | per output edge, 1.3 times the delay plus five output slews expected from the points already run; doubled at most three times until the output is within 1 % of its rail and the energy window fits, then the point fails |
+| window | per output edge, from the end of the input ramp: 1.2 times the expected delay plus four expected output edges (the energy window), less the part of the ramp after its threshold crossing, and at least 0.2 ns; where no delay or edge is expected yet, 1.3 times the delay plus five output slews of the nearest point already run; doubled at most three times until the output is within 1 % of its rail and the energy window fits, then the point fails |
 | aborted transient | a run that ngspice ends short ("Timestep too small", or a last time point short of the stop time) runs again with the ramp 20 ps later and the stop time later by as much, then with the maximum step of `tran` times 0.999, then the cell fails naming the point and each try |
 | energy | supply energy from the start of the ramp to the output's 50 % crossing plus four of its 20 to 80 % times, less the settled supply current of the state before and after that crossing, less C*V^2 on a rising output |
 | input capacitance | charge from the input source from the start of the ramp to the later of its end and the energy window's end, less its settled current, over VDD; the figure at the kit's middle slew and least load, the range over the grid |
@@ -109,6 +109,8 @@ Each input edge is its own transient, started from its own operating point. We f
 The energy window ends a fixed number of output edge times after the crossing, and not at the end of the run. On nor3_2's falling output the supply keeps feeding the stack nodes for nanoseconds (we take it to be their junctions to the well), and an energy taken to the end of the run, less the current there, moved from -0.23 fJ to +0.10 fJ as the run grew from 0.3 to 2.4 ns.
 
 The input charge runs on to the end of the ramp where the energy window closes first. At a slow ramp the output switches while the input is still moving, and the window can close well before the input arrives. On xor2_1's pin A at fast_leo5y (0.3294 ns, 1 fF, input falling; `snaq characterise` of xor2_1 on a171801 and plain ngspice decks of the same point), the window closed at 503 ps with the input still at 0.16 V, 66 ps before the ramp's end. The charge up to there gave 5.52 fF, against 6.15 fF over the whole swing, and at the kit's largest slew it gave 4.05 fF. Over the whole swing the figure hardly depends on the slew, because the charge on the input node is set by the states before and after the edge. At fast, pin A with B low gave 6.15 and 6.18 fF rising, and 6.19 and 6.21 fF falling, at the kit's middle and largest slews (`InputCapacitance.SlowRampTakesTheWholeSwing`). The figure is read at the kit's own middle slew, which refinement can move off the middle of the grid. At fast_leo5y, xor2_1's slew axis gained two points below it and none above, so the middle of the grid fell to 0.174 ns.
+
+The window follows the energy window, because nothing after it enters a figure. ngspice's time points up to a given time do not depend on the stop time, once the run is at least a hundred steps long, because only its first step (a tenth of the shorter of the step and a hundredth of the stop time) looks at it. The same nor3_2 edge run to 3, 6 and 12 ns gave the very same points and voltages up to 3 ns. So a shorter run gives the same figures as a longer one as long as it holds the energy window and the output settles within 1 % of its rail. The window we used first, 1.3 times the delay plus five output slews after the ramp's end, left a third of the time points of a run after the energy window (nor3_2, o21ai_1, xor2_1 and inv_8 at slow on eccd675). Settling was never what set the length. The energy window ended later than the output's last 1 % crossing on every one of 3734 edges, because four 20 to 80 % times are about 5.5 time constants of the output. With the window from the expected delay and edge, the nine CI cells at slow wrote the same tables, value for value, but for four values of a22oi_1 that moved by 5e-6 of themselves where a transient aborted at its stop time and completed on a later try. They took 445 s of CPU in place of 519 s (both on two workers, run side by side), and the windows were doubled on 78 of about 8700 edges in place of 18.
 
 Only the output needs a fine step. The input ramp's corners are breakpoints of its source, so its threshold crossing is exact at any step. The cap of a twentieth of the input ramp, which we used first, held over the whole window, so inv_8 at 18.6 ps slew and 2.4 pF ran 21 ns at 1.55 ps. The expected edge comes, in this order, from a line through the state's points at the same slew (between the loads on either side, or from the two nearest on one side), the same along the slew axis, another state at the same point, and the nearest point already run. A step of a twenty-fifth leaves room for the estimate to be 20 % long before the rerun rule fires, and it fired on 33 of the 8732 input edges at slow in CI on 8a9c091 (two cores). The window is taken per output edge, because with one window for both, a fast falling output of nor3_2 at 0.6 pF waited 65 ns for the slow rising one (seen in a profile of nor3_2 alone at slow).
 
@@ -219,7 +221,7 @@ Our own checks (`snaq check`) compare what we wrote with second runs:
 
 | check | how | bound |
 |---|---|---|
-| time step | the four grid corners of every pin's slowest state (by its larger delay at the index centre) against a run with a 1 ps step, or a hundredth of the written output edge where that is shorter | 0.5 % |
+| time step | the four grid corners of every pin's slowest state (by its larger delay at the index centre) against a run with a 1 ps step, or a hundredth of the written output edge where that is shorter, stopped once the output has passed its far slew threshold | 0.5 % |
 | energy | rise and fall energy of every pin's slowest state at the least load and middle slew against a run whose supply charge ngspice's `meas` integrates, and the supply energy at two loads against (C2 - C1)*V^2 | factor 1.1, same sign |
 | capacitance | every input pin's rise and fall capacitance against the charge from its source that `meas` integrates in the same run over the same span, at the kit's middle slew and least load | factor 1.1 |
 | leakage | every input state against an operating point of `decks/leakage.sp` | factor 1.1 |
