@@ -199,7 +199,7 @@ double first_window(const std::vector<std::map<PointKey, Point>>& states, size_t
                     Transition edge);
 
 // A first window for an output edge whose delay and edge time are expected: from the
-// end of the input ramp to the end of the energy window, with a margin of 20 %. `lead`
+// end of the input ramp to the end of the energy window, with a margin of 10 %. `lead`
 // is the part of the ramp after its threshold crossing, which the window need not
 // cover again.
 double expected_window(double delay, double edge, double lead);

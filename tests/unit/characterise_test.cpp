@@ -317,21 +317,21 @@ TEST(FirstWindow, NothingRunYetAndTheFloor) {
 // Window from an expected delay and edge
 
 TEST(ExpectedWindow, EnergyWindowLessTheLeadWithItsMargin) {
-  // 1.2 * (300 + 4 * 100) - 150 = 690 ps
-  EXPECT_NEAR(expected_window(300 * ps, 100 * ps, 150 * ps), 690 * ps, 1e-18);
+  // 1.1 * (300 + 4 * 100) - 150 = 620 ps
+  EXPECT_NEAR(expected_window(300 * ps, 100 * ps, 150 * ps), 620 * ps, 1e-18);
   // A negative delay counts as none
-  EXPECT_NEAR(expected_window(-50 * ps, 100 * ps, 150 * ps), 330 * ps, 1e-18);
+  EXPECT_NEAR(expected_window(-50 * ps, 100 * ps, 150 * ps), 290 * ps, 1e-18);
 }
 
 TEST(ExpectedWindow, FloorJustAboveAndJustBelow) {
-  // 1.2 * (100 + 4 * 30) - 63 = 201 ps, and 1 ps more of lead falls to the floor of 200 ps
-  EXPECT_NEAR(expected_window(100 * ps, 30 * ps, 63 * ps), 201 * ps, 1e-18);
-  EXPECT_NEAR(expected_window(100 * ps, 30 * ps, 65 * ps), 200 * ps, 1e-18);
+  // 1.1 * (100 + 4 * 30) - 41 = 201 ps, and 2 ps more of lead falls to the floor of 200 ps
+  EXPECT_NEAR(expected_window(100 * ps, 30 * ps, 41 * ps), 201 * ps, 1e-18);
+  EXPECT_NEAR(expected_window(100 * ps, 30 * ps, 43 * ps), 200 * ps, 1e-18);
 }
 
 TEST(TimingWindow, DelayAndOneEdgeLessTheLead) {
-  // 1.2 * (800 + 500) - 300 = 1260 ps
-  EXPECT_NEAR(timing_window(800 * ps, 500 * ps, 300 * ps), 1260 * ps, 1e-18);
+  // 1.1 * (800 + 500) - 300 = 1130 ps
+  EXPECT_NEAR(timing_window(800 * ps, 500 * ps, 300 * ps), 1130 * ps, 1e-18);
   EXPECT_NEAR(timing_window(100 * ps, 50 * ps, 100 * ps), 200 * ps, 1e-18);
 }
 

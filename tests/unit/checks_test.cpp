@@ -218,3 +218,40 @@ TEST(SlowestOf, LargerDelayOnEitherEdgeInEitherOrder) {
   EXPECT_EQ(snaq::checks::slowest_of(Delays{{90e-12, 120e-12}, {120e-12, 90e-12}}), 0u);
   EXPECT_THROW(snaq::checks::slowest_of(Delays{}), snaq::Error);
 }
+
+// One load of the leakage deck gives every input state, and a state the cell does not
+// have fails naming it
+TEST(SettledStates, EveryStateOfInv8AndNoOther) {
+  Scratch scratch("snaq_settled");
+  auto cells = snaq::characterise::read_cells(source_root / "cells/cells.toml");
+  auto corners = snaq::characterise::read_corners(source_root / "cells/corners.toml");
+  auto& cell = snaq::characterise::find_cell(cells, "sg13g2_inv_8");
+  auto& corner = snaq::characterise::find_corner(corners, "slow");
+  auto library = snaq::liberty::read_library(source_root / "lib/snaq_slow_1p08V_125C.lib");
+  auto netlists = scratch.path() / "netlists";
+  fs::create_directories(netlists);
+  fs::copy_file(source_root / "tests/cases/netlists/inv_8_unaged.sp", netlists / "sg13g2_inv_8.sp");
+  snaq::checks::Written written{library, snaq::liberty::read_header(library), corner, netlists, source_root / "decks"};
+
+  auto result = scratch.path() / "settled.json";
+  auto outcomes = snaq::spice::run_pool({"settled"}, 1, scratch.path() / "runs", [&](size_t, snaq::spice::Session& session) {
+    snaq::checks::SettledStates states(session, cell, written);
+    nlohmann::json json;
+    json["low"] = states.at({{"A", false}}).supply;
+    json["high"] = states.at({{"A", true}}).supply;
+    try {
+      states.at({{"B", true}});
+    } catch (const snaq::Error& error) {
+      json["unknown"] = error.what();
+    }
+    snaq::write_file_atomic(result, json.dump());
+  });
+  ASSERT_TRUE(outcomes.at(0).ok) << outcomes.at(0).message;
+
+  auto json = nlohmann::json::parse(snaq::read_file(result));
+  EXPECT_GT(json["low"].get<double>(), 0);
+  EXPECT_GT(json["high"].get<double>(), 0);
+  EXPECT_NE(json["low"].get<double>(), json["high"].get<double>());
+  ASSERT_TRUE(json.contains("unknown")) << json.dump();
+  EXPECT_NE(json["unknown"].get<std::string>().find("sg13g2_inv_8"), std::string::npos);
+}

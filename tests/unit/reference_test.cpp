@@ -76,3 +76,61 @@ TEST(TimingOnlyReference, EqualsTheSettledRunOnInv8) {
     EXPECT_LT(json["window"][edge].get<double>(), 0.75e-9) << json.dump();
   }
 }
+
+// A timing-only run that cannot reach the far slew threshold in three extensions fails
+TEST(TimingOnlyReference, RunThatNeverPassesTheFarThresholdFails) {
+  Scratch scratch("snaq_reference");
+  auto cells = read_cells(source_root / "cells/cells.toml");
+  auto corners = read_corners(source_root / "cells/corners.toml");
+  auto& cell = find_cell(cells, "sg13g2_inv_8");
+  auto& corner = find_corner(corners, "slow");
+  auto thresholds = snaq::liberty::read_header(snaq::liberty::read_library(corner.kit_liberty())).thresholds;
+  auto netlist = source_root / "tests/cases/netlists/inv_8_unaged.sp";
+
+  // At 2.4 pF the output takes nanoseconds, and 10 ps doubled three times is 80 ps
+  auto work = [&](size_t, snaq::spice::Session& session) {
+    Bench bench(session, cell, corner, thresholds, netlist, source_root / "decks");
+    bench.timing_at_step(side_states(cell, "A").front(), 18.6e-12, 2.4e-12, {10e-12, 10e-12}, 1e-12);
+  };
+  auto outcomes = snaq::spice::run_pool({"inv_8"}, 1, scratch.path() / "runs", work);
+  ASSERT_FALSE(outcomes.at(0).ok);
+  EXPECT_NE(outcomes.at(0).message.find("after 3 window extensions"), std::string::npos) << outcomes.at(0).message;
+}
+
+// A first window far too short for the energy window is lengthened, first by
+// doubling until the output settles and then to the measured need, and the point comes
+// out as from a long window
+TEST(ShortWindow, LengthenedRunGivesTheLongRunsFigures) {
+  Scratch scratch("snaq_window");
+  auto cells = read_cells(source_root / "cells/cells.toml");
+  auto corners = read_corners(source_root / "cells/corners.toml");
+  auto& cell = find_cell(cells, "sg13g2_inv_8");
+  auto& corner = find_corner(corners, "slow");
+  auto thresholds = snaq::liberty::read_header(snaq::liberty::read_library(corner.kit_liberty())).thresholds;
+  auto netlist = source_root / "tests/cases/netlists/inv_8_unaged.sp";
+  double slew = 0.3294e-9, load = 0.5184e-12;
+
+  auto result = scratch.path() / "points.json";
+  auto work = [&](size_t, snaq::spice::Session& session) {
+    Bench bench(session, cell, corner, thresholds, netlist, source_root / "decks");
+    auto state = side_states(cell, "A").front();
+    auto long_run = bench.arc(state, slew, load, {6e-9, 6e-9}, {300e-12, 300e-12}, {400e-12, 400e-12});
+    int extensions = bench.cost().extensions;
+    auto short_run = bench.arc(state, slew, load, {0.3e-9, 0.3e-9}, {300e-12, 300e-12}, {400e-12, 400e-12});
+    nlohmann::json json;
+    json["extensions"] = bench.cost().extensions - extensions;
+    for (auto& point : {long_run, short_run})
+      json["points"].push_back({point.delay[rise], point.delay[fall], point.slew[rise], point.slew[fall],
+                                point.energy[rise], point.energy[fall], point.input_capacitance[rise],
+                                point.input_capacitance[fall]});
+    snaq::write_file_atomic(result, json.dump());
+  };
+  auto outcomes = snaq::spice::run_pool({"inv_8"}, 1, scratch.path() / "runs", work);
+  ASSERT_TRUE(outcomes.at(0).ok) << outcomes.at(0).message;
+
+  auto json = nlohmann::json::parse(snaq::read_file(result));
+  EXPECT_GE(json["extensions"].get<int>(), 2) << json.dump();
+  for (int value = 0; value < 8; ++value)
+    EXPECT_LT(percent_off(json["points"][1][value].get<double>(), json["points"][0][value].get<double>()), 0.01)
+        << "value " << value << ": " << json.dump();
+}

@@ -100,7 +100,7 @@ Each input edge is its own transient, started from its own operating point. We f
 | input | a straight ramp, its 20 to 80 % time equal to the table's slew (full ramp slew/0.6) |
 | delay and slew thresholds | read from the kit library's header (50 %, 20 % and 80 %) |
 | time step | at most 20 ps, a twenty-fifth of the output edge expected from the points already run (a twentieth of the ramp for a cell's first point), and a twenty-fifth of the expected delay but not below 1 ps on its account; where the output edge holds fewer than 20 samples or the delay fewer than 20 steps, run once more with a twentieth of that edge or delay, whichever is shorter |
-| window | per output edge, from the end of the input ramp: 1.2 times the expected delay plus four expected output edges (the energy window), less the part of the ramp after its threshold crossing, and at least 0.2 ns; where no delay or edge is expected yet, 1.3 times the delay plus five output slews of the nearest point already run; doubled at most three times until the output is within 1 % of its rail and the energy window fits, then the point fails |
+| window | per output edge, from the end of the input ramp: 1.1 times the expected delay plus four expected output edges (the energy window), less the part of the ramp after its threshold crossing, and at least 0.2 ns; where no delay or edge is expected yet, 1.3 times the delay plus five output slews of the nearest point already run; lengthened at most three times, to 1.1 times the measured energy window where the output settled but the window ran past the end, and doubled where it did not settle, then the point fails |
 | aborted transient | a run that ngspice ends short ("Timestep too small", or a last time point short of the stop time) runs again with the ramp 20 ps later and the stop time later by as much, then with the maximum step of `tran` times 0.999, then the cell fails naming the point and each try |
 | energy | supply energy from the start of the ramp to the output's 50 % crossing plus four of its 20 to 80 % times, less the settled supply current of the state before and after that crossing, less C*V^2 on a rising output |
 | input capacitance | charge from the input source from the start of the ramp to the later of its end and the energy window's end, less its settled current, over VDD; the figure at the kit's middle slew and least load, the range over the grid |
@@ -201,7 +201,7 @@ The parity is over the operands and not over the sum, because a carry that rippl
 
 Every input has a slew of 100 ps and every output a load of 10 fF. The slew is like those inside the design at slow, where nets switch in about 60 to 200 ps, so the first stage sees a realistic edge, and 10 fF is about three X1 input pins.
 
-ngspice runs the same mapped netlist (`decks/path.sp`) on the very cell netlists of the library's corner state in `build/netlists/`, with the side inputs at their rails, the path's input ramped up and back down, and every output loaded. The delay runs from the input's 50 % crossing to the output's last 50 % crossing, and the output must settle within 10 % of the other rail. The step is 5 ps, which moved the parity path's delays at slow by 0.005 % from a 1 ps step. Each edge must be within 10 % of the ngspice delay. This is an accuracy gate, so a miss fails CI.
+ngspice runs the same mapped netlist (`decks/path.sp`) on the very cell netlists of the library's corner state in `build/netlists/`, with the side inputs at their rails and every output loaded. Each input edge is a transient of its own, which starts from the operating point of the vector before the edge, as each edge of the characterisation does. We first ran the falling input in the same transient as the rising one, 1.4 to 2.9 ns later. Some internal nodes of the mapped adder take tens of nanoseconds to settle at 125 C, so the falling edges started from a circuit that had not settled, and the carry's fall came out 781.2 ps at slow, 786.6 ps with the fall 20 ns after the rise, and 794.6 ps in a deck of our own with each edge from a settled circuit at a 0.5 ps step. `PathSettledStart.CarryFallAtSlow` holds the carry's fall from a settled start to that figure within 0.5 %. The delay runs from the input's 50 % crossing to the output's last 50 % crossing, and the output must settle within 10 % of the other rail. The step is 5 ps, which moved the parity path's delays at slow by 0.005 % from a 1 ps step. Each edge must be within 10 % of the ngspice delay. This is an accuracy gate, so a miss fails CI.
 
 OpenSTA also writes the design's SDF, with the default arcs on, because a simulator that does not know the states needs them. A second OpenSTA session reads it back with the library and netlist, and a warning, an error or a cell arc left without a delay fails. `PathSdf.IopathMatchesTheHandLookup` compares the IOPATH of a lone nand2_1 at 130 ps and 17 fF, off the grid in both axes, with a bilinear lookup worked out by hand in the test.
 
