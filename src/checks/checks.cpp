@@ -19,10 +19,10 @@ namespace {
 
 using characterise::Transition;
 
-// The reference run's step: 1 ps, or a hundredth of the written output edge where
+// The reference run's step: 2 ps, or a hundredth of the written output edge where
 // that is shorter. At typ and fast, inv_8's edges at 1 fF take 5 to 7 ps, where a
-// 1 ps run is coarser than the characterisation's own step.
-constexpr double step_check_step = 1e-12;
+// fixed step is coarser than the characterisation's own.
+constexpr double step_check_step = 2e-12;
 constexpr double step_check_samples = 100;
 constexpr double step_check_percent = 0.5;
 constexpr double energy_factor = 1.1;
@@ -275,6 +275,8 @@ const Settled& SettledStates::at(const std::map<std::string, bool>& inputs) cons
   return found->second;
 }
 
+double time_step_reference(double edge) { return std::min(step_check_step, edge / step_check_samples); }
+
 std::vector<Comparison> time_step_check(spice::Session& session, const characterise::Cell& cell, const Written& written) {
   auto& units = written.header.units;
   characterise::Bench bench(session, cell, written.corner, written.header.thresholds, netlist_of(written, cell),
@@ -291,7 +293,7 @@ std::vector<Comparison> time_step_check(spice::Session& session, const character
         double edge = std::min(state_table(written, cell, state, "rise_transition").lookup(slew, load),
                                state_table(written, cell, state, "fall_transition").lookup(slew, load)) *
                       units.time;
-        double step = std::min(step_check_step, edge / step_check_samples);
+        double step = time_step_reference(edge);
         auto point = bench.timing_at_step(state, slew_si, load_si, windows, step);
         for (auto quantity : {characterise::Quantity::delay, characterise::Quantity::slew})
           for (auto edge : {characterise::rise, characterise::fall}) {

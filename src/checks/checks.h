@@ -73,8 +73,10 @@ class SettledStates {
   std::map<std::string, Settled> states_;
 };
 
-// The four grid corners of each pin's slowest state against runs with a 1 ps step, or
-// a hundredth of the written output edge where that is shorter
+// Step of the time-step check's reference run at an output edge of `edge` seconds
+double time_step_reference(double edge);
+
+// The four grid corners of each pin's slowest state against runs at the reference step
 std::vector<Comparison> time_step_check(spice::Session& session, const characterise::Cell& cell, const Written& written);
 
 // For each pin's slowest state: written energy at the least load against ngspice's own

@@ -255,3 +255,11 @@ TEST(SettledStates, EveryStateOfInv8AndNoOther) {
   ASSERT_TRUE(json.contains("unknown")) << json.dump();
   EXPECT_NE(json["unknown"].get<std::string>().find("sg13g2_inv_8"), std::string::npos);
 }
+
+// 2 ps, or a hundredth of the output edge where that is shorter
+TEST(TimeStepReference, TwoPicosecondsOrAHundredthOfTheEdge) {
+  EXPECT_DOUBLE_EQ(snaq::checks::time_step_reference(1e-9), 2e-12);
+  EXPECT_DOUBLE_EQ(snaq::checks::time_step_reference(200e-12), 2e-12);
+  EXPECT_DOUBLE_EQ(snaq::checks::time_step_reference(199e-12), 1.99e-12);
+  EXPECT_DOUBLE_EQ(snaq::checks::time_step_reference(6e-12), 0.06e-12);
+}

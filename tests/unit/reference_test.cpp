@@ -1,3 +1,4 @@
+#include <algorithm>
 #include <array>
 #include <cmath>
 #include <filesystem>
@@ -8,6 +9,7 @@
 #include "characterise/arcs.h"
 #include "characterise/cells.h"
 #include "characterise/characterise.h"
+#include "checks/checks.h"
 #include "liberty/kit.h"
 #include "spice/pool.h"
 #include "scratch.h"
@@ -27,9 +29,9 @@ double percent_off(double value, double reference) { return 100 * std::abs(value
 
 }  // namespace
 
-// The time-step check's reference at 1 ps, run to the settled rail as it was, and
-// stopped once the output has passed its far slew threshold as it is now, on the
-// committed inv_8 netlist at slow, 0.3294 ns and 0.5184 pF
+// The time-step check's reference as it was, at 1 ps and run to the settled rail, and
+// as it is, at its reference step and stopped once the output has passed its far slew
+// threshold, on the committed inv_8 netlist at slow, 0.3294 ns and 0.5184 pF
 TEST(TimingOnlyReference, EqualsTheSettledRunOnInv8) {
   Scratch scratch("snaq_reference");
   auto cells = read_cells(source_root / "cells/cells.toml");
@@ -38,13 +40,13 @@ TEST(TimingOnlyReference, EqualsTheSettledRunOnInv8) {
   auto& corner = find_corner(corners, "slow");
   auto thresholds = snaq::liberty::read_header(snaq::liberty::read_library(corner.kit_liberty())).thresholds;
   auto netlist = source_root / "tests/cases/netlists/inv_8_unaged.sp";
-  double slew = 0.3294e-9, load = 0.5184e-12, step = 1e-12;
+  double slew = 0.3294e-9, load = 0.5184e-12;
 
   auto result = scratch.path() / "points.json";
   auto work = [&](size_t, snaq::spice::Session& session) {
     Bench bench(session, cell, corner, thresholds, netlist, source_root / "decks");
     auto state = side_states(cell, "A").front();
-    auto settled = bench.arc_at_step(state, slew, load, {3e-9, 3e-9}, step);
+    auto settled = bench.arc_at_step(state, slew, load, {3e-9, 3e-9}, 1e-12);
 
     std::array<double, 2> windows{};
     for (auto edge : {rise, fall}) {
@@ -52,9 +54,12 @@ TEST(TimingOnlyReference, EqualsTheSettledRunOnInv8) {
       windows[edge] = timing_window(settled.delay[edge], settled.slew[edge] * thresholds.slew_derate,
                                     thresholds.ramp_after_threshold(slew, input_rising));
     }
+    double step = snaq::checks::time_step_reference(std::min(settled.slew[rise], settled.slew[fall]) *
+                                                    thresholds.slew_derate);
     auto timing = bench.timing_at_step(state, slew, load, windows, step);
 
     nlohmann::json json;
+    json["step"] = step;
     for (auto edge : {rise, fall}) {
       json["settled"].push_back({settled.delay[edge], settled.slew[edge]});
       json["timing"].push_back({timing.delay[edge], timing.slew[edge]});
@@ -75,6 +80,7 @@ TEST(TimingOnlyReference, EqualsTheSettledRunOnInv8) {
     // A quarter of the settled run's window at most
     EXPECT_LT(json["window"][edge].get<double>(), 0.75e-9) << json.dump();
   }
+  EXPECT_DOUBLE_EQ(json["step"].get<double>(), 2e-12) << json.dump();
 }
 
 // A timing-only run that cannot reach the far slew threshold in three extensions fails
