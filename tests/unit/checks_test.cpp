@@ -52,6 +52,13 @@ SenseRun sense_of(const fs::path& fresh, const fs::path& aged, const fs::path& s
   return run;
 }
 
+// The kit's inv_8 written fresh into the scratch folder
+fs::path fresh_inv8(const fs::path& scratch) {
+  auto fresh = scratch / "fresh.sp";
+  snaq::write_file_atomic(fresh, snaq::netlist::write_fresh(snaq::netlist::read_subckt(snaq::netlist::kit_netlist(), "sg13g2_inv_8")));
+  return fresh;
+}
+
 }  // namespace
 
 TEST(WithinPercent, JustInsideAndJustPastHalfAPercent) {
@@ -133,8 +140,7 @@ TEST(NetlistSense, Inv8AgedUnderHot10y) {
 
 TEST(NetlistSense, ReversedSourcesFail) {
   Scratch scratch("snaq_sense");
-  auto fresh = scratch.path() / "fresh.sp";
-  snaq::write_file_atomic(fresh, snaq::netlist::write_fresh(snaq::netlist::read_subckt(snaq::netlist::kit_netlist(), "sg13g2_inv_8")));
+  auto fresh = fresh_inv8(scratch.path());
 
   auto run = sense_of(fresh, source_root / "tests/cases/netlists/inv_8_reversed.sp", scratch.path());
   ASSERT_TRUE(run.outcome.ok) << run.outcome.message;
@@ -146,8 +152,7 @@ TEST(NetlistSense, ReversedSourcesFail) {
 
 TEST(NetlistSense, NetlistWithoutSourcesFails) {
   Scratch scratch("snaq_sense");
-  auto fresh = scratch.path() / "fresh.sp";
-  snaq::write_file_atomic(fresh, snaq::netlist::write_fresh(snaq::netlist::read_subckt(snaq::netlist::kit_netlist(), "sg13g2_inv_8")));
+  auto fresh = fresh_inv8(scratch.path());
 
   auto run = sense_of(fresh, source_root / "tests/cases/netlists/inv_8_unaged.sp", scratch.path());
   ASSERT_TRUE(run.outcome.ok) << run.outcome.message;
@@ -165,8 +170,7 @@ TEST(NetlistSense, MissingNetlistFails) {
 
 TEST(NetlistSense, ZeroVoltSourcesFail) {
   Scratch scratch("snaq_sense");
-  auto fresh = scratch.path() / "fresh.sp";
-  snaq::write_file_atomic(fresh, snaq::netlist::write_fresh(snaq::netlist::read_subckt(snaq::netlist::kit_netlist(), "sg13g2_inv_8")));
+  auto fresh = fresh_inv8(scratch.path());
 
   auto run = sense_of(fresh, source_root / "tests/cases/netlists/inv_8_zero_volt.sp", scratch.path());
   ASSERT_TRUE(run.outcome.ok) << run.outcome.message;
@@ -183,8 +187,7 @@ TEST(NetlistSense, ZeroVoltSourcesFail) {
 // and lower the NMOS gate, and the check judges the gate's place alone
 TEST(NetlistSense, NegativeSourcesWiredTheOtherWayPass) {
   Scratch scratch("snaq_sense");
-  auto fresh = scratch.path() / "fresh.sp";
-  snaq::write_file_atomic(fresh, snaq::netlist::write_fresh(snaq::netlist::read_subckt(snaq::netlist::kit_netlist(), "sg13g2_inv_8")));
+  auto fresh = fresh_inv8(scratch.path());
 
   auto run = sense_of(fresh, source_root / "tests/cases/netlists/inv_8_negative_reversed.sp", scratch.path());
   ASSERT_TRUE(run.outcome.ok) << run.outcome.message;
@@ -262,4 +265,56 @@ TEST(TimeStepReference, TwoPicosecondsOrAHundredthOfTheEdge) {
   EXPECT_DOUBLE_EQ(snaq::checks::time_step_reference(200e-12), 2e-12);
   EXPECT_DOUBLE_EQ(snaq::checks::time_step_reference(199e-12), 1.99e-12);
   EXPECT_DOUBLE_EQ(snaq::checks::time_step_reference(6e-12), 0.06e-12);
+}
+
+// The energy, capacitance and leakage references of inv_8 at slow, run as long as
+// their energy window needs and from one load of the leakage deck, against the
+// figures of the same checks in make check on eccd675, whose runs went on for twice
+// 1.3 times the delay plus five slews and loaded the leakage deck for each state. A
+// tenth of the factor 1.1 bound is 1 %.
+TEST(CheaperReferences, Inv8AtSlowGivesTheFiguresOfEccd675) {
+  Scratch scratch("snaq_references");
+  auto cells = snaq::characterise::read_cells(source_root / "cells/cells.toml");
+  auto corners = snaq::characterise::read_corners(source_root / "cells/corners.toml");
+  auto& cell = snaq::characterise::find_cell(cells, "sg13g2_inv_8");
+  auto& corner = snaq::characterise::find_corner(corners, "slow");
+  auto library = snaq::liberty::read_library(source_root / "lib/snaq_slow_1p08V_125C.lib");
+  auto netlists = scratch.path() / "netlists";
+  fs::create_directories(netlists);
+  fs::copy_file(source_root / "tests/cases/netlists/inv_8_unaged.sp", netlists / "sg13g2_inv_8.sp");
+  snaq::checks::Written written{library, snaq::liberty::read_header(library), corner, netlists, source_root / "decks"};
+  auto kit_index = snaq::liberty::cell_index(snaq::liberty::read_library(corner.kit_liberty()), cell.name);
+  double slew = kit_index.slew[kit_index.slew.size() / 2] * written.header.units.time;
+
+  auto result = scratch.path() / "references.json";
+  auto outcomes = snaq::spice::run_pool({"references"}, 1, scratch.path() / "runs", [&](size_t, snaq::spice::Session& session) {
+    snaq::checks::SettledStates settled(session, cell, written);
+    nlohmann::json json;
+    for (auto& list : {snaq::checks::energy_check(session, cell, written, settled),
+                       snaq::checks::capacitance_check(session, cell, written, settled, slew),
+                       snaq::checks::leakage_check(cell, written, settled)})
+      for (auto& comparison : list) json[comparison.key] = {comparison.value, comparison.reference};
+    snaq::write_file_atomic(result, json.dump());
+  });
+  ASSERT_TRUE(outcomes.at(0).ok) << outcomes.at(0).message;
+
+  // Simulated figure of each item on eccd675, and which of value and reference it is
+  struct Old {
+    std::string key;
+    int place;
+    double figure;
+  };
+  std::vector<Old> old = {{"energy:sg13g2_inv_8/A/rise_power", 1, 2.1309192782303332e-14},
+                          {"energy:sg13g2_inv_8/A/fall_power", 1, -7.38093927398493e-15},
+                          {"energy:sg13g2_inv_8/A/supply_load_term", 0, 2.1802498255413012e-13},
+                          {"capacitance:sg13g2_inv_8/A/rise_capacitance", 1, 2.298448027086709e-14},
+                          {"capacitance:sg13g2_inv_8/A/fall_capacitance", 1, 2.3002223218053357e-14},
+                          {"leakage:sg13g2_inv_8/!A", 1, 1.0615302629100876e-09},
+                          {"leakage:sg13g2_inv_8/A", 1, 3.766033675488513e-09}};
+  auto json = nlohmann::json::parse(snaq::read_file(result));
+  for (auto& item : old) {
+    ASSERT_TRUE(json.contains(item.key)) << item.key << " in " << json.dump();
+    double figure = json[item.key][item.place].get<double>();
+    EXPECT_NEAR(figure, item.figure, 0.01 * std::abs(item.figure)) << item.key;
+  }
 }

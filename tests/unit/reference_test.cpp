@@ -27,6 +27,19 @@ constexpr double tenth_of_bound_percent = 0.05;
 
 double percent_off(double value, double reference) { return 100 * std::abs(value - reference) / std::abs(reference); }
 
+// The committed inv_8 netlist at the slow corner, with the kit's thresholds
+struct Inv8AtSlow {
+  std::vector<Cell> cells = read_cells(source_root / "cells/cells.toml");
+  std::vector<Corner> corners = read_corners(source_root / "cells/corners.toml");
+  const Cell& cell = find_cell(cells, "sg13g2_inv_8");
+  const Corner& corner = find_corner(corners, "slow");
+  Thresholds thresholds = snaq::liberty::read_header(snaq::liberty::read_library(corner.kit_liberty())).thresholds;
+  fs::path netlist = source_root / "tests/cases/netlists/inv_8_unaged.sp";
+  fs::path decks = source_root / "decks";
+
+  Bench bench(snaq::spice::Session& session) const { return Bench(session, cell, corner, thresholds, netlist, decks); }
+};
+
 }  // namespace
 
 // The time-step check's reference as it was, at 1 ps and run to the settled rail, and
@@ -34,18 +47,14 @@ double percent_off(double value, double reference) { return 100 * std::abs(value
 // threshold, on the committed inv_8 netlist at slow, 0.3294 ns and 0.5184 pF
 TEST(TimingOnlyReference, EqualsTheSettledRunOnInv8) {
   Scratch scratch("snaq_reference");
-  auto cells = read_cells(source_root / "cells/cells.toml");
-  auto corners = read_corners(source_root / "cells/corners.toml");
-  auto& cell = find_cell(cells, "sg13g2_inv_8");
-  auto& corner = find_corner(corners, "slow");
-  auto thresholds = snaq::liberty::read_header(snaq::liberty::read_library(corner.kit_liberty())).thresholds;
-  auto netlist = source_root / "tests/cases/netlists/inv_8_unaged.sp";
+  Inv8AtSlow inv8;
+  auto& thresholds = inv8.thresholds;
   double slew = 0.3294e-9, load = 0.5184e-12;
 
   auto result = scratch.path() / "points.json";
   auto work = [&](size_t, snaq::spice::Session& session) {
-    Bench bench(session, cell, corner, thresholds, netlist, source_root / "decks");
-    auto state = side_states(cell, "A").front();
+    auto bench = inv8.bench(session);
+    auto state = side_states(inv8.cell, "A").front();
     auto settled = bench.arc_at_step(state, slew, load, {3e-9, 3e-9}, 1e-12);
 
     std::array<double, 2> windows{};
@@ -58,11 +67,15 @@ TEST(TimingOnlyReference, EqualsTheSettledRunOnInv8) {
                                                     thresholds.slew_derate);
     auto timing = bench.timing_at_step(state, slew, load, windows, step);
 
+    // The findings check's reference keeps the 1 ps step and stops as this one does
+    auto findings = bench.timing_at_step(state, slew, load, windows, 1e-12);
+
     nlohmann::json json;
     json["step"] = step;
     for (auto edge : {rise, fall}) {
       json["settled"].push_back({settled.delay[edge], settled.slew[edge]});
       json["timing"].push_back({timing.delay[edge], timing.slew[edge]});
+      json["findings"].push_back({findings.delay[edge], findings.slew[edge]});
       json["window"].push_back(windows[edge]);
     }
     snaq::write_file_atomic(result, json.dump());
@@ -72,10 +85,13 @@ TEST(TimingOnlyReference, EqualsTheSettledRunOnInv8) {
 
   auto json = nlohmann::json::parse(snaq::read_file(result));
   for (int edge : {0, 1}) {
-    for (int quantity : {0, 1})
-      EXPECT_LT(percent_off(json["timing"][edge][quantity].get<double>(), json["settled"][edge][quantity].get<double>()),
-                tenth_of_bound_percent)
+    for (int quantity : {0, 1}) {
+      double settled = json["settled"][edge][quantity].get<double>();
+      EXPECT_LT(percent_off(json["timing"][edge][quantity].get<double>(), settled), tenth_of_bound_percent)
           << json.dump();
+      EXPECT_LT(percent_off(json["findings"][edge][quantity].get<double>(), settled), tenth_of_bound_percent)
+          << json.dump();
+    }
 
     // A quarter of the settled run's window at most
     EXPECT_LT(json["window"][edge].get<double>(), 0.75e-9) << json.dump();
@@ -86,17 +102,12 @@ TEST(TimingOnlyReference, EqualsTheSettledRunOnInv8) {
 // A timing-only run that cannot reach the far slew threshold in three extensions fails
 TEST(TimingOnlyReference, RunThatNeverPassesTheFarThresholdFails) {
   Scratch scratch("snaq_reference");
-  auto cells = read_cells(source_root / "cells/cells.toml");
-  auto corners = read_corners(source_root / "cells/corners.toml");
-  auto& cell = find_cell(cells, "sg13g2_inv_8");
-  auto& corner = find_corner(corners, "slow");
-  auto thresholds = snaq::liberty::read_header(snaq::liberty::read_library(corner.kit_liberty())).thresholds;
-  auto netlist = source_root / "tests/cases/netlists/inv_8_unaged.sp";
+  Inv8AtSlow inv8;
 
   // At 2.4 pF the output takes nanoseconds, and 10 ps doubled three times is 80 ps
   auto work = [&](size_t, snaq::spice::Session& session) {
-    Bench bench(session, cell, corner, thresholds, netlist, source_root / "decks");
-    bench.timing_at_step(side_states(cell, "A").front(), 18.6e-12, 2.4e-12, {10e-12, 10e-12}, 1e-12);
+    auto bench = inv8.bench(session);
+    bench.timing_at_step(side_states(inv8.cell, "A").front(), 18.6e-12, 2.4e-12, {10e-12, 10e-12}, 1e-12);
   };
   auto outcomes = snaq::spice::run_pool({"inv_8"}, 1, scratch.path() / "runs", work);
   ASSERT_FALSE(outcomes.at(0).ok);
@@ -108,18 +119,13 @@ TEST(TimingOnlyReference, RunThatNeverPassesTheFarThresholdFails) {
 // out as from a long window
 TEST(ShortWindow, LengthenedRunGivesTheLongRunsFigures) {
   Scratch scratch("snaq_window");
-  auto cells = read_cells(source_root / "cells/cells.toml");
-  auto corners = read_corners(source_root / "cells/corners.toml");
-  auto& cell = find_cell(cells, "sg13g2_inv_8");
-  auto& corner = find_corner(corners, "slow");
-  auto thresholds = snaq::liberty::read_header(snaq::liberty::read_library(corner.kit_liberty())).thresholds;
-  auto netlist = source_root / "tests/cases/netlists/inv_8_unaged.sp";
+  Inv8AtSlow inv8;
   double slew = 0.3294e-9, load = 0.5184e-12;
 
   auto result = scratch.path() / "points.json";
   auto work = [&](size_t, snaq::spice::Session& session) {
-    Bench bench(session, cell, corner, thresholds, netlist, source_root / "decks");
-    auto state = side_states(cell, "A").front();
+    auto bench = inv8.bench(session);
+    auto state = side_states(inv8.cell, "A").front();
     auto long_run = bench.arc(state, slew, load, {6e-9, 6e-9}, {300e-12, 300e-12}, {400e-12, 400e-12});
     int extensions = bench.cost().extensions;
     auto short_run = bench.arc(state, slew, load, {0.3e-9, 0.3e-9}, {300e-12, 300e-12}, {400e-12, 400e-12});

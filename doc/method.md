@@ -110,7 +110,7 @@ The energy window ends a fixed number of output edge times after the crossing, a
 
 The input charge runs on to the end of the ramp where the energy window closes first. At a slow ramp the output switches while the input is still moving, and the window can close well before the input arrives. On xor2_1's pin A at fast_leo5y (0.3294 ns, 1 fF, input falling; `snaq characterise` of xor2_1 on a171801 and plain ngspice decks of the same point), the window closed at 503 ps with the input still at 0.16 V, 66 ps before the ramp's end. The charge up to there gave 5.52 fF, against 6.15 fF over the whole swing, and at the kit's largest slew it gave 4.05 fF. Over the whole swing the figure hardly depends on the slew, because the charge on the input node is set by the states before and after the edge. At fast, pin A with B low gave 6.15 and 6.18 fF rising, and 6.19 and 6.21 fF falling, at the kit's middle and largest slews (`InputCapacitance.SlowRampTakesTheWholeSwing`). The figure is read at the kit's own middle slew, which refinement can move off the middle of the grid. At fast_leo5y, xor2_1's slew axis gained two points below it and none above, so the middle of the grid fell to 0.174 ns.
 
-The window follows the energy window, because nothing after it enters a figure. ngspice's time points up to a given time do not depend on the stop time, once the run is at least a hundred steps long, because only its first step (a tenth of the shorter of the step and a hundredth of the stop time) looks at it. The same nor3_2 edge run to 3, 6 and 12 ns gave the very same points and voltages up to 3 ns. So a shorter run gives the same figures as a longer one as long as it holds the energy window and the output settles within 1 % of its rail. The window we used first, 1.3 times the delay plus five output slews after the ramp's end, left a third of the time points of a run after the energy window (nor3_2, o21ai_1, xor2_1 and inv_8 at slow on eccd675). Settling was never what set the length. The energy window ended later than the output's last 1 % crossing on every one of 3734 edges, because four 20 to 80 % times are about 5.5 time constants of the output. With the window from the expected delay and edge, the nine CI cells at slow wrote the same tables, value for value, but for four values of a22oi_1 that moved by 5e-6 of themselves where a transient aborted at its stop time and completed on a later try. They took 445 s of CPU in place of 519 s (both on two workers, run side by side), and the windows were doubled on 78 of about 8700 edges in place of 18.
+The window follows the energy window, because nothing after it enters a figure. ngspice's time points up to a given time do not depend on the stop time, but for its first step (a tenth of the shorter of the step and a hundredth of the stop time) and the last few steps before the stop. The same nor3_2 edge run to 3, 6 and 12 ns gave the very same points and voltages up to 3 ns. So a shorter run gives the same figures as a longer one, as long as it holds the energy window and the output settles within 1 % of its rail. The window we used first, 1.3 times the delay plus five output slews after the ramp's end, left a third of the time points of a run after the energy window (nor3_2, o21ai_1, xor2_1 and inv_8 at slow on eccd675). Settling was never what set the length. The energy window ended later than the output's last 1 % crossing on every one of 3734 edges, because four 20 to 80 % times are about 5.5 time constants of the output. With the window from the expected delay and edge, the nine CI cells at slow on 9d76ed0 wrote the same delays and slews as on eccd675, but for one a22oi_1 point whose transient aborted at its stop time and completed on a later try (within 5e-6 of themselves), and energies and input capacitances within 2.4e-5 of themselves where the energy window ends within a few steps of the stop. The windows were lengthened on 141 of 8732 edges, against 18 doublings before, and the characterisation took less CPU. In two pairs of runs at slow, each pair side by side on two workers a run, the window from the expected delay and edge took it from 519 to 445 s (eccd675 against af0a3cd, at a margin of 20 %), and the margin of 10 % with a run lengthened to the measured energy window from 508 to 484 s (af0a3cd against 9d76ed0).
 
 Only the output needs a fine step. The input ramp's corners are breakpoints of its source, so its threshold crossing is exact at any step. The cap of a twentieth of the input ramp, which we used first, held over the whole window, so inv_8 at 18.6 ps slew and 2.4 pF ran 21 ns at 1.55 ps. The expected edge comes, in this order, from a line through the state's points at the same slew (between the loads on either side, or from the two nearest on one side), the same along the slew axis, another state at the same point, and the nearest point already run. A step of a twenty-fifth leaves room for the estimate to be 20 % long before the rerun rule fires, and it fired on 33 of the 8732 input edges at slow in CI on 8a9c091 (two cores). The window is taken per output edge, because with one window for both, a fast falling output of nor3_2 at 0.6 pF waited 65 ns for the slow rising one (seen in a profile of nor3_2 alone at slow).
 
@@ -201,7 +201,7 @@ The parity is over the operands and not over the sum, because a carry that rippl
 
 Every input has a slew of 100 ps and every output a load of 10 fF. The slew is like those inside the design at slow, where nets switch in about 60 to 200 ps, so the first stage sees a realistic edge, and 10 fF is about three X1 input pins.
 
-ngspice runs the same mapped netlist (`decks/path.sp`) on the very cell netlists of the library's corner state in `build/netlists/`, with the side inputs at their rails and every output loaded. Each input edge is a transient of its own, which starts from the operating point of the vector before the edge, as each edge of the characterisation does. We first ran the falling input in the same transient as the rising one, 1.4 to 2.9 ns later. Some internal nodes of the mapped adder take tens of nanoseconds to settle at 125 C, so the falling edges started from a circuit that had not settled, and the carry's fall came out 781.2 ps at slow, 786.6 ps with the fall 20 ns after the rise, and 794.6 ps in a deck of our own with each edge from a settled circuit at a 0.5 ps step. `PathSettledStart.CarryFallAtSlow` holds the carry's fall from a settled start to that figure within 0.5 %. The delay runs from the input's 50 % crossing to the output's last 50 % crossing, and the output must settle within 10 % of the other rail. The step is 5 ps, which moved the parity path's delays at slow by 0.005 % from a 1 ps step. Each edge must be within 10 % of the ngspice delay. This is an accuracy gate, so a miss fails CI.
+ngspice runs the same mapped netlist (`decks/path.sp`) on the very cell netlists of the library's corner state in `build/netlists/`, with the side inputs at their rails and every output loaded. Each input edge is a transient of its own, which starts from the operating point of the vector before the edge, as each edge of the characterisation does. We first ran the falling input in the same transient as the rising one, 1.4 to 2.9 ns later. Some internal nodes of the mapped adder take tens of nanoseconds to settle at 125 C, so the falling edges started from a circuit that had not settled. The carry's fall came out 781.2 ps at slow, 786.6 ps with the fall 20 ns after the rise, and 794.6 ps in an independent deck with each edge from a settled circuit at a 0.5 ps step (a figure we were given with the request for this change, and whose deck we have not read). From a settled start SNAQ now gives 795.0 ps, and the deck that `snaq paths` writes for that edge, run by `ngspice -b` at a 0.5 ps step with `.meas` for the crossings, gives 794.8 ps. The parity's fall is 510.3 ps (510.2 ps in `ngspice -b`) and the select's with `sel` falling 267.4 ps (267.4 ps). `PathSettledStart.CarryFallAtSlow` holds the carry's fall to 794.6 ps within 0.5 %. The delay runs from the input's 50 % crossing to the output's last 50 % crossing, and the output must settle within 10 % of the other rail. The step is 5 ps, which moved the parity path's delays at slow by 0.005 % from a 1 ps step. Each edge must be within 10 % of the ngspice delay. This is an accuracy gate, so a miss fails CI.
 
 OpenSTA also writes the design's SDF, with the default arcs on, because a simulator that does not know the states needs them. A second OpenSTA session reads it back with the library and netlist, and a warning, an error or a cell arc left without a delay fails. `PathSdf.IopathMatchesTheHandLookup` compares the IOPATH of a lone nand2_1 at 130 ps and 17 fF, off the grid in both axes, with a bilinear lookup worked out by hand in the test.
 
@@ -221,10 +221,10 @@ Our own checks (`snaq check`) compare what we wrote with second runs:
 
 | check | how | bound |
 |---|---|---|
-| time step | the four grid corners of every pin's slowest state (by its larger delay at the index centre) against a run with a 1 ps step, or a hundredth of the written output edge where that is shorter, stopped once the output has passed its far slew threshold | 0.5 % |
+| time step | the four grid corners of every pin's slowest state (by its larger delay at the index centre) against a run with a 2 ps step, or a hundredth of the written output edge where that is shorter, stopped once the output has passed its far slew threshold | 0.5 % |
 | energy | rise and fall energy of every pin's slowest state at the least load and middle slew against a run whose supply charge ngspice's `meas` integrates, and the supply energy at two loads against (C2 - C1)*V^2 | factor 1.1, same sign |
 | capacitance | every input pin's rise and fall capacitance against the charge from its source that `meas` integrates in the same run over the same span, at the kit's middle slew and least load | factor 1.1 |
-| leakage | every input state against an operating point of `decks/leakage.sp` | factor 1.1 |
+| leakage | every input state against an operating point of `decks/leakage.sp`, loaded once per cell with each input's level altered | factor 1.1 |
 | netlist sense | signs of the aged netlist's sources, and aged rise and fall delays above fresh at the kit index's centre | sign |
 | derate playback | for every arc and output edge, at three points off the kit index (a third along the slew interval and two thirds along the load interval, in intervals 1, 3 and the last), the fresh library's delay plus the derate, both looked up bilinearly, against a direct run of the aged netlist | 5 % or 2 ps |
 | findings | the first finding's degradation at the centre against a second pair of direct fresh and aged runs at a fixed 1 ps step | 5 % or 2 ps |
@@ -232,6 +232,8 @@ Our own checks (`snaq check`) compare what we wrote with second runs:
 The derate playback is an accuracy check. A `check:` row on the pending list cannot excuse it, and `snaq check` refuses such a row.
 
 The reference step shrinks with short edges because inv_8's output edges at 1 fF take 5 to 7 ps at typ and fast, where a 1 ps run was coarser than the characterisation's own step, and the check failed on it at 0.7 % (a run of `snaq check --corner typ` while building the corner sample).
+
+The second runs are cut to what their figures need, and each cut was shown to leave the figures as they were. A time-step reference stops once its output has passed the far slew threshold, because delay and slew are taken at the first crossings after the ramp starts, and by the same argument as for the windows above it gives the figures of a run to the settled rail. The energy and capacitance runs stop 10 % after their energy window, where they ran for twice 1.3 times the delay plus five slews, and the operating points of every input state come from one load of `decks/leakage.sp` per cell. In `make check` on 6cf3d6b, every reference value at every CI corner state (518 items at slow, 869 at slow_hot10y, 266 at typ and fast, 399 at slow_leo5y) equalled that of `make check` on eccd675 to the last digit, but for 28 items at typ within 4.3e-9 of themselves. The reference step then went from 1 ps to 2 ps. At slow the 336 time-step references moved by 4.7e-5 of themselves at most (inv_8's fall delay at 2.507 ns and 1 fF), a tenth of the bound being 5e-4, and the check took 107 s of CPU in place of 143 s (both on two workers, run side by side). Over every CI corner state, in `make check` on 2b0897f against eccd675, the time-step references moved by 9.1e-5 of themselves at most (inv_8's fall slew at fast, 2.507 ns and 1 fF), and every other reference of the own checks stayed within 4.3e-9 of itself. `TimingOnlyReference.EqualsTheSettledRunOnInv8` holds the two ways, and the findings check's reference, which keeps its 1 ps step and stops the same way, to the same figures on the committed inv_8 netlist within a tenth of the bound. `CheaperReferences.Inv8AtSlowGivesTheFiguresOfEccd675` holds inv_8's energy, capacitance and leakage references at slow to those of eccd675 within 1 %, a tenth of their bound.
 
 | figure, `make check` steps on 5dac104 (eight workers) | slow | slow_hot10y | typ | fast | slow_leo5y |
 |---|---|---|---|---|---|
@@ -245,29 +247,31 @@ The worst time step was nor2_1 A's fall delay at 18.6 ps and 300 fF at fast (455
 
 The unit tests hold the shift hand calculations for inv_8 under hot10y and leo5y (0.5 %), the temperature law against its closed form at -40, 25, 85 and 125 C, the recursion against its closed form after 10^5 cycles at 83, 166 and 333 MHz (1 %), the per-pin stress of a22oi_1 and mux2_1 under unequal duties, internal nets included, the bilinear lookup off the grid, and the written inv_8 rise delay at 2.507 ns and 47.55 fF against a direct run.
 
-The timed paths (`snaq paths`, `reports/paths/`) gave, in the steps of `make check` on 5dac104, against ngspice on the same cell netlists:
+The timed paths (`snaq paths`, `reports/paths/`) gave, in the steps of `make check` on 6cf3d6b, against ngspice on the same cell netlists:
 
 | path | edge | slow | slow_hot10y |
 |---|---|---|---|
 | carry | rise | 829.7 against 820.1 ps, +1.17 % | 954.3 against 945.5 ps, +0.93 % |
-| carry | fall | 812.4 against 781.2 ps, +3.99 % | 899.1 against 873.9 ps, +2.88 % |
+| carry | fall | 812.4 against 795.0 ps, +2.18 % | 899.1 against 890.4 ps, +0.98 % |
 | parity | rise | 584.9 against 584.4 ps, +0.09 % | 662.6 against 662.2 ps, +0.05 % |
-| parity | fall | 531.3 against 505.4 ps, +5.12 % | 604.4 against 573.9 ps, +5.31 % |
+| parity | fall | 531.3 against 510.3 ps, +4.12 % | 604.4 against 580.3 ps, +4.17 % |
 | select | rise | 296.2 against 297.0 ps, -0.26 % | 333.3 against 334.1 ps, -0.25 % |
-| select | fall | 259.2 against 264.2 ps, -1.89 % | 289.7 against 294.8 ps, -1.70 % |
+| select | fall | 259.2 against 267.4 ps, -3.07 % | 289.7 against 298.9 ps, -3.05 % |
 
 On the corner sample's libraries (the same run), each mapped onto 39 cells (1 inv_8, 24 nand2_1, 14 xor2_1):
 
 | path | edge | typ | fast | slow_leo5y |
 |---|---|---|---|---|
 | carry | rise | 474.0 against 470.0 ps, +0.84 % | 328.4 against 322.1 ps, +1.98 % | 771.6 against 771.7 ps, -0.01 % |
-| carry | fall | 525.5 against 499.6 ps, +5.17 % | 362.7 against 342.0 ps, +6.06 % | 872.5 against 834.9 ps, +4.50 % |
+| carry | fall | 525.5 against 509.1 ps, +3.21 % | 362.7 against 348.1 ps, +4.19 % | 872.5 against 850.2 ps, +2.61 % |
 | parity | rise | 414.1 against 412.4 ps, +0.41 % | 276.0 against 274.8 ps, +0.46 % | 683.0 against 680.3 ps, +0.40 % |
-| parity | fall | 362.0 against 340.0 ps, +6.46 % | 247.9 against 232.7 ps, +6.53 % | 593.8 against 553.9 ps, +7.19 % |
+| parity | fall | 362.0 against 343.4 ps, +5.42 % | 247.9 against 234.7 ps, +5.66 % | 593.8 against 559.2 ps, +6.18 % |
 | select | fall | 151.4 against 147.8 ps, +2.44 % | 106.4 against 102.5 ps, +3.85 % | 241.3 against 238.0 ps, +1.37 % |
-| select | rise | 145.0 against 141.2 ps, +2.75 % | 99.9 against 96.1 ps, +4.01 % | 231.4 against 227.9 ps, +1.50 % |
+| select | rise | 145.0 against 141.2 ps, +2.74 % | 99.9 against 96.1 ps, +4.00 % | 231.4 against 227.9 ps, +1.50 % |
 
-The two slow libraries map the design onto the same 32 cells (1 inv_8, 3 mux2_1, 11 nand2_1, 1 nor2_1, 2 o21ai_1, 14 xor2_1). OpenSTA is mostly slow of ngspice. Its stages are further off than its paths: on the parity path's fall at slow, xor2_1's A to X rising stage comes out 172.6 ps against 142.7 ps in ngspice, and the next stage 160.8 against 173.1 ps. We take part of this to be the load. Each input pin has one capacitance, which we measure with the cell's output switching, so it holds the Miller charge of the gate to drain overlap. A fanout whose output a side input holds still draws less. The error grows where such a fanout is a large pin. In a trial run of `snaq paths --corner typ` on a five-cell library (inv_8, nor3_2, nand2_1, nor2_1, buf_1), made while building the corner sample, the parity tree mapped onto nor2_1 gates. The first one drove a nor3_2 input held by a controlling side input, and its stage took 120.3 ps in OpenSTA against 95.6 ps in ngspice. The parity path's fall came out 476.1 ps against 411.8 ps, 15.6 % slow. That library is not one that CI writes, and the case stands on `signoff/pending` as `study:blocked_fanout`.
+Against the single transient of eccd675, every edge whose path input rises is the same to 0.1 ps. The edges whose input falls moved by 0 to +16.5 ps in ngspice (the carry's fall by +13.8 ps at slow, +16.5 ps at slow_hot10y and +15.3 ps at slow_leo5y), so OpenSTA's arrivals are now nearer ngspice's on every edge that it timed slow, and further on the select's fall at slow and slow_hot10y, which it times fast by 3.07 and 3.05 % where it was 1.89 and 1.70 %.
+
+The two slow libraries map the design onto the same 32 cells (1 inv_8, 3 mux2_1, 11 nand2_1, 1 nor2_1, 2 o21ai_1, 14 xor2_1). OpenSTA is mostly slow of ngspice. Its stages are further off than its paths: on the parity path's fall at slow, xor2_1's A to X rising stage comes out 172.6 ps against 147.6 ps in ngspice, and the next stage 160.8 against 173.0 ps. We take part of this to be the load. Each input pin has one capacitance, which we measure with the cell's output switching, so it holds the Miller charge of the gate to drain overlap. A fanout whose output a side input holds still draws less. The error grows where such a fanout is a large pin. In a trial run of `snaq paths --corner typ` on a five-cell library (inv_8, nor3_2, nand2_1, nor2_1, buf_1), made while building the corner sample, the parity tree mapped onto nor2_1 gates. The first one drove a nor3_2 input held by a controlling side input, and its stage took 120.3 ps in OpenSTA against 95.6 ps in ngspice. The parity path's fall came out 476.1 ps against 411.8 ps, 15.6 % slow. That library is not one that CI writes, and the case stands on `signoff/pending` as `study:blocked_fanout`.
 
 ## The release
 
@@ -308,28 +312,43 @@ Under leo5y no arc passes the 10 % margin at any corner, and under hot10y every 
 
 ## Cost
 
-`make bench` (`reports/bench.md`) characterises slow fresh on two workers and prints what each cell cost. The CPU per corner state, from CI on 55c07e0 (two cores), nine cells at slow and six at the sample's states:
+CI is budgeted in CPU seconds, because hosts differ. The same tree (eccd675) took 1942 s of `make check` on one host and 3447 s on another, both on two cores. `.ci/run` prints the CPU time of `make check` (user and sys, its children's included) beside its wall time.
 
-| corner state | cells | CPU |
-|---|---|---|
-| slow | 9 | 1124 s |
-| slow_hot10y | 9 | 1162 s |
-| typ | 6 | 290 s |
-| fast | 6 | 330 s |
-| slow_leo5y | 6 | 303 s |
+Step by step, `make check` on eccd675 and on 6cf3d6b, run side by side on one host (an eight-core AMD EPYC virtual machine, each run pinned to two cores of its own, with an empty HOME and a cold ccache, while compiles and short ngspice runs of ours came and went on the other four):
 
-The same nine cells took 869 and 997 s in CI on 8a9c091, on another day, running the same simulations (the code since writes more `when` groups and shares one crossing search). We take the difference to be the machine's. CI's whole run on 55c07e0 took 3188 s of its 3600:
+| step | eccd675 CPU | eccd675 wall | 6cf3d6b CPU | 6cf3d6b wall |
+|---|--:|--:|--:|--:|
+| build | 291 s | 149 s | 252 s | 132 s |
+| unit tests | 8 s | 9 s | 17 s | 18 s |
+| characterisation, slow | 587 s | 296 s | 450 s | 226 s |
+| characterisation, slow_hot10y, with derates and findings | 742 s | 373 s | 556 s | 279 s |
+| characterisation, typ | 178 s | 91 s | 190 s | 97 s |
+| characterisation, fast | 243 s | 122 s | 167 s | 85 s |
+| characterisation, slow_leo5y, with derates and findings | 232 s | 117 s | 153 s | 78 s |
+| own checks, slow | 411 s | 207 s | 165 s | 83 s |
+| own checks, slow_hot10y | 371 s | 187 s | 227 s | 115 s |
+| own checks, typ | 136 s | 72 s | 53 s | 27 s |
+| own checks, fast | 103 s | 52 s | 45 s | 23 s |
+| own checks, slow_leo5y | 165 s | 84 s | 71 s | 37 s |
+| timed paths, five libraries | 86 s | 86 s | 102 s | 103 s |
+| sign-off, ci.toml (with the four faults) | 479 s | 247 s | 225 s | 125 s |
+| sign-off, corners.toml | 34 s | 19 s | 28 s | 16 s |
+| `make check` | 4069 s | 2114 s | 2705 s | 1448 s |
 
-| step | wall time |
+On 2b0897f, which takes the time-step references at 2 ps, `.ci/run` on a clean clone with an empty HOME gave `make check` 2387 s of CPU (2293 s user and 94 s sys) and 1270 s of wall time. `make check` on eccd675, run side by side with it on the same host, took 3756 s of CPU (3604 s and 153 s) and 1943 s, so the CPU came down to 0.64 of eccd675's. Both sign-off configurations ended in SIGNOFF PASS in both runs. The slower host that took 3447 s for eccd675's `make check` would take about 1.77 times 1270 s, or 37 minutes.
+
+The run of 6cf3d6b stopped at its last step, which compares the reports with the committed ones and takes well under a second, because its timed-path reports were not committed yet. The two runs did not end together, and the last 11 minutes of eccd675's ran alone, which lowers its figures a little. A typ characterisation of the six sample cells run side by side with eccd675's gave 189 s against 216 s, so the typ row above, where 6cf3d6b came out slower, is noise of that size.
+
+What the cuts are, none of which drops a cell, a side state, a grid point, a check or a bound:
+
+| cut | where it shows |
 |---|---|
-| set-up, build and unit tests | 220 s |
-| slow and slow_hot10y, with derates and findings | 1136 s |
-| corner sample | 467 s |
-| own checks, slow and slow_hot10y | 658 s |
-| own checks, corner sample | 286 s |
-| timed paths, five libraries | 95 s |
-| sign-off, ci.toml (faults 180 s) and corners.toml | 327 s |
+| each characterisation run as long as its energy window and no longer | characterisation |
+| time-step references stopped once the output has passed its far slew threshold, and taken at 2 ps where the output edge allows | own checks |
+| energy and capacitance references stopped 10 % after their energy window; one load of the leakage deck per cell | own checks |
+| the fault builds compile the characterisation and its checks only, not the reports, paths and writer, and share objects through ccache | sign-off, ci.toml |
+| the unit tests compiled unoptimised | build |
 
-So the sample costs about 14 minutes. The cells it leaves out took 108 s (o21ai_1), 254 s (mux2_1), 343 s (a22oi_1) and 701 s (a221oi_1) of CPU each at slow on 8a9c091. o21ai_1 at the three sample states would add about 5 minutes with its checks and leave about 2 of the hour, which we keep as margin for a slower machine. The others would not fit.
+The timed paths cost more, because each path now loads its deck twice and finds two operating points.
 
-Before the step came from the output edges already run, a trial of four of these cells at slow took 1127 s, and 2214 of about 6900 edges ran a second time. The bench also runs 20 fixed points of inv_8 and a22oi_1 once in one session and once as one `ngspice -b` process per point on the same deck template, and the process per point took 2.7 times the wall time, mostly in loading the models 20 times.
+`make bench` (`reports/bench.md`) characterises slow fresh on two workers and prints what each cell cost. It was last run before these cuts. It also runs 20 fixed points of inv_8 and a22oi_1 once in one session and once as one `ngspice -b` process per point on the same deck template, and the process per point took 2.92 times the wall time, mostly in loading the models 20 times.
