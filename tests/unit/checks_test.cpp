@@ -59,6 +59,24 @@ fs::path fresh_inv8(const fs::path& scratch) {
   return fresh;
 }
 
+// The committed slow library as a written corner state, with the committed inv_8
+// netlist in the scratch folder
+struct WrittenInv8 {
+  explicit WrittenInv8(const fs::path& scratch) : netlists(scratch / "netlists") {
+    fs::create_directories(netlists);
+    fs::copy_file(source_root / "tests/cases/netlists/inv_8_unaged.sp", netlists / "sg13g2_inv_8.sp");
+  }
+
+  std::vector<snaq::characterise::Cell> cells = snaq::characterise::read_cells(source_root / "cells/cells.toml");
+  std::vector<snaq::characterise::Corner> corners =
+      snaq::characterise::read_corners(source_root / "cells/corners.toml");
+  const snaq::characterise::Cell& cell = snaq::characterise::find_cell(cells, "sg13g2_inv_8");
+  const snaq::characterise::Corner& corner = snaq::characterise::find_corner(corners, "slow");
+  snaq::liberty::Group library = snaq::liberty::read_library(source_root / "lib/snaq_slow_1p08V_125C.lib");
+  fs::path netlists;
+  snaq::checks::Written written{library, snaq::liberty::read_header(library), corner, netlists, source_root / "decks"};
+};
+
 }  // namespace
 
 TEST(WithinPercent, JustInsideAndJustPastHalfAPercent) {
@@ -226,19 +244,11 @@ TEST(SlowestOf, LargerDelayOnEitherEdgeInEitherOrder) {
 // have fails naming it
 TEST(SettledStates, EveryStateOfInv8AndNoOther) {
   Scratch scratch("snaq_settled");
-  auto cells = snaq::characterise::read_cells(source_root / "cells/cells.toml");
-  auto corners = snaq::characterise::read_corners(source_root / "cells/corners.toml");
-  auto& cell = snaq::characterise::find_cell(cells, "sg13g2_inv_8");
-  auto& corner = snaq::characterise::find_corner(corners, "slow");
-  auto library = snaq::liberty::read_library(source_root / "lib/snaq_slow_1p08V_125C.lib");
-  auto netlists = scratch.path() / "netlists";
-  fs::create_directories(netlists);
-  fs::copy_file(source_root / "tests/cases/netlists/inv_8_unaged.sp", netlists / "sg13g2_inv_8.sp");
-  snaq::checks::Written written{library, snaq::liberty::read_header(library), corner, netlists, source_root / "decks"};
+  WrittenInv8 inv8(scratch.path());
 
   auto result = scratch.path() / "settled.json";
   auto outcomes = snaq::spice::run_pool({"settled"}, 1, scratch.path() / "runs", [&](size_t, snaq::spice::Session& session) {
-    snaq::checks::SettledStates states(session, cell, written);
+    snaq::checks::SettledStates states(session, inv8.cell, inv8.written);
     nlohmann::json json;
     json["low"] = states.at({{"A", false}}).supply;
     json["high"] = states.at({{"A", true}}).supply;
@@ -274,15 +284,10 @@ TEST(TimeStepReference, TwoPicosecondsOrAHundredthOfTheEdge) {
 // tenth of the factor 1.1 bound is 1 %.
 TEST(CheaperReferences, Inv8AtSlowGivesTheFiguresOfEccd675) {
   Scratch scratch("snaq_references");
-  auto cells = snaq::characterise::read_cells(source_root / "cells/cells.toml");
-  auto corners = snaq::characterise::read_corners(source_root / "cells/corners.toml");
-  auto& cell = snaq::characterise::find_cell(cells, "sg13g2_inv_8");
-  auto& corner = snaq::characterise::find_corner(corners, "slow");
-  auto library = snaq::liberty::read_library(source_root / "lib/snaq_slow_1p08V_125C.lib");
-  auto netlists = scratch.path() / "netlists";
-  fs::create_directories(netlists);
-  fs::copy_file(source_root / "tests/cases/netlists/inv_8_unaged.sp", netlists / "sg13g2_inv_8.sp");
-  snaq::checks::Written written{library, snaq::liberty::read_header(library), corner, netlists, source_root / "decks"};
+  WrittenInv8 inv8(scratch.path());
+  auto& cell = inv8.cell;
+  auto& corner = inv8.corner;
+  auto& written = inv8.written;
   auto kit_index = snaq::liberty::cell_index(snaq::liberty::read_library(corner.kit_liberty()), cell.name);
   double slew = kit_index.slew[kit_index.slew.size() / 2] * written.header.units.time;
 
