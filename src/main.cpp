@@ -336,7 +336,7 @@ int characterise_verb(const Project& project, const Options& options) {
     auto& grid = entry.result.grid;
     auto& cost = entry.result.cost;
     fmt::print("{} at {}: index {} by {}, {} side states, {} edges of which {} run again at a finer step, {} windows "
-               "doubled, {} aborted transients run again, {:.1f} s of CPU\n",
+               "lengthened, {} aborted transients run again, {:.1f} s of CPU\n",
                cell->name, state, grid.slew.size(), grid.load.size(), entry.result.states.size(), cost.edges,
                cost.reruns, cost.extensions, cost.retries, cost.cpu_seconds);
     for (auto& miss : entry.result.misses)

@@ -31,7 +31,7 @@ struct Leakage {
 };
 
 // What one cell at one corner state cost: input edges run, their second runs at a
-// finer step, window doublings, transients that ngspice aborted and that ran again,
+// finer step, windows lengthened, transients that ngspice aborted and that ran again,
 // deck loads, seconds inside ngspice's tran, and the worker's CPU and wall seconds for
 // the job
 struct Cost {
@@ -100,7 +100,7 @@ class Bench {
                        double step);
 
   // One input edge at a fixed step with no second run, and the pin's pulse values and
-  // stop time it ran with. A window too short for the output still doubles.
+  // stop time it ran with. A window too short for the output is still lengthened.
   struct EdgeRun {
     std::string pulse;
     double stop = 0;
@@ -112,7 +112,7 @@ class Bench {
 
   double leakage(const std::map<std::string, bool>& inputs);
 
-  // Counts of edges, second runs, window doublings and tran seconds so far
+  // Counts of edges, second runs, windows lengthened and tran seconds so far
   const Cost& cost() const { return cost_; }
 
  private:

@@ -405,7 +405,7 @@ void check_single_runs(const std::vector<SampleRun>& runs) {
   std::string failed;
   for (size_t place = 0; place < runs.size(); ++place)
     if (runs[place].extensions || runs[place].retries)
-      failed += fmt::format("\n  {}: window doubled {} times, aborted transient run again {} times",
+      failed += fmt::format("\n  {}: window lengthened {} times, aborted transient run again {} times",
                             point_name(runs[place], place + 1), runs[place].extensions, runs[place].retries);
   if (!failed.empty()) throw Error("SNAQ ran these sample points more than once:" + failed);
 }
@@ -423,7 +423,7 @@ std::string bench_report(const std::string& first_line, const std::string& state
       rows.size(), state, total.workers);
 
   text += "## Characterisation cost\n\n";
-  text += "| cell | edges | run again | windows doubled | aborted and run again | deck loads | analysis (s) | "
+  text += "| cell | edges | run again | windows lengthened | aborted and run again | deck loads | analysis (s) | "
           "CPU (s) | wall (s) | wall × cores / analysis |\n";
   text += "|---|--:|--:|--:|--:|--:|--:|--:|--:|--:|\n";
   auto cost_line = [](const std::string& name, const characterise::Cost& cost, double ratio) {

@@ -114,7 +114,7 @@ constexpr double agreement_percent = 0.1;
 // Fails naming every point whose delays differ by more than `percent`
 void check_agreement(const std::vector<SampleRun>& runs, double percent);
 
-// Fails naming every point whose window SNAQ doubled or whose aborted transient it ran
+// Fails naming every point whose window SNAQ lengthened or whose aborted transient it ran
 // again, as it then ran the point more than once and not the baseline's single transient
 void check_single_runs(const std::vector<SampleRun>& runs);
 std::string point_name(const SampleRun& run, size_t number);

@@ -351,4 +351,4 @@ What the cuts are, none of which drops a cell, a side state, a grid point, a che
 
 The timed paths cost more, because each path now loads its deck twice and finds two operating points.
 
-`make bench` (`reports/bench.md`) characterises slow fresh on two workers and prints what each cell cost. It was last run before these cuts. It also runs 20 fixed points of inv_8 and a22oi_1 once in one session and once as one `ngspice -b` process per point on the same deck template, and the process per point took 2.92 times the wall time, mostly in loading the models 20 times.
+`make bench` (`reports/bench.md`) characterises slow fresh on two workers and prints what each cell cost. On this tree, with another `make check` on the host for the first part of the run, the nine cells took 526 s of CPU, with 141 windows lengthened and no transient aborted. It also runs 20 fixed points of inv_8 and a22oi_1 once in one session and once as one `ngspice -b` process per point on the same deck template, and the process per point took 3.47 times the wall time, mostly in loading the models 20 times.

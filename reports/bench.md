@@ -5,18 +5,18 @@ SNAQ characterised 9 cells at slow on 2 workers. Each cell runs in one worker, w
 
 ## Characterisation cost
 
-| cell | edges | run again | windows doubled | aborted and run again | deck loads | analysis (s) | CPU (s) | wall (s) | wall × cores / analysis |
+| cell | edges | run again | windows lengthened | aborted and run again | deck loads | analysis (s) | CPU (s) | wall (s) | wall × cores / analysis |
 |---|--:|--:|--:|--:|--:|--:|--:|--:|--:|
-| sg13g2_a22oi_1 | 2976 | 6 | 1 | 2 | 1 | 200.90 | 201.60 | 201.66 | 1.004 |
-| sg13g2_mux2_1 | 1344 | 1 | 0 | 0 | 1 | 171.04 | 171.43 | 171.57 | 1.003 |
-| sg13g2_xor2_1 | 896 | 0 | 0 | 0 | 1 | 78.51 | 78.76 | 78.81 | 1.004 |
-| sg13g2_o21ai_1 | 1240 | 17 | 1 | 0 | 1 | 58.68 | 59.02 | 59.03 | 1.006 |
-| sg13g2_nor3_2 | 810 | 2 | 4 | 0 | 1 | 49.26 | 49.54 | 49.57 | 1.006 |
-| sg13g2_nand2_1 | 496 | 1 | 2 | 0 | 1 | 15.08 | 15.34 | 15.35 | 1.018 |
-| sg13g2_nor2_1 | 496 | 2 | 3 | 0 | 1 | 20.61 | 20.81 | 20.81 | 1.010 |
-| sg13g2_buf_1 | 182 | 2 | 0 | 0 | 1 | 7.63 | 7.84 | 7.84 | 1.028 |
-| sg13g2_inv_8 | 292 | 2 | 7 | 0 | 1 | 5.05 | 5.27 | 5.27 | 1.042 |
-| all, 2 workers | 8732 | 33 | 18 | 2 | 9 | 606.76 | 609.60 | 305.32 | 1.006 |
+| sg13g2_a22oi_1 | 2976 | 6 | 52 | 0 | 1 | 193.96 | 194.43 | 194.86 | 1.005 |
+| sg13g2_mux2_1 | 1344 | 1 | 6 | 0 | 1 | 156.68 | 157.01 | 157.24 | 1.004 |
+| sg13g2_xor2_1 | 896 | 0 | 14 | 0 | 1 | 65.77 | 66.14 | 66.15 | 1.006 |
+| sg13g2_o21ai_1 | 1240 | 17 | 16 | 0 | 1 | 44.27 | 44.59 | 44.60 | 1.007 |
+| sg13g2_nor3_2 | 810 | 2 | 13 | 0 | 1 | 30.07 | 30.32 | 30.32 | 1.008 |
+| sg13g2_nand2_1 | 496 | 1 | 7 | 0 | 1 | 9.94 | 10.11 | 10.12 | 1.017 |
+| sg13g2_nor2_1 | 496 | 2 | 11 | 0 | 1 | 11.49 | 11.66 | 11.67 | 1.015 |
+| sg13g2_buf_1 | 182 | 2 | 4 | 0 | 1 | 6.65 | 6.81 | 6.81 | 1.024 |
+| sg13g2_inv_8 | 292 | 2 | 18 | 0 | 1 | 4.80 | 5.03 | 5.03 | 1.047 |
+| all, 2 workers | 8732 | 33 | 141 | 0 | 9 | 523.65 | 526.09 | 265.62 | 1.015 |
 
 ## One session against one process per point
 
@@ -24,10 +24,10 @@ The 20 points below were run one after another on one core. SNAQ ran them in one
 
 | way | wall (s) | analysis (s) | deck loads |
 |---|--:|--:|--:|
-| SNAQ, one session | 1.67 | 1.26 | 2 |
-| `ngspice -b`, one process per point | 4.86 | 1.21 | 20 |
+| SNAQ, one session | 1.33 | 0.99 | 2 |
+| `ngspice -b`, one process per point | 4.62 | 1.15 | 20 |
 
-The baseline took 2.92 times the wall time of SNAQ. The delays of the two ways differ by 0.00145 % at most (point 3), and the bench fails above 0.1 %. ngspice prints each crossing to six significant digits, so the baseline's delay is rounded by up to 0.01 ps where the crossings lie beyond 1 ns. SNAQ's analysis time is measured around each `tran` command, and the baseline's is the total analysis time that ngspice prints.
+The baseline took 3.47 times the wall time of SNAQ. The delays of the two ways differ by 0.00145 % at most (point 3), and the bench fails above 0.1 %. ngspice prints each crossing to six significant digits, so the baseline's delay is rounded by up to 0.01 ps where the crossings lie beyond 1 ns. SNAQ's analysis time is measured around each `tran` command, and the baseline's is the total analysis time that ngspice prints.
 
 | point | cell | side state | input | slew (ns) | load (pF) | step (ps) | stop (ns) | SNAQ delay (ps) | `ngspice -b` delay (ps) | difference (%) |
 |--:|---|---|---|--:|--:|--:|--:|--:|--:|--:|
