@@ -127,7 +127,7 @@ The first ``make release`` (on 55c07e0) left two corner states unwritten and fai
      - Covered by
    * - The time grid at the ramp's breakpoint. mux2_1's S falling at slow_geo15y (174 ps, 1 fF, A0 high and A1 low) landed a step 1e-18 s short of the ramp's breakpoint at 20 ps, Newton could not meet abstol on that sliver, and ngspice stopped with "Timestep too small". The session did not take that line as an error, the cell failed only because its run ended short, and slow_geo15y had no library. The held inputs were PULSE sources with 1 ps edges at time 0, which put more breakpoints near the start.
      - high
-     - Held inputs are DC levels, and only one edge source carries a time function. The session takes "Timestep too small" as an aborted transient, which runs again with the ramp 20 ps later, then with ``tran``'s maximum step times 0.999, and then fails naming the point and each try. No tolerance or method changes for one point.
+     - Held inputs are DC levels, and only one edge source carries a time function. The session takes "Timestep too small" as an aborted transient, which runs again with the ramp later by 20 ps plus half the maximum step, then with ``tran``'s maximum step times 0.999, and then fails naming the point and each try. No tolerance or method changes for one point.
      - The aged netlist and the point in ``tests/cases/netlists/mux2_1_slow_geo15y.sp`` and ``AbortedPoint`` (the old held pulses abort there and the later ramp completes; the testbench gives 263.25 ps within 0.1 %), ``FirstComplete`` and ``TransientTries`` for the schedule, ``SessionLog`` for the line.
    * - A step sized to the output edge misses a delay crossing on a bend. a221oi_1's C1 at fast (2.507 ns, 1 fF, when A1&!A2&B1&!B2) stalls near 0.7 V while its stack nodes discharge into the output, and the 14.1 ps step wrote a fall delay 0.98 % short of a 1 ps run.
      - medium

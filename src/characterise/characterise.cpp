@@ -27,12 +27,6 @@ constexpr double settle_fraction = 0.01;
 constexpr double retry_delay = 20e-12;
 constexpr double retry_step_scale = 0.999;
 
-// Charge drawn over [from, to], less the settled currents before and after `split`
-double net_charge(const std::vector<double>& time, const std::vector<double>& current, double from, double split,
-                  double to, double before, double after) {
-  return integrate(time, current, from, to) - before * (split - from) - after * (to - split);
-}
-
 // Time from the input's start to the end of the energy window, roughly
 double settle_time(double delay, double slew) { return std::max(delay, 0.0) + 5 * slew; }
 
@@ -127,8 +121,25 @@ std::optional<double> expected_delay(const std::vector<std::map<PointKey, Point>
 
 double stop_time(double start, double ramp, double window) { return start + ramp + window; }
 
+bool settled_at(double value, bool output_rising, double vdd) {
+  double rail = output_rising ? vdd : 0;
+  return std::abs(value - rail) < settle_fraction * vdd;
+}
+
+std::optional<double> finer_step(const Edge& measured, double step, double slew_derate) {
+  double delay_limit = delay_step(measured.delay, least_edge_samples);
+  if (measured.samples >= least_edge_samples && step <= delay_limit) return std::nullopt;
+  return std::min({step, measured.slew * slew_derate / least_edge_samples, delay_limit});
+}
+
+double net_charge(const std::vector<double>& time, const std::vector<double>& current, double from, double split,
+                  double to, double before, double after) {
+  return integrate(time, current, from, to) - before * (split - from) - after * (to - split);
+}
+
 std::vector<Try> transient_tries(double start, double maximum_step) {
-  return {{start, maximum_step}, {start + retry_delay, maximum_step}, {start, maximum_step * retry_step_scale}};
+  double later = start + retry_delay + 0.5 * maximum_step;
+  return {{start, maximum_step}, {later, maximum_step}, {start, maximum_step * retry_step_scale}};
 }
 
 Try first_complete(const std::vector<Try>& tries, const std::function<void(const Try&)>& run, int& retries,
@@ -196,20 +207,32 @@ double timing_window(double delay, double edge, double lead) {
 Capacitance pin_capacitance(const CellResult& result, const std::string& pin, double slew) {
   auto& grid = result.grid;
   if (grid.slew.empty() || grid.load.empty()) throw Error(fmt::format("{}: empty grid", result.cell));
+  if (std::find(grid.slew.begin(), grid.slew.end(), slew) == grid.slew.end())
+    throw Error(fmt::format("{} pin {}: the kit's middle slew {:.6g} ns is not on the grid", result.cell, pin,
+                            slew * 1e9));
   double least_load = grid.load.front();
 
   Capacitance capacitance;
   bool first = true;
   for (size_t state = 0; state < result.states.size(); ++state) {
     if (result.states[state].pin != pin) continue;
-    auto& points = grid.points.at(state);
+    if (state >= grid.points.size())
+      throw Error(fmt::format("{} pin {}: no points for {}", result.cell, pin, result.states[state].key()));
+    auto& points = grid.points[state];
+    auto point_at = [&](double point_slew, double load) -> const Point& {
+      auto found = points.find({point_slew, load});
+      if (found == points.end())
+        throw Error(fmt::format("{} pin {} {}: no point at {}", result.cell, pin, result.states[state].key(),
+                                point_text(point_slew, load)));
+      return found->second;
+    };
     for (double point_slew : grid.slew)
       for (double load : grid.load) {
-        auto& point = points.at({point_slew, load});
+        auto& point = point_at(point_slew, load);
         double rise_value = point.input_capacitance[rise];
         double fall_value = point.input_capacitance[fall];
         if (first) {
-          auto& nominal = points.at({slew, least_load});
+          auto& nominal = point_at(slew, least_load);
           capacitance.rise = nominal.input_capacitance[rise];
           capacitance.fall = nominal.input_capacitance[fall];
           capacitance.rise_low = capacitance.rise_high = rise_value;
@@ -333,105 +356,106 @@ Bench::Transient Bench::transient(const SideState& state, bool input_rising, dou
   return run;
 }
 
-Bench::InputEdge Bench::input_edge(const SideState& state, bool input_rising, double slew, double load, double window,
-                                   double step, Stepping stepping) {
+Bench::MeasuredRun Bench::measured_run(const SideState& state, bool input_rising, double ramp, double window,
+                                       double step, Stepping stepping, int& extensions, const std::string& where) {
   double vdd = corner_.vdd;
   bool output_rising = input_rising == state.positive;
-  auto where = [&] {
-    return fmt::format("{} {} at {}, input {}: slew {:.4g} ns, load {:.4g} pF", cell_.name, state.key(), corner_.name,
-                       input_rising ? "rising" : "falling", slew * 1e9, load * 1e12);
-  };
-
-  double ramp = thresholds_.full_ramp(slew, input_rising);
-  double time_step = step;
-  bool rerun = stepping != Stepping::chosen;
-  int extension = 0;
-  ++cost_.edges;
-
   while (true) {
-    auto run = transient(state, input_rising, ramp, window, time_step, where());
+    MeasuredRun result;
+    auto& run = result.run;
+    run = transient(state, input_rising, ramp, window, step, where);
+    result.window = window;
     double start = run.used.start;
     double stop = run.time.back();
-    auto& time = run.time;
     for (auto& value : run.supply) value = -value;
     for (auto& value : run.source) value = -value;
 
-    // Output settled at the end, with room for the energy window, or a longer window
-    Edge measured;
+    // Output settled at the end, with room for the energy window
+    auto& measured = result.measured;
     std::string unfinished;
     double needed = 0;
     if (stepping == Stepping::timing_only) {
       try {
-        measured = measure_edge(time, run.input, run.output, input_rising, output_rising, start, stop, thresholds_, vdd);
+        measured = measure_edge(run.time, run.input, run.output, input_rising, output_rising, start, stop,
+                                thresholds_, vdd);
       } catch (const Error& error) {
         unfinished = error.what();
       }
+    } else if (!settled_at(value_at(run.time, run.output, stop), output_rising, vdd)) {
+      unfinished = "output not settled";
     } else {
-      double rail = output_rising ? vdd : 0;
-      if (std::abs(value_at(time, run.output, stop) - rail) >= settle_fraction * vdd) {
-        unfinished = "output not settled";
-      } else {
-        try {
-          measured =
-              measure_edge(time, run.input, run.output, input_rising, output_rising, start, stop, thresholds_, vdd);
-        } catch (const Error& error) {
-          throw Error(fmt::format("{}: {}", where(), error.what()));
-        }
-        double end = energy_end(measured, thresholds_);
-        if (end > stop) {
-          unfinished = "energy window past the end of the run";
-          needed = expected_window_margin * (end - start - ramp);
-        }
+      try {
+        measured =
+            measure_edge(run.time, run.input, run.output, input_rising, output_rising, start, stop, thresholds_, vdd);
+      } catch (const Error& error) {
+        throw Error(fmt::format("{}: {}", where, error.what()));
+      }
+      double end = energy_end(measured, thresholds_);
+      if (end > stop) {
+        unfinished = "energy window past the end of the run";
+        needed = expected_window_margin * (end - start - ramp);
       }
     }
-    if (!unfinished.empty()) {
-      if (extension == most_extensions)
-        throw Error(fmt::format("{}: {} after {} window extensions", where(), unfinished, most_extensions));
-      ++extension;
-      ++cost_.extensions;
+    if (unfinished.empty()) return result;
 
-      // Where the edge was measured, the run's length is known, and otherwise it doubles
-      window = needed > window ? needed : 2 * window;
-      continue;
-    }
-
-    InputEdge edge;
-    edge.delay = measured.delay;
-    edge.slew = measured.slew;
-    edge.pulse = run.pulse;
-    edge.stop = run.stop;
-    if (stepping == Stepping::timing_only) return edge;
-
-    // Fast output edges and short delays get a second run with a finer step
-    double delay_limit = delay_step(measured.delay, least_edge_samples);
-    if ((measured.samples < least_edge_samples || time_step > delay_limit) && !rerun) {
-      time_step = std::min({time_step, measured.slew * thresholds_.slew_derate / least_edge_samples, delay_limit});
-      rerun = true;
-      ++cost_.reruns;
-      continue;
-    }
-
-    auto before = state.others;
-    before[state.pin] = !input_rising;
-    auto after = state.others;
-    after[state.pin] = input_rising;
-    auto& settled_before = settled(before);
-    auto& settled_after = settled(after);
-    double end = energy_end(measured, thresholds_);
-    double supply_charge = net_charge(time, run.supply, start, measured.output_time, end, settled_before.supply,
-                                      settled_after.supply);
-
-    // A slow ramp can still be moving when the energy window ends, so the gate charge
-    // runs on to the end of the ramp and always covers the whole swing.
-    double charge_end = std::max(end, start + ramp);
-    double gate_charge = net_charge(time, run.source, start, measured.output_time, charge_end,
-                                    settled_before.sources.at(state.pin), settled_after.sources.at(state.pin));
-
-    // The supply charges the load on the output's rising edge; Liberty leaves that to the tool
-    edge.energy = vdd * supply_charge - (output_rising ? load * vdd * vdd : 0);
-    edge.input_capacitance = (input_rising ? gate_charge : -gate_charge) / vdd;
-    return edge;
+    // Where the edge was measured, the run's length is known, and otherwise it doubles
+    if (extensions == most_extensions)
+      throw Error(fmt::format("{}: {} after {} window extensions", where, unfinished, most_extensions));
+    ++extensions;
+    ++cost_.extensions;
+    window = needed > window ? needed : 2 * window;
   }
+}
+
+Bench::InputEdge Bench::input_edge(const SideState& state, bool input_rising, double slew, double load, double window,
+                                   double step, Stepping stepping) {
+  double vdd = corner_.vdd;
+  bool output_rising = input_rising == state.positive;
+  auto where = fmt::format("{} {} at {}, input {}: slew {:.4g} ns, load {:.4g} pF", cell_.name, state.key(),
+                           corner_.name, input_rising ? "rising" : "falling", slew * 1e9, load * 1e12);
+  double ramp = thresholds_.full_ramp(slew, input_rising);
+  int extensions = 0;
+  ++cost_.edges;
+
+  // First run, and a second at a finer step where the first needs one
+  auto first = measured_run(state, input_rising, ramp, window, step, stepping, extensions, where);
+  std::optional<double> finer;
+  if (stepping == Stepping::chosen) finer = finer_step(first.measured, step, thresholds_.slew_derate);
+  if (finer) ++cost_.reruns;
+  auto done = finer ? measured_run(state, input_rising, ramp, first.window, *finer, stepping, extensions, where)
+                    : std::move(first);
+  auto& run = done.run;
+  auto& measured = done.measured;
+  double start = run.used.start;
+
+  InputEdge edge;
+  edge.delay = measured.delay;
+  edge.slew = measured.slew;
+  edge.pulse = run.pulse;
+  edge.stop = run.stop;
+  if (stepping == Stepping::timing_only) return edge;
+
+  // Energy and input charge, less the settled currents
+  auto before = state.others;
+  before[state.pin] = !input_rising;
+  auto after = state.others;
+  after[state.pin] = input_rising;
+  auto& settled_before = settled(before);
+  auto& settled_after = settled(after);
+  double end = energy_end(measured, thresholds_);
+  double supply_charge = net_charge(run.time, run.supply, start, measured.output_time, end, settled_before.supply,
+                                    settled_after.supply);
+
+  // A slow ramp can still be moving when the energy window ends, so the gate charge
+  // runs on to the end of the ramp and always covers the whole swing.
+  double charge_end = std::max(end, start + ramp);
+  double gate_charge = net_charge(run.time, run.source, start, measured.output_time, charge_end,
+                                  settled_before.sources.at(state.pin), settled_after.sources.at(state.pin));
+
+  // The supply charges the load on the output's rising edge; Liberty leaves that to the tool
+  edge.energy = vdd * supply_charge - (output_rising ? load * vdd * vdd : 0);
+  edge.input_capacitance = (input_rising ? gate_charge : -gate_charge) / vdd;
+  return edge;
 }
 
 const Bench::Settled& Bench::settled(const std::map<std::string, bool>& inputs) {

@@ -66,8 +66,10 @@ struct Try {
 };
 
 // The tries of a transient that ngspice aborts, in order: as asked, with the ramp
-// started 20 ps later (the stop time later by as much), and with the maximum step times
-// 0.999. Each retry moves the time grid and nothing else.
+// started later by 20 ps plus half the maximum step (the stop time later by as much),
+// and with the maximum step times 0.999. Each retry moves the time grid and nothing
+// else. The half step keeps the second try's ramp off the first try's grid where the
+// maximum step divides 20 ps.
 std::vector<Try> transient_tries(double start, double maximum_step);
 
 // Runs each try in turn until one is not aborted, and returns it. Every try after the
@@ -147,6 +149,16 @@ class Bench {
   InputEdge input_edge(const SideState& state, bool input_rising, double slew, double load, double window,
                        double step, Stepping stepping);
 
+  // A transient whose output edge was measured, with the window it ran with. A window
+  // too short is lengthened, and `extensions` counts that over the edge's runs.
+  struct MeasuredRun {
+    Transient run;
+    Edge measured;
+    double window = 0;
+  };
+  MeasuredRun measured_run(const SideState& state, bool input_rising, double ramp, double window, double step,
+                           Stepping stepping, int& extensions, const std::string& where);
+
   // Settled supply and input source currents with every input held, by input vector
   struct Settled {
     double supply = 0;
@@ -209,6 +221,19 @@ double timing_window(double delay, double edge, double lead);
 
 // Stop time of a run whose input ramp starts at `start`
 double stop_time(double start, double ramp, double window);
+
+// Whether an output at `value` has settled on the rail it switched to, within 1 % of VDD
+bool settled_at(double value, bool output_rising, double vdd);
+
+// A finer step for a second run, where the output edge holds fewer than 20 steps or the
+// step is above a twentieth of the delay (1 ps at least): the least of the step, a
+// twentieth of the edge and that share of the delay
+std::optional<double> finer_step(const Edge& measured, double step, double slew_derate);
+
+// Charge drawn over [from, to], less the settled current `before` up to `split` and
+// `after` from there
+double net_charge(const std::vector<double>& time, const std::vector<double>& current, double from, double split,
+                  double to, double before, double after);
 
 // A pin's rise and fall capacitance at `slew` (the kit's middle slew) and the least
 // load, the first state's, with the range over every point of its states. Each must be

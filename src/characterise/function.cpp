@@ -55,13 +55,17 @@ class Parser {
     throw Error(fmt::format("function '{}': {} at column {}", text_, why, position_ + 1));
   }
 
+  // At the end this is the null character that std::string keeps past its last one,
+  // which no test below accepts
+  char next() const { return text_[position_]; }
+
   void skip_space() {
-    while (position_ < text_.size() && std::isspace(static_cast<unsigned char>(text_[position_]))) ++position_;
+    while (std::isspace(static_cast<unsigned char>(next()))) ++position_;
   }
 
   bool take(char symbol) {
     skip_space();
-    if (position_ < text_.size() && text_[position_] == symbol) {
+    if (next() == symbol) {
       ++position_;
       return true;
     }
@@ -86,9 +90,8 @@ class Parser {
 
   bool starts_factor() {
     skip_space();
-    if (position_ >= text_.size()) return false;
-    char next = text_[position_];
-    return next == '!' || next == '(' || std::isalnum(static_cast<unsigned char>(next)) || next == '_';
+    char first = next();
+    return first == '!' || first == '(' || std::isalnum(static_cast<unsigned char>(first)) || first == '_';
   }
 
   NodePointer conjunction() {
@@ -114,9 +117,7 @@ class Parser {
     } else {
       skip_space();
       size_t start = position_;
-      while (position_ < text_.size() &&
-             (std::isalnum(static_cast<unsigned char>(text_[position_])) || text_[position_] == '_'))
-        ++position_;
+      while (std::isalnum(static_cast<unsigned char>(next())) || next() == '_') ++position_;
       if (start == position_) fail("expected an input");
       auto name = text_.substr(start, position_ - start);
       if (name == "0" || name == "1") {

@@ -134,9 +134,9 @@ Table default_table(const Grid& grid, const std::vector<size_t>& states, Quantit
         points.push_back(&found->second);
       }
       if (quantity == Quantity::slew) {
-        double largest = points.front()->slew[edge];
-        for (auto* point : points) largest = std::max(largest, point->slew[edge]);
-        row.push_back(largest);
+        auto narrower = [&](const Point* one, const Point* other) { return one->slew[edge] < other->slew[edge]; };
+        auto widest = std::max_element(points.begin(), points.end(), narrower);
+        row.push_back((*widest)->slew[edge]);
       } else {
         row.push_back(value_of(*points[slowest(points, edge)], quantity, edge));
       }

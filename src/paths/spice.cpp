@@ -211,7 +211,9 @@ std::vector<double> stage_delays(const Waves& waves, const Netlist& netlist, con
 }
 
 bool within_path_bound(double sta, double spice) {
-  if (!(spice > 0) || !(sta > 0)) return false;
+  // An arrival that is not positive lies more than the bound below a positive delay
+  static_assert(path_bound < 1);
+  if (!(spice > 0)) return false;
   return std::abs(sta - spice) <= path_bound * spice;
 }
 

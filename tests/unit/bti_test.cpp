@@ -222,6 +222,21 @@ TEST(Calibration, OxideFromTheKit) {
   EXPECT_NEAR(model.oxide_capacitance(Channel::nmos), 3.9 * 8.8541878128e-12 / 2.2404e-9, 1e-12);
 }
 
+// Each of the three figures refused on its own, the others as in the kit
+TEST(Calibration, OxideFigureNotAboveZeroIsRefused) {
+  auto kit = snaq::bti::kit_oxide();
+  EXPECT_NO_THROW(Model{kit});
+  for (double value : {0.0, -1e-9}) {
+    auto pmos = kit, nmos = kit, permittivity = kit;
+    pmos.pmos_thickness = value;
+    nmos.nmos_thickness = value;
+    permittivity.relative_permittivity = value;
+    EXPECT_THROW(Model{pmos}, Error) << value;
+    EXPECT_THROW(Model{nmos}, Error) << value;
+    EXPECT_THROW(Model{permittivity}, Error) << value;
+  }
+}
+
 TEST(Calibration, TenYearsAreJulianYears) {
   EXPECT_DOUBLE_EQ(snaq::bti::seconds_from_years(10), 315576000.0);
 }

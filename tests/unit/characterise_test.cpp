@@ -11,6 +11,7 @@
 #include "liberty/kit.h"
 #include "netlist/netlist.h"
 #include "spice/pool.h"
+#include "error_text.h"
 #include "scratch.h"
 #include "text.h"
 
@@ -157,6 +158,59 @@ TEST(StopTime, RampAndWindowAfterTheStart) {
   EXPECT_DOUBLE_EQ(stop_time(20 * ps, 310 * ps, 1000 * ps), 1330 * ps);
 }
 
+// Settling and the second run
+
+TEST(SettledAt, WithinOnePercentOfTheRailItSwitchedTo) {
+  EXPECT_TRUE(settled_at(0.0099, false, 1.0));
+  EXPECT_FALSE(settled_at(0.01, false, 1.0));
+  EXPECT_FALSE(settled_at(0.9999, false, 1.0));
+  EXPECT_TRUE(settled_at(0.9901, true, 1.0));
+  EXPECT_FALSE(settled_at(0.9899, true, 1.0));
+  EXPECT_FALSE(settled_at(0.0001, true, 1.0));
+  EXPECT_TRUE(settled_at(1.2 - 0.0119, true, 1.2));
+  EXPECT_FALSE(settled_at(1.2 - 0.0121, true, 1.2));
+}
+
+namespace {
+
+Edge measured_edge(double delay, double slew, int samples) {
+  Edge edge;
+  edge.delay = delay;
+  edge.slew = slew;
+  edge.samples = samples;
+  return edge;
+}
+
+}  // namespace
+
+TEST(FinerStep, TwentySamplesInTheEdgeAndATwentiethOfTheDelay) {
+  // 200 ps delay allows 10 ps; 19 samples need a twentieth of the 100 ps edge
+  EXPECT_FALSE(finer_step(measured_edge(200 * ps, 100 * ps, 20), 10 * ps, 1.0));
+  EXPECT_DOUBLE_EQ(*finer_step(measured_edge(200 * ps, 100 * ps, 19), 10 * ps, 1.0), 5 * ps);
+  EXPECT_DOUBLE_EQ(*finer_step(measured_edge(200 * ps, 100 * ps, 19), 4 * ps, 1.0), 4 * ps);
+  EXPECT_DOUBLE_EQ(*finer_step(measured_edge(200 * ps, 100 * ps, 19), 10 * ps, 0.5), 2.5 * ps);
+
+  // A step just above a twentieth of the delay
+  EXPECT_DOUBLE_EQ(*finer_step(measured_edge(200 * ps, 400 * ps, 40), 10.01 * ps, 1.0), 10 * ps);
+  EXPECT_DOUBLE_EQ(*finer_step(measured_edge(-200 * ps, 400 * ps, 40), 10.01 * ps, 1.0), 10 * ps);
+  EXPECT_DOUBLE_EQ(*finer_step(measured_edge(200 * ps, 100 * ps, 40), 10.01 * ps, 1.0), 5 * ps);
+
+  // The delay's share stops at 1 ps
+  EXPECT_FALSE(finer_step(measured_edge(2 * ps, 100 * ps, 40), 1 * ps, 1.0));
+  EXPECT_DOUBLE_EQ(*finer_step(measured_edge(2 * ps, 100 * ps, 40), 1.5 * ps, 1.0), 1 * ps);
+}
+
+// Net charge
+
+// 2 A for 3 s is 6 C, less 0.5 A for the second before the split and 1.5 A for the two after
+TEST(NetCharge, LessEachSettledCurrentOnItsOwnSide) {
+  std::vector<double> time = {0, 1, 2, 3};
+  std::vector<double> current = {2, 2, 2, 2};
+  EXPECT_DOUBLE_EQ(net_charge(time, current, 0, 1, 3, 0.5, 1.5), 2.5);
+  EXPECT_DOUBLE_EQ(net_charge(time, current, 0, 2, 3, 1.5, 0.5), 2.5);
+  EXPECT_DOUBLE_EQ(net_charge(time, current, 0, 1, 3, 0, 0), 6);
+}
+
 // Pin capacitance
 
 namespace {
@@ -223,7 +277,18 @@ TEST(PinCapacitance, UnknownPinOrMissingPointFails) {
   EXPECT_THROW(pin_capacitance(capacitance_result(22 * ff, 23 * ff), "B", 100 * ps), snaq::Error);
   auto holed = capacitance_result(22 * ff, 23 * ff);
   holed.grid.points[0].erase({1000 * ps, 100 * ff});
-  EXPECT_ANY_THROW(pin_capacitance(holed, "A", 100 * ps));
+  auto message = error_of([&] { pin_capacitance(holed, "A", 100 * ps); });
+  EXPECT_NE(message.find("sg13g2_inv_8 pin A"), std::string::npos) << message;
+  EXPECT_NE(message.find("1 ns, 0.1 pF"), std::string::npos) << message;
+}
+
+// A grid whose slews lack the kit's middle one fails naming the cell, the pin and the slew
+TEST(PinCapacitance, GridWithoutTheKitMiddleSlewFails) {
+  auto result = capacitance_result(22 * ff, 23 * ff);
+  result.grid.slew = {10 * ps, 1000 * ps};
+  auto message = error_of([&] { pin_capacitance(result, "A", 100 * ps); });
+  EXPECT_NE(message.find("sg13g2_inv_8 pin A"), std::string::npos) << message;
+  EXPECT_NE(message.find("middle slew 0.1 ns"), std::string::npos) << message;
 }
 
 // xor2_1's A with B low at fast and 1 fF. The energy window ends before the input ramp at
@@ -288,10 +353,14 @@ TEST(FirstWindow, ThisStateAtThisLoadFromTheNearestSlew) {
   EXPECT_NEAR(first_window(states, 0, 300 * ps, 50 * ff, rise), 1.3 * 700 * ps, 1e-18);
 }
 
+// Points of another slew, below the load or not, and of this slew above it take no part
 TEST(FirstWindow, ExtrapolatedAlongTheLoadBeforeAnotherState) {
   std::vector<std::map<PointKey, Point>> states(2);
   states[0][{200 * ps, 10 * ff}] = settling(50 * ps, 10 * ps);
   states[0][{200 * ps, 20 * ff}] = settling(60 * ps, 20 * ps);
+  states[0][{200 * ps, 80 * ff}] = settling(700 * ps, 300 * ps);
+  states[0][{400 * ps, 30 * ff}] = settling(400 * ps, 100 * ps);
+  states[0][{100 * ps, 60 * ff}] = settling(500 * ps, 100 * ps);
   states[1][{200 * ps, 40 * ff}] = settling(900 * ps, 900 * ps);
   EXPECT_NEAR(first_window(states, 0, 200 * ps, 40 * ff, rise), 1.3 * 280 * ps, 1e-18);
 }

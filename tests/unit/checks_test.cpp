@@ -1,8 +1,11 @@
 #include <array>
+#include <functional>
+#include <map>
 #include <filesystem>
 #include <string>
 #include <vector>
 
+#include <fmt/format.h>
 #include <gtest/gtest.h>
 #include <nlohmann/json.hpp>
 
@@ -10,13 +13,17 @@
 #include "characterise/cells.h"
 #include "checks/checks.h"
 #include "liberty/kit.h"
+#include "liberty/tables.h"
 #include "netlist/netlist.h"
 #include "spice/pool.h"
 #include "scratch.h"
+#include "written_inv8.h"
 #include "text.h"
 
 namespace fs = std::filesystem;
 using snaq::checks::Comparison;
+using written_inv8::WrittenInv8;
+using written_inv8::run_check;
 
 namespace {
 
@@ -58,24 +65,6 @@ fs::path fresh_inv8(const fs::path& scratch) {
   snaq::write_file_atomic(fresh, snaq::netlist::write_fresh(snaq::netlist::read_subckt(snaq::netlist::kit_netlist(), "sg13g2_inv_8")));
   return fresh;
 }
-
-// The committed slow library as a written corner state, with the committed inv_8
-// netlist in the scratch folder
-struct WrittenInv8 {
-  explicit WrittenInv8(const fs::path& scratch) : netlists(scratch / "netlists") {
-    fs::create_directories(netlists);
-    fs::copy_file(source_root / "tests/cases/netlists/inv_8_unaged.sp", netlists / "sg13g2_inv_8.sp");
-  }
-
-  std::vector<snaq::characterise::Cell> cells = snaq::characterise::read_cells(source_root / "cells/cells.toml");
-  std::vector<snaq::characterise::Corner> corners =
-      snaq::characterise::read_corners(source_root / "cells/corners.toml");
-  const snaq::characterise::Cell& cell = snaq::characterise::find_cell(cells, "sg13g2_inv_8");
-  const snaq::characterise::Corner& corner = snaq::characterise::find_corner(corners, "slow");
-  snaq::liberty::Group library = snaq::liberty::read_library(source_root / "lib/snaq_slow_1p08V_125C.lib");
-  fs::path netlists;
-  snaq::checks::Written written{library, snaq::liberty::read_header(library), corner, netlists, source_root / "decks"};
-};
 
 }  // namespace
 
@@ -322,4 +311,33 @@ TEST(CheaperReferences, Inv8AtSlowGivesTheFiguresOfEccd675) {
     double figure = json[item.key][item.place].get<double>();
     EXPECT_NEAR(figure, item.figure, 0.01 * std::abs(item.figure)) << item.key;
   }
+}
+
+// The four grid corners of inv_8's one state at slow, each table's written figure
+// against a run at the reference step
+TEST(TimeStepCheck, Inv8AtSlowAtItsFourCorners) {
+  Scratch scratch("snaq_time_step");
+  WrittenInv8 inv8(scratch.path());
+  auto figures = run_check(scratch.path(), [&](snaq::spice::Session& session) {
+    return snaq::checks::time_step_check(session, inv8.cell, inv8.written);
+  });
+  ASSERT_EQ(figures.size(), 16u);
+
+  for (auto table : {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}) {
+    auto written = snaq::liberty::read_table(inv8.library, "sg13g2_inv_8", "Y", "A", table);
+    for (double slew : {written.index1.front(), written.index1.back()})
+      for (double load : {written.index2.front(), written.index2.back()}) {
+        auto key = fmt::format("time_step:sg13g2_inv_8/A/{}/{:g}/{:g}", table, slew, load);
+        ASSERT_TRUE(figures.count(key)) << key;
+        auto& figure = figures.at(key);
+        EXPECT_DOUBLE_EQ(figure.value, written.lookup(slew, load)) << key;
+        EXPECT_NEAR(figure.reference, figure.value, 0.005 * figure.value) << key;
+        EXPECT_TRUE(figure.pass) << key;
+      }
+  }
+
+  // At the least slew and load the shorter written edge, 6.47043 ps falling against
+  // 8.23899 ps rising, sets the step to a hundredth of it
+  EXPECT_EQ(figures.at("time_step:sg13g2_inv_8/A/cell_rise/0.0186/0.001").bound, "0.5 % of a run at a 0.0647 ps step");
+  EXPECT_EQ(figures.at("time_step:sg13g2_inv_8/A/cell_rise/2.5074/2.4").bound, "0.5 % of a run at a 2 ps step");
 }

@@ -137,6 +137,15 @@ TEST(LibertyFunction, GarbledTextIsRefused) {
     EXPECT_THROW(Function::parse(text), snaq::Error) << "'" << text << "'";
 }
 
+// The parser reads the null character past a text's end as its end, so one inside the
+// text must not end it early
+TEST(LibertyFunction, SpacesAtTheEndsAndANullCharacterInside) {
+  EXPECT_TRUE(Function::parse("  A' ").evaluate({{"A", false}}));
+  EXPECT_FALSE(Function::parse("A B ").evaluate({{"A", true}, {"B", false}}));
+  EXPECT_THROW(Function::parse(std::string("A\0B", 3)), snaq::Error);
+  EXPECT_THROW(Function::parse(std::string("A&\0", 3)), snaq::Error);
+}
+
 TEST(LibertyFunction, InputWithoutValueIsRefused) {
   auto function = Function::parse("A&B");
   EXPECT_THROW(function.evaluate({{"A", true}}), snaq::Error);

@@ -575,3 +575,18 @@ TEST(LibertyWriter, SingleStatePinHasOnlyTheDefaultArc) {
   ASSERT_NE(cell, nullptr);
   EXPECT_NEAR(std::stod(value(*cell, "cell_leakage_power")), 50, 1e-9);
 }
+
+// Rows of a values list are separated by commas, with none after the last
+TEST(LibertyWriter, CommaBetweenRowsAndNoneAfterTheLast) {
+  auto& text = written().text;
+  int tables = 0;
+  for (size_t at = text.find("values ( \\\n"); at != std::string::npos; at = text.find("values ( \\\n", at + 1)) {
+    ++tables;
+    auto lines = snaq::split(text.substr(at, text.find(");", at) - at), '\n');
+    while (!lines.empty() && snaq::trim(lines.back()).empty()) lines.pop_back();
+    ASSERT_EQ(lines.size(), 3u) << text.substr(at, 200);
+    EXPECT_EQ(snaq::trim(lines[1]).substr(snaq::trim(lines[1]).size() - 4), "\", \\");
+    EXPECT_EQ(snaq::trim(lines[2]).substr(snaq::trim(lines[2]).size() - 3), "\" \\");
+  }
+  EXPECT_GT(tables, 0);
+}

@@ -10,6 +10,7 @@ using snaq::characterise::Edge;
 using snaq::characterise::Thresholds;
 using snaq::characterise::crossing;
 using snaq::characterise::integrate;
+using snaq::characterise::last_crossing;
 using snaq::characterise::measure_edge;
 using snaq::characterise::value_at;
 
@@ -82,10 +83,28 @@ TEST(Crossing, InterpolatesBetweenSamples) {
   EXPECT_NEAR(crossing(time, wave, 0.1, true, 0, 4 * ns), 0.5 * ns, 1e-18);
 }
 
+// A sample on the level is the crossing, found once, on either edge
 TEST(Crossing, SampleOnTheLevel) {
   std::vector<double> time = {0, 1 * ns, 2 * ns};
-  std::vector<double> wave = {0, 0.5, 1.0};
-  EXPECT_NEAR(crossing(time, wave, 0.5, true, 0, 2 * ns), 1 * ns, 1e-18);
+  std::vector<double> rising = {0, 0.5, 1.0};
+  std::vector<double> falling = {1.0, 0.5, 0};
+  EXPECT_NEAR(crossing(time, rising, 0.5, true, 0, 2 * ns), 1 * ns, 1e-18);
+  EXPECT_NEAR(crossing(time, falling, 0.5, false, 0, 2 * ns), 1 * ns, 1e-18);
+
+  // Rising, falling and rising again through samples on the level: the last crossing
+  // is the last edge's, and the falling edge's sample is not taken for a rising one
+  std::vector<double> longer = {0, 1 * ns, 2 * ns, 3 * ns, 4 * ns, 5 * ns, 6 * ns};
+  std::vector<double> twice = {0, 0.5, 1.0, 0.5, 0, 0.5, 1.0};
+  EXPECT_NEAR(last_crossing(longer, twice, 0.5, true, 0, 6 * ns), 5 * ns, 1e-18);
+  EXPECT_NEAR(last_crossing(longer, twice, 0.5, false, 0, 6 * ns), 3 * ns, 1e-18);
+  EXPECT_NEAR(last_crossing(longer, twice, 0.5, true, 0, 4 * ns), 1 * ns, 1e-18);
+}
+
+// A wave that starts on the level and moves away has not crossed it
+TEST(Crossing, StartOnTheLevelIsNoCrossing) {
+  std::vector<double> time = {0, 1 * ns, 2 * ns};
+  EXPECT_THROW(crossing(time, {0.5, 0.7, 1.0}, 0.5, true, 0, 2 * ns), snaq::Error);
+  EXPECT_THROW(crossing(time, {0.5, 0.3, 0}, 0.5, false, 0, 2 * ns), snaq::Error);
 }
 
 TEST(Crossing, WrongDirectionThrows) {

@@ -122,6 +122,11 @@ TEST(PathBound, EachEdgeMeetsItsOwnArrival) {
 TEST(PathBound, ZeroOrNegativeDelayFails) {
   EXPECT_FALSE(within_path_bound(0, 0));
   EXPECT_FALSE(within_path_bound(1e-12, -1e-12));
+  EXPECT_FALSE(within_path_bound(-1e-12, -1e-12));
+  EXPECT_FALSE(within_path_bound(0, 1e-12));
+  EXPECT_FALSE(within_path_bound(-1e-12, 1e-12));
+  EXPECT_FALSE(within_path_bound(std::nan(""), 1e-12));
+  EXPECT_FALSE(within_path_bound(1e-12, std::nan("")));
 }
 
 TEST(PathBound, NoArrivalFails) {
@@ -234,6 +239,28 @@ TEST(PathMeasure, OutputThatNeverSwitchesFails) {
   EXPECT_FALSE(error_of([&] { characterise::last_crossing(time, flat, 0.5, true, 0, 2e-9); }).empty());
 }
 
+// The output must start beyond 10 % of one rail and end beyond 10 % of the other
+TEST(PathMeasure, OutputJustPastAndOnTenPercentOfEachRail) {
+  auto time = picoseconds(2.1e-9);
+  Drive drive{100e-12, 10e-15, 0.1e-9, 2e-9};
+  auto rising = ramp_wave(time, {{0, 0}, {0.1e-9, 0}, {0.2e-9, 1.0}});
+  auto falling = ramp_wave(time, {{0, 1.0}, {0.1e-9, 1.0}, {0.2e-9, 0}});
+  auto output = [&](double from, double to) { return ramp_wave(time, {{0.3e-9, from}, {0.5e-9, to}}); };
+  auto fails = [&](const std::vector<double>& input, bool input_rising, double from, double to) {
+    return contains(error_of([&] {
+                      measure_path(time, input, output(from, to), drive, input_rising, half_thresholds(), 1.0, "p");
+                    }),
+                    "not from one rail");
+  };
+
+  EXPECT_FALSE(fails(rising, true, 0.099, 0.901));
+  EXPECT_TRUE(fails(rising, true, 0.1, 0.901));
+  EXPECT_TRUE(fails(rising, true, 0.099, 0.9));
+  EXPECT_FALSE(fails(falling, false, 0.901, 0.099));
+  EXPECT_TRUE(fails(falling, false, 0.9, 0.099));
+  EXPECT_TRUE(fails(falling, false, 0.901, 0.1));
+}
+
 // Design and vectors
 
 TEST(PathDesign, CommittedDesignHasThreePaths) {
@@ -262,6 +289,21 @@ TEST(PathDesign, GarbledDesignFilesFail) {
   EXPECT_TRUE(contains(write(head + "[[path]]\nname = \"p\"\nfrom = \"cin\"\nto = \"cout\"\n"), "no side levels"));
   EXPECT_FALSE(write(head + "[[path\n").empty());
   EXPECT_FALSE(error_of([&] { read_design(scratch.path() / "missing.toml"); }).empty());
+}
+
+// A bus bit and a one-bit input each take one level, high or low
+TEST(PathDesign, LevelsOfOneBitAndOneInput) {
+  Scratch scratch;
+  auto file = scratch.path() / "design.toml";
+  write_file_atomic(file, "design = \"adder4.v\"\ntop = \"adder4\"\ninput_slew_ps = 100\noutput_load_ff = 10\n"
+                          "[[path]]\nname = \"p\"\nfrom = \"a[0]\"\nto = \"parity\"\n"
+                          "side = { \"a[2]\" = \"1\", \"a[1]\" = \"0\", cin = \"1\", sel = \"0\" }\n");
+  auto side = read_design(file).paths.at(0).side;
+  ASSERT_EQ(side.size(), 4u);
+  EXPECT_TRUE(side.at("a[2]"));
+  EXPECT_FALSE(side.at("a[1]"));
+  EXPECT_TRUE(side.at("cin"));
+  EXPECT_FALSE(side.at("sel"));
 }
 
 TEST(PathDesign, VectorMustHoldEveryOtherInput) {

@@ -9,6 +9,8 @@
 #include "liberty/kit.h"
 #include "liberty/writer.h"
 #include "report_cases.h"
+#include "scratch.h"
+#include "written_inv8.h"
 #include "text.h"
 
 using namespace report_cases;
@@ -264,4 +266,89 @@ TEST(ListedMisses, PlaybackRowIsRefused) {
   }
   EXPECT_EQ(snaq::checks::listed_misses(pending, "slow"),
             (std::vector<std::string>{"energy:sg13g2_nor3_2/fall_power"}));
+}
+
+// A worker's comparisons come back as written, and a file cut short, one without its
+// CPU time, one with a figure that is not a number and a missing one all fail
+TEST(TimedComparisons, RoundTripAndGarbledFilesFail) {
+  Scratch scratch;
+  auto file = scratch.path() / "timed.json";
+  snaq::checks::TimedComparisons timed;
+  timed.cpu_seconds = 12.5;
+  timed.comparisons.push_back({"playback:a", "item a", 1.5e-10, 1.6e-10, "5 %", true});
+  timed.comparisons.push_back({"playback:b", "item b", 2.5e-10, 3.6e-10, "5 %", false});
+  snaq::checks::write_timed(file, timed);
+  auto back = snaq::checks::read_timed(file);
+  EXPECT_DOUBLE_EQ(back.cpu_seconds, 12.5);
+  ASSERT_EQ(back.comparisons.size(), 2u);
+  for (size_t i = 0; i < 2; ++i) {
+    auto& written = timed.comparisons[i];
+    auto& read = back.comparisons[i];
+    EXPECT_EQ(read.key, written.key);
+    EXPECT_EQ(read.item, written.item);
+    EXPECT_DOUBLE_EQ(read.value, written.value);
+    EXPECT_DOUBLE_EQ(read.reference, written.reference);
+    EXPECT_EQ(read.bound, written.bound);
+    EXPECT_EQ(read.pass, written.pass);
+  }
+
+  auto text = snaq::read_file(file);
+  for (auto garbled : {text.substr(0, text.size() / 2), std::string("{\"comparisons\": []}"),
+                       std::string("{\"cpu_seconds\": 1, \"comparisons\": [{\"key\": \"k\", \"item\": \"i\", "
+                                   "\"value\": null, \"reference\": 1, \"bound\": \"b\", \"pass\": true}]}")}) {
+    snaq::write_file_atomic(file, garbled);
+    EXPECT_THROW(snaq::checks::read_timed(file), snaq::Error) << garbled;
+  }
+  EXPECT_THROW(snaq::checks::read_timed(scratch.path() / "missing.json"), snaq::Error);
+
+  // A figure that is not a number is written as null, so it cannot come back as a pass
+  timed.comparisons[0].reference = std::nan("");
+  snaq::checks::write_timed(file, timed);
+  EXPECT_THROW(snaq::checks::read_timed(file), snaq::Error);
+}
+
+// Fresh tables plus the written increase at three points off the kit's index, against
+// direct runs of the aged netlist
+TEST(PlaybackCheck, Inv8AgedUnderHot10yAtSlow) {
+  Scratch scratch("snaq_playback_check");
+  written_inv8::AgedInv8 aged(scratch.path());
+  auto kit_index = snaq::liberty::cell_index(snaq::liberty::read_library(aged.fresh.corner.kit_liberty()), "sg13g2_inv_8");
+  snaq::report::Derate derate{aged.written.header.units, {}};
+  for (auto table : {"cell_rise", "cell_fall"})
+    for (double slew : kit_index.slew)
+      for (double load : kit_index.load)
+        derate.rows.push_back({"sg13g2_inv_8", "A", "default", table, slew, load, 0, 0, aged.increase(table, slew, load)});
+
+  auto figures = written_inv8::run_check(scratch.path(), [&](snaq::spice::Session& session) {
+    return snaq::checks::playback_check(session, aged.fresh.cell, derate, aged.fresh.library, aged.written);
+  });
+  ASSERT_EQ(figures.size(), 6u);
+  for (auto& [key, figure] : figures) {
+    EXPECT_GT(figure.reference, 0) << key;
+    EXPECT_TRUE(figure.pass) << key << ": " << figure.value << " against " << figure.reference;
+  }
+}
+
+// The written centre degradation of each of inv_8's arcs against direct runs of the
+// fresh and the aged netlist
+TEST(FindingsCheck, Inv8AgedUnderHot10yAtTheCentre) {
+  Scratch scratch("snaq_findings_check");
+  written_inv8::AgedInv8 aged(scratch.path());
+  auto kit_index = snaq::liberty::cell_index(snaq::liberty::read_library(aged.fresh.corner.kit_liberty()), "sg13g2_inv_8");
+  double slew = kit_index.slew[kit_index.slew.size() / 2], load = kit_index.load[kit_index.load.size() / 2];
+  double time_unit_ps = aged.written.header.units.time * 1e12;
+
+  for (auto table : {"cell_rise", "cell_fall"}) {
+    snaq::report::WrittenFinding finding{"sg13g2_inv_8", "A", "default", table, slew, load,
+                                         aged.increase(table, slew, load) * time_unit_ps, 0};
+    auto figures = written_inv8::run_check(scratch.path(), [&](snaq::spice::Session& session) {
+      return snaq::checks::findings_check(session, aged.fresh.cell, finding, aged.fresh.netlists / "sg13g2_inv_8.sp",
+                                          aged.written);
+    });
+    ASSERT_EQ(figures.size(), 1u);
+    auto& figure = figures.begin()->second;
+    EXPECT_DOUBLE_EQ(figure.value, finding.centre_ps * 1e-12) << table;
+    EXPECT_GT(figure.reference, 0) << table;
+    EXPECT_TRUE(figure.pass) << table << ": " << figure.value << " against " << figure.reference;
+  }
 }

@@ -1,3 +1,4 @@
+#include <cmath>
 #include <filesystem>
 #include <string>
 
@@ -45,10 +46,23 @@ TEST(TransientTries, LaterRampThenSmallerMaximumStep) {
   ASSERT_EQ(tries.size(), 3u);
   EXPECT_DOUBLE_EQ(tries[0].start, 20e-12);
   EXPECT_DOUBLE_EQ(tries[0].maximum_step, 1.308923e-12);
-  EXPECT_DOUBLE_EQ(tries[1].start, 40e-12);
+  EXPECT_DOUBLE_EQ(tries[1].start, 40e-12 + 0.5 * 1.308923e-12);
   EXPECT_DOUBLE_EQ(tries[1].maximum_step, 1.308923e-12);
   EXPECT_DOUBLE_EQ(tries[2].start, 20e-12);
   EXPECT_DOUBLE_EQ(tries[2].maximum_step, 0.999 * 1.308923e-12);
+}
+
+// a22oi_1's B2 falling at slow ran at a 20 ps maximum step, and mux2_1's S falling at
+// slow_geo15y at 1.308923 ps. A ramp moved by a whole number of maximum steps meets the
+// grid where it did before, and a step that divides 20 ps is now half a step off it.
+TEST(TransientTries, SecondRampIsOffTheFirstGrid) {
+  auto steps_apart = [](double step) {
+    auto tries = snaq::characterise::transient_tries(20e-12, step);
+    double steps = (tries[1].start - tries[0].start) / step;
+    return std::abs(steps - std::round(steps));
+  };
+  for (double step : {20e-12, 10e-12, 5e-12}) EXPECT_NEAR(steps_apart(step), 0.5, 1e-9) << step;
+  EXPECT_GT(steps_apart(1.308923e-12), 0.1);
 }
 
 namespace {
@@ -83,7 +97,7 @@ TEST(FirstComplete, AbortedOnceRunsWithTheLaterRamp) {
   auto completed = complete_after(1, 5);
   EXPECT_EQ(completed.calls, 2);
   EXPECT_EQ(completed.retries, 6);
-  EXPECT_DOUBLE_EQ(completed.used.start, 40e-12);
+  EXPECT_DOUBLE_EQ(completed.used.start, 40.5e-12);
   EXPECT_DOUBLE_EQ(completed.used.maximum_step, 1e-12);
 }
 
@@ -106,7 +120,7 @@ TEST(FirstComplete, AbortedThreeTimesFailsNamingThePointAndEachTry) {
   EXPECT_EQ(retries, 2);
   EXPECT_NE(message.find("sg13g2_mux2_1 S:A0&!A1 at slow_geo15y"), std::string::npos) << message;
   for (auto text : {"try 1 (ramp from 20 ps, maximum step 1.000000e-12 s): Timestep too small at call 1",
-                    "try 2 (ramp from 40 ps, maximum step 1.000000e-12 s): Timestep too small at call 2",
+                    "try 2 (ramp from 40.5 ps, maximum step 1.000000e-12 s): Timestep too small at call 2",
                     "try 3 (ramp from 20 ps, maximum step 9.990000e-13 s): Timestep too small at call 3"})
     EXPECT_NE(message.find(text), std::string::npos) << message;
 }
@@ -162,7 +176,7 @@ struct AbortedPoint {
 
 // The deck as it was on a171801, with the held inputs as PULSE sources with 1 ps edges
 // at time 0: ngspice gives up at 20 ps on the first try, and the session must say so.
-// The ramp started 20 ps later completes.
+// The second try's later ramp completes.
 TEST(AbortedPoint, HeldPulsesAbortThenTheLaterRampCompletes) {
   Scratch scratch("snaq_aborted");
   AbortedPoint point;
@@ -177,6 +191,8 @@ TEST(AbortedPoint, HeldPulsesAbortThenTheLaterRampCompletes) {
   auto deck = snaq::characterise::cell_deck(source_root / "decks/arc.sp", point.cell, point.corner, subckt,
                                             point.netlist, {{"load", "1e-15"}}, sources);
   auto tran = [&](double stop) { return fmt::format("tran {:.6e} {:.6e} 0 {:.6e}", point.step, stop, point.step); };
+  auto second = snaq::characterise::transient_tries(20e-12, point.step).at(1);
+  double later_stop = point.stop + second.start - 20e-12;
 
   auto result = scratch.path() / "tries.json";
   auto outcomes = snaq::spice::run_pool({"held pulses"}, 1, scratch.path() / "runs", [&](size_t, snaq::spice::Session& session) {
@@ -188,14 +204,14 @@ TEST(AbortedPoint, HeldPulsesAbortThenTheLaterRampCompletes) {
       first = error.what();
     }
     session.command("destroy all");
-    session.command(fmt::format("alter @vin_s[pulse] = [ {} ]", falling(40e-12, point.stop + 20e-12)));
-    session.command(tran(point.stop + 20e-12));
+    session.command(fmt::format("alter @vin_s[pulse] = [ {} ]", falling(second.start, later_stop)));
+    session.command(tran(later_stop));
     snaq::write_file_atomic(result, nlohmann::json{{"first", first}, {"end", session.vector("time").back()}}.dump());
   });
   ASSERT_TRUE(outcomes.at(0).ok) << outcomes.at(0).message;
   auto json = nlohmann::json::parse(snaq::read_file(result));
   EXPECT_NE(json.at("first").get<std::string>().find("Timestep too small"), std::string::npos) << json.dump();
-  EXPECT_NEAR(json.at("end").get<double>(), point.stop + 20e-12, 1e-15);
+  EXPECT_NEAR(json.at("end").get<double>(), later_stop, 1e-15);
 }
 
 // The same point through the testbench, whose held inputs are DC levels. A stand-alone

@@ -222,3 +222,19 @@ TEST(StackPositions, A22oiStacksOfTwo) {
                                          {"XN1", 1}, {"XN3", 1}, {"XN0", 2}, {"XN2", 2}};
   EXPECT_EQ(kit_positions("sg13g2_a22oi_1"), expected);
 }
+
+// A gate below half the supply stresses the PMOS, one above it the NMOS, and one
+// exactly at half neither
+TEST(StressFractions, GateJustBelowAtAndJustAboveHalfTheSupply) {
+  auto subckt = snaq::netlist::read_subckt(snaq::netlist::kit_netlist(), "sg13g2_inv_1");
+  double vdd = 1.2;
+  auto gammas = [&](double gate) {
+    snaq::bti::VectorLevels vector{{{"A", false}}, 1.0, {{"A", gate}}};
+    std::map<Channel, double> found;
+    for (auto& stress : snaq::bti::stress_fractions(subckt, {vector}, vdd)) found[stress.channel] = stress.gamma;
+    return found;
+  };
+  EXPECT_EQ(gammas(0.6 - 1e-6), (std::map<Channel, double>{{Channel::pmos, 1.0}, {Channel::nmos, 0.0}}));
+  EXPECT_EQ(gammas(0.6), (std::map<Channel, double>{{Channel::pmos, 0.0}, {Channel::nmos, 0.0}}));
+  EXPECT_EQ(gammas(0.6 + 1e-6), (std::map<Channel, double>{{Channel::pmos, 0.0}, {Channel::nmos, 1.0}}));
+}

@@ -101,7 +101,7 @@ Each input edge is its own transient, started from its own operating point. We f
 | delay and slew thresholds | read from the kit library's header (50 %, 20 % and 80 %) |
 | time step | at most 20 ps, a twenty-fifth of the output edge expected from the points already run (a twentieth of the ramp for a cell's first point), and a twenty-fifth of the expected delay but not below 1 ps on its account; where the output edge holds fewer than 20 samples or the delay fewer than 20 steps, run once more with a twentieth of that edge or delay, whichever is shorter |
 | window | per output edge, from the end of the input ramp: 1.1 times the expected delay plus four expected output edges (the energy window), less the part of the ramp after its threshold crossing, and at least 0.2 ns; where no delay or edge is expected yet, 1.3 times the delay plus five output slews of the nearest point already run; lengthened at most three times, to 1.1 times the measured energy window where the output settled but the window ran past the end, and doubled where it did not settle, then the point fails |
-| aborted transient | a run that ngspice ends short ("Timestep too small", or a last time point short of the stop time) runs again with the ramp 20 ps later and the stop time later by as much, then with the maximum step of `tran` times 0.999, then the cell fails naming the point and each try |
+| aborted transient | a run that ngspice ends short ("Timestep too small", or a last time point short of the stop time) runs again with the ramp later by 20 ps plus half the maximum step of `tran`, and the stop time later by as much, then with that maximum step times 0.999, then the cell fails naming the point and each try |
 | energy | supply energy from the start of the ramp to the output's 50 % crossing plus four of its 20 to 80 % times, less the settled supply current of the state before and after that crossing, less C*V^2 on a rising output |
 | input capacitance | charge from the input source from the start of the ramp to the later of its end and the energy window's end, less its settled current, over VDD; the figure at the kit's middle slew and least load, the range over the grid |
 | leakage | supply current at the operating point of each input vector, times VDD |
@@ -131,7 +131,7 @@ Of the 1.09 ps at 14.1 ps, 0.74 ps comes from the straight line between two samp
 
 The expected delay comes from the same points as the expected edge, and a line through them may give either sign, so the rule takes its size. A delay near zero would ask for millions of steps, so the delay's share stops at 1 ps. With the rule (`snaq characterise` and `snaq check` of a221oi_1 at fast on 48cdad3, against the same on a171801), the point above ran at 5.09 ps and wrote 111.783 ps, 0.13 % short of the 1 ps run. Over the whole of a221oi_1 at fast (11 by 11, 6762 input edges) the time points rose from 2.68 to 2.88 million (7.5 %), and the second runs from 42 to 47. The largest changes were on the same arc, by 0.85 % at 1 fF and 0.57 % at 2.4 fF, both at 2.507 ns.
 
-A transient that ngspice aborts runs again before the cell fails. In the release on 55c07e0, mux2_1's S falling at slow_geo15y (174 ps, 1 fF, A0 high and A1 low) stopped at 20 ps with "Timestep too small". The time grid landed 1e-18 s short of the ramp's breakpoint and Newton could not meet abstol on that sliver, so the cause was where the grid fell and not the circuit. With the held inputs as PULSE sources with 1 ps edges, as they were then, the point still aborts, and with the ramp 20 ps later it completes (`AbortedPoint.HeldPulsesAbortThenTheLaterRampCompletes`). With the held inputs as DC levels the first try completes and gives 263.25 ps and a 20 to 80 % time of 32.72 ps (`AbortedPoint.ConvergesToTheStandAloneFigures`). A retry never changes a tolerance or the integration method, because that would make one point of a table unlike its neighbours. In `make run` on 0218713 (four workers), a22oi_1's B2 falling at slow (329 ps, 20 ps step) aborted at its very stop time of 28.879 ns. The ramp 20 ps later moved the stop by exactly one step, so it aborted again there, and the maximum step times 0.999 completed it.
+A transient that ngspice aborts runs again before the cell fails. In the release on 55c07e0, mux2_1's S falling at slow_geo15y (174 ps, 1 fF, A0 high and A1 low) stopped at 20 ps with "Timestep too small". The time grid landed 1e-18 s short of the ramp's breakpoint and Newton could not meet abstol on that sliver, so the cause was where the grid fell and not the circuit. With the held inputs as PULSE sources with 1 ps edges, as they were then, the point still aborts, and with the ramp of the second try it completes (`AbortedPoint.HeldPulsesAbortThenTheLaterRampCompletes`). With the held inputs as DC levels the first try completes and gives 263.25 ps and a 20 to 80 % time of 32.72 ps (`AbortedPoint.ConvergesToTheStandAloneFigures`). A retry never changes a tolerance or the integration method, because that would make one point of a table unlike its neighbours. In `make run` on 0218713 (four workers), a22oi_1's B2 falling at slow (329 ps, 20 ps step) aborted at its very stop time of 28.879 ns. The ramp 20 ps later, as the second try then had it, moved the stop by exactly one step, so it aborted again there, and the maximum step times 0.999 completed it. The second try now moves the ramp by 20 ps plus half the maximum step, so that where the maximum step divides 20 ps the ramp lands half a step off the first try's grid (`TransientTries.SecondRampIsOffTheFirstGrid`).
 
 Holding the side inputs at DC levels moved the five committed libraries of a171801, in `make run` and `make sample` on 0218713, by at most 0.18 % (0.94 ps) in delay, 0.056 % (0.23 ps) in slew, 0.018 % in pin capacitance and 0.083 fJ in energy. Leakage, area and every index stayed the same.
 
@@ -245,7 +245,7 @@ The second runs are cut to what their figures need, and each cut was shown to le
 
 The worst time step was nor2_1 A's fall delay at 18.6 ps and 300 fF at fast (455.98 against 456.87 ps). The capacitance check now runs over the product's own span (the whole input swing), so it agrees to a few hundredths of a percent. An earlier reference run at 1 ps gave 0.39 % at slow (inv_8's fall slew at 18.6 ps and 1 fF), part of it the reference's own error. The worst derate playback under hot10y is xor2_1 A's default fall delay at 122.4 ps and 33.8 fF (369.9 against 360.9 ps), and under leo5y the same point (356.3 against 353.2 ps). The worst energy at fast is nand2_1 A's supply energy between 1 and 23.4 fF.
 
-The unit tests hold the shift hand calculations for inv_8 under hot10y and leo5y (0.5 %), the temperature law against its closed form at -40, 25, 85 and 125 C, the recursion against its closed form after 10^5 cycles at 83, 166 and 333 MHz (1 %), the per-pin stress of a22oi_1 and mux2_1 under unequal duties, internal nets included, the bilinear lookup off the grid, and the written inv_8 rise delay at 2.507 ns and 47.55 fF against a direct run.
+The unit tests hold the shift hand calculations for inv_8 under hot10y and leo5y (0.5 %), the temperature law against its closed form at -40, 25, 85 and 125 C, the recursion against its closed form after 10^5 cycles at 83, 166 and 333 MHz (1 %), the per-pin stress of a22oi_1 and mux2_1 under unequal duties, internal nets included, the bilinear lookup off the grid, and the written inv_8 rise delay at 2.507 ns and 47.55 fF against a direct run. They also run the time-step check on the committed slow library's inv_8, and the derate playback and the findings check on its slow_hot10y library with inv_8 aged as `snaq age` ages it, so that a fault in a check's own code fails a unit test and not only `make check`.
 
 The timed paths (`snaq paths`, `reports/paths/`) gave, in the steps of `make check` on 6cf3d6b, against ngspice on the same cell netlists:
 
