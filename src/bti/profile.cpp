@@ -60,11 +60,6 @@ Profile parse_profile(const std::string& text, const std::string& name) {
     throw Error(fmt::format("profile {}: field 'temperature' = {} is outside {} to {} C", name, profile.temperature,
                             parameters::lowest_celsius, parameters::highest_celsius));
 
-  double frequency_mhz = number(table, name, "frequency_mhz");
-  if (!(frequency_mhz > 0))
-    throw Error(fmt::format("profile {}: field 'frequency_mhz' = {} is not positive", name, frequency_mhz));
-  profile.frequency = frequency_mhz * 1e6;
-
   profile.margin = number(table, name, "margin_pct");
   if (!(profile.margin > 0 && profile.margin < 100))
     throw Error(fmt::format("profile {}: field 'margin_pct' = {} is outside 0 to 100", name, profile.margin));
@@ -94,6 +89,17 @@ Profile parse_profile(const std::string& text, const std::string& name) {
     auto value = relaxation.value<std::string>();
     if (!value) throw Error(fmt::format("profile {}: field 'relaxation' is not a string", name));
     profile.reading = reading_from_name(*value);
+  }
+
+  // Toggle frequency, which only the per-cycle reading needs
+  if (table["frequency_mhz"]) {
+    double frequency_mhz = number(table, name, "frequency_mhz");
+    if (!(frequency_mhz > 0))
+      throw Error(fmt::format("profile {}: field 'frequency_mhz' = {} is not positive", name, frequency_mhz));
+    profile.frequency = frequency_mhz * 1e6;
+  } else if (profile.reading == Reading::per_cycle) {
+    throw Error(fmt::format("profile {}: field 'frequency_mhz' is missing, and relaxation = \"{}\" needs it", name,
+                            reading_name(profile.reading)));
   }
 
   // Activation energy override, only with its source

@@ -13,7 +13,7 @@ struct Profile {
   std::string name;
   double years = 0;
   double temperature = 0;  // stress temperature, C
-  double frequency = 0;    // input toggle frequency, Hz
+  std::optional<double> frequency;  // input toggle frequency, Hz
   double margin = 0;       // timing margin, percent
   Reading reading = Reading::single_pair;
   std::optional<double> default_duty;

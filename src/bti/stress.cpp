@@ -6,22 +6,9 @@
 
 #include <fmt/format.h>
 
-#include "characterise/arcs.h"
-#include "characterise/bench.h"
 #include "text.h"
 
 namespace snaq::bti {
-
-namespace {
-
-std::string spice_node(const netlist::Subckt& subckt, const std::string& net) {
-  if (net == "VDD") return "vdd";
-  if (net == "VSS") return "vss";
-  if (subckt.is_port(net)) return characterise::net_name(net);
-  return "xdut." + lower(net);
-}
-
-}  // namespace
 
 double vector_probability(const std::map<std::string, bool>& inputs, const Profile& profile) {
   double probability = 1;
@@ -32,34 +19,9 @@ double vector_probability(const std::map<std::string, bool>& inputs, const Profi
   return probability;
 }
 
-std::vector<VectorLevels> run_vectors(spice::Session& session, const characterise::Cell& cell,
-                                      const characterise::Corner& corner, const netlist::Subckt& subckt,
-                                      const std::filesystem::path& netlist, const std::filesystem::path& decks,
-                                      const Profile& profile) {
-  session.load(characterise::cell_deck(decks / "vectors.sp", cell, corner, subckt, netlist));
-
-  std::set<std::string> gates;
-  for (auto& transistor : subckt.transistors) gates.insert(transistor.gate);
-
-  std::vector<VectorLevels> levels;
-  for (auto& inputs : characterise::input_vectors(cell.inputs)) {
-    for (auto& command : characterise::hold_commands(inputs, corner.vdd)) session.command(command);
-    session.command("op");
-
-    VectorLevels vector;
-    vector.inputs = inputs;
-    vector.probability = vector_probability(inputs, profile);
-    for (auto& gate : gates) vector.nets[gate] = session.vector(spice_node(subckt, gate)).at(0);
-
-    double output = session.vector(spice_node(subckt, cell.output)).at(0);
-    double expected = cell.function.evaluate(inputs) ? corner.vdd : 0;
-    if (std::abs(output - expected) > 0.1 * corner.vdd)
-      throw Error(fmt::format("{} {}: output at {:.3f} V, but the function gives {:.2f} V", cell.name,
-                              characterise::condition(inputs, cell.inputs), output, expected));
-    levels.push_back(vector);
-  }
-  session.clear();
-  return levels;
+VectorLevels vector_levels(const std::map<std::string, bool>& inputs, const std::map<std::string, double>& nets,
+                           const Profile& profile) {
+  return {inputs, vector_probability(inputs, profile), nets};
 }
 
 std::vector<TransistorStress> stress_fractions(const netlist::Subckt& subckt,

@@ -6,9 +6,7 @@
 #include <vector>
 
 #include "bti/profile.h"
-#include "characterise/cells.h"
 #include "netlist/netlist.h"
-#include "spice/session.h"
 
 namespace snaq::bti {
 
@@ -29,12 +27,9 @@ struct TransistorStress {
 
 double vector_probability(const std::map<std::string, bool>& inputs, const Profile& profile);
 
-// One DC operating point per input vector on the fresh netlist; the output must
-// follow the cell's function within 10 % of the supply.
-std::vector<VectorLevels> run_vectors(spice::Session& session, const characterise::Cell& cell,
-                                      const characterise::Corner& corner, const netlist::Subckt& subckt,
-                                      const std::filesystem::path& netlist, const std::filesystem::path& decks,
-                                      const Profile& profile);
+// One input vector's operating point with its probability under the profile
+VectorLevels vector_levels(const std::map<std::string, bool>& inputs, const std::map<std::string, double>& nets,
+                           const Profile& profile);
 
 // Stress follows the gate: a PMOS is stressed while its gate is below VDD/2, an NMOS
 // while its gate is above it.

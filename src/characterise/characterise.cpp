@@ -1,4 +1,5 @@
 #include "characterise/characterise.h"
+#include "characterise/testbench.h"
 
 #include <algorithm>
 #include <chrono>
@@ -7,23 +8,18 @@
 
 #include <fmt/format.h>
 
-#include "characterise/bench.h"
+#include "characterise/deck.h"
+#include "formats/files.h"
 #include "text.h"
 
 namespace snaq::characterise {
 
 namespace {
 
-constexpr double start_time = 20e-12;
-constexpr double step_cap = 20e-12;
-constexpr int least_edge_samples = 20;
 constexpr int chosen_edge_samples = 25;
 constexpr double least_delay_step = 1e-12;
 constexpr double window_margin = 1.3;
-constexpr double expected_window_margin = 1.1;
 constexpr double least_window = 0.2e-9;
-constexpr int most_extensions = 3;
-constexpr double settle_fraction = 0.01;
 constexpr double retry_delay = 20e-12;
 constexpr double retry_step_scale = 0.999;
 
@@ -37,7 +33,7 @@ double settle_time(const Point& point, Transition edge) { return settle_time(poi
 double delay_step(double delay, int samples) { return std::max(least_delay_step, std::abs(delay) / samples); }
 
 double first_step(double ramp, double expected_edge, std::optional<double> expected_delay) {
-  double step = expected_edge > 0 ? expected_edge / chosen_edge_samples : ramp / 20;
+  double step = expected_edge > 0 ? expected_edge / chosen_edge_samples : ramp / ramp_steps;
   if (expected_delay) step = std::min(step, delay_step(*expected_delay, chosen_edge_samples));
   return std::min(step_cap, step);
 }
@@ -257,229 +253,6 @@ std::set<std::string> CellResult::excluded_pins() const {
   return pins;
 }
 
-Bench::Bench(spice::Session& session, const Cell& cell, const Corner& corner, const Thresholds& thresholds,
-             const std::filesystem::path& netlist, const std::filesystem::path& decks)
-    : session_(session), cell_(cell), corner_(corner), thresholds_(thresholds) {
-  auto subckt = netlist::read_subckt(netlist, cell.name);
-  session_.load(cell_deck(decks / "arc.sp", cell, corner, subckt, netlist, {{"load", "1e-15"}}));
-}
-
-void Bench::hold(const SideState& state, double load) {
-  for (auto& command : hold_commands(state.others, corner_.vdd)) session_.command(command);
-  session_.command(fmt::format("alter cload {:.6e}", load));
-}
-
-Point Bench::arc(const SideState& state, double slew, double load, const std::array<double, 2>& windows,
-                 const std::array<double, 2>& expected, const std::array<std::optional<double>, 2>& delays) {
-  std::array<double, 2> steps{};
-  for (bool input_rising : {true, false}) {
-    Transition output = input_rising == state.positive ? rise : fall;
-    steps[output] = first_step(thresholds_.full_ramp(slew, input_rising), expected[output], delays[output]);
-  }
-  return point(state, slew, load, windows, steps, Stepping::chosen);
-}
-
-Point Bench::arc_at_step(const SideState& state, double slew, double load, const std::array<double, 2>& windows,
-                         double step) {
-  return point(state, slew, load, windows, {step, step}, Stepping::fixed);
-}
-
-Point Bench::timing_at_step(const SideState& state, double slew, double load, const std::array<double, 2>& windows,
-                            double step) {
-  return point(state, slew, load, windows, {step, step}, Stepping::timing_only);
-}
-
-Point Bench::point(const SideState& state, double slew, double load, const std::array<double, 2>& windows,
-                   const std::array<double, 2>& steps, Stepping stepping) {
-  hold(state, load);
-
-  // Each edge starts from its own operating point. After a single transient with both
-  // edges, the stack nodes of nor3_2 hold |Vtp| and leak down slowly, so the second
-  // edge's delay depended on how long the first was held.
-  Point point;
-  for (bool input_rising : {true, false}) {
-    Transition output = input_rising == state.positive ? rise : fall;
-    auto edge = input_edge(state, input_rising, slew, load, windows[output], steps[output], stepping);
-    point.delay[output] = edge.delay;
-    point.slew[output] = edge.slew;
-    point.energy[output] = edge.energy;
-    point.input_capacitance[input_rising ? rise : fall] = edge.input_capacitance;
-  }
-  return point;
-}
-
-Bench::EdgeRun Bench::edge_at_step(const SideState& state, bool input_rising, double slew, double load,
-                                    double window, double step) {
-  hold(state, load);
-  auto edge = input_edge(state, input_rising, slew, load, window, step, Stepping::fixed);
-  return {edge.pulse, edge.stop, edge.delay, edge.slew};
-}
-
-Bench::Transient Bench::transient(const SideState& state, bool input_rising, double ramp, double window, double step,
-                                  const std::string& where) {
-  double from = input_rising ? 0 : corner_.vdd;
-  Transient run;
-  auto attempt = [&](const Try& one) {
-    run.stop = stop_time(one.start, ramp, window);
-    run.pulse = pulse_values(from, corner_.vdd - from, one.start, ramp, ramp, 2 * run.stop, 4 * run.stop);
-    for (auto& command : edge_commands(state.pin, run.pulse)) session_.command(command);
-
-    std::string aborted;
-    auto started = std::chrono::steady_clock::now();
-    try {
-      session_.command(fmt::format("tran {:.6e} {:.6e} 0 {:.6e}", step, run.stop, one.maximum_step));
-    } catch (const spice::Aborted& error) {
-      aborted = error.what();
-    }
-    cost_.analysis_seconds += std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
-
-    // A run that ends short of its stop time was aborted, whether or not ngspice said so
-    if (aborted.empty()) {
-      run.time = session_.vector("time");
-      double end = run.time.back();
-      if (std::abs(end - run.stop) > std::max(0.01 * step, 1e-6 * run.stop))
-        aborted = fmt::format("run ended at {:.6g} ns, not {:.6g} ns", end * 1e9, run.stop * 1e9);
-    }
-    if (!aborted.empty()) {
-      session_.command("destroy all");
-      throw spice::Aborted(aborted);
-    }
-    run.input = session_.vector(net_name(state.pin));
-    run.output = session_.vector(net_name(cell_.output));
-    run.supply = session_.vector(branch("vdd"));
-    run.source = session_.vector(branch(source_name(state.pin)));
-
-    // Every run leaves a plot behind, and thousands of them slow ngspice down
-    session_.command("destroy all");
-  };
-  run.used = first_complete(transient_tries(start_time, step), attempt, cost_.retries, where);
-  return run;
-}
-
-Bench::MeasuredRun Bench::measured_run(const SideState& state, bool input_rising, double ramp, double window,
-                                       double step, Stepping stepping, int& extensions, const std::string& where) {
-  double vdd = corner_.vdd;
-  bool output_rising = input_rising == state.positive;
-  while (true) {
-    MeasuredRun result;
-    auto& run = result.run;
-    run = transient(state, input_rising, ramp, window, step, where);
-    result.window = window;
-    double start = run.used.start;
-    double stop = run.time.back();
-    for (auto& value : run.supply) value = -value;
-    for (auto& value : run.source) value = -value;
-
-    // Output settled at the end, with room for the energy window
-    auto& measured = result.measured;
-    std::string unfinished;
-    double needed = 0;
-    if (stepping == Stepping::timing_only) {
-      try {
-        measured = measure_edge(run.time, run.input, run.output, input_rising, output_rising, start, stop,
-                                thresholds_, vdd);
-      } catch (const Error& error) {
-        unfinished = error.what();
-      }
-    } else if (!settled_at(value_at(run.time, run.output, stop), output_rising, vdd)) {
-      unfinished = "output not settled";
-    } else {
-      try {
-        measured =
-            measure_edge(run.time, run.input, run.output, input_rising, output_rising, start, stop, thresholds_, vdd);
-      } catch (const Error& error) {
-        throw Error(fmt::format("{}: {}", where, error.what()));
-      }
-      double end = energy_end(measured, thresholds_);
-      if (end > stop) {
-        unfinished = "energy window past the end of the run";
-        needed = expected_window_margin * (end - start - ramp);
-      }
-    }
-    if (unfinished.empty()) return result;
-
-    // Where the edge was measured, the run's length is known, and otherwise it doubles
-    if (extensions == most_extensions)
-      throw Error(fmt::format("{}: {} after {} window extensions", where, unfinished, most_extensions));
-    ++extensions;
-    ++cost_.extensions;
-    window = needed > window ? needed : 2 * window;
-  }
-}
-
-Bench::InputEdge Bench::input_edge(const SideState& state, bool input_rising, double slew, double load, double window,
-                                   double step, Stepping stepping) {
-  double vdd = corner_.vdd;
-  bool output_rising = input_rising == state.positive;
-  auto where = fmt::format("{} {} at {}, input {}: slew {:.4g} ns, load {:.4g} pF", cell_.name, state.key(),
-                           corner_.name, input_rising ? "rising" : "falling", slew * 1e9, load * 1e12);
-  double ramp = thresholds_.full_ramp(slew, input_rising);
-  int extensions = 0;
-  ++cost_.edges;
-
-  // First run, and a second at a finer step where the first needs one
-  auto first = measured_run(state, input_rising, ramp, window, step, stepping, extensions, where);
-  std::optional<double> finer;
-  if (stepping == Stepping::chosen) finer = finer_step(first.measured, step, thresholds_.slew_derate);
-  if (finer) ++cost_.reruns;
-  auto done = finer ? measured_run(state, input_rising, ramp, first.window, *finer, stepping, extensions, where)
-                    : std::move(first);
-  auto& run = done.run;
-  auto& measured = done.measured;
-  double start = run.used.start;
-
-  InputEdge edge;
-  edge.delay = measured.delay;
-  edge.slew = measured.slew;
-  edge.pulse = run.pulse;
-  edge.stop = run.stop;
-  if (stepping == Stepping::timing_only) return edge;
-
-  // Energy and input charge, less the settled currents
-  auto before = state.others;
-  before[state.pin] = !input_rising;
-  auto after = state.others;
-  after[state.pin] = input_rising;
-  auto& settled_before = settled(before);
-  auto& settled_after = settled(after);
-  double end = energy_end(measured, thresholds_);
-  double supply_charge = net_charge(run.time, run.supply, start, measured.output_time, end, settled_before.supply,
-                                    settled_after.supply);
-
-  // A slow ramp can still be moving when the energy window ends, so the gate charge
-  // runs on to the end of the ramp and always covers the whole swing.
-  double charge_end = std::max(end, start + ramp);
-  double gate_charge = net_charge(run.time, run.source, start, measured.output_time, charge_end,
-                                  settled_before.sources.at(state.pin), settled_after.sources.at(state.pin));
-
-  // The supply charges the load on the output's rising edge; Liberty leaves that to the tool
-  edge.energy = vdd * supply_charge - (output_rising ? load * vdd * vdd : 0);
-  edge.input_capacitance = (input_rising ? gate_charge : -gate_charge) / vdd;
-  return edge;
-}
-
-const Bench::Settled& Bench::settled(const std::map<std::string, bool>& inputs) {
-  auto key = condition(inputs, cell_.inputs);
-  auto found = settled_.find(key);
-  if (found != settled_.end()) return found->second;
-
-  for (auto& command : hold_commands(inputs, corner_.vdd)) session_.command(command);
-  session_.command("op");
-  Settled currents;
-  currents.supply = -session_.vector(branch("vdd")).at(0);
-  for (auto& pin : cell_.inputs) currents.sources[pin] = -session_.vector(branch(source_name(pin))).at(0);
-  session_.command("destroy all");
-  return settled_[key] = currents;
-}
-
-double Bench::leakage(const std::map<std::string, bool>& inputs) {
-  double power = settled(inputs).supply * corner_.vdd;
-  if (!(power > 0))
-    throw Error(fmt::format("{} {}: supply leakage {:.4g} W is not positive", cell_.name,
-                            condition(inputs, cell_.inputs), power));
-  return power;
-}
-
 CellResult characterise_cell(spice::Session& session, const Cell& cell, const Corner& corner,
                              const std::string& corner_state, const Thresholds& thresholds,
                              const std::vector<double>& slew_index, const std::vector<double>& load_index,
@@ -491,7 +264,7 @@ CellResult characterise_cell(spice::Session& session, const Cell& cell, const Co
   result.grid.slew = slew_index;
   result.grid.load = load_index;
 
-  Bench bench(session, cell, corner, thresholds, netlist, decks);
+  Testbench testbench(session, cell, corner, thresholds, netlist, decks);
   auto simulate = [&](size_t state, double slew, double load) {
     std::array<double, 2> windows, expected;
     std::array<std::optional<double>, 2> delays;
@@ -504,7 +277,7 @@ CellResult characterise_cell(spice::Session& session, const Cell& cell, const Co
                                             thresholds.ramp_after_threshold(slew, input_rising))
                           : first_window(result.grid.points, state, slew, load, edge);
     }
-    return bench.arc(result.states[state], slew, load, windows, expected, delays);
+    return testbench.arc(result.states[state], slew, load, windows, expected, delays);
   };
   result.misses = refine(result.grid, result.states.size(), simulate);
 
@@ -512,8 +285,8 @@ CellResult characterise_cell(spice::Session& session, const Cell& cell, const Co
   double middle_slew = slew_index.at(slew_index.size() / 2);
   for (auto& pin : cell.inputs) result.capacitance[pin] = pin_capacitance(result, pin, middle_slew);
 
-  for (auto& inputs : input_vectors(cell.inputs)) result.leakage.push_back({inputs, bench.leakage(inputs)});
-  auto cost = bench.cost();
+  for (auto& inputs : input_vectors(cell.inputs)) result.leakage.push_back({inputs, testbench.leakage(inputs)});
+  auto cost = testbench.cost();
   result.cost.edges = cost.edges;
   result.cost.reruns = cost.reruns;
   result.cost.extensions = cost.extensions;
@@ -532,6 +305,8 @@ nlohmann::json to_json(const CellResult& result) {
                   {"deck_loads", cost.deck_loads},
                   {"analysis_seconds", cost.analysis_seconds}, {"cpu_seconds", cost.cpu_seconds},
                   {"wall_seconds", cost.wall_seconds}};
+  auto columns = formats::point_columns();
+  json["point_columns"] = columns;
   json["slew_index"] = result.grid.slew;
   json["load_index"] = result.grid.load;
   for (size_t state = 0; state < result.states.size(); ++state) {
@@ -540,10 +315,21 @@ nlohmann::json to_json(const CellResult& result) {
     entry["pin"] = side.pin;
     entry["others"] = side.others;
     entry["positive"] = side.positive;
-    for (auto& [key, point] : result.grid.points[state])
-      entry["points"].push_back({key.first, key.second, point.delay[rise], point.delay[fall], point.slew[rise],
-                                 point.slew[fall], point.energy[rise], point.energy[fall],
-                                 point.input_capacitance[rise], point.input_capacitance[fall]});
+    for (auto& [key, point] : result.grid.points[state]) {
+      std::map<std::string, double> fields = {{"slew", key.first},
+                                              {"load", key.second},
+                                              {"delay_rise", point.delay[rise]},
+                                              {"delay_fall", point.delay[fall]},
+                                              {"slew_rise", point.slew[rise]},
+                                              {"slew_fall", point.slew[fall]},
+                                              {"energy_rise", point.energy[rise]},
+                                              {"energy_fall", point.energy[fall]},
+                                              {"capacitance_rise", point.input_capacitance[rise]},
+                                              {"capacitance_fall", point.input_capacitance[fall]}};
+      nlohmann::json row = nlohmann::json::array();
+      for (auto& column : columns) row.push_back(fields.at(column));
+      entry["points"].push_back(row);
+    }
     json["states"].push_back(entry);
   }
   json["misses"] = nlohmann::json::array();
@@ -573,6 +359,8 @@ CellResult cell_result_from_json(const nlohmann::json& json, const Cell& cell) {
     result.cost.analysis_seconds = cost.at("analysis_seconds").get<double>();
     result.cost.cpu_seconds = cost.at("cpu_seconds").get<double>();
     result.cost.wall_seconds = cost.at("wall_seconds").get<double>();
+    auto places = formats::column_places(json.at("point_columns").get<std::vector<std::string>>(),
+                                         formats::point_columns(), "table points");
     result.grid.slew = json.at("slew_index").get<std::vector<double>>();
     result.grid.load = json.at("load_index").get<std::vector<double>>();
     for (auto& entry : json.at("states")) {
@@ -582,17 +370,18 @@ CellResult cell_result_from_json(const nlohmann::json& json, const Cell& cell) {
       std::map<PointKey, Point> points;
       for (auto& row : entry.at("points")) {
         auto values = row.get<std::vector<double>>();
-        if (values.size() != 10) throw Error("a point has the wrong number of values");
+        if (values.size() != places.size()) throw Error("a point has the wrong number of values");
+        auto value = [&](const std::string& column) { return values[places.at(column)]; };
         Point point;
-        point.delay[rise] = values[2];
-        point.delay[fall] = values[3];
-        point.slew[rise] = values[4];
-        point.slew[fall] = values[5];
-        point.energy[rise] = values[6];
-        point.energy[fall] = values[7];
-        point.input_capacitance[rise] = values[8];
-        point.input_capacitance[fall] = values[9];
-        points[{values[0], values[1]}] = point;
+        point.delay[rise] = value("delay_rise");
+        point.delay[fall] = value("delay_fall");
+        point.slew[rise] = value("slew_rise");
+        point.slew[fall] = value("slew_fall");
+        point.energy[rise] = value("energy_rise");
+        point.energy[fall] = value("energy_fall");
+        point.input_capacitance[rise] = value("capacitance_rise");
+        point.input_capacitance[fall] = value("capacitance_fall");
+        points[{value("slew"), value("load")}] = point;
       }
       result.grid.points.push_back(points);
     }

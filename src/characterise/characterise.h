@@ -58,6 +58,16 @@ struct CellResult {
   std::set<std::string> excluded_pins() const;
 };
 
+// Measurement constants, shared with our checks so that a check's run covers the same
+// span at the same step limits as the characterisation's
+constexpr double ramp_start = 20e-12;          // where every input ramp starts
+constexpr double step_cap = 20e-12;            // largest time step of any run
+constexpr int ramp_steps = 20;                 // least steps across a ramp where no edge is known
+constexpr int least_edge_samples = 20;         // least time points inside an output edge
+constexpr double expected_window_margin = 1.1; // on an expected or measured energy window
+constexpr int most_extensions = 3;             // windows lengthened before a point fails
+constexpr double settle_fraction = 0.01;       // of VDD, for a settled output
+
 // One try of a transient: where the input ramp starts, and the tran command's
 // maximum step
 struct Try {
@@ -77,102 +87,6 @@ std::vector<Try> transient_tries(double start, double maximum_step);
 // each try with its message.
 Try first_complete(const std::vector<Try>& tries, const std::function<void(const Try&)>& run, int& retries,
                    const std::string& where);
-
-// Runs every arc of one cell on one loaded deck, with `alter` for each point.
-class Bench {
- public:
-  Bench(spice::Session& session, const Cell& cell, const Corner& corner, const Thresholds& thresholds,
-        const std::filesystem::path& netlist, const std::filesystem::path& decks);
-
-  // `windows` holds the time that the output gets to switch and settle after the input
-  // ramp, and `expected` and `delays` the output edge time and delay that the step is
-  // chosen for (zero and empty where none is known), all by output edge.
-  Point arc(const SideState& state, double slew, double load, const std::array<double, 2>& windows,
-            const std::array<double, 2>& expected = {}, const std::array<std::optional<double>, 2>& delays = {});
-
-  // One point at a fixed step, with no second run
-  Point arc_at_step(const SideState& state, double slew, double load, const std::array<double, 2>& windows,
-                    double step);
-
-  // Delay and slew of one point at a fixed step, each edge's run stopped once the
-  // output has passed its far slew threshold. ngspice's time points up to a stop time do
-  // not depend on it, so the figures are those of a run to the settled rail. Energy and
-  // input capacitance are not measured and stay zero.
-  Point timing_at_step(const SideState& state, double slew, double load, const std::array<double, 2>& windows,
-                       double step);
-
-  // One input edge at a fixed step with no second run, and the pin's pulse values and
-  // stop time it ran with. A window too short for the output is still lengthened.
-  struct EdgeRun {
-    std::string pulse;
-    double stop = 0;
-    double delay = 0;
-    double slew = 0;
-  };
-  EdgeRun edge_at_step(const SideState& state, bool input_rising, double slew, double load, double window,
-                       double step);
-
-  double leakage(const std::map<std::string, bool>& inputs);
-
-  // Counts of edges, second runs, windows lengthened and tran seconds so far
-  const Cost& cost() const { return cost_; }
-
- private:
-  struct InputEdge {
-    double delay = 0, slew = 0, energy = 0, input_capacitance = 0;
-    std::string pulse;
-    double stop = 0;
-  };
-
-  // The waves of one complete transient, with the try that completed it
-  struct Transient {
-    Try used;
-    std::string pulse;
-    double stop = 0;
-    std::vector<double> time, input, output, supply, source;
-  };
-  Transient transient(const SideState& state, bool input_rising, double ramp, double window, double step,
-                      const std::string& where);
-
-  // Side inputs held and the load set for one point
-  void hold(const SideState& state, double load);
-
-  // How an input edge is run: at its chosen step with a second run where the edge or
-  // the delay holds too few steps, at a fixed step, or at a fixed step for delay and
-  // slew alone
-  enum class Stepping { chosen, fixed, timing_only };
-
-  // Both input edges at one point, each at its output edge's window and step
-  Point point(const SideState& state, double slew, double load, const std::array<double, 2>& windows,
-              const std::array<double, 2>& steps, Stepping stepping);
-
-  InputEdge input_edge(const SideState& state, bool input_rising, double slew, double load, double window,
-                       double step, Stepping stepping);
-
-  // A transient whose output edge was measured, with the window it ran with. A window
-  // too short is lengthened, and `extensions` counts that over the edge's runs.
-  struct MeasuredRun {
-    Transient run;
-    Edge measured;
-    double window = 0;
-  };
-  MeasuredRun measured_run(const SideState& state, bool input_rising, double ramp, double window, double step,
-                           Stepping stepping, int& extensions, const std::string& where);
-
-  // Settled supply and input source currents with every input held, by input vector
-  struct Settled {
-    double supply = 0;
-    std::map<std::string, double> sources;
-  };
-  const Settled& settled(const std::map<std::string, bool>& inputs);
-  std::map<std::string, Settled> settled_;
-
-  spice::Session& session_;
-  const Cell& cell_;
-  const Corner& corner_;
-  Thresholds thresholds_;
-  Cost cost_;
-};
 
 // Largest time step for one input edge: 20 ps at most, and a twenty-fifth of the
 // output edge expected from a point already run, or a twentieth of the input ramp where

@@ -7,8 +7,9 @@
 #include <fmt/format.h>
 
 #include "characterise/arcs.h"
-#include "characterise/bench.h"
+#include "characterise/deck.h"
 #include "characterise/characterise.h"
+#include "characterise/testbench.h"
 #include "liberty/tables.h"
 #include "netlist/netlist.h"
 #include "text.h"
@@ -28,6 +29,8 @@ constexpr double step_check_percent = 0.5;
 constexpr double energy_factor = 1.1;
 constexpr double leakage_factor = 1.1;
 constexpr double capacitance_factor = 1.1;
+
+std::string factor_text(double factor) { return fmt::format("factor {:g}", factor); }
 
 // The cell's first arc: its first pin in its first side state
 characterise::SideState first_state(const characterise::Cell& cell) {
@@ -49,7 +52,7 @@ characterise::Table state_table(const Written& written, const characterise::Cell
   return liberty::read_table(written.library, cell.name, cell.output, state.pin, table, written_when(cell, state));
 }
 
-// Twenty steps on the input ramp and on the written output edge, at most 20 ps
+// The characterisation's step limits on the input ramp and the written output edge
 double check_step(const Written& written, const characterise::Cell& cell, const characterise::SideState& state,
                   bool input_rising, double slew, double load) {
   auto& units = written.header.units;
@@ -57,7 +60,8 @@ double check_step(const Written& written, const characterise::Cell& cell, const 
   auto transition = state_table(written, cell, state, characterise::table_name(characterise::Quantity::slew, output));
   double edge = transition.lookup(slew / units.time, load / units.capacitance) * units.time *
                 written.header.thresholds.slew_derate;
-  return std::min({20e-12, written.header.thresholds.full_ramp(slew, input_rising) / 20, edge / 20});
+  double ramp = written.header.thresholds.full_ramp(slew, input_rising);
+  return std::min({characterise::step_cap, ramp / characterise::ramp_steps, edge / characterise::least_edge_samples});
 }
 
 struct Integrated {
@@ -75,7 +79,7 @@ Integrated integrated_edge(spice::Session& session, const characterise::Cell& ce
   auto& thresholds = written.header.thresholds;
   double vdd = corner.vdd;
   double ramp = thresholds.full_ramp(slew, input_rising);
-  double start = 20e-12;
+  double start = characterise::ramp_start;
   double stop = start + ramp + window;
   double from = input_rising ? 0 : vdd;
   bool output_rising = input_rising == state.positive;
@@ -110,7 +114,7 @@ Integrated integrated_edge(spice::Session& session, const characterise::Cell& ce
   double cross = measure("output_cross", fmt::format("WHEN v({})={:.12e} {}=1", output, middle, direction));
   double at_lower = measure("output_lower", fmt::format("WHEN v({})={:.12e} {}=1", output, lower, direction));
   double at_upper = measure("output_upper", fmt::format("WHEN v({})={:.12e} {}=1", output, upper, direction));
-  double end = cross + 4.0 * std::abs(at_upper - at_lower);
+  double end = cross + characterise::energy_window_edges * std::abs(at_upper - at_lower);
   double charge_end = std::max(end, start + ramp);
   if (charge_end > session.vector("time").back())
     throw Error(fmt::format("{}: check run ends before its energy window", cell.name));
@@ -169,21 +173,22 @@ std::vector<Comparison> energy_of_state(spice::Session& session, const character
     auto where = characterise::point_text(slew_si, load_si);
     comparisons.push_back({fmt::format("energy:{}/{}/rise_power", cell.name, state.key()),
                            fmt::format("{} rise_power at {}, J", pin_text(cell, state), where), written_rise,
-                           internal_rise, "factor 1.1", within_factor(written_rise, internal_rise, energy_factor)});
+                           internal_rise, factor_text(energy_factor), within_factor(written_rise, internal_rise, energy_factor)});
     comparisons.push_back({fmt::format("energy:{}/{}/fall_power", cell.name, state.key()),
                            fmt::format("{} fall_power at {}, J", pin_text(cell, state), where), written_fall,
-                           internal_fall, "factor 1.1", within_factor(written_fall, internal_fall, energy_factor)});
+                           internal_fall, factor_text(energy_factor), within_factor(written_fall, internal_fall, energy_factor)});
   }
 
   double load_term = (loads[1] - loads[0]) * units.capacitance * vdd * vdd;
   auto between = fmt::format("{:.4g} and {:.4g} pF", loads[0] * units.capacitance * 1e12, loads[1] * units.capacitance * 1e12);
   comparisons.push_back({fmt::format("energy:{}/{}/supply_load_term", cell.name, state.key()),
                          fmt::format("{} supply energy difference between {}, J", pin_text(cell, state), between),
-                         rising_supply[1] - rising_supply[0], load_term, "factor 1.1 of (C2 - C1)*V^2",
+                         rising_supply[1] - rising_supply[0], load_term, factor_text(energy_factor) + " of (C2 - C1)*V^2",
                          within_factor(rising_supply[1] - rising_supply[0], load_term, energy_factor)});
   comparisons.push_back({fmt::format("energy:{}/{}/written_load_term", cell.name, state.key()),
                          fmt::format("{} written energy difference between {}, J", pin_text(cell, state), between),
-                         written_rising_supply[1] - written_rising_supply[0], load_term, "factor 1.1 of (C2 - C1)*V^2",
+                         written_rising_supply[1] - written_rising_supply[0], load_term,
+                         factor_text(energy_factor) + " of (C2 - C1)*V^2",
                          within_factor(written_rising_supply[1] - written_rising_supply[0], load_term, energy_factor)});
   return comparisons;
 }
@@ -279,7 +284,7 @@ double time_step_reference(double edge) { return std::min(step_check_step, edge 
 
 std::vector<Comparison> time_step_check(spice::Session& session, const characterise::Cell& cell, const Written& written) {
   auto& units = written.header.units;
-  characterise::Bench bench(session, cell, written.corner, written.header.thresholds, netlist_of(written, cell),
+  characterise::Testbench testbench(session, cell, written.corner, written.header.thresholds, netlist_of(written, cell),
                             written.decks);
 
   std::vector<Comparison> comparisons;
@@ -294,7 +299,7 @@ std::vector<Comparison> time_step_check(spice::Session& session, const character
                                state_table(written, cell, state, "fall_transition").lookup(slew, load)) *
                       units.time;
         double step = time_step_reference(edge);
-        auto point = bench.timing_at_step(state, slew_si, load_si, windows, step);
+        auto point = testbench.timing_at_step(state, slew_si, load_si, windows, step);
         for (auto quantity : {characterise::Quantity::delay, characterise::Quantity::slew})
           for (auto edge : {characterise::rise, characterise::fall}) {
             auto name = characterise::table_name(quantity, edge);
@@ -302,7 +307,7 @@ std::vector<Comparison> time_step_check(spice::Session& session, const character
             double simulated = characterise::value_of(point, quantity, edge) / units.time;
             comparisons.push_back({fmt::format("time_step:{}/{}/{}/{:g}/{:g}", cell.name, state.key(), name, slew, load),
                                    fmt::format("{} {} at {}", pin_text(cell, state), name, characterise::point_text(slew_si, load_si)),
-                                   table, simulated, fmt::format("0.5 % of a run at a {:.3g} ps step", step * 1e12),
+                                   table, simulated, fmt::format("{:g} % of a run at a {:.3g} ps step", step_check_percent, step * 1e12),
                                    within_percent(table, simulated, step_check_percent)});
           }
       }
@@ -343,7 +348,7 @@ std::vector<Comparison> capacitance_check(spice::Session& session, const charact
       double table = liberty::read_pin_number(written.library, cell.name, pin, name) * units.capacitance;
       comparisons.push_back({fmt::format("capacitance:{}/{}/{}", cell.name, pin, name),
                              fmt::format("{} {} {} at {}, F", cell.name, pin, name, characterise::point_text(slew, load)), table,
-                             simulated, "factor 1.1", within_factor(table, simulated, capacitance_factor)});
+                             simulated, factor_text(capacitance_factor), within_factor(table, simulated, capacitance_factor)});
     }
   }
   return comparisons;
@@ -357,7 +362,7 @@ std::vector<Comparison> leakage_check(const characterise::Cell& cell, const Writ
     auto when = characterise::condition(inputs, cell.inputs);
     double table = liberty::read_leakage(written.library, cell.name, when) * written.header.units.leakage_power;
     comparisons.push_back({fmt::format("leakage:{}/{}", cell.name, when),
-                           fmt::format("{} leakage when {}, W", cell.name, when), table, simulated, "factor 1.1",
+                           fmt::format("{} leakage when {}, W", cell.name, when), table, simulated, factor_text(leakage_factor),
                            within_factor(table, simulated, leakage_factor)});
   }
   return comparisons;
@@ -399,8 +404,8 @@ std::vector<Comparison> sense_check(spice::Session& session, const characterise:
   characterise::Point points[2];
   std::filesystem::path netlists[2] = {fresh, aged};
   for (int which = 0; which < 2; ++which) {
-    characterise::Bench bench(session, cell, corner, thresholds, netlists[which], decks);
-    points[which] = bench.arc(state, slew, load, {2e-9, 2e-9});
+    characterise::Testbench testbench(session, cell, corner, thresholds, netlists[which], decks);
+    points[which] = testbench.arc(state, slew, load, {2e-9, 2e-9});
     session.clear();
   }
   for (auto edge : {characterise::rise, characterise::fall}) {

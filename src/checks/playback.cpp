@@ -9,7 +9,8 @@
 #include <fmt/format.h>
 #include <nlohmann/json.hpp>
 
-#include "characterise/bench.h"
+#include "characterise/deck.h"
+#include "characterise/testbench.h"
 #include "liberty/kit.h"
 #include "liberty/tables.h"
 #include "text.h"
@@ -129,10 +130,10 @@ std::vector<Comparison> playback_comparisons(const characterise::Cell& cell, con
 std::vector<Comparison> playback_check(spice::Session& session, const characterise::Cell& cell,
                                        const report::Derate& derate, const liberty::Group& fresh_library,
                                        const Written& aged) {
-  characterise::Bench bench(session, cell, aged.corner, aged.header.thresholds, aged.netlists / (cell.name + ".sp"),
+  characterise::Testbench testbench(session, cell, aged.corner, aged.header.thresholds, aged.netlists / (cell.name + ".sp"),
                             aged.decks);
   auto direct = [&](const characterise::SideState& state, double slew, double load) {
-    return bench.arc(state, slew, load, written_windows(aged, cell, state, slew, load, Span::energy));
+    return testbench.arc(state, slew, load, written_windows(aged, cell, state, slew, load, Span::energy));
   };
   auto comparisons = playback_comparisons(cell, derate, fresh_library, direct);
   session.clear();
@@ -173,10 +174,10 @@ std::vector<Comparison> findings_check(spice::Session& session, const characteri
   double slew = finding.slew * aged.header.units.time, load = finding.load * aged.header.units.capacitance;
   for (int which = 0; which < 2; ++which) {
     try {
-      characterise::Bench bench(session, cell, aged.corner, aged.header.thresholds, netlists[which], aged.decks);
+      characterise::Testbench testbench(session, cell, aged.corner, aged.header.thresholds, netlists[which], aged.decks);
       for (auto& state : arc.states)
         points[which][state.key()] =
-            bench.timing_at_step(state, slew, load, written_windows(aged, cell, state, slew, load, Span::timing),
+            testbench.timing_at_step(state, slew, load, written_windows(aged, cell, state, slew, load, Span::timing),
                                  findings_step);
     } catch (const std::exception& error) {
       errors[which] = error.what();

@@ -7,6 +7,7 @@
 #include <fmt/format.h>
 
 #include "characterise/grid.h"
+#include "formats/files.h"
 #include "text.h"
 
 namespace snaq::report {
@@ -24,12 +25,11 @@ const characterise::Point* find_point(const std::map<characterise::PointKey, cha
   return nullptr;
 }
 
-std::string header_line(const liberty::Units& units) {
-  return fmt::format("cell,pin,when,table,input_slew_{0},load_{1},fresh_{0},aged_{0},increase_{0}",
-                     unit_name(units.time, "s"), unit_name(units.capacitance, "f"));
-}
-
 }  // namespace
+
+formats::UnitColumns unit_columns(const liberty::Units& units) {
+  return {unit_name(units.time, "s"), unit_name(units.capacitance, "f")};
+}
 
 std::string Arc::table() const { return characterise::table_name(characterise::Quantity::delay, edge); }
 
@@ -136,31 +136,36 @@ std::vector<DerateRow> derate_rows(const characterise::Cell& cell, const charact
 }
 
 std::string derate_csv(const Derate& derate) {
-  std::string text = header_line(derate.units) + "\n";
+  auto names = unit_columns(derate.units);
+  auto columns = formats::derate_columns(names);
+  std::string text = formats::csv_header(columns) + "\n";
   for (auto& row : derate.rows)
-    text += fmt::format("{},{},{},{},{:.9g},{:.9g},{:.9g},{:.9g},{:.9g}\n", row.cell, row.pin, row.when, row.table,
-                        row.slew, row.load, row.fresh, row.aged, row.increase);
+    text += formats::csv_line(columns, {{"cell", row.cell},
+                                        {"pin", row.pin},
+                                        {"when", row.when},
+                                        {"table", row.table},
+                                        {names.in_time("input_slew"), fmt::format("{:.9g}", row.slew)},
+                                        {names.in_capacitance("load"), fmt::format("{:.9g}", row.load)},
+                                        {names.in_time("fresh"), fmt::format("{:.9g}", row.fresh)},
+                                        {names.in_time("aged"), fmt::format("{:.9g}", row.aged)},
+                                        {names.in_time("increase"), fmt::format("{:.9g}", row.increase)}}) +
+            "\n";
   return text;
 }
 
 Derate parse_derate(const std::string& text, const liberty::Units& units, const std::string& source) {
   Derate derate{units, {}};
-  auto lines = split(text, '\n');
-  if (lines.empty() || trim(lines[0]) != header_line(units))
-    throw Error(fmt::format("{}: first line is not '{}'", source, header_line(units)));
-  for (size_t line = 1; line < lines.size(); ++line) {
-    if (trim(lines[line]).empty()) continue;
-    auto where = fmt::format("{} line {}", source, line + 1);
-    auto fields = split(trim(lines[line]), ',');
-    if (fields.size() != 9) throw Error(fmt::format("{}: {} fields, not 9", where, fields.size()));
-    DerateRow row{fields[0], fields[1], fields[2], fields[3]};
+  auto names = unit_columns(units);
+  for (auto& line : formats::read_csv(text, formats::derate_columns(names), source)) {
+    auto where = fmt::format("{} line {}", source, line.line);
+    DerateRow row{line.at("cell"), line.at("pin"), line.at("when"), line.at("table")};
     if (row.table != "cell_rise" && row.table != "cell_fall")
       throw Error(fmt::format("{}: table '{}' is neither cell_rise nor cell_fall", where, row.table));
-    row.slew = csv_number(fields[4], where);
-    row.load = csv_number(fields[5], where);
-    row.fresh = csv_number(fields[6], where);
-    row.aged = csv_number(fields[7], where);
-    row.increase = csv_number(fields[8], where);
+    row.slew = csv_number(line.at(names.in_time("input_slew")), where);
+    row.load = csv_number(line.at(names.in_capacitance("load")), where);
+    row.fresh = csv_number(line.at(names.in_time("fresh")), where);
+    row.aged = csv_number(line.at(names.in_time("aged")), where);
+    row.increase = csv_number(line.at(names.in_time("increase")), where);
     derate.rows.push_back(row);
   }
   if (derate.rows.empty()) throw Error(fmt::format("{}: no rows", source));

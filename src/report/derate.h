@@ -7,6 +7,7 @@
 
 #include "characterise/characterise.h"
 #include "characterise/table.h"
+#include "formats/files.h"
 #include "liberty/kit.h"
 
 namespace snaq::report {
@@ -45,6 +46,9 @@ double arc_delay(const characterise::CellResult& result, const Arc& arc, double 
 
 // Name of a library unit, such as "ns" for 1e-9 s
 std::string unit_name(double scale, const std::string& base);
+
+// Names of the unit-carrying columns of the derate and findings files
+formats::UnitColumns unit_columns(const liberty::Units& units);
 
 // A number field of a CSV file we write; anything else fails, naming `where`
 double csv_number(const std::string& text, const std::string& where);

@@ -8,6 +8,7 @@
 #include <fmt/ranges.h>
 
 #include "bti/profile.h"
+#include "formats/files.h"
 #include "text.h"
 
 namespace snaq::report {
@@ -84,13 +85,6 @@ std::string point_text(double slew, double load, const liberty::Units& units) {
   return fmt::format("{:g} {}, {:g} {}", slew, unit_name(units.time, "s"), load, unit_name(units.capacitance, "F"));
 }
 
-std::string findings_header(const liberty::Units& units) {
-  return fmt::format(
-      "cell,pin,when,table,centre_slew_{0},centre_load_{1},centre_fresh_{0},centre_aged_{0},centre_ps,centre_pct,"
-      "largest_pct,largest_ps,largest_slew_{0},largest_load_{1},smallest_pct,smallest_ps,smallest_slew_{0},"
-      "smallest_load_{1},centre_past_margin,points_past_margin,devices",
-      unit_name(units.time, "s"), unit_name(units.capacitance, "f"));
-}
 
 std::string figure(const Degradation& point, const liberty::Units& units) {
   return fmt::format("{:.2f} % ({:.2f} ps) at {}", point.percent(), point.picoseconds(),
@@ -111,23 +105,31 @@ std::vector<Path> switching_paths(const netlist::Subckt& subckt, const std::stri
   return paths;
 }
 
+std::string shifts_csv(const std::vector<ShiftRow>& rows) {
+  auto columns = formats::shift_columns();
+  std::string text = formats::csv_header(columns) + "\n";
+  for (auto& row : rows)
+    text += formats::csv_line(columns, {{"cell", row.cell},
+                                        {"device", row.device},
+                                        {"type", row.shift.type},
+                                        {"stack_position", fmt::format("{}", row.shift.stack_position)},
+                                        {"gamma", fmt::format("{:.6f}", row.shift.gamma)},
+                                        {"dvth_mv", fmt::format("{:.4f}", row.shift.millivolts)}}) +
+            "\n";
+  return text;
+}
+
 std::map<std::string, std::map<std::string, Shift>> parse_shifts(const std::string& text, const std::string& source) {
-  auto lines = split(text, '\n');
-  if (lines.empty() || trim(lines[0]) != "cell,device,type,stack_position,gamma,dvth_mv")
-    throw Error(fmt::format("{}: first line is not cell,device,type,stack_position,gamma,dvth_mv", source));
   std::map<std::string, std::map<std::string, Shift>> shifts;
-  for (size_t line = 1; line < lines.size(); ++line) {
-    if (trim(lines[line]).empty()) continue;
-    auto where = fmt::format("{} line {}", source, line + 1);
-    auto fields = split(trim(lines[line]), ',');
-    if (fields.size() != 6) throw Error(fmt::format("{}: {} fields, not 6", where, fields.size()));
-    if (fields[2] != "pmos" && fields[2] != "nmos")
-      throw Error(fmt::format("{}: type '{}' is neither pmos nor nmos", where, fields[2]));
-    double position = csv_number(fields[3], where);
+  for (auto& row : formats::read_csv(text, formats::shift_columns(), source)) {
+    auto where = fmt::format("{} line {}", source, row.line);
+    auto& type = row.at("type");
+    if (type != "pmos" && type != "nmos") throw Error(fmt::format("{}: type '{}' is neither pmos nor nmos", where, type));
+    double position = csv_number(row.at("stack_position"), where);
     if (position < 1 || position != std::floor(position))
-      throw Error(fmt::format("{}: stack position '{}' is not a whole number from 1", where, fields[3]));
-    shifts[fields[0]][fields[1]] = {fields[2], static_cast<int>(position), csv_number(fields[4], where),
-                                    csv_number(fields[5], where)};
+      throw Error(fmt::format("{}: stack position '{}' is not a whole number from 1", where, row.at("stack_position")));
+    shifts[row.at("cell")][row.at("device")] = {type, static_cast<int>(position), csv_number(row.at("gamma"), where),
+                                                csv_number(row.at("dvth_mv"), where)};
   }
   if (shifts.empty()) throw Error(fmt::format("{}: no rows", source));
   return shifts;
@@ -228,15 +230,32 @@ void sort_findings(std::vector<Finding>& findings) {
 
 std::string findings_csv(const Report& report) {
   auto& units = report.units;
-  auto text = findings_header(units) + "\n";
+  auto names = unit_columns(units);
+  auto columns = formats::findings_columns(names);
+  auto text = formats::csv_header(columns) + "\n";
   for (auto& finding : report.findings) {
     auto& centre = finding.centre;
-    text += fmt::format("{},{},{},{},{:g},{:g},{:.9g},{:.9g},{:.4f},{:.4f},", finding.cell, finding.pin,
-                        finding.when, finding.table, centre.slew, centre.load, centre.fresh / units.time,
-                        centre.aged / units.time, centre.picoseconds(), centre.percent());
-    for (auto* point : {&finding.largest, &finding.smallest})
-      text += fmt::format("{:.4f},{:.4f},{:g},{:g},", point->percent(), point->picoseconds(), point->slew, point->load);
-    text += fmt::format("{},{},{}\n", finding.centre_past ? "yes" : "no", finding.points_past, finding.devices);
+    std::map<std::string, std::string> fields = {{"cell", finding.cell},
+                                                 {"pin", finding.pin},
+                                                 {"when", finding.when},
+                                                 {"table", finding.table},
+                                                 {names.in_time("centre_slew"), fmt::format("{:g}", centre.slew)},
+                                                 {names.in_capacitance("centre_load"), fmt::format("{:g}", centre.load)},
+                                                 {names.in_time("centre_fresh"), fmt::format("{:.9g}", centre.fresh / units.time)},
+                                                 {names.in_time("centre_aged"), fmt::format("{:.9g}", centre.aged / units.time)},
+                                                 {"centre_ps", fmt::format("{:.4f}", centre.picoseconds())},
+                                                 {"centre_pct", fmt::format("{:.4f}", centre.percent())},
+                                                 {"centre_past_margin", finding.centre_past ? "yes" : "no"},
+                                                 {"points_past_margin", fmt::format("{}", finding.points_past)},
+                                                 {"devices", finding.devices}};
+    for (auto [name, point] : {std::pair{"largest", &finding.largest}, std::pair{"smallest", &finding.smallest}}) {
+      auto prefix = std::string(name);
+      fields[prefix + "_pct"] = fmt::format("{:.4f}", point->percent());
+      fields[prefix + "_ps"] = fmt::format("{:.4f}", point->picoseconds());
+      fields[names.in_time(prefix + "_slew")] = fmt::format("{:g}", point->slew);
+      fields[names.in_capacitance(prefix + "_load")] = fmt::format("{:g}", point->load);
+    }
+    text += formats::csv_line(columns, fields) + "\n";
   }
   return text;
 }
@@ -291,22 +310,17 @@ std::string findings_markdown(const Report& report) {
 
 std::vector<WrittenFinding> parse_findings(const std::string& text, const liberty::Units& units,
                                            const std::string& source) {
-  auto lines = split(text, '\n');
-  if (lines.empty() || trim(lines[0]) != findings_header(units))
-    throw Error(fmt::format("{}: first line is not the findings header", source));
+  auto names = unit_columns(units);
   std::vector<WrittenFinding> findings;
-  for (size_t line = 1; line < lines.size(); ++line) {
-    if (trim(lines[line]).empty()) continue;
-    auto where = fmt::format("{} line {}", source, line + 1);
-    auto fields = split(trim(lines[line]), ',');
-    if (fields.size() != 21) throw Error(fmt::format("{}: {} fields, not 21", where, fields.size()));
-    WrittenFinding finding{fields[0], fields[1], fields[2], fields[3]};
+  for (auto& row : formats::read_csv(text, formats::findings_columns(names), source)) {
+    auto where = fmt::format("{} line {}", source, row.line);
+    WrittenFinding finding{row.at("cell"), row.at("pin"), row.at("when"), row.at("table")};
     if (finding.table != "cell_rise" && finding.table != "cell_fall")
       throw Error(fmt::format("{}: table '{}' is neither cell_rise nor cell_fall", where, finding.table));
-    finding.slew = csv_number(fields[4], where);
-    finding.load = csv_number(fields[5], where);
-    finding.centre_ps = csv_number(fields[8], where);
-    finding.centre_percent = csv_number(fields[9], where);
+    finding.slew = csv_number(row.at(names.in_time("centre_slew")), where);
+    finding.load = csv_number(row.at(names.in_capacitance("centre_load")), where);
+    finding.centre_ps = csv_number(row.at("centre_ps"), where);
+    finding.centre_percent = csv_number(row.at("centre_pct"), where);
     if (!findings.empty() && finding.centre_percent > findings.back().centre_percent)
       throw Error(fmt::format("{}: rows are not sorted by the degradation at the centre", where));
     findings.push_back(finding);

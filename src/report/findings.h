@@ -37,6 +37,13 @@ struct Shift {
   double millivolts = 0;
 };
 
+struct ShiftRow {
+  std::string cell, device;
+  Shift shift;
+};
+
+std::string shifts_csv(const std::vector<ShiftRow>& rows);
+
 // Shifts by cell and device
 std::map<std::string, std::map<std::string, Shift>> parse_shifts(const std::string& text, const std::string& source);
 

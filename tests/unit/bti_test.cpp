@@ -15,6 +15,7 @@
 #include "characterise/cells.h"
 #include "netlist/netlist.h"
 #include "spice/pool.h"
+#include "spice/vectors.h"
 #include "scratch.h"
 #include "text.h"
 
@@ -51,7 +52,9 @@ StressRun stress_of(const std::string& cell_name, const Profile& profile) {
 
   auto outcomes = snaq::spice::run_pool({cell.name}, 1, scratch.path() / "runs", [&](size_t, snaq::spice::Session& session) {
     auto subckt = snaq::netlist::read_subckt(netlist, cell.name);
-    auto levels = snaq::bti::run_vectors(session, cell, corner, subckt, netlist, source_root / "decks", profile);
+    std::vector<snaq::bti::VectorLevels> levels;
+    for (auto& point : snaq::spice::run_vectors(session, cell, corner, subckt, netlist, source_root / "decks"))
+      levels.push_back(snaq::bti::vector_levels(point.inputs, point.nets, profile));
     std::string text;
     for (auto& stress : snaq::bti::stress_fractions(subckt, levels, corner.vdd))
       text += fmt::format("{} {} {} {:.17g}\n", stress.name, stress.channel == Channel::pmos ? "pmos" : "nmos",
@@ -527,11 +530,40 @@ TEST(Profile, FrequencyLimits) {
 }
 
 TEST(Profile, MissingFieldsAreRefused) {
-  for (std::string field : {"years", "temperature", "duty", "frequency_mhz", "margin_pct"}) {
+  for (std::string field : {"years", "temperature", "duty", "margin_pct"}) {
     auto message = refusal(profile_with(field, ""));
     EXPECT_NE(message.find("'" + field + "'"), std::string::npos) << "missing " << field << ": " << message;
     EXPECT_NE(message.find("missing"), std::string::npos) << "missing " << field << ": " << message;
   }
+}
+
+// Only the per-cycle reading takes the toggle frequency
+TEST(Profile, FrequencyOnlyWhereThePerCycleReadingNeedsIt) {
+  auto without = profile_with("frequency_mhz", "");
+  auto profile = snaq::bti::parse_profile(without, "limits");
+  EXPECT_FALSE(profile.frequency.has_value());
+  EXPECT_EQ(snaq::bti::parse_profile(without + "relaxation = \"single_pair\"\n", "limits").frequency, std::nullopt);
+
+  auto message = refusal(without + "relaxation = \"per_cycle\"\n");
+  EXPECT_NE(message.find("'frequency_mhz'"), std::string::npos) << message;
+  EXPECT_NE(message.find("per_cycle"), std::string::npos) << message;
+  auto per_cycle = snaq::bti::parse_profile(profile_with("relaxation", "\"per_cycle\""), "limits");
+  ASSERT_TRUE(per_cycle.frequency.has_value());
+  EXPECT_DOUBLE_EQ(*per_cycle.frequency, 166.66e6);
+}
+
+TEST(Profile, MissingMarginIsRefused) {
+  Scratch scratch("snaq_bti");
+  auto path = scratch.path() / "nomargin.toml";
+  snaq::write_file_atomic(path, "years = 10\ntemperature = 125\nduty = 0.2\nfrequency_mhz = 166.66\n");
+  try {
+    snaq::bti::read_profile(path);
+    FAIL() << "a profile without a margin must fail";
+  } catch (const snaq::Error& error) {
+    EXPECT_NE(std::string(error.what()).find("margin_pct"), std::string::npos) << error.what();
+  }
+  snaq::write_file_atomic(path, "years = 10\ntemperature = 125\nduty = 0.2\nfrequency_mhz = 166.66\nmargin_pct = 10\n");
+  EXPECT_EQ(snaq::bti::read_profile(path).margin, 10);
 }
 
 TEST(Profile, NumbersGivenAsTextAreRefused) {

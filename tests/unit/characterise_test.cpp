@@ -8,6 +8,7 @@
 #include <nlohmann/json.hpp>
 
 #include "characterise/characterise.h"
+#include "characterise/testbench.h"
 #include "liberty/kit.h"
 #include "netlist/netlist.h"
 #include "spice/pool.h"
@@ -309,7 +310,7 @@ TEST(InputCapacitance, SlowRampTakesTheWholeSwing) {
   auto result = scratch.path() / "capacitance.json";
 
   auto work = [&](size_t, snaq::spice::Session& session) {
-    Bench bench(session, cell, corner, header.thresholds, netlist, source_root / "decks");
+    Testbench bench(session, cell, corner, header.thresholds, netlist, source_root / "decks");
     auto state = side_states(cell, "A").front();
     nlohmann::json json = nlohmann::json::array();
     for (double slew : {0.3294e-9, 2.5074e-9}) {

@@ -3,8 +3,6 @@
 
 #include <gtest/gtest.h>
 
-#include "bti/profile.h"
-
 #include "netlist/netlist.h"
 #include "report/findings.h"
 #include "report_cases.h"
@@ -41,12 +39,12 @@ std::vector<std::string> paths_of(const std::string& cell, const std::string& pi
   return lines;
 }
 
-const snaq::liberty::Index index_7{{0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074},
-                                   {0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6}};
+const snaq::liberty::Index nor3_slow_index{{0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074},
+                                           {0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6}};
 
-// nor3_2 on the kit index: every delay is 100 ps fresh, aged by `aged_ps`
+// nor3_2 at one corner state on its slow index, each delay from `delay`
 CellResult nor3_result(const std::string& state, const DelayOf& delay) {
-  return result_of(nor3(), state, index_7.slew, index_7.load, nanoseconds_and_picofarads(), delay);
+  return result_of(nor3(), state, nor3_slow_index.slew, nor3_slow_index.load, nanoseconds_and_picofarads(), delay);
 }
 
 DelayOf flat(double picoseconds) {
@@ -82,7 +80,7 @@ TEST(Findings, CentreFlagAndPointsPast) {
     return (slew > 2e-9 ? 112 : slew > 0.3e-9 && slew < 0.4e-9 ? 109.999 : 104) * 1e-12;
   });
   auto arc = snaq::report::library_arcs(nor3()).front();
-  auto finding = snaq::report::find_arc(nor3(), arc, fresh, aged, index_7, nanoseconds_and_picofarads(), 10);
+  auto finding = snaq::report::find_arc(nor3(), arc, fresh, aged, nor3_slow_index, nanoseconds_and_picofarads(), 10);
   EXPECT_FALSE(finding.centre_past);
   EXPECT_NEAR(finding.centre.percent(), 9.999, 1e-9);
   EXPECT_DOUBLE_EQ(finding.centre.slew, 0.3294);
@@ -94,7 +92,8 @@ TEST(Findings, CentreFlagAndPointsPast) {
   EXPECT_NEAR(finding.smallest.percent(), 4, 1e-9);
 
   auto past = nor3_result("slow_hot10y", flat(110.001));
-  EXPECT_TRUE(snaq::report::find_arc(nor3(), arc, fresh, past, index_7, nanoseconds_and_picofarads(), 10).centre_past);
+  EXPECT_TRUE(
+      snaq::report::find_arc(nor3(), arc, fresh, past, nor3_slow_index, nanoseconds_and_picofarads(), 10).centre_past);
 }
 
 TEST(Findings, SortedByCentreLargestFirst) {
@@ -115,7 +114,8 @@ TEST(Findings, FreshDelayNotPositiveFailsNamingArcAndPoint) {
   auto aged = nor3_result("slow_hot10y", flat(105));
   auto arcs = snaq::report::library_arcs(nor3());
   try {
-    for (auto& arc : arcs) snaq::report::find_arc(nor3(), arc, fresh, aged, index_7, nanoseconds_and_picofarads(), 10);
+    for (auto& arc : arcs)
+      snaq::report::find_arc(nor3(), arc, fresh, aged, nor3_slow_index, nanoseconds_and_picofarads(), 10);
     FAIL() << "a negative fresh delay must fail";
   } catch (const snaq::Error& error) {
     std::string message = error.what();
@@ -133,7 +133,8 @@ TEST(Findings, ArcMissingInTheAgedTablesFails) {
   std::map<std::string, snaq::report::Shift> shifts;
   for (auto& device : subckt.transistors) shifts[device.name] = {"pmos", 1, 0.8, 65.52};
   try {
-    snaq::report::cell_findings(nor3(), fresh, aged, index_7, nanoseconds_and_picofarads(), subckt, shifts, 10, {});
+    snaq::report::cell_findings(nor3(), fresh, aged, nor3_slow_index, nanoseconds_and_picofarads(), subckt, shifts, 10,
+                                {});
     FAIL() << "a missing arc must fail";
   } catch (const snaq::Error& error) {
     std::string message = error.what();
@@ -155,20 +156,6 @@ TEST(Findings, GarbledTableFileFailsNamingIt) {
   EXPECT_THROW(snaq::report::read_result(scratch.path() / "none.json", nor3()), snaq::Error);
 }
 
-TEST(Findings, ProfileWithoutMarginFails) {
-  Scratch scratch("snaq_findings");
-  auto path = scratch.path() / "nomargin.toml";
-  snaq::write_file_atomic(path, "years = 10\ntemperature = 125\nduty = 0.2\nfrequency_mhz = 166.66\n");
-  try {
-    snaq::bti::read_profile(path);
-    FAIL() << "a profile without a margin must fail";
-  } catch (const snaq::Error& error) {
-    EXPECT_NE(std::string(error.what()).find("margin_pct"), std::string::npos) << error.what();
-  }
-  snaq::write_file_atomic(path, "years = 10\ntemperature = 125\nduty = 0.2\nfrequency_mhz = 166.66\nmargin_pct = 10\n");
-  EXPECT_EQ(snaq::bti::read_profile(path).margin, 10);
-}
-
 TEST(Findings, FileRoundTripsAndMustBeSorted) {
   snaq::report::Report report;
   report.units = nanoseconds_and_picofarads();
@@ -181,7 +168,8 @@ TEST(Findings, FileRoundTripsAndMustBeSorted) {
   auto subckt = snaq::netlist::read_subckt(snaq::netlist::kit_netlist(), "sg13g2_nor3_2");
   std::map<std::string, snaq::report::Shift> shifts;
   for (auto& device : subckt.transistors) shifts[device.name] = {"pmos", 1, 0.8, 65.52};
-  report.findings = snaq::report::cell_findings(nor3(), fresh, aged, index_7, report.units, subckt, shifts, 10, {});
+  report.findings =
+      snaq::report::cell_findings(nor3(), fresh, aged, nor3_slow_index, report.units, subckt, shifts, 10, {});
   snaq::report::sort_findings(report.findings);
   auto text = snaq::report::findings_csv(report);
 

@@ -9,6 +9,7 @@
 #include "characterise/arcs.h"
 #include "characterise/cells.h"
 #include "characterise/characterise.h"
+#include "characterise/testbench.h"
 #include "checks/checks.h"
 #include "liberty/kit.h"
 #include "spice/pool.h"
@@ -37,7 +38,7 @@ struct Inv8AtSlow {
   fs::path netlist = source_root / "tests/cases/netlists/inv_8_unaged.sp";
   fs::path decks = source_root / "decks";
 
-  Bench bench(snaq::spice::Session& session) const { return Bench(session, cell, corner, thresholds, netlist, decks); }
+  Testbench bench(snaq::spice::Session& session) const { return Testbench(session, cell, corner, thresholds, netlist, decks); }
 };
 
 }  // namespace

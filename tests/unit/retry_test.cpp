@@ -9,7 +9,8 @@
 #include "characterise/arcs.h"
 #include "characterise/cells.h"
 #include "characterise/characterise.h"
-#include "characterise/bench.h"
+#include "characterise/testbench.h"
+#include "characterise/deck.h"
 #include "liberty/kit.h"
 #include "netlist/netlist.h"
 #include "spice/pool.h"
@@ -225,7 +226,7 @@ TEST(AbortedPoint, ConvergesToTheStandAloneFigures) {
   double window = point.stop - 20e-12 - point.thresholds.full_ramp(point.slew, false);
   auto result = scratch.path() / "edge.json";
   auto outcomes = snaq::spice::run_pool({"aborted point"}, 1, scratch.path() / "runs", [&](size_t, snaq::spice::Session& session) {
-    snaq::characterise::Bench bench(session, point.cell, point.corner, point.thresholds, point.netlist,
+    snaq::characterise::Testbench bench(session, point.cell, point.corner, point.thresholds, point.netlist,
                                     source_root / "decks");
     auto edge = bench.edge_at_step(state, false, point.slew, point.load, window, point.step);
     snaq::write_file_atomic(result, nlohmann::json{{"delay", edge.delay}, {"slew", edge.slew},

@@ -7,6 +7,7 @@
 #include "characterise/arcs.h"
 #include "characterise/cells.h"
 #include "characterise/characterise.h"
+#include "characterise/testbench.h"
 #include "liberty/kit.h"
 #include "netlist/netlist.h"
 #include "spice/pool.h"
@@ -44,7 +45,7 @@ TEST(StepAtABend, A221oi1FallDelayAtFast) {
   double converged = 111.93e-12;
   auto result = scratch.path() / "delays.json";
   auto work = [&](size_t, snaq::spice::Session& session) {
-    Bench bench(session, cell, corner, thresholds, netlist, source_root / "decks");
+    Testbench bench(session, cell, corner, thresholds, netlist, source_root / "decks");
     SideState state;
     for (auto& candidate : side_states(cell, "C1"))
       if (candidate.key() == "C1:A1&!A2&B1&!B2") state = candidate;

@@ -14,6 +14,7 @@
 #include "characterise/cells.h"
 #include "netlist/netlist.h"
 #include "spice/pool.h"
+#include "spice/vectors.h"
 #include "scratch.h"
 #include "text.h"
 
@@ -89,7 +90,9 @@ std::vector<Aged> age(const std::vector<Cell>& cells, const Profile& profile) {
     auto& cell = cells[job];
     auto fresh = scratch.path() / "fresh" / (cell.name + ".sp");
     auto subckt = snaq::netlist::read_subckt(fresh, cell.name);
-    auto levels = snaq::bti::run_vectors(session, cell, corner, subckt, fresh, source_root / "decks", profile);
+    std::vector<snaq::bti::VectorLevels> levels;
+    for (auto& point : snaq::spice::run_vectors(session, cell, corner, subckt, fresh, source_root / "decks"))
+      levels.push_back(snaq::bti::vector_levels(point.inputs, point.nets, profile));
 
     snaq::bti::Model model(snaq::bti::kit_oxide(), profile.reading);
     std::map<std::string, double> shifts;

@@ -6,6 +6,7 @@
 #include "characterise/arcs.h"
 #include "characterise/cells.h"
 #include "characterise/characterise.h"
+#include "characterise/testbench.h"
 #include "checks/playback.h"
 #include "liberty/kit.h"
 #include "liberty/tables.h"
@@ -41,7 +42,7 @@ TEST(WrittenInv8, RiseDelayAtTheTwiceRefinedPoint) {
 
   auto result = scratch.path() / "direct.json";
   auto outcomes = snaq::spice::run_pool({"direct"}, 1, scratch.path() / "runs", [&](size_t, snaq::spice::Session& session) {
-    snaq::characterise::Bench bench(session, cell, corner, header.thresholds, netlist, source_root / "decks");
+    snaq::characterise::Testbench bench(session, cell, corner, header.thresholds, netlist, source_root / "decks");
     auto state = snaq::characterise::side_states(cell, "A").front();
     auto point = bench.arc(state, slew * header.units.time, load * header.units.capacitance, {2e-9, 2e-9});
     snaq::write_file_atomic(result, nlohmann::json(point.delay[snaq::characterise::rise]).dump());

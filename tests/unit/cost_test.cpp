@@ -11,9 +11,10 @@
 #include "characterise/arcs.h"
 #include "characterise/cells.h"
 #include "characterise/characterise.h"
+#include "characterise/testbench.h"
 #include "liberty/kit.h"
 #include "netlist/netlist.h"
-#include "report/bench.h"
+#include "report/cost.h"
 #include "spice/pool.h"
 #include "error_text.h"
 #include "scratch.h"
@@ -285,7 +286,7 @@ TEST(BaselineDeck, OnePointAgreesWithTheSession) {
   run.step = 2e-12;
   auto result = scratch.path() / "session.json";
   auto work = [&](size_t, snaq::spice::Session& session) {
-    snaq::characterise::Bench bench(session, cell, kit().corner, kit().header.thresholds,
+    snaq::characterise::Testbench bench(session, cell, kit().corner, kit().header.thresholds,
                                     scratch.path() / "sg13g2_inv_8.sp", source_root / "decks");
     auto state = snaq::characterise::side_states(cell).at(0);
     auto edge = bench.edge_at_step(state, false, run.slew, run.load, 0.6e-9, run.step);

@@ -1,4 +1,4 @@
-#include "report/bench.h"
+#include "report/cost.h"
 
 #include <fcntl.h>
 #include <sys/wait.h>
@@ -14,7 +14,8 @@
 #include <nlohmann/json.hpp>
 
 #include "characterise/arcs.h"
-#include "characterise/bench.h"
+#include "characterise/deck.h"
+#include "characterise/testbench.h"
 #include "netlist/netlist.h"
 #include "spice/pool.h"
 #include "text.h"
@@ -301,20 +302,20 @@ Sample run_sample(const SampleSetup& setup, const std::vector<characterise::Cell
   auto outcomes = spice::run_pool(jobs, 1, snaq_folder / "runs", [&](size_t job, spice::Session& session) {
     auto& cell = characterise::find_cell(setup.cells, cells[job]);
     int loads = session.loads();
-    characterise::Bench bench(session, cell, setup.corner, setup.header.thresholds,
+    characterise::Testbench testbench(session, cell, setup.corner, setup.header.thresholds,
                               setup.netlists / (cell.name + ".sp"), setup.decks);
     nlohmann::json json = nlohmann::json::array();
     for (auto& run : runs) {
       if (run.point.cell != cell.name) continue;
       auto state = state_of(setup.cells, run.point);
-      int extensions = bench.cost().extensions;
-      int retries = bench.cost().retries;
-      auto edge = bench.edge_at_step(state, run.point.input_rising, run.slew, run.load, run.window, run.step);
+      int extensions = testbench.cost().extensions;
+      int retries = testbench.cost().retries;
+      auto edge = testbench.edge_at_step(state, run.point.input_rising, run.slew, run.load, run.window, run.step);
       json.push_back({{"pulse", edge.pulse}, {"stop", edge.stop}, {"delay", edge.delay},
-                      {"extensions", bench.cost().extensions - extensions},
-                      {"retries", bench.cost().retries - retries}});
+                      {"extensions", testbench.cost().extensions - extensions},
+                      {"retries", testbench.cost().retries - retries}});
     }
-    nlohmann::json record = {{"points", json}, {"analysis_seconds", bench.cost().analysis_seconds},
+    nlohmann::json record = {{"points", json}, {"analysis_seconds", testbench.cost().analysis_seconds},
                              {"deck_loads", session.loads() - loads}};
     write_file_atomic(snaq_folder / (cell.name + ".json"), record.dump(1));
   });

@@ -1,4 +1,4 @@
-#include "characterise/bench.h"
+#include "characterise/deck.h"
 
 #include <algorithm>
 

@@ -1,0 +1,26 @@
+#pragma once
+
+#include <filesystem>
+#include <map>
+#include <string>
+#include <vector>
+
+#include "characterise/cells.h"
+#include "netlist/netlist.h"
+#include "spice/session.h"
+
+namespace snaq::spice {
+
+// One input vector and the level of every net the cell's gates sit on
+struct OperatingPoint {
+  std::map<std::string, bool> inputs;
+  std::map<std::string, double> nets;
+};
+
+// One DC operating point per input vector of decks/vectors.sp; the output must follow
+// the cell's function within 10 % of the supply
+std::vector<OperatingPoint> run_vectors(Session& session, const characterise::Cell& cell,
+                                        const characterise::Corner& corner, const netlist::Subckt& subckt,
+                                        const std::filesystem::path& netlist, const std::filesystem::path& decks);
+
+}  // namespace snaq::spice
