@@ -1,9 +1,15 @@
 BUILD ?= build/cmake
+# Count the cores with OMP_NUM_THREADS unset, because nproc prints that variable's value
+# where it is set, and it is exported as 1 below
 JOBS ?= $(shell env -u OMP_NUM_THREADS nproc)
 PROFILE ?= profiles/hot10y.toml
 SNAQ = $(BUILD)/snaq
 
+# Keep every ngspice run on one thread, because the pool already runs one worker per core
 export OMP_NUM_THREADS = 1
+
+# Give every tool a short temporary folder, because Yosys's abc hangs on this machine
+# where TERM is unset or dumb and TMPDIR is long
 export TMPDIR = /tmp
 
 .PHONY: all unit run sample pending check reports bench release release_states clean

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was given, with the statement of work and the reference, to reviewers who had no part in it. Each one hunted one kind of failure: ordinary operation, limits and errors, and budgets. Their nine findings are below, each with the fix that went into the plan and what covers it in this tree. Parts that are not built yet say so, and stand on ``signoff/pending``.
+The plan was given, with the statement of work and the reference, to reviewers who had no part in it. Each one hunted one kind of failure: ordinary operation, limits and errors, and budgets. Their nine findings are below, each with the fix as it stands in this tree and what covers it. Parts that are not built yet say so, and stand on ``signoff/pending``. The figures in these failing cases come from the reviewers' own runs, which are not recorded.
 
 .. list-table::
    :header-rows: 1
@@ -26,42 +26,42 @@ The plan was given, with the statement of work and the reference, to reviewers w
      - The load axis of the template (to 300 fF) is not the kit's for inv_8 (to 2.4 pF) or nor3_2 (to 0.6 pF), so most points could not be compared and OpenSTA would extrapolate.
      - medium
      - Each cell's index is read from its own tables in the shipped library.
-     - ``KitIndex.Inv8SlowIndex``; sign-off's reference check, median 4.9 % at slow.
+     - ``KitIndex.Inv8SlowIndex``; sign-off's reference check. Its median at slow was 4.9 % over inv_8 and nor3_2 in ``make check`` on b8a9003, as the Method document of that commit gives it, and 2.49 % over the nine cells in ``make check`` on 5dac104 (eight workers).
    * - 4
      - Running side states on a coarser grid than their default arc saves no run and splits a cell's index, and a side state dropped at the refinement cap still fed its default arc.
      - high
      - CI drops whole cells only. A default arc and its side states share one index and leave the library together.
-     - ``SlowestTable`` and ``LibertyWriter`` unit tests; ``CellResult::excluded_pins``.
+     - ``DefaultTable`` and ``LibertyWriter`` unit tests; ``CellResult::excluded_pins``.
    * - 5
      - A step set from the input ramp alone left two or three samples on a 0.3 ns output edge, and output slews came out 14 to 23 % off.
      - high
-     - Step at most 20 ps and a twentieth of the ramp; a point whose output edge holds fewer than 20 samples runs again at a twentieth of that edge.
-     - The time-step check in ``snaq check``, against 1 ps runs.
+     - The step is at most 20 ps, a twenty-fifth of the output edge expected from the points already run, and a twenty-fifth of the expected delay (not below 1 ps on that account). A point whose output edge holds fewer than 20 samples, or whose delay fewer than 20 steps, runs again at a twentieth of that edge or delay.
+     - The time-step check in ``snaq check``, against runs at 2 ps, or a hundredth of the written output edge where that is shorter.
    * - 6
      - The fault copies were not budgeted, and the only test target ran the characterisation again. A copied CMake tree writes into the original build.
      - high
-     - ``make unit`` runs the unit tests alone; each fault builds them in a new tree inside its copy by a relative path.
-     - The four ``[[fault]]`` entries; CI time.
+     - ``make unit`` runs the unit tests alone. Each fault builds only the two suites that catch the faults, without optimisation, in a new tree inside its copy by a relative path, and ccache keeps the objects outside the copies.
+     - The four ``[[fault]]`` entries of ``signoff/ci.toml``; the CI time in the Method document's Cost section.
    * - 7
      - The one shift hand calculation sat at 125 C, where the Arrhenius factor is 1, so an error in it passed. Without a cited activation energy the other profiles would rest on a stand-in value.
      - medium
-     - A second hand calculation at 55 C, and profiles away from 125 C on the pending list until the activation energy is cited.
-     - ``ShiftHandCalculation`` at 125 C. No activation energy is cited yet, so the model refuses other temperatures and leo5y and geo15y are pending.
+     - D_H2 follows an Arrhenius law from 125 C with E_a = 0.49 eV, over stress temperatures from -40 to 125 C, and a profile may give its own E_a only with the document it comes from. A second hand calculation sits at 55 C. The 0.49 eV stays on the pending list until it is read in a document cited by title and section.
+     - ``ShiftHandCalculation`` at 125 C (hot10y) and at 55 C (leo5y, worked outside the model). The ``Temperature`` tests hold the law to its closed form at -40, 25, 85 and 125 C, and check that the model and the profile reader refuse a stress temperature outside -40 to 125 C. The ``ActivationEnergy`` tests cover the override and its source. ``model:activation_energy`` stands on ``signoff/pending``.
    * - 8
      - The energy check compared the written energy with C*V^2, the very term taken out of it, and a halved energy still passed.
      - medium
-     - Written energy at 1 fF against a second run whose supply charge ngspice integrates, each edge within 1.1, and the load term checked by two loads.
+     - The written energy of every pin's slowest state, at the least load and the middle slew, against a second run whose supply charge ngspice integrates, each edge within 1.1, and the load term checked by two loads.
      - The energy check in ``snaq check``.
    * - 9
      - The closed-form estimate summed equation 4 over series devices, putting nor3_2 at three times inv_8 for equal shifts, against the reference's own figures.
      - medium
      - Each device's term is weighted by its share of the path's resistance.
-     - Not built yet.
+     - Not built yet (``output:closed_form`` on ``signoff/pending``).
 
 Second reading of the plan
 --------------------------
 
-A second reading of the plan and the specification brought four more cases. Each was run in the shortest simulation that would show it. Three held.
+A second reading of the plan and the specification brought four more cases. Each was run in the shortest simulation that would show it, and those runs are not recorded. Three held. The shifts of the two readings need no run, because they follow from the formulas in the Method document's Relaxation section.
 
 .. list-table::
    :header-rows: 1
@@ -82,9 +82,9 @@ A second reading of the plan and the specification brought four more cases. Each
    * - OpenSTA picks a cell-delay derate by the arc's input edge. With ``set_timing_derate -cell_delay -late -rise 2.0`` on our slow inv_8, OpenSTA 3.1.0 doubled the falling output's delay (0.4025 to 0.8051 ns) and left the rising one at 0.4416 ns, so a bound written by output edge lands on the wrong edge.
      - high
      - One bound per cell with neither -rise nor -fall, checked by sourcing the Tcl file in OpenSTA against direct aged runs.
-     - Not built yet; the rule stands in its pending rows.
+     - Not built yet. The rule stands in ``output:derate_bound`` and ``own:derate_bound`` on ``signoff/pending``.
 
-The fourth case took nor3_2's falling delay at 2.51 ns slew and a small load to be negative, which would break a ratio derate. At slow it is +335 ps fresh, and no delay of inv_8 or nor3_2 is below 17 ps. The derate is kept as that increase, in ``build/derate/``.
+The fourth case took nor3_2's falling delay at 2.51 ns slew and a small load to be negative, which would break a ratio derate. At slow it is +335 ps fresh, and no delay of inv_8 or nor3_2 is below 17 ps, in the committed slow library that ``make run`` writes (last written with 2b0897f). The derate is kept as that increase, in ``build/derate/``.
 
 Found while building
 --------------------
@@ -99,15 +99,15 @@ Our own checks and runs found three more faults in the plan while the first slic
      - Severity
      - Fix
      - Covered by
-   * - Both edges in one transient. nor3_2's stack nodes hold about \|Vtp\| after the output falls and leak down slowly, so its rise delay at the smallest point went from 79.5 to 89.1 ps as the input was held high from 0.1 to 3 ns, and the written value was 1.3 % off a 1 ps step run.
+   * - Both edges in one transient. nor3_2's stack nodes hold about \|Vtp\| after the output falls and leak down slowly, so its rise delay at the smallest point went from 79.5 to 89.1 ps as the input was held high from 0.1 to 3 ns, and the written value was 1.3 % off a 1 ps step run (measured while building 611b802).
      - medium
      - Each input edge is its own transient from its own operating point.
      - The time-step check.
-   * - Energy integrated to the end of the run, less the current there. nor3_2's falling output keeps drawing supply current for nanoseconds, and its energy moved from -0.23 to +0.10 fJ with the length of the run, so a second run of another length missed by 16 %.
+   * - Energy integrated to the end of the run, less the current there. nor3_2's falling output keeps drawing supply current for nanoseconds, and its energy moved from -0.23 to +0.10 fJ with the length of the run, so a second run of another length missed by 16 % (measured while building 611b802).
      - low
      - Energy ends at the output's 50 % crossing plus four output edge times, less the settled currents of the operating points.
      - The energy check.
-   * - One thread per ngspice run was to come from OMP_NUM_THREADS=1, but ngspice sets its own OpenMP thread count unless its num_threads variable is set, and the worker spent most of its time in libgomp's futex waits. nor3_2 at slow took 5.6 minutes on one core instead of 2.7, and a CI run on two cores had not finished the fresh corner after 17 minutes.
+   * - One thread per ngspice run was to come from OMP_NUM_THREADS=1, but ngspice sets its own OpenMP thread count unless its num_threads variable is set, and the worker spent most of its time in libgomp's futex waits. nor3_2 at slow took 5.6 minutes on one core instead of 2.7, and a CI run on two cores had not finished the fresh corner after 17 minutes (measured while building 53ef2a3).
      - high
      - Each worker sets num_threads to 1 when its session starts.
      - CI time on two cores.
@@ -133,7 +133,7 @@ The first ``make release`` (on 55c07e0) left two corner states unwritten and fai
      - medium
      - The step is also at most a twenty-fifth of the expected delay (not below 1 ps on that account), and a second run fires where the delay holds fewer than 20 steps.
      - ``StepAtABend.A221oi1FallDelayAtFast``; the time-step check.
-   * - The written pin capacitance was read at the middle of the refined slew axis, not the kit's middle slew, and its charge stopped at the energy window's end, before a slow ramp had finished. xor2_1's fall capacitance at fast_leo5y came out 1.11 times the check's run at 0.3294 ns, and at fast it was 12 % under the charge of the whole swing.
+   * - The written pin capacitance was read at the middle of the refined slew axis, not the kit's middle slew, and its charge stopped at the energy window's end, before a slow ramp had finished. xor2_1's fall capacitance at fast_leo5y came out 1.11 times the check's run at 0.3294 ns, and at fast it was 12 % under the charge of the whole swing (measured while building 4bbddea).
      - medium
      - The figure is read at the kit's middle slew, and the input charge runs to the later of the energy window's end and the ramp's end. The capacitance check integrates over the same span.
      - ``PinCapacitance.KitMiddleSlewAfterRefinement`` and ``InputCapacitance.SlowRampTakesTheWholeSwing``; the capacitance check.
@@ -145,7 +145,7 @@ The first ``make release`` (on 55c07e0) left two corner states unwritten and fai
 Review of the second plan
 -------------------------
 
-The changed parts of the plan (relaxation reading, temperature law, finer jobs, derates as the increase, timed paths, findings, the accuracy-row guard and the CI budget) went to one more reviewer with the statement of work and the whole plan. It ran plain ngspice decks, read the kit's slow library and queried OpenSTA, and reported five faults.
+The changed parts of the plan (relaxation reading, temperature law, finer jobs, derates as the increase, timed paths, findings, the accuracy-row guard and the CI budget) went to one more reviewer with the statement of work and the whole plan. It ran plain ngspice decks, read the kit's slow library and queried OpenSTA, and reported five faults. Those runs are not recorded, and the figures in the failing cases come from them.
 
 .. list-table::
    :header-rows: 1
@@ -175,14 +175,14 @@ The changed parts of the plan (relaxation reading, temperature law, finer jobs, 
      - The budget was not recomputed from the measured figures: about 1940 s of CPU per corner state for the nine cells, and 53 to 62 minutes of CI on two cores.
      - medium
      - The CPU per corner state comes down first, measured by a benchmark, and finer jobs wait.
-     - ``make bench`` (``reports/bench.md``) and the CI time on two cores, below. With the timed paths and the corner sample (six cells at typ, fast and slow_leo5y), CI on 55c07e0 took 3188 s, and ``doc/method.md`` gives it step by step.
+     - ``make bench`` (``reports/bench.md``) and the CI time on two cores, below. With the timed paths and the corner sample (six cells at typ, fast and slow_leo5y), ``make check`` in CI on 55c07e0 took 3188 s. The Method document's Cost section gives ``make check`` step by step on eccd675 and 6cf3d6b.
    * - 14
      - A guard that fails CI on accuracy rows in ``signoff/pending`` would fail at once on ``own:derate_playback``, which was to come two steps later, and on the rows that the grid's drop rule writes for a pin left out.
      - medium
      - The guard works by key, so rows that name a part as absent are allowed, and the derate increase and its playback come forward, before the guard.
      - The playback is built and gates CI, and ``snaq check`` refuses a ``check:`` row that would excuse it. ``snaq pending`` runs first in ``make check`` and fails on every row keyed to an accuracy check. Its tests are the suites ``PendingRefused``, ``PendingAllowed``, ``PendingGarbled`` and ``PendingCommitted`` in ``tests/unit/pending_test.cpp``, where a file with ``own:derate_playback`` is refused and one with a ``present`` row is allowed.
 
-The budget as measured, by CI on clean clones with an empty HOME on two cores (``taskset -c 0,1``):
+The budget as measured by ``.ci/run``, which runs ``make check``, on clean clones with an empty HOME on two cores (``taskset -c 0,1``):
 
 .. list-table::
    :header-rows: 1
@@ -208,4 +208,4 @@ The budget as measured, by CI on clean clones with an empty HOME on two cores (`
      - 180 s
      - 3188 s
 
-Between 2797f4d and 8a9c091 the faults took most of the difference. Each fault's copy built every unit test at full optimisation, six times over, and now builds the two suites that catch the faults, without optimisation, under one shared command. On 55c07e0 the same nine cells took about a fifth more CPU than on 8a9c091 running the same simulations (the code since writes more ``when`` groups and shares one crossing search), which we take to be the machine. The corner sample added about 14 minutes.
+Between 2797f4d and 8a9c091 the faults took most of the difference. Each fault's copy built every unit test at full optimisation, six times over, and now builds the two suites that catch the faults, without optimisation, under one shared command. On 55c07e0 the same nine cells took about a fifth more CPU than on 8a9c091 running the same simulations (the code since writes more ``when`` groups and shares one crossing search), which we take to be the machine. The corner sample added about 14 minutes in the same run on 55c07e0.

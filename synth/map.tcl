@@ -9,7 +9,8 @@ synth -top $::env(TOP) -flatten
 abc -liberty $::env(LIBERTY)
 opt_clean -purge
 
-# Short names, the same in the Verilog for OpenSTA and the JSON for the path decks
+# Give Yosys' own cells and nets plain _N_ names, because the path decks use them as
+# ngspice names and look up OpenSTA's stage instances by them
 yosys rename -enumerate
 
 # Only library cells may be left

@@ -42,6 +42,8 @@ Sign-off is `signoff run` on a configuration in `signoff/`: `ci.toml` for the ni
 | committed reports | `snaq reports FILE...` | no file, but it fails on any report that differs from its committed copy (`git show HEAD:FILE`), but for a generator line at its top |
 | benchmark | `snaq bench --corner slow` (after `snaq age`) | `reports/bench.md`, from a characterisation into `build/bench/` |
 
+`snaq help` and `snaq VERB --help` print the usage of every verb. Each verb is one file in `src/verbs/`.
+
 `findings` and `paths` take `--reports FOLDER` (default `reports`), which the release sets to `reports/release`. Every verb but `paths`, `pending` and `reports` takes `--cells A,B` (default: every cell of `cells/cells.toml` not marked `release_only`) and `--jobs N` (default: the number of cores). Each job runs in a worker process of its own, with its own run folder under `build/runs/` (by verb and corner state, so that several states can run at once) and one ngspice thread.
 
 The findings list is the answer to the team's question. Each row is one timing arc and output edge, with the transistors on its path, their stress and shift, and the delay increase at the centre of the kit's index, the largest and the smallest over the index, flagged where they pass the profile's `margin_pct`. The derate file gives the same increase at every index point, in the kit library's units, to be added to the kit's own tables. CI writes the findings of slow_hot10y and slow_leo5y over its samples, and the release writes them over all ten cells at every aged state, in `reports/release/findings/`.
@@ -53,24 +55,24 @@ A mission profile is a small TOML file:
 | `years` | mission length | above 0 |
 | `temperature` | stress temperature, C, which scales N_IT from 125 C by the sixth root of an Arrhenius factor on D_H2 (0.49 eV unless the profile overrides it) | -40 to 125 |
 | `duty` | share of time an input is high: one number, or a table by pin with an optional `default` | 0 to 1 |
-| `frequency_mhz` | input toggle frequency, used by the frequency study only | above 0 |
+| `frequency_mhz` | input toggle frequency, which only `relaxation = "per_cycle"` needs and which may be left out otherwise | above 0 |
 | `margin_pct` | timing margin the findings are judged against | 0 to 100 |
 | `relaxation` | `single_pair` (default) or `per_cycle`, see `doc/method.md` | |
 | `activation_energy_ev` | activation energy of D_H2 in place of 0.49 eV, given only with its source | above 0, at most 2 |
 | `activation_energy_source` | the document the override is taken from | non-empty text |
 
-A field out of range or missing is refused with a message that names it.
+A field out of range, or missing where it is needed, is refused with a message that names it.
 
 ## Written libraries
 
-The committed samples in `lib/` are the libraries that `make run` and `make sample` write, and sign-off compares them with the ones just built. Each begins with a line naming its generator and run.
+The committed samples in `lib/` come from two make targets. `make run` writes the main job's two (slow, fresh and under hot10y), and `make sample` writes the three of CI's corner sample (typ and fast fresh, and slow under leo5y). `make check` runs both, and sign-off compares each committed library with the one just built (`signoff/ci.toml` for the first two, `signoff/corners.toml` for the other three). Each begins with a line naming its generator and run.
 
-| library | corner | profile |
-|---|---|---|
-| `snaq_slow_1p08V_125C` | mos_ss, 1.08 V, 125 C | fresh |
-| `snaq_slow_1p08V_125C_hot10y` | mos_ss, 1.08 V, 125 C | 10 years at 125 C, 20 % duty on every input |
-| `snaq_slow_1p08V_125C_leo5y` | mos_ss, 1.08 V, 125 C | 5 years at 55 C, 50 % duty on every input (corner sample) |
-| `snaq_typ_1p20V_25C` | mos_tt, 1.20 V, 25 C | fresh (corner sample) |
-| `snaq_fast_1p32V_m40C` | mos_ff, 1.32 V, -40 C | fresh (corner sample) |
+| library | corner | profile | written by |
+|---|---|---|---|
+| `snaq_slow_1p08V_125C` | mos_ss, 1.08 V, 125 C | fresh | `make run` |
+| `snaq_slow_1p08V_125C_hot10y` | mos_ss, 1.08 V, 125 C | 10 years at 125 C, 20 % duty on every input | `make run` |
+| `snaq_typ_1p20V_25C` | mos_tt, 1.20 V, 25 C | fresh | `make sample` |
+| `snaq_fast_1p32V_m40C` | mos_ff, 1.32 V, -40 C | fresh | `make sample` |
+| `snaq_slow_1p08V_125C_leo5y` | mos_ss, 1.08 V, 125 C | 5 years at 55 C, 50 % duty on every input | `make sample` |
 
-An aged library is characterised at its corner's own temperature, and the profile's stress temperature only sets the shift. Units and thresholds are read from the header of the kit's library at the same corner, each cell's index from its own tables there, and its area from the kit's LEF. Every value in a table is from our own ngspice runs. `doc/method.md` describes the method and its measured errors, and `doc/design_review.rst` the design review.
+An aged library is characterised at its corner's own temperature, and the profile's stress temperature only sets the shift. Units and thresholds are read from the header of the kit's library at the same corner, each cell's index from its own tables there, and its area from the kit's LEF. Every value in a table is from our own ngspice runs. The Method document describes the method and its measured errors, and the Design review document the review of the plan and the faults found since.

@@ -1,6 +1,8 @@
 # Method
 
-SNAQ ages each transistor of a cell by its own stress, then characterises the cell twice in ngspice, once with the kit netlist as it is and once with a gate-series source on every stressed transistor. The BTI method is the one of "BTI Impact on Logical Gates in Nano-scale CMOS Technology" (the reference below). The figures on this page come from `make check` on this tree, on the run that its section names.
+SNAQ ages each transistor of a cell by its own stress, then characterises the cell twice in ngspice, once with the kit netlist as it is and once with a gate-series source on every stressed transistor. The BTI method is the one of "BTI Impact on Logical Gates in Nano-scale CMOS Technology" (the reference below).
+
+Every measured figure on this page names the run that made it, by command and commit. "Measured while building" a commit means runs made for that commit's change, whose commands were not recorded, and a figure whose run was not recorded at all says so. A figure that follows from a formula or from the kit, or that a named unit test holds, names no other run.
 
 ## Threshold shift
 
@@ -17,7 +19,7 @@ and the shift follows equation 3, `dVth = (1 + m) * chi * q * N_IT / Cox`, with 
 | chi | 1 (NBTI), 0.5 (PBTI) | the reference, Section II-B |
 | m | 0 | not given; kH/kH2 carries the calibration |
 | Cox | 17.53 mF/m^2 (PMOS), 15.41 mF/m^2 (NMOS) | 3.9*eps0/toxo, toxo 1.9704 nm and 2.2404 nm from the kit's `sg13g2_moslv_parm.lib` |
-| kH/kH2 | 1.918e-21 | solved so that a PMOS at 50 % stress shifts 53.16 mV after 10 years (the reference, Section III-B) |
+| kH/kH2 | 1.918e-21 | solved by the model at start-up so that a PMOS at 50 % stress shifts 53.16 mV after 10 years (the reference, Section III-B) |
 | E_a of D_H2 | 0.49 eV, from 125 C | see below |
 
 A year is 365.25 days. The corner multiplier on toxo (1.04 at mos_ss) is not applied, because the calibration point is a property of the device and not of the process corner.
@@ -30,7 +32,7 @@ Equation 2 of the reference gives the traps that remain after one stress phase o
 
 This reading follows t^(1/6) and has no frequency in it, as the reference's Section IV-B finds. It is the default (`relaxation = "single_pair"`).
 
-The other reading, `per_cycle`, applies equation 2 in every input period to the traps created in that period's stress phase and keeps the older ones. It tends to `K*(rho*gamma*t)^(1/6)` with `rho = 1/(1 + sqrt(xi*(1 - gamma)))`, and SNAQ keeps the recursion to check that limit. We moved the default away from it because it leaves almost no relaxation: at 50 % stress it lowers the shift by 6.5 %, where equation 2 itself lowers it by 33 %. The two readings agree at the calibration point and part elsewhere.
+The other reading, `per_cycle`, applies equation 2 in every input period to the traps created in that period's stress phase and keeps the older ones. It tends to `K*(rho*gamma*t)^(1/6)` with `rho = 1/(1 + sqrt(xi*(1 - gamma)))`, and SNAQ keeps the recursion to check that limit. It is not the default because it leaves almost no relaxation. At 50 % stress it lowers the shift by 6.5 %, where equation 2 itself lowers it by 33 %. The two readings agree at the calibration point and part elsewhere.
 
 | stress fraction | single_pair | per_cycle | the reference's NOR delay, NBTI, against 50 % duty |
 |---|---|---|---|
@@ -39,7 +41,7 @@ The other reading, `per_cycle`, applies equation 2 in every input period to the 
 | 0.5 | 53.16 mV | 53.16 mV | |
 | 0.2 | 41.9 mV (0.79x) | 45.0 mV (0.85x) | 13.67 % against 20.33 % (0.67x) |
 
-The reference's own duty trend (Section IV-B, Fig. 6) is steeper than either reading, and closer to single_pair at both ends.
+The reference's own duty trend (Section IV-B, Fig. 6) is steeper than either reading, and closer to single_pair at both ends. The shifts in the table are worked from the two formulas and the calibration, with no simulation, and the reference's delays are the ones its Section IV-B gives for Fig. 6(a).
 
 ### Temperature
 
@@ -65,7 +67,7 @@ The stress temperature only sets the shift. Each aged netlist is characterised a
 
 Each input is high for its duty cycle d_i of the time, and the inputs are independent. One DC operating point per input vector (`decks/vectors.sp`) gives the level of every net that a gate sits on, internal nets included. A PMOS is stressed while its gate is below VDD/2 and an NMOS while its gate is above it, so a transistor's stress fraction is the summed probability of the vectors that stress it. The same operating points check that the output follows the cell's function within 10 % of the supply.
 
-Under `hot10y` every input is high 20 % of the time, which gives these shifts (`build/bti/hot10y.csv` from `make run`):
+Under `hot10y` every input is high 20 % of the time, which gives these shifts (`build/bti/hot10y.csv`, written by `snaq age` in `make run`). The findings report at slow_hot10y committed with 65904f6, which `make check` compares with its own, lists the same shifts.
 
 | cell | device | type | stack position | gamma | dVth |
 |---|---|---|---|---|---|
@@ -85,15 +87,17 @@ The kit subcircuit is copied as it is for the fresh netlist. For the aged one, e
 
 ## Characterisation
 
-Each cell at each corner state is one job. The pool forks one worker process per core, each with its own libngspice and one ngspice thread, and hands the jobs out in a fixed order, longest first (side states times transistors), each to the next worker that is free. With the cells in list order and a fixed job per worker, one of the two CI workers got a22oi_1 and mux2_1 and ran about 60 % longer than the other. ngspice sets its own OpenMP thread count unless its `num_threads` variable is set, whatever OMP_NUM_THREADS says, and the threads then spent most of their time waiting on each other (nor3_2 took 5.6 minutes at slow on one core, and 2.7 with one thread), so each worker sets it to 1. The worker loads `decks/arc.sp` once, with the corner's model section and the cell netlist, and runs every table point with `alter` on the sources and the load. Each input is a DC source in series with a voltage-controlled source that adds its share (0 or 1) of one edge source, `vedge`. A held input is its DC level alone, and the switching input takes the edge whole, so `vedge` is the only source with a time function and held inputs add no breakpoints to a run.
+Each cell at each corner state is one job. The pool forks one worker process per core, each with its own libngspice and one ngspice thread, and hands the jobs out in a fixed order, longest first (side states times transistors), each to the next worker that is free. Each worker sets ngspice's `num_threads` variable to 1, because ngspice otherwise sets its own OpenMP thread count, whatever OMP_NUM_THREADS says. The worker loads `decks/arc.sp` once, with the corner's model section and the cell netlist, and runs every table point with `alter` on the sources and the load. Each input is a DC source in series with a voltage-controlled source that adds its share (0 or 1) of one edge source, `vedge`. A held input is its DC level alone, and the switching input takes the edge whole, so `vedge` is the only source with a time function and held inputs add no breakpoints to a run.
+
+With the cells in list order and a fixed job per worker, one of the two CI workers got a22oi_1 and mux2_1 and ran about 60 % longer than the other (measured while building 57e93a0). Before `num_threads` was set, ngspice's threads spent most of their time waiting on each other, and nor3_2 took 5.6 minutes at slow on one core, against 2.7 with one thread (nor3_2 alone, measured while building 53ef2a3).
 
 ### Arcs
 
-The side states of a pin are the assignments of the other inputs under which the output follows it, and the sense in each comes from the function. In a cell where every pin has one side state (inv_8, buf_1, nand2_1, nor2_1, nor3_2), each pin gets one timing group with no `when`. Elsewhere a pin gets one group per state, with `when` and `sdf_cond`, and a default group for the tools that know no state, even where it has one state (o21ai_1's A1 and A2), for the reason given under mapping and timed paths. At each point the default group holds the delay and energy of the state with the largest delay for that output edge, and the largest output slew of any state, taken on its own. A late check wants both pessimistic, and the slowest state need not have the slowest edge (on one point of a trial cell the two states gave 37.6 and 83.1 ps).
+The side states of a pin are the assignments of the other inputs under which the output follows it, and the sense in each comes from the function. In a cell where every pin has one side state (inv_8, buf_1, nand2_1, nor2_1, nor3_2), each pin gets one timing group with no `when`. Elsewhere a pin gets one group per state, with `when` and `sdf_cond`, and a default group for the tools that know no state, even where it has one state (o21ai_1's A1 and A2), for the reason given under mapping and timed paths. At each point the default group holds the delay and energy of the state with the largest delay for that output edge, and the largest output slew of any state, taken on its own. A late check wants both pessimistic, and the slowest state need not have the slowest edge. On one point of a trial cell the slower state's output slew was 37.6 ps and the other's 83.1 ps (measured while building 1829000, the cell not recorded). `DefaultTable.LargerSlewInTheFirstStateAndInTheSecond` keeps that case.
 
 ### One point
 
-Each input edge is its own transient, started from its own operating point. We first ran both edges in one transient, and our time-step check found nor3_2's rise delay 1.3 % off at the smallest slew and load. The stack nodes between the series PMOS hold about |Vtp| after the output falls and leak down slowly, so the second edge depended on how long the first was held. With the input high for 0.1, 0.3, 0.5, 1 and 3 ns before it fell, the rise delay was 79.5, 84.3, 85.7, 87.2 and 89.1 ps. Starting from the operating point gives the settled, slowest case.
+Each input edge is its own transient, started from its own operating point, which gives the settled, slowest case.
 
 | rule | value |
 |---|---|
@@ -106,15 +110,33 @@ Each input edge is its own transient, started from its own operating point. We f
 | input capacitance | charge from the input source from the start of the ramp to the later of its end and the energy window's end, less its settled current, over VDD; the figure at the kit's middle slew and least load, the range over the grid |
 | leakage | supply current at the operating point of each input vector, times VDD |
 
-The energy window ends a fixed number of output edge times after the crossing, and not at the end of the run. On nor3_2's falling output the supply keeps feeding the stack nodes for nanoseconds (we take it to be their junctions to the well), and an energy taken to the end of the run, less the current there, moved from -0.23 fJ to +0.10 fJ as the run grew from 0.3 to 2.4 ns.
+The energy window ends a fixed number of output edge times after the crossing, and not at the end of the run, because on nor3_2's falling output the supply keeps feeding the stack nodes for nanoseconds (we take it to be their junctions to the well).
 
-The input charge runs on to the end of the ramp where the energy window closes first. At a slow ramp the output switches while the input is still moving, and the window can close well before the input arrives. On xor2_1's pin A at fast_leo5y (0.3294 ns, 1 fF, input falling; `snaq characterise` of xor2_1 on a171801 and plain ngspice decks of the same point), the window closed at 503 ps with the input still at 0.16 V, 66 ps before the ramp's end. The charge up to there gave 5.52 fF, against 6.15 fF over the whole swing, and at the kit's largest slew it gave 4.05 fF. Over the whole swing the figure hardly depends on the slew, because the charge on the input node is set by the states before and after the edge. At fast, pin A with B low gave 6.15 and 6.18 fF rising, and 6.19 and 6.21 fF falling, at the kit's middle and largest slews (`InputCapacitance.SlowRampTakesTheWholeSwing`). The figure is read at the kit's own middle slew, which refinement can move off the middle of the grid. At fast_leo5y, xor2_1's slew axis gained two points below it and none above, so the middle of the grid fell to 0.174 ns.
+The input charge runs on to the end of the ramp where the energy window closes first. At a slow ramp the output switches while the input is still moving, and the window can close well before the input arrives. Over the whole swing the figure hardly depends on the slew, because the charge on the input node is set by the states before and after the edge. The figure is read at the kit's own middle slew, which refinement can move off the middle of the grid.
 
-The window follows the energy window, because nothing after it enters a figure. ngspice's time points up to a given time do not depend on the stop time, but for its first step (a tenth of the shorter of the step and a hundredth of the stop time) and the last few steps before the stop. The same nor3_2 edge run to 3, 6 and 12 ns gave the very same points and voltages up to 3 ns. So a shorter run gives the same figures as a longer one, as long as it holds the energy window and the output settles within 1 % of its rail. The window we used first, 1.3 times the delay plus five output slews after the ramp's end, left a third of the time points of a run after the energy window (nor3_2, o21ai_1, xor2_1 and inv_8 at slow on eccd675). Settling was never what set the length. The energy window ended later than the output's last 1 % crossing on every one of 3734 edges, because four 20 to 80 % times are about 5.5 time constants of the output. With the window from the expected delay and edge, the nine CI cells at slow on 9d76ed0 wrote the same delays and slews as on eccd675, but for one a22oi_1 point whose transient aborted at its stop time and completed on a later try (within 5e-6 of themselves), and energies and input capacitances within 2.4e-5 of themselves where the energy window ends within a few steps of the stop. The windows were lengthened on 141 of 8732 edges, against 18 doublings before, and the characterisation took less CPU. In two pairs of runs at slow, each pair side by side on two workers a run, the window from the expected delay and edge took it from 519 to 445 s (eccd675 against af0a3cd, at a margin of 20 %), and the margin of 10 % with a run lengthened to the measured energy window from 508 to 484 s (af0a3cd against 9d76ed0).
+The window follows the energy window, because nothing after it enters a figure. ngspice's time points up to a given time do not depend on the stop time, but for its first step (a tenth of the shorter of the step and a hundredth of the stop time) and the last few steps before the stop. So a shorter run gives the same figures as a longer one, as long as it holds the energy window and the output settles within 1 % of its rail. Settling does not set the length, because four 20 to 80 % times are about 5.5 time constants of the output.
 
-Only the output needs a fine step. The input ramp's corners are breakpoints of its source, so its threshold crossing is exact at any step. The cap of a twentieth of the input ramp, which we used first, held over the whole window, so inv_8 at 18.6 ps slew and 2.4 pF ran 21 ns at 1.55 ps. The expected edge comes, in this order, from a line through the state's points at the same slew (between the loads on either side, or from the two nearest on one side), the same along the slew axis, another state at the same point, and the nearest point already run. A step of a twenty-fifth leaves room for the estimate to be 20 % long before the rerun rule fires, and it fired on 33 of the 8732 input edges at slow in CI on 8a9c091 (two cores). The window is taken per output edge, because with one window for both, a fast falling output of nor3_2 at 0.6 pF waited 65 ns for the slow rising one (seen in a profile of nor3_2 alone at slow).
+Only the output needs a fine step. The input ramp's corners are breakpoints of its source, so its threshold crossing is exact at any step. The expected edge comes, in this order, from a line through the state's points at the same slew (between the loads on either side, or from the two nearest on one side), the same along the slew axis, another state at the same point, and the nearest point already run. A step of a twenty-fifth leaves room for the estimate to be 20 % long before the rerun rule fires. The window is taken per output edge, so that a fast edge does not wait for a slow one.
 
-The step also follows the delay, because a slow ramp into a light load gives a long output edge and a short delay, and a step that suits the edge can miss the delay crossing. The time-step check of the release found this on a221oi_1 at fast, C1 rising when A1&!A2&B1&!B2, at 2.507 ns and 1 fF. With A1 and B1 high, the NMOS stack nodes net2 and net4 sit at 1.14 V, a threshold below VDD. Once the output falls below about 0.8 V they discharge into it through XN0 and XN2, and the output stalls near 0.7 V, just above its 50 % level of 0.66 V. Its slope falls from 2.9 to 1.0 V/ns over 90 ps and is back at 3.2 V/ns 80 ps later, while its 20 to 80 % time is 324 ps. The release ran this edge at 14.1 ps, a twenty-fifth of the 352 ps edge that it expected, and wrote a delay 0.98 % short (`ngspice -b` on the same deck and stop time, held inputs as in the product):
+The step also follows the delay, because a slow ramp into a light load gives a long output edge and a short delay, and a step that suits the edge can miss the delay crossing. ngspice's own error control does not shorten the step there, so tmax alone sets the accuracy. The expected delay comes from the same points as the expected edge, and a line through them may give either sign, so the rule takes its size. A delay near zero would ask for millions of steps, so the delay's share stops at 1 ps.
+
+A transient that ngspice aborts runs again before the cell fails. The second try moves the ramp by 20 ps plus half the maximum step, so that where the maximum step divides 20 ps the ramp lands half a step off the first try's grid (`TransientTries.SecondRampIsOffTheFirstGrid`). A retry never changes a tolerance or the integration method, because that would make one point of a table unlike its neighbours.
+
+A falling output can have a negative internal energy at small loads. The rising input pushes charge through the PMOS gate capacitance back into VDD, and the falling input draws it again on the other edge, so the sum of both edges is what power analysis sees.
+
+#### Measurements
+
+When both edges ran in one transient, the time-step check found nor3_2's rise delay 1.3 % off at the smallest slew and load. The stack nodes between the series PMOS hold about |Vtp| after the output falls and leak down slowly, so the second edge depended on how long the first was held. With the input high for 0.1, 0.3, 0.5, 1 and 3 ns before it fell, the rise delay was 79.5, 84.3, 85.7, 87.2 and 89.1 ps (measured while building 611b802).
+
+On nor3_2's falling output, an energy taken to the end of the run, less the current there, moved from -0.23 fJ to +0.10 fJ as the run grew from 0.3 to 2.4 ns (measured while building 611b802).
+
+On xor2_1's pin A at fast_leo5y (0.3294 ns, 1 fF, input falling; `snaq characterise` of xor2_1 on a171801 and plain ngspice decks of the same point), the energy window closed at 503 ps with the input still at 0.16 V, 66 ps before the ramp's end. The charge up to there gave 5.52 fF, against 6.15 fF over the whole swing, and at the kit's largest slew it gave 4.05 fF. In the same run xor2_1's slew axis gained two points below the kit's middle slew and none above, so the middle of the grid fell to 0.174 ns. At fast, pin A with B low gave 6.15 and 6.18 fF rising, and 6.19 and 6.21 fF falling, at the kit's middle and largest slews (measured while building 4bbddea). `InputCapacitance.SlowRampTakesTheWholeSwing` holds the two slews within 1 % of each other.
+
+The same nor3_2 edge run to 3, 6 and 12 ns gave the very same points and voltages up to 3 ns (run not recorded). The window used before af0a3cd, 1.3 times the delay plus five output slews after the ramp's end, left a third of the time points of a run after the energy window (nor3_2, o21ai_1, xor2_1 and inv_8 at slow on eccd675, command not recorded). The energy window ended later than the output's last 1 % crossing on every one of 3734 edges (run not recorded). With the window from the expected delay and edge, the nine CI cells at slow on 9d76ed0 wrote the same delays and slews as on eccd675, but for one a22oi_1 point whose transient aborted at its stop time and completed on a later try (within 5e-6 of themselves), and energies and input capacitances within 2.4e-5 of themselves where the energy window ends within a few steps of the stop. The windows were lengthened on 141 of 8732 edges, against 18 doublings before, and the characterisation took less CPU. In two pairs of runs at slow, each pair side by side on two workers a run, the window from the expected delay and edge took it from 519 to 445 s (eccd675 against af0a3cd, at a margin of 20 %), and the margin of 10 % with a run lengthened to the measured energy window from 508 to 484 s (af0a3cd against 9d76ed0).
+
+The cap of a twentieth of the input ramp, used before 31f64aa, held over the whole window, so inv_8 at 18.6 ps slew and 2.4 pF ran 21 ns at 1.55 ps (run not recorded). The rerun rule fired on 33 of the 8732 input edges at slow in `make check` in CI on 8a9c091 (two cores). With one window for both edges, a fast falling output of nor3_2 at 0.6 pF waited 65 ns for the slow rising one (a profile of nor3_2 alone at slow, measured while building 57e93a0).
+
+The time-step check of `make release` on 55c07e0 found a missed delay crossing on a221oi_1 at fast, C1 rising when A1&!A2&B1&!B2, at 2.507 ns and 1 fF. The release ran this edge at 14.1 ps, a twenty-fifth of the 352 ps edge that it expected, and wrote a delay 0.98 % short. Runs of `ngspice -b` on the same deck and stop time, with held inputs as in the product, made while building 48cdad3, show why. With A1 and B1 high, the NMOS stack nodes net2 and net4 sit at 1.14 V, a threshold below VDD. Once the output falls below about 0.8 V they discharge into it through XN0 and XN2, and the output stalls near 0.7 V, just above its 50 % level of 0.66 V. Its slope falls from 2.9 to 1.0 V/ns over 90 ps and is back at 3.2 V/ns 80 ps later, while its 20 to 80 % time is 324 ps. The delay against the step:
 
 | step (ps) | delay (ps) | against 0.25 ps |
 |--:|--:|--:|
@@ -127,21 +149,17 @@ The step also follows the delay, because a slow ramp into a light load gives a l
 | 0.5 | 111.932 | 0.00 % |
 | 0.25 | 111.929 | |
 
-Of the 1.09 ps at 14.1 ps, 0.74 ps comes from the straight line between two samples across the bend and the rest from samples 0.3 to 0.6 mV low. ngspice's own error control did not shorten the step there. With tmax at 50 or 100 ps every step around the crossing was tmax long, and trtol at 1, 3 or 7 gave the same delays, so tmax alone sets the accuracy. Held inputs as DC sources gave the same 110.837 ps.
+Of the 1.09 ps at 14.1 ps, 0.74 ps comes from the straight line between two samples across the bend and the rest from samples 0.3 to 0.6 mV low. With tmax at 50 or 100 ps every step around the crossing was tmax long, and trtol at 1, 3 or 7 gave the same delays. Held inputs as DC sources gave the same 110.837 ps. With the rule (`snaq characterise` and `snaq check` of a221oi_1 at fast on 48cdad3, against the same on a171801), the point above ran at 5.09 ps and wrote 111.783 ps, 0.13 % short of the 1 ps run. Over the whole of a221oi_1 at fast (11 by 11, 6762 input edges) the time points rose from 2.68 to 2.88 million (7.5 %), and the second runs from 42 to 47. The largest changes were on the same arc, by 0.85 % at 1 fF and 0.57 % at 2.4 fF, both at 2.507 ns.
 
-The expected delay comes from the same points as the expected edge, and a line through them may give either sign, so the rule takes its size. A delay near zero would ask for millions of steps, so the delay's share stops at 1 ps. With the rule (`snaq characterise` and `snaq check` of a221oi_1 at fast on 48cdad3, against the same on a171801), the point above ran at 5.09 ps and wrote 111.783 ps, 0.13 % short of the 1 ps run. Over the whole of a221oi_1 at fast (11 by 11, 6762 input edges) the time points rose from 2.68 to 2.88 million (7.5 %), and the second runs from 42 to 47. The largest changes were on the same arc, by 0.85 % at 1 fF and 0.57 % at 2.4 fF, both at 2.507 ns.
-
-A transient that ngspice aborts runs again before the cell fails. In the release on 55c07e0, mux2_1's S falling at slow_geo15y (174 ps, 1 fF, A0 high and A1 low) stopped at 20 ps with "Timestep too small". The time grid landed 1e-18 s short of the ramp's breakpoint and Newton could not meet abstol on that sliver, so the cause was where the grid fell and not the circuit. With the held inputs as PULSE sources with 1 ps edges, as they were then, the point still aborts, and with the ramp of the second try it completes (`AbortedPoint.HeldPulsesAbortThenTheLaterRampCompletes`). With the held inputs as DC levels the first try completes and gives 263.25 ps and a 20 to 80 % time of 32.72 ps (`AbortedPoint.ConvergesToTheStandAloneFigures`). A retry never changes a tolerance or the integration method, because that would make one point of a table unlike its neighbours. In `make run` on 0218713 (four workers), a22oi_1's B2 falling at slow (329 ps, 20 ps step) aborted at its very stop time of 28.879 ns. The ramp 20 ps later, as the second try then had it, moved the stop by exactly one step, so it aborted again there, and the maximum step times 0.999 completed it. The second try now moves the ramp by 20 ps plus half the maximum step, so that where the maximum step divides 20 ps the ramp lands half a step off the first try's grid (`TransientTries.SecondRampIsOffTheFirstGrid`).
+In `make release` on 55c07e0, mux2_1's S falling at slow_geo15y (174 ps, 1 fF, A0 high and A1 low) stopped at 20 ps with "Timestep too small". The time grid landed 1e-18 s short of the ramp's breakpoint and Newton could not meet abstol on that sliver, so the cause was where the grid fell and not the circuit. With the held inputs as PULSE sources with 1 ps edges, as they were then, the point still aborts, and with the ramp of the second try it completes (`AbortedPoint.HeldPulsesAbortThenTheLaterRampCompletes`). With the held inputs as DC levels the first try completes and gives 263.25 ps and a 20 to 80 % time of 32.72 ps (`AbortedPoint.ConvergesToTheStandAloneFigures`). In `make run` on 0218713 (four workers), a22oi_1's B2 falling at slow (329 ps, 20 ps step) aborted at its very stop time of 28.879 ns. The ramp 20 ps later, as the second try then had it, moved the stop by exactly one step, so it aborted again there, and the maximum step times 0.999 completed it.
 
 Holding the side inputs at DC levels moved the five committed libraries of a171801, in `make run` and `make sample` on 0218713, by at most 0.18 % (0.94 ps) in delay, 0.056 % (0.23 ps) in slew, 0.018 % in pin capacitance and 0.083 fJ in energy. Leakage, area and every index stayed the same.
-
-A falling output can have a negative internal energy at small loads. The rising input pushes charge through the PMOS gate capacitance back into VDD, and the falling input draws it again on the other edge, so the sum of both edges is what power analysis sees.
 
 ### Grid
 
 Every table starts on the kit's own 7 by 7 index for the cell, read from its tables in the shipped library. After the grid is run, the midpoint of every interval of each axis is run along the two outer lines of the other axis. Where bilinear interpolation misses a midpoint by more than 2 % or 1 ps, the midpoint joins the index, and its row or column is run for every arc of the cell. Refinement stops at 13 points per axis. A pin whose tables still miss then leaves the library with its default arc and goes on the pending list.
 
-Refined indexes, slew by load, from CI on 8a9c091 (two cores):
+Refined indexes, slew by load, from `make check` in CI on 8a9c091 (two cores):
 
 | cell | slow | slow_hot10y |
 |---|---|---|
@@ -167,7 +185,7 @@ We build the three corners that the kit ships Liberty for at 1.2 V. Each one is 
 | slow | mos_ss | 1.08 V | 125 C | sg13g2_stdcell_slow_1p08V_125C |
 | fast | mos_ff | 1.32 V | -40 C | sg13g2_stdcell_fast_1p32V_m40C |
 
-Each corner is built fresh and under each of the three profiles, twelve corner states in all. An aged netlist is run at its corner's own temperature, and the profile's stress temperature only sets the shift. The stress fractions come from logic levels, so a transistor has the same shift at every corner. For inv_8, as `snaq age` writes them to `build/bti/<profile>.csv`:
+Each corner is built fresh and under each of the three profiles, twelve corner states in all. An aged netlist is run at its corner's own temperature, and the profile's stress temperature only sets the shift. The stress fractions come from logic levels, so a transistor has the same shift at every corner. For inv_8, as `snaq age` writes them to `build/bti/<profile>.csv` (the hot10y and leo5y shifts as listed by the findings reports at slow_hot10y and slow_leo5y committed with 65904f6, the geo15y shifts as listed by those of `make release` on 65904f6):
 
 | profile | years | duty | stress | margin | inv_8 PMOS | inv_8 NMOS |
 |---|---|---|---|---|---|---|
@@ -175,7 +193,7 @@ Each corner is built fresh and under each of the three profiles, twelve corner s
 | leo5y | 5 | 50 % | 55 C | 10 % | 28.50 mV | 16.20 mV |
 | geo15y | 15 | 50 % | 85 C | 10 % | 43.60 mV | 24.79 mV |
 
-An independent calculation gives 28.50 and 16.20 mV under leo5y, and `ShiftHandCalculation.Inv8UnderLeo5y` holds the model to it within 0.5 %.
+Worked outside the model from the formulas above, the leo5y shifts are 28.50 and 16.20 mV, and `ShiftHandCalculation.Inv8UnderLeo5y` holds the model to them within 0.5 %.
 
 CI builds the nine cells at slow and slow_hot10y (`signoff/ci.toml`). It also builds a corner sample of six whole cells (inv_8, nor3_2, nand2_1, nor2_1, buf_1 and xor2_1) at typ and fast, fresh, and at slow under leo5y, a stress away from 125 C (`signoff/corners.toml`). The sample holds xor2_1 so that its libraries map the design's parity tree onto xor2_1 as the full library does. Without it the tree maps onto nor2_1 gates, and the timed paths then meet the load error described under mapping and timed paths. `make release` builds all ten cells at all twelve states (`signoff/snaq.toml`), four states at a time on two workers each. What CI leaves to the release is named on `signoff/pending`.
 
@@ -197,13 +215,15 @@ OpenSTA (`sta/paths.tcl`) then times three paths of the mapped netlist. Each com
 | parity | a[0] | parity | a[3:1] = 101, b = 0110, cin = 0, sel = 0 |
 | select | sel | y[3] | a = 1001, b = 0010, cin = 0 |
 
-The parity is over the operands and not over the sum, because a carry that ripples through all four bits toggles every sum bit and leaves a sum parity unchanged. Case analysis sets the side inputs, and `sta_cond_default_arcs_enabled` is 0, so that each stage is timed on its own state's `when` group and not also on the default group, which holds the slowest state. The installed OpenSTA (3.1.0) treats every group without a `when` into an output that has conditional groups as a default arc, even a pin's only one. `report_edges` shows o21ai_1's A1 to Y as "Disabled by cond_default" on the kit's own library too. So in a cell where any pin has more than one side state, the writer gives every state its own `when` group, which for our cells adds A1 and A2 of o21ai_1. In inv_8, nand2_1 and nor2_1 each pin has one arc and no `when`, and OpenSTA keeps it.
+The parity is over the operands and not over the sum, because a carry that ripples through all four bits toggles every sum bit and leaves a sum parity unchanged. Case analysis sets the side inputs, and `sta_cond_default_arcs_enabled` is 0, so that each stage is timed on its own state's `when` group and not also on the default group, which holds the slowest state. The installed OpenSTA (3.1.0) treats every group without a `when` into an output that has conditional groups as a default arc, even a pin's only one. `report_edges` showed o21ai_1's A1 to Y as "Disabled by cond_default" on the kit's own library too (measured while building 9e6825b). So in a cell where any pin has more than one side state, the writer gives every state its own `when` group, which for our cells adds A1 and A2 of o21ai_1. In inv_8, nand2_1 and nor2_1 each pin has one arc and no `when`, and OpenSTA keeps it.
 
-Every input has a slew of 100 ps and every output a load of 10 fF. The slew is like those inside the design at slow, where nets switch in about 60 to 200 ps, so the first stage sees a realistic edge, and 10 fF is about three X1 input pins.
+Every input has a slew of 100 ps and every output a load of 10 fF. The slew is like those inside the design at slow, where nets switch in about 60 to 200 ps (measured while building 3ea475a), so the first stage sees a realistic edge, and 10 fF is about three X1 input pins.
 
-ngspice runs the same mapped netlist (`decks/path.sp`) on the very cell netlists of the library's corner state in `build/netlists/`, with the side inputs at their rails and every output loaded. Each input edge is a transient of its own, which starts from the operating point of the vector before the edge, as each edge of the characterisation does. We first ran the falling input in the same transient as the rising one, 1.4 to 2.9 ns later. Some internal nodes of the mapped adder take tens of nanoseconds to settle at 125 C, so the falling edges started from a circuit that had not settled. The carry's fall came out 781.2 ps at slow, 786.6 ps with the fall 20 ns after the rise, and 794.6 ps in an independent deck with each edge from a settled circuit at a 0.5 ps step (a figure we were given with the request for this change, and whose deck we have not read). From a settled start SNAQ now gives 795.0 ps, and the deck that `snaq paths` writes for that edge, run by `ngspice -b` at a 0.5 ps step with `.meas` for the crossings, gives 794.8 ps. The parity's fall is 510.3 ps (510.2 ps in `ngspice -b`) and the select's with `sel` falling 267.4 ps (267.4 ps). `PathSettledStart.CarryFallAtSlow` holds the carry's fall to 794.6 ps within 0.5 %. The delay runs from the input's 50 % crossing to the output's last 50 % crossing, and the output must settle within 10 % of the other rail. The step is 5 ps, which moved the parity path's delays at slow by 0.005 % from a 1 ps step. Each edge must be within 10 % of the ngspice delay. This is an accuracy gate, so a miss fails CI.
+ngspice runs the same mapped netlist (`decks/path.sp`) on the very cell netlists of the library's corner state in `build/netlists/`, with the side inputs at their rails and every output loaded. Each input edge is a transient of its own, which starts from the operating point of the vector before the edge, as each edge of the characterisation does, because some internal nodes of the mapped adder take tens of nanoseconds to settle at 125 C. The delay runs from the input's 50 % crossing to the output's last 50 % crossing, and the output must settle within 10 % of the other rail. The step is 5 ps. Each edge must be within 10 % of the ngspice delay. This is an accuracy gate, so a miss fails CI.
 
 OpenSTA also writes the design's SDF, with the default arcs on, because a simulator that does not know the states needs them. A second OpenSTA session reads it back with the library and netlist, and a warning, an error or a cell arc left without a delay fails. `PathSdf.IopathMatchesTheHandLookup` compares the IOPATH of a lone nand2_1 at 130 ps and 17 fF, off the grid in both axes, with a bilinear lookup worked out by hand in the test.
+
+The path step moved the parity path's delays at slow by 0.005 % from a 1 ps step (measured while building 3ea475a). With the falling input in the same transient as the rising one, 1.4 to 2.9 ns later, the falling edges started from a circuit that had not settled. The carry's fall came out 781.2 ps at slow (`make check` on 5dac104), and 786.6 ps with the fall 20 ns after the rise (measured while building af0a3cd). A deck from outside SNAQ, with each edge from a settled circuit at a 0.5 ps step, gave 794.6 ps. That figure came with the request for this change, and its deck and run are not recorded here. From a settled start SNAQ gives 795.0 ps (`make check` on 6cf3d6b), and the deck that `snaq paths` writes for that edge, run by `ngspice -b` at a 0.5 ps step with `.meas` for the crossings, gives 794.8 ps. The parity's fall is 510.3 ps (510.2 ps in `ngspice -b`) and the select's with `sel` falling 267.4 ps (267.4 ps). The commit of those `ngspice -b` runs is not recorded. `PathSettledStart.CarryFallAtSlow` holds the carry's fall to 794.6 ps within 0.5 %.
 
 ## Measured errors
 
@@ -231,9 +251,11 @@ Our own checks (`snaq check`) compare what we wrote with second runs:
 
 The derate playback is an accuracy check. A `check:` row on the pending list cannot excuse it, and `snaq check` refuses such a row.
 
-The reference step shrinks with short edges because inv_8's output edges at 1 fF take 5 to 7 ps at typ and fast, where a 1 ps run was coarser than the characterisation's own step, and the check failed on it at 0.7 % (a run of `snaq check --corner typ` while building the corner sample).
+The reference step shrinks with short edges because inv_8's output edges at 1 fF take 5 to 7 ps at typ and fast, where a 1 ps run was coarser than the characterisation's own step, and the check failed on it at 0.7 % (`snaq check --corner typ`, measured while building d27a5cc).
 
-The second runs are cut to what their figures need, and each cut was shown to leave the figures as they were. A time-step reference stops once its output has passed the far slew threshold, because delay and slew are taken at the first crossings after the ramp starts, and by the same argument as for the windows above it gives the figures of a run to the settled rail. The energy and capacitance runs stop 10 % after their energy window, where they ran for twice 1.3 times the delay plus five slews, and the operating points of every input state come from one load of `decks/leakage.sp` per cell. In `make check` on 6cf3d6b, every reference value at every CI corner state (518 items at slow, 869 at slow_hot10y, 266 at typ and fast, 399 at slow_leo5y) equalled that of `make check` on eccd675 to the last digit, but for 28 items at typ within 4.3e-9 of themselves. The reference step then went from 1 ps to 2 ps. At slow the 336 time-step references moved by 4.7e-5 of themselves at most (inv_8's fall delay at 2.507 ns and 1 fF), a tenth of the bound being 5e-4, and the check took 107 s of CPU in place of 143 s (both on two workers, run side by side). Over every CI corner state, in `make check` on 2b0897f against eccd675, the time-step references moved by 9.1e-5 of themselves at most (inv_8's fall slew at fast, 2.507 ns and 1 fF), and every other reference of the own checks stayed within 4.3e-9 of itself. `TimingOnlyReference.EqualsTheSettledRunOnInv8` holds the two ways, and the findings check's reference, which keeps its 1 ps step and stops the same way, to the same figures on the committed inv_8 netlist within a tenth of the bound. `CheaperReferences.Inv8AtSlowGivesTheFiguresOfEccd675` holds inv_8's energy, capacitance and leakage references at slow to those of eccd675 within 1 %, a tenth of their bound.
+The second runs are cut to what their figures need. A time-step reference stops once its output has passed the far slew threshold, because delay and slew are taken at the first crossings after the ramp starts, and by the same argument as for the windows above it gives the figures of a run to the settled rail. The energy and capacitance runs stop 10 % after their energy window, and the operating points of every input state come from one load of `decks/leakage.sp` per cell. `TimingOnlyReference.EqualsTheSettledRunOnInv8` holds the two ways, and the findings check's reference, which keeps its 1 ps step and stops the same way, to the same figures on the committed inv_8 netlist within a tenth of the bound. `CheaperReferences.Inv8AtSlowGivesTheFiguresOfEccd675` holds inv_8's energy, capacitance and leakage references at slow to those of eccd675 within 1 %, a tenth of their bound.
+
+Each cut was shown to leave the figures as they were. Before af0a3cd the energy and capacitance runs ran for twice 1.3 times the delay plus five slews. In `make check` on 6cf3d6b, every reference value at every CI corner state (518 items at slow, 869 at slow_hot10y, 266 at typ and fast, 399 at slow_leo5y) equalled that of `make check` on eccd675 to the last digit, but for 28 items at typ within 4.3e-9 of themselves. The reference step then went from 1 ps to 2 ps. At slow the 336 time-step references moved by 4.7e-5 of themselves at most (inv_8's fall delay at 2.507 ns and 1 fF), a tenth of the bound being 5e-4, and the check took 107 s of CPU in place of 143 s (both on two workers, run side by side, measured while building 2b0897f). Over every CI corner state, in `make check` on 2b0897f against eccd675, the time-step references moved by 9.1e-5 of themselves at most (inv_8's fall slew at fast, 2.507 ns and 1 fF), and every other reference of the own checks stayed within 4.3e-9 of itself.
 
 | figure, `make check` steps on 5dac104 (eight workers) | slow | slow_hot10y | typ | fast | slow_leo5y |
 |---|---|---|---|---|---|
@@ -243,7 +265,7 @@ The second runs are cut to what their figures need, and each cut was shown to le
 | worst capacitance | 0.04 % | 0.02 % | 0.02 % | 0.01 % | 0.02 % |
 | worst derate playback | | 2.47 %, 8.9 ps | | | 0.87 %, 3.1 ps |
 
-The worst time step was nor2_1 A's fall delay at 18.6 ps and 300 fF at fast (455.98 against 456.87 ps). The capacitance check now runs over the product's own span (the whole input swing), so it agrees to a few hundredths of a percent. An earlier reference run at 1 ps gave 0.39 % at slow (inv_8's fall slew at 18.6 ps and 1 fF), part of it the reference's own error. The worst derate playback under hot10y is xor2_1 A's default fall delay at 122.4 ps and 33.8 fF (369.9 against 360.9 ps), and under leo5y the same point (356.3 against 353.2 ps). The worst energy at fast is nand2_1 A's supply energy between 1 and 23.4 fF.
+In the same run, the worst time step was nor2_1 A's fall delay at 18.6 ps and 300 fF at fast (455.98 against 456.87 ps). The capacitance check runs over the product's own span (the whole input swing), so it agrees to a few hundredths of a percent. The worst derate playback under hot10y is xor2_1 A's default fall delay at 122.4 ps and 33.8 fF (369.9 against 360.9 ps), and under leo5y the same point (356.3 against 353.2 ps). The worst energy at fast is nand2_1 A's supply energy between 1 and 23.4 fF. An earlier reference run at 1 ps gave 0.39 % at slow (inv_8's fall slew at 18.6 ps and 1 fF, `make check` in CI on 8a9c091), part of it the reference's own error.
 
 The unit tests hold the shift hand calculations for inv_8 under hot10y and leo5y (0.5 %), the temperature law against its closed form at -40, 25, 85 and 125 C, the recursion against its closed form after 10^5 cycles at 83, 166 and 333 MHz (1 %), the per-pin stress of a22oi_1 and mux2_1 under unequal duties, internal nets included, the bilinear lookup off the grid, and the written inv_8 rise delay at 2.507 ns and 47.55 fF against a direct run. They also run the time-step check on the committed slow library's inv_8, and the derate playback and the findings check on its slow_hot10y library with inv_8 aged as `snaq age` ages it, so that a fault in a check's own code fails a unit test and not only `make check`.
 
@@ -269,13 +291,13 @@ On the corner sample's libraries (the same run), each mapped onto 39 cells (1 in
 | select | fall | 151.4 against 147.8 ps, +2.44 % | 106.4 against 102.5 ps, +3.85 % | 241.3 against 238.0 ps, +1.37 % |
 | select | rise | 145.0 against 141.2 ps, +2.74 % | 99.9 against 96.1 ps, +4.00 % | 231.4 against 227.9 ps, +1.50 % |
 
-Against the single transient of eccd675, every edge whose path input rises is the same to 0.1 ps. The edges whose input falls moved by 0 to +16.5 ps in ngspice (the carry's fall by +13.8 ps at slow, +16.5 ps at slow_hot10y and +15.3 ps at slow_leo5y), so OpenSTA's arrivals are now nearer ngspice's on every edge that it timed slow, and further on the select's fall at slow and slow_hot10y, which it times fast by 3.07 and 3.05 % where it was 1.89 and 1.70 %.
+Against `make check` on eccd675, where both edges of a path ran in one transient, every edge whose path input rises is the same to 0.1 ps. The edges whose input falls moved by 0 to +16.5 ps in ngspice (the carry's fall by +13.8 ps at slow, +16.5 ps at slow_hot10y and +15.3 ps at slow_leo5y), so OpenSTA's arrivals are now nearer ngspice's on every edge that it timed slow, and further on the select's fall at slow and slow_hot10y, which it times fast by 3.07 and 3.05 % where it was 1.89 and 1.70 %.
 
-The two slow libraries map the design onto the same 32 cells (1 inv_8, 3 mux2_1, 11 nand2_1, 1 nor2_1, 2 o21ai_1, 14 xor2_1). OpenSTA is mostly slow of ngspice. Its stages are further off than its paths: on the parity path's fall at slow, xor2_1's A to X rising stage comes out 172.6 ps against 147.6 ps in ngspice, and the next stage 160.8 against 173.0 ps. We take part of this to be the load. Each input pin has one capacitance, which we measure with the cell's output switching, so it holds the Miller charge of the gate to drain overlap. A fanout whose output a side input holds still draws less. The error grows where such a fanout is a large pin. In a trial run of `snaq paths --corner typ` on a five-cell library (inv_8, nor3_2, nand2_1, nor2_1, buf_1), made while building the corner sample, the parity tree mapped onto nor2_1 gates. The first one drove a nor3_2 input held by a controlling side input, and its stage took 120.3 ps in OpenSTA against 95.6 ps in ngspice. The parity path's fall came out 476.1 ps against 411.8 ps, 15.6 % slow. That library is not one that CI writes, and the case stands on `signoff/pending` as `study:blocked_fanout`.
+In the same run, the two slow libraries map the design onto the same 32 cells (1 inv_8, 3 mux2_1, 11 nand2_1, 1 nor2_1, 2 o21ai_1, 14 xor2_1). OpenSTA is mostly slow of ngspice. Its stages are further off than its paths: on the parity path's fall at slow, xor2_1's A to X rising stage comes out 172.6 ps against 147.6 ps in ngspice, and the next stage 160.8 against 173.0 ps. We take part of this to be the load. Each input pin has one capacitance, which we measure with the cell's output switching, so it holds the Miller charge of the gate to drain overlap. A fanout whose output a side input holds still draws less. The error grows where such a fanout is a large pin. In a trial run of `snaq paths --corner typ` on a five-cell library (inv_8, nor3_2, nand2_1, nor2_1, buf_1), whose report was committed with ade0108, the parity tree mapped onto nor2_1 gates. The first one drove a nor3_2 input held by a controlling side input, and its stage took 120.3 ps in OpenSTA against 95.6 ps in ngspice. The parity path's fall came out 476.1 ps against 411.8 ps, 15.6 % slow. That library is not one that CI writes, and the case stands on `signoff/pending` as `study:blocked_fanout`.
 
 ## The release
 
-`make release` on 65904f6, on eight cores, wrote all twelve corner states with their derates, findings, own checks and timed paths in 48.7 minutes, and sign-off (`signoff run signoff/snaq.toml`) ended SIGNOFF PASS. Its findings and timed paths are in `reports/release/`. An earlier release on 55c07e0 left slow_geo15y and fast_geo15y unwritten, each on one transient that ngspice aborted, and failed two own checks at fast and fast_leo5y. The retry, the DC side inputs, the step that follows the delay and the whole-swing capacitance above are what changed. Four transients were aborted and completed on a later try at slow_geo15y, two each at slow and fast_hot10y, and none elsewhere:
+`make release` on 65904f6, on eight cores, wrote all twelve corner states with their derates, findings, own checks and timed paths in 48.7 minutes, and sign-off (`signoff run signoff/snaq.toml`) ended SIGNOFF PASS. Its findings and timed paths are in `reports/release/`. An earlier `make release` on 55c07e0 left slow_geo15y and fast_geo15y unwritten, each on one transient that ngspice aborted, and failed two own checks at fast and fast_leo5y. The retry, the DC side inputs, the step that follows the delay and the whole-swing capacitance above are what changed. Four transients were aborted and completed on a later try at slow_geo15y, two each at slow and fast_hot10y, and none elsewhere:
 
 | corner state | aborted and run again | own checks | worst arcs item between grid points | worst timed path |
 |---|--:|---|---|---|
@@ -292,9 +314,9 @@ The two slow libraries map the design onto the same 32 cells (1 inv_8, 3 mux2_1,
 | fast_leo5y | 0 | 1179, all passed | 2.84 %, 2.1 ps (nor2_1 B fall delay at 485.1 ps, 2.4 fF) | carry fall, 367.2 against 348.0 ps, +5.52 % |
 | fast_geo15y | 0 | 1179, all passed | 2.72 %, 4.4 ps (inv_8 rise slew at 951.9 ps, 70.8 fF) | parity fall, 255.4 against 242.3 ps, +5.40 % |
 
-Sign-off passed 7961 of 7961 arcs items and gave kit medians of 3.18 % at typ, 2.55 % at slow and 3.72 % at fast over the ten cells. The worst arcs item was a221oi_1's C1 default rise delay at typ_hot10y at 38.1 ps and 39 fF, 498.6 ps against 480.0 ps for its slowest state (3.88 %, 78 % of its bound).
+In the same release, sign-off passed 7961 of 7961 arcs items and gave kit medians of 3.18 % at typ, 2.55 % at slow and 3.72 % at fast over the ten cells. The worst arcs item was a221oi_1's C1 default rise delay at typ_hot10y at 38.1 ps and 39 fF, 498.6 ps against 480.0 ps for its slowest state (3.88 %, 78 % of its bound).
 
-The findings at the centre of the kit's index, against each profile's 10 % margin:
+The findings of the same release at the centre of the kit's index, against each profile's 10 % margin:
 
 | profile | corner | cells past at the centre | arcs past at the centre | largest at the centre |
 |---|---|---|---|---|
@@ -337,7 +359,7 @@ Step by step, `make check` on eccd675 and on 6cf3d6b, run side by side on one ho
 
 On 2b0897f, which takes the time-step references at 2 ps, `.ci/run` on a clean clone with an empty HOME gave `make check` 2387 s of CPU (2293 s user and 94 s sys) and 1270 s of wall time. `make check` on eccd675, run side by side with it on the same host, took 3756 s of CPU (3604 s and 153 s) and 1943 s, so the CPU came down to 0.64 of eccd675's. Both sign-off configurations ended in SIGNOFF PASS in both runs. The slower host that took 3447 s for eccd675's `make check` would take about 1.77 times 1270 s, or 37 minutes.
 
-The run of 6cf3d6b stopped at its last step, which compares the reports with the committed ones and takes well under a second, because its timed-path reports were not committed yet. The two runs did not end together, and the last 11 minutes of eccd675's ran alone, which lowers its figures a little. A typ characterisation of the six sample cells run side by side with eccd675's gave 189 s against 216 s, so the typ row above, where 6cf3d6b came out slower, is noise of that size.
+The run of 6cf3d6b stopped at its last step, which compares the reports with the committed ones and takes well under a second, because its timed-path reports were not committed yet. The two runs did not end together, and the last 11 minutes of eccd675's ran alone, which lowers its figures a little. A typ characterisation of the six sample cells run side by side with eccd675's gave 189 s against 216 s (the other run's commit is not recorded), so the typ row above, where 6cf3d6b came out slower, is noise of that size.
 
 What the cuts are, none of which drops a cell, a side state, a grid point, a check or a bound:
 
@@ -349,6 +371,6 @@ What the cuts are, none of which drops a cell, a side state, a grid point, a che
 | the fault builds compile the characterisation and its checks only, not the reports, paths and writer, and share objects through ccache | sign-off, ci.toml |
 | the unit tests compiled unoptimised | build |
 
-The timed paths cost more, because each path now loads its deck twice and finds two operating points.
+The timed paths cost more than on eccd675, because each path loads its deck twice and finds two operating points.
 
-`make bench` (`reports/bench.md`) characterises slow fresh on two workers and prints what each cell cost. On this tree, with another `make check` on the host for the first part of the run, the nine cells took 526 s of CPU, with 141 windows lengthened and no transient aborted. It also runs 20 fixed points of inv_8 and a22oi_1 once in one session and once as one `ngspice -b` process per point on the same deck template, and the process per point took 3.47 times the wall time, mostly in loading the models 20 times.
+`make bench` (`reports/bench.md`) characterises slow fresh on two workers and prints what each cell cost. In `make bench` on ba3d6c2, whose report is committed with it, with another `make check` on the host for the first part of the run, the nine cells took 526 s of CPU, with 141 windows lengthened and no transient aborted. It also runs 20 fixed points of inv_8 and a22oi_1 once in one session and once as one `ngspice -b` process per point on the same deck template, and the process per point took 3.47 times the wall time, mostly in loading the models 20 times.
