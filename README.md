@@ -57,7 +57,7 @@ A mission profile is a small TOML file:
 | `duty` | share of time an input is high: one number, or a table by pin with an optional `default` | 0 to 1 |
 | `frequency_mhz` | input toggle frequency, which only `relaxation = "per_cycle"` needs and which may be left out otherwise | above 0 |
 | `margin_pct` | timing margin the findings are judged against | 0 to 100 |
-| `relaxation` | `single_pair` (default) or `per_cycle`, see `doc/method.md` | |
+| `relaxation` | `single_pair` (default) or `per_cycle`, the two readings of equation 2 in the Method document | |
 | `activation_energy_ev` | activation energy of D_H2 in place of 0.49 eV, given only with its source | above 0, at most 2 |
 | `activation_energy_source` | the document the override is taken from | non-empty text |
 
