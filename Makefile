@@ -12,7 +12,7 @@ export OMP_NUM_THREADS = 1
 # where TERM is unset or dumb and TMPDIR is long
 export TMPDIR = /tmp
 
-.PHONY: all unit run sample pending check reports bench release release_states clean
+.PHONY: all unit run sample pending check plots reports bench release release_states clean
 
 all: $(BUILD)/Makefile
 	cmake --build $(BUILD) -j $(JOBS)
@@ -64,12 +64,24 @@ check: pending unit run sample
 	$(SNAQ) paths --corner slow --profile $(LEO5Y)
 	signoff run signoff/ci.toml
 	signoff run signoff/corners.toml
+	$(MAKE) plots
 	$(MAKE) reports
+
+# The histograms of the fresh corners that CI's sign-off compared with the kit, from its
+# own CSV, and the closed-form estimate of each aged state against its simulation
+plots: all
+	$(SNAQ) plots --corner slow --signoff ci
+	$(SNAQ) plots --corner typ --signoff corners
+	$(SNAQ) plots --corner fast --signoff corners
+	$(SNAQ) plots --corner slow --profile $(PROFILE)
+	$(SNAQ) plots --corner slow --profile $(LEO5Y) --cells $(SAMPLE_CELLS)
 
 # The reports that CI writes must equal the committed ones, so that a figure in them
 # always comes from the tree it is committed with
 CI_REPORTS = reports/findings/slow_hot10y.md reports/findings/slow_leo5y.md \
-  $(foreach state,slow slow_hot10y typ fast slow_leo5y,reports/paths/$(state).md)
+  $(foreach state,slow slow_hot10y typ fast slow_leo5y,reports/paths/$(state).md) \
+  $(foreach corner,slow typ fast,reports/plots/kit_error_$(corner).svg) \
+  $(foreach state,slow_hot10y slow_leo5y,reports/plots/closed_form_$(state).svg reports/closed_form_$(state).md)
 
 reports: all
 	$(SNAQ) reports $(CI_REPORTS)
@@ -94,6 +106,9 @@ RELEASE_REPORTS = --reports reports/release
 release: all
 	$(MAKE) -j $$(( $(JOBS) / $(RELEASE_WORKERS) )) release_states
 	signoff run signoff/snaq.toml
+	for corner in $(RELEASE_CORNERS); do \
+	  $(SNAQ) plots --corner $$corner --signoff snaq $(RELEASE_REPORTS) || exit 1; \
+	done
 
 release_states: $(RELEASE_CORNERS:%=$(RELEASE_DONE)/%.checked) $(RELEASE_AGED:%=$(RELEASE_DONE)/%.checked)
 
@@ -124,6 +139,7 @@ $(RELEASE_DONE)/%.checked: $(RELEASE_DONE)/%.lib $(RELEASE_DONE)/$$(call corner_
 	$(if $(call profile_of,$*),$(SNAQ) findings --corner $(call corner_of,$*) $(call profile_of,$*) --cells $(RELEASE_CELLS) $(RELEASE_REPORTS))
 	$(SNAQ) check --corner $(call corner_of,$*) $(call profile_of,$*) $(RELEASE)
 	$(SNAQ) paths --corner $(call corner_of,$*) $(call profile_of,$*) $(RELEASE_REPORTS)
+	$(if $(call profile_of,$*),$(SNAQ) plots --corner $(call corner_of,$*) $(call profile_of,$*) --cells $(RELEASE_CELLS) $(RELEASE_REPORTS))
 	touch $@
 
 clean:

@@ -82,7 +82,7 @@ A second reading of the plan and the specification brought four more cases. Each
    * - OpenSTA picks a cell-delay derate by the arc's input edge. With ``set_timing_derate -cell_delay -late -rise 2.0`` on our slow inv_8, OpenSTA 3.1.0 doubled the falling output's delay (0.4025 to 0.8051 ns) and left the rising one at 0.4416 ns, so a bound written by output edge lands on the wrong edge.
      - high
      - One bound per cell with neither -rise nor -fall, checked by sourcing the Tcl file in OpenSTA against direct aged runs.
-     - Not built yet. The rule stands in ``output:derate_bound`` and ``own:derate_bound`` on ``signoff/pending``.
+     - ``DerateBound.OneLateCellDelayDerateACellWithNeitherEdge``; the derate bound check in ``snaq check`` and ``snaq paths`` at every aged state.
 
 The fourth case took nor3_2's falling delay at 2.51 ns slew and a small load to be negative, which would break a ratio derate. At slow it is +335 ps fresh, and no delay of inv_8 or nor3_2 is below 17 ps, in the committed slow library that ``make run`` writes (last written with 2b0897f). The derate is kept as that increase, in ``build/derate/``.
 
@@ -181,6 +181,32 @@ The changed parts of the plan (relaxation reading, temperature law, finer jobs, 
      - medium
      - The guard works by key, so rows that name a part as absent are allowed, and the derate increase and its playback come forward, before the guard.
      - The playback is built and gates CI, and ``snaq check`` refuses a ``check:`` row that would excuse it. ``snaq pending`` runs first in ``make check`` and fails on every row keyed to an accuracy check. Its tests are the suites ``PendingRefused``, ``PendingAllowed``, ``PendingGarbled`` and ``PendingCommitted`` in ``tests/unit/pending_test.cpp``, where a file with ``own:derate_playback`` is refused and one with a ``present`` row is allowed.
+
+Review of the outputs
+---------------------
+
+A review of the plan for the histogram, the closed-form estimate and the derate bound, before they were built, brought these cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 8 30 22
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A bound written only for cells whose fresh delays are all at least 20 ps leaves whole paths without a derate. At fast every cell of the carry path has a fresh delay under 20 ps somewhere, so the path would carry none and its fresh arrival would fall below the aged ngspice delay, failing the check on a correct file.
+     - medium
+     - The 20 ps floor applies to each point. A cell's factor is its largest aged-to-fresh ratio over the points whose fresh delay is at least 20 ps, so every cell gets one, and a cell with no such point fails naming it. The check asserts at those points only.
+     - ``DerateBound.FreshDelayJustBelowAndJustAboveTwentyPicoseconds``, ``DerateBound.CellWithNoPointAtTwentyPicosecondsFails``; the derate bound check on one-cell designs in ``snaq check`` (``DerateBoundCheck``) and on the small design in ``snaq paths``.
+   * - The closed-form plot was to be named by profile alone, while the alpha-power n, Vth and VDD belong to the corner. The release writes typ, slow and fast of one profile at the same time, so one file would hold whichever corner finished last.
+     - medium
+     - The plot, its CSV and its table are named by corner state, ``closed_form_<corner>_<profile>``, and each is drawn from its own state's fit and results.
+     - ``snaq plots --corner C --profile P`` writes ``build/plots/closed_form_<state>.csv``, ``reports/plots/closed_form_<state>.svg`` and ``reports/closed_form_<state>.md``; ``KitFit``, ``PathEstimate`` and ``CellEstimates`` hold the figures behind them.
+   * - The histogram check was to ask for our median equal to sign-off's within 0.01 %. Sign-off's CSV holds six significant digits, so a median recomputed from it can miss the exact one by more than that.
+     - low
+     - The count must be equal, and the median within 0.1 % of itself, which still catches a wrong column or a dropped table kind.
+     - ``HistogramCheck.CountMustEqualSignoffs`` and ``HistogramCheck.MedianWithinATenthOfAPercentOfSignoffsOnBothSides``; the check itself runs in ``snaq plots`` at every corner that sign-off compared.
 
 The budget as measured by ``.ci/run``, which runs ``make check``, on clean clones with an empty HOME on two cores (``taskset -c 0,1``):
 

@@ -1,14 +1,11 @@
-# Sourced by snaq paths after it sets liberty, netlist, top, input_slew, output_load, paths, report and sdf
-read_liberty $liberty
-read_verilog $netlist
-link_design $top
-set_cmd_units -time ns -capacitance pF
-
-create_clock -name virtual -period 1000
-set_input_delay 0 -clock virtual [all_inputs]
-set_output_delay 0 -clock virtual [all_outputs]
+# Sourced by snaq paths after it sets liberty, netlist, top, input_slew, output_load, derate, paths, report
+# and sdf
+source [file join [file dirname [info script]] design.tcl]
 set_input_transition $input_slew [all_inputs]
 set_load $output_load [all_outputs]
+if {$derate ne ""} {
+  source $derate
+}
 
 # The SDF keeps the default arcs, as a simulator without the states needs them
 write_sdf -digits 6 -no_timestamp -no_version $sdf

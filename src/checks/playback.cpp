@@ -51,6 +51,10 @@ double direct_delay(const report::Arc& arc, const DirectRun& direct, double slew
 
 }  // namespace
 
+std::string playback_key(const characterise::Cell& cell, const report::Arc& arc, double slew, double load) {
+  return fmt::format("playback:{}/{:g}/{:g}", arc.name(cell.name), slew, load);
+}
+
 bool within_playback_bound(double value, double reference) {
   return std::abs(value - reference) <= std::max(bound_percent / 100 * std::abs(reference), bound_floor);
 }
@@ -109,7 +113,7 @@ std::vector<Comparison> playback_comparisons(const characterise::Cell& cell, con
     for (auto [slew, load] : playback_points(increase.index1, increase.index2)) {
       double slew_si = slew * units.time, load_si = load * units.capacitance;
       Comparison comparison;
-      comparison.key = fmt::format("playback:{}/{:g}/{:g}", arc.name(cell.name), slew, load);
+      comparison.key = playback_key(cell, arc, slew, load);
       comparison.item = fmt::format("{} {} {} {} at {}, s", cell.name, arc.pin, arc.when, arc.table(),
                                     characterise::point_text(slew_si, load_si));
       comparison.bound = "5 % or 2 ps of a direct aged run";

@@ -14,6 +14,9 @@
 
 namespace snaq::checks {
 
+// Key of one arc's comparison at one point, in library units
+std::string playback_key(const characterise::Cell& cell, const report::Arc& arc, double slew, double load);
+
 // |value - reference| <= max(5 % of |reference|, 2 ps), in seconds
 bool within_playback_bound(double value, double reference);
 

@@ -45,4 +45,10 @@ Columns point_columns() {
           "slew_fall",   "energy_rise", "energy_fall", "capacitance_rise", "capacitance_fall"};
 }
 
+Columns kit_reference_columns() { return {"cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps"}; }
+
+Columns kit_error_columns() { return {"kind", "low_pct", "high_pct", "count"}; }
+
+Columns closed_form_columns() { return {"cell", "pin", "when", "table", "estimate_pct", "simulated_pct"}; }
+
 }  // namespace snaq::formats

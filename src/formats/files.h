@@ -27,4 +27,13 @@ Columns findings_columns(const UnitColumns& units);
 // derates, findings and libraries
 Columns point_columns();
 
+// Sign-off's models/reference.<corner>.csv, read by snaq plots
+Columns kit_reference_columns();
+
+// build/plots/kit_error_<corner>.csv, from snaq plots to plots/kit_error.gp
+Columns kit_error_columns();
+
+// build/plots/closed_form_<corner>_<profile>.csv, from snaq plots to plots/closed_form.gp
+Columns closed_form_columns();
+
 }  // namespace snaq::formats

@@ -1,5 +1,7 @@
 #include "paths/sta.h"
 
+#include <algorithm>
+
 #include <fmt/format.h>
 
 #include "text.h"
@@ -36,12 +38,21 @@ double seconds(const std::string& word, const std::string& where) {
 
 std::string tcl_word(const std::string& text) { return "{" + text + "}"; }
 
-std::string run_sta(const fs::path& setup_file, const fs::path& log, const std::string& what) {
+// OpenSTA warns of a derate above 2, which a cell's bound can be where its fresh delay
+// is short beside its input slew. Under a derate that warning is expected, and every
+// other complaint still fails.
+constexpr const char* large_derate_warning = "Warning 469:";
+
+std::string run_sta(const fs::path& setup_file, const fs::path& log, const std::string& what, bool derated = false) {
   auto command = fmt::format("sta -no_init -no_splash -exit '{}'", setup_file.string());
   int status = run_logged(command, log);
   auto text = fs::exists(log) ? read_file(log) : std::string();
   if (status != 0) throw Error(fmt::format("OpenSTA failed in {} with exit {}; see {}", what, status, log.string()));
   auto found = complaints(text);
+  if (derated)
+    found.erase(std::remove_if(found.begin(), found.end(),
+                               [](const std::string& line) { return starts_with(line, large_derate_warning); }),
+                found.end());
   if (!found.empty())
     throw Error(fmt::format("OpenSTA complained in {} ({} lines), first: {}", what, found.size(), found.front()));
   return text;
@@ -152,16 +163,18 @@ std::vector<Arrival> time_paths(const Setup& setup, const std::vector<PathSpec>&
   }
 
   auto setup_file = folder / "paths_setup.tcl";
+  auto derate = setup.derate.empty() ? std::string() : fs::absolute(setup.derate).string();
   write_file_atomic(setup_file, fmt::format("set liberty {}\nset netlist {}\nset top {}\n"
-                                            "set input_slew {:.6g}\nset output_load {:.6g}\n"
+                                            "set input_slew {:.6g}\nset output_load {:.6g}\nset derate {}\n"
                                             "set report {}\nset sdf {}\nset paths {{\n{}}}\nsource {}\n",
                                             tcl_word(fs::absolute(setup.liberty).string()),
                                             tcl_word(fs::absolute(setup.netlist).string()), tcl_word(setup.top),
-                                            setup.input_slew * 1e9, setup.output_load * 1e12,
+                                            setup.input_slew * 1e9, setup.output_load * 1e12, tcl_word(derate),
                                             tcl_word(fs::absolute(report).string()),
                                             tcl_word(fs::absolute(sdf).string()), list,
                                             tcl_word(fs::absolute(script).string())));
-  run_sta(setup_file, folder / "paths_sta.log", fmt::format("timing {} on {}", setup.top, setup.liberty.string()));
+  run_sta(setup_file, folder / "paths_sta.log", fmt::format("timing {} on {}", setup.top, setup.liberty.string()),
+          !setup.derate.empty());
   if (!fs::exists(report)) throw Error(fmt::format("OpenSTA wrote no report {}", report.string()));
   if (!fs::exists(sdf)) throw Error(fmt::format("OpenSTA wrote no SDF {}", sdf.string()));
   return read_sta_report(read_file(report), report.string());
@@ -178,6 +191,52 @@ void read_back_sdf(const Setup& setup, const fs::path& sdf, const fs::path& scri
   auto text = run_sta(setup_file, log, fmt::format("reading {} back", sdf.string()));
   if (int left = arcs_not_annotated(text, log.string()); left != 0)
     throw Error(fmt::format("{}: {} cell arcs read back without a delay", sdf.string(), left));
+}
+
+std::vector<double> derated_arrivals(const fs::path& liberty, const fs::path& netlist, const std::string& top,
+                                     const fs::path& derate, const std::vector<Query>& queries, const fs::path& script,
+                                     const fs::path& folder) {
+  if (!fs::exists(derate)) throw Error(fmt::format("no derate file {}", derate.string()));
+  fs::create_directories(folder);
+  auto report = folder / "bound_arrivals.txt";
+  fs::remove(report);
+
+  std::string list;
+  for (auto& query : queries)
+    list += fmt::format("  {{{} {} {} {:.6g} {:.6g}}}\n", tcl_word(query.from), tcl_word(query.to),
+                        query.output_rising ? "rise" : "fall", query.slew * 1e9, query.load * 1e12);
+  auto setup_file = folder / "bound_setup.tcl";
+  write_file_atomic(setup_file, fmt::format("set liberty {}\nset netlist {}\nset top {}\nset derate {}\n"
+                                            "set report {}\nset queries {{\n{}}}\nsource {}\n",
+                                            tcl_word(fs::absolute(liberty).string()),
+                                            tcl_word(fs::absolute(netlist).string()), tcl_word(top),
+                                            tcl_word(fs::absolute(derate).string()),
+                                            tcl_word(fs::absolute(report).string()), list,
+                                            tcl_word(fs::absolute(script).string())));
+  run_sta(setup_file, folder / "bound_sta.log", fmt::format("the derate bound of {}", derate.string()), true);
+  if (!fs::exists(report)) throw Error(fmt::format("OpenSTA wrote no report {}", report.string()));
+
+  // One line a query, in order
+  std::vector<double> arrivals;
+  int number = 0;
+  for (auto& line : split(read_file(report), '\n')) {
+    auto words = split_words(line);
+    if (words.empty()) continue;
+    ++number;
+    auto where = fmt::format("{} line {}", report.string(), number);
+    if (arrivals.size() == queries.size()) throw Error(fmt::format("{}: more lines than queries", where));
+    auto& query = queries[arrivals.size()];
+    if (words.size() < 4 || words[1] != query.from || words[2] != query.to ||
+        edge_word(words[3], where) != query.output_rising)
+      throw Error(fmt::format("{}: '{}' is not the arrival of {} to {}", where, line, query.from, query.to));
+    if (words[0] == "none")
+      throw Error(fmt::format("{}: OpenSTA found no path from {} to {}", where, query.from, query.to));
+    if (words[0] != "arrival" || words.size() != 5) throw Error(fmt::format("{}: '{}' is garbled", where, line));
+    arrivals.push_back(seconds(words[4], where));
+  }
+  if (arrivals.size() != queries.size())
+    throw Error(fmt::format("{}: {} arrivals for {} queries", report.string(), arrivals.size(), queries.size()));
+  return arrivals;
 }
 
 }  // namespace snaq::paths

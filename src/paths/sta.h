@@ -36,7 +36,23 @@ struct Setup {
   std::string top;
   double input_slew = 0;   // s
   double output_load = 0;  // F
+  std::filesystem::path derate;  // set_timing_derate commands to source, if any
 };
+
+// One arrival at an output port from an input port, at an input slew and an output load
+struct Query {
+  std::string from, to;
+  bool output_rising = false;
+  double slew = 0;  // s
+  double load = 0;  // F
+};
+
+// The arrival of each query, in seconds, in one OpenSTA session on `netlist` with
+// `liberty` after sourcing `derate`. A query with no path fails.
+std::vector<double> derated_arrivals(const std::filesystem::path& liberty, const std::filesystem::path& netlist,
+                                     const std::string& top, const std::filesystem::path& derate,
+                                     const std::vector<Query>& queries, const std::filesystem::path& script,
+                                     const std::filesystem::path& folder);
 
 // Times every path in one OpenSTA session and writes the design's SDF beside the report
 std::vector<Arrival> time_paths(const Setup& setup, const std::vector<PathSpec>& paths,

@@ -204,4 +204,37 @@ characterise::Table increase_table(const Derate& derate, const std::string& cell
   return result;
 }
 
+std::vector<CellBound> derate_bounds(const Derate& derate) {
+  double least = bound_least_fresh / derate.units.time;
+  std::vector<CellBound> bounds;
+  std::map<std::string, size_t> places;
+  for (auto& row : derate.rows) {
+    auto [found, added] = places.emplace(row.cell, bounds.size());
+    if (added) bounds.push_back({row.cell, 0, "", "", "", 0, 0});
+    if (!(row.fresh >= least)) continue;
+
+    auto& bound = bounds[found->second];
+    double factor = row.aged / row.fresh;
+    if (factor > bound.factor) bound = {row.cell, factor, row.pin, row.when, row.table, row.slew, row.load};
+  }
+  for (auto& bound : bounds)
+    if (bound.factor == 0)
+      throw Error(fmt::format("{} has no fresh delay of {:g} ps or more, so it gets no derate bound", bound.cell,
+                              bound_least_fresh * 1e12));
+  return bounds;
+}
+
+std::string derate_tcl(const std::vector<CellBound>& bounds, const std::string& first_line) {
+  auto text = fmt::format("# {}\n", first_line);
+  text += fmt::format(
+      "# A bound for a quick STA run with the fresh library, not the ageing model. Each cell's\n"
+      "# factor is its largest aged-to-fresh delay ratio over its arcs and the kit's index\n"
+      "# points whose fresh delay is at least {:g} ps, and points below that are not bounded.\n",
+      bound_least_fresh * 1e12);
+  for (auto& bound : bounds)
+    text += fmt::format("set_timing_derate -cell_delay -late {:.6f} [get_lib_cells */{}]\n", bound.factor,
+                        bound.cell);
+  return text;
+}
+
 }  // namespace snaq::report

@@ -76,4 +76,23 @@ Derate parse_derate(const std::string& text, const liberty::Units& units, const 
 characterise::Table increase_table(const Derate& derate, const std::string& cell, const std::string& pin,
                                    const std::string& when, const std::string& table);
 
+// Fresh delays below this are left out of a cell's bound, where a ratio means little
+constexpr double bound_least_fresh = 20e-12;
+
+// A cell's derate bound: its largest aged-to-fresh delay ratio over every arc and kit
+// index point whose fresh delay is at least bound_least_fresh, and where it was found
+struct CellBound {
+  std::string cell;
+  double factor = 0;
+  std::string pin, when, table;
+  double slew = 0, load = 0;  // library units
+};
+
+// One bound per cell, in the order the derate file first names them. A cell with no
+// point at bound_least_fresh or more fails naming it.
+std::vector<CellBound> derate_bounds(const Derate& derate);
+
+// OpenSTA commands, one set_timing_derate -cell_delay -late per library cell
+std::string derate_tcl(const std::vector<CellBound>& bounds, const std::string& first_line);
+
 }  // namespace snaq::report

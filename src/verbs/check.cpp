@@ -5,6 +5,7 @@
 
 #include <fmt/format.h>
 
+#include "checks/bound.h"
 #include "checks/checks.h"
 #include "checks/playback.h"
 #include "report/derate.h"
@@ -141,6 +142,18 @@ int check_verb(const Project& project, const Options& options) {
     comparisons.insert(comparisons.end(), timed.comparisons.begin(), timed.comparisons.end());
     fmt::print("{}: {} comparisons, {:.1f} CPU s\n", names[place], timed.comparisons.size(), timed.cpu_seconds);
   }
+  // The derate bound in OpenSTA against the playback's direct aged runs
+  if (target.profile) {
+    auto fresh_liberty =
+        project.build / "lib" / corner.name / (library_name(corner, std::nullopt) + ".lib");
+    checks::BoundInputs inputs{report_checks->derate, report_checks->fresh_library, fresh_liberty,
+                               project.build / "derate" / (state + ".tcl"), project.root / "sta/derate_bound.tcl",
+                               folder / "bound"};
+    auto bound = checks::derate_bound_check(cells, inputs, comparisons);
+    fmt::print("derate bound at {}: {} comparisons\n", state, bound.size());
+    comparisons.insert(comparisons.end(), bound.begin(), bound.end());
+  }
+
   auto listed = checks::listed_misses(read_file(project.root / "signoff/pending"), state);
   auto verdict = checks::judge(comparisons, listed);
   fmt::print("{}", verdict.text);

@@ -75,11 +75,29 @@ int paths_verb(const Project& project, const Options& options) {
                result.output_rising ? "rise" : "fall", result.sta * 1e12, result.spice * 1e12, 100 * result.error);
     if (!result.pass) ++failed;
   }
+  // The fresh library under the derate bound, never below the aged paths in ngspice
+  if (target.profile) {
+    auto fresh = project.build / "lib" / target.corner.name / (library_name(target.corner, std::nullopt) + ".lib");
+    auto derate = project.build / "derate" / (target.name + ".tcl");
+    if (!fs::exists(derate)) throw Error(fmt::format("no derate bound {}; snaq derate writes it", derate.string()));
+    paths::Setup bounded{fresh, mapping.verilog, design.top, design.input_slew, design.output_load, derate};
+    auto bound = paths::time_paths(bounded, design.paths, project.root / "sta/paths.tcl", folder / "bound");
+    for (auto& result : report.results) {
+      double arrival = paths::find_arrival(bound, result.path, result.output_rising).arrival;
+      bool below = !(arrival >= result.spice);
+      fmt::print("{}  path {} output {}: fresh library under the bound {:.1f} ps, aged ngspice {:.1f} ps, {:+.2f} %\n",
+                 below ? "FAIL" : "pass", result.path, result.output_rising ? "rise" : "fall", arrival * 1e12,
+                 result.spice * 1e12, 100 * (arrival - result.spice) / result.spice);
+      if (below) ++failed;
+    }
+  }
+
   auto markdown = project.root / options.reports / "paths" / (target.name + ".md");
   write_file_atomic(markdown, report::paths_markdown(report));
   fmt::print("wrote {}\n", fs::relative(markdown, project.root).string());
   if (failed) {
-    std::fprintf(stderr, "%d of %zu path edges are more than 10 %% from ngspice\n", failed, report.results.size());
+    std::fprintf(stderr, "%d path edges are more than 10 %% from ngspice, or under the derate bound below it\n",
+                 failed);
     return 1;
   }
   return 0;

@@ -49,6 +49,7 @@ const char* usage =
     "       snaq derate        --corner NAME --profile FILE [--cells A,B]\n"
     "       snaq findings      --corner NAME --profile FILE [--cells A,B] [--reports FOLDER]\n"
     "       snaq paths         --corner NAME [--profile FILE] [--reports FOLDER]\n"
+    "       snaq plots         --corner NAME (--signoff CONFIG | --profile FILE [--cells A,B]) [--reports FOLDER]\n"
     "       snaq pending\n"
     "       snaq reports       FILE...\n"
     "       snaq help, or snaq VERB --help\n";
@@ -59,8 +60,8 @@ Options parse_options(int argc, char** argv) {
   options.verb = argv[1];
 
   // Help, asked for alone or after a known verb
-  const std::vector<std::string> verbs = {"stress", "age",    "characterise", "check",   "bench",
-                                          "derate", "findings", "paths",      "pending", "reports"};
+  const std::vector<std::string> verbs = {"stress",   "age",   "characterise", "check",   "bench",  "derate",
+                                          "findings", "paths", "plots",        "pending", "reports"};
   if (options.verb == "help" || options.verb == "--help") {
     options.help = true;
     return options;
@@ -92,6 +93,8 @@ Options parse_options(int argc, char** argv) {
       options.jobs = workers(value);
     else if (flag == "--reports")
       options.reports = value;
+    else if (flag == "--signoff")
+      options.signoff = value;
     else
       throw Error(fmt::format("unknown option {}\n{}", flag, usage));
   }
@@ -111,8 +114,26 @@ std::string command_line(const std::string& verb, const Options& options) {
     line += " --cells ";
     for (size_t i = 0; i < options.cells.size(); ++i) line += (i ? "," : "") + options.cells[i];
   }
+  if (!options.signoff.empty()) line += " --signoff " + options.signoff;
   if (options.reports != "reports") line += " --reports " + options.reports.string();
   return line;
+}
+
+std::string command_words(const std::string& verb, const Options& options) {
+  std::vector<std::string> parts;
+  if (!options.corner.empty()) parts.push_back("corner " + options.corner);
+  if (options.profile) parts.push_back("profile " + options.profile->string());
+  if (!options.cells.empty()) {
+    std::string cells;
+    for (size_t i = 0; i < options.cells.size(); ++i) cells += (i ? "," : "") + options.cells[i];
+    parts.push_back("cells " + cells);
+  }
+  if (!options.signoff.empty()) parts.push_back("sign-off run " + options.signoff);
+  if (options.reports != "reports") parts.push_back("reports in " + options.reports.string());
+
+  auto text = "snaq " + verb;
+  for (size_t place = 0; place < parts.size(); ++place) text += (place ? ", " : " with ") + parts[place];
+  return text;
 }
 
 std::vector<const characterise::Cell*> Project::cells(const Options& options) const {

@@ -28,6 +28,7 @@ struct Options {
   std::vector<std::string> cells;
   int jobs = spice::default_workers();
   std::filesystem::path reports = "reports";
+  std::string signoff;  // a sign-off configuration's name, for snaq plots
   std::vector<std::string> files;
   bool help = false;
 };
@@ -37,6 +38,9 @@ Options parse_options(int argc, char** argv);
 
 // The command as a generated file's first line gives it
 std::string command_line(const std::string& verb, const Options& options);
+
+// The same in words, for an XML comment, which may not hold two dashes in a row
+std::string command_words(const std::string& verb, const Options& options);
 
 struct Project {
   std::filesystem::path root = std::filesystem::current_path();
@@ -108,6 +112,7 @@ int bench_verb(const Project& project, const Options& options);
 int derate_verb(const Project& project, const Options& options);
 int findings_verb(const Project& project, const Options& options);
 int paths_verb(const Project& project, const Options& options);
+int plots_verb(const Project& project, const Options& options);
 int pending_verb(const std::filesystem::path& root);
 int reports_verb(const std::filesystem::path& root, const std::vector<std::string>& files);
 

@@ -82,3 +82,14 @@ TEST(Options, MissingCornerUnknownFlagAndFlagWithoutValueFail) {
     EXPECT_TRUE(contains(error_of([&] { parse({"snaq", "check", "--corner", "slow", "--jobs", jobs}); }),
                          "--jobs takes a whole number")) << jobs;
 }
+
+// An XML comment may not hold two dashes in a row
+TEST(Options, CommandInWordsHasNoDoubleDash) {
+  auto options = parse({"snaq", "plots", "--corner", "slow", "--profile", "profiles/hot10y.toml", "--cells",
+                        "sg13g2_inv_8,sg13g2_buf_1", "--reports", "reports/release"});
+  EXPECT_EQ(snaq::verbs::command_words("plots", options),
+            "snaq plots with corner slow, profile profiles/hot10y.toml, cells sg13g2_inv_8,sg13g2_buf_1, "
+            "reports in reports/release");
+  EXPECT_EQ(snaq::verbs::command_words("plots", parse({"snaq", "plots", "--corner", "typ", "--signoff", "corners"})),
+            "snaq plots with corner typ, sign-off run corners");
+}

@@ -11,7 +11,7 @@ Two commands do all of it on a machine with the kit and the tools below:
 | command | what it does |
 |---|---|
 | `make run` | builds SNAQ and runs the main job: the `hot10y` profile at the slow corner, fresh and aged, with its derates and findings, into `build/` |
-| `make check` | the unit tests, the main job, the corner sample, our own checks on what they wrote, the timed paths, `signoff run` of `signoff/ci.toml` and `signoff/corners.toml`, and a comparison of the reports it wrote with the committed ones |
+| `make check` | the unit tests, the main job, the corner sample, our own checks on what they wrote, the timed paths, `signoff run` of `signoff/ci.toml` and `signoff/corners.toml`, the histograms and closed-form plots, and a comparison of the reports it wrote with the committed ones |
 
 `make release` builds the release into `build/` and runs `signoff run signoff/snaq.toml`, four corner states at a time on two workers each. It is not part of CI. Its findings and timed paths go to `reports/release/`, so that they never overwrite the reports that CI writes and compares. Each finished step leaves a stamp in `build/release/`, and `make release` run again after a failure goes on from the stamps. Delete `build/release` to start it over. `make unit` builds and runs the unit tests alone. `make bench` measures what a corner state costs (see below). `.ci/run` installs the Debian packages, prints `signoff/pending`, calls `make check` and prints its wall time and its CPU time (user and sys, its children's included).
 
@@ -34,12 +34,14 @@ Sign-off is `signoff run` on a configuration in `signoff/`: `ci.toml` for the ni
 | stress | `snaq stress --corner slow --profile profiles/hot10y.toml` | the stress fraction of every transistor, from one DC operating point per input vector |
 | ageing | `snaq age --corner slow --profile profiles/hot10y.toml` | `build/netlists/slow/` (fresh), `build/netlists/slow_hot10y/` (aged), `build/bti/hot10y.csv` |
 | characterisation | `snaq characterise --corner slow [--profile ...]` | `build/lib/<corner>[_<profile>]/snaq_*.lib` and the tables behind it in `build/tables/` |
-| derates | `snaq derate --corner slow --profile profiles/hot10y.toml` | `build/derate/slow_hot10y.csv`, the aged delay less the fresh one per arc and edge on the kit's index |
+| derates | `snaq derate --corner slow --profile profiles/hot10y.toml` | `build/derate/slow_hot10y.csv`, the aged delay less the fresh one per arc and edge on the kit's index, and `build/derate/slow_hot10y.tcl`, one late cell-delay derate per cell for a quick STA run with the fresh library |
 | findings | `snaq findings --corner slow --profile profiles/hot10y.toml` | `build/findings/slow_hot10y.csv` and `reports/findings/slow_hot10y.md`, every arc against the profile's margin |
 | own checks | `snaq check --corner slow [--profile ...]` | `build/checks/<corner>[_<profile>]/report.txt` |
 | timed paths | `snaq paths --corner slow [--profile ...]` | `reports/paths/<corner>[_<profile>].md`, and the mapped design, its SDF and the path decks in `build/paths/` |
 | accuracy rows | `snaq pending` | no file, but it fails on any row of `signoff/pending` keyed to an accuracy check (the kit median, the arcs, the derate playback, the timed paths) |
 | committed reports | `snaq reports FILE...` | no file, but it fails on any report that differs from its committed copy (`git show HEAD:FILE`), but for a generator line at its top |
+| histogram | `snaq plots --corner slow --signoff ci` (after `signoff run`) | `reports/plots/kit_error_slow.svg`, the signed error of our delay and slew entries against the kit's tables, from the sign-off run's own comparison, and its data in `build/plots/` |
+| closed form | `snaq plots --corner slow --profile profiles/hot10y.toml` | `reports/plots/closed_form_slow_hot10y.svg` and `reports/closed_form_slow_hot10y.md`, the reference's equation 4 on each arc's switching path against the simulated degradation |
 | benchmark | `snaq bench --corner slow` (after `snaq age`) | `reports/bench.md`, from a characterisation into `build/bench/` |
 
 `snaq help` and `snaq VERB --help` print the usage of every verb. Each verb is one file in `src/verbs/`.

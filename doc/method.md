@@ -203,6 +203,22 @@ The derate of an arc is its aged delay less its fresh one, kept at every point o
 
 The findings list (`reports/findings/<corner>_<profile>.md`) takes the same increase per arc and output edge, in ps and in percent of the fresh delay, at the index centre and at its largest and smallest point. An arc is flagged where the centre passes the profile's `margin_pct`, and noted where any point does. Each row names the transistors that switch the output on the pin's path. At each static CMOS stage between the pin and the output these are the devices gated by the stage's input whose channel turns on for that input's edge (an NMOS on a rising input, a PMOS on a falling one), and only paths whose last stage gives the arc's output edge count. For xor2_1's pin A with B low and the output rising, that is XN0 (net1 falls) and then XP3. Series devices that the side inputs hold on are aged too but are not listed.
 
+### Derate bound
+
+`snaq derate` also writes `build/derate/<corner>_<profile>.tcl`, a bound for a quick STA run with the fresh library: one `set_timing_derate -cell_delay -late` per cell, with neither `-rise` nor `-fall`, because OpenSTA picks a cell-delay derate by the input edge. Each cell's factor is its largest aged-to-fresh delay ratio over its arcs and over the kit's index points whose fresh delay is at least 20 ps. The floor applies point by point, so every cell gets a factor, and points below 20 ps are not bounded. A ratio is largest where a slow ramp drives a light load, because the moved threshold delays the crossing by a time that a short fresh delay cannot hide, so the bound is far above the aged delay at the loads a design sees. It is a bound, not the model.
+
+Our check sources the file in OpenSTA on a one-cell design per cell, with the fresh library, at the derate playback's points of every default arc whose fresh delay is at least 20 ps, and `snaq paths` times the small design the same way. A derated delay below the direct aged ngspice run fails, and nothing above it does. `DeratedArrival.FactorTimesTheFreshLookupOnBothEdges` holds OpenSTA's derated delay to the factor times our own bilinear lookup of the fresh table within 0.1 %.
+
+### Closed-form estimate
+
+The reference's equation 4 gives a delay's relative increase as n*dVth/(VDD - Vth), with n the velocity saturation index of the alpha-power law. We apply it to every arc at the centre of the kit's index, summed over the devices that pull the stages of the arc's switching path once its edge has settled, each term weighted by the device's share of the path's L/W. Two equal devices in series give their mean. The threshold shift already carries the duty cycle, so the equation's activity factor is not applied again. A default arc is taken in the side state that sets its fresh delay.
+
+`decks/iv.sp` sweeps the saturation current of one LV device of each type, sized as in the kit's inv_1, against its gate voltage at the corner, and we fit Id = K*(Vgs - Vth)^n by least squares over gate voltages from VDD/2 to VDD, where the pulling device works while the input passes its 50 % level. In the slow sweep the local exponent falls from about 3 at VDD/2 to about 1.4 at VDD, so n and Vth move with the range, while n/(VDD - Vth), the figure equation 4 uses, moved by about 10 % between fits starting at 0.4 and at 0.7 of VDD (fits of the slow sweep made while building this estimate, not recorded further).
+
+## Error histogram
+
+`snaq plots --corner C --signoff RUN` draws the signed error of our delay and slew entries against the kit's, (own - kit)/kit in percent, from the CSV that the sign-off run wrote when it compared the corner with the kit, in bins of 0.5 % (a value on an edge goes to the bin above). Before it draws, it checks its count of entries against sign-off's and the median of the absolute error against sign-off's figure within 0.1 % of itself, because sign-off's CSV holds six significant digits. The cell furthest from the kit is the one with the largest median absolute error, as sign-off names it.
+
 ## Mapping and timed paths
 
 We also use each written library as a timing engineer would, on a small design of our own (`tests/cases/designs/adder4.v`): a 4-bit ripple-carry adder with a carry in, the parity of its eight operand bits, and a 2:1 select between the sum and operand b. `snaq paths` maps it with Yosys (`synth/map.tcl`, `abc -liberty`) onto every library that CI writes, fresh and aged. A library that ABC refuses, or a result with any cell that is not the library's, fails the run with the library's name.
