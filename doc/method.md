@@ -311,6 +311,50 @@ Against `make check` on eccd675, where both edges of a path ran in one transient
 
 In the same run, the two slow libraries map the design onto the same 32 cells (1 inv_8, 3 mux2_1, 11 nand2_1, 1 nor2_1, 2 o21ai_1, 14 xor2_1). OpenSTA is mostly slow of ngspice. Its stages are further off than its paths: on the parity path's fall at slow, xor2_1's A to X rising stage comes out 172.6 ps against 147.6 ps in ngspice, and the next stage 160.8 against 173.0 ps. We take part of this to be the load. Each input pin has one capacitance, which we measure with the cell's output switching, so it holds the Miller charge of the gate to drain overlap. A fanout whose output a side input holds still draws less. The error grows where such a fanout is a large pin. In a trial run of `snaq paths --corner typ` on a five-cell library (inv_8, nor3_2, nand2_1, nor2_1, buf_1), whose report was committed with ade0108, the parity tree mapped onto nor2_1 gates. The first one drove a nor3_2 input held by a controlling side input, and its stage took 120.3 ps in OpenSTA against 95.6 ps in ngspice. The parity path's fall came out 476.1 ps against 411.8 ps, 15.6 % slow. That library is not one that CI writes, and the case stands on `signoff/pending` as `study:blocked_fanout`.
 
+### Histogram, closed form and derate bound
+
+In `make check` on 6af659d (two workers), `snaq plots` drew the three histograms from sign-off's own CSVs, and its check agreed with sign-off at every corner:
+
+| corner | entries, ours and sign-off's | median absolute error, ours and sign-off's | median signed error, delay and slew | furthest cell |
+|---|---|---|---|---|
+| slow | 16752 and 16752 | 2.49464 and 2.49464 % | -0.84 and -0.78 % | inv_8, 6.51 % |
+| typ | 5636 and 5636 | 2.94755 and 2.94755 % | -1.38 and -1.36 % | inv_8, 7.85 % |
+| fast | 6336 and 6336 | 3.36968 and 3.36966 % | -1.14 and -1.62 % | inv_8, 7.74 % |
+
+The fit at slow, from 0.54 to 1.08 V of gate voltage, gave n = 1.841 and Vth = 0.422 V for the NMOS and n = 1.904 and Vth = 0.384 V for the PMOS, with the fitted current at most 17 % and 8 % off the sweep, at the low end of the range. The estimate against the simulated degradation at the centre of the kit's index (`reports/closed_form_<state>.md` has it by cell):
+
+| state | arcs | median difference | worst difference |
+|---|---|---|---|
+| slow_hot10y | 92 | -0.18 points | -3.84 points, xor2_1 B default rise (XN1, XP2, XP3) |
+| slow_leo5y | 30 | +0.10 points | -2.05 points, the same arc |
+
+Every cell's bound came from the largest slew and the least load of its index (2.507 ns, 1 fF), where a short fresh delay meets the full shift of a slow ramp's crossing:
+
+| cell | slow_hot10y | slow_leo5y |
+|---|--:|--:|
+| a22oi_1 | 1.630 | |
+| mux2_1 | 1.385 | |
+| xor2_1 | 1.665 | 1.254 |
+| o21ai_1 | 1.540 | |
+| nor3_2 | 1.686 | 1.254 |
+| nand2_1 | 1.750 | 1.278 |
+| nor2_1 | 1.623 | 1.224 |
+| buf_1 | 1.466 | 1.175 |
+| inv_8 | 2.261 | 1.425 |
+
+At the derate playback's points whose fresh delay is at least 20 ps (126 at slow_hot10y, 66 at slow_leo5y), the fresh library under the bound came out 17.1 to 115 % above the direct aged runs at slow_hot10y (least on mux2_1's S fall at 1.678 ns and 0.26 pF) and 9.1 to 37.8 % above them at slow_leo5y (least on buf_1's rise at the same point). On the small design it gave, against the aged paths in ngspice:
+
+| path | edge | slow_hot10y | slow_leo5y |
+|---|---|---|---|
+| carry | rise | 1435.5 against 945.5 ps, +51.8 % | 927.4 against 771.7 ps, +20.2 % |
+| carry | fall | 1418.1 against 890.4 ps, +59.3 % | 1055.3 against 850.2 ps, +24.1 % |
+| parity | rise | 973.7 against 662.2 ps, +47.0 % | 795.0 against 680.3 ps, +16.9 % |
+| parity | fall | 884.4 against 580.3 ps, +52.4 % | 698.2 against 559.2 ps, +24.9 % |
+| select | fall | 410.2 against 334.1 ps, +22.8 % | 301.0 against 238.0 ps, +26.5 % |
+| select | rise | 358.9 against 298.9 ps, +20.1 % | 285.6 against 227.9 ps, +25.3 % |
+
+The bound is safe and loose. It is meant for a first STA run, and the derate file and the aged libraries are the model.
+
 ## The release
 
 `make release` on 65904f6, on eight cores, wrote all twelve corner states with their derates, findings, own checks and timed paths in 48.7 minutes, and sign-off (`signoff run signoff/snaq.toml`) ended SIGNOFF PASS. Its findings and timed paths are in `reports/release/`. An earlier `make release` on 55c07e0 left slow_geo15y and fast_geo15y unwritten, each on one transient that ngspice aborted, and failed two own checks at fast and fast_leo5y. The retry, the DC side inputs, the step that follows the delay and the whole-swing capacitance above are what changed. Four transients were aborted and completed on a later try at slow_geo15y, two each at slow and fast_hot10y, and none elsewhere:
