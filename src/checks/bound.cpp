@@ -1,7 +1,6 @@
 #include "checks/bound.h"
 
 #include <map>
-#include <set>
 
 #include <fmt/format.h>
 
@@ -54,24 +53,21 @@ std::vector<Comparison> derate_bound_check(const std::vector<const characterise:
   };
   std::vector<Point> points;
   std::vector<paths::Query> queries;
-  for (auto* cell : cells) {
-    std::set<std::pair<std::string, std::string>> seen;
-    for (auto& row : inputs.derate.rows) {
-      if (row.cell != cell->name || row.when != "default" || !seen.insert({row.pin, row.table}).second) continue;
-      auto arc = report::library_arc(*cell, row.pin, row.when, row.table);
-      auto increase = report::increase_table(inputs.derate, cell->name, row.pin, row.when, row.table);
-      auto fresh = liberty::read_table(inputs.fresh_library, cell->name, cell->output, row.pin, row.table);
+  for (auto* cell : cells)
+    for (auto& arc : derate_arcs(*cell, inputs.derate)) {
+      if (arc.when != "default") continue;
+      auto increase = report::increase_table(inputs.derate, cell->name, arc.pin, arc.when, arc.table());
+      auto fresh = liberty::read_table(inputs.fresh_library, cell->name, cell->output, arc.pin, arc.table());
       for (auto [slew, load] : playback_points(increase.index1, increase.index2)) {
         if (!(fresh.lookup(slew, load) * units.time >= report::bound_least_fresh)) continue;
         auto key = playback_key(*cell, arc, slew, load);
         auto found = direct.find(key);
         if (found == direct.end()) throw Error(fmt::format("the derate bound has no direct aged run {}", key));
         points.push_back({cell, arc, slew, load, found->second->reference});
-        queries.push_back({bound_port(cell->name, row.pin), bound_port(cell->name, cell->output),
-                           row.table == "cell_rise", slew * units.time, load * units.capacitance});
+        queries.push_back({bound_port(cell->name, arc.pin), bound_port(cell->name, cell->output),
+                           arc.edge == characterise::rise, slew * units.time, load * units.capacitance});
       }
     }
-  }
   if (points.empty()) throw Error("the derate bound has no point to check");
 
   // One OpenSTA session over a design of every cell

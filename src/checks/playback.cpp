@@ -26,19 +26,6 @@ constexpr double bound_floor = 2e-12;
 
 std::string group_when(const report::Arc& arc) { return arc.when == "default" ? "" : arc.when; }
 
-// Arcs of the cell in the order the derate file lists them
-std::vector<report::Arc> derate_arcs(const characterise::Cell& cell, const report::Derate& derate) {
-  std::vector<report::Arc> arcs;
-  std::set<std::string> seen;
-  for (auto& row : derate.rows) {
-    if (row.cell != cell.name) continue;
-    if (!seen.insert(fmt::format("{}/{}/{}", row.pin, row.when, row.table)).second) continue;
-    arcs.push_back(report::library_arc(cell, row.pin, row.when, row.table));
-  }
-  if (arcs.empty()) throw Error(fmt::format("the derate file has no arc of {}", cell.name));
-  return arcs;
-}
-
 // Largest delay of the arc's states at one point
 double direct_delay(const report::Arc& arc, const DirectRun& direct, double slew, double load) {
   double delay = 0;
@@ -53,6 +40,18 @@ double direct_delay(const report::Arc& arc, const DirectRun& direct, double slew
 
 std::string playback_key(const characterise::Cell& cell, const report::Arc& arc, double slew, double load) {
   return fmt::format("playback:{}/{:g}/{:g}", arc.name(cell.name), slew, load);
+}
+
+std::vector<report::Arc> derate_arcs(const characterise::Cell& cell, const report::Derate& derate) {
+  std::vector<report::Arc> arcs;
+  std::set<std::string> seen;
+  for (auto& row : derate.rows) {
+    if (row.cell != cell.name) continue;
+    if (!seen.insert(fmt::format("{}/{}/{}", row.pin, row.when, row.table)).second) continue;
+    arcs.push_back(report::library_arc(cell, row.pin, row.when, row.table));
+  }
+  if (arcs.empty()) throw Error(fmt::format("the derate file has no arc of {}", cell.name));
+  return arcs;
 }
 
 bool within_playback_bound(double value, double reference) {

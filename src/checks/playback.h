@@ -14,6 +14,9 @@
 
 namespace snaq::checks {
 
+// Arcs of the cell in the order the derate file lists them. A cell with none fails.
+std::vector<report::Arc> derate_arcs(const characterise::Cell& cell, const report::Derate& derate);
+
 // Key of one arc's comparison at one point, in library units
 std::string playback_key(const characterise::Cell& cell, const report::Arc& arc, double slew, double load);
 

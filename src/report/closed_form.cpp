@@ -11,6 +11,7 @@
 
 #include "characterise/deck.h"
 #include "formats/files.h"
+#include "report/histogram.h"
 #include "spice/pool.h"
 #include "text.h"
 
@@ -459,11 +460,8 @@ std::vector<Estimate> cell_estimates(const characterise::Cell& cell, const chara
 
 Spread spread(const std::vector<double>& differences) {
   if (differences.empty()) throw Error("no differences to take a median and a worst from");
-  auto sorted = differences;
-  std::sort(sorted.begin(), sorted.end());
-  size_t middle = sorted.size() / 2;
   Spread result;
-  result.median = sorted.size() % 2 ? sorted[middle] : (sorted[middle - 1] + sorted[middle]) / 2;
+  result.median = median(differences);
   for (size_t i = 1; i < differences.size(); ++i)
     if (std::abs(differences[i]) > std::abs(differences[result.worst])) result.worst = i;
   return result;
