@@ -131,14 +131,12 @@ std::string write_fresh(const Subckt& subckt) {
   return out;
 }
 
-std::string write_aged(const Subckt& subckt, const std::map<std::string, double>& shifts,
-                       const std::string& profile) {
-  for (auto& [device, shift] : shifts) {
-    subckt.transistor(device);
-    if (!(shift >= 0)) throw Error(fmt::format("{} {}: shift {} V is negative or not a number", subckt.name, device, shift));
-  }
+namespace {
 
-  std::string out = fmt::format("* {} aged under {}, written by snaq age\n", subckt.name, profile);
+// Gate-series sources on the named transistors, or on every one where `every` is set
+std::string with_sources(const Subckt& subckt, const std::map<std::string, double>& shifts, bool every,
+                         const std::string& first_line) {
+  std::string out = first_line + "\n";
   std::string sources;
   for (auto& line : subckt.lines) {
     auto words = split_words(line);
@@ -148,24 +146,44 @@ std::string write_aged(const Subckt& subckt, const std::map<std::string, double>
       continue;
     }
     auto& transistor = subckt.transistor(words[0]);
-    auto shift = shifts.find(transistor.name);
-    if (shift == shifts.end() || shift->second == 0) {
+    auto found = shifts.find(transistor.name);
+    double shift = found == shifts.end() ? 0 : found->second;
+    if (shift == 0 && !every) {
       out += line + "\n";
       continue;
     }
 
-    // Gate-series source: an NMOS gate sits below the net, a PMOS gate above it
+    // An NMOS gate sits below the net, a PMOS gate above it
     auto gate = aged_gate_node(transistor);
     words[2] = gate;
     std::string device_line;
     for (auto& word : words) device_line += (device_line.empty() ? "" : " ") + word;
     out += device_line + "\n";
     if (transistor.channel == bti::Channel::nmos)
-      sources += fmt::format("VBTI_{} {} {} DC {:.6e}\n", transistor.name, transistor.gate, gate, shift->second);
+      sources += fmt::format("{} {} {} DC {:.6e}\n", shift_source(transistor), transistor.gate, gate, shift);
     else
-      sources += fmt::format("VBTI_{} {} {} DC {:.6e}\n", transistor.name, gate, transistor.gate, shift->second);
+      sources += fmt::format("{} {} {} DC {:.6e}\n", shift_source(transistor), gate, transistor.gate, shift);
   }
   return out;
+}
+
+}  // namespace
+
+std::string shift_source(const Transistor& transistor) { return "VBTI_" + transistor.name; }
+
+std::string write_aged(const Subckt& subckt, const std::map<std::string, double>& shifts,
+                       const std::string& profile) {
+  for (auto& [device, shift] : shifts) {
+    subckt.transistor(device);
+    if (!(shift >= 0)) throw Error(fmt::format("{} {}: shift {} V is negative or not a number", subckt.name, device, shift));
+  }
+  return with_sources(subckt, shifts, false, fmt::format("* {} aged under {}, written by snaq age", subckt.name, profile));
+}
+
+std::string write_adjustable(const Subckt& subckt) {
+  return with_sources(subckt, {}, true,
+                      fmt::format("* {} with a gate-series source at 0 V on every transistor, written by snaq",
+                                  subckt.name));
 }
 
 }  // namespace snaq::netlist

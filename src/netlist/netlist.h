@@ -44,6 +44,10 @@ std::string write_fresh(const Subckt& subckt);
 std::string write_aged(const Subckt& subckt, const std::map<std::string, double>& shifts,
                        const std::string& profile);
 
+// The same with a 0 V source on every transistor, each set later by `alter`
+std::string write_adjustable(const Subckt& subckt);
+
 std::string aged_gate_node(const Transistor& transistor);
+std::string shift_source(const Transistor& transistor);
 
 }  // namespace snaq::netlist
