@@ -130,6 +130,35 @@ double Model::traps_after_cycles(double gamma, double period, long cycles, doubl
   return traps;
 }
 
+RecursionPoint recursion_after(const Model& model, double gamma, double frequency, double seconds, double celsius) {
+  if (model.reading() != Reading::per_cycle)
+    throw Error(fmt::format("the recursion needs the per_cycle reading, not {}", reading_name(model.reading())));
+  if (!(gamma > 0 && gamma <= 1))
+    throw Error(fmt::format("stress fraction {} for the recursion is not above 0 and at most 1", gamma));
+  if (!(frequency > 0 && std::isfinite(frequency)))
+    throw Error(fmt::format("recursion frequency {} Hz is not a positive number", frequency));
+  if (!(seconds > 0 && std::isfinite(seconds)))
+    throw Error(fmt::format("recursion time {} s is not a positive number", seconds));
+
+  // The recursion takes one step per cycle, so a mission's count would never finish
+  double count = seconds * frequency;
+  if (count >= most_recursion_cycles + 0.5)
+    throw Error(fmt::format("{} s at {} Hz holds more than {} cycles for the recursion", seconds, frequency,
+                            most_recursion_cycles));
+
+  RecursionPoint point;
+  point.frequency = frequency;
+  point.cycles = std::lround(count);
+  if (point.cycles < 1)
+    throw Error(fmt::format("{} s at {} Hz holds {} whole cycles, fewer than 1", seconds, frequency, point.cycles));
+
+  double period = 1 / frequency;
+  point.recursion = model.traps_after_cycles(gamma, period, point.cycles, celsius);
+  point.limit = model.traps(gamma, point.cycles * period, celsius);
+  point.shortfall = 1 - point.recursion / point.limit;
+  return point;
+}
+
 double Model::shift(Channel channel, double gamma, double seconds, double celsius) const {
   double chi = channel == Channel::pmos ? parameters::chi_nbti : parameters::chi_pbti;
   double traps_per_square_metre = traps(gamma, seconds, celsius) * 1e4;

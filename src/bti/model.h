@@ -59,4 +59,18 @@ class Model {
 
 double seconds_from_years(double years);
 
+// The per_cycle recursion after a short stress against its closed-form limit over the
+// same whole count of cycles. Traps are per cm^2.
+struct RecursionPoint {
+  double frequency = 0;  // Hz
+  long cycles = 0;
+  double recursion = 0;
+  double limit = 0;
+  double shortfall = 0;  // 1 - recursion / limit
+};
+
+constexpr long most_recursion_cycles = 1000000;
+
+RecursionPoint recursion_after(const Model& model, double gamma, double frequency, double seconds, double celsius);
+
 }  // namespace snaq::bti

@@ -1,5 +1,6 @@
 #include "bti/stress.h"
 
+#include <algorithm>
 #include <cmath>
 #include <deque>
 #include <set>
@@ -24,8 +25,41 @@ VectorLevels vector_levels(const std::map<std::string, bool>& inputs, const std:
   return {inputs, vector_probability(inputs, profile), nets};
 }
 
+namespace {
+
+double level_of(const netlist::Subckt& subckt, const netlist::Transistor& transistor, const VectorLevels& vector,
+                const std::string& role, const std::string& net) {
+  auto level = vector.nets.find(net);
+  if (level == vector.nets.end())
+    throw Error(fmt::format("{} {}: no level for {} net {}", subckt.name, transistor.name, role, net));
+  return level->second;
+}
+
+bool gate_at_stress(const netlist::Transistor& transistor, double gate, double vdd) {
+  return transistor.channel == Channel::pmos ? gate < vdd / 2 : gate > vdd / 2;
+}
+
+bool source_at_rail(const netlist::Subckt& subckt, const netlist::Transistor& transistor,
+                    const VectorLevels& vector, double vdd) {
+  double drain = level_of(subckt, transistor, vector, "drain", transistor.drain);
+  double source = level_of(subckt, transistor, vector, "source", transistor.source);
+  if (transistor.channel == Channel::pmos) return std::max(drain, source) >= vdd - rail_margin * vdd;
+  return std::min(drain, source) <= rail_margin * vdd;
+}
+
+}  // namespace
+
+StressRule rule_from_name(const std::string& name) {
+  if (name == "gate_only") return StressRule::gate_only;
+  if (name == "stack_aware") return StressRule::stack_aware;
+  throw Error(fmt::format("stress rule '{}' is not gate_only or stack_aware", name));
+}
+
+std::string rule_name(StressRule rule) { return rule == StressRule::gate_only ? "gate_only" : "stack_aware"; }
+
 std::vector<TransistorStress> stress_fractions(const netlist::Subckt& subckt,
-                                               const std::vector<VectorLevels>& vectors, double vdd) {
+                                               const std::vector<VectorLevels>& vectors, double vdd,
+                                               StressRule rule) {
   if (vectors.empty()) throw Error(fmt::format("{}: no input vectors", subckt.name));
   double total = 0;
   for (auto& vector : vectors) total += vector.probability;
@@ -37,10 +71,9 @@ std::vector<TransistorStress> stress_fractions(const netlist::Subckt& subckt,
   for (auto& transistor : subckt.transistors) {
     TransistorStress stress{transistor.name, transistor.channel, positions.at(transistor.name), 0};
     for (auto& vector : vectors) {
-      auto level = vector.nets.find(transistor.gate);
-      if (level == vector.nets.end())
-        throw Error(fmt::format("{} {}: no level for gate net {}", subckt.name, transistor.name, transistor.gate));
-      bool stressed = transistor.channel == Channel::pmos ? level->second < vdd / 2 : level->second > vdd / 2;
+      bool stressed = gate_at_stress(transistor, level_of(subckt, transistor, vector, "gate", transistor.gate), vdd);
+      // Read the channel levels in every vector, so a missing one fails even where the gate never stresses
+      if (rule == StressRule::stack_aware) stressed = source_at_rail(subckt, transistor, vector, vdd) && stressed;
       if (stressed) stress.gamma += vector.probability;
     }
     stresses.push_back(stress);

@@ -11,7 +11,7 @@
 namespace snaq::bti {
 
 // One input vector with its probability under the profile and the level of every
-// net the cell's gates sit on.
+// net a transistor's gate, drain or source sits on, rails included
 struct VectorLevels {
   std::map<std::string, bool> inputs;
   double probability = 0;
@@ -25,6 +25,19 @@ struct TransistorStress {
   double gamma = 0;
 };
 
+// Which vectors stress a device
+enum class StressRule {
+  gate_only,    // the gate alone, as the reference has it
+  stack_aware,  // the gate, and the device's source within rail_margin of its own rail
+};
+
+StressRule rule_from_name(const std::string& name);
+std::string rule_name(StressRule rule);
+
+// Share of the supply by which a source may sit off its rail and still count as at it.
+// A source exactly at the margin counts as at the rail.
+constexpr double rail_margin = 0.1;
+
 double vector_probability(const std::map<std::string, bool>& inputs, const Profile& profile);
 
 // One input vector's operating point with its probability under the profile
@@ -32,9 +45,12 @@ VectorLevels vector_levels(const std::map<std::string, bool>& inputs, const std:
                            const Profile& profile);
 
 // Stress follows the gate: a PMOS is stressed while its gate is below VDD/2, an NMOS
-// while its gate is above it.
+// while its gate is above it. Under stack_aware the source must also be at the rail,
+// and the source is the higher channel terminal of a PMOS and the lower of an NMOS
+// because the kit netlist does not order drain and source.
 std::vector<TransistorStress> stress_fractions(const netlist::Subckt& subckt,
-                                               const std::vector<VectorLevels>& vectors, double vdd);
+                                               const std::vector<VectorLevels>& vectors, double vdd,
+                                               StressRule rule = StressRule::gate_only);
 
 // Place in the series chain from the device's own rail, 1 at the rail.
 std::map<std::string, int> stack_positions(const netlist::Subckt& subckt);

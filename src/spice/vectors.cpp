@@ -27,8 +27,8 @@ std::vector<OperatingPoint> run_vectors(Session& session, const characterise::Ce
                                         const std::filesystem::path& netlist, const std::filesystem::path& decks) {
   session.load(characterise::cell_deck(decks / "vectors.sp", cell, corner, subckt, netlist));
 
-  std::set<std::string> gates;
-  for (auto& transistor : subckt.transistors) gates.insert(transistor.gate);
+  std::set<std::string> nets;
+  for (auto& transistor : subckt.transistors) nets.insert({transistor.gate, transistor.drain, transistor.source});
 
   std::vector<OperatingPoint> points;
   for (auto& inputs : characterise::input_vectors(cell.inputs)) {
@@ -37,7 +37,7 @@ std::vector<OperatingPoint> run_vectors(Session& session, const characterise::Ce
 
     OperatingPoint point;
     point.inputs = inputs;
-    for (auto& gate : gates) point.nets[gate] = session.vector(spice_node(subckt, gate)).at(0);
+    for (auto& net : nets) point.nets[net] = session.vector(spice_node(subckt, net)).at(0);
 
     double output = session.vector(spice_node(subckt, cell.output)).at(0);
     double expected = cell.function.evaluate(inputs) ? corner.vdd : 0;

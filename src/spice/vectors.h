@@ -11,7 +11,8 @@
 
 namespace snaq::spice {
 
-// One input vector and the level of every net the cell's gates sit on
+// One input vector and the level of every net a transistor's gate, drain or source
+// sits on, VDD and VSS included
 struct OperatingPoint {
   std::map<std::string, bool> inputs;
   std::map<std::string, double> nets;

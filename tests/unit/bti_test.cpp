@@ -16,6 +16,7 @@
 #include "netlist/netlist.h"
 #include "spice/pool.h"
 #include "spice/vectors.h"
+#include "error_text.h"
 #include "scratch.h"
 #include "text.h"
 
@@ -404,32 +405,76 @@ TEST(Recursion, ClosedFormIsKTimesSixthRootOfRhoGammaT) {
   }
 }
 
-TEST(Recursion, MatchesClosedFormAfter1e5Cycles) {
+// One microsecond at the reference's three frequencies. Each 83.33 MHz period is
+// 12.0 ns, so the counts round to 83, 167 and 333.
+TEST(Recursion, ShortfallAfterOneMicrosecondFallsWithTheCycleCount) {
   Model model(snaq::bti::kit_oxide(), Reading::per_cycle);
-  const long cycles = 100000;
-  for (double megahertz : {83.33, 166.67, 333.33})
-    for (double gamma : {0.5, 0.2, 0.8}) {
-      double period = 1 / (megahertz * 1e6);
-      double recursion = model.traps_after_cycles(gamma, period, cycles, 125);
-      double closed = model.traps(gamma, cycles * period, 125);
-      EXPECT_NEAR(recursion, closed, 0.01 * closed) << megahertz << " MHz, gamma " << gamma;
+  double growth = model.growth_constant(125);
+  const std::vector<std::pair<double, long>> frequencies = {{83.33e6, 83}, {166.66e6, 167}, {333.33e6, 333}};
+  for (double gamma : {0.5, 0.2, 0.8}) {
+    double rho = 1 / (1 + std::sqrt(0.5 * (1 - gamma)));
+    double previous = 1;
+    for (auto [frequency, cycles] : frequencies) {
+      SCOPED_TRACE(fmt::format("gamma {} at {} MHz", gamma, frequency / 1e6));
+      auto point = snaq::bti::recursion_after(model, gamma, frequency, 1e-6, 125);
+      ASSERT_EQ(point.cycles, cycles);
+      EXPECT_EQ(point.frequency, frequency);
+
+      double limit = growth * std::pow(rho * gamma * cycles / frequency, 1.0 / 6);
+      EXPECT_NEAR(point.limit, limit, 1e-12 * limit);
+      EXPECT_NEAR(point.shortfall, 1 - point.recursion / point.limit, 1e-15);
+
+      EXPECT_GT(point.shortfall, 0);
+      EXPECT_LT(point.shortfall, 0.6 / cycles) << "N * shortfall " << cycles * point.shortfall;
+      EXPECT_LT(point.shortfall, previous);
+      previous = point.shortfall;
     }
+  }
 }
 
-// The same stretch of time at three frequencies lands on one closed-form value
-TEST(Recursion, ClosedFormDoesNotDependOnFrequency) {
+// One cycle from no traps is one stress phase of gamma*T followed by one relaxation
+TEST(Recursion, FirstCycleByHand) {
   Model model(snaq::bti::kit_oxide(), Reading::per_cycle);
-  const double seconds = 100000 / 83.33e6;
-  for (double gamma : {0.5, 0.2, 0.8}) {
-    double closed = model.traps(gamma, seconds, 125);
-    std::vector<double> recursions;
-    for (double megahertz : {83.33, 166.67, 333.33}) {
-      long cycles = std::lround(seconds * megahertz * 1e6);
-      recursions.push_back(model.traps_after_cycles(gamma, 1 / (megahertz * 1e6), cycles, 125));
-      EXPECT_NEAR(recursions.back(), closed, 0.01 * closed) << megahertz << " MHz, gamma " << gamma;
-    }
-    EXPECT_NEAR(recursions[0], recursions[2], 0.01 * closed) << "gamma " << gamma;
+  double growth = model.growth_constant(125);
+  for (double gamma : {0.2, 0.5, 0.8}) {
+    double period = 1 / 83.33e6;
+    double by_hand = growth * std::pow(gamma * period, 1.0 / 6) / (1 + std::sqrt(0.5 * (1 - gamma)));
+    auto point = snaq::bti::recursion_after(model, gamma, 83.33e6, period, 125);
+    ASSERT_EQ(point.cycles, 1);
+    EXPECT_NEAR(point.recursion, by_hand, 1e-12 * by_hand) << "gamma " << gamma;
   }
+}
+
+TEST(Recursion, RefusesWhatItCannotRun) {
+  Model per_cycle(snaq::bti::kit_oxide(), Reading::per_cycle);
+  Model single_pair(snaq::bti::kit_oxide(), Reading::single_pair);
+  auto refusal_of = [&](const Model& model, double gamma, double frequency, double seconds) {
+    return error_of([&] { snaq::bti::recursion_after(model, gamma, frequency, seconds, 125); });
+  };
+  auto refused = [&](const std::string& message, const std::string& named) {
+    EXPECT_NE(message.find(named), std::string::npos) << "refused without naming " << named << ": '" << message << "'";
+  };
+
+  refused(refusal_of(single_pair, 0.5, 83.33e6, 1e-6), "per_cycle");
+  refused(refusal_of(single_pair, 0.5, 83.33e6, 1e-6), "single_pair");
+
+  refused(refusal_of(per_cycle, 0, 83.33e6, 1e-6), "stress fraction 0");
+  refused(refusal_of(per_cycle, 1.000001, 83.33e6, 1e-6), "stress fraction 1.000001");
+  EXPECT_EQ(refusal_of(per_cycle, 1e-9, 83.33e6, 1e-6), "");
+  EXPECT_EQ(refusal_of(per_cycle, 1, 83.33e6, 1e-6), "");
+
+  refused(refusal_of(per_cycle, 0.5, 0, 1e-6), "frequency 0 Hz");
+  refused(refusal_of(per_cycle, 0.5, -83.33e6, 1e-6), "frequency -83330000 Hz");
+  refused(refusal_of(per_cycle, 0.5, std::nan(""), 1e-6), "frequency nan Hz");
+  refused(refusal_of(per_cycle, 0.5, 83.33e6, 0), "time 0 s");
+  refused(refusal_of(per_cycle, 0.5, 83.33e6, -1e-6), "time -1e-06 s");
+
+  // Half a cycle rounds to one, a little less to none
+  refused(refusal_of(per_cycle, 0.5, 1e6, 0.49e-6), "0 whole cycles");
+  EXPECT_EQ(refusal_of(per_cycle, 0.5, 1e6, 0.5e-6), "");
+
+  refused(refusal_of(per_cycle, 0.5, 1e6 + 1, 1), "more than 1000000 cycles");
+  EXPECT_EQ(refusal_of(per_cycle, 0.5, 1e6, 1), "");
 }
 
 TEST(Profile, ShippedProfileIsRead) {

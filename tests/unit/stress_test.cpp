@@ -6,7 +6,9 @@
 #include <string>
 #include <vector>
 
+#include <fmt/format.h>
 #include <gtest/gtest.h>
+#include <nlohmann/json.hpp>
 
 #include "bti/model.h"
 #include "bti/profile.h"
@@ -15,6 +17,7 @@
 #include "netlist/netlist.h"
 #include "spice/pool.h"
 #include "spice/vectors.h"
+#include "error_text.h"
 #include "scratch.h"
 #include "text.h"
 
@@ -240,4 +243,214 @@ TEST(StressFractions, GateJustBelowAtAndJustAboveHalfTheSupply) {
   EXPECT_EQ(gammas(0.6 - 1e-6), (std::map<Channel, double>{{Channel::pmos, 1.0}, {Channel::nmos, 0.0}}));
   EXPECT_EQ(gammas(0.6), (std::map<Channel, double>{{Channel::pmos, 0.0}, {Channel::nmos, 0.0}}));
   EXPECT_EQ(gammas(0.6 + 1e-6), (std::map<Channel, double>{{Channel::pmos, 0.0}, {Channel::nmos, 1.0}}));
+}
+
+// Stack-aware stress
+
+namespace {
+
+using snaq::bti::StressRule;
+using snaq::netlist::Transistor;
+
+// The kit's NOR2 pull-up written out by hand, XP0 at the rail with gate A and XP1
+// from net1 to the output with gate B
+snaq::netlist::Subckt nor2_stack() {
+  snaq::netlist::Subckt subckt;
+  subckt.name = "nor2_stack";
+  subckt.ports = {"Y", "A", "B", "VDD", "VSS"};
+  subckt.transistors = {
+      Transistor{"XN0", Channel::nmos, "Y", "A", "VSS", "VSS", "sg13_lv_nmos"},
+      Transistor{"XN1", Channel::nmos, "Y", "B", "VSS", "VSS", "sg13_lv_nmos"},
+      Transistor{"XP0", Channel::pmos, "net1", "A", "VDD", "VDD", "sg13_lv_pmos"},
+      Transistor{"XP1", Channel::pmos, "Y", "B", "net1", "VDD", "sg13_lv_pmos"},
+  };
+  return subckt;
+}
+
+// Levels of sg13g2_nor2_1 at typ, 1.20 V, as its own operating points give them.
+// With A high and B low net1 only falls to about 0.19 V through XP1, and with both
+// high it floats up to 1.157 V.
+std::vector<snaq::bti::VectorLevels> nor2_levels(double a_duty, double b_duty) {
+  auto vector = [&](bool a, bool b, double y, double net1) {
+    double probability = (a ? a_duty : 1 - a_duty) * (b ? b_duty : 1 - b_duty);
+    return snaq::bti::VectorLevels{{{"A", a}, {"B", b}},
+                                   probability,
+                                   {{"A", a ? 1.2 : 0.0}, {"B", b ? 1.2 : 0.0}, {"VDD", 1.2}, {"VSS", 0.0},
+                                    {"Y", y}, {"net1", net1}}};
+  };
+  return {vector(false, false, 1.2, 1.2), vector(false, true, 5.4e-8, 1.2), vector(true, false, 4.7e-8, 0.189),
+          vector(true, true, 1.6e-8, 1.157)};
+}
+
+std::map<std::string, double> fractions(const snaq::netlist::Subckt& subckt,
+                                        const std::vector<snaq::bti::VectorLevels>& levels, StressRule rule,
+                                        double vdd = 1.2) {
+  std::map<std::string, double> found;
+  for (auto& stress : snaq::bti::stress_fractions(subckt, levels, vdd, rule)) found[stress.name] = stress.gamma;
+  return found;
+}
+
+void expect_fractions(const std::map<std::string, double>& found, const std::map<std::string, double>& expected) {
+  ASSERT_EQ(found.size(), expected.size());
+  for (auto& [device, gamma] : expected) {
+    ASSERT_TRUE(found.count(device)) << device;
+    EXPECT_NEAR(found.at(device), gamma, 1e-12) << device;
+  }
+}
+
+// XP1 is stressed only while B is low and A holds net1 at VDD
+void check_nor2(double a_duty, double b_duty) {
+  SCOPED_TRACE(fmt::format("A {} B {}", a_duty, b_duty));
+  auto subckt = nor2_stack();
+  auto levels = nor2_levels(a_duty, b_duty);
+  double both_low = (1 - a_duty) * (1 - b_duty);
+
+  expect_fractions(fractions(subckt, levels, StressRule::stack_aware),
+                   {{"XP0", 1 - a_duty}, {"XP1", both_low}, {"XN0", a_duty}, {"XN1", b_duty}});
+  expect_fractions(fractions(subckt, levels, StressRule::gate_only),
+                   {{"XP0", 1 - a_duty}, {"XP1", 1 - b_duty}, {"XN0", a_duty}, {"XN1", b_duty}});
+}
+
+// Two stacks of two with the labels of the upper devices turned round, so that the
+// rule has to find the source by level. XP1's source is net1 and XN1's is low.
+snaq::netlist::Subckt turned_stack() {
+  snaq::netlist::Subckt subckt;
+  subckt.name = "turned_stack";
+  subckt.ports = {"Y", "A", "B", "VDD", "VSS"};
+  subckt.transistors = {
+      Transistor{"XP0", Channel::pmos, "net1", "A", "VDD", "VDD", "sg13_lv_pmos"},
+      Transistor{"XP1", Channel::pmos, "net1", "B", "Y", "VDD", "sg13_lv_pmos"},
+      Transistor{"XN1", Channel::nmos, "low", "A", "Y", "VSS", "sg13_lv_nmos"},
+      Transistor{"XN0", Channel::nmos, "low", "B", "VSS", "VSS", "sg13_lv_nmos"},
+  };
+  return subckt;
+}
+
+// One vector with both PMOS gates low and net1 at the given level
+std::map<std::string, double> pmos_at(double net1) {
+  snaq::bti::VectorLevels vector{
+      {{"A", false}, {"B", false}},
+      1.0,
+      {{"A", 0.0}, {"B", 0.0}, {"VDD", 1.2}, {"VSS", 0.0}, {"net1", net1}, {"Y", 0.3}, {"low", 0.0}}};
+  return fractions(turned_stack(), {vector}, StressRule::stack_aware);
+}
+
+// One vector with both NMOS gates high and the node low at the given level
+std::map<std::string, double> nmos_at(double low) {
+  snaq::bti::VectorLevels vector{
+      {{"A", true}, {"B", true}},
+      1.0,
+      {{"A", 1.2}, {"B", 1.2}, {"VDD", 1.2}, {"VSS", 0.0}, {"net1", 1.2}, {"Y", 0.9}, {"low", low}}};
+  return fractions(turned_stack(), {vector}, StressRule::stack_aware);
+}
+
+}  // namespace
+
+TEST(StackAware, Nor2PullUpAtEqualDuty) { check_nor2(0.5, 0.5); }
+
+TEST(StackAware, Nor2PullUpAtUnequalDutyBothWays) {
+  check_nor2(0.2, 0.7);
+  check_nor2(0.7, 0.2);
+}
+
+// A source exactly 10 % of the supply off its rail still counts as at the rail
+TEST(StackAware, PmosSourceAtTheTenPercentBoundary) {
+  double vdd = 1.2;
+  EXPECT_EQ(pmos_at(0.9 * vdd + 1e-6).at("XP1"), 1.0);
+  EXPECT_EQ(pmos_at(vdd - 0.1 * vdd).at("XP1"), 1.0);
+  EXPECT_EQ(pmos_at(0.9 * vdd - 1e-6).at("XP1"), 0.0);
+  EXPECT_EQ(pmos_at(0.9 * vdd - 1e-6).at("XP0"), 1.0);
+}
+
+TEST(StackAware, NmosSourceAtTheTenPercentBoundary) {
+  double vdd = 1.2;
+  EXPECT_EQ(nmos_at(0.1 * vdd - 1e-6).at("XN1"), 1.0);
+  EXPECT_EQ(nmos_at(0.1 * vdd).at("XN1"), 1.0);
+  EXPECT_EQ(nmos_at(0.1 * vdd + 1e-6).at("XN1"), 0.0);
+  EXPECT_EQ(nmos_at(0.1 * vdd + 1e-6).at("XN0"), 1.0);
+}
+
+TEST(StackAware, MissingNetLevelIsNamed) {
+  auto subckt = nor2_stack();
+  for (std::string net : {"net1", "Y", "VDD", "VSS", "B"}) {
+    SCOPED_TRACE(net);
+    auto levels = nor2_levels(0.5, 0.5);
+    for (auto& vector : levels) vector.nets.erase(net);
+    auto message = error_of([&] { fractions(subckt, levels, StressRule::stack_aware); });
+    EXPECT_NE(message.find("nor2_stack X"), std::string::npos) << message;
+    EXPECT_NE(message.find("net " + net), std::string::npos) << message;
+  }
+
+  // Channel levels are read in every vector, also one with both PMOS gates high
+  auto levels = nor2_levels(0.5, 1.0);
+  levels.back().nets.erase("net1");
+  auto message = error_of([&] { fractions(subckt, levels, StressRule::stack_aware); });
+  EXPECT_NE(message.find("nor2_stack XP0: no level for drain net net1"), std::string::npos) << message;
+}
+
+// gate_only reads only the gates, as before
+TEST(StackAware, GateOnlyNeedsNoChannelLevels) {
+  auto levels = nor2_levels(0.2, 0.7);
+  for (auto& vector : levels)
+    for (std::string net : {"net1", "Y", "VDD", "VSS"}) vector.nets.erase(net);
+  expect_fractions(fractions(nor2_stack(), levels, StressRule::gate_only),
+                   {{"XP0", 0.8}, {"XP1", 0.3}, {"XN0", 0.2}, {"XN1", 0.7}});
+}
+
+TEST(StressRuleName, EachRuleByItsOwnName) {
+  EXPECT_EQ(snaq::bti::rule_from_name("gate_only"), StressRule::gate_only);
+  EXPECT_EQ(snaq::bti::rule_from_name("stack_aware"), StressRule::stack_aware);
+  EXPECT_EQ(snaq::bti::rule_name(StressRule::gate_only), "gate_only");
+  EXPECT_EQ(snaq::bti::rule_name(StressRule::stack_aware), "stack_aware");
+  for (std::string name : {"stack", "Stack_aware", "gate-only", ""}) {
+    auto message = error_of([&] { snaq::bti::rule_from_name(name); });
+    EXPECT_NE(message.find("'" + name + "'"), std::string::npos) << "refused without naming " << name << ": " << message;
+  }
+}
+
+// The kit's own nor2_1 through ngspice: every channel net and both rails are recorded,
+// and the stack-aware fractions follow from the duties as on the hand-made stack
+TEST(StackAware, Nor2OperatingPointsFromTheKit) {
+  auto corners = snaq::characterise::read_corners(source_root / "cells/corners.toml");
+  auto& corner = snaq::characterise::find_corner(corners, "typ");
+  Cell cell{"sg13g2_nor2_1", {"A", "B"}, "Y", Function::parse("!(A|B)")};
+  auto profile = snaq::bti::parse_profile(
+      "years = 10\n"
+      "temperature = 125\n"
+      "margin_pct = 10\n"
+      "duty = { A = 0.2, B = 0.7 }\n",
+      "nor2_duty");
+  Scratch scratch("snaq_stack_aware");
+  auto fresh = scratch.path() / (cell.name + ".sp");
+  auto subckt = snaq::netlist::read_subckt(snaq::netlist::kit_netlist(), cell.name);
+  snaq::write_file_atomic(fresh, snaq::netlist::write_fresh(subckt));
+
+  // The pool runs the job in a forked worker, so the levels come back through a file
+  auto points = scratch.path() / "points.json";
+  auto outcomes = snaq::spice::run_pool({cell.name}, 1, scratch.path() / "runs", [&](size_t, snaq::spice::Session& session) {
+    nlohmann::json json = nlohmann::json::array();
+    for (auto& point : snaq::spice::run_vectors(session, cell, corner, subckt, fresh, source_root / "decks"))
+      json.push_back({{"inputs", point.inputs}, {"nets", point.nets}});
+    snaq::write_file_atomic(points, json.dump());
+  });
+  ASSERT_TRUE(outcomes[0].ok) << outcomes[0].message;
+
+  std::vector<snaq::bti::VectorLevels> levels;
+  for (auto& point : nlohmann::json::parse(snaq::read_file(points)))
+    levels.push_back(snaq::bti::vector_levels(point.at("inputs").get<std::map<std::string, bool>>(),
+                                              point.at("nets").get<std::map<std::string, double>>(), profile));
+
+  ASSERT_EQ(levels.size(), 4u);
+  for (auto& vector : levels) {
+    std::set<std::string> nets;
+    for (auto& [net, level] : vector.nets) nets.insert(net);
+    EXPECT_EQ(nets, (std::set<std::string>{"A", "B", "Y", "VDD", "VSS", "net1"}));
+    EXPECT_NEAR(vector.nets.at("VDD"), corner.vdd, 1e-9);
+    EXPECT_NEAR(vector.nets.at("VSS"), 0, 1e-9);
+  }
+
+  expect_fractions(fractions(subckt, levels, StressRule::stack_aware, corner.vdd),
+                   {{"XP0", 0.8}, {"XP1", 0.8 * 0.3}, {"XN0", 0.2}, {"XN1", 0.7}});
+  expect_fractions(fractions(subckt, levels, StressRule::gate_only, corner.vdd),
+                   {{"XP0", 0.8}, {"XP1", 0.3}, {"XN0", 0.2}, {"XN1", 0.7}});
 }
