@@ -70,6 +70,13 @@ Testbench::EdgeRun Testbench::edge_at_step(const SideState& state, bool input_ri
   return {edge.pulse, edge.stop, edge.delay, edge.slew};
 }
 
+Testbench::EdgeRun Testbench::timing_edge_at_step(const SideState& state, bool input_rising, double slew, double load,
+                                                  double window, double step) {
+  hold(state, load);
+  auto edge = input_edge(state, input_rising, slew, load, window, step, Stepping::timing_only);
+  return {edge.pulse, edge.stop, edge.delay, edge.slew};
+}
+
 Testbench::Transient Testbench::transient(const SideState& state, bool input_rising, double ramp, double window, double step,
                                   const std::string& where) {
   double from = input_rising ? 0 : corner_.vdd;

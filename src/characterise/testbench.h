@@ -47,6 +47,10 @@ class Testbench {
   EdgeRun edge_at_step(const SideState& state, bool input_rising, double slew, double load, double window,
                        double step);
 
+  // The same for delay and slew alone, the run stopped as timing_at_step stops it
+  EdgeRun timing_edge_at_step(const SideState& state, bool input_rising, double slew, double load, double window,
+                              double step);
+
   double leakage(const std::map<std::string, bool>& inputs);
 
   // Counts of edges, second runs, windows lengthened and tran seconds so far

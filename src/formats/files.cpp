@@ -37,7 +37,12 @@ Columns findings_columns(const UnitColumns& units) {
           units.in_capacitance("smallest_load"),
           "centre_past_margin",
           "points_past_margin",
-          "devices"};
+          "devices",
+          "direct_ps",
+          "held_on",
+          "device_ps",
+          "shares_pct",
+          "share_sum_pct"};
 }
 
 Columns point_columns() {

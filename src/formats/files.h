@@ -20,7 +20,8 @@ struct UnitColumns {
 // build/derate/<state>.csv, from snaq derate to the derate playback
 Columns derate_columns(const UnitColumns& units);
 
-// build/findings/<state>.csv, from snaq findings to the findings check
+// build/findings/<state>.csv, from snaq findings to the findings check. The shares of
+// the path devices are text fields such as "XN0 61.20; XN1 40.10", or "none".
 Columns findings_columns(const UnitColumns& units);
 
 // One table point in build/tables/<state>/<cell>.json, from snaq characterise to the

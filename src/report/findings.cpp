@@ -9,6 +9,7 @@
 
 #include "bti/profile.h"
 #include "formats/files.h"
+#include "studies/centre.h"
 #include "text.h"
 
 namespace snaq::report {
@@ -86,6 +87,37 @@ std::string point_text(double slew, double load, const liberty::Units& units) {
 }
 
 
+// Devices with a figure each, such as "XN0 61.20; XN1 40.10", or "none"
+std::string device_figures(const std::vector<std::pair<std::string, double>>& figures, int decimals) {
+  if (figures.empty()) return "none";
+  std::vector<std::string> parts;
+  for (auto& [device, value] : figures) parts.push_back(fmt::format("{} {:.{}f}", device, value, decimals));
+  return fmt::format("{}", fmt::join(parts, "; "));
+}
+
+std::vector<std::pair<std::string, double>> parse_device_figures(const std::string& text, const std::string& where) {
+  std::vector<std::pair<std::string, double>> figures;
+  if (text == "none") return figures;
+  for (auto& part : split(text, ';')) {
+    auto words = split_words(part);
+    if (words.size() != 2) throw Error(fmt::format("{}: '{}' is not a device and a figure", where, trim(part)));
+    figures.push_back({words[0], csv_number(words[1], where)});
+  }
+  return figures;
+}
+
+std::string shares_text(const Shares& shares) {
+  std::vector<std::string> parts;
+  for (auto& device : shares.devices) {
+    auto name = device.held ? device.device + " held on" : device.device;
+    parts.push_back(shares.given ? fmt::format("{} {:.1f} % ({:.2f} ps)", name, device.percent, device.picoseconds)
+                                 : fmt::format("{} {:.2f} ps", name, device.picoseconds));
+  }
+  auto list = fmt::format("{}", fmt::join(parts, ", "));
+  if (shares.given) return fmt::format("{}, sum {:.1f} % of {:.2f} ps", list, shares.sum(), shares.direct);
+  return fmt::format("{}, no share at {:.2f} ps", list, shares.direct);
+}
+
 std::string figure(const Degradation& point, const liberty::Units& units) {
   return fmt::format("{:.2f} % ({:.2f} ps) at {}", point.percent(), point.picoseconds(),
                      point_text(point.slew, point.load, units));
@@ -133,6 +165,12 @@ std::map<std::string, std::map<std::string, Shift>> parse_shifts(const std::stri
   }
   if (shifts.empty()) throw Error(fmt::format("{}: no rows", source));
   return shifts;
+}
+
+double Shares::sum() const {
+  double total = 0;
+  for (auto& device : devices) total += device.percent;
+  return total;
 }
 
 std::pair<size_t, size_t> extremes(const std::vector<Degradation>& points) {
@@ -248,6 +286,19 @@ std::string findings_csv(const Report& report) {
                                                  {"centre_past_margin", finding.centre_past ? "yes" : "no"},
                                                  {"points_past_margin", fmt::format("{}", finding.points_past)},
                                                  {"devices", finding.devices}};
+    auto& shares = finding.shares;
+    std::vector<std::string> held;
+    std::vector<std::pair<std::string, double>> own, percent;
+    for (auto& device : shares.devices) {
+      if (device.held) held.push_back(device.device);
+      own.push_back({device.device, device.picoseconds});
+      if (shares.given) percent.push_back({device.device, device.percent});
+    }
+    fields["direct_ps"] = fmt::format("{:.4f}", shares.direct);
+    fields["held_on"] = held.empty() ? "none" : fmt::format("{}", fmt::join(held, "; "));
+    fields["device_ps"] = device_figures(own, 4);
+    fields["shares_pct"] = device_figures(percent, 2);
+    fields["share_sum_pct"] = shares.given ? fmt::format("{:.2f}", shares.sum()) : "none";
     for (auto [name, point] : {std::pair{"largest", &finding.largest}, std::pair{"smallest", &finding.smallest}}) {
       auto prefix = std::string(name);
       fields[prefix + "_pct"] = fmt::format("{:.4f}", point->percent());
@@ -280,15 +331,17 @@ std::string findings_markdown(const Report& report) {
   text += fmt::format(
       "Each row is one timing arc of the written library with one output edge. The degradation is the aged delay "
       "less the fresh one, taken on the kit's own index for the cell. The centre is the middle point of that "
-      "index, and the margin is the profile's {:g} %.\n\n",
+      "index, and the margin is the profile's {:g} %. Stress follows the gate alone, the reference's rule, and "
+      "reports/studies/stack_aware.md sets the stack-aware rule beside it.\n\n",
       report.margin);
   text += fmt::format("| past the {:g} % margin | cells | arcs |\n|---|---|---|\n", report.margin);
   text += fmt::format("| at the centre | {} of {} | {} of {} |\n", cells_centre.size(), report.cells, arcs_centre, arcs);
   text += fmt::format("| at any index point | {} of {} | {} of {} |\n\n", cells_any.size(), report.cells, arcs_any,
                       arcs);
 
-  text += "| cell | pin | when | table | centre | largest | smallest | margin | devices on the path |\n";
-  text += "|---|---|---|---|---|---|---|---|---|\n";
+  text += "| cell | pin | when | table | centre | largest | smallest | margin | devices on the path | "
+          "share of the direct-run degradation |\n";
+  text += "|---|---|---|---|---|---|---|---|---|---|\n";
   for (auto& finding : report.findings) {
     auto& centre = finding.centre;
     std::string margin;
@@ -297,11 +350,23 @@ std::string findings_markdown(const Report& report) {
       margin += fmt::format("{}{} of {} points past, worst {:.2f} %", margin.empty() ? "" : ", ", finding.points_past,
                             finding.points, finding.largest.percent());
     if (margin.empty()) margin = "within";
-    text += fmt::format("| {} | {} | {} | {} | {:.2f} ps, {:.2f} % at {} | {} | {} | {} | {} |\n", finding.cell,
+    text += fmt::format("| {} | {} | {} | {} | {:.2f} ps, {:.2f} % at {} | {} | {} | {} | {} | {} |\n", finding.cell,
                         finding.pin, finding.when, finding.table, centre.picoseconds(), centre.percent(),
                         point_text(centre.slew, centre.load, units), figure(finding.largest, units),
-                        figure(finding.smallest, units), margin, finding.devices);
+                        figure(finding.smallest, units), margin, finding.devices, shares_text(finding.shares));
   }
+  text += fmt::format(
+      "\nWe measure the shares at the centre point of each row. Each device of the row's conducting path is aged "
+      "alone, with every other device fresh, and its share is its own degradation (aged alone less fresh) in percent "
+      "of the direct-run degradation (fully aged less fresh). The fresh, fully aged and single-device runs load one "
+      "deck with a source on every gate. Every run of a side state takes one fixed step, a twenty-fifth of its fresh "
+      "output edges and delays (1 ps at least, 20 ps at most), so the direct-run degradation, which is the shares' "
+      "denominator, can differ slightly from the row's centre figure from the tables. The shares of a row "
+      "need not sum to 100 %. A device marked held on is a series device of the conducting path that a side input "
+      "holds on. A default arc takes the largest delay over its states in each run, as its table does. A device "
+      "with no shift needs no run, and its share is zero. Where the direct-run degradation is below {:g} ps in "
+      "magnitude a share has no meaning, so only each device's own degradation is given.\n",
+      least_share_base * 1e12);
   if (!report.left_out.empty())
     text += fmt::format("\nLeft out because their tables missed in refinement: {}.\n",
                         fmt::join(report.left_out, ", "));
@@ -321,6 +386,19 @@ std::vector<WrittenFinding> parse_findings(const std::string& text, const libert
     finding.load = csv_number(row.at(names.in_capacitance("centre_load")), where);
     finding.centre_ps = csv_number(row.at("centre_ps"), where);
     finding.centre_percent = csv_number(row.at("centre_pct"), where);
+    finding.direct_ps = csv_number(row.at("direct_ps"), where);
+    parse_device_figures(row.at("device_ps"), fmt::format("{} device_ps", where));
+    finding.shares = parse_device_figures(row.at("shares_pct"), fmt::format("{} shares_pct", where));
+    auto& sum_text = row.at("share_sum_pct");
+    if (finding.shares.empty() != (sum_text == "none"))
+      throw Error(fmt::format("{}: shares '{}' do not go with their sum '{}'", where, row.at("shares_pct"), sum_text));
+    if (!finding.shares.empty()) {
+      double sum = 0;
+      for (auto& [device, percent] : finding.shares) sum += percent;
+      double written = csv_number(sum_text, fmt::format("{} share_sum_pct", where));
+      if (std::abs(sum - written) > 0.005 * (finding.shares.size() + 1) + 1e-9)
+        throw Error(fmt::format("{}: the shares add up to {:.2f} %, not the written sum {}", where, sum, sum_text));
+    }
     if (!findings.empty() && finding.centre_percent > findings.back().centre_percent)
       throw Error(fmt::format("{}: rows are not sorted by the degradation at the centre", where));
     findings.push_back(finding);

@@ -60,6 +60,25 @@ std::pair<size_t, size_t> extremes(const std::vector<Degradation>& points);
 
 bool past_margin(const Degradation& point, double margin);
 
+// Below this direct-run degradation in magnitude no share is given
+constexpr double least_share_base = 0.1e-12;
+
+struct DeviceShare {
+  std::string device;
+  bool held = false;
+  double picoseconds = 0;  // aged alone less fresh
+  double percent = 0;      // of the direct-run degradation, where given
+};
+
+// Share of the centre degradation due to each path device, each aged alone
+struct Shares {
+  double direct = 0;  // fully aged less fresh, picoseconds
+  bool given = false;
+  std::vector<DeviceShare> devices;
+
+  double sum() const;
+};
+
 struct Finding {
   std::string cell, pin, when, table;
   std::string devices;
@@ -67,6 +86,7 @@ struct Finding {
   bool centre_past = false;
   int points = 0;
   int points_past = 0;  // the worst of them is the largest
+  Shares shares;
 };
 
 // Degradation of one arc on the kit's index. A fresh delay that is not positive fails,
@@ -108,6 +128,8 @@ struct WrittenFinding {
   double slew = 0, load = 0;  // library units
   double centre_ps = 0;
   double centre_percent = 0;
+  double direct_ps = 0;
+  std::vector<std::pair<std::string, double>> shares{};  // percent, empty where none is given
 };
 
 std::vector<WrittenFinding> parse_findings(const std::string& text, const liberty::Units& units,

@@ -4,6 +4,7 @@
 
 #include <fmt/format.h>
 
+#include "characterise/characterise.h"
 #include "text.h"
 
 namespace snaq::studies {
@@ -22,11 +23,22 @@ std::vector<std::string> shift_commands(const netlist::Subckt& subckt, const std
   return commands;
 }
 
+double state_step(const characterise::Thresholds& thresholds, double slew, const characterise::Point& fresh,
+                  bool positive) {
+  double step = characterise::step_cap;
+  for (auto edge : {characterise::rise, characterise::fall}) {
+    bool input_rising = (edge == characterise::rise) == positive;
+    step = std::min(step, characterise::first_step(thresholds.full_ramp(slew, input_rising),
+                                                   fresh.slew[edge] * thresholds.slew_derate, fresh.delay[edge]));
+  }
+  return step;
+}
+
 CentreBench::CentreBench(spice::Session& session, const characterise::Cell& cell, const characterise::Corner& corner,
                          const characterise::Thresholds& thresholds, const netlist::Subckt& subckt,
                          const std::filesystem::path& folder, const std::filesystem::path& decks, double slew,
                          double load)
-    : session_(session), subckt_(subckt), slew_(slew), load_(load) {
+    : session_(session), subckt_(subckt), thresholds_(thresholds), slew_(slew), load_(load) {
   if (!(slew > 0 && load > 0))
     throw Error(fmt::format("{}: centre slew {:.4g} s and load {:.4g} F must be positive", cell.name, slew, load));
   auto netlist = folder / (cell.name + ".adjustable.sp");
@@ -34,18 +46,37 @@ CentreBench::CentreBench(spice::Session& session, const characterise::Cell& cell
   testbench_ = std::make_unique<characterise::Testbench>(session, cell, corner, thresholds, netlist, decks);
 }
 
-characterise::Point CentreBench::run(const characterise::SideState& state, const std::map<std::string, double>& shifts) {
-  for (auto& command : shift_commands(subckt_, shifts)) session_.command(command);
+const CentreBench::StateSetting& CentreBench::setting(const characterise::SideState& state) {
+  auto found = settings_.find(state.key());
+  if (found != settings_.end()) return found->second;
 
-  // A state's first run starts from a window of twice the slew, which the testbench
-  // lengthens where the output needs more, and later runs from its result
-  auto found = windows_.find(state.key());
-  std::array<double, 2> windows = found != windows_.end() ? found->second : std::array<double, 2>{2 * slew_, 2 * slew_};
-  auto point = testbench_->timing_at_step(state, slew_, load_, windows, centre_step);
+  // A first fresh run at the ramp's own step gives the edges and delays that the
+  // state's step and windows follow
+  for (auto& command : shift_commands(subckt_, {})) session_.command(command);
+  double ramp = std::min(thresholds_.full_ramp(slew_, true), thresholds_.full_ramp(slew_, false));
+  double first = std::min(characterise::step_cap, ramp / characterise::ramp_steps);
+  auto fresh = testbench_->timing_at_step(state, slew_, load_, {2 * slew_, 2 * slew_}, first);
+  StateSetting setting;
+  setting.step = state_step(thresholds_, slew_, fresh, state.positive);
   for (auto edge : {characterise::rise, characterise::fall})
-    windows[edge] = 1.5 * (std::max(point.delay[edge], 0.0) + point.slew[edge]);
-  windows_[state.key()] = windows;
-  return point;
+    setting.windows[edge] = 1.5 * (std::max(fresh.delay[edge], 0.0) + fresh.slew[edge] * thresholds_.slew_derate);
+  return settings_[state.key()] = setting;
+}
+
+double CentreBench::step(const characterise::SideState& state) { return setting(state).step; }
+
+characterise::Point CentreBench::run(const characterise::SideState& state, const std::map<std::string, double>& shifts) {
+  auto& chosen = setting(state);
+  for (auto& command : shift_commands(subckt_, shifts)) session_.command(command);
+  return testbench_->timing_at_step(state, slew_, load_, chosen.windows, chosen.step);
+}
+
+double CentreBench::delay(const characterise::SideState& state, const std::map<std::string, double>& shifts,
+                          characterise::Transition edge) {
+  auto& chosen = setting(state);
+  for (auto& command : shift_commands(subckt_, shifts)) session_.command(command);
+  bool input_rising = (edge == characterise::rise) == state.positive;
+  return testbench_->timing_edge_at_step(state, input_rising, slew_, load_, chosen.windows[edge], chosen.step).delay;
 }
 
 }  // namespace snaq::studies

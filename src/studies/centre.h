@@ -16,9 +16,12 @@
 
 namespace snaq::studies {
 
-// Step of every centre run. The shifts under study move a delay by a few picoseconds,
-// so fresh and aged runs take the same fixed step and differ only by their shifts.
-constexpr double centre_step = 1e-12;
+// A state's step for all its runs: a twenty-fifth of its fresh output edges and
+// delays (1 ps at least), and of the input ramp before any edge is known, 20 ps at most.
+// The shifts move a delay by a few picoseconds, so fresh and aged runs of a state take
+// one step and differ by their shifts alone.
+double state_step(const characterise::Thresholds& thresholds, double slew, const characterise::Point& fresh,
+                  bool positive);
 
 // Commands that set every gate-series source of an adjustable netlist: each named
 // device to its shift in volts, every other device to 0 V
@@ -36,16 +39,30 @@ class CentreBench {
   // device. A device that is not named runs fresh.
   characterise::Point run(const characterise::SideState& state, const std::map<std::string, double>& shifts);
 
+  // The delay of one output edge alone, for a study that needs only the edge a shift slows
+  double delay(const characterise::SideState& state, const std::map<std::string, double>& shifts,
+               characterise::Transition edge);
+
+  // The step that every run of the state takes
+  double step(const characterise::SideState& state);
+
   const netlist::Subckt& subckt() const { return subckt_; }
   double slew() const { return slew_; }
   double load() const { return load_; }
 
  private:
+  struct StateSetting {
+    double step = 0;
+    std::array<double, 2> windows{};
+  };
+  const StateSetting& setting(const characterise::SideState& state);
+
   spice::Session& session_;
   netlist::Subckt subckt_;
+  characterise::Thresholds thresholds_;
   double slew_ = 0, load_ = 0;
   std::unique_ptr<characterise::Testbench> testbench_;
-  std::map<std::string, std::array<double, 2>> windows_;  // by side state
+  std::map<std::string, StateSetting> settings_;  // by side state
 };
 
 }  // namespace snaq::studies

@@ -47,7 +47,7 @@ TEST(AdjustableNetlist, ASourceOnEveryGate) {
 
 // One device aged alone by setting the sources of the adjustable deck, against a
 // second run of a netlist written with that shift alone, on nand2_1 at slow at the
-// centre of the kit's index. Both take the centre step, so they agree to well under
+// centre of the kit's index. Both take the state's step, so they agree to well under
 // a femtosecond where the sources are set right, and a shift on the wrong device
 // or of the wrong sign moves the fall delay by picoseconds.
 TEST(CentreBench, OneDeviceAloneEqualsAWrittenNetlistWithThatShift) {
@@ -70,6 +70,7 @@ TEST(CentreBench, OneDeviceAloneEqualsAWrittenNetlistWithThatShift) {
   auto work = [&](size_t, spice::Session& session) {
     auto state = characterise::side_states(cell, "A").front();
     nlohmann::json json;
+    double step = 0;
     {
       studies::CentreBench bench(session, cell, corner, header.thresholds, subckt, scratch.path(), source_root / "decks",
                                  slew, load);
@@ -77,10 +78,13 @@ TEST(CentreBench, OneDeviceAloneEqualsAWrittenNetlistWithThatShift) {
       auto aged = bench.run(state, alone);
       json["fresh"] = {fresh.delay[rise], fresh.delay[fall]};
       json["alone"] = {aged.delay[rise], aged.delay[fall]};
+      json["fall_alone"] = bench.delay(state, alone, fall);
+      step = bench.step(state);
+      json["step"] = step;
     }
     session.clear();
     characterise::Testbench testbench(session, cell, corner, header.thresholds, written, source_root / "decks");
-    auto second = testbench.timing_at_step(state, slew, load, {1e-9, 1e-9}, studies::centre_step);
+    auto second = testbench.timing_at_step(state, slew, load, {1e-9, 1e-9}, step);
     json["written"] = {second.delay[rise], second.delay[fall]};
     write_file_atomic(result, json.dump());
   };
@@ -89,6 +93,32 @@ TEST(CentreBench, OneDeviceAloneEqualsAWrittenNetlistWithThatShift) {
 
   auto json = nlohmann::json::parse(read_file(result));
   for (int edge : {rise, fall}) EXPECT_NEAR(json["alone"][edge].get<double>(), json["written"][edge].get<double>(), 1e-15);
+  EXPECT_EQ(json["fall_alone"].get<double>(), json["alone"][fall].get<double>());
   EXPECT_GT(json["alone"][fall].get<double>() - json["fresh"][fall].get<double>(), 1e-12);
   EXPECT_NEAR(json["alone"][rise].get<double>(), json["fresh"][rise].get<double>(), 0.1e-12);
+}
+
+// The least of a twenty-fifth of each output edge (the library slew times the derate)
+// and of each delay, 20 ps at most, in both orders of the two edges
+TEST(StateStep, TwentyFifthOfTheShorterEdgeOrDelay) {
+  characterise::Thresholds thresholds;
+  thresholds.input_rise = thresholds.input_fall = thresholds.output_rise = thresholds.output_fall = 0.5;
+  thresholds.slew_lower_rise = thresholds.slew_lower_fall = 0.2;
+  thresholds.slew_upper_rise = thresholds.slew_upper_fall = 0.8;
+  thresholds.slew_derate = 0.5;
+  characterise::Point point;
+  point.delay[rise] = 300e-12;
+  point.delay[fall] = 400e-12;
+  point.slew[rise] = 200e-12;
+  point.slew[fall] = 800e-12;
+  EXPECT_NEAR(studies::state_step(thresholds, 1e-9, point, false), 100e-12 / 25, 1e-18);
+  std::swap(point.slew[rise], point.slew[fall]);
+  EXPECT_NEAR(studies::state_step(thresholds, 1e-9, point, false), 100e-12 / 25, 1e-18);
+  point.delay[fall] = 50e-12;
+  EXPECT_NEAR(studies::state_step(thresholds, 1e-9, point, true), 50e-12 / 25, 1e-18);
+  point.delay[fall] = 5e-12;
+  EXPECT_NEAR(studies::state_step(thresholds, 1e-9, point, true), 1e-12, 1e-18);
+  point.delay[fall] = point.delay[rise] = 20e-9;
+  point.slew[fall] = point.slew[rise] = 20e-9;
+  EXPECT_NEAR(studies::state_step(thresholds, 1e-9, point, true), 20e-12, 1e-18);
 }

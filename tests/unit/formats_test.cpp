@@ -1,6 +1,7 @@
 #include <string>
 #include <vector>
 
+#include <fmt/format.h>
 #include <gtest/gtest.h>
 #include <nlohmann/json.hpp>
 
@@ -114,10 +115,12 @@ TEST(FindingsFile, WrittenAndReadByItsColumns) {
   finding.smallest = {0.0186, 0.001, 10e-12, 10.5e-12};
   finding.points = 49;
   finding.points_past = 3;
+  finding.shares = {20.01, true, {{"XN0", false, 12.246, 61.2}, {"XN1", true, 8.024, 40.1}}};
   report.findings = {finding};
   auto text = snaq::report::findings_csv(report);
   EXPECT_EQ(snaq::split(text, '\n').at(0),
             csv_header(findings_columns(snaq::report::unit_columns(report.units))));
+  EXPECT_TRUE(contains(text, ",20.0100,XN1,XN0 12.2460; XN1 8.0240,XN0 61.20; XN1 40.10,101.30\n")) << text;
 
   auto rows = snaq::report::parse_findings(text, report.units, "findings");
   ASSERT_EQ(rows.size(), 1u);
@@ -126,10 +129,53 @@ TEST(FindingsFile, WrittenAndReadByItsColumns) {
   EXPECT_DOUBLE_EQ(rows[0].load, 0.1296);
   EXPECT_NEAR(rows[0].centre_ps, 20, 1e-9);
   EXPECT_NEAR(rows[0].centre_percent, 10, 1e-9);
+  EXPECT_NEAR(rows[0].direct_ps, 20.01, 1e-9);
+  EXPECT_EQ(rows[0].shares, (std::vector<std::pair<std::string, double>>{{"XN0", 61.2}, {"XN1", 40.1}}));
 
   auto renamed = replaced(text, "centre_ps", "centre");
   EXPECT_TRUE(contains(error_of([&] { snaq::report::parse_findings(renamed, report.units, "findings"); }),
                        "no column 'centre_ps'"));
+  for (auto column : {"direct_ps", "held_on", "device_ps", "shares_pct", "share_sum_pct"})
+    EXPECT_TRUE(contains(
+        error_of([&] { snaq::report::parse_findings(replaced(text, column, "x"), report.units, "findings"); }),
+        fmt::format("no column '{}'", column)))
+        << column;
+}
+
+TEST(FindingsFile, GarbledSharesFailNamingTheLineAndColumn) {
+  snaq::report::Report report;
+  report.units = report_cases::nanoseconds_and_picofarads();
+  snaq::report::Finding finding;
+  finding.cell = "sg13g2_nand2_1";
+  finding.pin = "A";
+  finding.when = "default";
+  finding.table = "cell_fall";
+  finding.devices = "XN0 nmos position 2 gamma 0.2 23.84 mV";
+  finding.centre = {0.3294, 0.0648, 600e-12, 640e-12};
+  finding.largest = finding.smallest = finding.centre;
+  finding.shares = {40.29, true, {{"XN1", true, 12.05, 29.9}, {"XN0", false, 28.11, 69.77}}};
+  report.findings = {finding};
+  auto text = snaq::report::findings_csv(report);
+  auto parse = [&](const std::string& changed) {
+    return error_of([&] { snaq::report::parse_findings(changed, report.units, "findings"); });
+  };
+  EXPECT_EQ(parse(text), "");
+
+  EXPECT_TRUE(contains(parse(replaced(text, "XN1 29.90", "XN1")), "findings line 2 shares_pct: 'XN1' is not a device"));
+  EXPECT_TRUE(contains(parse(replaced(text, "XN1 29.90", "XN1 2x.9")), "findings line 2 shares_pct: '2x.9'"));
+  EXPECT_TRUE(contains(parse(replaced(text, "XN0 28.1100", "XN0")), "findings line 2 device_ps"));
+  EXPECT_TRUE(contains(parse(replaced(text, ",99.67", ",none")), "do not go with their sum"));
+  EXPECT_TRUE(contains(parse(replaced(text, ",99.67", ",99.70")), "add up to 99.67 %, not the written sum 99.70"));
+  EXPECT_EQ(parse(replaced(text, ",99.67", ",99.68")), "");
+  EXPECT_TRUE(contains(parse(replaced(text, ",40.2900,", ",forty,")), "findings line 2: 'forty' is not a number"));
+
+  // Below a tenth of a picosecond the shares and their sum are both none
+  report.findings[0].shares = {0.05, false, {{"XN1", true, 0.02, 0}, {"XN0", false, 0.03, 0}}};
+  auto small = snaq::report::findings_csv(report);
+  EXPECT_TRUE(contains(small, ",0.0500,XN1,XN1 0.0200; XN0 0.0300,none,none\n")) << small;
+  auto rows = snaq::report::parse_findings(small, report.units, "findings");
+  EXPECT_TRUE(rows[0].shares.empty());
+  EXPECT_TRUE(contains(parse(replaced(small, ",none\n", ",0.00\n")), "do not go with their sum"));
 }
 
 TEST(TablePoints, WrittenAndReadByTheirColumns) {
