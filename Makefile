@@ -12,7 +12,7 @@ export OMP_NUM_THREADS = 1
 # where TERM is unset or dumb and TMPDIR is long
 export TMPDIR = /tmp
 
-.PHONY: all unit run sample pending check plots reports bench release release_states clean
+.PHONY: all unit run sample pending check plots study reports bench release release_states clean
 
 all: $(BUILD)/Makefile
 	cmake --build $(BUILD) -j $(JOBS)
@@ -30,7 +30,7 @@ run: all
 	$(SNAQ) characterise --corner slow --jobs $(JOBS)
 	$(SNAQ) characterise --corner slow --profile $(PROFILE) --jobs $(JOBS)
 	$(SNAQ) derate --corner slow --profile $(PROFILE)
-	$(SNAQ) findings --corner slow --profile $(PROFILE)
+	$(SNAQ) findings --corner slow --profile $(PROFILE) --jobs $(JOBS)
 
 # CI's corner sample: whole cells at typ and fast, fresh, and at slow under leo5y
 SAMPLE_CELLS = sg13g2_inv_8,sg13g2_nor3_2,sg13g2_nand2_1,sg13g2_nor2_1,sg13g2_buf_1,sg13g2_xor2_1
@@ -45,7 +45,7 @@ sample: all
 	$(SNAQ) age --corner slow --profile $(LEO5Y) $(SAMPLE)
 	$(SNAQ) characterise --corner slow --profile $(LEO5Y) $(SAMPLE)
 	$(SNAQ) derate --corner slow --profile $(LEO5Y) --cells $(SAMPLE_CELLS)
-	$(SNAQ) findings --corner slow --profile $(LEO5Y) --cells $(SAMPLE_CELLS)
+	$(SNAQ) findings --corner slow --profile $(LEO5Y) $(SAMPLE)
 
 # Listed first, so that an accuracy row on the pending list fails before any ngspice run
 pending: all
@@ -65,6 +65,7 @@ check: pending unit run sample
 	signoff run signoff/ci.toml
 	signoff run signoff/corners.toml
 	$(MAKE) plots
+	$(MAKE) study
 	$(MAKE) reports
 
 # The histograms of the fresh corners that CI's sign-off compared with the kit, from its
@@ -76,12 +77,19 @@ plots: all
 	$(SNAQ) plots --corner slow --profile $(PROFILE)
 	$(SNAQ) plots --corner slow --profile $(LEO5Y) --cells $(SAMPLE_CELLS)
 
+# The reference's figures on the kit's cells, and the stack-aware rule at the default
+# profile's corner state, from centre runs of their own
+study: all
+	$(SNAQ) study reference --jobs $(JOBS)
+	$(SNAQ) study stack_aware --corner slow --profile $(PROFILE) --jobs $(JOBS)
+
 # The reports that CI writes must equal the committed ones, so that a figure in them
 # always comes from the tree it is committed with
 CI_REPORTS = reports/findings/slow_hot10y.md reports/findings/slow_leo5y.md \
   $(foreach state,slow slow_hot10y typ fast slow_leo5y,reports/paths/$(state).md) \
   $(foreach corner,slow typ fast,reports/plots/kit_error_$(corner).svg) \
-  $(foreach state,slow_hot10y slow_leo5y,reports/plots/closed_form_$(state).svg reports/closed_form_$(state).md)
+  $(foreach state,slow_hot10y slow_leo5y,reports/plots/closed_form_$(state).svg reports/closed_form_$(state).md) \
+  reports/reference.md reports/studies/stack_aware.md
 
 reports: all
 	$(SNAQ) reports $(CI_REPORTS)
@@ -136,7 +144,7 @@ $(RELEASE_DONE)/%.lib: $(RELEASE_DONE)/$$(call corner_of,$$*).netlists
 # An aged state's derates and findings need the fresh tables of its corner
 $(RELEASE_DONE)/%.checked: $(RELEASE_DONE)/%.lib $(RELEASE_DONE)/$$(call corner_of,$$*).lib
 	$(if $(call profile_of,$*),$(SNAQ) derate --corner $(call corner_of,$*) $(call profile_of,$*) --cells $(RELEASE_CELLS))
-	$(if $(call profile_of,$*),$(SNAQ) findings --corner $(call corner_of,$*) $(call profile_of,$*) --cells $(RELEASE_CELLS) $(RELEASE_REPORTS))
+	$(if $(call profile_of,$*),$(SNAQ) findings --corner $(call corner_of,$*) $(call profile_of,$*) $(RELEASE) $(RELEASE_REPORTS))
 	$(SNAQ) check --corner $(call corner_of,$*) $(call profile_of,$*) $(RELEASE)
 	$(SNAQ) paths --corner $(call corner_of,$*) $(call profile_of,$*) $(RELEASE_REPORTS)
 	$(if $(call profile_of,$*),$(SNAQ) plots --corner $(call corner_of,$*) $(call profile_of,$*) --cells $(RELEASE_CELLS) $(RELEASE_REPORTS))

@@ -47,9 +47,11 @@ const char* usage =
     "       snaq check         --corner NAME [--profile FILE] [--cells A,B] [--jobs N]\n"
     "       snaq bench         --corner NAME [--profile FILE] [--cells A,B] [--jobs N]\n"
     "       snaq derate        --corner NAME --profile FILE [--cells A,B]\n"
-    "       snaq findings      --corner NAME --profile FILE [--cells A,B] [--reports FOLDER]\n"
+    "       snaq findings      --corner NAME --profile FILE [--cells A,B] [--jobs N] [--reports FOLDER]\n"
     "       snaq paths         --corner NAME [--profile FILE] [--reports FOLDER]\n"
     "       snaq plots         --corner NAME (--signoff CONFIG | --profile FILE [--cells A,B]) [--reports FOLDER]\n"
+    "       snaq study         reference [--jobs N] [--reports FOLDER]\n"
+    "       snaq study         stack_aware --corner NAME --profile FILE [--cells A,B] [--jobs N] [--reports FOLDER]\n"
     "       snaq pending\n"
     "       snaq reports       FILE...\n"
     "       snaq help, or snaq VERB --help\n";
@@ -61,7 +63,7 @@ Options parse_options(int argc, char** argv) {
 
   // Help, asked for alone or after a known verb
   const std::vector<std::string> verbs = {"stress",   "age",   "characterise", "check",   "bench",  "derate",
-                                          "findings", "paths", "plots",        "pending", "reports"};
+                                          "findings", "paths", "plots",        "study",   "pending", "reports"};
   if (options.verb == "help" || options.verb == "--help") {
     options.help = true;
     return options;
@@ -79,7 +81,16 @@ Options parse_options(int argc, char** argv) {
     options.files.assign(argv + 2, argv + argc);
     return options;
   }
-  for (int i = 2; i < argc; ++i) {
+  int first = 2;
+  if (options.verb == "study") {
+    if (argc < 3 || std::string(argv[2]).rfind("--", 0) == 0)
+      throw Error(fmt::format("snaq study needs the study's name\n{}", usage));
+    options.study = argv[2];
+    if (options.study != "reference" && options.study != "stack_aware")
+      throw Error(fmt::format("unknown study '{}'\n{}", options.study, usage));
+    first = 3;
+  }
+  for (int i = first; i < argc; ++i) {
     std::string flag = argv[i];
     if (i + 1 >= argc) throw Error(fmt::format("{} needs a value\n{}", flag, usage));
     std::string value = argv[++i];
@@ -102,13 +113,20 @@ Options parse_options(int argc, char** argv) {
     if (argc > 2) throw Error(fmt::format("snaq pending takes no options\n{}", usage));
     return options;
   }
+  if (options.study == "reference") {
+    if (!options.corner.empty() || options.profile || !options.cells.empty())
+      throw Error(fmt::format("snaq study reference takes its corner, stress and cells from its settings\n{}", usage));
+    return options;
+  }
   if (options.corner.empty()) throw Error(fmt::format("--corner is required\n{}", usage));
   return options;
 }
 
 // The command as a generated file's first line gives it
 std::string command_line(const std::string& verb, const Options& options) {
-  auto line = fmt::format("snaq {} --corner {}", verb, options.corner);
+  auto line = fmt::format("snaq {}", verb);
+  if (!options.study.empty()) line += " " + options.study;
+  if (!options.corner.empty()) line += " --corner " + options.corner;
   if (options.profile) line += " --profile " + options.profile->string();
   if (!options.cells.empty()) {
     line += " --cells ";

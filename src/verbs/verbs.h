@@ -29,6 +29,7 @@ struct Options {
   int jobs = spice::default_workers();
   std::filesystem::path reports = "reports";
   std::string signoff;  // a sign-off configuration's name, for snaq plots
+  std::string study;    // reference or stack_aware, for snaq study
   std::vector<std::string> files;
   bool help = false;
 };
@@ -113,6 +114,7 @@ int derate_verb(const Project& project, const Options& options);
 int findings_verb(const Project& project, const Options& options);
 int paths_verb(const Project& project, const Options& options);
 int plots_verb(const Project& project, const Options& options);
+int study_verb(const Project& project, const Options& options);
 int pending_verb(const std::filesystem::path& root);
 int reports_verb(const std::filesystem::path& root, const std::vector<std::string>& files);
 

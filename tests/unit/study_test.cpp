@@ -1,0 +1,333 @@
+#include <cmath>
+#include <filesystem>
+
+#include <gtest/gtest.h>
+#include <nlohmann/json.hpp>
+
+#include "bti/model.h"
+#include "bti/stress.h"
+#include "characterise/arcs.h"
+#include "characterise/cells.h"
+#include "checks/checks.h"
+#include "error_text.h"
+#include "liberty/kit.h"
+#include "liberty/parser.h"
+#include "netlist/netlist.h"
+#include "scratch.h"
+#include "spice/pool.h"
+#include "spice/vectors.h"
+#include "studies/centre.h"
+#include "studies/reference.h"
+#include "studies/settings.h"
+#include "studies/stack_aware.h"
+#include "text.h"
+
+namespace fs = std::filesystem;
+using namespace snaq;
+using characterise::fall;
+using characterise::rise;
+
+namespace {
+
+const fs::path source_root = SNAQ_SOURCE_DIR;
+
+const char* small_settings = R"(
+corner = "typ"
+years = 10
+temperature = 125
+duty = 0.5
+frequencies_mhz = [83.33]
+recursion_us = 1
+
+[[figure]]
+name = "Fig. 8"
+section = "IV-B"
+kind = "location"
+rows = [{ gate = "NAND N1", cell = "sg13g2_nand2_1", devices = ["XN1"], place = "at the rail", percent = 3.10 }]
+)";
+
+std::string with(const std::string& from, const std::string& to) {
+  std::string text = small_settings;
+  auto place = text.find(from);
+  if (place == std::string::npos) throw std::runtime_error("no " + from + " in the small settings");
+  return text.replace(place, from.size(), to);
+}
+
+netlist::Subckt kit_subckt(const std::string& cell) { return netlist::read_subckt(netlist::kit_netlist(), cell); }
+
+netlist::Subckt own_subckt(const std::string& cell) {
+  return netlist::read_subckt(source_root / "cells/studies.sp", cell);
+}
+
+std::vector<bti::TransistorStress> nand2_stresses() {
+  auto subckt = kit_subckt("sg13g2_nand2_1");
+  std::vector<bti::TransistorStress> stresses;
+  for (auto& transistor : subckt.transistors) stresses.push_back({transistor.name, transistor.channel, 1, 0.5});
+  return stresses;
+}
+
+studies::CellRuns two_states(double first, double second) {
+  studies::CellRuns runs;
+  runs.cell = "sg13g2_nand2_1";
+  runs.states = {"A", "B"};
+  runs.fresh = {{"A", {100e-12, 50e-12}}, {"B", {100e-12, 50e-12}}};
+  runs.aged["NBTI"] = {{"A", {{"rise", 100e-12 * (1 + first)}, {"fall", 50e-12}}},
+                       {"B", {{"rise", 100e-12 * (1 + second)}, {"fall", 50e-12}}}};
+  return runs;
+}
+
+}  // namespace
+
+TEST(StudySettings, CommittedSettingsAreRead) {
+  auto settings = studies::read_settings(source_root / "studies/reference.toml");
+  EXPECT_EQ(settings.corner, "typ");
+  EXPECT_EQ(settings.years, 10);
+  EXPECT_EQ(settings.temperature, 125);
+  EXPECT_EQ(settings.duty, 0.5);
+  EXPECT_EQ(settings.recursion_seconds, 1e-6);
+  ASSERT_EQ(settings.frequencies.size(), 3u);
+  EXPECT_NEAR(settings.frequencies[1], 166.66e6, 1);
+  auto cells = studies::read_study_cells(source_root / "cells/cells.toml", source_root / "cells/studies.toml");
+  for (auto& name : studies::figure_cells(settings)) EXPECT_NO_THROW(studies::find_study_cell(cells, name)) << name;
+}
+
+TEST(StudySettings, GarbledSettingsFailNamingTheField) {
+  EXPECT_NO_THROW(studies::parse_settings(small_settings, "small"));
+  EXPECT_NE(error_of([] { studies::parse_settings(with("duty = 0.5", "duty = 1.2"), "small"); }).find("'duty'"),
+            std::string::npos);
+  EXPECT_NE(error_of([] { studies::parse_settings(with("duty = 0.5", "duty = \"half\""), "small"); }).find("'duty'"),
+            std::string::npos);
+  EXPECT_NE(error_of([] { studies::parse_settings(with("years = 10", "years = 0"), "small"); }).find("'years'"),
+            std::string::npos);
+  EXPECT_NE(error_of([] { studies::parse_settings(with("temperature = 125", "temperature = 126"), "small"); })
+                .find("'temperature'"),
+            std::string::npos);
+  EXPECT_NE(error_of([] { studies::parse_settings(with("corner = \"typ\"", "coroner = \"typ\""), "small"); })
+                .find("'coroner'"),
+            std::string::npos);
+  EXPECT_NE(error_of([] { studies::parse_settings(with("kind = \"location\"", "kind = \"place\""), "small"); })
+                .find("'place'"),
+            std::string::npos);
+  EXPECT_NE(error_of([] { studies::parse_settings(with("percent = 3.10", "percentage = 3.10"), "small"); })
+                .find("'percentage'"),
+            std::string::npos);
+  EXPECT_NE(error_of([] { studies::parse_settings(with("devices = [\"XN1\"]", "devices = []"), "small"); })
+                .find("'devices'"),
+            std::string::npos);
+  EXPECT_NE(error_of([] { studies::parse_settings(with("[83.33]", "[0]"), "small"); }).find("frequencies_mhz"),
+            std::string::npos);
+  EXPECT_NE(error_of([] { studies::parse_settings(with("recursion_us = 1", "recursion_us = 1 ="), "small"); })
+                .find("small"),
+            std::string::npos);
+}
+
+TEST(StudySettings, CellsNotInEitherListFail) {
+  auto cells = studies::read_study_cells(source_root / "cells/cells.toml", source_root / "cells/studies.toml");
+  EXPECT_NE(error_of([&] { studies::find_study_cell(cells, "nokit_nand2_1"); }).find("nokit_nand2_1"),
+            std::string::npos);
+  EXPECT_EQ(studies::find_study_cell(cells, "snaq_fig9_1").index_from, "sg13g2_a221oi_1");
+  EXPECT_EQ(studies::find_study_cell(cells, "sg13g2_inv_1").index_from, "sg13g2_inv_1");
+}
+
+TEST(StudyStacks, SeriesCountsOfTheTableIGates) {
+  auto counts = [](const netlist::Subckt& subckt) {
+    auto stacks = studies::stacks_of(subckt, "Y");
+    return std::pair{stacks.pmos_series, stacks.nmos_series};
+  };
+  EXPECT_EQ(counts(kit_subckt("sg13g2_a221oi_1")), (std::pair{3, 1}));
+  EXPECT_EQ(counts(kit_subckt("sg13g2_o21ai_1")), (std::pair{2, 2}));
+  EXPECT_EQ(counts(kit_subckt("sg13g2_nand2_1")), (std::pair{1, 2}));
+  EXPECT_EQ(counts(kit_subckt("sg13g2_nor2_1")), (std::pair{2, 1}));
+  EXPECT_EQ(counts(own_subckt("snaq_o31ai_1")), (std::pair{3, 2}));
+  EXPECT_EQ(counts(own_subckt("snaq_fig9_1")), (std::pair{3, 2}));
+}
+
+TEST(StudyRows, ACellTheFigureCannotUseFailsNamingIt) {
+  auto settings = studies::parse_settings(small_settings, "small");
+  auto& figure = settings.figures.front();
+  auto row = figure.rows.front();
+  EXPECT_NO_THROW(studies::check_row(figure, row, kit_subckt("sg13g2_nand2_1"), "Y"));
+  row.devices = {"XN7"};
+  auto message = error_of([&] { studies::check_row(figure, row, kit_subckt("sg13g2_nand2_1"), "Y"); });
+  EXPECT_NE(message.find("sg13g2_nand2_1"), std::string::npos) << message;
+  EXPECT_NE(message.find("XN7"), std::string::npos) << message;
+  row.devices = {"XN1", "XP1"};
+  EXPECT_NE(error_of([&] { studies::check_row(figure, row, kit_subckt("sg13g2_nand2_1"), "Y"); }).find("mixes"),
+            std::string::npos);
+
+  studies::Figure table{"Table I", "V-A", studies::FigureKind::stack, {}};
+  studies::FigureRow oai;
+  oai.cell = "sg13g2_o21ai_1";
+  oai.pmos_series = 3;
+  oai.nmos_series = 2;
+  message = error_of([&] { studies::check_row(table, oai, kit_subckt("sg13g2_o21ai_1"), "Y"); });
+  EXPECT_NE(message.find("Table I cannot use sg13g2_o21ai_1"), std::string::npos) << message;
+  oai.pmos_series = 2;
+  EXPECT_NO_THROW(studies::check_row(table, oai, kit_subckt("sg13g2_o21ai_1"), "Y"));
+}
+
+TEST(StudyAgeings, EachNeededOnceAndOneReadingAtTheStudyDuty) {
+  auto settings = studies::read_settings(source_root / "studies/reference.toml");
+  std::vector<std::string> keys;
+  for (auto& ageing : studies::ageings_of(settings, "sg13g2_nor2_1")) keys.push_back(ageing.key());
+  std::vector<std::string> expected = {
+      "NBTI at 50 % single_pair",   "PBTI at 50 % single_pair",   "both at 50 % single_pair",
+      "NBTI at 20 % single_pair",   "PBTI at 20 % single_pair",   "NBTI at 20 % per_cycle",
+      "PBTI at 20 % per_cycle",     "NBTI at 80 % single_pair",   "PBTI at 80 % single_pair",
+      "NBTI at 80 % per_cycle",     "PBTI at 80 % per_cycle",     "alone XP0 at 50 % single_pair",
+      "alone XP1 at 50 % single_pair"};
+  EXPECT_EQ(keys, expected);
+}
+
+// NBTI alone shifts every PMOS and sets every NMOS source to 0 V, and PBTI alone the
+// reverse, on the deck that the study's runs alter
+TEST(StudyAgeings, NbtiOnlyLeavesEveryNmosSourceAtZeroAndPbtiEveryPmos) {
+  auto subckt = kit_subckt("sg13g2_nand2_1");
+  bti::Model model(bti::kit_oxide());
+  double seconds = bti::seconds_from_years(10);
+  for (auto mechanism : {studies::Mechanism::nbti, studies::Mechanism::pbti}) {
+    auto shifts = studies::ageing_shifts(nand2_stresses(), model, seconds, 125, {mechanism, {}, 0.5}, subckt.name);
+    auto commands = studies::shift_commands(subckt, shifts);
+    for (size_t place = 0; place < subckt.transistors.size(); ++place) {
+      auto& transistor = subckt.transistors[place];
+      bool zero = commands[place].find("dc = 0.000000e+00") != std::string::npos;
+      bool shifted = (mechanism == studies::Mechanism::nbti) == (transistor.channel == bti::Channel::pmos);
+      EXPECT_EQ(zero, !shifted) << studies::mechanism_name(mechanism) << " " << commands[place];
+    }
+  }
+  auto both = studies::ageing_shifts(nand2_stresses(), model, seconds, 125, {studies::Mechanism::both, {}, 0.5},
+                                     subckt.name);
+  EXPECT_EQ(both.size(), 4u);
+  EXPECT_NEAR(both.at("XP0"), 53.16e-3, 1e-9);
+}
+
+// The NMOS shift at the calibration point by hand: chi of a half, and the thicker
+// oxide of the kit's NMOS, 0.5 * 53.16 mV * 2.2404 / 1.9704 = 30.22 mV
+TEST(StudyAgeings, NmosShiftByHand) {
+  auto oxide = bti::kit_oxide();
+  EXPECT_NEAR(oxide.nmos_thickness * 1e9, 2.2404, 1e-4);
+  EXPECT_NEAR(oxide.pmos_thickness * 1e9, 1.9704, 1e-4);
+  bti::Model model(oxide);
+  auto shifts = studies::ageing_shifts(nand2_stresses(), model, bti::seconds_from_years(10), 125,
+                                       {studies::Mechanism::pbti, {}, 0.5}, "sg13g2_nand2_1");
+  EXPECT_NEAR(shifts.at("XN0") * 1e3, 0.5 * 53.16 * 2.2404 / 1.9704, 0.005);
+}
+
+TEST(StudyAgeings, DeviceAloneGetsItsOwnShiftAndAnUnstressedOneFails) {
+  auto stresses = nand2_stresses();
+  bti::Model model(bti::kit_oxide());
+  double seconds = bti::seconds_from_years(10);
+  auto alone = studies::ageing_shifts(stresses, model, seconds, 125, {studies::Mechanism::both, {"XN1"}, 0.5},
+                                      "sg13g2_nand2_1");
+  EXPECT_EQ(alone.size(), 1u);
+  EXPECT_NEAR(alone.at("XN1"), model.shift(bti::Channel::nmos, 0.5, seconds, 125), 1e-15);
+  stresses[2].gamma = 0;
+  auto message = error_of([&] {
+    studies::ageing_shifts(stresses, model, seconds, 125, {studies::Mechanism::both, {stresses[2].name}, 0.5},
+                           "sg13g2_nand2_1");
+  });
+  EXPECT_NE(message.find("never stressed"), std::string::npos) << message;
+  EXPECT_NE(error_of([&] {
+              studies::ageing_shifts(stresses, model, seconds, 125, {studies::Mechanism::both, {"XN9"}, 0.5},
+                                     "sg13g2_nand2_1");
+            }).find("XN9"),
+            std::string::npos);
+}
+
+TEST(StudyWorst, LargestStateInBothOrdersAndTheFirstOfATie) {
+  EXPECT_EQ(studies::worst_increase(two_states(0.10, 0.20), "NBTI", rise).state, "B");
+  EXPECT_EQ(studies::worst_increase(two_states(0.20, 0.10), "NBTI", rise).state, "A");
+  EXPECT_EQ(studies::worst_increase(two_states(0.15, 0.15), "NBTI", rise).state, "A");
+  auto worst = studies::worst_increase(two_states(0.10, 0.20), "NBTI", rise);
+  EXPECT_NEAR(worst.percent, 20, 1e-9);
+  EXPECT_NEAR(worst.picoseconds, 20, 1e-9);
+  EXPECT_NEAR(studies::worst_increase(two_states(0.10, 0.20), "NBTI", fall).percent, 0, 1e-12);
+}
+
+TEST(StudyWorst, MissingRunOrFreshDelayNotAboveZeroFails) {
+  auto runs = two_states(0.1, 0.2);
+  EXPECT_NE(error_of([&] { studies::worst_increase(runs, "PBTI", fall); }).find("PBTI"), std::string::npos);
+  runs.aged["NBTI"].erase("B");
+  EXPECT_NE(error_of([&] { studies::worst_increase(runs, "NBTI", rise); }).find("B has no aged run"),
+            std::string::npos);
+  runs = two_states(0.1, 0.2);
+  runs.aged["NBTI"]["B"].erase("fall");
+  EXPECT_NE(error_of([&] { studies::worst_increase(runs, "NBTI", fall); }).find("B has no aged fall run"),
+            std::string::npos);
+  runs = two_states(0.1, 0.2);
+  runs.fresh["A"][rise] = 0;
+  EXPECT_NE(error_of([&] { studies::worst_increase(runs, "NBTI", rise); }).find("not positive"), std::string::npos);
+}
+
+TEST(StudyBound, FivePercentOrTwoPicoseconds) {
+  EXPECT_TRUE(studies::within_study_bound(104.9e-12, 100e-12));
+  EXPECT_FALSE(studies::within_study_bound(105.1e-12, 100e-12));
+  EXPECT_FALSE(studies::within_study_bound(94.9e-12, 100e-12));
+  EXPECT_TRUE(studies::within_study_bound(11.9e-12, 10e-12));
+  EXPECT_FALSE(studies::within_study_bound(12.1e-12, 10e-12));
+  EXPECT_FALSE(studies::within_study_bound(7.9e-12, 10e-12));
+}
+
+TEST(StudyRuns, RoundTripAndGarbledFileFails) {
+  auto runs = two_states(0.1, 0.2);
+  runs.shifts["NBTI"] = {{"XP0", 0.05}};
+  runs.stress_fractions["0.5"] = {{"XP0", 0.5}};
+  auto back = studies::cell_runs_from_json(studies::to_json(runs), "runs");
+  EXPECT_EQ(back.states, runs.states);
+  EXPECT_EQ(back.aged, runs.aged);
+  EXPECT_EQ(back.shifts, runs.shifts);
+  auto json = studies::to_json(runs);
+  json.erase("fresh");
+  EXPECT_NE(error_of([&] { studies::cell_runs_from_json(json, "runs.json"); }).find("runs.json"), std::string::npos);
+}
+
+TEST(StackAwareReport, LargestChangeInBothOrdersAndInMagnitude) {
+  studies::ArcUnderRules small{"c", "A", "", "cell_rise", 100e-12, {110e-12, 109e-12}};
+  studies::ArcUnderRules large{"c", "B", "", "cell_rise", 100e-12, {110e-12, 105e-12}};
+  EXPECT_EQ(studies::largest_change({small, large}), 1u);
+  EXPECT_EQ(studies::largest_change({large, small}), 0u);
+  studies::ArcUnderRules rise_up{"c", "C", "", "cell_rise", 100e-12, {110e-12, 116e-12}};
+  EXPECT_EQ(studies::largest_change({large, rise_up}), 1u);
+  EXPECT_NEAR(rise_up.change(), 6, 1e-9);
+  EXPECT_THROW(studies::largest_change({}), Error);
+}
+
+TEST(StackAwareReport, CellsWithAStack) {
+  EXPECT_FALSE(studies::has_stack(kit_subckt("sg13g2_inv_8")));
+  EXPECT_FALSE(studies::has_stack(kit_subckt("sg13g2_buf_1")));
+  EXPECT_TRUE(studies::has_stack(kit_subckt("sg13g2_nand2_1")));
+  EXPECT_TRUE(studies::has_stack(kit_subckt("sg13g2_mux2_1")));
+}
+
+// The gates of our own: every input vector's output against the function at typ, from
+// the operating points that the stress also reads, and the aged netlist's sense by the
+// existing check
+TEST(OwnGates, FunctionByOperatingPointAndSenseAtTypical) {
+  Scratch scratch("snaq_own_gates");
+  auto cells = studies::read_study_cells(source_root / "cells/cells.toml", source_root / "cells/studies.toml");
+  auto corners = characterise::read_corners(source_root / "cells/corners.toml");
+  auto& corner = characterise::find_corner(corners, "typ");
+  auto kit = liberty::read_library(corner.kit_liberty());
+  auto header = liberty::read_header(kit);
+  std::vector<std::string> names = {"snaq_fig9_1", "snaq_o31ai_1"};
+  auto outcomes = spice::run_pool(names, 2, scratch.path() / "runs", [&](size_t job, spice::Session& session) {
+    auto& study_cell = studies::find_study_cell(cells, names[job]);
+    auto& cell = study_cell.cell;
+    auto subckt = own_subckt(cell.name);
+    auto fresh = scratch.path() / (cell.name + ".sp");
+    write_file_atomic(fresh, netlist::write_fresh(subckt));
+    auto points = spice::run_vectors(session, cell, corner, subckt, fresh, source_root / "decks");
+    if (points.size() != (1u << cell.inputs.size())) throw Error("not every input vector was run");
+
+    std::map<std::string, double> shifts;
+    for (auto& transistor : subckt.transistors) shifts[transistor.name] = 0.04;
+    auto aged = scratch.path() / (cell.name + ".aged.sp");
+    write_file_atomic(aged, netlist::write_aged(subckt, shifts, "a test"));
+    auto index = liberty::cell_index(kit, study_cell.index_from);
+    auto comparisons = checks::sense_check(session, cell, corner, header.thresholds, fresh, aged, source_root / "decks",
+                                           index.slew[3] * header.units.time, index.load[3] * header.units.capacitance);
+    for (auto& comparison : comparisons)
+      if (!comparison.pass) throw Error(comparison.key + " " + comparison.item);
+  });
+  for (size_t job = 0; job < names.size(); ++job) EXPECT_TRUE(outcomes[job].ok) << names[job] << ": " << outcomes[job].message;
+}
