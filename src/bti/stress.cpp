@@ -100,13 +100,9 @@ std::map<std::string, int> stack_positions(const netlist::Subckt& subckt) {
       if (net != rail && meeting[net].size() > 1) continue;
       for (auto& transistor : subckt.transistors) {
         if (transistor.channel != channel || positions.count(transistor.name)) continue;
-        std::string far;
-        if (transistor.source == net)
-          far = transistor.drain;
-        else if (transistor.drain == net)
-          far = transistor.source;
-        else
-          continue;
+        auto end = netlist::channel_end(transistor, net);
+        if (!end) continue;
+        auto& far = *end;
         positions[transistor.name] = depth[net] + 1;
         if (!depth.count(far)) {
           depth[far] = depth[net] + 1;

@@ -121,6 +121,12 @@ std::filesystem::path kit_netlist() {
   return kit_path("libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice");
 }
 
+std::optional<std::string> channel_end(const Transistor& transistor, const std::string& net) {
+  if (transistor.drain == net) return transistor.source;
+  if (transistor.source == net) return transistor.drain;
+  return std::nullopt;
+}
+
 std::string aged_gate_node(const Transistor& transistor) {
   return transistor.gate + "_bti_" + transistor.name;
 }

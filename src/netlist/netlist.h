@@ -2,6 +2,7 @@
 
 #include <filesystem>
 #include <map>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -46,6 +47,9 @@ std::string write_aged(const Subckt& subckt, const std::map<std::string, double>
 
 // The same with a 0 V source on every transistor, each set later by `alter`
 std::string write_adjustable(const Subckt& subckt);
+
+// The far end of the channel from `net`, or nothing where the channel does not touch it
+std::optional<std::string> channel_end(const Transistor& transistor, const std::string& net);
 
 std::string aged_gate_node(const Transistor& transistor);
 std::string shift_source(const Transistor& transistor);

@@ -92,13 +92,9 @@ std::set<std::string> pulling(const netlist::Subckt& subckt, const std::string& 
   std::function<void(const std::string&)> visit = [&](const std::string& from) {
     for (auto& device : subckt.transistors) {
       if (device.channel != channel || !conducts(device, levels)) continue;
-      std::string other;
-      if (device.drain == from)
-        other = device.source;
-      else if (device.source == from)
-        other = device.drain;
-      else
-        continue;
+      auto end = netlist::channel_end(device, from);
+      if (!end) continue;
+      auto& other = *end;
       if (other == rail) {
         found.insert(stack.begin(), stack.end());
         found.insert(device.name);

@@ -252,14 +252,9 @@ Stacks stacks_of(const netlist::Subckt& subckt, const std::string& output) {
       if (net != output && meeting[net].size() > 1) return;
       for (auto& transistor : subckt.transistors) {
         if (transistor.channel != channel) continue;
-        std::string far;
-        if (transistor.drain == net)
-          far = transistor.source;
-        else if (transistor.source == net)
-          far = transistor.drain;
-        else
-          continue;
-        if (visited.count(far)) continue;
+        auto end = netlist::channel_end(transistor, net);
+        if (!end || visited.count(*end)) continue;
+        auto far = *end;
         visited.insert(far);
         walk(far, depth + 1);
         visited.erase(far);
