@@ -185,7 +185,7 @@ The changed parts of the plan (relaxation reading, temperature law, finer jobs, 
 Review of the outputs
 ---------------------
 
-A review of the plan for the histogram, the closed-form estimate and the derate bound, before they were built, brought these cases.
+A review of the plan for the histogram, the closed-form estimate, the derate bound and the studies, before they were built, brought these cases.
 
 .. list-table::
    :header-rows: 1
@@ -199,6 +199,14 @@ A review of the plan for the histogram, the closed-form estimate and the derate 
      - medium
      - The 20 ps floor applies to each point. A cell's factor is its largest aged-to-fresh ratio over the points whose fresh delay is at least 20 ps, so every cell gets one, and a cell with no such point fails naming it. The check asserts at those points only.
      - ``DerateBound.FreshDelayJustBelowAndJustAboveTwentyPicoseconds``, ``DerateBound.CellWithNoPointAtTwentyPicosecondsFails``; the derate bound check on one-cell designs in ``snaq check`` (``DerateBoundCheck``) and on the small design in ``snaq paths``.
+   * - The per_cycle recursion comes within a small fraction of its limit after a few hundred cycles, and ten years hold 2.6e16 cycles at 83.33 MHz, so a frequency study over a mission gives one shift at every frequency. Both readings are calibrated at 50 % duty, so every 50 % figure is equal in both columns. The recursion test at 10^5 cycles computed the same ratio three times.
+     - medium
+     - Fig. 7 and 10 (b) are not run and the report says why. The two readings stand side by side only where the duty is not 50 %, and at 50 % the report says they agree by construction. The recursion is tested after 1 microsecond, where the three frequencies give 83, 167 and 333 cycles and the shortfall must fall with the count and stay below 0.6/N.
+     - ``Recursion.ShortfallAfterOneMicrosecondFallsWithTheCycleCount``, ``Recursion.FirstCycleByHand``, ``StudyAgeings.EachNeededOnceAndOneReadingAtTheStudyDuty``; the frequency and duty sections of ``reports/reference.md``.
+   * - Table I's AOI has 3 PMOS in series and 1 NMOS, its OAI 3 and 2. a21oi_1, a22oi_1 and o21ai_1 have two-high PMOS stacks, so a recompute on them would read stack depth as a technology difference.
+     - medium
+     - a221oi_1 (exactly 3 and 1) stands for the AOI. For the OAI, o21ai_1 (2 and 2) and snaq_o31ai_1, a three-input OAI of ours from the kit's devices, and the report says that no kit OAI has three PMOS in series. Each Table I row states its stacks, and a cell whose netlist has others fails naming it.
+     - ``StudyStacks.SeriesCountsOfTheTableIGates``, ``StudyRows.ACellTheFigureCannotUseFailsNamingIt``, ``OwnGates.FunctionByOperatingPointAndSenseAtTypical``; Table I of ``reports/reference.md``.
    * - The closed-form plot was to be named by profile alone, while the alpha-power n, Vth and VDD belong to the corner. The release writes typ, slow and fast of one profile at the same time, so one file would hold whichever corner finished last.
      - medium
      - The plot, its CSV and its table are named by corner state, ``closed_form_<corner>_<profile>``, and each is drawn from its own state's fit and results.

@@ -35,18 +35,20 @@ Sign-off is `signoff run` on a configuration in `signoff/`: `ci.toml` for the ni
 | ageing | `snaq age --corner slow --profile profiles/hot10y.toml` | `build/netlists/slow/` (fresh), `build/netlists/slow_hot10y/` (aged), `build/bti/hot10y.csv` |
 | characterisation | `snaq characterise --corner slow [--profile ...]` | `build/lib/<corner>[_<profile>]/snaq_*.lib` and the tables behind it in `build/tables/` |
 | derates | `snaq derate --corner slow --profile profiles/hot10y.toml` | `build/derate/slow_hot10y.csv`, the aged delay less the fresh one per arc and edge on the kit's index, and `build/derate/slow_hot10y.tcl`, one late cell-delay derate per cell for a quick STA run with the fresh library |
-| findings | `snaq findings --corner slow --profile profiles/hot10y.toml` | `build/findings/slow_hot10y.csv` and `reports/findings/slow_hot10y.md`, every arc against the profile's margin |
+| findings | `snaq findings --corner slow --profile profiles/hot10y.toml` | `build/findings/slow_hot10y.csv` and `reports/findings/slow_hot10y.md`, every arc against the profile's margin, with the share of each path device measured by ageing it alone at the centre |
 | own checks | `snaq check --corner slow [--profile ...]` | `build/checks/<corner>[_<profile>]/report.txt` |
 | timed paths | `snaq paths --corner slow [--profile ...]` | `reports/paths/<corner>[_<profile>].md`, and the mapped design, its SDF and the path decks in `build/paths/` |
 | accuracy rows | `snaq pending` | no file, but it fails on any row of `signoff/pending` keyed to an accuracy check (the kit median, the arcs, the derate playback, the timed paths) |
 | committed reports | `snaq reports FILE...` | no file, but it fails on any report that differs from its committed copy (`git show HEAD:FILE`), but for a generator line at its top |
 | histogram | `snaq plots --corner slow --signoff ci` (after `signoff run`) | `reports/plots/kit_error_slow.svg`, the signed error of our delay and slew entries against the kit's tables, from the sign-off run's own comparison, and its data in `build/plots/` |
 | closed form | `snaq plots --corner slow --profile profiles/hot10y.toml` | `reports/plots/closed_form_slow_hot10y.svg` and `reports/closed_form_slow_hot10y.md`, the reference's equation 4 on each arc's switching path against the simulated degradation |
+| recompute | `snaq study reference` | `reports/reference.md`, the reference's figures recomputed on the kit's cells at typ, with the settings and figures of `studies/reference.toml` and two gates of ours in `cells/studies.sp` |
+| stack-aware stress | `snaq study stack_aware --corner slow --profile profiles/hot10y.toml` | `reports/studies/stack_aware.md`, every cell with a series chain under the gate-only rule and the stack-aware one |
 | benchmark | `snaq bench --corner slow` (after `snaq age`) | `reports/bench.md`, from a characterisation into `build/bench/` |
 
 `snaq help` and `snaq VERB --help` print the usage of every verb. Each verb is one file in `src/verbs/`.
 
-`findings` and `paths` take `--reports FOLDER` (default `reports`), which the release sets to `reports/release`. Every verb but `paths`, `pending` and `reports` takes `--cells A,B` (default: every cell of `cells/cells.toml` not marked `release_only`) and `--jobs N` (default: the number of cores). Each job runs in a worker process of its own, with its own run folder under `build/runs/` (by verb and corner state, so that several states can run at once) and one ngspice thread.
+`findings`, `paths` and `study` take `--reports FOLDER` (default `reports`), which the release sets to `reports/release`. Every verb but `paths`, `pending` and `reports` takes `--cells A,B` (default: every cell of `cells/cells.toml` not marked `release_only`) and `--jobs N` (default: the number of cores). Each job runs in a worker process of its own, with its own run folder under `build/runs/` (by verb and corner state, so that several states can run at once) and one ngspice thread.
 
 The findings list is the answer to the team's question. Each row is one timing arc and output edge, with the transistors on its path, their stress and shift, and the delay increase at the centre of the kit's index, the largest and the smallest over the index, flagged where they pass the profile's `margin_pct`. The derate file gives the same increase at every index point, in the kit library's units, to be added to the kit's own tables. CI writes the findings of slow_hot10y and slow_leo5y over its samples, and the release writes them over all ten cells at every aged state, in `reports/release/findings/`.
 

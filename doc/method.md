@@ -201,7 +201,9 @@ CI builds the nine cells at slow and slow_hot10y (`signoff/ci.toml`). It also bu
 
 The derate of an arc is its aged delay less its fresh one, kept at every point of the cell's kit index (`build/derate/<corner>_<profile>.csv`, in the kit library's time unit and at its thresholds). We keep the increase and not a ratio because the shift mostly adds a time: a slow input ramp crosses the moved threshold later, whatever the load. The arcs are the timing groups of the written library, so a pin with several side states has a row for each state and one for its default group, whose delay is the slowest state's at each point.
 
-The findings list (`reports/findings/<corner>_<profile>.md`) takes the same increase per arc and output edge, in ps and in percent of the fresh delay, at the index centre and at its largest and smallest point. An arc is flagged where the centre passes the profile's `margin_pct`, and noted where any point does. Each row names the transistors that switch the output on the pin's path. At each static CMOS stage between the pin and the output these are the devices gated by the stage's input whose channel turns on for that input's edge (an NMOS on a rising input, a PMOS on a falling one), and only paths whose last stage gives the arc's output edge count. For xor2_1's pin A with B low and the output rising, that is XN0 (net1 falls) and then XP3. Series devices that the side inputs hold on are aged too but are not listed.
+The findings list (`reports/findings/<corner>_<profile>.md`) takes the same increase per arc and output edge, in ps and in percent of the fresh delay, at the index centre and at its largest and smallest point. An arc is flagged where the centre passes the profile's `margin_pct`, and noted where any point does. Each row names the transistors that switch the output on the pin's path. At each static CMOS stage between the pin and the output these are the devices gated by the stage's input whose channel turns on for that input's edge (an NMOS on a rising input, a PMOS on a falling one), and only paths whose last stage gives the arc's output edge count. For xor2_1's pin A with B low and the output rising, that is XN0 (net1 falls) and then XP3.
+
+Each row also gives the share of its centre degradation due to each device that pulls the path's stages once the edge has settled, the series devices that a side input holds on included (marked held on). `snaq findings` ages each such device alone at the centre point and sets its own increase against the increase with every device aged. All runs of a cell load one deck with a 0 V gate-series source on every transistor, and each run sets the sources by `alter`, so fresh, fully aged and single-device runs differ by their shifts alone. Every run of a side state takes one fixed step, a twenty-fifth of its fresh output edges and delays (1 ps at least, 20 ps at most), learnt from a first fresh run at a twentieth of the ramp. A default arc takes its slowest state in every run, so its shares can add up to well over 100 % where the slowest state changes between runs (141.5 % on a22oi_1 A2 at slow_hot10y). The shares of a one-state arc added up to between 94.9 and 105.3 % in the committed reports of slow_hot10y and slow_leo5y.
 
 ### Derate bound
 
@@ -240,6 +242,31 @@ ngspice runs the same mapped netlist (`decks/path.sp`) on the very cell netlists
 OpenSTA also writes the design's SDF, with the default arcs on, because a simulator that does not know the states needs them. A second OpenSTA session reads it back with the library and netlist, and a warning, an error or a cell arc left without a delay fails. `PathSdf.IopathMatchesTheHandLookup` compares the IOPATH of a lone nand2_1 at 130 ps and 17 fF, off the grid in both axes, with a bilinear lookup worked out by hand in the test.
 
 The path step moved the parity path's delays at slow by 0.005 % from a 1 ps step (measured while building 3ea475a). With the falling input in the same transient as the rising one, 1.4 to 2.9 ns later, the falling edges started from a circuit that had not settled. The carry's fall came out 781.2 ps at slow (`make check` on 5dac104), and 786.6 ps with the fall 20 ns after the rise (measured while building af0a3cd). A deck from outside SNAQ, with each edge from a settled circuit at a 0.5 ps step, gave 794.6 ps. That figure came with the request for this change, and its deck and run are not recorded here. From a settled start SNAQ gives 795.0 ps (`make check` on 6cf3d6b), and the deck that `snaq paths` writes for that edge, run by `ngspice -b` at a 0.5 ps step with `.meas` for the crossings, gives 794.8 ps. The parity's fall is 510.3 ps (510.2 ps in `ngspice -b`) and the select's with `sel` falling 267.4 ps (267.4 ps). The commit of those `ngspice -b` runs is not recorded. `PathSettledStart.CarryFallAtSlow` holds the carry's fall to 794.6 ps within 0.5 %.
+
+## Studies
+
+`snaq study reference` runs the reference's experiments on the kit's cells and writes `reports/reference.md`, each figure of the reference beside ours. Its settings are in `studies/reference.toml`: the typ corner, ten years of stress at 125 C (our calibration temperature, so the 53.16 mV of Fig. 3 (a) comes back by construction), every input high half of the time, and the figures with their cells and the reference's own percentages where its text gives them. A delay is taken at the centre of the kit's index, rise for NBTI and fall for PBTI, and a figure is the largest increase over the cell's arcs. A run ages one mechanism (NBTI shifts every PMOS and leaves every NMOS source at 0 V, PBTI the reverse), both, or the named devices alone. Two gates have no kit cell, the reference's Y = !(A(B+C)+DE) of Fig. 9 and a three-input OAI for Table I, so `cells/studies.sp` builds them from the kit's LV devices with the sizes of a221oi_1 and o21ai_1, whose indices give their centre points (`cells/studies.toml`). Their functions are checked by the operating point of every input vector, and their aged netlists by the sense check, in `OwnGates.FunctionByOperatingPointAndSenseAtTypical`.
+
+One figure of each kind (a mechanism, a device alone, a duty under each reading) is run again from written fresh and aged netlists with the characterisation's own step rule, and must agree within 5 % or 2 ps; `snaq study` fails otherwise.
+
+The figures of `snaq study reference` on 12f7042, the run that wrote the committed report:
+
+| reference | gate | reference's figure | ours, single_pair | ours, per_cycle |
+|---|---|---|---|---|
+| Fig. 3 (a) | PMOS and NMOS shift | 53.16 and 28.08 mV | 53.16 and 30.22 mV | the same |
+| Fig. 3 (b) | inverter, NBTI and PBTI | 20.07 and 8.73 % | 9.68 and 5.31 % (inv_1) | the same |
+| Fig. 4 and 5 | NAND, NBTI over PBTI | 0.78 | 1.32 (nand2_1) | the same |
+| Fig. 4 and 5 | NOR, NBTI over PBTI | 2.19 | 2.45 (nor2_1) | the same |
+| Fig. 6 | NOR, NBTI from 20 to 80 % duty over 50 % | 49.5 % | 48.5 % | 28.1 % |
+| Fig. 8 | NAND, rail and output device alone | 3.10 and 5.62 % | 4.33 and 5.14 % | the same |
+| Fig. 8 | NOR, rail and output device alone | 13.61 and 17.14 % | 6.83 and 8.99 % | the same |
+| Fig. 9 | the complex gate, NBTI and PBTI | 21.56 and 7.59 % | 14.10 and 7.46 % | the same |
+| Fig. 11 | a221oi_1, P1 and P2 against the device at the output | 6.41 and 14.75 % | 5.85 and 9.11 % | the same |
+| Table I | AOI and OAI, NBTI | 23.60 and 21.24 % | 14.08 % (a221oi_1), 13.95 % (our OAI) | the same |
+
+The reference's text gives no 49 %, but its Fig. 6 (a) figures give (23.73 - 13.67) / 20.33 = 49.5 %, which is how we set ours. Our percentages are lower throughout. Equation 4 with our fit at typ gives 12.0 % for the PMOS shift and 7.2 % for the NMOS shift, and the reference does not give its own devices' figures, so the difference is not traced further. Set against our own inverter, the series devices raise the mechanism of their type as in the reference (PBTI of the NAND 1.39 times the inverter's, against the reference's 1.50), and the device at the output weighs more than the one at the rail, as the reference claims. The per_cycle reading gives a much flatter duty trend than the reference's, and single_pair follows it closely. Frequency is not run (Fig. 7 and 10 (b)). Both readings have no frequency in their mission limit, and the per_cycle recursion's shortfall after one microsecond falls from 4.4e-3 at 83 cycles to 1.2e-3 at 333, about 0.4/N at these counts.
+
+`snaq study stack_aware --corner slow --profile profiles/hot10y.toml` sets the stack-aware rule, in which a series device is stressed only in the vectors that hold its source within 10 % of the supply of its rail, against the gate-only rule, which the libraries, derates and findings use, on every cell with a series chain (`reports/studies/stack_aware.md`). On 12f7042 the largest change to an arc's centre degradation was -2.91 percentage points, on nor3_2 C (20.53 % under the gate-only rule, 17.61 % stack aware).
 
 ## Measured errors
 
