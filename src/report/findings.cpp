@@ -9,7 +9,6 @@
 
 #include "bti/profile.h"
 #include "formats/files.h"
-#include "studies/centre.h"
 #include "text.h"
 
 namespace snaq::report {

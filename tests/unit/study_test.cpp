@@ -331,3 +331,110 @@ TEST(OwnGates, FunctionByOperatingPointAndSenseAtTypical) {
   });
   for (size_t job = 0; job < names.size(); ++job) EXPECT_TRUE(outcomes[job].ok) << names[job] << ": " << outcomes[job].message;
 }
+
+TEST(StudyAgeings, EachAgeingRunsTheEdgesItSlows) {
+  auto subckt = kit_subckt("sg13g2_nand2_1");
+  using Edges = std::vector<characterise::Transition>;
+  EXPECT_EQ(studies::edges_of({studies::Mechanism::nbti, {}, 0.5}, subckt), (Edges{rise}));
+  EXPECT_EQ(studies::edges_of({studies::Mechanism::pbti, {}, 0.5}, subckt), (Edges{fall}));
+  EXPECT_EQ(studies::edges_of({studies::Mechanism::both, {}, 0.5}, subckt), (Edges{rise, fall}));
+  EXPECT_EQ(studies::edges_of({studies::Mechanism::both, {"XN1"}, 0.5}, subckt), (Edges{fall}));
+  EXPECT_EQ(studies::edges_of({studies::Mechanism::both, {"XP0"}, 0.5}, subckt), (Edges{rise}));
+  EXPECT_THROW(studies::edges_of({studies::Mechanism::both, {"XN9"}, 0.5}, subckt), Error);
+}
+
+namespace {
+
+// Delays in ps of one state: fresh rise and fall, then aged runs by ageing key
+studies::CellRuns hand_runs(const std::string& cell, const std::vector<std::string>& states) {
+  studies::CellRuns runs;
+  runs.cell = cell;
+  runs.states = states;
+  for (auto& state : states) runs.fresh[state] = {100e-12, 50e-12};
+  return runs;
+}
+
+void aged(studies::CellRuns& runs, const std::string& ageing, const std::string& state, const std::string& edge,
+          double picoseconds) {
+  runs.aged[ageing][state][edge] = picoseconds * 1e-12;
+}
+
+}  // namespace
+
+// The report's ratios and duty changes by hand, on runs whose delays are made up so
+// that each figure comes out round: the inverter 10 % NBTI and 5 % PBTI, the NAND 12 %
+// and 10 %, and its duty trend 15, 12 and 6 % NBTI (13 and 8 % per_cycle)
+TEST(ReferenceReport, RatiosAndDutyChangesByHand) {
+  auto settings = studies::parse_settings(R"toml(
+corner = "typ"
+years = 10
+temperature = 125
+duty = 0.5
+frequencies_mhz = [83.33]
+recursion_us = 1
+
+[[figure]]
+name = "Fig. 3 (b)"
+section = "III-B"
+kind = "mechanism"
+rows = [{ gate = "inverter", cell = "sg13g2_inv_1", nbti = 20.0, pbti = 8.0 }]
+
+[[figure]]
+name = "Fig. 4"
+section = "IV-A"
+kind = "mechanism"
+rows = [{ gate = "NAND", cell = "sg13g2_nand2_1", nbti = 10.0, pbti = 12.0 }]
+
+[[figure]]
+name = "Fig. 6"
+section = "IV-B"
+kind = "duty"
+rows = [
+  { gate = "NAND", cell = "sg13g2_nand2_1", duty = 0.2 },
+  { gate = "NAND", cell = "sg13g2_nand2_1", duty = 0.5 },
+  { gate = "NAND", cell = "sg13g2_nand2_1", duty = 0.8 },
+]
+)toml",
+                                          "hand");
+  auto inverter = hand_runs("sg13g2_inv_1", {"A"});
+  for (std::string mechanism : {"NBTI", "both"}) aged(inverter, mechanism + " at 50 % single_pair", "A", "rise", 110);
+  for (std::string mechanism : {"PBTI", "both"}) aged(inverter, mechanism + " at 50 % single_pair", "A", "fall", 52.5);
+
+  auto nand = hand_runs("sg13g2_nand2_1", {"A:B", "B:A"});
+  auto set = [&](const std::string& ageing, const std::string& edge, double first, double second) {
+    aged(nand, ageing, "A:B", edge, first);
+    aged(nand, ageing, "B:A", edge, second);
+  };
+  set("NBTI at 50 % single_pair", "rise", 112, 111);
+  set("PBTI at 50 % single_pair", "fall", 54, 55);
+  set("both at 50 % single_pair", "rise", 112, 111);
+  set("both at 50 % single_pair", "fall", 54, 55);
+  set("NBTI at 20 % single_pair", "rise", 115, 101);
+  set("NBTI at 20 % per_cycle", "rise", 101, 113);
+  set("PBTI at 20 % single_pair", "fall", 52, 51);
+  set("PBTI at 20 % per_cycle", "fall", 52.5, 51);
+  set("NBTI at 80 % single_pair", "rise", 106, 101);
+  set("NBTI at 80 % per_cycle", "rise", 108, 101);
+  set("PBTI at 80 % single_pair", "fall", 51, 57);
+  set("PBTI at 80 % per_cycle", "fall", 56, 51);
+
+  studies::Reference reference;
+  reference.first_line = "hand";
+  reference.settings = settings;
+  reference.runs = {{inverter.cell, inverter}, {nand.cell, nand}};
+  reference.fit.vdd = 1.2;
+  reference.fit.pmos.n = reference.fit.nmos.n = 1.5;
+  reference.fit.pmos.vth = reference.fit.nmos.vth = 0.4;
+  auto text = studies::reference_markdown(reference);
+
+  auto has = [&](const std::string& line) { return text.find(line) != std::string::npos; };
+  EXPECT_TRUE(has("| NAND | sg13g2_nand2_1 | 10.00 % | 12.00 % | A:B | 12.00 % | 10.00 % | B:A | 12.00 %, 10.00 % |"))
+      << text;
+  EXPECT_TRUE(has("| NAND | sg13g2_nand2_1 | 0.83 | 1.20 | 0.50 | 1.20 | 1.50 | 2.00 |")) << text;
+  EXPECT_TRUE(has("| NAND | sg13g2_nand2_1 | 20 % | not given | 15.00 % | 13.00 % | not given | 4.00 % | 5.00 % |"))
+      << text;
+  EXPECT_TRUE(has("| NAND | sg13g2_nand2_1 | 50 % | not given | 12.00 % | the same by construction | not given | "
+                  "10.00 % | the same by construction |"))
+      << text;
+  EXPECT_TRUE(has("| sg13g2_nand2_1 | 75.0 % | 41.7 % | 100.0 % | 70.0 % |")) << text;
+}
