@@ -93,32 +93,20 @@ TEST(StudySettings, CommittedSettingsAreRead) {
 
 TEST(StudySettings, GarbledSettingsFailNamingTheField) {
   EXPECT_NO_THROW(studies::parse_settings(small_settings, "small"));
-  EXPECT_NE(error_of([] { studies::parse_settings(with("duty = 0.5", "duty = 1.2"), "small"); }).find("'duty'"),
-            std::string::npos);
-  EXPECT_NE(error_of([] { studies::parse_settings(with("duty = 0.5", "duty = \"half\""), "small"); }).find("'duty'"),
-            std::string::npos);
-  EXPECT_NE(error_of([] { studies::parse_settings(with("years = 10", "years = 0"), "small"); }).find("'years'"),
-            std::string::npos);
-  EXPECT_NE(error_of([] { studies::parse_settings(with("temperature = 125", "temperature = 126"), "small"); })
-                .find("'temperature'"),
-            std::string::npos);
-  EXPECT_NE(error_of([] { studies::parse_settings(with("corner = \"typ\"", "coroner = \"typ\""), "small"); })
-                .find("'coroner'"),
-            std::string::npos);
-  EXPECT_NE(error_of([] { studies::parse_settings(with("kind = \"location\"", "kind = \"place\""), "small"); })
-                .find("'place'"),
-            std::string::npos);
-  EXPECT_NE(error_of([] { studies::parse_settings(with("percent = 3.10", "percentage = 3.10"), "small"); })
-                .find("'percentage'"),
-            std::string::npos);
-  EXPECT_NE(error_of([] { studies::parse_settings(with("devices = [\"XN1\"]", "devices = []"), "small"); })
-                .find("'devices'"),
-            std::string::npos);
-  EXPECT_NE(error_of([] { studies::parse_settings(with("[83.33]", "[0]"), "small"); }).find("frequencies_mhz"),
-            std::string::npos);
-  EXPECT_NE(error_of([] { studies::parse_settings(with("recursion_us = 1", "recursion_us = 1 ="), "small"); })
-                .find("small"),
-            std::string::npos);
+  auto refused = [](const std::string& from, const std::string& to, const std::string& named) {
+    auto message = error_of([&] { studies::parse_settings(with(from, to), "small"); });
+    return message.find(named) != std::string::npos;
+  };
+  EXPECT_TRUE(refused("duty = 0.5", "duty = 1.2", "'duty'"));
+  EXPECT_TRUE(refused("duty = 0.5", "duty = \"half\"", "'duty'"));
+  EXPECT_TRUE(refused("years = 10", "years = 0", "'years'"));
+  EXPECT_TRUE(refused("temperature = 125", "temperature = 126", "'temperature'"));
+  EXPECT_TRUE(refused("corner = \"typ\"", "coroner = \"typ\"", "'coroner'"));
+  EXPECT_TRUE(refused("kind = \"location\"", "kind = \"place\"", "'place'"));
+  EXPECT_TRUE(refused("percent = 3.10", "percentage = 3.10", "'percentage'"));
+  EXPECT_TRUE(refused("devices = [\"XN1\"]", "devices = []", "'devices'"));
+  EXPECT_TRUE(refused("[83.33]", "[0]", "frequencies_mhz"));
+  EXPECT_TRUE(refused("recursion_us = 1", "recursion_us = 1 =", "small"));
 }
 
 TEST(StudySettings, CellsNotInEitherListFail) {
