@@ -249,6 +249,7 @@ int stack_aware_study(const Project& project, const Options& options) {
   double seconds = bti::seconds_from_years(profile.years);
 
   // Every cell with a stack, or the chosen ones, each of which must have one
+  for (auto& name : options.cells) characterise::find_cell(project.all_cells, name);
   std::vector<const characterise::Cell*> cells;
   for (auto& cell : project.all_cells) {
     bool chosen = options.cells.empty() ||
@@ -260,7 +261,6 @@ int stack_aware_study(const Project& project, const Options& options) {
                               cell.name));
     if (stacked) cells.push_back(&cell);
   }
-  for (auto& name : options.cells) characterise::find_cell(project.all_cells, name);
   if (cells.empty()) throw Error("no cell with a series chain to run");
   std::vector<std::string> names;
   for (auto* cell : cells) names.push_back(cell->name);

@@ -93,3 +93,21 @@ TEST(Options, CommandInWordsHasNoDoubleDash) {
   EXPECT_EQ(snaq::verbs::command_words("plots", parse({"snaq", "plots", "--corner", "typ", "--signoff", "corners"})),
             "snaq plots with corner typ, sign-off run corners");
 }
+
+TEST(Options, StudyNameAndItsOwnOptions) {
+  auto reference = parse({"snaq", "study", "reference", "--jobs", "3"});
+  EXPECT_EQ(reference.study, "reference");
+  EXPECT_EQ(reference.jobs, 3);
+  EXPECT_EQ(snaq::verbs::command_line("study", reference), "snaq study reference");
+  auto stack = parse({"snaq", "study", "stack_aware", "--corner", "slow", "--profile", "profiles/hot10y.toml"});
+  EXPECT_EQ(snaq::verbs::command_line("study", stack),
+            "snaq study stack_aware --corner slow --profile profiles/hot10y.toml");
+
+  EXPECT_TRUE(contains(error_of([] { parse({"snaq", "study"}); }), "needs the study's name"));
+  EXPECT_TRUE(contains(error_of([] { parse({"snaq", "study", "--corner", "typ"}); }), "needs the study's name"));
+  EXPECT_TRUE(contains(error_of([] { parse({"snaq", "study", "frequency"}); }), "unknown study 'frequency'"));
+  EXPECT_TRUE(contains(error_of([] { parse({"snaq", "study", "reference", "--corner", "typ"}); }),
+                       "takes its corner, stress and cells from its settings"));
+  EXPECT_TRUE(contains(error_of([] { parse({"snaq", "study", "stack_aware", "--profile", "p.toml"}); }),
+                       "--corner is required"));
+}
