@@ -147,6 +147,14 @@ std::string table_of_duties(const Reference& reference, const Figure& figure) {
   for (auto& row : figure.rows)
     if (std::find(duties.begin(), duties.end(), row.duty) == duties.end()) duties.push_back(row.duty);
   std::sort(duties.begin(), duties.end());
+  std::string ratios;
+  for (auto& [gamma, by_reading] : reference.shift_ratios)
+    ratios += fmt::format("{}{:.3f} times it at a stress fraction of {:g} ({:.3f} under per_cycle)",
+                          ratios.empty() ? "" : " and ", by_reading[0], gamma, by_reading[1]);
+  if (!ratios.empty())
+    text += fmt::format("\nEach column's slope follows its reading's shift. Against the shift at a stress fraction of "
+                        "{:g}, single_pair gives {}.\n",
+                        settings.duty, ratios);
   if (duties.size() < 3) return text;
   text += fmt::format(
       "\nThe change from {:g} to {:g} % duty, over the {:g} % figure, is the NBTI figure's fall and the PBTI "
@@ -303,6 +311,25 @@ std::string edge_name(int edge) { return edge == rise ? "rise" : "fall"; }
 
 bool within_study_bound(double study, double second) {
   return std::abs(study - second) <= std::max(0.05 * std::abs(second), 2e-12);
+}
+
+std::map<double, std::array<double, 2>> shift_ratios(const Settings& settings, const bti::Oxide& oxide) {
+  double seconds = bti::seconds_from_years(settings.years);
+  std::map<double, std::array<double, 2>> ratios;
+  for (auto& figure : settings.figures)
+    if (figure.kind == FigureKind::duty)
+      for (auto& row : figure.rows)
+        for (double fraction : {row.duty, 1 - row.duty}) {
+          double gamma = std::round(fraction * 1e6) / 1e6;
+          if (gamma == settings.duty) continue;
+          for (auto reading : {bti::Reading::single_pair, bti::Reading::per_cycle}) {
+            bti::Model model(oxide, reading);
+            ratios[gamma][reading == bti::Reading::single_pair ? 0 : 1] =
+                model.shift(bti::Channel::pmos, gamma, seconds, settings.temperature) /
+                model.shift(bti::Channel::pmos, settings.duty, seconds, settings.temperature);
+          }
+        }
+  return ratios;
 }
 
 std::string reference_markdown(const Reference& reference) {

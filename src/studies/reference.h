@@ -92,9 +92,14 @@ struct Reference {
   double pmos_thickness = 0, nmos_thickness = 0;  // m
   report::CornerFit fit;
   std::vector<Frequency> frequencies;
+  std::map<double, std::array<double, 2>> shift_ratios;  // by stress fraction: over the 50 % shift, by reading
   double mission_cycles = 0;  // at the lowest frequency
   std::vector<SecondPair> second_pairs;
 };
+
+// The shift at each stress fraction that the duty figures give their devices (the duty
+// and one less it), over the shift at the study's duty, by reading: single_pair, per_cycle
+std::map<double, std::array<double, 2>> shift_ratios(const Settings& settings, const bti::Oxide& oxide);
 
 std::string reference_markdown(const Reference& reference);
 

@@ -1,6 +1,7 @@
 #include "verbs/verbs.h"
 
 #include <algorithm>
+#include <cmath>
 #include <set>
 
 #include <fmt/format.h>
@@ -156,6 +157,7 @@ int reference_study(const Project& project, const Options& options) {
   reference.nmos_thickness = oxide.nmos_thickness;
   reference.fit = report::fit_corner(corner, report::run_sweeps(corner, project.decks, folder / "sweeps"));
   bti::Model recursion_model(oxide, bti::Reading::per_cycle);
+  reference.shift_ratios = studies::shift_ratios(settings, oxide);
   for (double frequency : settings.frequencies) {
     auto point = bti::recursion_after(recursion_model, settings.duty, frequency, settings.recursion_seconds,
                                       settings.temperature);

@@ -426,3 +426,19 @@ rows = [
       << text;
   EXPECT_TRUE(has("| sg13g2_nand2_1 | 75.0 % | 41.7 % | 100.0 % | 70.0 % |")) << text;
 }
+
+// The shift over the 50 % shift by hand. single_pair: g^(1/6) / (1 + sqrt(0.5 (1 - g)))
+// against 0.5^(1/6) / 1.5; per_cycle: (g / (1 + sqrt(0.5 (1 - g))))^(1/6) against (1/3)^(1/6)
+TEST(ReferenceReport, ShiftRatiosOfTheDutyFiguresByHand) {
+  auto settings = studies::read_settings(source_root / "studies/reference.toml");
+  auto ratios = studies::shift_ratios(settings, bti::kit_oxide());
+  ASSERT_EQ(ratios.size(), 2u);
+  auto single_pair = [](double g) { return std::pow(g, 1.0 / 6) / (1 + std::sqrt(0.5 * (1 - g))); };
+  auto per_cycle = [](double g) { return std::pow(g / (1 + std::sqrt(0.5 * (1 - g))), 1.0 / 6); };
+  for (double gamma : {0.2, 0.8}) {
+    EXPECT_NEAR(ratios.at(gamma)[0], single_pair(gamma) / single_pair(0.5), 1e-9) << gamma;
+    EXPECT_NEAR(ratios.at(gamma)[1], per_cycle(gamma) / per_cycle(0.5), 1e-9) << gamma;
+  }
+  EXPECT_NEAR(ratios.at(0.2)[0], 0.789, 5e-4);
+  EXPECT_NEAR(ratios.at(0.8)[1], 1.105, 5e-4);
+}
