@@ -426,6 +426,10 @@ std::string reference_markdown(const Reference& reference) {
                 "ours built from the kit's devices.\n";
         break;
     }
+    if (figure.kind != FigureKind::duty && figure.kind != FigureKind::frequency)
+      text += fmt::format("\nAt {:g} % duty the single_pair and per_cycle readings give these figures alike, by "
+                          "construction.\n",
+                          100 * settings.duty);
   }
 
   text += "\n## Second pair of direct runs\n\nOne figure of each kind is run again from written fresh and aged "

@@ -261,6 +261,7 @@ The figures of `snaq study reference` on 12f7042, the run that wrote the committ
 | Fig. 8 | NAND, rail and output device alone | 3.10 and 5.62 % | 4.33 and 5.14 % | the same |
 | Fig. 8 | NOR, rail and output device alone | 13.61 and 17.14 % | 6.83 and 8.99 % | the same |
 | Fig. 9 | the complex gate, NBTI and PBTI | 21.56 and 7.59 % | 14.10 and 7.46 % | the same |
+| Fig. 10 (a) | the complex gate, NBTI at 20 % over 50 % duty | 1.45 | 1.26 | 1.12 |
 | Fig. 11 | a221oi_1, P1 and P2 against the device at the output | 6.41 and 14.75 % | 5.85 and 9.11 % | the same |
 | Table I | AOI and OAI, NBTI | 23.60 and 21.24 % | 14.08 % (a221oi_1), 13.95 % (our OAI) | the same |
 

@@ -21,6 +21,8 @@ Both relaxation readings are calibrated to 53.16 mV at 50 % duty, so they give t
 
 The PMOS shift is our calibration point at 125 C, so it is the reference's by construction. The NMOS shift differs because the kit's NMOS oxide is thicker than its PMOS oxide (2.2404 against 1.9704 nm), and equation 3 gives the shift in proportion to the thickness, at half the PMOS's coefficient.
 
+At 50 % duty the single_pair and per_cycle readings give these figures alike, by construction.
+
 ## Fig. 3 (b), Section III-B
 
 | gate | cell | NBTI rise, reference | ours | arc | PBTI fall, reference | ours | arc | both, rise and fall |
@@ -35,6 +37,8 @@ The PMOS shift is our calibration point at 125 C, so it is the reference's by co
 
 Equation 4 with our fit at this corner (PMOS n = 1.744 and Vth = 0.426 V, NMOS n = 1.710 and Vth = 0.479 V, VDD = 1.2 V) gives 11.98 % for the PMOS shift and 7.17 % for the NMOS shift. The reference's text does not give its devices' n and Vth or its supply, so its larger figures cannot be traced further here.
 
+At 50 % duty the single_pair and per_cycle readings give these figures alike, by construction.
+
 ## Fig. 4 and 5, Section IV-A
 
 | gate | cell | NBTI rise, reference | ours | arc | PBTI fall, reference | ours | arc | both, rise and fall |
@@ -48,6 +52,8 @@ Equation 4 with our fit at this corner (PMOS n = 1.744 and Vth = 0.426 V, NMOS n
 | NOR | sg13g2_nor2_1 | 2.20 | 2.45 | 1.02 | 1.35 | 1.07 | 1.01 |
 
 Set against the inverter (sg13g2_inv_1), each gate's figure shows what its stacks add, apart from the technology.
+
+At 50 % duty the single_pair and per_cycle readings give these figures alike, by construction.
 
 ## Fig. 6, Section IV-B
 
@@ -88,6 +94,8 @@ None run. The single_pair reading has no frequency in it, and the per_cycle recu
 | NOR P1 | sg13g2_nor2_1 | XP0 | at the rail | 53.16 mV | rise | 13.61 % | 6.83 % | A:!B |
 | NOR P2 | sg13g2_nor2_1 | XP1 | at the output | 53.16 mV | rise | 17.14 % | 8.99 % | B:!A |
 
+At 50 % duty the single_pair and per_cycle readings give these figures alike, by construction.
+
 ## Fig. 9, Section V-A
 
 | gate | cell | NBTI rise, reference | ours | arc | PBTI fall, reference | ours | arc | both, rise and fall |
@@ -101,6 +109,8 @@ None run. The single_pair reading has no frequency in it, and the per_cycle recu
 Set against the inverter (sg13g2_inv_1), each gate's figure shows what its stacks add, apart from the technology.
 
 snaq_fig9_1 is a gate of ours from the kit's LV devices (no kit cell has its function), sized as sg13g2_a221oi_1 and run at the centre of that cell's index.
+
+At 50 % duty the single_pair and per_cycle readings give these figures alike, by construction.
 
 ## Table I, Section V-A
 
@@ -118,12 +128,14 @@ snaq_fig9_1 is a gate of ours from the kit's LV devices (no kit cell has its fun
 
 No kit OAI has three PMOS in series, so o21ai_1 (two and two) stands beside a three-input OAI of ours built from the kit's devices.
 
+At 50 % duty the single_pair and per_cycle readings give these figures alike, by construction.
+
 ## Fig. 10 (a), Section V-B
 
 | gate | cell | duty | NBTI rise, reference | single_pair | per_cycle | PBTI fall, reference | single_pair | per_cycle |
 |---|---|--:|--:|--:|--:|--:|--:|--:|
 | !(A(B+C)+DE) | snaq_fig9_1 | 20 % | 31.47 % | 17.77 % | 15.74 % | not given | 5.82 % | 6.27 % |
-| !(A(B+C)+DE) | snaq_fig9_1 | 50 % | 21.56 % | 14.10 % | the same by construction | not given | 7.46 % | the same by construction |
+| !(A(B+C)+DE) | snaq_fig9_1 | 50 % | not given | 14.10 % | the same by construction | not given | 7.46 % | the same by construction |
 | !(A(B+C)+DE) | snaq_fig9_1 | 80 % | not given | 10.90 % | 11.76 % | not given | 9.32 % | 8.30 % |
 
 Each column's slope follows its reading's shift. Against the shift at a stress fraction of 0.5, single_pair gives 0.789 times it at a stress fraction of 0.2 (0.846 under per_cycle) and 1.232 times it at a stress fraction of 0.8 (1.105 under per_cycle).
@@ -144,6 +156,8 @@ None run, for the reason given at Fig. 7.
 |---|---|---|---|--:|---|--:|--:|---|
 | P1 and P2 | sg13g2_a221oi_1 | XP0 and XP3 | at the rail | 53.16 mV, 53.16 mV | rise | 6.41 % | 5.85 % | A1:A2&!B1&!B2&!C1 |
 | P5 | sg13g2_a221oi_1 | XP2 | at the output | 53.16 mV | rise | 14.75 % | 9.11 % | C1:!A1&!A2&!B1&!B2 |
+
+At 50 % duty the single_pair and per_cycle readings give these figures alike, by construction.
 
 ## Second pair of direct runs
 
