@@ -1,3 +1,4 @@
+#include <algorithm>
 #include <array>
 #include <cmath>
 #include <filesystem>
@@ -563,4 +564,19 @@ TEST(Shares, MarkdownGivesEachDeviceAndTheSumOrSaysWhyNot) {
   EXPECT_TRUE(contains(markdown, "| XN0 0.05 ps, no share at 0.05 ps |")) << markdown;
   EXPECT_TRUE(contains(markdown, "a twenty-fifth of its fresh output edges and delays")) << markdown;
   EXPECT_TRUE(contains(markdown, "below 0.1 ps in magnitude")) << markdown;
+}
+
+// The release's cells too, whose findings CI never writes: every library arc of every
+// cell in the cell list gets its share devices, with at least one that switches
+TEST(ShareDevices, EveryArcOfEveryListedCell) {
+  const std::filesystem::path source_root = SNAQ_SOURCE_DIR;
+  for (auto& cell : snaq::characterise::read_cells(source_root / "cells/cells.toml")) {
+    auto subckt = snaq::netlist::read_subckt(snaq::netlist::kit_netlist(), cell.name);
+    for (auto& arc : snaq::report::library_arcs(cell)) {
+      std::vector<ShareDevice> devices;
+      EXPECT_NO_THROW(devices = snaq::report::share_devices(subckt, cell, arc)) << arc.name(cell.name);
+      EXPECT_TRUE(std::any_of(devices.begin(), devices.end(), [](auto& device) { return !device.held; }))
+          << arc.name(cell.name);
+    }
+  }
 }
