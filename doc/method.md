@@ -249,7 +249,7 @@ The path step moved the parity path's delays at slow by 0.005 % from a 1 ps step
 
 One figure of each kind (a mechanism, a device alone, a duty under each reading) is run again from written fresh and aged netlists with the characterisation's own step rule, and must agree within 5 % or 2 ps; `snaq study` fails otherwise.
 
-The figures of `snaq study reference` on 12f7042, the run that wrote the committed report:
+The figures of `snaq study reference` in `make check` on 69dcc49, whose report equals the committed one:
 
 | reference | gate | reference's figure | ours, single_pair | ours, per_cycle |
 |---|---|---|---|---|
@@ -267,7 +267,7 @@ The figures of `snaq study reference` on 12f7042, the run that wrote the committ
 
 The reference's text gives no 49 %, but its Fig. 6 (a) figures give (23.73 - 13.67) / 20.33 = 49.5 %, which is how we set ours. Our percentages are lower throughout. Equation 4 with our fit at typ gives 12.0 % for the PMOS shift and 7.2 % for the NMOS shift, and the reference does not give its own devices' figures, so the difference is not traced further. Set against our own inverter, the series devices raise the mechanism of their type as in the reference (PBTI of the NAND 1.39 times the inverter's, against the reference's 1.50), and the device at the output weighs more than the one at the rail, as the reference claims. The per_cycle reading gives a much flatter duty trend than the reference's, and single_pair follows it closely. Frequency is not run (Fig. 7 and 10 (b)). Both readings have no frequency in their mission limit, and the per_cycle recursion's shortfall after one microsecond falls from 4.4e-3 at 83 cycles to 1.2e-3 at 333, about 0.4/N at these counts.
 
-`snaq study stack_aware --corner slow --profile profiles/hot10y.toml` sets the stack-aware rule, in which a series device is stressed only in the vectors that hold its source within 10 % of the supply of its rail, against the gate-only rule, which the libraries, derates and findings use, on every cell with a series chain (`reports/studies/stack_aware.md`). On 12f7042 the largest change to an arc's centre degradation was -2.91 percentage points, on nor3_2 C (20.53 % under the gate-only rule, 17.61 % stack aware).
+`snaq study stack_aware --corner slow --profile profiles/hot10y.toml` sets the stack-aware rule, in which a series device is stressed only in the vectors that hold its source within 10 % of the supply of its rail, against the gate-only rule, which the libraries, derates and findings use, on every cell with a series chain (`reports/studies/stack_aware.md`). In `make check` on 69dcc49 the largest change to an arc's centre degradation was -2.91 percentage points, on nor3_2 C (20.53 % under the gate-only rule, 17.61 % stack aware).
 
 ## Measured errors
 
@@ -448,6 +448,17 @@ Step by step, `make check` on eccd675 and on 6cf3d6b, run side by side on one ho
 On 2b0897f, which takes the time-step references at 2 ps, `.ci/run` on a clean clone with an empty HOME gave `make check` 2387 s of CPU (2293 s user and 94 s sys) and 1270 s of wall time. `make check` on eccd675, run side by side with it on the same host, took 3756 s of CPU (3604 s and 153 s) and 1943 s, so the CPU came down to 0.64 of eccd675's. Both sign-off configurations ended in SIGNOFF PASS in both runs. The slower host that took 3447 s for eccd675's `make check` would take about 1.77 times 1270 s, or 37 minutes.
 
 The run of 6cf3d6b stopped at its last step, which compares the reports with the committed ones and takes well under a second, because its timed-path reports were not committed yet. The two runs did not end together, and the last 11 minutes of eccd675's ran alone, which lowers its figures a little. A typ characterisation of the six sample cells run side by side with eccd675's gave 189 s against 216 s (the other run's commit is not recorded), so the typ row above, where 6cf3d6b came out slower, is noise of that size.
+
+On 69dcc49, which adds the studies and the findings' shares, `.ci/run` on a clean clone with an empty HOME and nothing else running on the host gave `make check` 2394 s of CPU (2287 s user and 107 s sys) and 1275 s of wall time, with both sign-off configurations at SIGNOFF PASS, about 38 minutes on the slower host. Run again on the same clone, pinned to two cores, the new steps took:
+
+| step | CPU | wall |
+|---|--:|--:|
+| `snaq study reference` | 31 s | 16 s |
+| `snaq study stack_aware` at slow_hot10y | 19 s | 13 s |
+| `snaq findings` at slow_hot10y, with the shares | 14 s | 7 s |
+| `snaq findings` at slow_leo5y, with the shares | 5 s | 3 s |
+
+Every centre run of a side state takes a twenty-fifth of its fresh edges and delays as its step. Their first form, at a fixed 1 ps, took about 320 s of CPU for the two findings runs and 430 s for the reference study (on cores shared with other work), and gave figures within 0.02 percentage points of the present ones.
 
 What the cuts are, none of which drops a cell, a side state, a grid point, a check or a bound:
 
