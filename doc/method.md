@@ -249,7 +249,7 @@ The path step moved the parity path's delays at slow by 0.005 % from a 1 ps step
 
 One figure of each kind (a mechanism, a device alone, a duty under each reading) is run again from written fresh and aged netlists with the characterisation's own step rule, and must agree within 5 % or 2 ps; `snaq study` fails otherwise.
 
-The figures of `snaq study reference` in `make check` on 69dcc49, whose report equals the committed one:
+The figures of `snaq study reference` in `make check` on 69dcc49. The committed report, written again since with more text, gives the same figures.
 
 | reference | gate | reference's figure | ours, single_pair | ours, per_cycle |
 |---|---|---|---|---|
