@@ -31,14 +31,16 @@ namespace {
 
 const fs::path source_root = SNAQ_SOURCE_DIR;
 
-const char* small_settings = R"(
+const std::string settings_head = R"(
 corner = "typ"
 years = 10
 temperature = 125
 duty = 0.5
 frequencies_mhz = [83.33]
 recursion_us = 1
+)";
 
+const std::string small_settings = settings_head + R"(
 [[figure]]
 name = "Fig. 8"
 section = "IV-B"
@@ -353,14 +355,7 @@ void aged(studies::CellRuns& runs, const std::string& ageing, const std::string&
 // that each figure comes out round: the inverter 10 % NBTI and 5 % PBTI, the NAND 12 %
 // and 10 %, and its duty trend 15, 12 and 6 % NBTI (13 and 8 % per_cycle)
 TEST(ReferenceReport, RatiosAndDutyChangesByHand) {
-  auto settings = studies::parse_settings(R"toml(
-corner = "typ"
-years = 10
-temperature = 125
-duty = 0.5
-frequencies_mhz = [83.33]
-recursion_us = 1
-
+  auto settings = studies::parse_settings(settings_head + R"toml(
 [[figure]]
 name = "Fig. 3 (b)"
 section = "III-B"
