@@ -265,7 +265,7 @@ The figures of `snaq study reference` in `make check` on 69dcc49. The committed 
 | Fig. 11 | a221oi_1, P1 and P2 against the device at the output | 6.41 and 14.75 % | 5.85 and 9.11 % | the same |
 | Table I | AOI and OAI, NBTI | 23.60 and 21.24 % | 14.08 % (a221oi_1), 13.95 % (our OAI) | the same |
 
-The reference's text gives no 49 %, but its Fig. 6 (a) figures give (23.73 - 13.67) / 20.33 = 49.5 %, which is how we set ours. Our percentages are lower throughout. Equation 4 with our fit at typ gives 12.0 % for the PMOS shift and 7.2 % for the NMOS shift, and the reference does not give its own devices' figures, so the difference is not traced further. Set against our own inverter, the series devices raise the mechanism of their type as in the reference (PBTI of the NAND 1.39 times the inverter's, against the reference's 1.50), and the device at the output weighs more than the one at the rail, as the reference claims. The per_cycle reading gives a much flatter duty trend than the reference's, and single_pair follows it closely. Frequency is not run (Fig. 7 and 10 (b)). Both readings have no frequency in their mission limit, and the per_cycle recursion's shortfall after one microsecond falls from 4.4e-3 at 83 cycles to 1.2e-3 at 333, about 0.4/N at these counts.
+The reference's text gives no 49 %, but its Fig. 6 (a) figures give (23.73 - 13.67) / 20.33 = 49.5 %, which is how we set ours. Our percentages are lower than the reference's in every figure but one, the NAND's rail device of Fig. 8 (4.33 against 3.10 %). Equation 4 with our fit at typ gives 12.0 % for the PMOS shift and 7.2 % for the NMOS shift, and the reference does not give its own devices' figures, so the difference is not traced further. Set against our own inverter, the series devices raise the mechanism of their type as in the reference (PBTI of the NAND 1.39 times the inverter's, against the reference's 1.50), and the device at the output weighs more than the one at the rail, as the reference claims. The per_cycle reading gives a much flatter duty trend than the reference's, and single_pair follows it closely. Frequency is not run (Fig. 7 and 10 (b)). Both readings have no frequency in their mission limit, and the per_cycle recursion's shortfall after one microsecond falls from 4.4e-3 at 83 cycles to 1.2e-3 at 333, about 0.4/N at these counts.
 
 `snaq study stack_aware --corner slow --profile profiles/hot10y.toml` sets the stack-aware rule, in which a series device is stressed only in the vectors that hold its source within 10 % of the supply of its rail, against the gate-only rule, which the libraries, derates and findings use, on every cell with a series chain (`reports/studies/stack_aware.md`). In `make check` on 69dcc49 the largest change to an arc's centre degradation was -2.91 percentage points, on nor3_2 C (20.53 % under the gate-only rule, 17.61 % stack aware).
 
