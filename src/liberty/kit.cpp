@@ -86,6 +86,11 @@ Header read_header(const Group& library) {
   return header;
 }
 
+Centre index_centre(const Index& index, const Units& units, const std::string& cell) {
+  if (index.slew.empty() || index.load.empty()) throw Error(fmt::format("{}: the kit index is empty", cell));
+  return {index.slew[index.slew.size() / 2] * units.time, index.load[index.load.size() / 2] * units.capacitance};
+}
+
 Index cell_index(const Group& library, const std::string& cell) {
   auto* group = library.child("cell", cell);
   if (!group) throw Error(fmt::format("the kit library has no cell {}", cell));

@@ -31,6 +31,13 @@ struct Index {
   std::vector<double> slew, load;  // library units
 };
 
+// The middle slew and middle load of an index, in seconds and farads. An empty index fails.
+struct Centre {
+  double slew = 0, load = 0;
+};
+
+Centre index_centre(const Index& index, const Units& units, const std::string& cell);
+
 Group read_library(const std::filesystem::path& path);
 Header read_header(const Group& library);
 Index cell_index(const Group& library, const std::string& cell);

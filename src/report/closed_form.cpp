@@ -397,9 +397,7 @@ std::vector<Estimate> cell_estimates(const characterise::Cell& cell, const chara
                                      const liberty::Units& units, const netlist::Subckt& subckt,
                                      const std::map<std::string, Shift>& shifts, const CornerFit& fit,
                                      const std::set<std::string>& left_out) {
-  if (index.slew.empty() || index.load.empty()) throw Error(fmt::format("{}: the kit index is empty", cell.name));
-  double slew = index.slew[index.slew.size() / 2] * units.time;
-  double load = index.load[index.load.size() / 2] * units.capacitance;
+  auto [slew, load] = liberty::index_centre(index, units, cell.name);
   auto fresh_source = fmt::format("the fresh tables of {}", fresh.corner_state);
 
   std::vector<Estimate> estimates;

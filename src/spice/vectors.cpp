@@ -50,4 +50,10 @@ std::vector<OperatingPoint> run_vectors(Session& session, const characterise::Ce
   return points;
 }
 
+std::vector<bti::VectorLevels> levels_under(const std::vector<OperatingPoint>& points, const bti::Profile& profile) {
+  std::vector<bti::VectorLevels> levels;
+  for (auto& point : points) levels.push_back(bti::vector_levels(point.inputs, point.nets, profile));
+  return levels;
+}
+
 }  // namespace snaq::spice

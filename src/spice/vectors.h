@@ -5,6 +5,7 @@
 #include <string>
 #include <vector>
 
+#include "bti/stress.h"
 #include "characterise/cells.h"
 #include "netlist/netlist.h"
 #include "spice/session.h"
@@ -23,5 +24,8 @@ struct OperatingPoint {
 std::vector<OperatingPoint> run_vectors(Session& session, const characterise::Cell& cell,
                                         const characterise::Corner& corner, const netlist::Subckt& subckt,
                                         const std::filesystem::path& netlist, const std::filesystem::path& decks);
+
+// The operating points with each vector's probability under the profile
+std::vector<bti::VectorLevels> levels_under(const std::vector<OperatingPoint>& points, const bti::Profile& profile);
 
 }  // namespace snaq::spice

@@ -62,8 +62,7 @@ std::vector<checks::Comparison> own_checks(const Project& project, const CornerS
                                            const characterise::Cell& cell, const checks::Written& written,
                                            const liberty::Group& kit, spice::Session& session) {
   auto index = liberty::cell_index(kit, cell.name);
-  double slew = index.slew[index.slew.size() / 2] * written.header.units.time;
-  double load = index.load[index.load.size() / 2] * written.header.units.capacitance;
+  auto [slew, load] = liberty::index_centre(index, written.header.units, cell.name);
   checks::SettledStates settled(session, cell, written);
 
   std::vector<checks::Comparison> comparisons;

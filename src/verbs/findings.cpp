@@ -44,9 +44,7 @@ int findings_verb(const Project& project, const Options& options) {
   for (auto* cell : cells) fs::remove(runs / (cell->name + ".json"));
   auto outcomes = spice::run_pool(jobs, options.jobs, runs, [&](size_t job, spice::Session& session) {
     auto& cell = *cells[job];
-    auto index = liberty::cell_index(kit, cell.name);
-    double slew = index.slew[index.slew.size() / 2] * header.units.time;
-    double load = index.load[index.load.size() / 2] * header.units.capacitance;
+    auto [slew, load] = liberty::index_centre(liberty::cell_index(kit, cell.name), header.units, cell.name);
     auto subckt = netlist::read_subckt(netlist_of(cell), cell.name);
     studies::CentreBench bench(session, cell, target.corner, header.thresholds, subckt, runs, project.decks, slew,
                                load);

@@ -24,9 +24,8 @@ std::map<std::string, std::vector<bti::TransistorStress>> run_stress(const Proje
     auto& cell = *cells[job];
     auto netlist = project.build / "netlists" / corner.name / (cell.name + ".sp");
     auto subckt = netlist::read_subckt(netlist, cell.name);
-    std::vector<bti::VectorLevels> levels;
-    for (auto& point : spice::run_vectors(session, cell, corner, subckt, netlist, project.decks))
-      levels.push_back(bti::vector_levels(point.inputs, point.nets, profile));
+    auto levels =
+        spice::levels_under(spice::run_vectors(session, cell, corner, subckt, netlist, project.decks), profile);
     nlohmann::json json = nlohmann::json::array();
     for (auto& stress : bti::stress_fractions(subckt, levels, corner.vdd))
       json.push_back({{"device", stress.name}, {"channel", channel_name(stress.channel)},

@@ -59,10 +59,7 @@ std::map<std::string, std::vector<bti::TransistorStress>> stresses_by_duty(
   for (auto& ageing : ageings) {
     auto key = duty_key(ageing.duty);
     if (stresses.count(key)) continue;
-    auto profile = duty_profile(ageing.duty);
-    std::vector<bti::VectorLevels> levels;
-    for (auto& point : points) levels.push_back(bti::vector_levels(point.inputs, point.nets, profile));
-    stresses[key] = bti::stress_fractions(subckt, levels, corner.vdd);
+    stresses[key] = bti::stress_fractions(subckt, spice::levels_under(points, duty_profile(ageing.duty)), corner.vdd);
   }
   return stresses;
 }
@@ -106,11 +103,12 @@ int reference_study(const Project& project, const Options& options) {
     auto ageings = studies::ageings_of(settings, cell.name);
     auto stresses = stresses_by_duty(session, cell, corner, subckt, netlist, project.decks, ageings);
 
-    auto index = liberty::cell_index(kit, study_cell.index_from);
+    auto centre = liberty::index_centre(liberty::cell_index(kit, study_cell.index_from), header.units,
+                                        study_cell.index_from);
     studies::CellRuns runs;
     runs.cell = cell.name;
-    runs.slew = index.slew[index.slew.size() / 2] * header.units.time;
-    runs.load = index.load[index.load.size() / 2] * header.units.capacitance;
+    runs.slew = centre.slew;
+    runs.load = centre.load;
     for (auto& [duty, list] : stresses)
       for (auto& stress : list) runs.stress_fractions[duty][stress.name] = stress.gamma;
 
@@ -274,9 +272,8 @@ int stack_aware_study(const Project& project, const Options& options) {
     write_file_atomic(netlist, netlist::write_fresh(subckt));
 
     // Both rules from one set of operating points
-    std::vector<bti::VectorLevels> levels;
-    for (auto& point : spice::run_vectors(session, cell, corner, subckt, netlist, project.decks))
-      levels.push_back(bti::vector_levels(point.inputs, point.nets, profile));
+    auto levels =
+        spice::levels_under(spice::run_vectors(session, cell, corner, subckt, netlist, project.decks), profile);
     std::vector<studies::DeviceUnderRules> devices;
     std::map<std::string, double> shifts[2];
     for (int rule = 0; rule < 2; ++rule) {
@@ -293,9 +290,7 @@ int stack_aware_study(const Project& project, const Options& options) {
     }
 
     // Centre runs, fresh and under each rule
-    auto index = liberty::cell_index(kit, cell.name);
-    double slew = index.slew[index.slew.size() / 2] * header.units.time;
-    double load = index.load[index.load.size() / 2] * header.units.capacitance;
+    auto [slew, load] = liberty::index_centre(liberty::cell_index(kit, cell.name), header.units, cell.name);
     studies::CentreBench bench(session, cell, corner, header.thresholds, subckt, folder / "netlists", project.decks,
                                slew, load);
     std::map<std::string, characterise::Point> points[3];

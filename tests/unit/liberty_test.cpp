@@ -590,3 +590,15 @@ TEST(LibertyWriter, CommaBetweenRowsAndNoneAfterTheLast) {
   }
   EXPECT_GT(tables, 0);
 }
+
+// The middle entry of each axis, the upper one of an even count, times the unit
+TEST(IndexCentre, MiddleSlewAndLoadInSeconds) {
+  snaq::liberty::Units units;
+  units.time = 1e-9;
+  units.capacitance = 1e-12;
+  auto centre = snaq::liberty::index_centre({{0.01, 0.1, 0.3, 1.0, 2.5}, {0.001, 0.01, 0.05, 0.2}}, units, "a cell");
+  EXPECT_DOUBLE_EQ(centre.slew, 0.3e-9);
+  EXPECT_DOUBLE_EQ(centre.load, 0.05e-12);
+  EXPECT_THROW(snaq::liberty::index_centre({{}, {0.001}}, units, "a cell"), Error);
+  EXPECT_THROW(snaq::liberty::index_centre({{0.01}, {}}, units, "a cell"), Error);
+}
