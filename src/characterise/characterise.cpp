@@ -290,6 +290,9 @@ CellResult characterise_cell(spice::Session& session, const Cell& cell, const Co
   result.cost.edges = cost.edges;
   result.cost.reruns = cost.reruns;
   result.cost.extensions = cost.extensions;
+  result.cost.energy_extensions = cost.energy_extensions;
+  result.cost.edge_extensions = cost.edge_extensions;
+  result.cost.doubled_extensions = cost.doubled_extensions;
   result.cost.retries = cost.retries;
   result.cost.analysis_seconds = cost.analysis_seconds;
   return result;
@@ -301,7 +304,9 @@ nlohmann::json to_json(const CellResult& result) {
   json["corner_state"] = result.corner_state;
   auto& cost = result.cost;
   json["cost"] = {{"edges", cost.edges},           {"reruns", cost.reruns},
-                  {"extensions", cost.extensions}, {"retries", cost.retries},
+                  {"extensions", cost.extensions}, {"energy_extensions", cost.energy_extensions},
+                  {"edge_extensions", cost.edge_extensions}, {"doubled_extensions", cost.doubled_extensions},
+                  {"retries", cost.retries},
                   {"deck_loads", cost.deck_loads},
                   {"analysis_seconds", cost.analysis_seconds}, {"cpu_seconds", cost.cpu_seconds},
                   {"wall_seconds", cost.wall_seconds}};
@@ -354,6 +359,9 @@ CellResult cell_result_from_json(const nlohmann::json& json, const Cell& cell) {
     result.cost.edges = cost.at("edges").get<int>();
     result.cost.reruns = cost.at("reruns").get<int>();
     result.cost.extensions = cost.at("extensions").get<int>();
+    result.cost.energy_extensions = cost.at("energy_extensions").get<int>();
+    result.cost.edge_extensions = cost.at("edge_extensions").get<int>();
+    result.cost.doubled_extensions = cost.at("doubled_extensions").get<int>();
     result.cost.retries = cost.at("retries").get<int>();
     result.cost.deck_loads = cost.at("deck_loads").get<int>();
     result.cost.analysis_seconds = cost.at("analysis_seconds").get<double>();

@@ -33,11 +33,16 @@ struct Leakage {
 // What one cell at one corner state cost: input edges run, their second runs at a
 // finer step, windows lengthened, transients that ngspice aborted and that ran again,
 // deck loads, seconds inside ngspice's tran, and the worker's CPU and wall seconds for
-// the job
+// the job. Extensions are counted in all and by kind: a settled run lengthened for its
+// energy window, a run not settled lengthened from its measured edge, and a run not
+// settled whose window doubled.
 struct Cost {
   int edges = 0;
   int reruns = 0;
   int extensions = 0;
+  int energy_extensions = 0;
+  int edge_extensions = 0;
+  int doubled_extensions = 0;
   int retries = 0;
   int deck_loads = 0;
   double analysis_seconds = 0;

@@ -165,7 +165,13 @@ Testbench::MeasuredRun Testbench::measured_run(const SideState& state, bool inpu
       throw Error(fmt::format("{}: {} after {} window extensions", where, unfinished, most_extensions));
     ++extensions;
     ++cost_.extensions;
-    window = needed > window ? needed : 2 * window;
+    if (needed > window) {
+      ++cost_.energy_extensions;
+      window = needed;
+    } else {
+      ++cost_.doubled_extensions;
+      window = 2 * window;
+    }
   }
 }
 

@@ -63,9 +63,11 @@ int characterise_verb(const Project& project, const Options& options) {
     auto& grid = entry.result.grid;
     auto& cost = entry.result.cost;
     fmt::print("{} at {}: index {} by {}, {} side states, {} edges of which {} run again at a finer step, {} windows "
-               "lengthened, {} aborted transients run again, {:.1f} s of CPU\n",
+               "lengthened ({} for the energy window, {} from the measured edge, {} doubled), {} aborted transients "
+               "run again, {:.1f} s of CPU\n",
                cell->name, state, grid.slew.size(), grid.load.size(), entry.result.states.size(), cost.edges,
-               cost.reruns, cost.extensions, cost.retries, cost.cpu_seconds);
+               cost.reruns, cost.extensions, cost.energy_extensions, cost.edge_extensions, cost.doubled_extensions,
+               cost.retries, cost.cpu_seconds);
     for (auto& miss : entry.result.misses)
       fmt::print("  miss {} {} at {:.4g} ns, {:.4g} pF: table {:.4g} ns, ngspice {:.4g} ns; pin left out\n",
                  entry.result.states[miss.state].key(), miss.table, miss.slew * 1e9, miss.load * 1e12,

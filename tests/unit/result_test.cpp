@@ -34,7 +34,7 @@ CellResult sample() {
   result.capacitance["A"] = {2.1e-14, 2.2e-14, 2e-14, 2.3e-14, 2.05e-14, 2.35e-14};
   result.leakage.push_back({{{"A", false}}, 1.06e-9});
   result.leakage.push_back({{{"A", true}}, 3.77e-9});
-  result.cost = {441, 3, 1, 4, 2, 7.5, 8.25, 9.125};
+  result.cost = {441, 3, 6, 1, 2, 3, 4, 5, 7.5, 8.25, 9.125};
   return result;
 }
 
@@ -60,9 +60,12 @@ TEST(CellResultJson, RoundTripKeepsEveryFigure) {
   EXPECT_EQ(copy.leakage.at(1).power, 3.77e-9);
   EXPECT_EQ(copy.cost.edges, 441);
   EXPECT_EQ(copy.cost.reruns, 3);
-  EXPECT_EQ(copy.cost.extensions, 1);
+  EXPECT_EQ(copy.cost.extensions, 6);
+  EXPECT_EQ(copy.cost.energy_extensions, 1);
+  EXPECT_EQ(copy.cost.edge_extensions, 2);
+  EXPECT_EQ(copy.cost.doubled_extensions, 3);
   EXPECT_EQ(copy.cost.retries, 4);
-  EXPECT_EQ(copy.cost.deck_loads, 2);
+  EXPECT_EQ(copy.cost.deck_loads, 5);
   EXPECT_EQ(copy.cost.analysis_seconds, 7.5);
   EXPECT_EQ(copy.cost.cpu_seconds, 8.25);
   EXPECT_EQ(copy.cost.wall_seconds, 9.125);
