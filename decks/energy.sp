@@ -10,5 +10,4 @@ VSS vss 0 0
 {sources}
 XDUT {connections} {cell}
 CLOAD {output} 0 {load}
-.tran {step} {stop} 0 {step}
 .end

@@ -35,8 +35,23 @@ double level_of(const netlist::Subckt& subckt, const netlist::Transistor& transi
   return level->second;
 }
 
-bool gate_at_stress(const netlist::Transistor& transistor, double gate, double vdd) {
-  return transistor.channel == Channel::pmos ? gate < vdd / 2 : gate > vdd / 2;
+std::string vector_text(const std::map<std::string, bool>& inputs) {
+  std::string text;
+  for (auto& [pin, level] : inputs) text += fmt::format("{}{}={}", text.empty() ? "" : " ", pin, level ? 1 : 0);
+  return text;
+}
+
+bool gate_at_stress(const netlist::Subckt& subckt, const netlist::Transistor& transistor, const VectorLevels& vector,
+                    double vdd) {
+  double gate = level_of(subckt, transistor, vector, "gate", transistor.gate);
+  bool low = gate < (0.5 - mid_rail_band) * vdd;
+  bool high = gate > (0.5 + mid_rail_band) * vdd;
+  if (!low && !high)
+    throw Error(fmt::format("{} vector {}: gate of {} at {:.4f} V, within {:g} % of VDD of VDD/2 ({:.4f} V), so the "
+                            "operating point is broken",
+                            subckt.name, vector_text(vector.inputs), transistor.name, gate, 100 * mid_rail_band,
+                            vdd / 2));
+  return transistor.channel == Channel::pmos ? low : high;
 }
 
 bool source_at_rail(const netlist::Subckt& subckt, const netlist::Transistor& transistor,
@@ -71,7 +86,7 @@ std::vector<TransistorStress> stress_fractions(const netlist::Subckt& subckt,
   for (auto& transistor : subckt.transistors) {
     TransistorStress stress{transistor.name, transistor.channel, positions.at(transistor.name), 0};
     for (auto& vector : vectors) {
-      bool stressed = gate_at_stress(transistor, level_of(subckt, transistor, vector, "gate", transistor.gate), vdd);
+      bool stressed = gate_at_stress(subckt, transistor, vector, vdd);
       // Read the channel levels in every vector, so a missing one fails even where the gate never stresses
       if (rule == StressRule::stack_aware) stressed = source_at_rail(subckt, transistor, vector, vdd) && stressed;
       if (stressed) stress.gamma += vector.probability;

@@ -38,6 +38,11 @@ std::string rule_name(StressRule rule);
 // A source exactly at the margin counts as at the rail.
 constexpr double rail_margin = 0.1;
 
+// Share of the supply around VDD/2 in which a gate counts as neither high nor low. A
+// settled static cell has every gate at a rail, so a gate there means a broken vector,
+// and the stress step fails on it. A gate exactly at the band's edge is inside it.
+constexpr double mid_rail_band = 0.1;
+
 double vector_probability(const std::map<std::string, bool>& inputs, const Profile& profile);
 
 // One input vector's operating point with its probability under the profile
@@ -45,7 +50,8 @@ VectorLevels vector_levels(const std::map<std::string, bool>& inputs, const std:
                            const Profile& profile);
 
 // Stress follows the gate: a PMOS is stressed while its gate is below VDD/2, an NMOS
-// while its gate is above it. Under stack_aware the source must also be at the rail,
+// while its gate is above it. A gate within mid_rail_band of VDD/2 in any vector fails,
+// naming the cell, the vector, the device and the level. Under stack_aware the source must also be at the rail,
 // and the source is the higher channel terminal of a PMOS and the lower of an NMOS
 // because the kit netlist does not order drain and source.
 std::vector<TransistorStress> stress_fractions(const netlist::Subckt& subckt,

@@ -89,7 +89,7 @@ Testbench::Transient Testbench::transient(const SideState& state, bool input_ris
     std::string aborted;
     auto started = std::chrono::steady_clock::now();
     try {
-      session_.command(fmt::format("tran {:.6e} {:.6e} 0 {:.6e}", step, run.stop, one.maximum_step));
+      session_.command(spice::transient_command(step, run.stop, one.maximum_step, where));
     } catch (const spice::Aborted& error) {
       aborted = error.what();
     }
@@ -136,6 +136,7 @@ Testbench::MeasuredRun Testbench::measured_run(const SideState& state, bool inpu
     auto& measured = result.measured;
     std::string unfinished;
     double needed = 0;
+    bool from_edge = false;
     if (stepping == Stepping::timing_only) {
       try {
         measured = measure_edge(run.time, run.input, run.output, input_rising, output_rising, start, stop,
@@ -145,6 +146,16 @@ Testbench::MeasuredRun Testbench::measured_run(const SideState& state, bool inpu
       }
     } else if (!settled_at(value_at(run.time, run.output, stop), output_rising, vdd)) {
       unfinished = "output not settled";
+
+      // An edge past both slew thresholds already tells how long the run must be
+      try {
+        auto edge =
+            measure_edge(run.time, run.input, run.output, input_rising, output_rising, start, stop, thresholds_, vdd);
+        needed = expected_window_margin * (energy_end(edge, thresholds_) - start - ramp);
+        from_edge = true;
+      } catch (const Error&) {
+        // not past both thresholds yet, so the window doubles
+      }
     } else {
       try {
         measured =
@@ -160,13 +171,15 @@ Testbench::MeasuredRun Testbench::measured_run(const SideState& state, bool inpu
     }
     if (unfinished.empty()) return result;
 
-    // Where the edge was measured, the run's length is known, and otherwise it doubles
+    // Where the edge was measured, the run's length is known, and otherwise it doubles.
+    // A run whose energy window fits but whose output has not settled has a slow tail,
+    // so it doubles too.
     if (extensions == most_extensions)
       throw Error(fmt::format("{}: {} after {} window extensions", where, unfinished, most_extensions));
     ++extensions;
     ++cost_.extensions;
     if (needed > window) {
-      ++cost_.energy_extensions;
+      ++(from_edge ? cost_.edge_extensions : cost_.energy_extensions);
       window = needed;
     } else {
       ++cost_.doubled_extensions;

@@ -96,11 +96,11 @@ Integrated integrated_edge(spice::Session& session, const characterise::Cell& ce
   auto netlist = netlist_of(written, cell);
   auto subckt = netlist::read_subckt(netlist, cell.name);
   session.load(characterise::cell_deck(written.decks / "energy.sp", cell, corner, subckt, netlist,
-                                       {{"load", fmt::format("{:.6e}", load)},
-                                        {"step", fmt::format("{:.6e}", step)},
-                                        {"stop", fmt::format("{:.6e}", stop)}},
-                                       sources));
-  session.command("run");
+                                       {{"load", fmt::format("{:.6e}", load)}}, sources));
+  session.command(spice::transient_command(
+      step, stop, step,
+      fmt::format("energy check {} {} at {}, input {}", cell.name, state.key(), characterise::point_text(slew, load),
+                  input_rising ? "rising" : "falling")));
 
   auto output = characterise::net_name(cell.output);
   auto direction = output_rising ? "RISE" : "FALL";

@@ -155,13 +155,14 @@ const std::vector<double>& Waves::node(const std::string& name) const {
   return found->second;
 }
 
-Waves run_path(spice::Session& session, const std::string& deck, const Netlist& netlist, const Drive& drive) {
+Waves run_path(spice::Session& session, const std::string& deck, const Netlist& netlist, const Drive& drive,
+               const std::string& where) {
   // A 5 ps step moved the parity path's delays at slow by 0.005 % from a 1 ps step,
   // at a quarter of the time
   double stop = drive.start + drive.window;
   double step = 5e-12;
   session.load(deck);
-  session.command(fmt::format("tran {:.6e} {:.6e} 0 {:.6e}", step, stop, step));
+  session.command(spice::transient_command(step, stop, step, where));
 
   Waves waves;
   waves.time = session.vector("time");

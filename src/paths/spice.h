@@ -53,7 +53,8 @@ struct Waves {
   const std::vector<double>& node(const std::string& name) const;
 };
 
-Waves run_path(spice::Session& session, const std::string& deck, const Netlist& netlist, const Drive& drive);
+Waves run_path(spice::Session& session, const std::string& deck, const Netlist& netlist, const Drive& drive,
+               const std::string& where);
 
 // ngspice's delay of each stage that OpenSTA timed, from its input's last crossing
 // to its output's last crossing after that, in the run's window

@@ -214,6 +214,7 @@ std::string baseline_deck(const SampleSetup& setup, const SampleRun& run) {
   bool output_rising = output_edge(state, run.point.input_rising) == characterise::rise;
   double input_level = vdd * (run.point.input_rising ? thresholds.input_rise : thresholds.input_fall) / 100;
   double output_level = vdd * (output_rising ? thresholds.output_rise : thresholds.output_fall) / 100;
+  spice::check_steps(run.stop, run.step, fmt::format("baseline deck of {} {}", cell.name, state.key()));
   lines.push_back(fmt::format(".tran {:.6e} {:.6e} 0 {:.6e}", run.step, run.stop, run.step));
   lines.push_back(fmt::format(".meas tran input_crossing when v({})={} {}=1", characterise::net_name(state.pin),
                               input_level, run.point.input_rising ? "rise" : "fall"));

@@ -48,6 +48,21 @@ Session& Session::start(const std::filesystem::path& folder) {
   return *session;
 }
 
+void check_steps(double stop, double maximum_step, const std::string& where) {
+  double steps = stop / maximum_step;
+  if (!(maximum_step > 0 && stop > 0))
+    throw Error(fmt::format("{}: transient to {:.6e} s at a maximum step of {:.6e} s", where, stop, maximum_step));
+  if (!(steps <= most_transient_steps))
+    throw Error(fmt::format("{}: transient asks for {:.0f} steps ({:.6e} s at most {:.6e} s each), over the limit of "
+                            "{:.0f}",
+                            where, steps, stop, maximum_step, most_transient_steps));
+}
+
+std::string transient_command(double step, double stop, double maximum_step, const std::string& where) {
+  check_steps(stop, maximum_step, where);
+  return fmt::format("tran {:.6e} {:.6e} 0 {:.6e}", step, stop, maximum_step);
+}
+
 bool is_abort_line(const std::string& line) { return lower(line).find("timestep too small") != std::string::npos; }
 
 bool is_error_line(const std::string& line) {

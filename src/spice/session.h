@@ -20,6 +20,18 @@ struct Aborted : Error {
 bool is_error_line(const std::string& line);
 bool is_abort_line(const std::string& line);
 
+// Most time steps, stop time over maximum step, that one transient may ask for: ten
+// times the largest count of any run of make check. A unit error in a window or a step
+// then fails before the run, not after hours of it.
+constexpr double most_transient_steps = 1e6;
+
+// Fails, naming `where`, both counts and the limit, where a transient to `stop` at
+// `maximum_step` would ask for more than most_transient_steps
+void check_steps(double stop, double maximum_step, const std::string& where);
+
+// The tran command of one transient, checked by check_steps
+std::string transient_command(double step, double stop, double maximum_step, const std::string& where);
+
 // libngspice holds global state, so there is one session per process and the pool
 // gives every worker a process of its own.
 class Session {

@@ -56,7 +56,8 @@ int paths_verb(const Project& project, const Options& options) {
                                    project.build / "netlists" / target.name, target.corner, header.thresholds, drive,
                                    input_rising, name);
       write_file_atomic(folder / fmt::format("{}_{}.sp", path.name, input_rising ? "rise" : "fall"), deck);
-      auto waves = paths::run_path(session, deck, mapping.netlist, drive);
+      auto waves = paths::run_path(session, deck, mapping.netlist, drive,
+                                   fmt::format("path {}, input {}", path.name, input_rising ? "rising" : "falling"));
       auto edge = paths::measure_path(waves.time, waves.node(paths::node_name(path.from)),
                                       waves.node(paths::node_name(path.to)), drive, input_rising, header.thresholds,
                                       target.corner.vdd, path.name);

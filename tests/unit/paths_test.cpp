@@ -495,7 +495,7 @@ TEST(PathSettledStart, CarryFallAtSlow) {
                         false, "snaq_slow_1p08V_125C");
   auto result = scratch.path() / "carry.json";
   auto outcomes = spice::run_pool({"carry"}, 1, scratch.path() / "runs", [&](size_t, spice::Session& session) {
-    auto waves = run_path(session, deck, mapping.netlist, drive);
+    auto waves = run_path(session, deck, mapping.netlist, drive, "carry, input falling");
     auto edge = measure_path(waves.time, waves.node(node_name(carry.from)), waves.node(node_name(carry.to)), drive,
                              false, thresholds, corner.vdd, carry.name);
     write_file_atomic(result, fmt::format("{:.9e} {}", edge.delay, edge.output_rising ? 1 : 0));

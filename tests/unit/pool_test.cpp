@@ -1,12 +1,15 @@
 #include <chrono>
+#include <cmath>
 #include <cstdlib>
 #include <filesystem>
 #include <thread>
 #include <string>
 
+#include <fmt/format.h>
 #include <gtest/gtest.h>
 
 #include "spice/pool.h"
+#include "spice/session.h"
 #include "scratch.h"
 #include "text.h"
 
@@ -69,4 +72,35 @@ TEST(Pool, AnNgspiceErrorFailsTheJob) {
 TEST(Pool, NoWorkerIsRefused) {
   Scratch scratch("snaq_pool");
   EXPECT_THROW(run_pool({"a"}, 0, scratch.path() / "runs", [](size_t, snaq::spice::Session&) {}), snaq::Error);
+}
+
+// A transient one step under the limit runs, and one step over it fails before ngspice
+// starts, with both counts in the message
+TEST(StepLimit, OneStepUnderRunsAndOneOverFails) {
+  using snaq::spice::most_transient_steps;
+  double step = 1e-12;
+  double under = (most_transient_steps - 1) * step;
+  double over = (most_transient_steps + 1) * step;
+
+  Scratch scratch("snaq_steps");
+  auto outcomes = run_pool({"under", "over"}, 1, scratch.path() / "runs", [&](size_t job, snaq::spice::Session& session) {
+    session.load("step limit\nV1 in 0 PULSE(0 1 0 1n 1n 1 2)\nR1 in out 1k\nC1 out 0 1p\n.end");
+    double stop = job == 0 ? under : over;
+    session.command(snaq::spice::transient_command(step, stop, step, fmt::format("rc deck to {:.6e} s", stop)));
+    auto time = session.vector("time");
+    if (time.size() < most_transient_steps - 1) throw snaq::Error(fmt::format("only {} time points", time.size()));
+    session.command("destroy all");
+  });
+  EXPECT_TRUE(outcomes[0].ok) << outcomes[0].message;
+  ASSERT_FALSE(outcomes[1].ok);
+  auto& message = outcomes[1].message;
+  EXPECT_NE(message.find(fmt::format("asks for {:.0f} steps", most_transient_steps + 1)), std::string::npos) << message;
+  EXPECT_NE(message.find(fmt::format("over the limit of {:.0f}", most_transient_steps)), std::string::npos) << message;
+  EXPECT_NE(message.find("rc deck to"), std::string::npos) << message;
+}
+
+TEST(StepLimit, NoStopOrNoStepFails) {
+  EXPECT_THROW(snaq::spice::check_steps(1e-9, 0, "no step"), snaq::Error);
+  EXPECT_THROW(snaq::spice::check_steps(0, 1e-12, "no stop"), snaq::Error);
+  EXPECT_THROW(snaq::spice::check_steps(std::nan(""), 1e-12, "garbled stop"), snaq::Error);
 }

@@ -2,6 +2,7 @@
 #include <array>
 #include <cmath>
 #include <filesystem>
+#include <optional>
 
 #include <gtest/gtest.h>
 #include <nlohmann/json.hpp>
@@ -146,4 +147,71 @@ TEST(ShortWindow, LengthenedRunGivesTheLongRunsFigures) {
   for (int value = 0; value < 8; ++value)
     EXPECT_LT(percent_off(json["points"][1][value].get<double>(), json["points"][0][value].get<double>()), 0.01)
         << "value " << value << ": " << json.dump();
+}
+
+// A first window an eighth or a sixteenth of the one the point needs. Once the output
+// has passed both slew thresholds the run is lengthened from its measured edge, so the
+// point completes within three extensions, where doubling alone would need four for a
+// sixteenth.
+TEST(ShortWindow, EighthAndSixteenthCompleteFromTheMeasuredEdge) {
+  Scratch scratch("snaq_window");
+  Inv8AtSlow inv8;
+  auto& thresholds = inv8.thresholds;
+  double slew = 0.3294e-9, load = 0.5184e-12;
+
+  auto result = scratch.path() / "points.json";
+  auto work = [&](size_t, snaq::spice::Session& session) {
+    auto bench = inv8.bench(session);
+    auto state = side_states(inv8.cell, "A").front();
+    auto settled = bench.arc_at_step(state, slew, load, {6e-9, 6e-9}, 2e-12);
+
+    std::array<double, 2> needed{}, edges{};
+    std::array<std::optional<double>, 2> delays{};
+    for (auto edge : {rise, fall}) {
+      bool input_rising = (edge == rise) == state.positive;
+      edges[edge] = settled.slew[edge] * thresholds.slew_derate;
+      delays[edge] = settled.delay[edge];
+      needed[edge] = expected_window(settled.delay[edge], edges[edge], thresholds.ramp_after_threshold(slew, input_rising));
+    }
+
+    nlohmann::json json;
+    for (double share : {1.0, 1.0 / 8, 1.0 / 16}) {
+      auto before = bench.cost();
+      auto point = bench.arc(state, slew, load, {needed[rise] * share, needed[fall] * share}, edges, delays);
+      auto& after = bench.cost();
+      json["points"].push_back({point.delay[rise], point.delay[fall], point.slew[rise], point.slew[fall]});
+      json["extensions"].push_back(after.extensions - before.extensions);
+      json["from_edge"].push_back(after.edge_extensions - before.edge_extensions);
+    }
+    snaq::write_file_atomic(result, json.dump());
+  };
+  auto outcomes = snaq::spice::run_pool({"inv_8"}, 1, scratch.path() / "runs", work);
+  ASSERT_TRUE(outcomes.at(0).ok) << outcomes.at(0).message;
+
+  auto json = nlohmann::json::parse(snaq::read_file(result));
+  EXPECT_EQ(json["extensions"][0].get<int>(), 0) << json.dump();
+  for (int run : {1, 2}) {
+    EXPECT_GE(json["from_edge"][run].get<int>(), 1) << json.dump();
+    for (int value = 0; value < 4; ++value)
+      EXPECT_LT(percent_off(json["points"][run][value].get<double>(), json["points"][0][value].get<double>()), 0.01)
+          << "run " << run << ", value " << value << ": " << json.dump();
+  }
+}
+
+// A run whose output never passes its far slew threshold doubles three times and fails
+// naming the point
+TEST(ShortWindow, RunThatNeverPassesTheFarThresholdFails) {
+  Scratch scratch("snaq_window");
+  Inv8AtSlow inv8;
+
+  auto work = [&](size_t, snaq::spice::Session& session) {
+    auto bench = inv8.bench(session);
+    bench.arc(side_states(inv8.cell, "A").front(), 18.6e-12, 2.4e-12, {10e-12, 10e-12});
+  };
+  auto outcomes = snaq::spice::run_pool({"inv_8"}, 1, scratch.path() / "runs", work);
+  ASSERT_FALSE(outcomes.at(0).ok);
+  auto& message = outcomes.at(0).message;
+  EXPECT_NE(message.find("sg13g2_inv_8"), std::string::npos) << message;
+  EXPECT_NE(message.find("slew 0.0186 ns, load 2.4 pF"), std::string::npos) << message;
+  EXPECT_NE(message.find("output not settled after 3 window extensions"), std::string::npos) << message;
 }

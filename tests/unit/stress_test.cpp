@@ -229,22 +229,6 @@ TEST(StackPositions, A22oiStacksOfTwo) {
   EXPECT_EQ(kit_positions("sg13g2_a22oi_1"), expected);
 }
 
-// A gate below half the supply stresses the PMOS, one above it the NMOS, and one
-// exactly at half neither
-TEST(StressFractions, GateJustBelowAtAndJustAboveHalfTheSupply) {
-  auto subckt = snaq::netlist::read_subckt(snaq::netlist::kit_netlist(), "sg13g2_inv_1");
-  double vdd = 1.2;
-  auto gammas = [&](double gate) {
-    snaq::bti::VectorLevels vector{{{"A", false}}, 1.0, {{"A", gate}}};
-    std::map<Channel, double> found;
-    for (auto& stress : snaq::bti::stress_fractions(subckt, {vector}, vdd)) found[stress.channel] = stress.gamma;
-    return found;
-  };
-  EXPECT_EQ(gammas(0.6 - 1e-6), (std::map<Channel, double>{{Channel::pmos, 1.0}, {Channel::nmos, 0.0}}));
-  EXPECT_EQ(gammas(0.6), (std::map<Channel, double>{{Channel::pmos, 0.0}, {Channel::nmos, 0.0}}));
-  EXPECT_EQ(gammas(0.6 + 1e-6), (std::map<Channel, double>{{Channel::pmos, 0.0}, {Channel::nmos, 1.0}}));
-}
-
 // Stack-aware stress
 
 namespace {
@@ -344,7 +328,47 @@ std::map<std::string, double> nmos_at(double low) {
   return fractions(turned_stack(), {vector}, StressRule::stack_aware);
 }
 
+// Stress of nor2_stack in one vector with A at `share` of VDD and B low, by device
+std::map<std::string, double> with_a_at(double share) {
+  double vdd = 1.2;
+  snaq::bti::VectorLevels vector{
+      {{"A", true}, {"B", false}},
+      1.0,
+      {{"A", share * vdd}, {"B", 0.0}, {"VDD", vdd}, {"VSS", 0.0}, {"Y", 0.0}, {"net1", 0.0}}};
+  return fractions(nor2_stack(), {vector}, StressRule::gate_only, vdd);
+}
+
 }  // namespace
+
+// A gate within 10 % of VDD of VDD/2 fails naming the cell, vector, device and level
+TEST(MidRailGate, HalfAndTenPercentEitherSideFail) {
+  for (double share : {0.5, 0.45, 0.55, 0.401, 0.599}) {
+    SCOPED_TRACE(share);
+    try {
+      with_a_at(share);
+      ADD_FAILURE() << "no failure";
+    } catch (const snaq::Error& error) {
+      std::string message = error.what();
+      EXPECT_NE(message.find("nor2_stack vector A=1 B=0"), std::string::npos) << message;
+      EXPECT_NE(message.find("XN0"), std::string::npos) << message;
+      EXPECT_NE(message.find(fmt::format("{:.4f} V", share * 1.2)), std::string::npos) << message;
+    }
+  }
+}
+
+// Outside the band the PMOS is stressed below it and the NMOS above it
+TEST(MidRailGate, RailSideLevelsStressOneDevice) {
+  for (double share : {0.35, 0.399}) {
+    auto found = with_a_at(share);
+    EXPECT_EQ(found.at("XP0"), 1.0) << share;
+    EXPECT_EQ(found.at("XN0"), 0.0) << share;
+  }
+  for (double share : {0.65, 0.601}) {
+    auto found = with_a_at(share);
+    EXPECT_EQ(found.at("XP0"), 0.0) << share;
+    EXPECT_EQ(found.at("XN0"), 1.0) << share;
+  }
+}
 
 TEST(StackAware, Nor2PullUpAtEqualDuty) { check_nor2(0.5, 0.5); }
 
