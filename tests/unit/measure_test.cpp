@@ -107,6 +107,18 @@ TEST(Crossing, StartOnTheLevelIsNoCrossing) {
   EXPECT_THROW(crossing(time, {0.5, 0.3, 0}, 0.5, false, 0, 2 * ns), snaq::Error);
 }
 
+// A crossing on the sample at the window's start or end is inside the window
+TEST(Crossing, SampleOnTheLevelAtTheWindowEdges) {
+  std::vector<double> time = {0, 1 * ns, 2 * ns};
+  std::vector<double> rising = {0, 0.5, 1.0};
+  std::vector<double> falling = {1.0, 0.5, 0};
+  EXPECT_EQ(crossing(time, rising, 0.5, true, 1 * ns, 2 * ns), 1 * ns);
+  EXPECT_EQ(crossing(time, falling, 0.5, false, 1 * ns, 2 * ns), 1 * ns);
+  EXPECT_EQ(last_crossing(time, rising, 0.5, true, 1 * ns, 2 * ns), 1 * ns);
+  EXPECT_EQ(crossing(time, rising, 0.5, true, 0, 1 * ns), 1 * ns);
+  EXPECT_EQ(crossing(time, falling, 0.5, false, 0, 1 * ns), 1 * ns);
+}
+
 TEST(Crossing, WrongDirectionThrows) {
   std::vector<double> time = {0, 1 * ns, 2 * ns, 3 * ns, 4 * ns};
   std::vector<double> wave = {0, 0.2, 0.9, 1.0, 0.3};
@@ -190,6 +202,29 @@ TEST(MeasureEdge, RisingInputRisingOutput) {
   EXPECT_NEAR(edge.delay, 115 * ps, 1e-18);
   EXPECT_NEAR(edge.slew, 60 * ps, 1e-18);
   EXPECT_EQ(edge.samples, 6);
+}
+
+// Samples exactly on both slew thresholds are not inside them. Every level is drawn
+// as the thresholds are, so each crossing falls on a sample time exactly.
+TEST(MeasureEdge, SamplesOnTheSlewThresholdsAreNotCounted) {
+  auto thresholds = kit_like();
+  std::vector<double> input_percent = {0, 50, 100, 100, 100, 100, 100};
+  std::vector<double> output_percent = {0, 0, 20, 50, 80, 100, 100};
+  std::vector<double> time;
+  for (size_t k = 0; k < input_percent.size(); ++k) time.push_back(10.0 * (k + 1) * ps);
+  auto levels = [](const std::vector<double>& percents, bool rising) {
+    std::vector<double> wave;
+    for (double percent : percents) wave.push_back(vdd * (rising ? percent : 100 - percent) / 100.0);
+    return wave;
+  };
+
+  for (bool rising : {true, false}) {
+    Edge edge = measure_edge(time, levels(input_percent, rising), levels(output_percent, rising), rising, rising, 0,
+                             time.back(), thresholds, vdd);
+    EXPECT_EQ(edge.output_time, time[3]) << rising;
+    EXPECT_EQ(edge.slew, time[4] - time[2]) << rising;
+    EXPECT_EQ(edge.samples, 1) << rising;
+  }
 }
 
 TEST(MeasureEdge, OutputThatNeverSwitchesThrows) {
