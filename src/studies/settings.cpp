@@ -246,7 +246,7 @@ Stacks stacks_of(const netlist::Subckt& subckt, const std::string& output) {
     std::set<std::string> visited{output};
     std::function<void(const std::string&, int)> walk = [&](const std::string& net, int depth) {
       if (net == rail) {
-        if (!best || (longest ? depth > *best : depth < *best)) best = depth;
+        best = !best ? depth : longest ? std::max(*best, depth) : std::min(*best, depth);
         return;
       }
       if (net != output && meeting[net].size() > 1) return;
