@@ -23,7 +23,6 @@ namespace {
 
 // Search limits of the fit
 constexpr double vth_step = 1e-3;
-constexpr double least_n = 0.5, most_n = 4.0;
 constexpr size_t least_fit_points = 10;
 
 // Smallest of a function on [low, high] that falls and then rises
@@ -228,6 +227,8 @@ std::string instance_line(const netlist::Subckt& subckt, const std::string& devi
   throw Error(fmt::format("{} has no instance line for {}", subckt.name, device));
 }
 
+bool n_on_search_edge(double n) { return n < least_n + 1e-3 || n > most_n - 1e-3; }
+
 AlphaPower fit_alpha_power(const Sweep& sweep, double low, double high, const std::string& what) {
   if (sweep.gate.size() != sweep.current.size())
     throw Error(fmt::format("{}: {} gate voltages against {} currents", what, sweep.gate.size(), sweep.current.size()));
@@ -263,7 +264,7 @@ AlphaPower fit_alpha_power(const Sweep& sweep, double low, double high, const st
   AlphaPower fit;
   fit.vth = vth;
   fit.n = best_n(gate, current, vth);
-  if (fit.n < least_n + 1e-3 || fit.n > most_n - 1e-3)
+  if (n_on_search_edge(fit.n))
     throw Error(fmt::format("{}: the fitted n ends at {:.4f}, the edge of its search from {} to {}", what, fit.n,
                             least_n, most_n));
   fit.k = best_k(gate, current, vth, fit.n).k;

@@ -36,6 +36,11 @@ struct AlphaPower {
 constexpr double fit_low = 0.5;
 constexpr double fit_high = 1.0;
 
+// Search range of the fitted n. An n within 1e-3 of either end has run to the edge,
+// and one exactly 1e-3 inside has not.
+constexpr double least_n = 0.5, most_n = 4.0;
+bool n_on_search_edge(double n);
+
 // Least squares on the current itself. A fit whose Vth or n ends on the edge of its
 // search fails, as does a range with fewer than ten points or a current that is not
 // positive there. `what` names the sweep in messages.

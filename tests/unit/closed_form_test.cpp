@@ -125,6 +125,21 @@ TEST(AlphaPowerFit, FailsWhereTheFitEndsOnTheEdgeOfItsSearch) {
   EXPECT_NE(message.find("edge of its search"), std::string::npos) << message;
 }
 
+// Exactly 1e-3 inside either end is a fit, and the next double towards the end is not
+TEST(AlphaPowerFit, NOnTheEdgeOfItsSearchAtItsLimits) {
+  using snaq::report::least_n;
+  using snaq::report::most_n;
+  using snaq::report::n_on_search_edge;
+  double low = least_n + 1e-3, high = most_n - 1e-3;
+  EXPECT_FALSE(n_on_search_edge(low));
+  EXPECT_FALSE(n_on_search_edge(high));
+  EXPECT_FALSE(n_on_search_edge(1.5));
+  EXPECT_TRUE(n_on_search_edge(std::nextafter(low, least_n)));
+  EXPECT_TRUE(n_on_search_edge(std::nextafter(high, most_n)));
+  EXPECT_TRUE(n_on_search_edge(least_n));
+  EXPECT_TRUE(n_on_search_edge(most_n));
+}
+
 // The kit's devices through decks/iv.sp, run once for the suite
 
 class KitFit : public ::testing::Test {
