@@ -289,6 +289,30 @@ TEST(StackAwareReport, CellsWithAStack) {
   EXPECT_TRUE(studies::has_stack(kit_subckt("sg13g2_mux2_1")));
 }
 
+// Unequal aged delays under the two rules, so a swapped column shows
+TEST(StackAwareReport, ArcAndDeviceTablesByHand) {
+  studies::StackAware study;
+  study.first_line = "hand";
+  study.state = "slow_hot10y";
+  study.arcs = {{"sg13g2_nand2_1", "B", "A", "cell_fall", 50e-12, {52e-12, 53e-12}},
+                {"sg13g2_nand2_1", "A", "B", "cell_rise", 100e-12, {110e-12, 104e-12}}};
+  study.devices = {{"sg13g2_nand2_1", "XP0", "pmos", 1, {0.5, 0.25}, {53.16, 40}}};
+  auto text = studies::stack_aware_markdown(study);
+
+  auto has = [&](const std::string& part) { return text.find(part) != std::string::npos; };
+  EXPECT_TRUE(has("The largest change to an arc's degradation at the centre is -6.00 percentage points, on "
+                  "sg13g2_nand2_1 A B cell_rise (10.00 % under the gate-only rule, 4.00 % stack aware)."))
+      << text;
+  EXPECT_TRUE(has("|---|---|---|---|--:|--:|--:|--:|\n"
+                  "| sg13g2_nand2_1 | A | B | cell_rise | 100.00 ps | 10.00 ps, 10.00 % | 4.00 ps, 4.00 % | -6.00 |\n"
+                  "| sg13g2_nand2_1 | B | A | cell_fall | 50.00 ps | 2.00 ps, 4.00 % | 3.00 ps, 6.00 % | +2.00 |\n"))
+      << text;
+  EXPECT_TRUE(has("| sg13g2_nand2_1 | XP0 | pmos | 1 | 0.5000 | 0.2500 | 53.16 mV | 40.00 mV |\n")) << text;
+
+  study.arcs.clear();
+  EXPECT_THROW(studies::stack_aware_markdown(study), Error);
+}
+
 // The gates of our own: every input vector's output against the function at typ, from
 // the operating points that the stress also reads, and the aged netlist's sense by the
 // existing check
