@@ -461,3 +461,31 @@ TEST(ReferenceReport, ShiftRatiosOfTheDutyFiguresByHand) {
   EXPECT_NEAR(ratios.at(0.2)[0], 0.789, 5e-4);
   EXPECT_NEAR(ratios.at(0.8)[1], 1.105, 5e-4);
 }
+
+// The recursion time is given in us in the table's heading and in the line above it
+TEST(ReferenceReport, FrequencyTableByHand) {
+  auto settings = studies::parse_settings(settings_head + R"toml(
+[[figure]]
+name = "Fig. 7"
+section = "IV-B"
+kind = "frequency"
+rows = [{ gate = "NAND" }]
+)toml",
+                                          "hand");
+  studies::Reference reference;
+  reference.first_line = "hand";
+  reference.settings = settings;
+  reference.frequencies = {{100e6, 100, 2.5e-3}, {200e6, 200, 1e-3}};
+  auto text = studies::reference_markdown(reference);
+  auto has = [&](const std::string& part) { return text.find(part) != std::string::npos; };
+  EXPECT_TRUE(has("After 1 us at the study's duty:\n\n"
+                  "| frequency | cycles N in 1 us | shortfall from the limit | N times the shortfall |\n"
+                  "|--:|--:|--:|--:|\n"
+                  "| 100 MHz | 100 | 2.500e-03 | 0.250 |\n"
+                  "| 200 MHz | 200 | 1.000e-03 | 0.200 |\n"))
+      << text;
+
+  reference.settings.recursion_seconds = 2.5e-6;
+  text = studies::reference_markdown(reference);
+  EXPECT_TRUE(has("After 2.5 us at the study's duty:\n\n| frequency | cycles N in 2.5 us |")) << text;
+}
