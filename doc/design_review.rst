@@ -142,6 +142,36 @@ The first ``make release`` (on 55c07e0) left two corner states unwritten and fai
      - The release writes to ``reports/release/``. ``snaq reports`` fails CI where a report it wrote differs from the committed one, but for the generator line. The release keeps its stamps and resumes from them.
      - ``ReportDifference`` and ``CompareReports``; the last step of ``make check``.
 
+Found outside CI
+----------------
+
+Runs of SNAQ on kit cells outside the CI set, a release run and a draw of mutants on 68c6f25 found four more faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 8 30 22
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A short first window ran out of extensions. A kit cell outside the CI set whose load index goes from 1 fF to 46.8 fF failed at slow_hot10y at 18.6 ps and 46.8 fF, because its first window, from the 1 fF neighbour, was 0.22 ns and doubling three times left it short of the 2.0 ns the point needed. The output had passed both slew thresholds after the second doubling, so the length was already known.
+     - medium
+     - A run whose output has not settled is lengthened to 1.1 times the window that its measured energy window needs, wherever the output has passed both slew thresholds, and doubles only where it has not.
+     - ``ShortWindow.EighthAndSixteenthCompleteFromTheMeasuredEdge`` (an eighth and a sixteenth of the needed window complete within 0.01 %; doubling alone fails the sixteenth) and ``ShortWindow.RunThatNeverPassesTheFarThresholdFails``.
+   * - Nothing refused an absurd transient. A mutant of the draw that divides a check's slew by the library's time unit asked ngspice for about 10^17 steps, and was killed only by a time-out.
+     - medium
+     - A transient whose stop time over its maximum step exceeds ten times the largest count of any run of ``make check`` fails before it runs, naming the point, its count and the limit.
+     - ``StepLimit.OneStepUnderRunsAndOneOverFails``; every ``tran`` of the characterisation, the checks, the path decks and the studies goes through the limit.
+   * - A gate at mid-rail counted as stressing neither device, so a broken vector or an unwritten stored bit went unseen.
+     - medium
+     - The stress step fails where a gate lies within 10 % of VDD of VDD/2 in any vector, naming the cell, the vector, the device and the level.
+     - ``MidRailGate.HalfAndTenPercentEitherSideFail`` and ``MidRailGate.RailSideLevelsStressOneDevice``.
+   * - The committed release reports came from an older release. ``make release`` on 68c6f25 changed 21 of them and wrote 19 that were not committed.
+     - low
+     - The release reports are written again by ``make release`` on the tree they are committed with, and the README names that commit.
+     - ``reports/release/``; the Method document's release section.
+
 Review of the second plan
 -------------------------
 

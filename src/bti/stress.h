@@ -51,9 +51,9 @@ VectorLevels vector_levels(const std::map<std::string, bool>& inputs, const std:
 
 // Stress follows the gate: a PMOS is stressed while its gate is below VDD/2, an NMOS
 // while its gate is above it. A gate within mid_rail_band of VDD/2 in any vector fails,
-// naming the cell, the vector, the device and the level. Under stack_aware the source must also be at the rail,
-// and the source is the higher channel terminal of a PMOS and the lower of an NMOS
-// because the kit netlist does not order drain and source.
+// naming the cell, the vector, the device and the level. Under stack_aware the source
+// must also be at the rail, and the source is the higher channel terminal of a PMOS and
+// the lower of an NMOS because the kit netlist does not order drain and source.
 std::vector<TransistorStress> stress_fractions(const netlist::Subckt& subckt,
                                                const std::vector<VectorLevels>& vectors, double vdd,
                                                StressRule rule = StressRule::gate_only);

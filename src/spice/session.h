@@ -20,10 +20,11 @@ struct Aborted : Error {
 bool is_error_line(const std::string& line);
 bool is_abort_line(const std::string& line);
 
-// Most time steps, stop time over maximum step, that one transient may ask for: ten
-// times the largest count of any run of make check. A unit error in a window or a step
-// then fails before the run, not after hours of it.
-constexpr double most_transient_steps = 1e6;
+// Most time steps, stop time over maximum step, that one transient may ask for. It is
+// ten times the largest count of any run of make check, 12772.4 for a time-step check
+// reference at slow (4.399 ns at 0.3444 ps). A unit error in a window or a step then
+// fails before the run, not after hours of it.
+constexpr double most_transient_steps = 127724;
 
 // Fails, naming `where`, both counts and the limit, where a transient to `stop` at
 // `maximum_step` would ask for more than most_transient_steps

@@ -67,6 +67,8 @@ The stress temperature only sets the shift. Each aged netlist is characterised a
 
 Each input is high for its duty cycle d_i of the time, and the inputs are independent. One DC operating point per input vector (`decks/vectors.sp`) gives the level of every net that a gate sits on, internal nets included. A PMOS is stressed while its gate is below VDD/2 and an NMOS while its gate is above it, so a transistor's stress fraction is the summed probability of the vectors that stress it. The same operating points check that the output follows the cell's function within 10 % of the supply.
 
+In a static cell every gate sits at a rail once its vector has settled. A gate within 10 % of VDD of VDD/2 (0.4 to 0.6 VDD, the edges included) therefore means a broken vector, or in a sequential cell a stored bit that was not written, and the stress step fails naming the cell, the vector, the device and the level rather than count it on either side (`MidRailGate`). No gate of the ten cells comes near that band at typ, slow or fast.
+
 Under `hot10y` every input is high 20 % of the time, which gives these shifts (`build/bti/hot10y.csv`, written by `snaq age` in `make run`). The findings report at slow_hot10y committed with 65904f6, which `make check` compares with its own, lists the same shifts.
 
 | cell | device | type | stack position | gamma | dVth |
@@ -104,7 +106,8 @@ Each input edge is its own transient, started from its own operating point, whic
 | input | a straight ramp, its 20 to 80 % time equal to the table's slew (full ramp slew/0.6) |
 | delay and slew thresholds | read from the kit library's header (50 %, 20 % and 80 %) |
 | time step | at most 20 ps, a twenty-fifth of the output edge expected from the points already run (a twentieth of the ramp for a cell's first point), and a twenty-fifth of the expected delay but not below 1 ps on its account; where the output edge holds fewer than 20 samples or the delay fewer than 20 steps, run once more with a twentieth of that edge or delay, whichever is shorter |
-| window | per output edge, from the end of the input ramp: 1.1 times the expected delay plus four expected output edges (the energy window), less the part of the ramp after its threshold crossing, and at least 0.2 ns; where no delay or edge is expected yet, 1.3 times the delay plus five output slews of the nearest point already run; lengthened at most three times, to 1.1 times the measured energy window where the output settled but the window ran past the end, and doubled where it did not settle, then the point fails |
+| window | per output edge, from the end of the input ramp: 1.1 times the expected delay plus four expected output edges (the energy window), less the part of the ramp after its threshold crossing, and at least 0.2 ns; where no delay or edge is expected yet, 1.3 times the delay plus five output slews of the nearest point already run; lengthened at most three times, then the point fails (see below) |
+| step count | a transient whose stop time over its maximum step exceeds 127724 fails before it runs, naming the point, its count and the limit |
 | aborted transient | a run that ngspice ends short ("Timestep too small", or a last time point short of the stop time) runs again with the ramp later by 20 ps plus half the maximum step of `tran`, and the stop time later by as much, then with that maximum step times 0.999, then the cell fails naming the point and each try |
 | energy | supply energy from the start of the ramp to the output's 50 % crossing plus four of its 20 to 80 % times, less the settled supply current of the state before and after that crossing, less C*V^2 on a rising output |
 | input capacitance | charge from the input source from the start of the ramp to the later of its end and the energy window's end, less its settled current, over VDD; the figure at the kit's middle slew and least load, the range over the grid |
@@ -115,6 +118,38 @@ The energy window ends a fixed number of output edge times after the crossing, a
 The input charge runs on to the end of the ramp where the energy window closes first. At a slow ramp the output switches while the input is still moving, and the window can close well before the input arrives. Over the whole swing the figure hardly depends on the slew, because the charge on the input node is set by the states before and after the edge. The figure is read at the kit's own middle slew, which refinement can move off the middle of the grid.
 
 The window follows the energy window, because nothing after it enters a figure. ngspice's time points up to a given time do not depend on the stop time, but for its first step (a tenth of the shorter of the step and a hundredth of the stop time) and the last few steps before the stop. So a shorter run gives the same figures as a longer one, as long as it holds the energy window and the output settles within 1 % of its rail. Settling does not set the length, because four 20 to 80 % times are about 5.5 time constants of the output.
+
+A run that ends too soon is lengthened in one of three ways, at most three times in all before the point fails naming itself:
+
+| the run | next window |
+|---|---|
+| output settled, energy window past the end | 1.1 times the window that the measured energy window needs |
+| output not settled, but past both slew thresholds | the same, from the edge measured in the short run |
+| output not past both slew thresholds, or past them with the energy window inside the run but the output more than 1 % from its rail | twice the window |
+
+The first window is a guess from the points already run, and a poor guess is mended by measurement. With doubling alone a kit cell outside the CI set, whose load index goes from 1 fF straight to 46.8 fF, failed at slow_hot10y at 18.6 ps and 46.8 fF. Its first window, from the 1 fF neighbour, was 0.22 ns, the point needed about 2.0 ns, and the output had already passed both slew thresholds after the second doubling. With the measured edge, a first window an eighth or a sixteenth of the needed one completes, with delays and slews within 0.01 % of a run from a good window (`ShortWindow.EighthAndSixteenthCompleteFromTheMeasuredEdge`), where doubling alone fails at a sixteenth. We tried the rule on seven kit cells outside the CI set at slow_hot10y (`snaq characterise` with each cell added to a copy of `cells/cells.toml`). a21oi_2 failed on 8c7e0be at A1 falling when A2&!B1, 18.6 ps and 46.8 fF, with "energy window past the end of the run after 3 window extensions", and completed on 9c81631 with two of its 45 extensions from the measured edge. and2_2, or2_2, buf_2, a21o_2, nand2_2 and nor4_2 completed on both.
+
+Extensions by kind at CI's two slow states:
+
+| run | state | edges | for the energy window | from the measured edge | doubled |
+|---|---|--:|--:|--:|--:|
+| `make run` on 8c7e0be (doubling alone), five workers | slow | 8732 | 113 | 0 | 28 |
+| | slow_hot10y | 9052 | 157 | 0 | 29 |
+| `make check` on 9c81631, eight workers | slow | 8732 | 101 | 15 | 13 |
+| | slow_hot10y | 9052 | 142 | 16 | 13 |
+
+A transient asks ngspice for at least its stop time over its maximum step in time points. Every `tran` of the characterisation, our checks, the path decks and the studies first checks that count against a limit of 127724, and a run over it fails before it starts, naming the point, its count and the limit. The limit is ten times the largest count that any run of `make check` asked for, 12772.4 (the time-step check's reference for mux2_1's S at slow, 2.507 ns and 1 fF, 4.399 ns at a step of 0.3444 ps, a hundredth of the written output edge), measured in `make check` on 9c81631 with a line added that wrote every count to a file. The largest of each kind in that run:
+
+| runs | largest count |
+|---|--:|
+| characterisation, the five corner states | 4399 (fast) |
+| our own checks, energy checks included | 12772 |
+| findings, with the shares | 305 |
+| timed paths | 673 |
+| studies | 333 |
+| unit tests | 5641 (a221oi_1 at fast in `StepAtABend`), the step-limit test's own runs left out |
+
+A unit error in a window or a step then fails at once instead of running for hours. A check's slew divided by the library's time unit, where it should be multiplied, asks for about 10^19 steps, and the fault `slew_unit` of `signoff/ci.toml` plants it in the energy check to show that the run fails at once.
 
 Only the output needs a fine step. The input ramp's corners are breakpoints of its source, so its threshold crossing is exact at any step. The expected edge comes, in this order, from a line through the state's points at the same slew (between the loads on either side, or from the two nearest on one side), the same along the slew axis, another state at the same point, and the nearest point already run. A step of a twenty-fifth leaves room for the estimate to be 20 % long before the rerun rule fires. The window is taken per output edge, so that a fast edge does not wait for a slow one.
 
