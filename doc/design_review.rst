@@ -41,7 +41,7 @@ The plan was given, with the statement of work and the reference, to reviewers w
      - The fault copies were not budgeted, and the only test target ran the characterisation again. A copied CMake tree writes into the original build.
      - high
      - ``make unit`` runs the unit tests alone. Each fault builds only the two suites that catch the faults, without optimisation, in a new tree inside its copy by a relative path, and ccache keeps the objects outside the copies.
-     - The four ``[[fault]]`` entries of ``signoff/ci.toml``; the CI time in the Method document's Cost section.
+     - The ``[[fault]]`` entries of ``signoff/ci.toml``; the CI time in the Method document's Cost section.
    * - 7
      - The one shift hand calculation sat at 125 C, where the Arrhenius factor is 1, so an error in it passed. Without a cited activation energy the other profiles would rest on a stand-in value.
      - medium

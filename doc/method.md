@@ -420,24 +420,26 @@ The bound is safe and loose. It is meant for a first STA run, and the derate fil
 
 ## The release
 
-`make release` on 65904f6, on eight cores, wrote all twelve corner states with their derates, findings, own checks and timed paths in 48.7 minutes, and sign-off (`signoff run signoff/snaq.toml`) ended SIGNOFF PASS. Its findings and timed paths are in `reports/release/`. An earlier `make release` on 55c07e0 left slow_geo15y and fast_geo15y unwritten, each on one transient that ngspice aborted, and failed two own checks at fast and fast_leo5y. The retry, the DC side inputs, the step that follows the delay and the whole-swing capacitance above are what changed. Four transients were aborted and completed on a later try at slow_geo15y, two each at slow and fast_hot10y, and none elsewhere:
+`make release` on 156f11c wrote all twelve corner states with their derates, findings, own checks, timed paths, closed-form tables and plots in 68.9 minutes, on six cores (three states at a time on two workers each), and sign-off (`signoff run signoff/snaq.toml`) ended SIGNOFF PASS. For its first 40 minutes a `.ci/run` shared the host on the other two cores. Its reports are in `reports/release/`. Two transients were aborted and completed on a later try, both of nor3_2 at fast_hot10y, and none elsewhere:
 
 | corner state | aborted and run again | own checks | worst arcs item between grid points | worst timed path |
 |---|--:|---|---|---|
-| typ | 0 | 660, all passed | 3.05 %, 11.5 ps (inv_8 rise delay at 1885 ps, 140.7 fF) | parity fall, 346.7 against 330.5 ps, +4.89 % |
-| typ_hot10y | 0 | 1179, all passed | 3.87 %, 19.6 ps (a221oi_1 C1 default rise slew at 485.1 ps, 31.2 fF) | parity fall, 386.4 against 367.2 ps, +5.22 % |
-| typ_leo5y | 0 | 1179, all passed | 2.85 %, 1.9 ps (mux2_1 A1 rise slew when A0&S at 951.9 ps, 2.4 fF) | parity fall, 365.9 against 348.1 ps, +5.11 % |
-| typ_geo15y | 0 | 1179, all passed | 2.57 %, 13.3 ps (a22oi_1 B1 rise slew when A1&!A2&B2 at 1885 ps, 17.8 fF) | parity fall, 376.9 against 358.1 ps, +5.24 % |
-| slow | 2 (a22oi_1) | 660, all passed | 2.65 %, 12.0 ps (a221oi_1 C1 fall slew when !A1&!A2&!B1&B2 at 1885 ps, 17.8 fF) | parity fall, 531.3 against 505.4 ps, +5.12 % |
-| slow_hot10y | 0 | 1179, all passed | 2.85 %, 11.3 ps (xor2_1 A default fall delay at 251.7 ps, 31.2 fF) | parity fall, 604.4 against 573.9 ps, +5.31 % |
-| slow_leo5y | 0 | 1179, all passed | 2.61 %, 7.9 ps (nand2_1 B rise slew at 1885 ps, 2.4 fF) | parity fall, 566.9 against 538.0 ps, +5.37 % |
-| slow_geo15y | 4 (a22oi_1) | 1179, all passed | 2.77 %, 5.4 ps (nand2_1 A rise slew at 951.9 ps, 2.4 fF) | parity fall, 587.3 against 556.8 ps, +5.48 % |
-| fast | 0 | 660, all passed | 3.46 %, 6.8 ps (a221oi_1 C1 default fall slew at 251.7 ps, 86.4 fF) | carry fall, 351.7 against 332.8 ps, +5.67 % |
-| fast_hot10y | 2 (nor3_2) | 1179, all passed | 3.87 %, 1.4 ps (inv_8 fall delay at 1885 ps, 3.9 fF) | parity fall, 261.4 against 247.8 ps, +5.45 % |
-| fast_leo5y | 0 | 1179, all passed | 2.84 %, 2.1 ps (nor2_1 B fall delay at 485.1 ps, 2.4 fF) | carry fall, 367.2 against 348.0 ps, +5.52 % |
-| fast_geo15y | 0 | 1179, all passed | 2.72 %, 4.4 ps (inv_8 rise slew at 951.9 ps, 70.8 fF) | parity fall, 255.4 against 242.3 ps, +5.40 % |
+| typ | 0 | 660, all passed | 3.05 %, 11.5 ps (inv_8 rise delay at 1885 ps, 140.7 fF) | parity fall, 346.7 against 334.0 ps, +3.78 % |
+| typ_hot10y | 0 | 1335, all passed | 3.87 %, 19.6 ps (a221oi_1 C1 default rise slew at 485.1 ps, 31.2 fF) | parity fall, 386.4 against 371.9 ps, +3.90 % |
+| typ_leo5y | 0 | 1335, all passed | 2.85 %, 1.9 ps (mux2_1 A1 rise slew when A0&S at 951.9 ps, 2.4 fF) | parity fall, 365.9 against 352.1 ps, +3.91 % |
+| typ_geo15y | 0 | 1335, all passed | 2.57 %, 13.3 ps (a22oi_1 B1 rise slew when A1&!A2&B2 at 1885 ps, 17.8 fF) | parity fall, 376.9 against 362.4 ps, +3.99 % |
+| slow | 0 | 660, all passed | 2.65 %, 12.0 ps (a221oi_1 C1 fall slew when !A1&!A2&!B1&B2 at 1885 ps, 17.8 fF) | parity fall, 531.3 against 510.3 ps, +4.12 % |
+| slow_hot10y | 0 | 1335, all passed | 2.85 %, 11.3 ps (xor2_1 A default fall delay at 251.7 ps, 31.2 fF) | parity fall, 604.4 against 580.3 ps, +4.17 % |
+| slow_leo5y | 0 | 1335, all passed | 2.61 %, 7.9 ps (nand2_1 B rise slew at 1885 ps, 2.4 fF) | parity fall, 566.9 against 543.5 ps, +4.29 % |
+| slow_geo15y | 0 | 1335, all passed | 2.77 %, 5.4 ps (nand2_1 A rise slew at 951.9 ps, 2.4 fF) | parity fall, 587.3 against 562.7 ps, +4.37 % |
+| fast | 0 | 660, all passed | 3.46 %, 6.8 ps (a221oi_1 C1 default fall slew at 251.7 ps, 86.4 fF) | parity fall, 237.8 against 228.2 ps, +4.17 % |
+| fast_hot10y | 2 (nor3_2) | 1335, all passed | 3.74 %, 2.0 ps (mux2_1 S default rise slew at 1885 ps, 3.8 fF) | parity fall, 261.4 against 250.4 ps, +4.35 % |
+| fast_leo5y | 0 | 1335, all passed | 2.84 %, 2.0 ps (nor2_1 B fall delay at 485.1 ps, 2.4 fF) | parity fall, 249.1 against 238.8 ps, +4.29 % |
+| fast_geo15y | 0 | 1335, all passed | 2.72 %, 4.4 ps (inv_8 rise slew at 951.9 ps, 70.8 fF) | parity fall, 255.4 against 244.7 ps, +4.34 % |
 
-In the same release, sign-off passed 7961 of 7961 arcs items and gave kit medians of 3.18 % at typ, 2.55 % at slow and 3.72 % at fast over the ten cells. The worst arcs item was a221oi_1's C1 default rise delay at typ_hot10y at 38.1 ps and 39 fF, 498.6 ps against 480.0 ps for its slowest state (3.88 %, 78 % of its bound).
+The worst arcs item between grid points of the whole release is a221oi_1's C1 default rise slew at typ_hot10y, 525.1 ps against 505.6 ps for its slowest state at 485.1 ps and 31.2 fF (3.87 %, 77 % of its bound). The worst timed path is the parity path's fall at slow_geo15y, 587.3 ps in OpenSTA against 562.7 ps in ngspice (+4.37 %). Since the release on 65904f6, whose worst paths came out +4.89 to +5.67 %, the path decks have started each falling edge from its own operating point. The windows were lengthened 185 to 293 times per corner state, 11 to 18 of them from a measured edge.
+
+In the same release, sign-off passed 7961 of 7961 arcs items and gave kit medians of 3.18 % at typ, 2.55 % at slow and 3.72 % at fast over the ten cells. The worst arcs item on or off the grid was a221oi_1's C1 default rise delay at typ_hot10y at 38.1 ps and 39 fF, 498.6 ps against 480.0 ps for its slowest state (3.88 %, 78 % of its bound).
 
 The findings of the same release at the centre of the kit's index, against each profile's 10 % margin:
 
