@@ -67,7 +67,7 @@ The stress temperature only sets the shift. Each aged netlist is characterised a
 
 Each input is high for its duty cycle d_i of the time, and the inputs are independent. One DC operating point per input vector (`decks/vectors.sp`) gives the level of every net that a gate sits on, internal nets included. A PMOS is stressed while its gate is below VDD/2 and an NMOS while its gate is above it, so a transistor's stress fraction is the summed probability of the vectors that stress it. The same operating points check that the output follows the cell's function within 10 % of the supply.
 
-In a static cell every gate sits at a rail once its vector has settled. A gate within 10 % of VDD of VDD/2 (0.4 to 0.6 VDD, the edges included) therefore means a broken vector, or in a sequential cell a stored bit that was not written, and the stress step fails naming the cell, the vector, the device and the level rather than count it on either side (`MidRailGate`). No gate of the ten cells comes near that band at typ, slow or fast.
+In a static cell every gate sits at a rail once its vector has settled. A gate within 10 % of VDD of VDD/2 (0.4 to 0.6 VDD, the edges included) therefore means a broken vector, or in a sequential cell a stored bit that was not written, and the stress step fails naming the cell, the vector, the device and the level rather than count it on either side (`MidRailGate`). `snaq stress` of the ten cells under hot10y at typ, slow and fast found no gate in that band (on the tree of dc17581).
 
 Under `hot10y` every input is high 20 % of the time, which gives these shifts (`build/bti/hot10y.csv`, written by `snaq age` in `make run`). The findings report at slow_hot10y committed with 65904f6, which `make check` compares with its own, lists the same shifts.
 
