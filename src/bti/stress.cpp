@@ -7,6 +7,7 @@
 
 #include <fmt/format.h>
 
+#include "characterise/arcs.h"
 #include "text.h"
 
 namespace snaq::bti {
@@ -35,12 +36,6 @@ double level_of(const netlist::Subckt& subckt, const netlist::Transistor& transi
   return level->second;
 }
 
-std::string vector_text(const std::map<std::string, bool>& inputs) {
-  std::string text;
-  for (auto& [pin, level] : inputs) text += fmt::format("{}{}={}", text.empty() ? "" : " ", pin, level ? 1 : 0);
-  return text;
-}
-
 bool gate_at_stress(const netlist::Subckt& subckt, const netlist::Transistor& transistor, const VectorLevels& vector,
                     double vdd) {
   double gate = level_of(subckt, transistor, vector, "gate", transistor.gate);
@@ -49,7 +44,7 @@ bool gate_at_stress(const netlist::Subckt& subckt, const netlist::Transistor& tr
   if (!low && !high)
     throw Error(fmt::format("{} vector {}: gate of {} at {:.4f} V, within {:g} % of VDD of VDD/2 ({:.4f} V), so the "
                             "operating point is broken",
-                            subckt.name, vector_text(vector.inputs), transistor.name, gate, 100 * mid_rail_band,
+                            subckt.name, characterise::condition(vector.inputs, subckt.ports), transistor.name, gate, 100 * mid_rail_band,
                             vdd / 2));
   return transistor.channel == Channel::pmos ? low : high;
 }

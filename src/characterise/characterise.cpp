@@ -286,15 +286,7 @@ CellResult characterise_cell(spice::Session& session, const Cell& cell, const Co
   for (auto& pin : cell.inputs) result.capacitance[pin] = pin_capacitance(result, pin, middle_slew);
 
   for (auto& inputs : input_vectors(cell.inputs)) result.leakage.push_back({inputs, testbench.leakage(inputs)});
-  auto cost = testbench.cost();
-  result.cost.edges = cost.edges;
-  result.cost.reruns = cost.reruns;
-  result.cost.extensions = cost.extensions;
-  result.cost.energy_extensions = cost.energy_extensions;
-  result.cost.edge_extensions = cost.edge_extensions;
-  result.cost.doubled_extensions = cost.doubled_extensions;
-  result.cost.retries = cost.retries;
-  result.cost.analysis_seconds = cost.analysis_seconds;
+  result.cost = testbench.cost();
   return result;
 }
 

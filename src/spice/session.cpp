@@ -49,9 +49,9 @@ Session& Session::start(const std::filesystem::path& folder) {
 }
 
 void check_steps(double stop, double maximum_step, const std::string& where) {
-  double steps = stop / maximum_step;
   if (!(maximum_step > 0 && stop > 0))
     throw Error(fmt::format("{}: transient to {:.6e} s at a maximum step of {:.6e} s", where, stop, maximum_step));
+  double steps = stop / maximum_step;
   if (!(steps <= most_transient_steps))
     throw Error(fmt::format("{}: transient asks for {:.0f} steps ({:.6e} s at most {:.6e} s each), over the limit of "
                             "{:.0f}",

@@ -349,7 +349,7 @@ TEST(MidRailGate, HalfAndTenPercentEitherSideFail) {
       ADD_FAILURE() << "no failure";
     } catch (const snaq::Error& error) {
       std::string message = error.what();
-      EXPECT_NE(message.find("nor2_stack vector A=1 B=0"), std::string::npos) << message;
+      EXPECT_NE(message.find("nor2_stack vector A&!B:"), std::string::npos) << message;
       EXPECT_NE(message.find("XN0"), std::string::npos) << message;
       EXPECT_NE(message.find(fmt::format("{:.4f} V", share * 1.2)), std::string::npos) << message;
     }
