@@ -1,6 +1,7 @@
 #include "characterise/cells.h"
 
 #include <algorithm>
+#include <set>
 
 #include <fmt/format.h>
 #include <toml++/toml.hpp>
@@ -26,7 +27,89 @@ Value field(const toml::table& table, const std::string& key, const std::string&
   return *value;
 }
 
+
+bool is_input(const Cell& cell, const std::string& pin) {
+  return std::find(cell.inputs.begin(), cell.inputs.end(), pin) != cell.inputs.end();
+}
+
+Function input_function(const toml::table& table, const std::string& key, const Cell& cell,
+                        const std::string& where) {
+  auto function = Function::parse(field<std::string>(table, key, where));
+  for (auto& variable : function.variables())
+    if (!is_input(cell, variable))
+      throw Error(fmt::format("{}: {} names {}, which is not an input", where, key, variable));
+  return function;
+}
+
+void read_combinational(const toml::table& table, Cell& cell, const std::string& where) {
+  cell.output = field<std::string>(table, "output", where);
+  cell.function = input_function(table, "function", cell, where);
+}
+
+// A flip-flop: its outputs give the state variables, its ff entry says how the state
+// is taken, and its storage entry names the loop nets that hold the bit
+void read_sequential(const toml::table& table, Cell& cell, const std::string& where) {
+  if (table["output"] || table["function"])
+    throw Error(fmt::format("{}: a cell with outputs or ff gives no output or function", where));
+  auto* outputs = table["outputs"].as_table();
+  if (!outputs || outputs->empty()) throw Error(fmt::format("{}: field 'outputs' is missing", where));
+  std::set<std::string> used;
+  for (auto& [pin, value] : *outputs) {
+    auto variable = value.value<std::string>();
+    if (!variable || (*variable != stored_bit && *variable != stored_inverse))
+      throw Error(fmt::format("{}: output {} gives neither {} nor {}", where, pin.str(), stored_bit, stored_inverse));
+    cell.state_outputs.push_back({std::string(pin.str()), *variable == stored_inverse});
+    used.insert(*variable);
+  }
+
+  auto* ff = table["ff"].as_table();
+  if (!ff) throw Error(fmt::format("{}: outputs give {} and {}, but there is no ff entry", where, stored_bit,
+                                   stored_inverse));
+  for (auto& [key, value] : *ff)
+    if (key.str() != "clocked_on" && key.str() != "next_state" && key.str() != "clear")
+      throw Error(fmt::format("{}: ff has an unknown key '{}'", where, key.str()));
+  FlipFlop flop{field<std::string>(*ff, "clocked_on", where + " ff"),
+                input_function(*ff, "next_state", cell, where + " ff"), std::nullopt};
+  if (!is_input(cell, flop.clocked_on))
+    throw Error(fmt::format("{}: ff clocked_on names {}, which is not an input", where, flop.clocked_on));
+  if ((*ff)["clear"]) flop.clear = input_function(*ff, "clear", cell, where + " ff");
+  cell.ff = flop;
+  for (auto& variable : {stored_bit, stored_inverse})
+    if (!used.count(variable)) throw Error(fmt::format("{}: state variable {} is used by no output", where, variable));
+
+  auto* storage = table["storage"].as_table();
+  if (!storage || storage->empty()) throw Error(fmt::format("{}: field 'storage' is missing", where));
+  for (auto& [net, value] : *storage) {
+    auto variable = value.value<std::string>();
+    if (!variable || (*variable != stored_bit && *variable != stored_inverse))
+      throw Error(fmt::format("{}: storage net {} holds neither {} nor {}", where, net.str(), stored_bit,
+                              stored_inverse));
+    cell.storage[std::string(net.str())] = *variable == stored_bit;
+  }
+}
+
 }  // namespace
+
+std::vector<std::string> Cell::output_pins() const {
+  if (!sequential()) return {output};
+  std::vector<std::string> pins;
+  for (auto& state_output : state_outputs) pins.push_back(state_output.pin);
+  return pins;
+}
+
+bool Cell::cleared(const std::map<std::string, bool>& levels) const {
+  return ff && ff->clear && ff->clear->evaluate(levels);
+}
+
+bool Cell::output_level(const std::string& pin, const std::map<std::string, bool>& levels, bool bit) const {
+  if (!sequential()) {
+    if (pin != output) throw Error(fmt::format("{}: {} is not its output", name, pin));
+    return function.evaluate(levels);
+  }
+  for (auto& state_output : state_outputs)
+    if (state_output.pin == pin) return (cleared(levels) ? false : bit) != state_output.inverted;
+  throw Error(fmt::format("{}: {} is not one of its outputs", name, pin));
+}
 
 std::filesystem::path Corner::kit_liberty() const {
   return kit_path(fmt::format("libs.ref/sg13g2_stdcell/lib/{}.lib", kit_library));
@@ -44,8 +127,6 @@ std::vector<Cell> read_cells(const std::filesystem::path& path) {
     Cell cell;
     cell.name = field<std::string>(*cell_table, "name", path.string());
     auto where = fmt::format("{} cell {}", path.string(), cell.name);
-    cell.output = field<std::string>(*cell_table, "output", where);
-    cell.function = Function::parse(field<std::string>(*cell_table, "function", where));
     auto* inputs = (*cell_table)["inputs"].as_array();
     if (!inputs || inputs->empty()) throw Error(fmt::format("{}: field 'inputs' is missing", where));
     for (auto& input : *inputs) {
@@ -59,9 +140,10 @@ std::vector<Cell> read_cells(const std::filesystem::path& path) {
       if (!value) throw Error(fmt::format("{}: field 'release_only' is not true or false", where));
       cell.release_only = *value;
     }
-    for (auto& variable : cell.function.variables())
-      if (std::find(cell.inputs.begin(), cell.inputs.end(), variable) == cell.inputs.end())
-        throw Error(fmt::format("{}: function names {}, which is not an input", where, variable));
+    if ((*cell_table)["outputs"] || (*cell_table)["ff"])
+      read_sequential(*cell_table, cell, where);
+    else
+      read_combinational(*cell_table, cell, where);
     cells.push_back(cell);
   }
   return cells;

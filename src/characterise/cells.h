@@ -1,6 +1,8 @@
 #pragma once
 
 #include <filesystem>
+#include <map>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -8,12 +10,44 @@
 
 namespace snaq::characterise {
 
+// Liberty's state variables of a flip-flop
+inline const std::string stored_bit = "IQ";
+inline const std::string stored_inverse = "IQN";
+
+// Liberty's ff group: the state is taken from next_state on the rising edge of the
+// clocked_on pin, and clear forces IQ to 0 while it is true
+struct FlipFlop {
+  std::string clocked_on;
+  Function next_state;
+  std::optional<Function> clear;
+};
+
+// An output of a sequential cell and the state variable it gives
+struct StateOutput {
+  std::string pin;
+  bool inverted = false;  // IQN
+};
+
 struct Cell {
   std::string name;
   std::vector<std::string> inputs;
-  std::string output;
+  std::string output;  // a combinational cell's output, empty for a sequential cell
   Function function;
+  std::optional<FlipFlop> ff;
+  std::vector<StateOutput> state_outputs;
+  // Nets of the storage loops that a .nodeset steers to the stored bit, true where
+  // the net holds IQ
+  std::map<std::string, bool> storage;
   bool release_only = false;  // left out of the default cell list
+
+  bool sequential() const { return ff.has_value(); }
+  std::vector<std::string> output_pins() const;
+
+  // Whether the clear holds the state at 0 under these inputs
+  bool cleared(const std::map<std::string, bool>& inputs) const;
+
+  // Level of an output with the inputs held and, for a sequential cell, the bit stored
+  bool output_level(const std::string& pin, const std::map<std::string, bool>& inputs, bool bit = false) const;
 };
 
 struct Corner {

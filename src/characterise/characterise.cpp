@@ -271,7 +271,7 @@ CellResult characterise_cell(spice::Session& session, const Cell& cell, const Co
     for (auto edge : {rise, fall}) {
       expected[edge] = expected_edge(result.grid.points, state, slew, load, edge, thresholds.slew_derate);
       delays[edge] = expected_delay(result.grid.points, state, slew, load, edge);
-      bool input_rising = (edge == rise) == result.states[state].positive;
+      bool input_rising = result.states[state].input_rising(edge);
       windows[edge] = expected[edge] > 0 && delays[edge]
                           ? expected_window(*delays[edge], expected[edge],
                                             thresholds.ramp_after_threshold(slew, input_rising))
@@ -283,9 +283,21 @@ CellResult characterise_cell(spice::Session& session, const Cell& cell, const Co
 
   // Refinement can move the grid's middle slew, so the figure is read at the kit's own
   double middle_slew = slew_index.at(slew_index.size() / 2);
-  for (auto& pin : cell.inputs) result.capacitance[pin] = pin_capacitance(result, pin, middle_slew);
+  if (!cell.sequential()) {
+    for (auto& pin : cell.inputs) result.capacitance[pin] = pin_capacitance(result, pin, middle_slew);
+    for (auto& inputs : input_vectors(cell.inputs)) result.leakage.push_back({inputs, testbench.leakage(inputs)});
+    result.cost = testbench.cost();
+    return result;
+  }
 
-  for (auto& inputs : input_vectors(cell.inputs)) result.leakage.push_back({inputs, testbench.leakage(inputs)});
+  double least_load = load_index.front();
+  for (auto& pin : cell.inputs) result.capacitance[pin] = testbench.pin_capacitance(pin, middle_slew, least_load);
+  for (double slew : slew_index) {
+    result.quiet_slew.push_back(slew);
+    result.quiet_energy.push_back(testbench.quiet_clock_energy(slew, least_load));
+  }
+  for (auto& vector : stored_vectors(cell))
+    result.leakage.push_back({vector.inputs, testbench.leakage(vector.inputs, vector.bit), vector.bit});
   result.cost = testbench.cost();
   return result;
 }
@@ -312,6 +324,10 @@ nlohmann::json to_json(const CellResult& result) {
     entry["pin"] = side.pin;
     entry["others"] = side.others;
     entry["positive"] = side.positive;
+    if (side.sequential()) {
+      entry["type"] = arc_type_name(side.type);
+      entry["output"] = side.output;
+    }
     for (auto& [key, point] : result.grid.points[state]) {
       std::map<std::string, double> fields = {{"slew", key.first},
                                               {"load", key.second},
@@ -336,8 +352,15 @@ nlohmann::json to_json(const CellResult& result) {
   for (auto& [pin, capacitance] : result.capacitance)
     json["capacitance"][pin] = {capacitance.rise, capacitance.fall, capacitance.rise_low,
                                 capacitance.rise_high, capacitance.fall_low, capacitance.fall_high};
-  for (auto& leakage : result.leakage)
-    json["leakage"].push_back({{"inputs", leakage.inputs}, {"power", leakage.power}});
+  for (auto& leakage : result.leakage) {
+    nlohmann::json entry = {{"inputs", leakage.inputs}, {"power", leakage.power}};
+    if (!result.quiet_slew.empty()) entry["bit"] = leakage.bit;
+    json["leakage"].push_back(entry);
+  }
+  if (!result.quiet_slew.empty()) {
+    json["quiet_slew"] = result.quiet_slew;
+    json["quiet_energy"] = result.quiet_energy;
+  }
   return json;
 }
 
@@ -366,6 +389,10 @@ CellResult cell_result_from_json(const nlohmann::json& json, const Cell& cell) {
     for (auto& entry : json.at("states")) {
       SideState state{entry.at("pin").get<std::string>(), entry.at("others").get<std::map<std::string, bool>>(),
                       entry.at("positive").get<bool>()};
+      if (entry.contains("type")) {
+        state.type = arc_type_from_name(entry.at("type").get<std::string>());
+        state.output = entry.at("output").get<std::string>();
+      }
       result.states.push_back(state);
       std::map<PointKey, Point> points;
       for (auto& row : entry.at("points")) {
@@ -395,7 +422,14 @@ CellResult cell_result_from_json(const nlohmann::json& json, const Cell& cell) {
       result.capacitance[pin] = {numbers[0], numbers[1], numbers[2], numbers[3], numbers[4], numbers[5]};
     }
     for (auto& entry : json.at("leakage"))
-      result.leakage.push_back({entry.at("inputs").get<std::map<std::string, bool>>(), entry.at("power").get<double>()});
+      result.leakage.push_back({entry.at("inputs").get<std::map<std::string, bool>>(), entry.at("power").get<double>(),
+                                cell.sequential() ? entry.at("bit").get<bool>() : false});
+    if (cell.sequential()) {
+      result.quiet_slew = json.at("quiet_slew").get<std::vector<double>>();
+      result.quiet_energy = json.at("quiet_energy").get<std::vector<std::array<double, 2>>>();
+      if (result.quiet_slew.size() != result.quiet_energy.size())
+        throw Error("the quiet clock energy has the wrong number of values");
+    }
     return result;
   } catch (const nlohmann::json::exception& error) {
     throw Error(fmt::format("{} result: {}", cell.name, error.what()));

@@ -28,6 +28,7 @@ struct Capacitance {
 struct Leakage {
   std::map<std::string, bool> inputs;
   double power = 0;  // W
+  bool bit = false;  // stored bit of a sequential cell
 };
 
 // What one cell at one corner state cost: input edges run, their second runs at a
@@ -58,6 +59,10 @@ struct CellResult {
   std::vector<Miss> misses;
   std::map<std::string, Capacitance> capacitance;
   std::vector<Leakage> leakage;
+  // A sequential cell's clock energy with no output switching, rise and fall, at each
+  // slew of the kit's index
+  std::vector<double> quiet_slew;
+  std::vector<std::array<double, 2>> quiet_energy;
   Cost cost;
 
   std::set<std::string> excluded_pins() const;
@@ -72,6 +77,8 @@ constexpr int least_edge_samples = 20;         // least time points inside an ou
 constexpr double expected_window_margin = 1.1; // on an expected or measured energy window
 constexpr int most_extensions = 3;             // windows lengthened before a point fails
 constexpr double settle_fraction = 0.01;       // of VDD, for a settled output
+constexpr double quiet_window = 1e-9;          // after a ramp that no output edge anchors
+constexpr double bit_margin = 0.1;             // of VDD, for an output that holds its stored bit
 
 // One try of a transient: where the input ramp starts, and the tran command's
 // maximum step

@@ -16,9 +16,26 @@ std::string net_name(const std::string& pin) { return lower(pin); }
 
 std::string branch(const std::string& source) { return lower(source) + "#branch"; }
 
+std::string load_name(const Cell& cell, const std::string& pin) {
+  return cell.sequential() ? "cload_" + net_name(pin) : "cload";
+}
+
+std::string nodeset_line(const Cell& cell, const netlist::Subckt& subckt, bool bit, double vdd) {
+  std::string line = ".nodeset";
+  for (auto& [net, holds_bit] : cell.storage) {
+    bool found = false;
+    for (auto& transistor : subckt.transistors)
+      found = found || transistor.gate == net || transistor.drain == net || transistor.source == net;
+    if (!found || subckt.is_port(net))
+      throw Error(fmt::format("{}: storage net {} is not an inner net of its netlist", cell.name, net));
+    line += fmt::format(" v(xdut.{})={:.6g}", lower(net), holds_bit == bit ? vdd : 0.0);
+  }
+  return line;
+}
+
 std::string cell_deck(const std::filesystem::path& deck_template, const Cell& cell, const Corner& corner,
                       const netlist::Subckt& subckt, const std::filesystem::path& netlist,
-                      const Fields& fields, const std::map<std::string, std::string>& sources) {
+                      const Fields& fields, const std::map<std::string, std::string>& sources, bool bit) {
   // Held inputs are DC levels, so that only the edge source puts breakpoints into a run
   std::string source_lines;
   bool edge = false;
@@ -35,6 +52,7 @@ std::string cell_deck(const std::filesystem::path& deck_template, const Cell& ce
   }
   if (edge) source_lines += fmt::format("{} edge 0 DC 0\n", edge_source);
 
+  auto outputs = cell.output_pins();
   std::string connections;
   for (auto& port : subckt.ports) {
     std::string net;
@@ -42,15 +60,25 @@ std::string cell_deck(const std::filesystem::path& deck_template, const Cell& ce
       net = "vdd";
     else if (port == "VSS")
       net = "vss";
-    else if (port == cell.output || std::find(cell.inputs.begin(), cell.inputs.end(), port) != cell.inputs.end())
+    else if (std::find(outputs.begin(), outputs.end(), port) != outputs.end() ||
+             std::find(cell.inputs.begin(), cell.inputs.end(), port) != cell.inputs.end())
       net = net_name(port);
     else
       throw Error(fmt::format("{}: port {} is neither a supply nor a pin of the cell list", cell.name, port));
     connections += (connections.empty() ? "" : " ") + net;
   }
-  if (!subckt.is_port(cell.output)) throw Error(fmt::format("{}: netlist has no output port {}", cell.name, cell.output));
+  for (auto& pin : outputs)
+    if (!subckt.is_port(pin)) throw Error(fmt::format("{}: netlist has no output port {}", cell.name, pin));
   for (auto& pin : cell.inputs)
     if (!subckt.is_port(pin)) throw Error(fmt::format("{}: netlist has no input port {}", cell.name, pin));
+
+  // The template's {load} is the first load of every output
+  std::string load = "1e-15";
+  for (auto& [key, value] : fields)
+    if (key == "load") load = value;
+  std::string loads;
+  for (auto& pin : outputs)
+    loads += fmt::format("{}{} {} 0 {}", loads.empty() ? "" : "\n", load_name(cell, pin), net_name(pin), load);
 
   Fields all_fields = {
       {"cell", cell.name},
@@ -61,7 +89,9 @@ std::string cell_deck(const std::filesystem::path& deck_template, const Cell& ce
       {"vdd", fmt::format("{}", corner.vdd)},
       {"sources", trim(source_lines)},
       {"connections", connections},
-      {"output", net_name(cell.output)},
+      {"output", net_name(outputs.front())},
+      {"loads", loads},
+      {"nodeset", cell.sequential() ? nodeset_line(cell, subckt, bit, corner.vdd) : ""},
   };
   all_fields.insert(all_fields.end(), fields.begin(), fields.end());
   return fill_template(read_file(deck_template), all_fields);

@@ -6,11 +6,11 @@
 #include <utility>
 #include <vector>
 
+#include "characterise/arcs.h"
 #include "characterise/table.h"
 
 namespace snaq::characterise {
 
-enum Transition { rise = 0, fall = 1 };
 
 // One transient at one slew and load: both output edges, and the charge each input
 // edge draws from its source. SI units.

@@ -3,6 +3,7 @@
 #include <algorithm>
 #include <chrono>
 #include <cmath>
+#include <array>
 
 #include <fmt/format.h>
 
@@ -16,21 +17,66 @@ Testbench::Testbench(spice::Session& session, const Cell& cell, const Corner& co
              const std::filesystem::path& netlist, const std::filesystem::path& decks)
     : session_(session), cell_(cell), corner_(corner), thresholds_(thresholds) {
   auto subckt = netlist::read_subckt(netlist, cell.name);
-  session_.load(cell_deck(decks / "arc.sp", cell, corner, subckt, netlist, {{"load", "1e-15"}}));
+  if (!cell.sequential()) {
+    session_.load(cell_deck(decks / "arc.sp", cell, corner, subckt, netlist, {{"load", "1e-15"}}));
+    return;
+  }
+
+  // ngspice numbers its circuits from the last loaded, so the bit-0 deck is circuit 1
+  // and the bit-1 deck circuit 2
+  for (bool bit : {true, false})
+    session_.load(cell_deck(decks / "arc.sp", cell, corner, subckt, netlist, {{"load", "1e-15"}}, {}, bit));
+  selected_ = 0;
 }
 
-void Testbench::hold(const SideState& state, double load) {
-  for (auto& command : hold_commands(state.others, corner_.vdd)) session_.command(command);
-  session_.command(fmt::format("alter cload {:.6e}", load));
+void Testbench::select(bool bit) {
+  if (!cell_.sequential()) return;
+  if (selected_ == int(bit)) return;
+  session_.command(bit ? "setcirc 2" : "setcirc 1");
+  selected_ = bit;
+}
+
+Testbench::EdgeSetup Testbench::setup(const SideState& state, Transition output_edge) const {
+  EdgeSetup edge;
+  edge.input_rising = state.input_rising(output_edge);
+  edge.output_rising = output_edge == rise;
+  edge.output = output_of(cell_, state);
+  if (!state.sequential()) {
+    edge.before = state.others;
+    edge.before[state.pin] = !edge.input_rising;
+    return edge;
+  }
+  edge.before = state.start_inputs(cell_, output_edge);
+  edge.bit_before = state.start_bit(cell_, output_edge);
+  edge.bit_after = next_bit(cell_, edge.before, edge.bit_before, state.pin, edge.input_rising);
+  return edge;
+}
+
+Transition Testbench::output_edge_of(const SideState& state, bool input_rising) const {
+  if (state.type == ArcType::rising_edge)
+    throw Error(fmt::format("{} {}: a clock arc's output edge is not given by its input edge", cell_.name,
+                            state.key()));
+  for (auto edge : state.output_edges())
+    if (state.input_rising(edge) == input_rising) return edge;
+  throw Error(fmt::format("{} {}: no output edge follows an input {}", cell_.name, state.key(),
+                          input_rising ? "rising" : "falling"));
+}
+
+void Testbench::hold(const EdgeSetup& edge, const std::string& pin, double load) {
+  select(edge.bit_before);
+  auto others = edge.before;
+  others.erase(pin);
+  for (auto& command : hold_commands(others, corner_.vdd)) session_.command(command);
+  for (auto& output : cell_.output_pins())
+    session_.command(fmt::format("alter {} {:.6e}", load_name(cell_, output), output == edge.output ? load : 0.0));
 }
 
 Point Testbench::arc(const SideState& state, double slew, double load, const std::array<double, 2>& windows,
                  const std::array<double, 2>& expected, const std::array<std::optional<double>, 2>& delays) {
   std::array<double, 2> steps{};
-  for (bool input_rising : {true, false}) {
-    Transition output = input_rising == state.positive ? rise : fall;
-    steps[output] = first_step(thresholds_.full_ramp(slew, input_rising), expected[output], delays[output]);
-  }
+  for (auto output : state.output_edges())
+    steps[output] =
+        first_step(thresholds_.full_ramp(slew, state.input_rising(output)), expected[output], delays[output]);
   return point(state, slew, load, windows, steps, Stepping::chosen);
 }
 
@@ -46,45 +92,62 @@ Point Testbench::timing_at_step(const SideState& state, double slew, double load
 
 Point Testbench::point(const SideState& state, double slew, double load, const std::array<double, 2>& windows,
                    const std::array<double, 2>& steps, Stepping stepping) {
-  hold(state, load);
-
   // Each edge starts from its own operating point. After a single transient with both
   // edges, the stack nodes of nor3_2 hold |Vtp| and leak down slowly, so the second
   // edge's delay depended on how long the first was held.
   Point point;
-  for (bool input_rising : {true, false}) {
-    Transition output = input_rising == state.positive ? rise : fall;
-    auto edge = input_edge(state, input_rising, slew, load, windows[output], steps[output], stepping);
+  if (!state.sequential()) {
+    hold(setup(state, rise), state.pin, load);
+    for (bool input_rising : {true, false}) {
+      Transition output = input_rising == state.positive ? rise : fall;
+      auto edge = input_edge(state, output, slew, load, windows[output], steps[output], stepping);
+      point.delay[output] = edge.delay;
+      point.slew[output] = edge.slew;
+      point.energy[output] = edge.energy;
+      point.input_capacitance[input_rising ? rise : fall] = edge.input_capacitance;
+    }
+    return point;
+  }
+
+  // A sequential arc's input capacitance comes from the capacitance runs
+  for (auto output : state.output_edges()) {
+    hold(setup(state, output), state.pin, load);
+    auto edge = input_edge(state, output, slew, load, windows[output], steps[output], stepping);
     point.delay[output] = edge.delay;
     point.slew[output] = edge.slew;
     point.energy[output] = edge.energy;
-    point.input_capacitance[input_rising ? rise : fall] = edge.input_capacitance;
   }
   return point;
 }
 
 Testbench::EdgeRun Testbench::edge_at_step(const SideState& state, bool input_rising, double slew, double load,
                                     double window, double step) {
-  hold(state, load);
-  auto edge = input_edge(state, input_rising, slew, load, window, step, Stepping::fixed);
+  return output_edge_at_step(state, output_edge_of(state, input_rising), slew, load, window, step);
+}
+
+Testbench::EdgeRun Testbench::output_edge_at_step(const SideState& state, Transition output_edge, double slew,
+                                                  double load, double window, double step) {
+  hold(setup(state, output_edge), state.pin, load);
+  auto edge = input_edge(state, output_edge, slew, load, window, step, Stepping::fixed);
   return {edge.pulse, edge.stop, edge.delay, edge.slew};
 }
 
 Testbench::EdgeRun Testbench::timing_edge_at_step(const SideState& state, bool input_rising, double slew, double load,
                                                   double window, double step) {
-  hold(state, load);
-  auto edge = input_edge(state, input_rising, slew, load, window, step, Stepping::timing_only);
+  auto output_edge = output_edge_of(state, input_rising);
+  hold(setup(state, output_edge), state.pin, load);
+  auto edge = input_edge(state, output_edge, slew, load, window, step, Stepping::timing_only);
   return {edge.pulse, edge.stop, edge.delay, edge.slew};
 }
 
-Testbench::Transient Testbench::transient(const SideState& state, bool input_rising, double ramp, double window, double step,
-                                  const std::string& where) {
-  double from = input_rising ? 0 : corner_.vdd;
+Testbench::Transient Testbench::transient(const std::string& pin, const EdgeSetup& edge, double ramp, double window,
+                                          double step, const std::string& where) {
+  double from = edge.input_rising ? 0 : corner_.vdd;
   Transient run;
   auto attempt = [&](const Try& one) {
     run.stop = stop_time(one.start, ramp, window);
     run.pulse = pulse_values(from, corner_.vdd - from, one.start, ramp, ramp, 2 * run.stop, 4 * run.stop);
-    for (auto& command : edge_commands(state.pin, run.pulse)) session_.command(command);
+    for (auto& command : edge_commands(pin, run.pulse)) session_.command(command);
 
     std::string aborted;
     auto started = std::chrono::steady_clock::now();
@@ -106,10 +169,10 @@ Testbench::Transient Testbench::transient(const SideState& state, bool input_ris
       session_.command("destroy all");
       throw spice::Aborted(aborted);
     }
-    run.input = session_.vector(net_name(state.pin));
-    run.output = session_.vector(net_name(cell_.output));
+    run.input = session_.vector(net_name(pin));
+    run.output = session_.vector(net_name(edge.output));
     run.supply = session_.vector(branch("vdd"));
-    run.source = session_.vector(branch(source_name(state.pin)));
+    run.source = session_.vector(branch(source_name(pin)));
 
     // Every run leaves a plot behind, and thousands of them slow ngspice down
     session_.command("destroy all");
@@ -118,14 +181,16 @@ Testbench::Transient Testbench::transient(const SideState& state, bool input_ris
   return run;
 }
 
-Testbench::MeasuredRun Testbench::measured_run(const SideState& state, bool input_rising, double ramp, double window,
-                                       double step, Stepping stepping, int& extensions, const std::string& where) {
+Testbench::MeasuredRun Testbench::measured_run(const std::string& pin, const EdgeSetup& edge, double ramp,
+                                               double window, double step, Stepping stepping, int& extensions,
+                                               const std::string& where) {
   double vdd = corner_.vdd;
-  bool output_rising = input_rising == state.positive;
+  bool input_rising = edge.input_rising;
+  bool output_rising = edge.output_rising;
   while (true) {
     MeasuredRun result;
     auto& run = result.run;
-    run = transient(state, input_rising, ramp, window, step, where);
+    run = transient(pin, edge, ramp, window, step, where);
     result.window = window;
     double start = run.used.start;
     double stop = run.time.back();
@@ -188,22 +253,25 @@ Testbench::MeasuredRun Testbench::measured_run(const SideState& state, bool inpu
   }
 }
 
-Testbench::InputEdge Testbench::input_edge(const SideState& state, bool input_rising, double slew, double load, double window,
-                                   double step, Stepping stepping) {
+Testbench::InputEdge Testbench::input_edge(const SideState& state, Transition output_edge, double slew, double load,
+                                           double window, double step, Stepping stepping) {
   double vdd = corner_.vdd;
-  bool output_rising = input_rising == state.positive;
+  auto setting = setup(state, output_edge);
+  bool input_rising = setting.input_rising;
+  bool output_rising = setting.output_rising;
   auto where = fmt::format("{} {} at {}, input {}: slew {:.4g} ns, load {:.4g} pF", cell_.name, state.key(),
                            corner_.name, input_rising ? "rising" : "falling", slew * 1e9, load * 1e12);
+  if (state.sequential()) where += fmt::format(", output {}", output_rising ? "rising" : "falling");
   double ramp = thresholds_.full_ramp(slew, input_rising);
   int extensions = 0;
   ++cost_.edges;
 
   // First run, and a second at a finer step where the first needs one
-  auto first = measured_run(state, input_rising, ramp, window, step, stepping, extensions, where);
+  auto first = measured_run(state.pin, setting, ramp, window, step, stepping, extensions, where);
   std::optional<double> finer;
   if (stepping == Stepping::chosen) finer = finer_step(first.measured, step, thresholds_.slew_derate);
   if (finer) ++cost_.reruns;
-  auto done = finer ? measured_run(state, input_rising, ramp, first.window, *finer, stepping, extensions, where)
+  auto done = finer ? measured_run(state.pin, setting, ramp, first.window, *finer, stepping, extensions, where)
                     : std::move(first);
   auto& run = done.run;
   auto& measured = done.measured;
@@ -217,12 +285,10 @@ Testbench::InputEdge Testbench::input_edge(const SideState& state, bool input_ri
   if (stepping == Stepping::timing_only) return edge;
 
   // Energy and input charge, less the settled currents
-  auto before = state.others;
-  before[state.pin] = !input_rising;
-  auto after = state.others;
+  auto after = setting.before;
   after[state.pin] = input_rising;
-  auto& settled_before = settled(before);
-  auto& settled_after = settled(after);
+  auto& settled_before = settled(setting.before, setting.bit_before);
+  auto& settled_after = settled(after, setting.bit_after);
   double end = energy_end(measured, thresholds_);
   double supply_charge = net_charge(run.time, run.supply, start, measured.output_time, end, settled_before.supply,
                                     settled_after.supply);
@@ -239,26 +305,142 @@ Testbench::InputEdge Testbench::input_edge(const SideState& state, bool input_ri
   return edge;
 }
 
-const Testbench::Settled& Testbench::settled(const std::map<std::string, bool>& inputs) {
-  auto key = condition(inputs, cell_.inputs);
+const Testbench::Settled& Testbench::settled(const std::map<std::string, bool>& inputs, bool bit) {
+  auto key = cell_.sequential() ? stored_condition(cell_, {inputs, bit}) : condition(inputs, cell_.inputs);
   auto found = settled_.find(key);
   if (found != settled_.end()) return found->second;
 
+  select(bit);
   for (auto& command : hold_commands(inputs, corner_.vdd)) session_.command(command);
   session_.command("op");
   Settled currents;
   currents.supply = -session_.vector(branch("vdd")).at(0);
   for (auto& pin : cell_.inputs) currents.sources[pin] = -session_.vector(branch(source_name(pin))).at(0);
+  if (cell_.sequential()) {
+    std::string wrong;
+    for (auto& output : cell_.output_pins()) {
+      double level = session_.vector(net_name(output)).at(0);
+      double rail = cell_.output_level(output, inputs, bit) ? corner_.vdd : 0;
+      if (std::abs(level - rail) > bit_margin * corner_.vdd)
+        wrong += fmt::format(" {} at {:.4f} V against {:.2f} V;", output, level, rail);
+    }
+    if (!wrong.empty()) {
+      session_.command("destroy all");
+      throw Error(fmt::format("{} vector {} with bit {}: the operating point does not hold the bit:{}", cell_.name,
+                              condition(inputs, cell_.inputs), bit ? 1 : 0, wrong.substr(0, wrong.size() - 1)));
+    }
+  }
   session_.command("destroy all");
   return settled_[key] = currents;
 }
 
-double Testbench::leakage(const std::map<std::string, bool>& inputs) {
-  double power = settled(inputs).supply * corner_.vdd;
+double Testbench::leakage(const std::map<std::string, bool>& inputs, bool bit) {
+  double power = settled(inputs, bit).supply * corner_.vdd;
   if (!(power > 0))
     throw Error(fmt::format("{} {}: supply leakage {:.4g} W is not positive", cell_.name,
-                            condition(inputs, cell_.inputs), power));
+                            cell_.sequential() ? stored_condition(cell_, {inputs, bit}) : condition(inputs, cell_.inputs),
+                            power));
   return power;
+}
+
+Testbench::QuietEdge Testbench::quiet_edge(const std::string& pin, const std::map<std::string, bool>& before, bool bit,
+                                           double slew, double load) {
+  EdgeSetup edge;
+  edge.before = before;
+  edge.bit_before = bit;
+  edge.input_rising = !before.at(pin);
+  edge.bit_after = next_bit(cell_, before, bit, pin, edge.input_rising);
+  edge.output = cell_.output_pins().front();
+  hold(edge, pin, load);
+  for (auto& output : cell_.output_pins())
+    session_.command(fmt::format("alter {} {:.6e}", load_name(cell_, output), load));
+
+  auto where = fmt::format("{} pin {} {} from {} with bit {} at {}", cell_.name, pin,
+                           edge.input_rising ? "rising" : "falling", condition(before, cell_.inputs), bit ? 1 : 0,
+                           corner_.name);
+  double ramp = thresholds_.full_ramp(slew, edge.input_rising);
+  double step = std::min(step_cap, ramp / ramp_steps);
+  ++cost_.edges;
+  auto run = transient(pin, edge, ramp, quiet_window, step, where);
+  double start = run.used.start;
+  double end = run.stop;
+  for (auto& value : run.supply) value = -value;
+  for (auto& value : run.source) value = -value;
+
+  auto after = before;
+  after[pin] = edge.input_rising;
+  auto& settled_before = settled(before, edge.bit_before);
+  auto& settled_after = settled(after, edge.bit_after);
+  double split = start + ramp;
+  QuietEdge quiet;
+  quiet.charge = net_charge(run.time, run.source, start, split, end, settled_before.sources.at(pin),
+                            settled_after.sources.at(pin));
+  quiet.energy = corner_.vdd * net_charge(run.time, run.supply, start, split, end, settled_before.supply,
+                                          settled_after.supply);
+  return quiet;
+}
+
+namespace {
+
+// The state whose capacitance is written: the other pins low or, where low turns the
+// clear on, high, with bit 0
+bool nominal_vector(const Cell& cell, const std::string& pin, const StoredVector& vector) {
+  if (vector.bit) return false;
+  for (auto& [input, level] : vector.inputs) {
+    if (input == pin) continue;
+    auto low = vector.inputs;
+    low[input] = false;
+    bool wanted = cell.cleared(low) ? true : false;
+    if (level != wanted) return false;
+  }
+  return true;
+}
+
+}  // namespace
+
+Capacitance Testbench::pin_capacitance(const std::string& pin, double slew, double load) {
+  Capacitance capacitance;
+  bool nominal[2] = {false, false};
+  bool any[2] = {false, false};
+  for (auto& vector : stored_vectors(cell_))
+    for (bool input_rising : {true, false}) {
+      if (vector.inputs.at(pin) == input_rising) continue;
+      auto edge = quiet_edge(pin, vector.inputs, vector.bit, slew, load);
+      double value = (input_rising ? edge.charge : -edge.charge) / corner_.vdd;
+      int side = input_rising ? rise : fall;
+      double& low = input_rising ? capacitance.rise_low : capacitance.fall_low;
+      double& high = input_rising ? capacitance.rise_high : capacitance.fall_high;
+      low = any[side] ? std::min(low, value) : value;
+      high = any[side] ? std::max(high, value) : value;
+      any[side] = true;
+      if (nominal_vector(cell_, pin, vector)) {
+        (input_rising ? capacitance.rise : capacitance.fall) = value;
+        nominal[side] = true;
+      }
+    }
+  if (!nominal[rise] || !nominal[fall])
+    throw Error(fmt::format("{} pin {}: no nominal state for its capacitance", cell_.name, pin));
+  if (!(capacitance.rise_low > 0 && capacitance.fall_low > 0))
+    throw Error(fmt::format("{} pin {}: input capacitance is not positive", cell_.name, pin));
+  return capacitance;
+}
+
+std::array<double, 2> Testbench::quiet_clock_energy(double slew, double load) {
+  auto& clock = cell_.ff->clocked_on;
+  std::array<double, 2> energy{};
+  std::array<int, 2> count{};
+  for (auto& vector : stored_vectors(cell_)) {
+    if (cell_.cleared(vector.inputs) || cell_.ff->next_state.evaluate(vector.inputs) != vector.bit) continue;
+    bool rising = !vector.inputs.at(clock);
+    int side = rising ? rise : fall;
+    energy[side] += quiet_edge(clock, vector.inputs, vector.bit, slew, load).energy;
+    ++count[side];
+  }
+  for (auto side : {rise, fall}) {
+    if (count[side] == 0) throw Error(fmt::format("{}: no clock edge leaves its outputs still", cell_.name));
+    energy[side] /= count[side];
+  }
+  return energy;
 }
 
 }  // namespace snaq::characterise

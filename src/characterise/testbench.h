@@ -47,11 +47,24 @@ class Testbench {
   EdgeRun edge_at_step(const SideState& state, bool input_rising, double slew, double load, double window,
                        double step);
 
+  // The same by output edge, for an arc whose input always moves the same way
+  EdgeRun output_edge_at_step(const SideState& state, Transition output_edge, double slew, double load,
+                              double window, double step);
+
   // The same for delay and slew alone, the run stopped as timing_at_step stops it
   EdgeRun timing_edge_at_step(const SideState& state, bool input_rising, double slew, double load, double window,
                               double step);
 
-  double leakage(const std::map<std::string, bool>& inputs);
+  double leakage(const std::map<std::string, bool>& inputs, bool bit = false);
+
+  // A sequential cell's pin capacitance: charge over swing at the pin's source over
+  // the pin's ramp and a fixed settling window, in every state of the other pins and
+  // the stored bit, with the nominal from the state that nominal_vector names
+  Capacitance pin_capacitance(const std::string& pin, double slew, double load);
+
+  // Internal energy of a clock edge that switches no output, over the same fixed window:
+  // the mean over the data levels equal to the stored bit, by clock edge
+  std::array<double, 2> quiet_clock_energy(double slew, double load);
 
   // Counts of edges, second runs, windows lengthened and tran seconds so far
   const Cost& cost() const { return cost_; }
@@ -63,6 +76,17 @@ class Testbench {
     double stop = 0;
   };
 
+  // What one input edge starts from and ends in: the inputs held, the pin among them at
+  // its level before the edge, the stored bit before and after, and the output measured
+  struct EdgeSetup {
+    std::map<std::string, bool> before;
+    bool bit_before = false, bit_after = false;
+    bool input_rising = false, output_rising = false;
+    std::string output;
+  };
+  EdgeSetup setup(const SideState& state, Transition output_edge) const;
+  Transition output_edge_of(const SideState& state, bool input_rising) const;
+
   // The waves of one complete transient, with the try that completed it
   struct Transient {
     Try used;
@@ -70,11 +94,15 @@ class Testbench {
     double stop = 0;
     std::vector<double> time, input, output, supply, source;
   };
-  Transient transient(const SideState& state, bool input_rising, double ramp, double window, double step,
+  Transient transient(const std::string& pin, const EdgeSetup& edge, double ramp, double window, double step,
                       const std::string& where);
 
-  // Side inputs held and the load set for one point
-  void hold(const SideState& state, double load);
+  // Inputs held, the circuit of the stored bit chosen and the load set for one edge.
+  // Only the measured output is loaded on a sequential cell.
+  void hold(const EdgeSetup& edge, const std::string& pin, double load);
+
+  // The circuit whose .nodeset holds `bit`
+  void select(bool bit);
 
   // How an input edge is run: at its chosen step with a second run where the edge or
   // the delay holds too few steps, at a fixed step, or at a fixed step for delay and
@@ -85,7 +113,7 @@ class Testbench {
   Point point(const SideState& state, double slew, double load, const std::array<double, 2>& windows,
               const std::array<double, 2>& steps, Stepping stepping);
 
-  InputEdge input_edge(const SideState& state, bool input_rising, double slew, double load, double window,
+  InputEdge input_edge(const SideState& state, Transition output_edge, double slew, double load, double window,
                        double step, Stepping stepping);
 
   // A transient whose output edge was measured, with the window it ran with. A window
@@ -95,16 +123,28 @@ class Testbench {
     Edge measured;
     double window = 0;
   };
-  MeasuredRun measured_run(const SideState& state, bool input_rising, double ramp, double window, double step,
+  MeasuredRun measured_run(const std::string& pin, const EdgeSetup& edge, double ramp, double window, double step,
                            Stepping stepping, int& extensions, const std::string& where);
 
   // Settled supply and input source currents with every input held, by input vector
+  // and stored bit. A sequential cell's outputs must lie within 10 % of the supply of
+  // the rails that the bit gives.
   struct Settled {
     double supply = 0;
     std::map<std::string, double> sources;
   };
-  const Settled& settled(const std::map<std::string, bool>& inputs);
+  const Settled& settled(const std::map<std::string, bool>& inputs, bool bit = false);
   std::map<std::string, Settled> settled_;
+
+  // Charge drawn from the pin's source and energy from the supply over the pin's ramp
+  // and the fixed window, less the settled currents
+  struct QuietEdge {
+    double charge = 0, energy = 0;
+  };
+  QuietEdge quiet_edge(const std::string& pin, const std::map<std::string, bool>& before, bool bit, double slew,
+                       double load);
+
+  int selected_ = -1;  // bit of the chosen circuit, or -1 before any choice
 
   spice::Session& session_;
   const Cell& cell_;
