@@ -91,15 +91,33 @@ Centre index_centre(const Index& index, const Units& units, const std::string& c
   return {index.slew[index.slew.size() / 2] * units.time, index.load[index.load.size() / 2] * units.capacitance};
 }
 
+namespace {
+
+std::string trim_quotes(const std::string& text) {
+  if (text.size() >= 2 && text.front() == '"' && text.back() == '"') return text.substr(1, text.size() - 2);
+  return text;
+}
+
+}  // namespace
+
+bool is_constraint(const std::string& timing_type) {
+  for (auto* prefix : {"setup_", "hold_", "recovery_", "removal_", "skew_", "non_seq_", "nochange_"})
+    if (timing_type.rfind(prefix, 0) == 0) return true;
+  return timing_type == "min_pulse_width" || timing_type == "minimum_period";
+}
+
 Index cell_index(const Group& library, const std::string& cell) {
   auto* group = library.child("cell", cell);
   if (!group) throw Error(fmt::format("the kit library has no cell {}", cell));
 
-  // Every timing table of the cell must share one index; we take it only if they do
+  // Every delay table of the cell must share one index; we take it only if they do.
+  // Constraint tables have indices of their own.
   Index index;
   bool found = false;
   for (auto* pin : group->children("pin")) {
     for (auto* timing : pin->children("timing")) {
+      auto* type = timing->attribute("timing_type");
+      if (type && is_constraint(trim_quotes(*type))) continue;
       for (auto& table : timing->groups) {
         auto* first = table.complex_attribute("index_1");
         auto* second = table.complex_attribute("index_2");

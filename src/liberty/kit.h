@@ -40,6 +40,9 @@ Centre index_centre(const Index& index, const Units& units, const std::string& c
 
 Group read_library(const std::filesystem::path& path);
 Header read_header(const Group& library);
+// Whether a timing_type is a constraint, whose tables have indices of their own
+bool is_constraint(const std::string& timing_type);
+
 Index cell_index(const Group& library, const std::string& cell);
 
 double lef_area(const std::filesystem::path& lef, const std::string& cell);
