@@ -363,7 +363,7 @@ Testbench::QuietEdge Testbench::quiet_edge(const std::string& pin, const std::ma
   ++cost_.edges;
   auto run = transient(pin, edge, ramp, quiet_window, step, where);
   double start = run.used.start;
-  double end = run.stop;
+  double end = run.time.back();
   for (auto& value : run.supply) value = -value;
   for (auto& value : run.source) value = -value;
 

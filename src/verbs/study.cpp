@@ -255,6 +255,16 @@ int stack_aware_study(const Project& project, const Options& options) {
     bool chosen = options.cells.empty() ||
                   std::find(options.cells.begin(), options.cells.end(), cell.name) != options.cells.end();
     if (!chosen) continue;
+
+    // The rule's reading of a source at its rail assumes static stages, and a storage
+    // loop's transmission gates have no rail at either end
+    if (cell.sequential()) {
+      if (!options.cells.empty())
+        throw Error(fmt::format("{} is sequential, and the stack-aware study covers combinational cells only",
+                                cell.name));
+      fmt::print("stack-aware study: {} left out, because the study covers combinational cells only\n", cell.name);
+      continue;
+    }
     bool stacked = studies::has_stack(netlist::read_subckt(netlist::kit_netlist(), cell.name));
     if (!stacked && !options.cells.empty())
       throw Error(fmt::format("{} has no series chain of two or more devices, so the stack-aware rule cannot change it",
