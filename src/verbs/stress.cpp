@@ -24,8 +24,8 @@ std::map<std::string, std::vector<bti::TransistorStress>> run_stress(const Proje
     auto& cell = *cells[job];
     auto netlist = project.build / "netlists" / corner.name / (cell.name + ".sp");
     auto subckt = netlist::read_subckt(netlist, cell.name);
-    auto levels =
-        spice::levels_under(spice::run_vectors(session, cell, corner, subckt, netlist, project.decks), profile);
+    auto levels = spice::levels_under(spice::run_vectors(session, cell, corner, subckt, netlist, project.decks),
+                                      cell, profile);
     nlohmann::json json = nlohmann::json::array();
     for (auto& stress : bti::stress_fractions(subckt, levels, corner.vdd))
       json.push_back({{"device", stress.name}, {"channel", channel_name(stress.channel)},
