@@ -12,7 +12,7 @@ export OMP_NUM_THREADS = 1
 # where TERM is unset or dumb and TMPDIR is long
 export TMPDIR = /tmp
 
-.PHONY: all unit run sample pending check plots study reports bench release release_states clean
+.PHONY: all unit run sample pending check flops plots study reports bench release release_states clean
 
 all: $(BUILD)/Makefile
 	cmake --build $(BUILD) -j $(JOBS)
@@ -62,11 +62,23 @@ check: pending unit run sample
 	$(SNAQ) paths --corner typ
 	$(SNAQ) paths --corner fast
 	$(SNAQ) paths --corner slow --profile $(LEO5Y)
+	$(MAKE) flops
 	signoff run signoff/ci.toml
 	signoff run signoff/corners.toml
 	$(MAKE) plots
 	$(MAKE) study
 	$(MAKE) reports
+
+# The one-flop design mapped by dfflibmap onto each library that CI writes with the
+# flip-flop. Each run gets its own TMPDIR, because Yosys keeps a library's form for ABC
+# by its path and takes it as current within the same second.
+FLOP_LIBRARIES = build/lib/slow/snaq_slow_1p08V_125C.lib build/lib/slow_hot10y/snaq_slow_1p08V_125C_hot10y.lib
+
+flops:
+	for library in $(FLOP_LIBRARIES); do \
+	  scratch=$$(mktemp -d) && LIBERTY=$$library TMPDIR=$$scratch yosys -q -c synth/flop.tcl || exit 1; \
+	  rm -rf $$scratch; \
+	done
 
 # The histograms of the fresh corners that CI's sign-off compared with the kit, from its
 # own CSV, and the closed-form estimate of each aged state against its simulation

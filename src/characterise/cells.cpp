@@ -86,6 +86,16 @@ void read_sequential(const toml::table& table, Cell& cell, const std::string& wh
                               stored_inverse));
     cell.storage[std::string(net.str())] = *variable == stored_bit;
   }
+  if (auto* master = table["master"].as_array()) {
+    for (auto& entry : *master) {
+      auto net = entry.value<std::string>();
+      if (!net || !cell.storage.count(*net))
+        throw Error(fmt::format("{}: master names a net that is not a storage net", where));
+      cell.master.insert(*net);
+    }
+  } else if (table["master"]) {
+    throw Error(fmt::format("{}: field 'master' is not a list of nets", where));
+  }
 }
 
 }  // namespace
@@ -99,6 +109,18 @@ std::vector<std::string> Cell::output_pins() const {
 
 bool Cell::cleared(const std::map<std::string, bool>& levels) const {
   return ff && ff->clear && ff->clear->evaluate(levels);
+}
+
+std::map<std::string, bool> Cell::storage_levels(const std::map<std::string, bool>& inputs, bool bit) const {
+  if (!sequential()) throw Error(fmt::format("{} has no storage nets", name));
+  bool open = !inputs.at(ff->clocked_on);
+  bool following = cleared(inputs) ? false : ff->next_state.evaluate(inputs);
+  std::map<std::string, bool> levels;
+  for (auto& [net, holds_bit] : storage) {
+    bool value = master.count(net) && open ? following : bit;
+    levels[net] = value == holds_bit;
+  }
+  return levels;
 }
 
 bool Cell::output_level(const std::string& pin, const std::map<std::string, bool>& levels, bool bit) const {

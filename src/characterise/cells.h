@@ -3,6 +3,7 @@
 #include <filesystem>
 #include <map>
 #include <optional>
+#include <set>
 #include <string>
 #include <vector>
 
@@ -36,8 +37,9 @@ struct Cell {
   std::optional<FlipFlop> ff;
   std::vector<StateOutput> state_outputs;
   // Nets of the storage loops that a .nodeset steers to the stored bit, true where
-  // the net holds IQ
+  // the net holds IQ. The master loop's nets follow next_state while the clock is low.
   std::map<std::string, bool> storage;
+  std::set<std::string> master;
   bool release_only = false;  // left out of the default cell list
 
   bool sequential() const { return ff.has_value(); }
@@ -45,6 +47,9 @@ struct Cell {
 
   // Whether the clear holds the state at 0 under these inputs
   bool cleared(const std::map<std::string, bool>& inputs) const;
+
+  // Level of each storage net with these inputs held and this bit stored
+  std::map<std::string, bool> storage_levels(const std::map<std::string, bool>& inputs, bool bit) const;
 
   // Level of an output with the inputs held and, for a sequential cell, the bit stored
   bool output_level(const std::string& pin, const std::map<std::string, bool>& inputs, bool bit = false) const;

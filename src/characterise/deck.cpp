@@ -20,22 +20,28 @@ std::string load_name(const Cell& cell, const std::string& pin) {
   return cell.sequential() ? "cload_" + net_name(pin) : "cload";
 }
 
-std::string nodeset_line(const Cell& cell, const netlist::Subckt& subckt, bool bit, double vdd) {
+std::string nodeset_line(const Cell& cell, const netlist::Subckt& subckt, const std::map<std::string, bool>& inputs,
+                         bool bit, double vdd) {
+  for (auto& pin : cell.inputs)
+    if (!inputs.count(pin))
+      throw Error(fmt::format("{}: its storage nets are steered by every input's level, and {} has none", cell.name,
+                              pin));
   std::string line = ".nodeset";
-  for (auto& [net, holds_bit] : cell.storage) {
+  for (auto& [net, level] : cell.storage_levels(inputs, bit)) {
     bool found = false;
     for (auto& transistor : subckt.transistors)
       found = found || transistor.gate == net || transistor.drain == net || transistor.source == net;
     if (!found || subckt.is_port(net))
       throw Error(fmt::format("{}: storage net {} is not an inner net of its netlist", cell.name, net));
-    line += fmt::format(" v(xdut.{})={:.6g}", lower(net), holds_bit == bit ? vdd : 0.0);
+    line += fmt::format(" v(xdut.{})={:.6g}", lower(net), level ? vdd : 0.0);
   }
   return line;
 }
 
 std::string cell_deck(const std::filesystem::path& deck_template, const Cell& cell, const Corner& corner,
                       const netlist::Subckt& subckt, const std::filesystem::path& netlist,
-                      const Fields& fields, const std::map<std::string, std::string>& sources, bool bit) {
+                      const Fields& fields, const std::map<std::string, std::string>& sources, bool bit,
+                      const std::map<std::string, bool>& inputs) {
   // Held inputs are DC levels, so that only the edge source puts breakpoints into a run
   std::string source_lines;
   bool edge = false;
@@ -91,7 +97,7 @@ std::string cell_deck(const std::filesystem::path& deck_template, const Cell& ce
       {"connections", connections},
       {"output", net_name(outputs.front())},
       {"loads", loads},
-      {"nodeset", cell.sequential() ? nodeset_line(cell, subckt, bit, corner.vdd) : ""},
+      {"nodeset", cell.sequential() ? nodeset_line(cell, subckt, inputs, bit, corner.vdd) : ""},
   };
   all_fields.insert(all_fields.end(), fields.begin(), fields.end());
   return fill_template(read_file(deck_template), all_fields);

@@ -15,19 +15,22 @@ using Fields = std::vector<std::pair<std::string, std::string>>;
 // Fills a deck template from decks/ for one cell at one corner. An input without an
 // entry in `sources` gets a DC level at 0 V in series with its share of the edge
 // source, which starts at zero. A sequential cell's deck steers its storage nets to
-// `bit` with a .nodeset, so that every operating point of the deck holds that bit,
-// and gives each output a load of its own.
+// `bit` under `inputs` with a .nodeset, so that the operating points of the deck hold
+// that bit, and gives each output a load of its own.
 std::string cell_deck(const std::filesystem::path& deck_template, const Cell& cell, const Corner& corner,
                       const netlist::Subckt& subckt, const std::filesystem::path& netlist,
                       const Fields& fields = {}, const std::map<std::string, std::string>& sources = {},
-                      bool bit = false);
+                      bool bit = false, const std::map<std::string, bool>& inputs = {});
 
 // The load capacitor on an output: `cload` on a combinational cell's output, and
 // `cload_` and the pin's net on each of a sequential cell's
 std::string load_name(const Cell& cell, const std::string& pin);
 
-// The .nodeset line that steers a sequential cell's storage nets to `bit`
-std::string nodeset_line(const Cell& cell, const netlist::Subckt& subckt, bool bit, double vdd);
+// The .nodeset line that steers a sequential cell's storage nets to `bit` under these
+// inputs. A net of the master loop follows next_state while the clock is low, because
+// a steer against a net that D drives sent aged operating points to the other bit.
+std::string nodeset_line(const Cell& cell, const netlist::Subckt& subckt, const std::map<std::string, bool>& inputs,
+                         bool bit, double vdd);
 
 // The pin's DC level, whose branch carries the pin's current
 std::string source_name(const std::string& pin);

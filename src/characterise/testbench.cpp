@@ -15,25 +15,32 @@ namespace snaq::characterise {
 
 Testbench::Testbench(spice::Session& session, const Cell& cell, const Corner& corner, const Thresholds& thresholds,
              const std::filesystem::path& netlist, const std::filesystem::path& decks)
-    : session_(session), cell_(cell), corner_(corner), thresholds_(thresholds) {
-  auto subckt = netlist::read_subckt(netlist, cell.name);
-  if (!cell.sequential()) {
-    session_.load(cell_deck(decks / "arc.sp", cell, corner, subckt, netlist, {{"load", "1e-15"}}));
-    return;
-  }
-
-  // ngspice numbers its circuits from the last loaded, so the bit-0 deck is circuit 1
-  // and the bit-1 deck circuit 2
-  for (bool bit : {true, false})
-    session_.load(cell_deck(decks / "arc.sp", cell, corner, subckt, netlist, {{"load", "1e-15"}}, {}, bit));
-  selected_ = 0;
+    : session_(session), cell_(cell), corner_(corner), thresholds_(thresholds),
+      subckt_(netlist::read_subckt(netlist, cell.name)), netlist_(netlist), decks_(decks) {
+  if (!cell.sequential())
+    session_.load(cell_deck(decks / "arc.sp", cell, corner, subckt_, netlist, {{"load", "1e-15"}}));
 }
 
-void Testbench::select(bool bit) {
+void Testbench::select(const std::map<std::string, bool>& inputs, bool bit) {
   if (!cell_.sequential()) return;
-  if (selected_ == int(bit)) return;
-  session_.command(bit ? "setcirc 2" : "setcirc 1");
-  selected_ = bit;
+  auto line = nodeset_line(cell_, subckt_, inputs, bit, corner_.vdd);
+  if (line == selected_) return;
+
+  // ngspice numbers its circuits from the last loaded, which is circuit 1
+  auto found = std::find(circuits_.begin(), circuits_.end(), line);
+  if (found == circuits_.end()) {
+    session_.load(cell_deck(decks_ / "arc.sp", cell_, corner_, subckt_, netlist_, {{"load", "1e-15"}}, {}, bit, inputs));
+    circuits_.push_back(line);
+  } else {
+    session_.command(fmt::format("setcirc {}", circuits_.end() - found));
+  }
+  selected_ = line;
+  for (auto& command : circuit_commands_) session_.command(command);
+}
+
+void Testbench::set_circuit_commands(const std::vector<std::string>& commands) {
+  circuit_commands_ = commands;
+  for (auto& command : circuit_commands_) session_.command(command);
 }
 
 Testbench::EdgeSetup Testbench::setup(const SideState& state, Transition output_edge) const {
@@ -63,7 +70,7 @@ Transition Testbench::output_edge_of(const SideState& state, bool input_rising) 
 }
 
 void Testbench::hold(const EdgeSetup& edge, const std::string& pin, double load) {
-  select(edge.bit_before);
+  select(edge.before, edge.bit_before);
   auto others = edge.before;
   others.erase(pin);
   for (auto& command : hold_commands(others, corner_.vdd)) session_.command(command);
@@ -310,7 +317,7 @@ const Testbench::Settled& Testbench::settled(const std::map<std::string, bool>& 
   auto found = settled_.find(key);
   if (found != settled_.end()) return found->second;
 
-  select(bit);
+  select(inputs, bit);
   for (auto& command : hold_commands(inputs, corner_.vdd)) session_.command(command);
   session_.command("op");
   Settled currents;

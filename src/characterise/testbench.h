@@ -69,6 +69,10 @@ class Testbench {
   // Counts of edges, second runs, windows lengthened and tran seconds so far
   const Cost& cost() const { return cost_; }
 
+  // Commands that every circuit of the testbench must have, such as shifts set by
+  // `alter`, applied now and again after each change of circuit
+  void set_circuit_commands(const std::vector<std::string>& commands);
+
  private:
   struct InputEdge {
     double delay = 0, slew = 0, energy = 0, input_capacitance = 0;
@@ -101,8 +105,8 @@ class Testbench {
   // Only the measured output is loaded on a sequential cell.
   void hold(const EdgeSetup& edge, const std::string& pin, double load);
 
-  // The circuit whose .nodeset holds `bit`
-  void select(bool bit);
+  // The circuit whose .nodeset holds `bit` under these inputs, loaded the first time
+  void select(const std::map<std::string, bool>& inputs, bool bit);
 
   // How an input edge is run: at its chosen step with a second run where the edge or
   // the delay holds too few steps, at a fixed step, or at a fixed step for delay and
@@ -144,7 +148,12 @@ class Testbench {
   QuietEdge quiet_edge(const std::string& pin, const std::map<std::string, bool>& before, bool bit, double slew,
                        double load);
 
-  int selected_ = -1;  // bit of the chosen circuit, or -1 before any choice
+  // A sequential cell's circuits by their .nodeset line, in the order loaded
+  std::vector<std::string> circuits_;
+  std::string selected_;
+  std::vector<std::string> circuit_commands_;
+  netlist::Subckt subckt_;
+  std::filesystem::path netlist_, decks_;
 
   spice::Session& session_;
   const Cell& cell_;

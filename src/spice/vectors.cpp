@@ -53,8 +53,8 @@ void check_bit(const characterise::Cell& cell, const characterise::Corner& corne
 std::vector<OperatingPoint> run_vectors(Session& session, const characterise::Cell& cell,
                                         const characterise::Corner& corner, const netlist::Subckt& subckt,
                                         const std::filesystem::path& netlist, const std::filesystem::path& decks) {
-  return run_vectors(session, cell, corner, subckt, [&](bool bit) {
-    return characterise::cell_deck(decks / "vectors.sp", cell, corner, subckt, netlist, {}, {}, bit);
+  return run_vectors(session, cell, corner, subckt, [&](const std::map<std::string, bool>& inputs, bool bit) {
+    return characterise::cell_deck(decks / "vectors.sp", cell, corner, subckt, netlist, {}, {}, bit, inputs);
   });
 }
 
@@ -68,7 +68,7 @@ std::vector<OperatingPoint> run_vectors(Session& session, const characterise::Ce
 
   std::vector<OperatingPoint> points;
   if (!cell.sequential()) {
-    session.load(deck(false));
+    session.load(deck({}, false));
     for (auto& inputs : characterise::input_vectors(cell.inputs)) {
       auto point = operating_point(session, corner, subckt, nets, inputs);
       double output = point.nets.at(cell.output);
@@ -82,19 +82,15 @@ std::vector<OperatingPoint> run_vectors(Session& session, const characterise::Ce
     return points;
   }
 
-  // A plain op lands on Q = 0 whatever the vector, so each bit runs in a deck whose
-  // .nodeset steers the storage loops to it
-  auto vectors = characterise::stored_vectors(cell);
-  points.resize(vectors.size());
-  for (bool bit : {false, true}) {
-    session.load(deck(bit));
-    for (size_t i = 0; i < vectors.size(); ++i) {
-      if (vectors[i].bit != bit) continue;
-      points[i] = operating_point(session, corner, subckt, nets, vectors[i].inputs);
-      points[i].bit = bit;
-      check_bit(cell, corner, points[i]);
-    }
+  // A plain op lands on Q = 0 whatever the vector, so each vector runs in a deck whose
+  // .nodeset steers the storage loops to its bit
+  for (auto& vector : characterise::stored_vectors(cell)) {
+    session.load(deck(vector.inputs, vector.bit));
+    auto point = operating_point(session, corner, subckt, nets, vector.inputs);
+    point.bit = vector.bit;
     session.clear();
+    check_bit(cell, corner, point);
+    points.push_back(point);
   }
   return points;
 }

@@ -23,8 +23,9 @@ struct OperatingPoint {
   double leakage = 0;       // supply current times VDD, W
 };
 
-// The deck text for one stored bit; a combinational cell's is asked for once, with bit 0
-using VectorDeck = std::function<std::string(bool bit)>;
+// The deck text for one vector and stored bit; a combinational cell's is asked for
+// once, with no inputs and bit 0
+using VectorDeck = std::function<std::string(const std::map<std::string, bool>& inputs, bool bit)>;
 
 // One DC operating point per input vector of decks/vectors.sp; the output must follow
 // the cell's function within 10 % of the supply. A sequential cell has one point per

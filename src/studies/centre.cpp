@@ -52,7 +52,7 @@ const CentreBench::StateSetting& CentreBench::setting(const characterise::SideSt
 
   // A first fresh run at the ramp's own step gives the edges and delays that the
   // state's step and windows follow
-  for (auto& command : shift_commands(subckt_, {})) session_.command(command);
+  testbench_->set_circuit_commands(shift_commands(subckt_, {}));
   double ramp = std::min(thresholds_.full_ramp(slew_, true), thresholds_.full_ramp(slew_, false));
   double first = std::min(characterise::step_cap, ramp / characterise::ramp_steps);
   auto fresh = testbench_->timing_at_step(state, slew_, load_, {2 * slew_, 2 * slew_}, first);
@@ -67,14 +67,14 @@ double CentreBench::step(const characterise::SideState& state) { return setting(
 
 characterise::Point CentreBench::run(const characterise::SideState& state, const std::map<std::string, double>& shifts) {
   auto& chosen = setting(state);
-  for (auto& command : shift_commands(subckt_, shifts)) session_.command(command);
+  testbench_->set_circuit_commands(shift_commands(subckt_, shifts));
   return testbench_->timing_at_step(state, slew_, load_, chosen.windows, chosen.step);
 }
 
 double CentreBench::delay(const characterise::SideState& state, const std::map<std::string, double>& shifts,
                           characterise::Transition edge) {
   auto& chosen = setting(state);
-  for (auto& command : shift_commands(subckt_, shifts)) session_.command(command);
+  testbench_->set_circuit_commands(shift_commands(subckt_, shifts));
   bool input_rising = (edge == characterise::rise) == state.positive;
   return testbench_->timing_edge_at_step(state, input_rising, slew_, load_, chosen.windows[edge], chosen.step).delay;
 }

@@ -122,3 +122,28 @@ TEST(SecondDeck, ClockToOutputAndClearAtTheCentre) {
     EXPECT_LT(std::abs(own - second), 0.005 * second) << name << " " << delays.dump();
   }
 }
+
+// With every device shifted by 65.5 mV, the start states of both clock arcs (the clock
+// low, D opposite the bit) hold their bit. A steer of the master loop to the bit, against
+// the level that D drives through the open master, sent these to the other bit.
+TEST(SteeredBit, AgedClockArcStartsHoldTheirBit) {
+  Scratch scratch("snaq_flop_aged");
+  Bench bench;
+  auto subckt = snaq::netlist::read_subckt(snaq::netlist::kit_netlist(), bench.cell.name);
+  std::map<std::string, double> shifts;
+  for (auto& transistor : subckt.transistors) shifts[transistor.name] = 65.5e-3;
+  auto netlist = scratch.path() / "sg13g2_dfrbp_1.sp";
+  snaq::write_file_atomic(netlist, snaq::netlist::write_aged(subckt, shifts, "every_device"));
+
+  auto work = [&](size_t, snaq::spice::Session& session) {
+    Testbench testbench(session, bench.cell, bench.corner, bench.thresholds, netlist, source_root / "decks");
+    for (bool data : {false, true})
+      for (bool bit : {false, true})
+        testbench.leakage({{"CLK", false}, {"D", data}, {"RESET_B", true}}, bit);
+    auto clock = state_of(bench.cell, "CLK->Q");
+    testbench.output_edge_at_step(clock, rise, 0.3294e-9, 64.8e-15, 3e-9, 2e-12);
+    testbench.output_edge_at_step(clock, fall, 0.3294e-9, 64.8e-15, 3e-9, 2e-12);
+  };
+  auto outcomes = snaq::spice::run_pool({"dfrbp_1"}, 1, scratch.path() / "runs", work);
+  EXPECT_TRUE(outcomes.at(0).ok) << outcomes.at(0).message;
+}

@@ -52,7 +52,7 @@ Profile duty_profile(const std::string& duty) {
 Profile hot10y() { return snaq::bti::read_profile(source_root / "profiles/hot10y.toml"); }
 
 // The deck that a test runs for one bit, given the product's deck for any bit
-using DeckChoice = std::function<std::string(bool bit, const snaq::spice::VectorDeck& product)>;
+using DeckChoice = std::function<std::string(bool bit, const std::function<std::string(bool bit)>& product)>;
 
 struct Run {
   snaq::spice::Outcome outcome;
@@ -73,12 +73,14 @@ Run run_flop(const DeckChoice& choice) {
   auto outcomes =
       snaq::spice::run_pool({cell.name}, 1, scratch.path() / "runs", [&](size_t, snaq::spice::Session& session) {
         auto subckt = snaq::netlist::read_subckt(netlist, cell.name);
-        snaq::spice::VectorDeck product = [&](bool bit) {
+        snaq::spice::VectorDeck product = [&](const std::map<std::string, bool>& inputs, bool bit) {
           return snaq::characterise::cell_deck(source_root / "decks/vectors.sp", cell, corner, subckt, netlist, {}, {},
-                                               bit);
+                                               bit, inputs);
         };
-        auto points = snaq::spice::run_vectors(session, cell, corner, subckt,
-                                               [&](bool bit) { return choice(bit, product); });
+        auto points = snaq::spice::run_vectors(
+            session, cell, corner, subckt, [&](const std::map<std::string, bool>& inputs, bool bit) {
+              return choice(bit, [&](bool asked) { return product(inputs, asked); });
+            });
         nlohmann::json json = nlohmann::json::array();
         for (auto& point : points)
           json.push_back({{"inputs", point.inputs}, {"nets", point.nets}, {"bit", point.bit.value()},
@@ -101,7 +103,7 @@ Run run_flop(const DeckChoice& choice) {
 
 // The product's decks, run once for every test that needs them
 const Run& steered() {
-  static Run run = run_flop([](bool bit, const snaq::spice::VectorDeck& product) { return product(bit); });
+  static Run run = run_flop([](bool bit, const std::function<std::string(bool)>& product) { return product(bit); });
   return run;
 }
 
@@ -492,7 +494,7 @@ TEST(SequentialVectors, BitOneAndZeroUnderClockAndDataLow) {
 // Without the .nodeset the op lands on Q = 0, so bit 1 is not held
 TEST(SequentialVectors, PlainOpFailsBitOne) {
   auto run = run_flop(
-      [](bool bit, const snaq::spice::VectorDeck& product) { return without_nodeset(product(bit)); });
+      [](bool bit, const std::function<std::string(bool)>& product) { return without_nodeset(product(bit)); });
   ASSERT_FALSE(run.outcome.ok);
   auto& message = run.outcome.message;
   EXPECT_NE(message.find("sg13g2_dfrbp_1 vector !CLK&!D&RESET_B with bit 1: the operating point does not hold the bit"),
@@ -504,14 +506,14 @@ TEST(SequentialVectors, PlainOpFailsBitOne) {
 
 // The bit-0 vectors run first, so a deck steered to the other bit fails on bit 0
 TEST(SequentialVectors, DeckSteeredToTheOtherBitFails) {
-  auto run = run_flop([](bool bit, const snaq::spice::VectorDeck& product) { return product(!bit); });
+  auto run = run_flop([](bool bit, const std::function<std::string(bool)>& product) { return product(!bit); });
   ASSERT_FALSE(run.outcome.ok);
   auto& message = run.outcome.message;
   EXPECT_NE(message.find("sg13g2_dfrbp_1 vector !CLK&!D&RESET_B with bit 0"), std::string::npos) << message;
 }
 
 TEST(SequentialVectors, DeckWithoutTheNetlistFails) {
-  auto run = run_flop([](bool bit, const snaq::spice::VectorDeck& product) {
+  auto run = run_flop([](bool bit, const std::function<std::string(bool)>& product) {
     std::string text;
     for (auto& line : snaq::split(product(bit), '\n'))
       if (line.rfind(".include", 0) != 0) text += line + "\n";
