@@ -36,6 +36,29 @@ double direct_delay(const report::Arc& arc, const DirectRun& direct, double slew
   return delay;
 }
 
+// First windows of a state by output edge. A sequential state reads its arc's group,
+// which has no condition and only the edges that the state gives.
+std::array<double, 2> state_windows(const Written& written, const characterise::Cell& cell,
+                                    const characterise::SideState& state, double slew, double load, Span span) {
+  if (!state.sequential()) return written_windows(written, cell, state, slew, load, span);
+  auto& units = written.header.units;
+  auto& thresholds = written.header.thresholds;
+  std::array<double, 2> windows{};
+  for (auto edge : state.output_edges()) {
+    auto written_value = [&](characterise::Quantity quantity) {
+      auto table = liberty::read_table(written.library, cell.name, state.output, state.pin,
+                                       characterise::table_name(quantity, edge));
+      return table.lookup(slew / units.time, load / units.capacitance) * units.time;
+    };
+    double delay = written_value(characterise::Quantity::delay);
+    double output_edge = written_value(characterise::Quantity::slew) * thresholds.slew_derate;
+    double lead = thresholds.ramp_after_threshold(slew, state.input_rising(edge));
+    windows[edge] = span == Span::energy ? characterise::expected_window(delay, output_edge, lead)
+                                         : characterise::timing_window(delay, output_edge, lead);
+  }
+  return windows;
+}
+
 }  // namespace
 
 std::string playback_key(const characterise::Cell& cell, const report::Arc& arc, double slew, double load) {
@@ -107,13 +130,14 @@ std::vector<Comparison> playback_comparisons(const characterise::Cell& cell, con
 
   std::vector<Comparison> comparisons;
   for (auto& arc : derate_arcs(cell, derate)) {
-    auto increase = report::increase_table(derate, cell.name, arc.pin, arc.when, arc.table());
-    auto fresh = liberty::read_table(fresh_library, cell.name, cell.output, arc.pin, arc.table(), group_when(arc));
+    auto increase = report::increase_table(derate, cell.name, arc.pins(), arc.when, arc.table());
+    auto fresh = liberty::read_table(fresh_library, cell.name, report::arc_output(cell, arc), arc.pin, arc.table(),
+                                     group_when(arc));
     for (auto [slew, load] : playback_points(increase.index1, increase.index2)) {
       double slew_si = slew * units.time, load_si = load * units.capacitance;
       Comparison comparison;
       comparison.key = playback_key(cell, arc, slew, load);
-      comparison.item = fmt::format("{} {} {} {} at {}, s", cell.name, arc.pin, arc.when, arc.table(),
+      comparison.item = fmt::format("{} {} {} {} at {}, s", cell.name, arc.pins(), arc.when, arc.table(),
                                     characterise::point_text(slew_si, load_si));
       comparison.bound = "5 % or 2 ps of a direct aged run";
       comparison.value = playback_delay(fresh, increase, slew, load, units.time);
@@ -136,7 +160,7 @@ std::vector<Comparison> playback_check(spice::Session& session, const characteri
   characterise::Testbench testbench(session, cell, aged.corner, aged.header.thresholds, aged.netlists / (cell.name + ".sp"),
                             aged.decks);
   auto direct = [&](const characterise::SideState& state, double slew, double load) {
-    return testbench.arc(state, slew, load, written_windows(aged, cell, state, slew, load, Span::energy));
+    return testbench.arc(state, slew, load, state_windows(aged, cell, state, slew, load, Span::energy));
   };
   auto comparisons = playback_comparisons(cell, derate, fresh_library, direct);
   session.clear();
@@ -149,7 +173,7 @@ Comparison findings_comparison(const report::WrittenFinding& finding, const char
   double slew = finding.slew * units.time, load = finding.load * units.capacitance;
   Comparison comparison;
   comparison.key = fmt::format("findings:{}", arc.name(cell.name));
-  comparison.item = fmt::format("{} {} {} {} degradation at {}, s", cell.name, arc.pin, arc.when, arc.table(),
+  comparison.item = fmt::format("{} {} {} {} degradation at {}, s", cell.name, arc.pins(), arc.when, arc.table(),
                                 characterise::point_text(slew, load));
   comparison.bound = "5 % or 2 ps of direct aged less fresh runs";
   comparison.value = finding.centre_ps * 1e-12;
@@ -180,7 +204,7 @@ std::vector<Comparison> findings_check(spice::Session& session, const characteri
       characterise::Testbench testbench(session, cell, aged.corner, aged.header.thresholds, netlists[which], aged.decks);
       for (auto& state : arc.states)
         points[which][state.key()] =
-            testbench.timing_at_step(state, slew, load, written_windows(aged, cell, state, slew, load, Span::timing),
+            testbench.timing_at_step(state, slew, load, state_windows(aged, cell, state, slew, load, Span::timing),
                                  findings_step);
     } catch (const std::exception& error) {
       errors[which] = error.what();

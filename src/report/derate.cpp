@@ -33,21 +33,53 @@ formats::UnitColumns unit_columns(const liberty::Units& units) {
 
 std::string Arc::table() const { return characterise::table_name(characterise::Quantity::delay, edge); }
 
-bool Arc::input_rising(const characterise::SideState& state) const {
-  return (edge == characterise::rise) == state.positive;
+bool Arc::sequential() const {
+  return std::any_of(states.begin(), states.end(),
+                     [](const characterise::SideState& state) { return state.sequential(); });
 }
 
-std::string Arc::name(const std::string& cell) const { return fmt::format("{}/{}/{}/{}", cell, pin, when, table()); }
+std::string Arc::pins() const { return sequential() ? pin + "->" + output : pin; }
+
+bool Arc::input_rising(const characterise::SideState& state) const { return state.input_rising(edge); }
+
+std::string Arc::name(const std::string& cell) const { return fmt::format("{}/{}/{}/{}", cell, pins(), when, table()); }
+
+const std::string& arc_output(const characterise::Cell& cell, const Arc& arc) {
+  return arc.output.empty() ? cell.output : arc.output;
+}
+
+namespace {
+
+// A group per output that the pin's clock or clear drives, with the edges it gives
+void sequential_arcs(const characterise::Cell& cell, const std::string& pin,
+                     const std::vector<characterise::SideState>& states, std::vector<Arc>& arcs) {
+  for (auto& output : cell.output_pins()) {
+    std::vector<characterise::SideState> group;
+    for (auto& state : states)
+      if (state.output == output) group.push_back(state);
+    if (group.empty()) continue;
+    for (auto& state : group)
+      if (state.type != group.front().type)
+        throw Error(fmt::format("{}: the arcs from {} to {} are of more than one timing type", cell.name, pin, output));
+    for (auto edge : group.front().output_edges()) arcs.push_back({pin, "default", edge, group, output});
+  }
+}
+
+}  // namespace
 
 std::vector<Arc> library_arcs(const characterise::Cell& cell, const std::set<std::string>& left_out) {
   std::vector<Arc> arcs;
   for (auto& pin : cell.inputs) {
     if (left_out.count(pin)) continue;
     auto states = characterise::side_states(cell, pin);
+    if (cell.sequential()) {
+      sequential_arcs(cell, pin, states, arcs);
+      continue;
+    }
     for (auto edge : {characterise::rise, characterise::fall}) {
-      arcs.push_back({pin, "default", edge, states});
+      arcs.push_back({pin, "default", edge, states, cell.output});
       if (states.size() > 1)
-        for (auto& state : states) arcs.push_back({pin, state.when(), edge, {state}});
+        for (auto& state : states) arcs.push_back({pin, state.when(), edge, {state}, cell.output});
     }
   }
   return arcs;
@@ -55,10 +87,11 @@ std::vector<Arc> library_arcs(const characterise::Cell& cell, const std::set<std
 
 Arc library_arc(const characterise::Cell& cell, const std::string& pin, const std::string& when,
                 const std::string& table) {
-  if (std::find(cell.inputs.begin(), cell.inputs.end(), pin) == cell.inputs.end())
-    throw Error(fmt::format("{} has no input pin {}", cell.name, pin));
+  auto input = pin.substr(0, pin.find("->"));
+  if (std::find(cell.inputs.begin(), cell.inputs.end(), input) == cell.inputs.end())
+    throw Error(fmt::format("{} has no input pin {}", cell.name, input));
   for (auto& arc : library_arcs(cell))
-    if (arc.pin == pin && arc.when == when && arc.table() == table) return arc;
+    if (arc.pins() == pin && arc.when == when && arc.table() == table) return arc;
   throw Error(fmt::format("{} has no library arc {}/{}/{}", cell.name, pin, when, table));
 }
 
@@ -129,7 +162,7 @@ std::vector<DerateRow> derate_rows(const characterise::Cell& cell, const charact
       for (double load : index.load) {
         double fresh_delay = arc_delay(fresh, arc, slew * units.time, load * units.capacitance, fresh_source);
         double aged_delay = arc_delay(aged, arc, slew * units.time, load * units.capacitance, aged_source);
-        rows.push_back({cell.name, arc.pin, arc.when, arc.table(), slew, load, fresh_delay / units.time,
+        rows.push_back({cell.name, arc.pins(), arc.when, arc.table(), slew, load, fresh_delay / units.time,
                         aged_delay / units.time, (aged_delay - fresh_delay) / units.time});
       }
   return rows;

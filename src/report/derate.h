@@ -15,20 +15,30 @@ namespace snaq::report {
 // One timing group of the written library, with one of its delay tables. A pin with
 // one side state has a single group without a condition. A pin with several has a
 // default group, which takes the slowest state at each point, and one group per state.
+// A sequential cell's clock and clear arcs are each one group without a condition, the
+// slowest of their states, under the output they drive, and hold only the output edges
+// that their states give.
 struct Arc {
   std::string pin;
   std::string when;  // "default" for the group without a condition
   characterise::Transition edge = characterise::rise;
   std::vector<characterise::SideState> states;
+  std::string output{};  // the cell's output for a combinational cell
 
   std::string table() const;  // cell_rise or cell_fall
+  bool sequential() const;
+  std::string pins() const;   // the pin as the derate and findings files name it, such as "CLK->Q"
   bool input_rising(const characterise::SideState& state) const;
-  std::string name(const std::string& cell) const;  // cell/pin/when/table
+  std::string name(const std::string& cell) const;  // cell/pins/when/table
 };
+
+// The output that an arc drives; an arc built without one drives the cell's output
+const std::string& arc_output(const characterise::Cell& cell, const Arc& arc);
 
 std::vector<Arc> library_arcs(const characterise::Cell& cell, const std::set<std::string>& left_out = {});
 
-// The arc with these names; one the library would not hold fails
+// The arc with these names, its pin as pins() gives it; one the library would not
+// hold fails
 Arc library_arc(const characterise::Cell& cell, const std::string& pin, const std::string& when,
                 const std::string& table);
 
@@ -54,7 +64,7 @@ formats::UnitColumns unit_columns(const liberty::Units& units);
 double csv_number(const std::string& text, const std::string& where);
 
 struct DerateRow {
-  std::string cell, pin, when, table;
+  std::string cell, pin, when, table;        // pin as Arc::pins() gives it
   double slew = 0, load = 0;                 // library units
   double fresh = 0, aged = 0, increase = 0;  // library units
 };
@@ -72,7 +82,8 @@ std::vector<DerateRow> derate_rows(const characterise::Cell& cell, const charact
 std::string derate_csv(const Derate& derate);
 Derate parse_derate(const std::string& text, const liberty::Units& units, const std::string& source);
 
-// The increase of one arc on its kit index, library units
+// The increase of one arc on its kit index, library units, with the pin as
+// Arc::pins() gives it
 characterise::Table increase_table(const Derate& derate, const std::string& cell, const std::string& pin,
                                    const std::string& when, const std::string& table);
 

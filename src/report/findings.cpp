@@ -3,6 +3,7 @@
 #include <algorithm>
 #include <cmath>
 #include <functional>
+#include <tuple>
 
 #include <fmt/format.h>
 #include <fmt/ranges.h>
@@ -81,6 +82,250 @@ void walk(const std::vector<Stage>& stages, const std::string& net, bool rising,
   }
 }
 
+// Switch levels
+
+using Levels = std::map<std::string, bool>;
+
+bool conducts(const netlist::Transistor& device, const Levels& levels) {
+  auto found = levels.find(device.gate);
+  return found != levels.end() && found->second == (device.channel == bti::Channel::nmos);
+}
+
+// Chains of conducting devices from a net to a rail, listed from the net outward. A
+// chain passes neither the other rail nor an input pin.
+class Chains {
+ public:
+  Chains(const netlist::Subckt& subckt, const Levels& levels, const std::set<std::string>& inputs)
+      : subckt_(subckt), levels_(levels), inputs_(inputs) {}
+
+  std::vector<std::vector<const netlist::Transistor*>> from(const std::string& net, const std::string& rail) {
+    found_.clear();
+    visited_ = {net};
+    chain_.clear();
+    walk(net, rail, false);
+    return found_;
+  }
+
+  bool any(const std::string& net, const std::string& rail) {
+    found_.clear();
+    visited_ = {net};
+    chain_.clear();
+    return walk(net, rail, true);
+  }
+
+ private:
+  bool walk(const std::string& net, const std::string& rail, bool first_only) {
+    for (auto& device : subckt_.transistors) {
+      if (!conducts(device, levels_)) continue;
+      auto end = netlist::channel_end(device, net);
+      if (!end) continue;
+      auto& far = *end;
+      if (far == rail) {
+        chain_.push_back(&device);
+        found_.push_back(chain_);
+        chain_.pop_back();
+        if (first_only) return true;
+        continue;
+      }
+      if (is_rail(far) || inputs_.count(far) || visited_.count(far)) continue;
+      visited_.insert(far);
+      chain_.push_back(&device);
+      bool done = walk(far, rail, first_only);
+      chain_.pop_back();
+      visited_.erase(far);
+      if (done) return true;
+    }
+    return false;
+  }
+
+  const netlist::Subckt& subckt_;
+  const Levels& levels_;
+  const std::set<std::string>& inputs_;
+  std::set<std::string> visited_;
+  std::vector<const netlist::Transistor*> chain_;
+  std::vector<std::vector<const netlist::Transistor*>> found_;
+};
+
+std::vector<std::string> channel_nets(const netlist::Subckt& subckt, const std::set<std::string>& inputs) {
+  std::vector<std::string> nets;
+  for (auto& device : subckt.transistors)
+    for (auto& net : {device.drain, device.source})
+      if (!is_rail(net) && !inputs.count(net) && std::find(nets.begin(), nets.end(), net) == nets.end())
+        nets.push_back(net);
+  return nets;
+}
+
+// Levels with the inputs held: each net that one rail alone pulls takes that rail's
+// level, and a net that neither pulls keeps the level it had. Nets move one at a time
+// in netlist order, so that a loop does not swing as a whole from one round to the
+// next. A net that both rails still pull at the end fails.
+Levels settle(const netlist::Subckt& subckt, Levels levels, const std::set<std::string>& inputs,
+              const std::string& where) {
+  levels["VDD"] = true;
+  levels["VSS"] = false;
+  auto nets = channel_nets(subckt, inputs);
+  Chains chains(subckt, levels, inputs);
+  for (size_t round = 0; round <= 2 * subckt.transistors.size(); ++round) {
+    bool moved = false;
+    for (auto& net : nets) {
+      bool up = chains.any(net, "VDD"), down = chains.any(net, "VSS");
+      if (up == down) continue;
+      auto known = levels.find(net);
+      if (known == levels.end() || known->second != up) {
+        levels[net] = up;
+        moved = true;
+      }
+    }
+    if (moved) continue;
+
+    std::vector<std::string> fights;
+    for (auto& net : nets)
+      if (chains.any(net, "VDD") && chains.any(net, "VSS")) fights.push_back(net);
+    if (!fights.empty())
+      throw Error(fmt::format("{}: both rails pull {} at the switch levels", where, fmt::join(fights, ", ")));
+    return levels;
+  }
+  throw Error(fmt::format("{}: the switch levels do not settle", where));
+}
+
+// A net's place on a path, with the devices that brought its edge from one earlier net
+struct Cause {
+  std::set<std::string> devices, held;
+  std::map<std::string, int> positions;
+};
+
+void add_position(Cause& cause, const std::string& device, int position) {
+  auto [found, added] = cause.positions.emplace(device, position);
+  if (!added) found->second = std::min(found->second, position);
+}
+
+std::vector<std::string> in_netlist_order(const netlist::Subckt& subckt, const std::set<std::string>& names) {
+  std::vector<std::string> ordered;
+  for (auto& device : subckt.transistors)
+    if (names.count(device.name)) ordered.push_back(device.name);
+  return ordered;
+}
+
+// Levels of the state's edge before and after, each checked against the outputs that
+// the cell's function gives
+struct SequentialEdge {
+  Levels before, after;
+  std::set<std::string> inputs;
+};
+
+SequentialEdge sequential_edge(const netlist::Subckt& subckt, const characterise::Cell& cell,
+                               const characterise::SideState& state, characterise::Transition edge) {
+  auto where = fmt::format("{} {} output {}", cell.name, state.key(), edge == characterise::rise ? "rising" : "falling");
+  auto inputs = state.start_inputs(cell, edge);
+  bool bit = state.start_bit(cell, edge);
+  bool input_rising = state.input_rising(edge);
+  auto after_inputs = inputs;
+  after_inputs[state.pin] = input_rising;
+  bool bit_after = characterise::next_bit(cell, inputs, bit, state.pin, input_rising);
+
+  SequentialEdge result;
+  for (auto& pin : cell.inputs) result.inputs.insert(pin);
+  Levels start(inputs.begin(), inputs.end());
+  for (auto& [net, holds_bit] : cell.storage) start[net] = holds_bit == bit;
+  result.before = settle(subckt, start, result.inputs, where + ", before the edge");
+  auto next = result.before;
+  for (auto& [pin, level] : after_inputs) next[pin] = level;
+  result.after = settle(subckt, next, result.inputs, where + ", after the edge");
+
+  for (auto [levels, pins, stored] :
+       {std::tuple{&result.before, &inputs, bit}, std::tuple{&result.after, &after_inputs, bit_after}})
+    for (auto& output : cell.output_pins()) {
+      auto found = levels->find(output);
+      bool wanted = cell.output_level(output, *pins, stored);
+      if (found == levels->end() || found->second != wanted)
+        throw Error(fmt::format("{}: the switch levels give {} {} with bit {}, not {}", where, output,
+                                found == levels->end() ? "no level" : found->second ? "1" : "0", stored ? 1 : 0,
+                                wanted ? 1 : 0));
+    }
+  bool rising = edge == characterise::rise;
+  if (result.after.at(state.output) != rising || result.before.at(state.output) == rising)
+    throw Error(fmt::format("{}: the output does not switch that way", where));
+  return result;
+}
+
+// By net that switches, then by the earlier net that it switches from
+std::map<std::string, std::map<std::string, Cause>> causes_of(const netlist::Subckt& subckt,
+                                                               const SequentialEdge& edge, const std::string& pin) {
+  std::map<std::string, std::set<bti::Channel>> meeting;
+  for (auto& device : subckt.transistors)
+    for (auto& net : {device.drain, device.source}) meeting[net].insert(device.channel);
+  auto changed = [&](const std::string& net) {
+    auto before = edge.before.find(net), after = edge.after.find(net);
+    return before != edge.before.end() && after != edge.after.end() && before->second != after->second;
+  };
+  auto node = [&](const std::string& net) { return net == pin || (meeting[net].size() > 1 && changed(net)); };
+
+  std::map<std::string, std::map<std::string, Cause>> causes;
+  Chains chains(subckt, edge.after, edge.inputs);
+  for (auto& net : channel_nets(subckt, edge.inputs)) {
+    if (!node(net) || net == pin) continue;
+    for (auto& chain : chains.from(net, edge.after.at(net) ? "VDD" : "VSS")) {
+      int length = static_cast<int>(chain.size());
+      auto position = [&](size_t place) { return length - static_cast<int>(place); };
+      auto gate_changed = [&](size_t place) { return changed(chain[place]->gate); };
+
+      // Where the first net along the chain where PMOS and NMOS meet has changed, the
+      // edge came through the devices before it. Otherwise it came from a device before
+      // that net that turned on.
+      std::string far = net;
+      size_t stop = chain.size();
+      bool passed = false;
+      for (size_t place = 0; place + 1 < chain.size(); ++place) {
+        far = *netlist::channel_end(*chain[place], far);
+        if (meeting[far].size() < 2) continue;
+        stop = place + 1;
+        passed = changed(far);
+        break;
+      }
+      if (passed) {
+        auto& cause = causes[net][far];
+        for (size_t place = 0; place < stop; ++place) {
+          cause.devices.insert(chain[place]->name);
+          if (!gate_changed(place)) cause.held.insert(chain[place]->name);
+          add_position(cause, chain[place]->name, position(place));
+        }
+        continue;
+      }
+      for (size_t place = 0; place < stop; ++place) {
+        if (!gate_changed(place) || !node(chain[place]->gate)) continue;
+        auto& cause = causes[net][chain[place]->gate];
+        cause.devices.insert(chain[place]->name);
+        for (size_t other = 0; other < chain.size(); ++other) {
+          if (!gate_changed(other)) cause.held.insert(chain[other]->name);
+          add_position(cause, chain[other]->name, position(other));
+        }
+      }
+    }
+  }
+  return causes;
+}
+
+void walk_causes(const netlist::Subckt& subckt, const std::map<std::string, std::map<std::string, Cause>>& causes,
+                 const Levels& after, const std::string& net, const std::string& output, Path& path,
+                 std::vector<Path>& paths) {
+  for (auto& [target, sources] : causes) {
+    auto cause = sources.find(net);
+    if (cause == sources.end()) continue;
+    bool seen = std::any_of(path.begin(), path.end(), [&](const PathStep& step) { return step.net == target; });
+    if (seen) continue;
+
+    PathStep step{target, after.at(target), in_netlist_order(subckt, cause->second.devices),
+                  in_netlist_order(subckt, cause->second.held), {}};
+    for (auto& device : step.devices) step.positions.push_back(cause->second.positions.at(device));
+    path.push_back(step);
+    if (target == output)
+      paths.push_back(path);
+    else
+      walk_causes(subckt, causes, after, target, output, path, paths);
+    path.pop_back();
+  }
+}
+
 std::string point_text(double slew, double load, const liberty::Units& units) {
   return fmt::format("{:g} {}, {:g} {}", slew, unit_name(units.time, "s"), load, unit_name(units.capacitance, "F"));
 }
@@ -133,6 +378,23 @@ std::vector<Path> switching_paths(const netlist::Subckt& subckt, const std::stri
   if (paths.empty())
     throw Error(fmt::format("{}: no path of stages from {} {} gives a {} {}", subckt.name, pin,
                             input_rising ? "rising" : "falling", output_rising ? "rising" : "falling", output));
+  return paths;
+}
+
+std::vector<Path> switching_paths(const netlist::Subckt& subckt, const characterise::Cell& cell,
+                                  const characterise::SideState& state, characterise::Transition edge) {
+  if (!cell.sequential())
+    return switching_paths(subckt, state.pin, state.input_rising(edge), cell.output, edge == characterise::rise);
+
+  auto levels = sequential_edge(subckt, cell, state, edge);
+  auto causes = causes_of(subckt, levels, state.pin);
+  Path path;
+  std::vector<Path> paths;
+  walk_causes(subckt, causes, levels.after, state.pin, state.output, path, paths);
+  if (paths.empty())
+    throw Error(fmt::format("{}: no path from {} {} gives a {} {} under {}", subckt.name, state.pin,
+                            state.input_rising(edge) ? "rising" : "falling",
+                            edge == characterise::rise ? "rising" : "falling", state.output, state.key()));
   return paths;
 }
 
@@ -206,7 +468,7 @@ Finding find_arc(const characterise::Cell& cell, const Arc& arc, const character
 
   Finding finding;
   finding.cell = cell.name;
-  finding.pin = arc.pin;
+  finding.pin = arc.pins();
   finding.when = arc.when;
   finding.table = arc.table();
   finding.centre = points[(index.slew.size() / 2) * index.load.size() + index.load.size() / 2];
@@ -224,18 +486,19 @@ std::string path_text(const netlist::Subckt& subckt, const characterise::Cell& c
                       const std::map<std::string, Shift>& shifts) {
   std::vector<std::string> texts;
   for (auto& state : arc.states)
-    for (auto& path : switching_paths(subckt, arc.pin, arc.input_rising(state), cell.output,
-                                      arc.edge == characterise::rise)) {
+    for (auto& path : switching_paths(subckt, cell, state, arc.edge)) {
       std::vector<std::string> steps;
       for (auto& step : path) {
         std::vector<std::string> devices;
-        for (auto& device : step.devices) {
+        for (size_t place = 0; place < step.devices.size(); ++place) {
+          auto& device = step.devices[place];
           auto found = shifts.find(device);
           if (found == shifts.end())
             throw Error(fmt::format("{} {}: no shift in the BTI table", cell.name, device));
           auto& shift = found->second;
-          devices.push_back(fmt::format("{} {} position {} gamma {:.3g} {:.2f} mV", device, shift.type,
-                                        shift.stack_position, shift.gamma, shift.millivolts));
+          int position = cell.sequential() ? step.positions.at(place) : shift.stack_position;
+          devices.push_back(fmt::format("{} {} position {} gamma {:.3g} {:.2f} mV", device, shift.type, position,
+                                        shift.gamma, shift.millivolts));
         }
         steps.push_back(fmt::format("{}", fmt::join(devices, " + ")));
       }

@@ -37,6 +37,15 @@ std::array<double, 2> pair_of(const nlohmann::json& json) {
 std::vector<ShareDevice> share_devices(const netlist::Subckt& subckt, const characterise::Cell& cell, const Arc& arc) {
   std::set<std::string> switching, held;
   for (auto& state : arc.states) {
+    if (cell.sequential()) {
+      for (auto& path : switching_paths(subckt, cell, state, arc.edge))
+        for (auto& step : path) {
+          held.insert(step.held.begin(), step.held.end());
+          for (auto& device : step.devices)
+            if (std::find(step.held.begin(), step.held.end(), device) == step.held.end()) switching.insert(device);
+        }
+      continue;
+    }
     bool input_rising = arc.input_rising(state);
     for (auto& path : switching_paths(subckt, arc.pin, input_rising, cell.output, arc.edge == characterise::rise)) {
       std::set<std::string> turned_on;
@@ -135,6 +144,13 @@ CentreRuns centre_runs(studies::CentreBench& bench, const characterise::Cell& ce
     for (auto& [device, edges] : wanted[state.key()]) {
       auto shift = every.find(device);
       if (shift == every.end()) continue;
+
+      // A clock edge does not say which output edge it gives, so both run together
+      if (state.type == characterise::ArcType::rising_edge) {
+        auto delays = run({{device, shift->second}});
+        for (auto edge : edges) entry.alone[device][edge_name(edge)] = delays[edge];
+        continue;
+      }
       for (auto edge : edges) entry.alone[device][edge_name(edge)] = bench.delay(state, {{device, shift->second}}, edge);
     }
   }

@@ -23,7 +23,9 @@ struct ShareDevice {
 
 // Devices that pull each stage of the arc's switching paths once the input edge has
 // settled, over the arc's states, in netlist order. A device that switches in any
-// state is not held.
+// state is not held. On a flip-flop's path a held device is one of a step's chains
+// that was on before the edge, a pass device that the clock holds open among them, and
+// its share is taken as any other device's.
 std::vector<ShareDevice> share_devices(const netlist::Subckt& subckt, const characterise::Cell& cell, const Arc& arc);
 
 // Centre delays of one side state by output edge, seconds: fresh, fully aged and with
@@ -44,7 +46,9 @@ Shares arc_shares(const std::string& cell, const Arc& arc, const std::vector<Sha
 
 // Every run that the shares of the cell's library arcs need, each set of shifts once
 // per side state: fresh and fully aged with both edges, and every path device of each
-// arc that uses the state aged alone, for the output edges of those arcs only
+// arc that uses the state aged alone, for the output edges of those arcs only. A clock
+// state runs both its output edges for each device, as a clock edge cannot be run by
+// the output edge it gives.
 CentreRuns centre_runs(studies::CentreBench& bench, const characterise::Cell& cell,
                        const std::set<std::string>& left_out, const std::map<std::string, Shift>& shifts);
 

@@ -73,7 +73,7 @@ int findings_verb(const Project& project, const Options& options) {
     if (arcs.size() != rows.size())
       throw Error(fmt::format("{}: {} findings rows for {} library arcs", cell.name, rows.size(), arcs.size()));
     for (size_t arc = 0; arc < arcs.size(); ++arc) {
-      if (rows[arc].pin != arcs[arc].pin || rows[arc].when != arcs[arc].when || rows[arc].table != arcs[arc].table())
+      if (rows[arc].pin != arcs[arc].pins() || rows[arc].when != arcs[arc].when || rows[arc].table != arcs[arc].table())
         throw Error(fmt::format("{}: findings row {} is not arc {}", cell.name, arc, arcs[arc].name(cell.name)));
       rows[arc].shares = report::arc_shares(cell.name, arcs[arc], report::share_devices(subckt, cell, arcs[arc]),
                                             *cell_shifts[place], centre);
