@@ -232,15 +232,15 @@ SequentialEdge sequential_edge(const netlist::Subckt& subckt, const characterise
   for (auto& [pin, level] : after_inputs) next[pin] = level;
   result.after = settle(subckt, next, result.inputs, where + ", after the edge");
 
-  for (auto [levels, pins, stored] :
-       {std::tuple{&result.before, &inputs, bit}, std::tuple{&result.after, &after_inputs, bit_after}})
+  for (auto [moment, levels, pins, stored] : {std::tuple{"before", &result.before, &inputs, bit},
+                                               std::tuple{"after", &result.after, &after_inputs, bit_after}})
     for (auto& output : cell.output_pins()) {
       auto found = levels->find(output);
       bool wanted = cell.output_level(output, *pins, stored);
       if (found == levels->end() || found->second != wanted)
-        throw Error(fmt::format("{}: the switch levels give {} {} with bit {}, not {}", where, output,
-                                found == levels->end() ? "no level" : found->second ? "1" : "0", stored ? 1 : 0,
-                                wanted ? 1 : 0));
+        throw Error(fmt::format("{}: {} the edge the switch levels give {} {} with bit {}, not {}", where, moment,
+                                output, found == levels->end() ? "no level" : found->second ? "1" : "0",
+                                stored ? 1 : 0, wanted ? 1 : 0));
     }
   bool rising = edge == characterise::rise;
   if (result.after.at(state.output) != rising || result.before.at(state.output) == rising)
