@@ -191,13 +191,7 @@ Levels settle(const netlist::Subckt& subckt, Levels levels, const std::set<std::
 // A net's place on a path, with the devices that brought its edge from one earlier net
 struct Cause {
   std::set<std::string> devices, held;
-  std::map<std::string, int> positions;
 };
-
-void add_position(Cause& cause, const std::string& device, int position) {
-  auto [found, added] = cause.positions.emplace(device, position);
-  if (!added) found->second = std::min(found->second, position);
-}
 
 std::vector<std::string> in_netlist_order(const netlist::Subckt& subckt, const std::set<std::string>& names) {
   std::vector<std::string> ordered;
@@ -265,8 +259,6 @@ std::map<std::string, std::map<std::string, Cause>> causes_of(const netlist::Sub
   for (auto& net : channel_nets(subckt, edge.inputs)) {
     if (!node(net) || net == pin) continue;
     for (auto& chain : chains.from(net, edge.after.at(net) ? "VDD" : "VSS")) {
-      int length = static_cast<int>(chain.size());
-      auto position = [&](size_t place) { return length - static_cast<int>(place); };
       auto gate_changed = [&](size_t place) { return changed(chain[place]->gate); };
 
       // Where the first net along the chain where PMOS and NMOS meet has changed, the
@@ -287,7 +279,6 @@ std::map<std::string, std::map<std::string, Cause>> causes_of(const netlist::Sub
         for (size_t place = 0; place < stop; ++place) {
           cause.devices.insert(chain[place]->name);
           if (!gate_changed(place)) cause.held.insert(chain[place]->name);
-          add_position(cause, chain[place]->name, position(place));
         }
         continue;
       }
@@ -295,10 +286,8 @@ std::map<std::string, std::map<std::string, Cause>> causes_of(const netlist::Sub
         if (!gate_changed(place) || !node(chain[place]->gate)) continue;
         auto& cause = causes[net][chain[place]->gate];
         cause.devices.insert(chain[place]->name);
-        for (size_t other = 0; other < chain.size(); ++other) {
+        for (size_t other = 0; other < chain.size(); ++other)
           if (!gate_changed(other)) cause.held.insert(chain[other]->name);
-          add_position(cause, chain[other]->name, position(other));
-        }
       }
     }
   }
@@ -314,10 +303,8 @@ void walk_causes(const netlist::Subckt& subckt, const std::map<std::string, std:
     bool seen = std::any_of(path.begin(), path.end(), [&](const PathStep& step) { return step.net == target; });
     if (seen) continue;
 
-    PathStep step{target, after.at(target), in_netlist_order(subckt, cause->second.devices),
-                  in_netlist_order(subckt, cause->second.held), {}};
-    for (auto& device : step.devices) step.positions.push_back(cause->second.positions.at(device));
-    path.push_back(step);
+    path.push_back({target, after.at(target), in_netlist_order(subckt, cause->second.devices),
+                    in_netlist_order(subckt, cause->second.held)});
     if (target == output)
       paths.push_back(path);
     else
@@ -490,15 +477,13 @@ std::string path_text(const netlist::Subckt& subckt, const characterise::Cell& c
       std::vector<std::string> steps;
       for (auto& step : path) {
         std::vector<std::string> devices;
-        for (size_t place = 0; place < step.devices.size(); ++place) {
-          auto& device = step.devices[place];
+        for (auto& device : step.devices) {
           auto found = shifts.find(device);
           if (found == shifts.end())
             throw Error(fmt::format("{} {}: no shift in the BTI table", cell.name, device));
           auto& shift = found->second;
-          int position = cell.sequential() ? step.positions.at(place) : shift.stack_position;
-          devices.push_back(fmt::format("{} {} position {} gamma {:.3g} {:.2f} mV", device, shift.type, position,
-                                        shift.gamma, shift.millivolts));
+          devices.push_back(fmt::format("{} {} position {} gamma {:.3g} {:.2f} mV", device, shift.type,
+                                        shift.stack_position, shift.gamma, shift.millivolts));
         }
         steps.push_back(fmt::format("{}", fmt::join(devices, " + ")));
       }

@@ -16,14 +16,13 @@ namespace snaq::report {
 
 // One static CMOS stage on the way from a pin to the output: the stage output net
 // with its edge, and the devices gated by the stage's input net that turn on. On a
-// flip-flop's path a step may also be a pass step, whose devices are the channel that
-// brings the edge from the net before.
+// flip-flop's path a step may also pass the edge on from the net before through the
+// channel of a transmission gate, whose devices are then the step's.
 struct PathStep {
   std::string net;
   bool rising = false;
   std::vector<std::string> devices;
-  std::vector<std::string> held{};  // conducting already, on a flip-flop's path
-  std::vector<int> positions{};     // of each device, on a flip-flop's path
+  std::vector<std::string> held{};  // on a flip-flop's path, devices of the step that were on already
 };
 
 using Path = std::vector<PathStep>;
@@ -33,19 +32,18 @@ using Path = std::vector<PathStep>;
 std::vector<Path> switching_paths(const netlist::Subckt& subckt, const std::string& pin, bool input_rising,
                                   const std::string& output, bool output_rising);
 
-// The paths by which one side state's input edge gives `edge` at its output. A
-// combinational cell's are the stage paths above. A flip-flop's come from switch
-// levels before and after the edge, with the storage nets started at the state's bit.
-// A net where PMOS and NMOS meet and whose level changes is a step, reached from the
-// changed net that gates a device turning on in a chain of conducting devices from it
-// to its new rail, or from a changed net that the chain passes through, by the pass
-// devices between. A path ends at the output and stops where it would come back to a
-// net it has passed, so the storage loops are walked once.
+// The paths by which a side state's input edge gives `edge` at its output: the stage
+// paths above for a combinational cell. A flip-flop's loops and transmission gates
+// break the stages, so its paths come from switch levels before and after the edge,
+// with the storage nets started at the state's bit. A step is a net where PMOS and
+// NMOS meet whose level changes. It is reached from the changed net that gates a
+// device turning on in a chain of conducting devices from the step to its new rail,
+// or from a changed net on that chain, through the pass devices between. A path ends
+// at the output and never comes back to a net it has passed, so a loop is walked once.
 //
-// A device's stack position on such a path is its place in that chain counted from the
-// rail, a pass device counted in series after the stage that drives its far side; on
-// a static stage this is the BTI table's position. A device held is one of the chain
-// that was on before the edge, such as a transmission gate that the clock holds open.
+// A pass device's stack position is the BTI table's, one place past the stage that
+// drives the nearer end of its channel, which on these paths is the stage before it.
+// Its share, like any other device's, is its own degradation aged alone.
 std::vector<Path> switching_paths(const netlist::Subckt& subckt, const characterise::Cell& cell,
                                   const characterise::SideState& state, characterise::Transition edge);
 
@@ -116,8 +114,7 @@ Finding find_arc(const characterise::Cell& cell, const Arc& arc, const character
                  double margin);
 
 // Path devices of an arc with their shifts, as one line of text. A default arc lists
-// the distinct paths of its states. A flip-flop's devices take their stack positions
-// from the path, and every other figure from the BTI table.
+// the distinct paths of its states.
 std::string path_text(const netlist::Subckt& subckt, const characterise::Cell& cell, const Arc& arc,
                       const std::map<std::string, Shift>& shifts);
 

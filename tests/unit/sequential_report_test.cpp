@@ -8,6 +8,7 @@
 #include <fmt/format.h>
 #include <gtest/gtest.h>
 
+#include "bti/stress.h"
 #include "characterise/cells.h"
 #include "checks/playback.h"
 #include "liberty/kit.h"
@@ -254,7 +255,7 @@ TEST(SequentialDerate, FileRoundTripsAndNamesTheOutput) {
 namespace {
 
 // Devices and nets of each path, as paths_of in findings_test.cpp writes them, with each
-// device's position and each step's held devices
+// step's held devices
 std::vector<std::string> flip_flop_paths(const snaq::netlist::Subckt& subckt, const Cell& cell, const std::string& key,
                                          Transition edge) {
   auto states = snaq::characterise::side_states(cell);
@@ -265,8 +266,7 @@ std::vector<std::string> flip_flop_paths(const snaq::netlist::Subckt& subckt, co
     std::string line;
     for (auto& step : path) {
       line += line.empty() ? "" : " > ";
-      for (size_t i = 0; i < step.devices.size(); ++i)
-        line += fmt::format("{}{}@{}", i ? "+" : "", step.devices[i], step.positions.at(i));
+      for (size_t i = 0; i < step.devices.size(); ++i) line += (i ? "+" : "") + step.devices[i];
       line += " (" + step.net + (step.rising ? " rises" : " falls");
       for (auto& device : step.held) line += " " + device;
       line += ")";
@@ -284,21 +284,21 @@ std::vector<std::string> flip_flop_paths(const snaq::netlist::Subckt& subckt, co
 TEST(SequentialPaths, ClockToQRisingThroughTheSlaveGate) {
   EXPECT_EQ(flip_flop_paths(flip_flop_netlist(), flip_flop(), "CLK->Q", rise),
             (std::vector<std::string>{
-                "XN2@1 (clkneg falls) > XP3@1 (clkpos rises) > XN9@2 (net5 rises XP8) > XN15@1 (net1 falls) > "
-                "XP16@1 (Q rises)",
-                "XN2@1 (clkneg falls) > XP9@2 (net5 rises XP8) > XN15@1 (net1 falls) > XP16@1 (Q rises)"}));
+                "XN2 (clkneg falls) > XP3 (clkpos rises) > XN9 (net5 rises XP8) > XN15 (net1 falls) > "
+                "XP16 (Q rises)",
+                "XN2 (clkneg falls) > XP9 (net5 rises XP8) > XN15 (net1 falls) > XP16 (Q rises)"}));
 }
 
 TEST(SequentialPaths, ClockToQAndQNFalling) {
   EXPECT_EQ(flip_flop_paths(flip_flop_netlist(), flip_flop(), "CLK->Q", fall),
             (std::vector<std::string>{
-                "XN2@1 (clkneg falls) > XP3@1 (clkpos rises) > XN9@2 (net5 falls XN8) > XP15@1 (net1 rises) > "
-                "XN16@1 (Q falls)",
-                "XN2@1 (clkneg falls) > XP9@2 (net5 falls XN8) > XP15@1 (net1 rises) > XN16@1 (Q falls)"}));
+                "XN2 (clkneg falls) > XP3 (clkpos rises) > XN9 (net5 falls XN8) > XP15 (net1 rises) > "
+                "XN16 (Q falls)",
+                "XN2 (clkneg falls) > XP9 (net5 falls XN8) > XP15 (net1 rises) > XN16 (Q falls)"}));
   EXPECT_EQ(flip_flop_paths(flip_flop_netlist(), flip_flop(), "CLK->Q_N", fall),
-            (std::vector<std::string>{"XN2@1 (clkneg falls) > XP3@1 (clkpos rises) > XN9@2 (net5 rises XP8) > "
-                                      "XN14@1 (Q_N falls)",
-                                      "XN2@1 (clkneg falls) > XP9@2 (net5 rises XP8) > XN14@1 (Q_N falls)"}));
+            (std::vector<std::string>{"XN2 (clkneg falls) > XP3 (clkpos rises) > XN9 (net5 rises XP8) > "
+                                      "XN14 (Q_N falls)",
+                                      "XN2 (clkneg falls) > XP9 (net5 rises XP8) > XN14 (Q_N falls)"}));
 }
 
 // With the clock low the slave's clocked inverter pulls net5 down through XN11, with
@@ -306,11 +306,11 @@ TEST(SequentialPaths, ClockToQAndQNFalling) {
 // the slave gate that the clock holds open passes it to net5.
 TEST(SequentialPaths, ClearThroughTheSlaveOrTheMaster) {
   EXPECT_EQ(flip_flop_paths(flip_flop_netlist(), flip_flop(), "RESET_B->Q:!CLK&D", fall),
-            (std::vector<std::string>{"XP13@1 (net2 rises) > XN11@1 (net5 falls XN10) > XP15@1 (net1 rises) > "
-                                      "XN16@1 (Q falls)"}));
+            (std::vector<std::string>{"XP13 (net2 rises) > XN11 (net5 falls XN10) > XP15 (net1 rises) > "
+                                      "XN16 (Q falls)"}));
   EXPECT_EQ(flip_flop_paths(flip_flop_netlist(), flip_flop(), "RESET_B->Q_N:CLK&!D", rise),
-            (std::vector<std::string>{"XP7@1 (net6 rises) > XN8@1 (net4 falls) > XN9@2+XP9@2 (net5 falls XN9 XP9) > "
-                                      "XP14@1 (Q_N rises)"}));
+            (std::vector<std::string>{"XP7 (net6 rises) > XN8 (net4 falls) > XN9+XP9 (net5 falls XN9 XP9) > "
+                                      "XP14 (Q_N rises)"}));
 }
 
 TEST(SequentialPaths, CombinationalCellKeepsItsStagePaths) {
@@ -323,7 +323,7 @@ TEST(SequentialPaths, CombinationalCellKeepsItsStagePaths) {
     ASSERT_EQ(paths[i].size(), stages[i].size());
     for (size_t j = 0; j < paths[i].size(); ++j) {
       EXPECT_EQ(paths[i][j].devices, stages[i][j].devices);
-      EXPECT_TRUE(paths[i][j].positions.empty());
+      EXPECT_TRUE(paths[i][j].held.empty());
     }
   }
 }
@@ -362,11 +362,14 @@ std::vector<std::string> share_names(const snaq::report::Arc& arc) {
   return names;
 }
 
+// Every device of dfrbp_1 with the stress helper's stack position and a made-up shift
 std::map<std::string, snaq::report::Shift> flip_flop_shifts() {
+  auto positions = snaq::bti::stack_positions(flip_flop_netlist());
   std::map<std::string, snaq::report::Shift> shifts;
-  for (auto& device : flip_flop_netlist().transistors)
-    shifts[device.name] = device.channel == snaq::bti::Channel::nmos ? snaq::report::Shift{"nmos", 1, 0.2, 23.84}
-                                                                      : snaq::report::Shift{"pmos", 1, 0.8, 65.52};
+  for (auto& device : flip_flop_netlist().transistors) {
+    bool nmos = device.channel == snaq::bti::Channel::nmos;
+    shifts[device.name] = {nmos ? "nmos" : "pmos", positions.at(device.name), nmos ? 0.2 : 0.8, nmos ? 23.84 : 65.52};
+  }
   return shifts;
 }
 
@@ -380,7 +383,8 @@ TEST(SequentialShares, DevicesOfTheClockAndClearArcs) {
                                       "XP15"}));
 }
 
-TEST(SequentialShares, PathTextTakesPositionsFromThePath) {
+// The slave gate's devices sit one place past net4's inverter in the BTI table
+TEST(SequentialShares, PathTextOfThePreset) {
   auto shifts = flip_flop_shifts();
   auto arc = snaq::report::library_arc(flip_flop(), "RESET_B->Q_N", "default", "cell_rise");
   auto text = snaq::report::path_text(flip_flop_netlist(), flip_flop(), arc, shifts);
