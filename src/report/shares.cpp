@@ -141,6 +141,16 @@ CentreRuns centre_runs(studies::CentreBench& bench, const characterise::Cell& ce
     auto& entry = runs[state.key()];
     entry.fresh = run({});
     entry.aged = run(every);
+
+    // A flip-flop's bench holds a circuit per stored bit, and shifts set in one do not
+    // reach the other. An aged edge exactly as fast as the fresh one ran without them.
+    if (cell.sequential() && !every.empty())
+      for (auto edge : state.output_edges())
+        if (entry.aged[edge] == entry.fresh[edge])
+          throw Error(fmt::format("{} {}: the fully aged {} delay is the fresh one to the last digit, so the shifts "
+                                  "did not reach the circuit it ran in",
+                                  cell.name, state.key(), edge_name(edge)));
+
     for (auto& [device, edges] : wanted[state.key()]) {
       auto shift = every.find(device);
       if (shift == every.end()) continue;

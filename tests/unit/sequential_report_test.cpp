@@ -17,8 +17,11 @@
 #include "report/derate.h"
 #include "report/findings.h"
 #include "report/shares.h"
+#include "spice/pool.h"
+#include "studies/centre.h"
 #include "error_text.h"
 #include "report_cases.h"
+#include "scratch.h"
 #include "text.h"
 
 using namespace report_cases;
@@ -602,4 +605,39 @@ TEST(SequentialPlayback, FindingsCheckTakesTheSlowestClearState) {
   EXPECT_THROW(snaq::checks::findings_comparison(finding, flip_flop(), nanoseconds_and_picofarads(), run(40, 45),
                                                  run(49, 47)),
                snaq::Error);
+}
+
+// Centre runs of the clock arcs at slow, the clear left out to bound the time: each
+// fully aged edge slower than the fresh one, and a run aged alone for every share
+// device of each arc
+TEST(SequentialShares, CentreRunsOfTheClockArcs) {
+  Scratch scratch("snaq_flop_shares");
+  const std::filesystem::path source_root = SNAQ_SOURCE_DIR;
+  auto corners = snaq::characterise::read_corners(source_root / "cells/corners.toml");
+  auto& corner = snaq::characterise::find_corner(corners, "slow");
+  auto kit = snaq::liberty::read_library(corner.kit_liberty());
+  auto header = snaq::liberty::read_header(kit);
+  auto [slew, load] = snaq::liberty::index_centre(snaq::liberty::cell_index(kit, flip_flop().name), header.units,
+                                                  flip_flop().name);
+  auto shifts = flip_flop_shifts();
+  auto runs_path = scratch.path() / "runs.json";
+  auto work = [&](size_t, snaq::spice::Session& session) {
+    snaq::studies::CentreBench bench(session, flip_flop(), corner, header.thresholds, flip_flop_netlist(),
+                                     scratch.path(), source_root / "decks", slew, load);
+    auto runs = snaq::report::centre_runs(bench, flip_flop(), {"RESET_B"}, shifts);
+    snaq::write_file_atomic(runs_path, snaq::report::runs_json(runs));
+  };
+  auto outcomes = snaq::spice::run_pool({"dfrbp_1"}, 1, scratch.path() / "pool", work);
+  ASSERT_TRUE(outcomes[0].ok) << outcomes[0].message;
+
+  auto runs = snaq::report::parse_runs(snaq::read_file(runs_path), runs_path.string());
+  EXPECT_EQ(runs.size(), 2u);
+  for (auto& arc : snaq::report::library_arcs(flip_flop(), {"RESET_B"})) {
+    auto& state = runs.at(arc.states.front().key());
+    EXPECT_GT(state.aged[arc.edge], state.fresh[arc.edge]) << arc.name(flip_flop().name);
+    auto devices = snaq::report::share_devices(flip_flop_netlist(), flip_flop(), arc);
+    auto shares = snaq::report::arc_shares(flip_flop().name, arc, devices, shifts, runs);
+    EXPECT_TRUE(shares.given) << arc.name(flip_flop().name);
+    EXPECT_EQ(shares.devices.size(), devices.size());
+  }
 }
