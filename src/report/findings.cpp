@@ -614,6 +614,13 @@ std::string findings_markdown(const Report& report) {
       "with no shift needs no run, and its share is zero. Where the direct-run degradation is below {:g} ps in "
       "magnitude a share has no meaning, so only each device's own degradation is given.\n",
       least_share_base * 1e12);
+  bool flip_flop = std::any_of(report.findings.begin(), report.findings.end(),
+                               [](const Finding& finding) { return finding.pin.find("->") != std::string::npos; });
+  if (flip_flop)
+    text += "\nA flip-flop's arc is named by its pin and the output it drives, such as CLK->Q, and takes the slowest "
+            "of its states, as the library's group without a condition does. Its paths come from switch levels before "
+            "and after the edge with the storage loops holding the state's bit, and a transmission gate is on the path "
+            "where the edge passes through its channel. A gate that the clock holds open is marked held on.\n";
   if (!report.left_out.empty())
     text += fmt::format("\nLeft out because their tables missed in refinement: {}.\n",
                         fmt::join(report.left_out, ", "));

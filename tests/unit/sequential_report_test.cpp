@@ -467,6 +467,14 @@ TEST(SequentialFindings, EveryArcWithItsPathAndName) {
   ASSERT_EQ(written.size(), 6u);
   EXPECT_TRUE(std::any_of(written.begin(), written.end(),
                           [](auto& row) { return row.pin == "RESET_B->Q_N" && row.table == "cell_rise"; }));
+
+  auto markdown = snaq::report::findings_markdown(report);
+  EXPECT_TRUE(contains(markdown, "| sg13g2_dfrbp_1 | RESET_B->Q | default | cell_fall |")) << markdown;
+  EXPECT_TRUE(contains(markdown, "named by its pin and the output it drives")) << markdown;
+  report.findings.erase(std::remove_if(report.findings.begin(), report.findings.end(),
+                                       [](auto& row) { return row.pin.find("->") != std::string::npos; }),
+                        report.findings.end());
+  EXPECT_FALSE(contains(snaq::report::findings_markdown(report), "flip-flop"));
 }
 
 // Playback
