@@ -188,7 +188,8 @@ Levels settle(const netlist::Subckt& subckt, Levels levels, const std::set<std::
   throw Error(fmt::format("{}: the switch levels do not settle", where));
 }
 
-// A net's place on a path, with the devices that brought its edge from one earlier net
+// Devices that brought a net's edge from one earlier net, and those of their chains
+// that were on already
 struct Cause {
   std::set<std::string> devices, held;
 };

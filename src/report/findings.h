@@ -34,16 +34,14 @@ std::vector<Path> switching_paths(const netlist::Subckt& subckt, const std::stri
 
 // The paths by which a side state's input edge gives `edge` at its output: the stage
 // paths above for a combinational cell. A flip-flop's loops and transmission gates
-// break the stages, so its paths come from switch levels before and after the edge,
-// with the storage nets started at the state's bit. A step is a net where PMOS and
-// NMOS meet whose level changes. It is reached from the changed net that gates a
-// device turning on in a chain of conducting devices from the step to its new rail,
-// or from a changed net on that chain, through the pass devices between. A path ends
-// at the output and never comes back to a net it has passed, so a loop is walked once.
+// break the stages, so its steps are the nets where PMOS and NMOS meet that change
+// between switch levels settled before and after the edge, with the storage nets
+// started at the state's bit. A step follows the changed net that gates a device
+// turning on in its chain to the new rail, or the changed net that the chain passes
+// through, by the pass devices between. A path never comes back to a net it has passed.
 //
-// A pass device's stack position is the BTI table's, one place past the stage that
-// drives the nearer end of its channel, which on these paths is the stage before it.
-// Its share, like any other device's, is its own degradation aged alone.
+// A pass device's stack position is the BTI table's, one past the stage that drives
+// its channel, and its share is its own degradation aged alone, as any device's.
 std::vector<Path> switching_paths(const netlist::Subckt& subckt, const characterise::Cell& cell,
                                   const characterise::SideState& state, characterise::Transition edge);
 
