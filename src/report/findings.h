@@ -15,11 +15,14 @@
 namespace snaq::report {
 
 // One static CMOS stage on the way from a pin to the output: the stage output net
-// with its edge, and the devices gated by the stage's input net that turn on.
+// with its edge, and the devices gated by the stage's input net that turn on. On a
+// flip-flop's path a step may also pass the edge on from the net before through the
+// channel of a transmission gate, whose devices are then the step's.
 struct PathStep {
   std::string net;
   bool rising = false;
   std::vector<std::string> devices;
+  std::vector<std::string> held{};  // on a flip-flop's path, devices of the step that were on already
 };
 
 using Path = std::vector<PathStep>;
@@ -28,6 +31,19 @@ using Path = std::vector<PathStep>;
 // A stage output is a net where PMOS and NMOS meet, and every stage inverts.
 std::vector<Path> switching_paths(const netlist::Subckt& subckt, const std::string& pin, bool input_rising,
                                   const std::string& output, bool output_rising);
+
+// The paths by which a side state's input edge gives `edge` at its output: the stage
+// paths above for a combinational cell. A flip-flop's loops and transmission gates
+// break the stages, so its steps are the nets where PMOS and NMOS meet that change
+// between switch levels settled before and after the edge, with the storage nets
+// started at the state's bit. A step follows the changed net that gates a device
+// turning on in its chain to the new rail, or the changed net that the chain passes
+// through, by the pass devices between. A path never comes back to a net it has passed.
+//
+// A pass device's stack position is the BTI table's, one past the stage that drives
+// its channel, and its share is its own degradation aged alone, as any device's.
+std::vector<Path> switching_paths(const netlist::Subckt& subckt, const characterise::Cell& cell,
+                                  const characterise::SideState& state, characterise::Transition edge);
 
 // A row of build/bti/<profile>.csv
 struct Shift {
