@@ -40,6 +40,9 @@ void Testbench::select(const std::map<std::string, bool>& inputs, bool bit) {
 
 void Testbench::set_circuit_commands(const std::vector<std::string>& commands) {
   circuit_commands_ = commands;
+
+  // A sequential cell's first circuit is loaded by its first select
+  if (cell_.sequential() && selected_.empty()) return;
   for (auto& command : circuit_commands_) session_.command(command);
 }
 
