@@ -38,9 +38,21 @@ std::string bound_netlist(const std::vector<const characterise::Cell*>& cells, c
   return text + "endmodule\n";
 }
 
-std::vector<Comparison> derate_bound_check(const std::vector<const characterise::Cell*>& cells,
+std::vector<Comparison> derate_bound_check(const std::vector<const characterise::Cell*>& chosen,
                                            const BoundInputs& inputs, const std::vector<Comparison>& playback) {
   auto& units = inputs.derate.units;
+
+  // A flip-flop's clock arc is timed by OpenSTA only from a defined clock, which the
+  // one-cell design has none of
+  std::vector<const characterise::Cell*> cells;
+  for (auto* cell : chosen) {
+    if (!cell->sequential()) {
+      cells.push_back(cell);
+      continue;
+    }
+    fmt::print("derate bound: {} left out, because its clock and reset arcs need a clocked design in OpenSTA\n",
+               cell->name);
+  }
   std::map<std::string, const Comparison*> direct;
   for (auto& comparison : playback) direct[comparison.key] = &comparison;
 

@@ -25,12 +25,17 @@ std::vector<std::string> shift_commands(const netlist::Subckt& subckt, const std
 
 double state_step(const characterise::Thresholds& thresholds, double slew, const characterise::Point& fresh,
                   bool positive) {
+  characterise::SideState state;
+  state.positive = positive;
+  return state_step(thresholds, slew, fresh, state);
+}
+
+double state_step(const characterise::Thresholds& thresholds, double slew, const characterise::Point& fresh,
+                  const characterise::SideState& state) {
   double step = characterise::step_cap;
-  for (auto edge : {characterise::rise, characterise::fall}) {
-    bool input_rising = (edge == characterise::rise) == positive;
-    step = std::min(step, characterise::first_step(thresholds.full_ramp(slew, input_rising),
+  for (auto edge : state.output_edges())
+    step = std::min(step, characterise::first_step(thresholds.full_ramp(slew, state.input_rising(edge)),
                                                    fresh.slew[edge] * thresholds.slew_derate, fresh.delay[edge]));
-  }
   return step;
 }
 
@@ -57,7 +62,7 @@ const CentreBench::StateSetting& CentreBench::setting(const characterise::SideSt
   double first = std::min(characterise::step_cap, ramp / characterise::ramp_steps);
   auto fresh = testbench_->timing_at_step(state, slew_, load_, {2 * slew_, 2 * slew_}, first);
   StateSetting setting;
-  setting.step = state_step(thresholds_, slew_, fresh, state.positive);
+  setting.step = state_step(thresholds_, slew_, fresh, state);
   for (auto edge : {characterise::rise, characterise::fall})
     setting.windows[edge] = 1.5 * (std::max(fresh.delay[edge], 0.0) + fresh.slew[edge] * thresholds_.slew_derate);
   return settings_[state.key()] = setting;

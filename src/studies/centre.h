@@ -23,6 +23,11 @@ namespace snaq::studies {
 double state_step(const characterise::Thresholds& thresholds, double slew, const characterise::Point& fresh,
                   bool positive);
 
+// The same over the output edges that the state has, so that a clear's missing edge,
+// whose delay is zero, does not take the step down to 1 ps
+double state_step(const characterise::Thresholds& thresholds, double slew, const characterise::Point& fresh,
+                  const characterise::SideState& state);
+
 // Commands that set every gate-series source of an adjustable netlist: each named
 // device to its shift in volts, every other device to 0 V
 std::vector<std::string> shift_commands(const netlist::Subckt& subckt, const std::map<std::string, double>& shifts);
