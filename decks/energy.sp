@@ -9,5 +9,6 @@ VDD vdd 0 {vdd}
 VSS vss 0 0
 {sources}
 XDUT {connections} {cell}
-CLOAD {output} 0 {load}
+{loads}
+{nodeset}
 .end

@@ -6,5 +6,6 @@ VDD vdd 0 {vdd}
 VSS vss 0 0
 {sources}
 XDUT {connections} {cell}
+{nodeset}
 .op
 .end

@@ -155,8 +155,13 @@ int check_verb(const Project& project, const Options& options) {
 
   auto listed = checks::listed_misses(read_file(project.root / "signoff/pending"), state);
   auto verdict = checks::judge(comparisons, listed);
-  fmt::print("{}", verdict.text);
-  write_file_atomic(folder / "report.txt", verdict.text);
+
+  // What the checks leave out of a cell, with the reason
+  std::string unchecked;
+  for (auto* cell : cells)
+    for (auto& line : checks::unchecked(*cell)) unchecked += fmt::format("{:4}  {}\n", "n/a", line);
+  fmt::print("{}{}", verdict.text, unchecked);
+  write_file_atomic(folder / "report.txt", verdict.text + unchecked);
   for (auto& key : verdict.stale)
     std::fprintf(stderr, "pending row check:%s:%s lists a miss that did not fail here\n", state.c_str(), key.c_str());
   fmt::print("{} at {}: {} comparisons, {} failed, {} listed misses\n", "own checks", state, comparisons.size(),
