@@ -274,6 +274,7 @@ std::string* DfrbpChecks::failure_ = nullptr;
 
 // Just past each bound, from the check's own reference
 constexpr double past_percent = 1.00502;
+constexpr double below_percent = 1 - 0.00502;
 constexpr double past_factor = 1.1 * 1.002;
 
 }  // namespace
@@ -293,7 +294,7 @@ TEST_F(DfrbpChecks, TimeStepPassesAndFailsJustPastHalfAPercent) {
   auto clear_key = fmt::format("time_step:{}/RESET_B->Q/cell_fall/0.3294/0.0234", flop);
   auto altered = figures();
   altered["Q CLK cell_rise"][0][0] = consistent.at(clock_key).reference * past_percent;
-  altered["Q RESET_B cell_fall"][1][1] = consistent.at(clear_key).reference / past_percent;
+  altered["Q RESET_B cell_fall"][1][1] = consistent.at(clear_key).reference * below_percent;
   auto moved = run(altered, check);
   ASSERT_TRUE(moved.ok) << moved.message;
   EXPECT_EQ(moved.failed(), (std::set<std::string>{clock_key, clear_key})) << failures_text(moved);
@@ -363,8 +364,9 @@ TEST_F(DfrbpChecks, CapacitancePassesAndFailsJustPastItsFactorAndRange) {
   double moved_clock = consistent.at(clock).reference / past_factor / 1e-12;
   altered["CLK fall_capacitance"] = moved_clock;
   altered["CLK fall_capacitance_range"][0] = moved_clock;
-  double nominal = figures().at("D rise_capacitance").get<double>();
-  altered["D rise_capacitance_range"][0] = nominal * 1.0001;
+  double low = figures().at("D rise_capacitance").get<double>() * 1.0001;
+  double high = figures().at("D rise_capacitance_range")[1].get<double>();
+  altered["D rise_capacitance_range"] = {low, std::max(low, high)};
   auto moved = run(altered, check);
   ASSERT_TRUE(moved.ok) << moved.message;
   EXPECT_EQ(moved.failed(), (std::set<std::string>{clock, range})) << failures_text(moved);
@@ -392,39 +394,81 @@ TEST_F(DfrbpChecks, LeakagePassesAndFailsJustPastItsFactor) {
   EXPECT_EQ(moved.failed(), (std::set<std::string>{high, low})) << failures_text(moved);
 }
 
-// With the slave's nets steered the wrong way, a state with the clock low keeps the
-// bit that the .nodeset gave the slave, which is not the state's own. Those four
-// states fail, each output and its leakage naming cell, vector and bit, and the
-// operating point refuses them to the other checks. With the clock high the master
-// drives the slave, so those states still hold their bit.
-TEST_F(DfrbpChecks, LeakageStateThatLosesItsBitFailsByName) {
+// With the slave's nets steered the wrong way, a state with the clock low starts
+// from the other bit in the slave. With the clock high the master drives the slave, so
+// those states hold their bit. A clock-low state may still settle on its own bit, as
+// ngspice's .nodeset only starts the solution, so the test asks that at least one
+// fails and that each that fails is named with its leakage, and not which ones.
+TEST_F(DfrbpChecks, SlaveSteeredTheWrongWayLosesItsBitWithTheClockLow) {
   auto cell = kit.cell;
   cell.storage = {{"net4", true}, {"net6", false}, {"net5", false}, {"net2", true}};
-  std::string refused;
-  auto check = [&](snaq::spice::Session& session, const snaq::checks::Written& written) {
+  auto result = run(figures(), [&](snaq::spice::Session& session, const snaq::checks::Written& written) {
+    snaq::checks::SettledStates settled(session, cell, written);
+    return snaq::checks::leakage_check(cell, written, settled);
+  });
+  ASSERT_TRUE(result.ok) << result.message;
+
+  int lost = 0;
+  for (auto& vector : characterise::stored_vectors(cell)) {
+    auto when = characterise::stored_condition(cell, vector);
+    auto named = fmt::format("{} vector {} with bit {}", flop, characterise::condition(vector.inputs, cell.inputs),
+                             vector.bit ? 1 : 0);
+    bool held = true;
+    for (auto pin : {"Q", "Q_N"}) {
+      auto& level = result.at(fmt::format("leakage:{}/{}/{}", flop, when, pin));
+      EXPECT_EQ(level.item, fmt::format("{}: {} at its operating point, V", named, pin));
+      held = held && level.pass;
+    }
+    if (vector.inputs.at("CLK")) EXPECT_TRUE(held) << named;
+    if (!held) {
+      ++lost;
+      EXPECT_FALSE(result.at(fmt::format("leakage:{}/{}", flop, when)).pass) << when;
+    }
+  }
+  EXPECT_GT(lost, 0);
+}
+
+// Without its clear in the cell list, the flip-flop is asked to hold bit 1 with
+// RESET_B low, which the netlist's clear forbids. Each of those four states fails by
+// name, its leakage too though the written figure is that of the cleared state, and
+// the operating point refuses it to the other checks.
+TEST_F(DfrbpChecks, LeakageStateThatCannotHoldItsBitFailsByName) {
+  auto cell = kit.cell;
+  cell.ff->clear.reset();
+  auto text = library_text(figures());
+  auto head = fmt::format("cell ({}) {{\n", flop);
+  auto place = text.find(head);
+  ASSERT_NE(place, std::string::npos);
+  std::string groups;
+  for (auto vector : {"!CLK&!D&!RESET_B", "!CLK&D&!RESET_B", "CLK&!D&!RESET_B", "CLK&D&!RESET_B"})
+    groups += fmt::format("    leakage_power () {{\n      value : {:.9g};\n      when : \"{}&Q&!Q_N\";\n    }}\n",
+                          figures().at(fmt::format("leakage {}&!Q&Q_N", vector)).get<double>(), vector);
+  text.insert(place + head.size(), groups);
+
+  auto result = run_text(text, [&](snaq::spice::Session& session, const snaq::checks::Written& written) {
     snaq::checks::SettledStates settled(session, cell, written);
     auto comparisons = snaq::checks::leakage_check(cell, written, settled);
-    auto message = error_of([&] { settled.at({{"CLK", false}, {"D", true}, {"RESET_B", true}}, true); });
+    auto message = error_of([&] { settled.at({{"CLK", false}, {"D", true}, {"RESET_B", false}}, true); });
     comparisons.push_back({"refused", message, 0, 0, "", false});
     return comparisons;
-  };
-  auto result = run(figures(), check);
+  });
   ASSERT_TRUE(result.ok) << result.message;
+  EXPECT_EQ(result.comparisons.size(), 16u * 3 + 1);
 
   std::set<std::string> failed_items;
   for (auto& comparison : result.comparisons)
     if (!comparison.pass && comparison.key != "refused") failed_items.insert(comparison.item);
   std::set<std::string> expected;
-  for (auto vector : {"!CLK&!D&RESET_B", "!CLK&D&RESET_B"})
-    for (int bit : {0, 1}) {
-      auto when = fmt::format("{}&{}", vector, bit ? "Q&!Q_N" : "!Q&Q_N");
-      for (auto pin : {"Q", "Q_N"})
-        expected.insert(fmt::format("{} vector {} with bit {}: {} at its operating point, V", flop, vector, bit, pin));
-      expected.insert(fmt::format("{} leakage when {}, W", flop, when));
-    }
+  for (auto vector : {"!CLK&!D&!RESET_B", "!CLK&D&!RESET_B", "CLK&!D&!RESET_B", "CLK&D&!RESET_B"}) {
+    for (auto pin : {"Q", "Q_N"})
+      expected.insert(fmt::format("{} vector {} with bit 1: {} at its operating point, V", flop, vector, pin));
+    expected.insert(fmt::format("{} leakage when {}&Q&!Q_N, W", flop, vector));
+    auto& leakage = result.at(fmt::format("leakage:{}/{}&Q&!Q_N", flop, vector));
+    EXPECT_TRUE(snaq::checks::within_factor(leakage.value, leakage.reference, 1.1)) << vector;
+  }
   EXPECT_EQ(failed_items, expected);
   EXPECT_EQ(result.at("refused").item,
-            fmt::format("{} vector !CLK&D&RESET_B with bit 1: the operating point does not hold the bit", flop));
+            fmt::format("{} vector !CLK&D&!RESET_B with bit 1: the operating point does not hold the bit", flop));
 }
 
 // A written state without its leakage_power group fails the check, naming it

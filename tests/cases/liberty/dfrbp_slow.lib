@@ -1,4 +1,4 @@
-/* sg13g2_dfrbp_1 at slow in the layout of a written library, on a 2 by 2 grid. Each $name$ is set by the test from its own runs. */
+/* sg13g2_dfrbp_1 at slow in the layout of a written library, on a 2 by 2 grid. The test sets each name between dollar signs from its own runs. */
 library (dfrbp_slow) {
   delay_model : table_lookup;
   time_unit : "1ns";
