@@ -74,7 +74,7 @@ const liberty::Group& pin_group(const liberty::Group& library, const std::string
   return *group;
 }
 
-// The least load of the written tables, from the cell's first arc
+// Least load of the written tables
 double least_load(const Written& written, const characterise::Cell& cell) {
   auto state = first_state(cell);
   auto name = characterise::table_name(characterise::Quantity::delay, state.output_edges().front());
@@ -92,15 +92,13 @@ double check_step(const Written& written, const characterise::Cell& cell, const 
   return std::min({characterise::step_cap, ramp / characterise::ramp_steps, edge / characterise::least_edge_samples});
 }
 
-// One input edge of a check run: the inputs held before it with the pin among them,
-// the stored bit before and after, and the output whose edge anchors the energy
-// window, empty where no output moves
+// One input edge of a check run
 struct CheckEdge {
   std::string pin;
   std::map<std::string, bool> before;
   bool bit_before = false, bit_after = false;
   bool input_rising = false;
-  std::string output;
+  std::string output;  // empty where no output moves
   bool output_rising = false;
 
   std::map<std::string, bool> after() const {
@@ -137,9 +135,8 @@ CheckEdge quiet_edge(const characterise::Cell& cell, const std::string& pin, con
   return edge;
 }
 
-// decks/energy.sp with the pin's ramp, every other pin held and the storage steered to
-// the bit before the edge. Where an output's edge is measured, it alone is loaded, as
-// in the characterisation's runs.
+// Energy deck steered to the bit before the edge. Where an output's edge is measured,
+// only that output is loaded, as in the characterisation's runs.
 void load_edge_deck(spice::Session& session, const characterise::Cell& cell, const Written& written,
                     const CheckEdge& edge, double ramp, double stop, double load) {
   double vdd = written.corner.vdd;
@@ -215,9 +212,7 @@ Integrated integrated_edge(spice::Session& session, const characterise::Cell& ce
   return integrated;
 }
 
-// An edge that moves no output, over the pin's ramp and quiet_window after it, with
-// every output loaded: the span of the characterisation's capacitance and clock pin
-// power runs. An output that has left the bit's rail at the end fails the run.
+// Quiet edge over its ramp and quiet_window
 Integrated quiet_integrals(spice::Session& session, const characterise::Cell& cell, const Written& written,
                            const SettledStates& settled, const CheckEdge& edge, double slew, double load,
                            const std::string& where) {
@@ -259,10 +254,9 @@ Integrated quiet_integrals(spice::Session& session, const characterise::Cell& ce
   return integrated;
 }
 
-// Written energy of one arc at the least load against ngspice's integral, and the
-// supply energy at two loads against (C2 - C1)*V^2 where the arc has a rising output
-// edge. Every state of the arc runs, and the one whose output crosses last gives the
-// reference, as the slowest state gives a default arc's energy.
+// Written energy of one arc against ngspice's integral, and its load term. Every
+// state of a clear or preset arc runs, and the one whose output crosses last gives
+// the reference, as the slowest state gives a default arc's energy.
 std::vector<Comparison> energy_of_arc(spice::Session& session, const characterise::Cell& cell, const Written& written,
                                       const SettledStates& settled, const WrittenArc& arc) {
   auto& units = written.header.units;
@@ -339,9 +333,7 @@ std::vector<Comparison> energy_of_arc(spice::Session& session, const characteris
   return comparisons;
 }
 
-// The clock pin's own power at the middle slew of each of its tables: the mean of the
-// clock edges whose data equals the stored bit, so that no output moves, with every
-// output at the least load
+// Clock pin's own power
 std::vector<Comparison> clock_power_check(spice::Session& session, const characterise::Cell& cell,
                                           const Written& written, const SettledStates& settled) {
   auto& units = written.header.units;
@@ -379,6 +371,7 @@ std::vector<Comparison> clock_power_check(spice::Session& session, const charact
   return comparisons;
 }
 
+// Nominal capacitance of every pin, and the written nominal in its range
 std::vector<Comparison> sequential_capacitance(spice::Session& session, const characterise::Cell& cell,
                                                const Written& written, const SettledStates& settled, double slew) {
   auto& units = written.header.units;
@@ -413,6 +406,7 @@ std::vector<Comparison> sequential_capacitance(spice::Session& session, const ch
   return comparisons;
 }
 
+// Leakage and output levels of every stored vector
 std::vector<Comparison> sequential_leakage(const characterise::Cell& cell, const Written& written,
                                            const SettledStates& settled) {
   double vdd = written.corner.vdd;
