@@ -150,7 +150,8 @@ void load_edge_deck(spice::Session& session, const characterise::Cell& cell, con
   auto netlist = netlist_of(written, cell);
   auto subckt = netlist::read_subckt(netlist, cell.name);
   session.load(characterise::cell_deck(written.decks / "energy.sp", cell, written.corner, subckt, netlist,
-                                       {{"load", fmt::format("{:.6e}", load)}}, sources, edge.bit_before));
+                                       {{"load", fmt::format("{:.6e}", load)}}, sources, edge.bit_before,
+                                       edge.before));
   if (!cell.sequential() || edge.output.empty()) return;
   for (auto& pin : cell.output_pins())
     if (pin != edge.output) session.command(fmt::format("alter {} 0", characterise::load_name(cell, pin)));
@@ -563,22 +564,19 @@ SettledStates::SettledStates(spice::Session& session, const characterise::Cell& 
     return;
   }
 
-  // One load of the deck for each bit, whose .nodeset steers every operating point
-  for (bool bit : {false, true}) {
-    session.load(
-        characterise::cell_deck(written.decks / "leakage.sp", cell, written.corner, subckt, netlist, {}, sources, bit));
-    for (auto& vector : characterise::stored_vectors(cell)) {
-      if (vector.bit != bit) continue;
-      auto settled = operating_point(vector.inputs);
-      for (auto& pin : cell.output_pins()) {
-        double level = session.vector(characterise::net_name(pin)).at(0);
-        double rail = cell.output_level(pin, vector.inputs, bit) ? vdd : 0;
-        settled.outputs[pin] = level;
-        settled.holds = settled.holds && std::abs(level - rail) <= characterise::bit_margin * vdd;
-      }
-      states_[characterise::stored_condition(cell, vector)] = settled;
-      session.command("destroy all");
+  // One load of the deck for each vector, whose .nodeset steers its operating point
+  for (auto& vector : characterise::stored_vectors(cell)) {
+    session.load(characterise::cell_deck(written.decks / "leakage.sp", cell, written.corner, subckt, netlist, {},
+                                         sources, vector.bit, vector.inputs));
+    auto settled = operating_point(vector.inputs);
+    for (auto& pin : cell.output_pins()) {
+      double level = session.vector(characterise::net_name(pin)).at(0);
+      double rail = cell.output_level(pin, vector.inputs, vector.bit) ? vdd : 0;
+      settled.outputs[pin] = level;
+      settled.holds = settled.holds && std::abs(level - rail) <= characterise::bit_margin * vdd;
     }
+    states_[characterise::stored_condition(cell, vector)] = settled;
+    session.command("destroy all");
     session.clear();
   }
 }

@@ -34,8 +34,14 @@ int closed_form_plot(const Project& project, const Options& options) {
   form.state = target.name;
   form.fit = report::fit_corner(target.corner, sweeps);
 
-  // Every arc of the chosen cells
+  // Every arc of the chosen cells. Equation 4 is for a path of static stages, and a
+  // flip-flop's clock and reset paths run through its transmission gates and loops.
   for (auto* cell : project.cells(options)) {
+    if (cell->sequential()) {
+      fmt::print("closed form: {} left out, because equation 4 covers static stages and not its pass gates\n",
+                 cell->name);
+      continue;
+    }
     auto results = read_results(project, target, *cell);
     auto found = shifts.find(cell->name);
     if (found == shifts.end()) throw Error(fmt::format("{} has no rows for {}", shifts_path.string(), cell->name));
