@@ -172,6 +172,47 @@ Runs of SNAQ on kit cells outside the CI set, a release run and a draw of mutant
      - The release reports are written again by ``make release`` on the tree they are committed with, and the README names that commit.
      - ``reports/release/``; the Method document's release section.
 
+Review of the sequential plan
+-----------------------------
+
+The plan for the flip-flop dfrbp_1 went to review before it was built. These are its rows on the stored state and the pins; the rows on the constraints stand with the constraint tables, which are not built yet (``signoff/pending``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 8 30 22
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A plain ``op`` of dfrbp_1 lands on Q = 0 in every input state with RESET_B high, so the six leakage states with Q = 1 would be written from the wrong state, and our own leakage check, running the same ``op``, would pass a value 34 % low. A write-then-hold transient leaves stack nodes floating 20 ns later.
+     - medium
+     - Leakage states and stress vectors are keyed by the inputs and the stored bit. Each operating point is an ``op`` steered by ``.nodeset`` on the storage loops, and Q and Q_N are checked against the bit afterwards. The own leakage check steers its own deck the same way.
+     - ``SequentialVectors.BitOneAndZeroUnderClockAndDataLow`` (3.138 nW with Q = 1 against 2.359 nW with Q = 0 at slow); the own leakage check on dfrbp_1 (``DfrbpChecks``, and its 12 states in ``snaq check`` at slow and slow_hot10y).
+   * - A failed write leaves the loop at the other rail, never near VDD/2, so the mid-rail rule passes it. Vectors with RESET_B low and a stored 1 cannot exist.
+     - medium
+     - After each operating point Q and Q_N must lie within 10 % of the supply of the rails that the bit gives, or the vector fails by name. Vectors with the reset active carry bit 0, with their probabilities merged.
+     - ``SequentialVectors.PlainOpFailsBitOne`` (the ``.nodeset`` removed in the test's own deck); ``SequentialDuty.StoredVectorsWithTheClearOnHoldBitZeroOnly``; ``SequentialStress.Hot10yByHand`` (every device's stress fraction by hand, among them XP2 on CLK at 0.5, XP1 on D at 0.8 and XP14 on the slave loop at 0.8).
+   * - D has no delay arc, and RESET_B rising or a clock edge with D equal to Q switches no output, so capacitance taken from arc runs has no state for D, and an energy window anchored on an output crossing runs out its extensions.
+     - medium
+     - Pin capacitance has its own runs, charge over swing at the pin's source over the pin's ramp and a fixed 1 ns settling window, in every state of the other pins and the bit, with the nominal at a named state and the ranges over every state. The clock energy with no output switching uses the same window.
+     - ``DfrbpChecks`` (D's capacitance against the check's own integration within 2 %); sign-off's capacitance comparison on dfrbp_1 in ``signoff/ci.toml``.
+
+Building it found one more case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 8 30 22
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A ``.nodeset`` that steers the master loop to the stored bit works against D, which drives the master while the clock is low. With every device of dfrbp_1 shifted by 65.5 mV at slow, the start states of both clock arcs (clock low, D opposite the bit) settled on the other bit.
+     - medium
+     - The master loop's nets are steered to the level that D gives while the clock is low, and to the bit while it is high (``master`` in ``cells/cells.toml``). The testbench loads one circuit for each steer that it meets, at most four for dfrbp_1.
+     - ``SteeredBit.AgedClockArcStartsHoldTheirBit``, which fails with the master steered to the bit.
+
 Review of the second plan
 -------------------------
 
