@@ -2,7 +2,7 @@
 
 SNAQ tells a space electronics team which IHP SG13G2 standard cells and timing arcs will age beyond their timing margin over a mission. It works out the stress fraction of every transistor from the mission profile, turns it into a threshold shift with the BTI method of "BTI Impact on Logical Gates in Nano-scale CMOS Technology", writes that shift into the kit netlist as a gate-series voltage source, and characterises the fresh and the aged cell through libngspice. The results are NLDM Liberty files that OpenSTA and Yosys read.
 
-CI builds nine cells at the slow corner, fresh and aged under `hot10y`: the six of the statement of work (`sg13g2_inv_8`, `sg13g2_nor3_2`, `sg13g2_a22oi_1`, `sg13g2_o21ai_1`, `sg13g2_mux2_1`, `sg13g2_xor2_1`) and `sg13g2_nand2_1`, `sg13g2_nor2_1` and `sg13g2_buf_1`, which a mapped design needs. Its corner sample builds six whole cells (`sg13g2_inv_8`, `sg13g2_nor3_2`, `sg13g2_nand2_1`, `sg13g2_nor2_1`, `sg13g2_buf_1`, `sg13g2_xor2_1`) at typ and fast, fresh, and at slow under `leo5y`. The release builds all ten cells, `sg13g2_a221oi_1` too, at the three corners, fresh and under each of the three profiles. Everything else that the statement of work asks for, and what CI leaves to the release, stands in `signoff/pending`, one row each, with its reason.
+CI builds ten cells at the slow corner, fresh and aged under `hot10y`: the six of the statement of work (`sg13g2_inv_8`, `sg13g2_nor3_2`, `sg13g2_a22oi_1`, `sg13g2_o21ai_1`, `sg13g2_mux2_1`, `sg13g2_xor2_1`), `sg13g2_nand2_1`, `sg13g2_nor2_1` and `sg13g2_buf_1`, which a mapped design needs, and the flip-flop `sg13g2_dfrbp_1` with its clock-to-output and reset arcs. A Yosys script maps a one-flop design onto each of those two libraries with `dfflibmap` (`make flops`). The flip-flop's constraints are not built yet. Its corner sample builds six whole cells (`sg13g2_inv_8`, `sg13g2_nor3_2`, `sg13g2_nand2_1`, `sg13g2_nor2_1`, `sg13g2_buf_1`, `sg13g2_xor2_1`) at typ and fast, fresh, and at slow under `leo5y`. The release builds the ten combinational cells, `sg13g2_a221oi_1` too, at the three corners, fresh and under each of the three profiles, and leaves the flip-flop out. Everything else that the statement of work asks for, and what CI leaves to the release, stands in `signoff/pending`, one row each, with its reason.
 
 ## Setting up
 
@@ -25,7 +25,7 @@ SNAQ needs:
 | the IHP SG13G2 kit | `$PDK_ROOT/ihp-sg13g2` |
 | `signoff` | the machine's sign-off command, a tool the project needs |
 
-Sign-off is `signoff run` on a configuration in `signoff/`: `ci.toml` for the nine cells at slow and slow_hot10y, `corners.toml` for the corner sample, and `snaq.toml` for the release. Its last line gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is on `signoff/pending`.
+Sign-off is `signoff run` on a configuration in `signoff/`: `ci.toml` for the ten cells at slow and slow_hot10y, `corners.toml` for the corner sample, and `snaq.toml` for the release. Its last line gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is on `signoff/pending`.
 
 ## The flow
 
@@ -50,7 +50,7 @@ Sign-off is `signoff run` on a configuration in `signoff/`: `ci.toml` for the ni
 
 `findings`, `paths` and `study` take `--reports FOLDER` (default `reports`), which the release sets to `reports/release`. Every verb but `paths`, `pending` and `reports` takes `--cells A,B` (default: every cell of `cells/cells.toml` not marked `release_only`) and `--jobs N` (default: the number of cores). Each job runs in a worker process of its own, with its own run folder under `build/runs/` (by verb and corner state, so that several states can run at once) and one ngspice thread.
 
-The findings list is the answer to the team's question. Each row is one timing arc and output edge, with the transistors on its path, their stress and shift, and the delay increase at the centre of the kit's index, the largest and the smallest over the index, flagged where they pass the profile's `margin_pct`. The derate file gives the same increase at every index point, in the kit library's units, to be added to the kit's own tables. CI writes the findings of slow_hot10y and slow_leo5y over its samples, and the release writes them over all ten cells at every aged state, in `reports/release/findings/`.
+The findings list is the answer to the team's question. Each row is one timing arc and output edge, with the transistors on its path, their stress and shift, and the delay increase at the centre of the kit's index, the largest and the smallest over the index, flagged where they pass the profile's `margin_pct`. The derate file gives the same increase at every index point, in the kit library's units, to be added to the kit's own tables. CI writes the findings of slow_hot10y and slow_leo5y over its samples, and the release writes them over the ten combinational cells at every aged state, in `reports/release/findings/`.
 
 A mission profile is a small TOML file:
 

@@ -210,6 +210,77 @@ Refined indexes, slew by load, from `make check` in CI on 8a9c091 (two cores):
 
 No pin missed at the cap.
 
+## Sequential cells
+
+The flip-flop dfrbp_1 (rising-edge D flip-flop with an active-low asynchronous reset, outputs Q and Q_N) is described in `cells/cells.toml` by Liberty's own state description, which the writer copies into the `ff` group:
+
+```toml
+outputs = { Q = "IQ", Q_N = "IQN" }
+ff = { clocked_on = "CLK", next_state = "D", clear = "!RESET_B" }
+storage = { net5 = "IQ", net2 = "IQN", net4 = "IQ", net6 = "IQN" }
+master = ["net4", "net6"]
+```
+
+The storage nets are the slave loop (net5 and net2, which drive Q_N and Q) and the master loop (net4 and net6). A cell whose outputs name IQ or IQN with no `ff` entry, an `ff` entry that names a pin the cell lacks, and a state variable that no output uses each fail naming the cell (`FlipFlopEntry`).
+
+### Stored bit
+
+A DC solution of a bistable loop is ambiguous, and a plain `op` of dfrbp_1 lands on Q = 0 in every input state with RESET_B high. Every operating point of the cell (stress vectors, leakage, the start of each transient and the settled currents of the energy and capacitance runs) is therefore an `op` steered by a `.nodeset` on the storage nets. The slave nets are steered to the stored bit. The master nets are steered to the bit while the clock is high, and to the level that D gives while it is low, because the open master is driven by D and a steer against it sent aged operating points to the other bit (`SteeredBit.AgedClockArcStartsHoldTheirBit`). After each `op`, Q and Q_N must lie within 10 % of the supply of the rails that the bit gives, or the run fails naming the cell, the vector and the bit. A failed write leaves the loop at the other rail, never near VDD/2, so the mid-rail rule of the stress step cannot see it. The testbench loads one circuit for each steer that it meets, at most four for dfrbp_1, and moves between them with `setcirc`.
+
+The vectors of the cell are its input vectors with each bit that they can hold, twelve in all, because an active reset holds the bit at 0. A vector's probability is the product of the pins' own. The clock is high half the time, RESET_B is at its inactive level for the whole mission unless a profile gives it a duty of its own, D takes the profile's duty, and the stored bit takes D's. The two bits of a vector with the reset active are merged into its bit-0 vector. Under hot10y (`snaq age --corner slow --profile profiles/hot10y.toml`):
+
+| device | path | gate | gamma | dVth |
+|---|---|---|--:|--:|
+| XP2 | clock | CLK | 0.5 | 53.16 mV |
+| XN2 | clock | CLK | 0.5 | 30.22 mV |
+| XP1 | data | D | 0.8 | 65.52 mV |
+| XP14 | storage loop | net5 (the bit) | 0.8 | 65.52 mV |
+| XN13 | reset | RESET_B | 1.0 | 50.88 mV |
+| XP13 | reset | RESET_B | 0 | 0 |
+
+`SequentialStress.Hot10yByHand` works out every device's fraction by hand from the pins' probabilities.
+
+### Arcs
+
+| arc | Liberty | index | how one edge is run |
+|---|---|---|---|
+| CLK to Q and to Q_N, both output edges | `rising_edge`, `non_unate` | clock slew by load, the kit's 7 by 7 | D set to the level that gives the edge and the bit opposite, RESET_B high, then the clock rises |
+| RESET_B to Q falling | `clear`, `positive_unate` | reset slew by load | bit 1, CLK and D in each of their four states, then RESET_B falls |
+| RESET_B to Q_N rising | `preset`, `negative_unate` | reset slew by load | as for `clear` |
+
+Each edge follows the combinational rules for thresholds, step, window and retry. Only the measured output carries the index load, and the other output has none. The reset arcs are written with no `when`, each the slowest of its four states at every point, as a combinational default arc is. At slow the four states of RESET_B to Q differ by up to 15 ps at the centre, CLK low being the slower.
+
+Sign-off loads both outputs with the index load. That makes the clock arc's Q rise faster: at 640.8 ps and 6.6 fF at slow our table gives 513.0 ps and sign-off's run 502.4 ps, and a plain deck of ours with Q_N loaded as well gives 501.7 ps. Every arc item of the flip-flop still passed (below).
+
+### Pins, leakage and energy
+
+D has no delay arc, and an edge of RESET_B rising or of the clock with D equal to Q switches no output, so each pin's capacitance comes from runs of its own: charge over swing at the pin's source, integrated over the pin's ramp at the kit's middle slew and a fixed window of 1 ns after it, less the settled currents, with every output at the least load, in every state of the other pins and the bit. The written `rise_capacitance` and `fall_capacitance` are those of the nominal state, in which every other pin is low, or high where low turns the reset on, and the bit is 0. The ranges cover every state. The clock pin's own `internal_power` (no related pin, over the kit's slews) is a clock edge with D equal to the bit, which switches no output, over the same fixed window, the mean of the two bits. The twelve leakage states are the kit's (inputs and bit), each from its steered operating point.
+
+### Measured at slow
+
+From `snaq characterise` of the ten cells at slow and slow_hot10y on a1e5b2b (the libraries that CI writes equal these, by sign-off's rebuilt check):
+
+| arc | kit | fresh | aged (hot10y) | change |
+|---|--:|--:|--:|--:|
+| CLK to Q rise | 696.7 ps | 686.2 ps | 764.3 ps | +78.1 ps (+11.4 %) |
+| CLK to Q fall | 638.3 ps | 617.7 ps | 691.8 ps | +74.2 ps (+12.0 %) |
+| CLK to Q_N rise | 654.9 ps | 625.0 ps | 721.2 ps | +96.1 ps (+15.4 %) |
+| CLK to Q_N fall | 667.0 ps | 638.2 ps | 696.9 ps | +58.7 ps (+9.2 %) |
+| RESET_B to Q fall (clear) | 780.1 ps | 763.7 ps | 836.9 ps | +73.3 ps (+9.6 %) |
+| RESET_B to Q_N rise (preset) | 793.5 ps | 782.4 ps | 876.5 ps | +94.1 ps (+12.0 %) |
+
+All at the kit's centre, 0.3294 ns and 64.8 fF. The reset rows are the slowest state, CLK low and D high. `SecondDeck.ClockToOutputAndClearAtTheCentre` runs CLK to Q rise and RESET_B to Q fall (CLK and D low) at the same point in a plain deck of its own, with a PWL ramp and its own crossings, and both agree with the testbench within 0.5 % (685.67 and 762.83 ps in each).
+
+| pin | rise capacitance | range | fall capacitance | range |
+|---|--:|---|--:|---|
+| CLK | 3.559 fF | 3.559 to 3.559 fF | 3.560 fF | 3.560 to 3.560 fF |
+| D | 1.632 fF | 0.925 to 1.632 fF | 1.632 fF | 0.992 to 1.632 fF |
+| RESET_B | 4.065 fF | 3.696 to 4.233 fF | 3.578 fF | 3.578 to 4.435 fF |
+
+The leakage states lie within 2 % of the kit's (3138 pW against the kit's 3177 pW with Q = 1 under CLK and D low, 2359 against 2393 pW with Q = 0). The clock pin's energy with no output switching is 6.20 fJ rising and 10.01 fJ falling at 18.6 ps.
+
+The cell took 1264 input edges a corner state, on a grid refined to 7 by 10, with 2 second runs and 37 windows lengthened at slow (41 at slow_hot10y), and 365 s of CPU at slow and 409 s at slow_hot10y on six workers. In sign-off (`signoff/ci.toml`) every item of the flip-flop passed. Its kit median at slow is 1.83 % over 840 entries. The worst point between grid points is CLK to Q rise at slow, 410.5 ps against 398.3 ps (+3.05 %, at 135.3 ps and 17.8 fF), and at slow_hot10y RESET_B to Q fall's slew, 37.04 ps against 38.00 ps (-2.52 %, at 251.7 ps and 2.4 fF).
+
 ## Corners and profiles
 
 We build the three corners that the kit ships Liberty for at 1.2 V. Each one is characterised on its own kit library's per-cell index, with that library's units and thresholds, and compared with its tables:
