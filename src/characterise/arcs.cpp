@@ -106,6 +106,11 @@ bool SideState::start_bit(const Cell& cell, Transition output_edge) const {
   return true;
 }
 
+bool SideState::end_bit(const Cell& cell, Transition output_edge) const {
+  if (type == ArcType::combinational) return false;
+  return next_bit(cell, start_inputs(cell, output_edge), start_bit(cell, output_edge), pin, input_rising(output_edge));
+}
+
 const std::string& output_of(const Cell& cell, const SideState& state) {
   return state.output.empty() ? cell.output : state.output;
 }

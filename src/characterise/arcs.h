@@ -39,8 +39,9 @@ struct SideState {
   // Inputs held before the pin's edge that gives this output edge, the pin included
   std::map<std::string, bool> start_inputs(const Cell& cell, Transition output_edge) const;
 
-  // Stored bit before that edge; a combinational cell's is false
+  // Stored bit before and after that edge; a combinational cell's is false
   bool start_bit(const Cell& cell, Transition output_edge) const;
+  bool end_bit(const Cell& cell, Transition output_edge) const;
 };
 
 // The output pin that a side state drives

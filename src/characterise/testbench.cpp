@@ -51,14 +51,18 @@ Testbench::EdgeSetup Testbench::setup(const SideState& state, Transition output_
   edge.input_rising = state.input_rising(output_edge);
   edge.output_rising = output_edge == rise;
   edge.output = output_of(cell_, state);
-  if (!state.sequential()) {
-    edge.before = state.others;
-    edge.before[state.pin] = !edge.input_rising;
-    return edge;
-  }
   edge.before = state.start_inputs(cell_, output_edge);
   edge.bit_before = state.start_bit(cell_, output_edge);
-  edge.bit_after = next_bit(cell_, edge.before, edge.bit_before, state.pin, edge.input_rising);
+  edge.bit_after = state.end_bit(cell_, output_edge);
+  if (!state.sequential()) return edge;
+
+  auto after = edge.before;
+  after[state.pin] = edge.input_rising;
+  for (auto& output : cell_.output_pins()) {
+    bool from = cell_.output_level(output, edge.before, edge.bit_before);
+    bool to = cell_.output_level(output, after, edge.bit_after);
+    if (output != edge.output && from != to) edge.companions[output] = to;
+  }
   return edge;
 }
 
@@ -78,7 +82,7 @@ void Testbench::hold(const EdgeSetup& edge, const std::string& pin, double load)
   others.erase(pin);
   for (auto& command : hold_commands(others, corner_.vdd)) session_.command(command);
   for (auto& output : cell_.output_pins())
-    session_.command(fmt::format("alter {} {:.6e}", load_name(cell_, output), output == edge.output ? load : 0.0));
+    session_.command(fmt::format("alter {} {:.6e}", load_name(cell_, output), load));
 }
 
 Point Testbench::arc(const SideState& state, double slew, double load, const std::array<double, 2>& windows,
@@ -119,13 +123,32 @@ Point Testbench::point(const SideState& state, double slew, double load, const s
     return point;
   }
 
-  // A sequential arc's input capacitance comes from the capacitance runs
+  // A sequential arc's input capacitance comes from the capacitance runs. An event
+  // already run for the other output at a chosen step is taken as it is, because its
+  // step and window were chosen and checked for both outputs.
   for (auto output : state.output_edges()) {
-    hold(setup(state, output), state.pin, load);
+    auto setting = setup(state, output);
+    auto key = fmt::format("{} {} {} {:.9e} {:.9e}", state.pin, stored_condition(cell_, {setting.before, setting.bit_before}),
+                           setting.input_rising, slew, load);
+    auto found = stepping == Stepping::chosen ? events_.find(key) : events_.end();
+    if (found != events_.end()) {
+      auto& measured = found->second.companions.at(setting.output);
+      point.delay[output] = measured.delay;
+      point.slew[output] = measured.slew;
+      point.energy[output] = found->second.energy;
+      continue;
+    }
+    hold(setting, state.pin, load);
     auto edge = input_edge(state, output, slew, load, windows[output], steps[output], stepping);
     point.delay[output] = edge.delay;
     point.slew[output] = edge.slew;
     point.energy[output] = edge.energy;
+    if (stepping != Stepping::chosen) continue;
+
+    // The event with every output that it switches
+    auto event = edge;
+    event.companions[setting.output] = Edge{edge.delay, edge.slew, 0, 0};
+    events_[key] = event;
   }
   return point;
 }
@@ -183,6 +206,8 @@ Testbench::Transient Testbench::transient(const std::string& pin, const EdgeSetu
     run.output = session_.vector(net_name(edge.output));
     run.supply = session_.vector(branch("vdd"));
     run.source = session_.vector(branch(source_name(pin)));
+    for (auto& output : cell_.output_pins()) run.final_outputs[output] = session_.vector(net_name(output)).back();
+    for (auto& [output, rising] : edge.companions) run.companions[output] = session_.vector(net_name(output));
 
     // Every run leaves a plot behind, and thousands of them slow ngspice down
     session_.command("destroy all");
@@ -207,43 +232,61 @@ Testbench::MeasuredRun Testbench::measured_run(const std::string& pin, const Edg
     for (auto& value : run.supply) value = -value;
     for (auto& value : run.source) value = -value;
 
-    // Output settled at the end, with room for the energy window
-    auto& measured = result.measured;
-    std::string unfinished;
-    double needed = 0;
-    bool from_edge = false;
-    if (stepping == Stepping::timing_only) {
-      try {
-        measured = measure_edge(run.time, run.input, run.output, input_rising, output_rising, start, stop,
-                                thresholds_, vdd);
-      } catch (const Error& error) {
-        unfinished = error.what();
-      }
-    } else if (!settled_at(value_at(run.time, run.output, stop), output_rising, vdd)) {
-      unfinished = "output not settled";
+    // Every switching output settled at the end, with room for its energy window
+    struct Examined {
+      std::string unfinished;
+      double needed = 0;
+      bool from_edge = false;
+    };
+    auto examine = [&](const std::vector<double>& wave, bool output_rising, Edge& measured) {
+      Examined examined;
+      if (stepping == Stepping::timing_only) {
+        try {
+          measured =
+              measure_edge(run.time, run.input, wave, input_rising, output_rising, start, stop, thresholds_, vdd);
+        } catch (const Error& error) {
+          examined.unfinished = error.what();
+        }
+      } else if (!settled_at(value_at(run.time, wave, stop), output_rising, vdd)) {
+        examined.unfinished = "output not settled";
 
-      // An edge past both slew thresholds already tells how long the run must be
-      try {
-        auto edge =
-            measure_edge(run.time, run.input, run.output, input_rising, output_rising, start, stop, thresholds_, vdd);
-        needed = expected_window_margin * (energy_end(edge, thresholds_) - start - ramp);
-        from_edge = true;
-      } catch (const Error&) {
-        // not past both thresholds yet, so the window doubles
+        // An edge past both slew thresholds already tells how long the run must be
+        try {
+          auto edge = measure_edge(run.time, run.input, wave, input_rising, output_rising, start, stop, thresholds_,
+                                   vdd);
+          examined.needed = expected_window_margin * (energy_end(edge, thresholds_) - start - ramp);
+          examined.from_edge = true;
+        } catch (const Error&) {
+          // not past both thresholds yet, so the window doubles
+        }
+      } else {
+        try {
+          measured =
+              measure_edge(run.time, run.input, wave, input_rising, output_rising, start, stop, thresholds_, vdd);
+        } catch (const Error& error) {
+          throw Error(fmt::format("{}: {}", where, error.what()));
+        }
+        double end = energy_end(measured, thresholds_);
+        if (end > stop) {
+          examined.unfinished = "energy window past the end of the run";
+          examined.needed = expected_window_margin * (end - start - ramp);
+        }
       }
-    } else {
-      try {
-        measured =
-            measure_edge(run.time, run.input, run.output, input_rising, output_rising, start, stop, thresholds_, vdd);
-      } catch (const Error& error) {
-        throw Error(fmt::format("{}: {}", where, error.what()));
-      }
-      double end = energy_end(measured, thresholds_);
-      if (end > stop) {
-        unfinished = "energy window past the end of the run";
-        needed = expected_window_margin * (end - start - ramp);
+      return examined;
+    };
+    auto examined = examine(run.output, output_rising, result.measured);
+    for (auto& [output, rising] : edge.companions) {
+      auto other = examine(run.companions.at(output), rising, result.companions[output]);
+      if (other.unfinished.empty()) continue;
+      if (examined.unfinished.empty()) examined.unfinished = fmt::format("{} {}", output, other.unfinished);
+      if (other.needed > examined.needed) {
+        examined.needed = other.needed;
+        examined.from_edge = other.from_edge;
       }
     }
+    auto& unfinished = examined.unfinished;
+    double needed = examined.needed;
+    bool from_edge = examined.from_edge;
     if (unfinished.empty()) return result;
 
     // Where the edge was measured, the run's length is known, and otherwise it doubles.
@@ -276,10 +319,14 @@ Testbench::InputEdge Testbench::input_edge(const SideState& state, Transition ou
   int extensions = 0;
   ++cost_.edges;
 
-  // First run, and a second at a finer step where the first needs one
+  // First run, and a second at a finer step where the first or a companion needs one
   auto first = measured_run(state.pin, setting, ramp, window, step, stepping, extensions, where);
   std::optional<double> finer;
-  if (stepping == Stepping::chosen) finer = finer_step(first.measured, step, thresholds_.slew_derate);
+  if (stepping == Stepping::chosen) {
+    finer = finer_step(first.measured, step, thresholds_.slew_derate);
+    for (auto& [output, measured] : first.companions)
+      if (auto other = finer_step(measured, step, thresholds_.slew_derate)) finer = std::min(finer.value_or(*other), *other);
+  }
   if (finer) ++cost_.reruns;
   auto done = finer ? measured_run(state.pin, setting, ramp, first.window, *finer, stepping, extensions, where)
                     : std::move(first);
@@ -292,6 +339,7 @@ Testbench::InputEdge Testbench::input_edge(const SideState& state, Transition ou
   edge.slew = measured.slew;
   edge.pulse = run.pulse;
   edge.stop = run.stop;
+  edge.companions = done.companions;
   if (stepping == Stepping::timing_only) return edge;
 
   // Energy and input charge, less the settled currents
@@ -300,6 +348,7 @@ Testbench::InputEdge Testbench::input_edge(const SideState& state, Transition ou
   auto& settled_before = settled(setting.before, setting.bit_before);
   auto& settled_after = settled(after, setting.bit_after);
   double end = energy_end(measured, thresholds_);
+  for (auto& [output, other] : done.companions) end = std::max(end, energy_end(other, thresholds_));
   double supply_charge = net_charge(run.time, run.supply, start, measured.output_time, end, settled_before.supply,
                                     settled_after.supply);
 
@@ -309,8 +358,11 @@ Testbench::InputEdge Testbench::input_edge(const SideState& state, Transition ou
   double gate_charge = net_charge(run.time, run.source, start, measured.output_time, charge_end,
                                   settled_before.sources.at(state.pin), settled_after.sources.at(state.pin));
 
-  // The supply charges the load on the output's rising edge; Liberty leaves that to the tool
-  edge.energy = vdd * supply_charge - (output_rising ? load * vdd * vdd : 0);
+  // The supply charges the load on each rising output; Liberty leaves that to the tool.
+  // A flip-flop's arcs into Q and Q_N each give the whole event's energy, as the kit's do.
+  int rising_outputs = output_rising ? 1 : 0;
+  for (auto& [output, rising] : setting.companions) rising_outputs += rising ? 1 : 0;
+  edge.energy = vdd * supply_charge - rising_outputs * load * vdd * vdd;
   edge.input_capacitance = (input_rising ? gate_charge : -gate_charge) / vdd;
   return edge;
 }
@@ -371,14 +423,32 @@ Testbench::QuietEdge Testbench::quiet_edge(const std::string& pin, const std::ma
   double ramp = thresholds_.full_ramp(slew, edge.input_rising);
   double step = std::min(step_cap, ramp / ramp_steps);
   ++cost_.edges;
-  auto run = transient(pin, edge, ramp, quiet_window, step, where);
+  auto after = before;
+  after[pin] = edge.input_rising;
+
+  // The window is a guess, so a run whose outputs have not settled on the rails that
+  // the edge leaves them at runs again with the window doubled
+  double window = quiet_window;
+  Transient run;
+  for (int extensions = 0;; ++extensions) {
+    run = transient(pin, edge, ramp, window, step, where);
+    std::string unsettled;
+    for (auto& [output, level] : run.final_outputs)
+      if (!settled_at(level, cell_.output_level(output, after, edge.bit_after), corner_.vdd))
+        unsettled += fmt::format(" {} at {:.4f} V", output, level);
+    if (unsettled.empty()) break;
+    if (extensions == most_extensions)
+      throw Error(fmt::format("{}: outputs not settled after {} window extensions:{}", where, most_extensions,
+                              unsettled));
+    ++cost_.extensions;
+    ++cost_.doubled_extensions;
+    window *= 2;
+  }
   double start = run.used.start;
   double end = run.time.back();
   for (auto& value : run.supply) value = -value;
   for (auto& value : run.source) value = -value;
 
-  auto after = before;
-  after[pin] = edge.input_rising;
   auto& settled_before = settled(before, edge.bit_before);
   auto& settled_after = settled(after, edge.bit_after);
   double split = start + ramp;

@@ -78,7 +78,12 @@ class Testbench {
     double delay = 0, slew = 0, energy = 0, input_capacitance = 0;
     std::string pulse;
     double stop = 0;
+    std::map<std::string, Edge> companions;
   };
+
+  // A flip-flop's events already run at a chosen step, by pin, start state, slew and
+  // load, so that the arc into the other output takes the same run
+  std::map<std::string, InputEdge> events_;
 
   // What one input edge starts from and ends in: the inputs held, the pin among them at
   // its level before the edge, the stored bit before and after, and the output measured
@@ -87,6 +92,10 @@ class Testbench {
     bool bit_before = false, bit_after = false;
     bool input_rising = false, output_rising = false;
     std::string output;
+
+    // The other outputs that the edge switches, each with its direction. A flip-flop's
+    // Q and Q_N switch in one event, and its energy window covers both.
+    std::map<std::string, bool> companions;
   };
   EdgeSetup setup(const SideState& state, Transition output_edge) const;
   Transition output_edge_of(const SideState& state, bool input_rising) const;
@@ -97,6 +106,8 @@ class Testbench {
     std::string pulse;
     double stop = 0;
     std::vector<double> time, input, output, supply, source;
+    std::map<std::string, double> final_outputs;  // every output's level at the stop time
+    std::map<std::string, std::vector<double>> companions;
   };
   Transient transient(const std::string& pin, const EdgeSetup& edge, double ramp, double window, double step,
                       const std::string& where);
@@ -125,6 +136,7 @@ class Testbench {
   struct MeasuredRun {
     Transient run;
     Edge measured;
+    std::map<std::string, Edge> companions;
     double window = 0;
   };
   MeasuredRun measured_run(const std::string& pin, const EdgeSetup& edge, double ramp, double window, double step,

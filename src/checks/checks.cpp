@@ -100,6 +100,7 @@ struct CheckEdge {
   bool input_rising = false;
   std::string output;  // empty where no output moves
   bool output_rising = false;
+  std::map<std::string, bool> companions;  // other outputs that switch, by direction
 
   std::map<std::string, bool> after() const {
     auto inputs = before;
@@ -114,14 +115,15 @@ CheckEdge arc_edge(const characterise::Cell& cell, const characterise::SideState
   edge.input_rising = state.input_rising(output_edge);
   edge.output = characterise::output_of(cell, state);
   edge.output_rising = output_edge == characterise::rise;
-  if (!state.sequential()) {
-    edge.before = state.others;
-    edge.before[state.pin] = !edge.input_rising;
-    return edge;
-  }
   edge.before = state.start_inputs(cell, output_edge);
   edge.bit_before = state.start_bit(cell, output_edge);
-  edge.bit_after = characterise::next_bit(cell, edge.before, edge.bit_before, state.pin, edge.input_rising);
+  edge.bit_after = state.end_bit(cell, output_edge);
+  if (!state.sequential()) return edge;
+  for (auto& output : cell.output_pins()) {
+    bool from = cell.output_level(output, edge.before, edge.bit_before);
+    bool to = cell.output_level(output, edge.after(), edge.bit_after);
+    if (output != edge.output && from != to) edge.companions[output] = to;
+  }
   return edge;
 }
 
@@ -152,9 +154,6 @@ void load_edge_deck(spice::Session& session, const characterise::Cell& cell, con
   session.load(characterise::cell_deck(written.decks / "energy.sp", cell, written.corner, subckt, netlist,
                                        {{"load", fmt::format("{:.6e}", load)}}, sources, edge.bit_before,
                                        edge.before));
-  if (!cell.sequential() || edge.output.empty()) return;
-  for (auto& pin : cell.output_pins())
-    if (pin != edge.output) session.command(fmt::format("alter {} 0", characterise::load_name(cell, pin)));
 }
 
 struct Integrated {
@@ -181,18 +180,30 @@ Integrated integrated_edge(spice::Session& session, const characterise::Cell& ce
   session.command(spice::transient_command(step, stop, step, where));
 
   auto output = characterise::net_name(edge.output);
-  auto direction = output_rising ? "RISE" : "FALL";
-  double lower = vdd * (output_rising ? thresholds.slew_lower_rise : thresholds.slew_lower_fall) / 100;
-  double upper = vdd * (output_rising ? thresholds.slew_upper_rise : thresholds.slew_upper_fall) / 100;
-  double middle = vdd * (output_rising ? thresholds.output_rise : thresholds.output_fall) / 100;
   auto measure = [&](const std::string& name, const std::string& text) {
     session.command(fmt::format("meas tran {} {}", name, text));
     return session.vector(name).at(0);
   };
-  double cross = measure("output_cross", fmt::format("WHEN v({})={:.12e} {}=1", output, middle, direction));
-  double at_lower = measure("output_lower", fmt::format("WHEN v({})={:.12e} {}=1", output, lower, direction));
-  double at_upper = measure("output_upper", fmt::format("WHEN v({})={:.12e} {}=1", output, upper, direction));
-  double end = cross + characterise::energy_window_edges * std::abs(at_upper - at_lower);
+  auto window_end = [&](const std::string& net, bool rising, double& crossing) {
+    auto way = rising ? "RISE" : "FALL";
+    double low = vdd * (rising ? thresholds.slew_lower_rise : thresholds.slew_lower_fall) / 100;
+    double high = vdd * (rising ? thresholds.slew_upper_rise : thresholds.slew_upper_fall) / 100;
+    double half = vdd * (rising ? thresholds.output_rise : thresholds.output_fall) / 100;
+    crossing = measure(net + "_cross", fmt::format("WHEN v({})={:.12e} {}=1", net, half, way));
+    double at_low = measure(net + "_lower", fmt::format("WHEN v({})={:.12e} {}=1", net, low, way));
+    double at_high = measure(net + "_upper", fmt::format("WHEN v({})={:.12e} {}=1", net, high, way));
+    return crossing + characterise::energy_window_edges * std::abs(at_high - at_low);
+  };
+  double cross = 0;
+  double end = window_end(output, output_rising, cross);
+
+  // A flip-flop's other output switches in the same event, and its load is charged too
+  double other_loads = 0;
+  for (auto& [other, rising] : edge.companions) {
+    double other_cross = 0;
+    end = std::max(end, window_end(characterise::net_name(other), rising, other_cross));
+    if (rising) other_loads += load * vdd * vdd;
+  }
   double charge_end = std::max(end, start + ramp);
   if (charge_end > session.vector("time").back())
     throw Error(fmt::format("{}: check run ends before its energy window", cell.name));
@@ -206,7 +217,8 @@ Integrated integrated_edge(spice::Session& session, const characterise::Cell& ce
   session.clear();
 
   Integrated integrated;
-  integrated.supply_energy = vdd * (supply - supply_before * (cross - start) - settled_after.supply * (end - cross));
+  integrated.supply_energy =
+      vdd * (supply - supply_before * (cross - start) - settled_after.supply * (end - cross)) - other_loads;
   integrated.input_charge =
       charge - charge_before * (cross - start) - settled_after.sources.at(edge.pin) * (charge_end - cross);
   integrated.output_cross = cross;

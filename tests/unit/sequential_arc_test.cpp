@@ -48,10 +48,9 @@ double first_crossing(const std::vector<double>& time, const std::vector<double>
 }
 
 // A plain deck of the flip-flop with one ramp, the bit set by its own .nodeset, and
-// a load on one output only
+// the same load on both outputs
 std::string second_deck(const Bench& bench, const fs::path& netlist, const std::string& ramp_pin, double from,
-                        double ramp, const std::map<std::string, double>& held, bool bit, const std::string& loaded,
-                        double load) {
+                        double ramp, const std::map<std::string, double>& held, bool bit, double load) {
   double vdd = bench.corner.vdd;
   std::string deck = fmt::format(
       "second deck of dfrbp_1\n.lib cornerMOSlv.lib {}\n.include {}\n.temp {}\n"
@@ -60,7 +59,7 @@ std::string second_deck(const Bench& bench, const fs::path& netlist, const std::
   deck += fmt::format("vramp {} 0 pwl(0 {} 20p {} {:.6e} {})\n", ramp_pin, from, from, 20e-12 + ramp, vdd - from);
   for (auto& [pin, level] : held) deck += fmt::format("vheld_{0} {0} 0 {1}\n", pin, level);
   deck += "xflop q q_n clk d reset_b vdd vss sg13g2_dfrbp_1\n";
-  deck += fmt::format("cload {} 0 {:.6e}\n", loaded, load);
+  deck += fmt::format("cload_q q 0 {0:.6e}\ncload_q_n q_n 0 {0:.6e}\n", load);
   deck += fmt::format(".nodeset v(xflop.net5)={0} v(xflop.net2)={1} v(xflop.net4)={0} v(xflop.net6)={1}\n",
                       bit ? vdd : 0.0, bit ? 0.0 : vdd);
   return deck + ".end\n";
@@ -104,11 +103,11 @@ TEST(SecondDeck, ClockToOutputAndClearAtTheCentre) {
     };
     double clock_ramp = bench.thresholds.full_ramp(slew, true);
     delays["clock_second"] = run(second_deck(bench, netlist, "clk", 0, clock_ramp, {{"d", vdd}, {"reset_b", vdd}},
-                                             false, "q", load),
+                                             false, load),
                                  "clk", true, true);
     double reset_ramp = bench.thresholds.full_ramp(slew, false);
     delays["clear_second"] = run(second_deck(bench, netlist, "reset_b", vdd, reset_ramp, {{"clk", 0}, {"d", 0}},
-                                             true, "q", load),
+                                             true, load),
                                  "reset_b", false, false);
     snaq::write_file_atomic(result, delays.dump());
   };
@@ -146,4 +145,40 @@ TEST(SteeredBit, AgedClockArcStartsHoldTheirBit) {
   };
   auto outcomes = snaq::spice::run_pool({"dfrbp_1"}, 1, scratch.path() / "runs", work);
   EXPECT_TRUE(outcomes.at(0).ok) << outcomes.at(0).message;
+}
+
+// The capacitance runs end a fixed window after the pin's ramp. With every output at
+// 300 fF, the clock edges that write a new bit leave Q and Q_N moving after 1 ns at
+// slow, so those runs must lengthen their window and still give a positive charge.
+TEST(QuietWindow, HeavyLoadLengthensTheWindow) {
+  Scratch scratch("snaq_flop_quiet");
+  Bench bench;
+  auto subckt = snaq::netlist::read_subckt(snaq::netlist::kit_netlist(), bench.cell.name);
+  auto netlist = scratch.path() / "sg13g2_dfrbp_1.sp";
+  snaq::write_file_atomic(netlist, snaq::netlist::write_fresh(subckt));
+
+  auto result = scratch.path() / "quiet.json";
+  auto work = [&](size_t, snaq::spice::Session& session) {
+    Testbench testbench(session, bench.cell, bench.corner, bench.thresholds, netlist, source_root / "decks");
+    nlohmann::json json;
+    auto light = testbench.pin_capacitance("CLK", 0.3294e-9, 1e-15);
+    json["light_doubled"] = testbench.cost().doubled_extensions;
+    auto heavy = testbench.pin_capacitance("CLK", 0.3294e-9, 300e-15);
+    json["heavy_doubled"] = testbench.cost().doubled_extensions - json["light_doubled"].get<int>();
+    json["light"] = {light.rise, light.fall, light.rise_low, light.rise_high};
+    json["heavy"] = {heavy.rise, heavy.fall, heavy.rise_low, heavy.rise_high};
+    snaq::write_file_atomic(result, json.dump());
+  };
+  auto outcomes = snaq::spice::run_pool({"dfrbp_1"}, 1, scratch.path() / "runs", work);
+  ASSERT_TRUE(outcomes.at(0).ok) << outcomes.at(0).message;
+  auto json = nlohmann::json::parse(snaq::read_file(result));
+  std::cout << json.dump() << "\n";
+  EXPECT_EQ(json["light_doubled"].get<int>(), 0) << json.dump();
+  EXPECT_GT(json["heavy_doubled"].get<int>(), 0) << json.dump();
+
+  // The nominal state writes no new bit, so its charge does not depend on the load
+  auto light = json["light"].get<std::vector<double>>();
+  auto heavy = json["heavy"].get<std::vector<double>>();
+  EXPECT_NEAR(heavy[0], light[0], 0.01 * light[0]) << json.dump();
+  EXPECT_NEAR(heavy[1], light[1], 0.01 * light[1]) << json.dump();
 }
