@@ -253,6 +253,20 @@ std::set<std::string> CellResult::excluded_pins() const {
   return pins;
 }
 
+std::vector<std::optional<size_t>> companion_states(const std::vector<SideState>& states) {
+  std::vector<std::optional<size_t>> companions(states.size());
+  for (size_t one = 0; one < states.size(); ++one) {
+    if (!states[one].sequential()) continue;
+    for (size_t other = 0; other < states.size(); ++other) {
+      bool same_event = other != one && states[other].pin == states[one].pin &&
+                        states[other].others == states[one].others && states[other].output != states[one].output &&
+                        (states[other].type == ArcType::rising_edge) == (states[one].type == ArcType::rising_edge);
+      if (same_event) companions[one] = other;
+    }
+  }
+  return companions;
+}
+
 CellResult characterise_cell(spice::Session& session, const Cell& cell, const Corner& corner,
                              const std::string& corner_state, const Thresholds& thresholds,
                              const std::vector<double>& slew_index, const std::vector<double>& load_index,
@@ -265,19 +279,47 @@ CellResult characterise_cell(spice::Session& session, const Cell& cell, const Co
   result.grid.load = load_index;
 
   Testbench testbench(session, cell, corner, thresholds, netlist, decks);
+  // A flip-flop's arcs into Q and Q_N from the same pin and side state share their
+  // events, so each event's window and step serve both outputs' edges
+  auto companions = companion_states(result.states);
   auto simulate = [&](size_t state, double slew, double load) {
     std::array<double, 2> windows, expected;
     std::array<std::optional<double>, 2> delays;
-    for (auto edge : {rise, fall}) {
-      expected[edge] = expected_edge(result.grid.points, state, slew, load, edge, thresholds.slew_derate);
-      delays[edge] = expected_delay(result.grid.points, state, slew, load, edge);
-      bool input_rising = result.states[state].input_rising(edge);
-      windows[edge] = expected[edge] > 0 && delays[edge]
-                          ? expected_window(*delays[edge], expected[edge],
-                                            thresholds.ramp_after_threshold(slew, input_rising))
-                          : first_window(result.grid.points, state, slew, load, edge);
+    auto plan = [&](size_t one, Transition edge, Transition own) {
+      double edge_time = expected_edge(result.grid.points, one, slew, load, edge, thresholds.slew_derate);
+      auto delay = expected_delay(result.grid.points, one, slew, load, edge);
+      bool input_rising = result.states[one].input_rising(edge);
+      double window = edge_time > 0 && delay ? expected_window(*delay, edge_time,
+                                                               thresholds.ramp_after_threshold(slew, input_rising))
+                                             : first_window(result.grid.points, one, slew, load, edge);
+      if (one == state) {
+        expected[own] = edge_time;
+        delays[own] = delay;
+        windows[own] = window;
+        return;
+      }
+      windows[own] = std::max(windows[own], window);
+      if (edge_time > 0 && (expected[own] <= 0 || edge_time < expected[own])) expected[own] = edge_time;
+      if (delay && (!delays[own] || std::abs(*delay) < std::abs(*delays[own]))) delays[own] = delay;
+    };
+    for (auto edge : {rise, fall}) plan(state, edge, edge);
+    auto companion = companions.at(state);
+    if (companion) {
+      auto& own = result.states[state];
+      auto& other = result.states[*companion];
+      for (auto edge : own.output_edges())
+        for (auto other_edge : other.output_edges())
+          if (other.start_inputs(cell, other_edge) == own.start_inputs(cell, edge) &&
+              other.start_bit(cell, other_edge) == own.start_bit(cell, edge))
+            plan(*companion, other_edge, edge);
     }
-    return testbench.arc(result.states[state], slew, load, windows, expected, delays);
+    auto point = testbench.arc(result.states[state], slew, load, windows, expected, delays);
+
+    // The companion's point from the same events
+    if (companion && !result.grid.points[*companion].count({slew, load}))
+      if (auto other = testbench.cached_point(result.states[*companion], slew, load))
+        result.grid.points[*companion][{slew, load}] = *other;
+    return point;
   };
   result.misses = refine(result.grid, result.states.size(), simulate);
 

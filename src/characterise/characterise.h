@@ -166,6 +166,10 @@ double net_charge(const std::vector<double>& time, const std::vector<double>& cu
 // positive.
 Capacitance pin_capacitance(const CellResult& result, const std::string& pin, double slew);
 
+// For each side state, the flip-flop arc into its other output from the same pin and
+// side state, whose edges come from the same events
+std::vector<std::optional<size_t>> companion_states(const std::vector<SideState>& states);
+
 CellResult characterise_cell(spice::Session& session, const Cell& cell, const Corner& corner,
                              const std::string& corner_state, const Thresholds& thresholds,
                              const std::vector<double>& slew_index, const std::vector<double>& load_index,

@@ -128,8 +128,7 @@ Point Testbench::point(const SideState& state, double slew, double load, const s
   // step and window were chosen and checked for both outputs.
   for (auto output : state.output_edges()) {
     auto setting = setup(state, output);
-    auto key = fmt::format("{} {} {} {:.9e} {:.9e}", state.pin, stored_condition(cell_, {setting.before, setting.bit_before}),
-                           setting.input_rising, slew, load);
+    auto key = event_key(state, setting, slew, load);
     auto found = stepping == Stepping::chosen ? events_.find(key) : events_.end();
     if (found != events_.end()) {
       auto& measured = found->second.companions.at(setting.output);
@@ -149,6 +148,25 @@ Point Testbench::point(const SideState& state, double slew, double load, const s
     auto event = edge;
     event.companions[setting.output] = Edge{edge.delay, edge.slew, 0, 0};
     events_[key] = event;
+  }
+  return point;
+}
+
+std::string Testbench::event_key(const SideState& state, const EdgeSetup& setting, double slew, double load) const {
+  return fmt::format("{} {} {} {:.9e} {:.9e}", state.pin, stored_condition(cell_, {setting.before, setting.bit_before}),
+                     setting.input_rising, slew, load);
+}
+
+std::optional<Point> Testbench::cached_point(const SideState& state, double slew, double load) const {
+  Point point;
+  for (auto output : state.output_edges()) {
+    auto setting = setup(state, output);
+    auto found = events_.find(event_key(state, setting, slew, load));
+    if (found == events_.end()) return std::nullopt;
+    auto& measured = found->second.companions.at(setting.output);
+    point.delay[output] = measured.delay;
+    point.slew[output] = measured.slew;
+    point.energy[output] = found->second.energy;
   }
   return point;
 }

@@ -25,6 +25,10 @@ class Testbench {
   Point arc(const SideState& state, double slew, double load, const std::array<double, 2>& windows,
             const std::array<double, 2>& expected = {}, const std::array<std::optional<double>, 2>& delays = {});
 
+  // A flip-flop arc's point from events already run for the arc into its other output,
+  // or nothing where one of its edges has not run
+  std::optional<Point> cached_point(const SideState& state, double slew, double load) const;
+
   // One point at a fixed step, with no second run
   Point arc_at_step(const SideState& state, double slew, double load, const std::array<double, 2>& windows,
                     double step);
@@ -98,6 +102,7 @@ class Testbench {
     std::map<std::string, bool> companions;
   };
   EdgeSetup setup(const SideState& state, Transition output_edge) const;
+  std::string event_key(const SideState& state, const EdgeSetup& setting, double slew, double load) const;
   Transition output_edge_of(const SideState& state, bool input_rising) const;
 
   // The waves of one complete transient, with the try that completed it

@@ -288,6 +288,8 @@ std::vector<Comparison> energy_of_arc(spice::Session& session, const characteris
   std::vector<Comparison> comparisons;
   double rising_supply[2] = {0, 0};
   double written_rising_supply[2] = {0, 0};
+  std::vector<double> state_rising_supply[2];
+  size_t slowest_rising[2] = {0, 0};
   for (int which = 0; which < (load_term ? 2 : 1); ++which) {
     double load_si = loads[which] * units.capacitance;
     double load_energy = load_si * vdd * vdd;
@@ -305,9 +307,11 @@ std::vector<Comparison> energy_of_arc(spice::Session& session, const characteris
         if (one.sequential()) where += fmt::format(", output {}", edge == characterise::rise ? "rising" : "falling");
         auto run = integrated_edge(session, cell, written, settled, arc_edge(cell, one, edge), slew_si, load_si,
                                    windows[edge], step, where);
+        if (edge == characterise::rise) state_rising_supply[which].push_back(run.supply_energy);
         if (place == 0 || run.output_cross > latest) {
           latest = run.output_cross;
           energy[edge] = run.supply_energy;
+          if (edge == characterise::rise) slowest_rising[which] = place;
         }
       }
     }
@@ -330,7 +334,19 @@ std::vector<Comparison> energy_of_arc(spice::Session& session, const characteris
   }
   if (!load_term) return comparisons;
 
+  // Where another state is the slowest at the second load, the supply's load term is
+  // taken on the state slowest at the first, so that it measures the load alone. The
+  // written tables take the slowest state at each load, so their difference is then held
+  // to the same difference in our own runs.
   double load_term_energy = (loads[1] - loads[0]) * units.capacitance * vdd * vdd;
+  double written_reference = load_term_energy;
+  std::string written_bound = factor_text(energy_factor) + " of (C2 - C1)*V^2";
+  if (slowest_rising[0] != slowest_rising[1]) {
+    written_reference = rising_supply[1] - rising_supply[0];
+    written_bound = factor_text(energy_factor) + " of our own runs' difference, the slowest state changing";
+    rising_supply[1] = state_rising_supply[1].at(slowest_rising[0]);
+    rising_supply[0] = state_rising_supply[0].at(slowest_rising[0]);
+  }
   auto between = fmt::format("{:.4g} and {:.4g} pF", loads[0] * units.capacitance * 1e12, loads[1] * units.capacitance * 1e12);
   comparisons.push_back({fmt::format("energy:{}/{}/supply_load_term", cell.name, arc.key()),
                          fmt::format("{} supply energy difference between {}, J", text, between),
@@ -339,9 +355,8 @@ std::vector<Comparison> energy_of_arc(spice::Session& session, const characteris
                          within_factor(rising_supply[1] - rising_supply[0], load_term_energy, energy_factor)});
   comparisons.push_back({fmt::format("energy:{}/{}/written_load_term", cell.name, arc.key()),
                          fmt::format("{} written energy difference between {}, J", text, between),
-                         written_rising_supply[1] - written_rising_supply[0], load_term_energy,
-                         factor_text(energy_factor) + " of (C2 - C1)*V^2",
-                         within_factor(written_rising_supply[1] - written_rising_supply[0], load_term_energy,
+                         written_rising_supply[1] - written_rising_supply[0], written_reference, written_bound,
+                         within_factor(written_rising_supply[1] - written_rising_supply[0], written_reference,
                                        energy_factor)});
   return comparisons;
 }

@@ -248,9 +248,9 @@ The vectors of the cell are its input vectors with each bit that they can hold, 
 | RESET_B to Q falling | `clear`, `positive_unate` | reset slew by load | bit 1, CLK and D in each of their four states, then RESET_B falls |
 | RESET_B to Q_N rising | `preset`, `negative_unate` | reset slew by load | as for `clear` |
 
-Each edge follows the combinational rules for thresholds, step, window and retry. Only the measured output carries the index load, and the other output has none. The reset arcs are written with no `when`, each the slowest of its four states at every point, as a combinational default arc is. At slow the four states of RESET_B to Q differ by up to 15 ps at the centre, CLK low being the slower.
+Each edge follows the combinational rules for thresholds, step, window and retry. Both outputs carry the index load, as sign-off's runs have them, and one run of an event (the clock rising with D set, or RESET_B falling) gives the arcs into both outputs. The event's window and step are taken for both outputs' expected edges, a second run at a finer step serves either output that needs it, and the window is lengthened until both outputs have settled with room for their energy windows. Each of the two arcs carries the whole event's internal energy, the supply's energy less the load energy of each rising output. The kit's tables read the same way, for their Q rise and Q_N fall energies from the clock are equal at every point. The reset arcs are written with no `when`, each the slowest of its four states at every point, as a combinational default arc is.
 
-Sign-off loads both outputs with the index load. That makes the clock arc's Q rise faster: at 640.8 ps and 6.6 fF at slow our table gives 513.0 ps and sign-off's run 502.4 ps, and a plain deck of ours with Q_N loaded as well gives 501.7 ps. Every arc item of the flip-flop still passed (below).
+With only the measured output loaded, as first built, the clock arc's Q rise at 640.8 ps and 6.6 fF at slow came out 513.0 ps against 502.4 ps in sign-off's run, and a plain deck of ours with Q_N loaded as well gave 501.7 ps. On dfrbp_2, tried outside CI, the same convention left a point between grid points 4.91 % from sign-off's run.
 
 ### Pins, leakage and energy
 

@@ -42,7 +42,7 @@ Each row is one timing arc of the written library with one output edge. The degr
 | sg13g2_nand2_1 | B | default | cell_rise | 71.38 ps, 15.63 % at 0.3294 ns, 0.0648 pF | 60.19 % (164.87 ps) at 2.5074 ns, 0.001 pF | 13.08 % (254.90 ps) at 2.5074 ns, 0.18 pF | past at the centre, 49 of 49 points past, worst 60.19 % | XP1 pmos position 1 gamma 0.8 65.52 mV | XP1 100.2 % (71.57 ps), sum 100.2 % of 71.41 ps |
 | sg13g2_nand2_1 | A | default | cell_rise | 70.10 ps, 15.58 % at 0.3294 ns, 0.0648 pF | 74.95 % (152.61 ps) at 2.5074 ns, 0.001 pF | 13.01 % (35.16 ps) at 0.3294 ns, 0.0234 pF | past at the centre, 49 of 49 points past, worst 74.95 % | XP0 pmos position 1 gamma 0.8 65.52 mV | XP0 100.0 % (70.15 ps), sum 100.0 % of 70.17 ps |
 | sg13g2_inv_8 | A | default | cell_rise | 68.51 ps, 15.51 % at 0.3294 ns, 0.5184 pF | 126.09 % (116.83 ps) at 2.5074 ns, 0.001 pF | 12.88 % (2.38 ps) at 0.0186 ns, 0.001 pF | past at the centre, 49 of 49 points past, worst 126.09 % | XP0 pmos position 1 gamma 0.8 65.52 mV | XP0 99.9 % (68.51 ps), sum 99.9 % of 68.55 ps |
-| sg13g2_dfrbp_1 | CLK->Q_N | default | cell_rise | 96.13 ps, 15.38 % at 0.3294 ns, 0.0648 pF | 18.70 % (283.65 ps) at 0.0186 ns, 0.3 pF | 12.51 % (32.71 ps) at 0.174 ns, 0.001 pF | past at the centre, 49 of 49 points past, worst 18.70 % | XN2 nmos position 1 gamma 0.5 30.22 mV > XP3 pmos position 1 gamma 0.5 53.16 mV > XN9 nmos position 2 gamma 0.5 30.22 mV > XP14 pmos position 1 gamma 0.8 65.52 mV; XN2 nmos position 1 gamma 0.5 30.22 mV > XP9 pmos position 2 gamma 0.5 53.16 mV > XP14 pmos position 1 gamma 0.8 65.52 mV | XN8 held on 4.4 % (4.17 ps), XN2 15.6 % (14.97 ps), XN9 5.9 % (5.67 ps), XP14 66.6 % (63.79 ps), XP3 6.1 % (5.87 ps), XP9 3.8 % (3.64 ps), sum 102.4 % of 95.81 ps |
+| sg13g2_dfrbp_1 | CLK->Q_N | default | cell_rise | 95.88 ps, 15.35 % at 0.3294 ns, 0.0648 pF | 18.70 % (283.64 ps) at 0.0186 ns, 0.3 pF | 12.51 % (32.71 ps) at 0.174 ns, 0.001 pF | past at the centre, 49 of 49 points past, worst 18.70 % | XN2 nmos position 1 gamma 0.5 30.22 mV > XP3 pmos position 1 gamma 0.5 53.16 mV > XN9 nmos position 2 gamma 0.5 30.22 mV > XP14 pmos position 1 gamma 0.8 65.52 mV; XN2 nmos position 1 gamma 0.5 30.22 mV > XP9 pmos position 2 gamma 0.5 53.16 mV > XP14 pmos position 1 gamma 0.8 65.52 mV | XN8 held on 4.4 % (4.18 ps), XN2 15.6 % (14.97 ps), XN9 5.9 % (5.68 ps), XP14 66.6 % (63.78 ps), XP3 6.1 % (5.87 ps), XP9 3.8 % (3.65 ps), sum 102.4 % of 95.80 ps |
 | sg13g2_xor2_1 | B | default | cell_rise | 119.23 ps, 14.90 % at 0.3294 ns, 0.0648 pF | 28.92 % (254.27 ps) at 2.5074 ns, 0.0234 pF | 8.04 % (41.43 ps) at 2.5074 ns, 0.001 pF | past at the centre, 44 of 49 points past, worst 28.92 % | XN1 nmos position 1 gamma 0.2 23.84 mV > XP3 pmos position 2 gamma 0.36 48.22 mV; XP4 pmos position 1 gamma 0.8 65.52 mV | XN1 10.3 % (12.30 ps), XP2 held on 36.7 % (43.72 ps), XP4 32.8 % (39.15 ps), XP3 54.0 % (64.44 ps), sum 133.8 % of 119.25 ps |
 | sg13g2_xor2_1 | B | !A | cell_rise | 119.23 ps, 14.90 % at 0.3294 ns, 0.0648 pF | 16.84 % (471.95 ps) at 0.0186 ns, 0.3 pF | 8.04 % (41.43 ps) at 2.5074 ns, 0.001 pF | past at the centre, 43 of 49 points past, worst 16.84 % | XN1 nmos position 1 gamma 0.2 23.84 mV > XP3 pmos position 2 gamma 0.36 48.22 mV | XN1 10.3 % (12.30 ps), XP2 held on 36.7 % (43.72 ps), XP3 54.0 % (64.44 ps), sum 101.0 % of 119.25 ps |
 | sg13g2_mux2_1 | S | !A0&A1 | cell_fall | 78.84 ps, 14.58 % at 0.3294 ns, 0.0648 pF | 38.46 % (225.64 ps) at 2.5074 ns, 0.001 pF | 11.85 % (153.28 ps) at 0.0186 ns, 0.3 pF | past at the centre, 49 of 49 points past, worst 38.46 % | XP1 pmos position 1 gamma 0.8 65.52 mV > XN5 nmos position 1 gamma 0.8 37.25 mV | XP1 45.5 % (35.86 ps), XP2 held on 16.1 % (12.73 ps), XN5 39.2 % (30.88 ps), sum 100.8 % of 78.82 ps |
@@ -59,21 +59,21 @@ Each row is one timing arc of the written library with one output edge. The degr
 | sg13g2_mux2_1 | A1 | A0&S | cell_fall | 67.70 ps, 12.65 % at 0.3294 ns, 0.0648 pF | 32.61 % (194.81 ps) at 2.5074 ns, 0.001 pF | 11.39 % (152.76 ps) at 0.174 ns, 0.3 pF | past at the centre, 49 of 49 points past, worst 32.61 % | XP4 pmos position 2 gamma 0.8 65.52 mV > XN5 nmos position 1 gamma 0.8 37.25 mV | XP4 49.0 % (33.19 ps), XP3 held on 7.2 % (4.86 ps), XN5 45.7 % (30.94 ps), sum 101.9 % of 67.69 ps |
 | sg13g2_mux2_1 | A1 | default | cell_fall | 68.27 ps, 12.60 % at 0.3294 ns, 0.0648 pF | 32.61 % (194.81 ps) at 2.5074 ns, 0.001 pF | 11.32 % (152.49 ps) at 0.174 ns, 0.3 pF | past at the centre, 49 of 49 points past, worst 32.61 % | XP4 pmos position 2 gamma 0.8 65.52 mV > XN5 nmos position 1 gamma 0.8 37.25 mV | XP4 49.5 % (33.81 ps), XP3 held on 7.4 % (5.08 ps), XN5 47.5 % (32.40 ps), sum 104.4 % of 68.28 ps |
 | sg13g2_mux2_1 | A1 | !A0&S | cell_fall | 68.27 ps, 12.60 % at 0.3294 ns, 0.0648 pF | 30.74 % (173.20 ps) at 2.5074 ns, 0.001 pF | 11.32 % (152.49 ps) at 0.174 ns, 0.3 pF | past at the centre, 49 of 49 points past, worst 30.74 % | XP4 pmos position 2 gamma 0.8 65.52 mV > XN5 nmos position 1 gamma 0.8 37.25 mV | XP4 49.5 % (33.81 ps), XP3 held on 7.4 % (5.08 ps), XN5 47.5 % (32.40 ps), sum 104.4 % of 68.28 ps |
-| sg13g2_dfrbp_1 | RESET_B->Q_N | default | cell_rise | 94.14 ps, 12.03 % at 0.3294 ns, 0.0648 pF | 17.54 % (292.73 ps) at 0.0186 ns, 0.3 pF | 0.93 % (9.33 ps) at 2.5074 ns, 0.001 pF | past at the centre, 31 of 49 points past, worst 17.54 % | XP13 pmos position 1 gamma 0 0.00 mV > XN11 nmos position 1 gamma 0.8 37.25 mV > XP14 pmos position 1 gamma 0.8 65.52 mV; XP7 pmos position 1 gamma 0 0.00 mV > XN8 nmos position 1 gamma 0.8 37.25 mV > XN9 nmos position 2 gamma 0.5 30.22 mV + XP9 pmos position 2 gamma 0.5 53.16 mV > XP14 pmos position 1 gamma 0.8 65.52 mV | XN11 17.9 % (16.82 ps), XN10 held on 14.5 % (13.65 ps), XN8 0.1 % (0.11 ps), XN9 held on -0.0 % (-0.03 ps), XP13 0.0 % (0.00 ps), XP14 72.2 % (67.79 ps), XP7 0.0 % (0.00 ps), XP9 held on -0.1 % (-0.11 ps), sum 104.6 % of 93.95 ps |
-| sg13g2_dfrbp_1 | CLK->Q | default | cell_fall | 74.18 ps, 12.01 % at 0.3294 ns, 0.0648 pF | 15.03 % (37.84 ps) at 0.0186 ns, 0.001 pF | 11.19 % (159.60 ps) at 0.174 ns, 0.3 pF | past at the centre, 49 of 49 points past, worst 15.03 % | XN2 nmos position 1 gamma 0.5 30.22 mV > XP3 pmos position 1 gamma 0.5 53.16 mV > XN9 nmos position 2 gamma 0.5 30.22 mV > XP15 pmos position 1 gamma 0.8 65.52 mV > XN16 nmos position 1 gamma 0.8 37.25 mV; XN2 nmos position 1 gamma 0.5 30.22 mV > XP9 pmos position 2 gamma 0.5 53.16 mV > XP15 pmos position 1 gamma 0.8 65.52 mV > XN16 nmos position 1 gamma 0.8 37.25 mV | XN8 held on 4.4 % (3.25 ps), XN2 20.2 % (14.96 ps), XN9 7.3 % (5.37 ps), XN16 38.5 % (28.52 ps), XP3 8.0 % (5.90 ps), XP9 4.9 % (3.64 ps), XP15 21.8 % (16.17 ps), sum 105.1 % of 74.07 ps |
+| sg13g2_dfrbp_1 | RESET_B->Q_N | default | cell_rise | 93.96 ps, 12.01 % at 0.3294 ns, 0.0648 pF | 17.53 % (292.70 ps) at 0.0186 ns, 0.3 pF | 0.93 % (9.33 ps) at 2.5074 ns, 0.001 pF | past at the centre, 31 of 49 points past, worst 17.53 % | XP13 pmos position 1 gamma 0 0.00 mV > XN11 nmos position 1 gamma 0.8 37.25 mV > XP14 pmos position 1 gamma 0.8 65.52 mV; XP7 pmos position 1 gamma 0 0.00 mV > XN8 nmos position 1 gamma 0.8 37.25 mV > XN9 nmos position 2 gamma 0.5 30.22 mV + XP9 pmos position 2 gamma 0.5 53.16 mV > XP14 pmos position 1 gamma 0.8 65.52 mV | XN11 17.9 % (16.84 ps), XN10 held on 14.6 % (13.69 ps), XN8 0.1 % (0.11 ps), XN9 held on -0.0 % (-0.03 ps), XP13 0.0 % (0.00 ps), XP14 72.2 % (67.77 ps), XP7 0.0 % (0.00 ps), XP9 held on -0.1 % (-0.11 ps), sum 104.6 % of 93.90 ps |
+| sg13g2_dfrbp_1 | CLK->Q | default | cell_fall | 72.77 ps, 11.96 % at 0.3294 ns, 0.0648 pF | 15.08 % (37.65 ps) at 0.0186 ns, 0.001 pF | 11.16 % (158.12 ps) at 0.174 ns, 0.3 pF | past at the centre, 49 of 49 points past, worst 15.08 % | XN2 nmos position 1 gamma 0.5 30.22 mV > XP3 pmos position 1 gamma 0.5 53.16 mV > XN9 nmos position 2 gamma 0.5 30.22 mV > XP15 pmos position 1 gamma 0.8 65.52 mV > XN16 nmos position 1 gamma 0.8 37.25 mV; XN2 nmos position 1 gamma 0.5 30.22 mV > XP9 pmos position 2 gamma 0.5 53.16 mV > XP15 pmos position 1 gamma 0.8 65.52 mV > XN16 nmos position 1 gamma 0.8 37.25 mV | XN8 held on 3.9 % (2.86 ps), XN2 20.6 % (14.97 ps), XN9 6.6 % (4.76 ps), XN16 39.1 % (28.42 ps), XP3 8.1 % (5.92 ps), XP9 5.0 % (3.65 ps), XP15 19.9 % (14.45 ps), sum 103.3 % of 72.64 ps |
 | sg13g2_mux2_1 | S | default | cell_fall | 66.61 ps, 11.39 % at 0.3294 ns, 0.0648 pF | 32.97 % (201.41 ps) at 2.5074 ns, 0.001 pF | 11.00 % (159.41 ps) at 0.3294 ns, 0.3 pF | past at the centre, 49 of 49 points past, worst 32.97 % | XP1 pmos position 1 gamma 0.8 65.52 mV > XN5 nmos position 1 gamma 0.8 37.25 mV; XN0 nmos position 1 gamma 0.2 23.84 mV > XP3 pmos position 1 gamma 0.2 41.93 mV > XN5 nmos position 1 gamma 0.8 37.25 mV | XP1 -0.0 % (-0.01 ps), XP4 held on 24.0 % (16.00 ps), XP3 15.7 % (10.47 ps), XP2 held on -0.1 % (-0.07 ps), XN5 46.1 % (30.71 ps), XN0 17.4 % (11.59 ps), sum 103.2 % of 66.55 ps |
 | sg13g2_mux2_1 | S | A0&!A1 | cell_fall | 66.61 ps, 11.39 % at 0.3294 ns, 0.0648 pF | 14.67 % (30.59 ps) at 0.0186 ns, 0.001 pF | 8.71 % (53.20 ps) at 2.5074 ns, 0.001 pF | past at the centre, 42 of 49 points past, worst 14.67 % | XN0 nmos position 1 gamma 0.2 23.84 mV > XP3 pmos position 1 gamma 0.2 41.93 mV > XN5 nmos position 1 gamma 0.8 37.25 mV | XP4 held on 24.0 % (16.00 ps), XP3 15.7 % (10.47 ps), XN5 46.1 % (30.71 ps), XN0 17.4 % (11.59 ps), sum 103.3 % of 66.55 ps |
-| sg13g2_dfrbp_1 | CLK->Q | default | cell_rise | 78.10 ps, 11.38 % at 0.3294 ns, 0.0648 pF | 13.04 % (98.82 ps) at 2.5074 ns, 0.001 pF | 11.19 % (39.07 ps) at 0.174 ns, 0.001 pF | past at the centre, 49 of 49 points past, worst 13.04 % | XN2 nmos position 1 gamma 0.5 30.22 mV > XP3 pmos position 1 gamma 0.5 53.16 mV > XN9 nmos position 2 gamma 0.5 30.22 mV > XN15 nmos position 1 gamma 0.2 23.84 mV > XP16 pmos position 1 gamma 0.2 41.93 mV; XN2 nmos position 1 gamma 0.5 30.22 mV > XP9 pmos position 2 gamma 0.5 53.16 mV > XN15 nmos position 1 gamma 0.2 23.84 mV > XP16 pmos position 1 gamma 0.2 41.93 mV | XN2 19.1 % (14.90 ps), XN9 1.0 % (0.79 ps), XN15 10.4 % (8.11 ps), XP3 -0.6 % (-0.45 ps), XP8 held on 6.3 % (4.95 ps), XP9 21.2 % (16.52 ps), XP16 46.5 % (36.30 ps), sum 104.0 % of 78.00 ps |
+| sg13g2_dfrbp_1 | CLK->Q | default | cell_rise | 75.51 ps, 11.26 % at 0.3294 ns, 0.0648 pF | 13.06 % (98.52 ps) at 2.5074 ns, 0.001 pF | 11.04 % (48.28 ps) at 0.174 ns, 0.0234 pF | past at the centre, 49 of 49 points past, worst 13.06 % | XN2 nmos position 1 gamma 0.5 30.22 mV > XP3 pmos position 1 gamma 0.5 53.16 mV > XN9 nmos position 2 gamma 0.5 30.22 mV > XN15 nmos position 1 gamma 0.2 23.84 mV > XP16 pmos position 1 gamma 0.2 41.93 mV; XN2 nmos position 1 gamma 0.5 30.22 mV > XP9 pmos position 2 gamma 0.5 53.16 mV > XN15 nmos position 1 gamma 0.2 23.84 mV > XP16 pmos position 1 gamma 0.2 41.93 mV | XN2 19.8 % (14.90 ps), XN9 1.1 % (0.82 ps), XN15 9.2 % (6.94 ps), XP3 -0.5 % (-0.41 ps), XP8 held on 5.8 % (4.34 ps), XP9 19.8 % (14.92 ps), XP16 47.9 % (36.13 ps), sum 102.9 % of 75.44 ps |
 | sg13g2_buf_1 | A | default | cell_rise | 47.10 ps, 10.15 % at 0.3294 ns, 0.0648 pF | 11.60 % (158.08 ps) at 0.0186 ns, 0.3 pF | 6.38 % (28.18 ps) at 2.5074 ns, 0.001 pF | past at the centre, 26 of 49 points past, worst 11.60 % | XN0 nmos position 1 gamma 0.2 23.84 mV > XP1 pmos position 1 gamma 0.2 41.93 mV | XN0 24.7 % (11.62 ps), XP1 77.5 % (36.48 ps), sum 102.2 % of 47.06 ps |
 | sg13g2_mux2_1 | A0 | A1&!S | cell_rise | 51.65 ps, 9.89 % at 0.3294 ns, 0.0648 pF | 11.65 % (165.51 ps) at 0.0186 ns, 0.3 pF | 8.23 % (40.69 ps) at 2.5074 ns, 0.001 pF | 29 of 49 points past, worst 11.65 % | XN1 nmos position 2 gamma 0.2 23.84 mV > XP5 pmos position 1 gamma 0.2 41.93 mV | XP5 74.1 % (38.28 ps), XN2 held on 6.1 % (3.17 ps), XN1 22.5 % (11.60 ps), sum 102.7 % of 51.66 ps |
 | sg13g2_mux2_1 | A1 | A0&S | cell_rise | 50.57 ps, 9.68 % at 0.3294 ns, 0.0648 pF | 11.54 % (163.92 ps) at 0.0186 ns, 0.3 pF | 8.06 % (39.87 ps) at 2.5074 ns, 0.001 pF | 25 of 49 points past, worst 11.54 % | XN3 nmos position 2 gamma 0.2 23.84 mV > XP5 pmos position 1 gamma 0.2 41.93 mV | XP5 75.7 % (38.28 ps), XN4 held on 3.9 % (1.97 ps), XN3 22.9 % (11.60 ps), sum 102.5 % of 50.58 ps |
-| sg13g2_dfrbp_1 | RESET_B->Q | default | cell_fall | 73.26 ps, 9.59 % at 0.3294 ns, 0.0648 pF | 12.24 % (47.69 ps) at 0.0186 ns, 0.001 pF | 1.64 % (17.40 ps) at 2.5074 ns, 0.001 pF | 22 of 49 points past, worst 12.24 % | XP13 pmos position 1 gamma 0 0.00 mV > XN11 nmos position 1 gamma 0.8 37.25 mV > XP15 pmos position 1 gamma 0.8 65.52 mV > XN16 nmos position 1 gamma 0.8 37.25 mV; XP7 pmos position 1 gamma 0 0.00 mV > XN8 nmos position 1 gamma 0.8 37.25 mV > XN9 nmos position 2 gamma 0.5 30.22 mV + XP9 pmos position 2 gamma 0.5 53.16 mV > XP15 pmos position 1 gamma 0.8 65.52 mV > XN16 nmos position 1 gamma 0.8 37.25 mV | XN11 20.8 % (15.22 ps), XN10 held on 17.2 % (12.57 ps), XN8 0.1 % (0.11 ps), XN9 held on -0.0 % (-0.02 ps), XN16 39.5 % (28.92 ps), XP13 0.0 % (0.00 ps), XP7 0.0 % (0.00 ps), XP9 held on -0.1 % (-0.10 ps), XP15 30.7 % (22.45 ps), sum 108.1 % of 73.21 ps |
 | sg13g2_mux2_1 | S | !A0&A1 | cell_rise | 50.74 ps, 9.54 % at 0.3294 ns, 0.0648 pF | 11.39 % (162.74 ps) at 0.0186 ns, 0.3 pF | 7.29 % (13.62 ps) at 0.174 ns, 0.001 pF | 27 of 49 points past, worst 11.39 % | XN4 nmos position 1 gamma 0.2 23.84 mV > XP5 pmos position 1 gamma 0.2 41.93 mV | XP5 73.6 % (37.33 ps), XN4 24.7 % (12.50 ps), XN3 held on 5.2 % (2.64 ps), sum 103.5 % of 50.70 ps |
 | sg13g2_mux2_1 | A0 | default | cell_rise | 49.90 ps, 9.49 % at 0.3294 ns, 0.0648 pF | 11.53 % (164.13 ps) at 0.0186 ns, 0.3 pF | 7.28 % (13.08 ps) at 0.174 ns, 0.001 pF | 22 of 49 points past, worst 11.53 % | XN1 nmos position 2 gamma 0.2 23.84 mV > XP5 pmos position 1 gamma 0.2 41.93 mV | XP5 75.1 % (37.48 ps), XN2 held on 6.6 % (3.29 ps), XN1 23.4 % (11.69 ps), sum 105.1 % of 49.91 ps |
 | sg13g2_mux2_1 | A0 | !A1&!S | cell_rise | 49.90 ps, 9.49 % at 0.3294 ns, 0.0648 pF | 11.53 % (164.13 ps) at 0.0186 ns, 0.3 pF | 7.28 % (13.08 ps) at 0.174 ns, 0.001 pF | 22 of 49 points past, worst 11.53 % | XN1 nmos position 2 gamma 0.2 23.84 mV > XP5 pmos position 1 gamma 0.2 41.93 mV | XP5 75.1 % (37.48 ps), XN2 held on 6.6 % (3.29 ps), XN1 23.4 % (11.69 ps), sum 105.1 % of 49.91 ps |
+| sg13g2_dfrbp_1 | RESET_B->Q | default | cell_fall | 70.60 ps, 9.47 % at 0.3294 ns, 0.0648 pF | 12.25 % (47.23 ps) at 0.0186 ns, 0.001 pF | 1.62 % (17.24 ps) at 2.5074 ns, 0.001 pF | 22 of 49 points past, worst 12.25 % | XP13 pmos position 1 gamma 0 0.00 mV > XN11 nmos position 1 gamma 0.8 37.25 mV > XP15 pmos position 1 gamma 0.8 65.52 mV > XN16 nmos position 1 gamma 0.8 37.25 mV; XP7 pmos position 1 gamma 0 0.00 mV > XN8 nmos position 1 gamma 0.8 37.25 mV > XN9 nmos position 2 gamma 0.5 30.22 mV + XP9 pmos position 2 gamma 0.5 53.16 mV > XP15 pmos position 1 gamma 0.8 65.52 mV > XN16 nmos position 1 gamma 0.8 37.25 mV | XN11 20.4 % (14.38 ps), XN10 held on 16.1 % (11.37 ps), XN8 10.7 % (7.57 ps), XN9 held on -0.0 % (-0.02 ps), XN16 40.7 % (28.73 ps), XP13 0.0 % (0.00 ps), XP7 0.0 % (0.00 ps), XP9 held on -0.1 % (-0.10 ps), XP15 27.4 % (19.30 ps), sum 115.2 % of 70.53 ps |
 | sg13g2_mux2_1 | A1 | default | cell_rise | 48.58 ps, 9.24 % at 0.3294 ns, 0.0648 pF | 11.40 % (162.23 ps) at 0.0186 ns, 0.3 pF | 6.62 % (11.88 ps) at 0.174 ns, 0.001 pF | 18 of 49 points past, worst 11.40 % | XN3 nmos position 2 gamma 0.2 23.84 mV > XP5 pmos position 1 gamma 0.2 41.93 mV | XP5 77.1 % (37.47 ps), XN4 held on 4.1 % (2.00 ps), XN3 24.1 % (11.69 ps), sum 105.3 % of 48.59 ps |
 | sg13g2_mux2_1 | A1 | !A0&S | cell_rise | 48.58 ps, 9.24 % at 0.3294 ns, 0.0648 pF | 11.40 % (162.23 ps) at 0.0186 ns, 0.3 pF | 6.62 % (11.88 ps) at 0.174 ns, 0.001 pF | 17 of 49 points past, worst 11.40 % | XN3 nmos position 2 gamma 0.2 23.84 mV > XP5 pmos position 1 gamma 0.2 41.93 mV | XP5 77.1 % (37.47 ps), XN4 held on 4.1 % (2.00 ps), XN3 24.1 % (11.69 ps), sum 105.3 % of 48.59 ps |
-| sg13g2_dfrbp_1 | CLK->Q_N | default | cell_fall | 58.72 ps, 9.20 % at 0.3294 ns, 0.0648 pF | 13.17 % (90.30 ps) at 2.5074 ns, 0.001 pF | 7.57 % (109.50 ps) at 0.174 ns, 0.3 pF | 20 of 49 points past, worst 13.17 % | XN2 nmos position 1 gamma 0.5 30.22 mV > XP3 pmos position 1 gamma 0.5 53.16 mV > XN9 nmos position 2 gamma 0.5 30.22 mV > XN14 nmos position 1 gamma 0.2 23.84 mV; XN2 nmos position 1 gamma 0.5 30.22 mV > XP9 pmos position 2 gamma 0.5 53.16 mV > XN14 nmos position 1 gamma 0.2 23.84 mV | XN14 35.7 % (20.97 ps), XN2 25.4 % (14.92 ps), XN9 1.4 % (0.80 ps), XP3 -0.6 % (-0.38 ps), XP8 held on 11.8 % (6.91 ps), XP9 30.3 % (17.79 ps), sum 103.9 % of 58.69 ps |
+| sg13g2_dfrbp_1 | CLK->Q_N | default | cell_fall | 58.73 ps, 9.20 % at 0.3294 ns, 0.0648 pF | 13.17 % (90.30 ps) at 2.5074 ns, 0.001 pF | 7.57 % (109.51 ps) at 0.174 ns, 0.3 pF | 20 of 49 points past, worst 13.17 % | XN2 nmos position 1 gamma 0.5 30.22 mV > XP3 pmos position 1 gamma 0.5 53.16 mV > XN9 nmos position 2 gamma 0.5 30.22 mV > XN14 nmos position 1 gamma 0.2 23.84 mV; XN2 nmos position 1 gamma 0.5 30.22 mV > XP9 pmos position 2 gamma 0.5 53.16 mV > XN14 nmos position 1 gamma 0.2 23.84 mV | XN14 35.7 % (20.96 ps), XN2 25.4 % (14.92 ps), XN9 1.4 % (0.80 ps), XP3 -0.6 % (-0.38 ps), XP8 held on 11.8 % (6.92 ps), XP9 30.4 % (17.82 ps), sum 104.0 % of 58.70 ps |
 | sg13g2_nand2_1 | B | default | cell_fall | 42.36 ps, 6.94 % at 0.3294 ns, 0.0648 pF | 11.91 % (22.92 ps) at 0.6408 ns, 0.001 pF | 4.05 % (13.57 ps) at 2.5074 ns, 0.001 pF | 2 of 49 points past, worst 11.91 % | XN1 nmos position 1 gamma 0.2 23.84 mV | XN1 51.6 % (21.87 ps), XN0 held on 48.1 % (20.36 ps), sum 99.7 % of 42.35 ps |
 | sg13g2_a22oi_1 | B1 | !A1&!A2&B2 | cell_fall | 42.66 ps, 6.93 % at 0.3294 ns, 0.0648 pF | 11.73 % (31.84 ps) at 1.263 ns, 0.001 pF | 6.19 % (139.14 ps) at 2.5074 ns, 0.18 pF | 2 of 49 points past, worst 11.73 % | XN1 nmos position 1 gamma 0.2 23.84 mV | XN1 51.6 % (22.02 ps), XN0 held on 48.4 % (20.63 ps), sum 100.0 % of 42.66 ps |
 | sg13g2_a22oi_1 | B1 | !A1&A2&B2 | cell_fall | 42.62 ps, 6.91 % at 0.3294 ns, 0.0648 pF | 12.02 % (32.55 ps) at 1.263 ns, 0.001 pF | 6.19 % (139.25 ps) at 2.5074 ns, 0.18 pF | 2 of 49 points past, worst 12.02 % | XN1 nmos position 1 gamma 0.2 23.84 mV | XN1 51.7 % (22.05 ps), XN0 held on 48.5 % (20.66 ps), sum 100.2 % of 42.62 ps |
