@@ -531,8 +531,10 @@ characterise::SideState slowest_state(const characterise::Cell& cell, const Writ
   return states[slowest_of(delays)];
 }
 
-std::array<double, 2> written_windows(const Written& written, const characterise::Cell& cell,
-                                      const characterise::SideState& state, double slew, double load, Span span) {
+namespace {
+
+std::array<double, 2> own_windows(const Written& written, const characterise::Cell& cell,
+                                  const characterise::SideState& state, double slew, double load, Span span) {
   auto& units = written.header.units;
   auto& thresholds = written.header.thresholds;
   double x1 = slew / units.time, x2 = load / units.capacitance;
@@ -546,6 +548,26 @@ std::array<double, 2> written_windows(const Written& written, const characterise
     double lead = thresholds.ramp_after_threshold(slew, state.input_rising(edge));
     windows[edge] = span == Span::energy ? characterise::expected_window(delay, output_edge, lead)
                                          : characterise::timing_window(delay, output_edge, lead);
+  }
+  return windows;
+}
+
+}  // namespace
+
+std::array<double, 2> written_windows(const Written& written, const characterise::Cell& cell,
+                                      const characterise::SideState& state, double slew, double load, Span span) {
+  auto windows = own_windows(written, cell, state, slew, load, span);
+  if (span != Span::energy || !state.sequential()) return windows;
+
+  // A flip-flop's other output switches in the same event, and the energy window covers it
+  for (auto& other : characterise::side_states(cell, state.pin)) {
+    if (other.output == state.output || other.others != state.others) continue;
+    auto other_windows = own_windows(written, cell, other, slew, load, span);
+    for (auto edge : state.output_edges())
+      for (auto other_edge : other.output_edges())
+        if (other.start_inputs(cell, other_edge) == state.start_inputs(cell, edge) &&
+            other.start_bit(cell, other_edge) == state.start_bit(cell, edge))
+          windows[edge] = std::max(windows[edge], other_windows[other_edge]);
   }
   return windows;
 }

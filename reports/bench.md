@@ -7,17 +7,17 @@ SNAQ characterised 10 cells at slow on 6 workers. Each cell runs in one worker, 
 
 | cell | edges | run again | windows lengthened | aborted and run again | deck loads | analysis (s) | CPU (s) | wall (s) | wall × cores / analysis |
 |---|--:|--:|--:|--:|--:|--:|--:|--:|--:|
-| sg13g2_dfrbp_1 | 1264 | 2 | 37 | 0 | 4 | 425.23 | 426.13 | 426.31 | 1.003 |
-| sg13g2_a22oi_1 | 2976 | 6 | 51 | 0 | 1 | 166.99 | 167.68 | 167.76 | 1.005 |
-| sg13g2_mux2_1 | 1344 | 1 | 5 | 0 | 1 | 124.39 | 124.87 | 124.90 | 1.004 |
-| sg13g2_xor2_1 | 896 | 0 | 13 | 0 | 1 | 68.10 | 68.43 | 68.47 | 1.005 |
-| sg13g2_o21ai_1 | 1240 | 17 | 14 | 0 | 1 | 49.93 | 50.34 | 50.36 | 1.009 |
-| sg13g2_nor3_2 | 810 | 2 | 11 | 0 | 1 | 40.44 | 40.77 | 40.79 | 1.009 |
-| sg13g2_nand2_1 | 496 | 1 | 6 | 0 | 1 | 14.47 | 14.74 | 14.76 | 1.020 |
-| sg13g2_nor2_1 | 496 | 2 | 9 | 0 | 1 | 13.18 | 13.37 | 13.38 | 1.015 |
-| sg13g2_buf_1 | 182 | 2 | 4 | 0 | 1 | 6.02 | 6.25 | 6.25 | 1.039 |
-| sg13g2_inv_8 | 292 | 2 | 16 | 0 | 1 | 4.76 | 4.91 | 4.91 | 1.032 |
-| all, 6 workers | 9996 | 35 | 166 | 0 | 13 | 913.52 | 917.50 | 426.38 | 2.800 |
+| sg13g2_dfrbp_1 | 664 | 2 | 19 | 0 | 4 | 252.55 | 253.61 | 253.83 | 1.005 |
+| sg13g2_a22oi_1 | 2976 | 6 | 51 | 0 | 1 | 146.17 | 146.97 | 147.03 | 1.006 |
+| sg13g2_mux2_1 | 1344 | 1 | 5 | 0 | 1 | 112.02 | 112.50 | 112.54 | 1.005 |
+| sg13g2_xor2_1 | 896 | 0 | 13 | 0 | 1 | 68.25 | 68.55 | 68.58 | 1.005 |
+| sg13g2_o21ai_1 | 1240 | 17 | 14 | 0 | 1 | 54.14 | 54.55 | 54.63 | 1.009 |
+| sg13g2_nor3_2 | 810 | 2 | 11 | 0 | 1 | 35.01 | 35.36 | 35.37 | 1.010 |
+| sg13g2_nand2_1 | 496 | 1 | 6 | 0 | 1 | 11.45 | 11.65 | 11.65 | 1.017 |
+| sg13g2_nor2_1 | 496 | 2 | 9 | 0 | 1 | 13.74 | 13.94 | 13.94 | 1.015 |
+| sg13g2_buf_1 | 182 | 2 | 4 | 0 | 1 | 7.94 | 8.09 | 8.09 | 1.019 |
+| sg13g2_inv_8 | 292 | 2 | 16 | 0 | 1 | 4.87 | 5.09 | 5.09 | 1.045 |
+| all, 6 workers | 9396 | 35 | 148 | 0 | 13 | 706.15 | 710.32 | 253.94 | 2.158 |
 
 ## One session against one process per point
 
@@ -25,10 +25,10 @@ The 20 points below were run one after another on one core. SNAQ ran them in one
 
 | way | wall (s) | analysis (s) | deck loads |
 |---|--:|--:|--:|
-| SNAQ, one session | 2.10 | 1.67 | 2 |
-| `ngspice -b`, one process per point | 4.68 | 1.15 | 20 |
+| SNAQ, one session | 1.64 | 1.22 | 2 |
+| `ngspice -b`, one process per point | 5.63 | 1.52 | 20 |
 
-The baseline took 2.23 times the wall time of SNAQ. The delays of the two ways differ by 0.00145 % at most (point 3), and the bench fails above 0.1 %. ngspice prints each crossing to six significant digits, so the baseline's delay is rounded by up to 0.01 ps where the crossings lie beyond 1 ns. SNAQ's analysis time is measured around each `tran` command, and the baseline's is the total analysis time that ngspice prints.
+The baseline took 3.42 times the wall time of SNAQ. The delays of the two ways differ by 0.00145 % at most (point 3), and the bench fails above 0.1 %. ngspice prints each crossing to six significant digits, so the baseline's delay is rounded by up to 0.01 ps where the crossings lie beyond 1 ns. SNAQ's analysis time is measured around each `tran` command, and the baseline's is the total analysis time that ngspice prints.
 
 | point | cell | side state | input | slew (ns) | load (pF) | step (ps) | stop (ns) | SNAQ delay (ps) | `ngspice -b` delay (ps) | difference (%) |
 |--:|---|---|---|--:|--:|--:|--:|--:|--:|--:|
