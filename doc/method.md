@@ -258,18 +258,18 @@ D has no delay arc, and an edge of RESET_B rising or of the clock with D equal t
 
 ### Measured at slow
 
-From `snaq characterise` of the ten cells at slow and slow_hot10y on a1e5b2b (the libraries that CI writes equal these, by sign-off's rebuilt check):
+From `make run` on d0dd7c8, whose libraries are committed in `lib/` and which CI writes again:
 
 | arc | kit | fresh | aged (hot10y) | change |
 |---|--:|--:|--:|--:|
-| CLK to Q rise | 696.7 ps | 686.2 ps | 764.3 ps | +78.1 ps (+11.4 %) |
-| CLK to Q fall | 638.3 ps | 617.7 ps | 691.8 ps | +74.2 ps (+12.0 %) |
-| CLK to Q_N rise | 654.9 ps | 625.0 ps | 721.2 ps | +96.1 ps (+15.4 %) |
-| CLK to Q_N fall | 667.0 ps | 638.2 ps | 696.9 ps | +58.7 ps (+9.2 %) |
-| RESET_B to Q fall (clear) | 780.1 ps | 763.7 ps | 836.9 ps | +73.3 ps (+9.6 %) |
-| RESET_B to Q_N rise (preset) | 793.5 ps | 782.4 ps | 876.5 ps | +94.1 ps (+12.0 %) |
+| CLK to Q rise | 696.7 ps | 670.6 ps | 746.1 ps | +75.5 ps (+11.3 %) |
+| CLK to Q fall | 638.3 ps | 608.5 ps | 681.2 ps | +72.8 ps (+12.0 %) |
+| CLK to Q_N rise | 654.9 ps | 624.8 ps | 720.7 ps | +95.9 ps (+15.3 %) |
+| CLK to Q_N fall | 667.0 ps | 638.2 ps | 697.0 ps | +58.7 ps (+9.2 %) |
+| RESET_B to Q fall (clear) | 780.1 ps | 745.6 ps | 816.2 ps | +70.6 ps (+9.5 %) |
+| RESET_B to Q_N rise (preset) | 793.5 ps | 782.3 ps | 876.3 ps | +94.0 ps (+12.0 %) |
 
-All at the kit's centre, 0.3294 ns and 64.8 fF. The reset rows are the slowest state, CLK low and D high. `SecondDeck.ClockToOutputAndClearAtTheCentre` runs CLK to Q rise and RESET_B to Q fall (CLK and D low) at the same point in a plain deck of its own, with a PWL ramp and its own crossings, and both agree with the testbench within 0.5 % (685.67 and 762.83 ps in each).
+All at the kit's centre, 0.3294 ns and 64.8 fF. The reset rows are the slowest state, CLK low and D high, 6.4 ps (clear) and 29.4 ps (preset) slower than with CLK high. `SecondDeck.ClockToOutputAndClearAtTheCentre` runs CLK to Q rise and RESET_B to Q fall (CLK and D low) at the same point in a plain deck of its own, with a PWL ramp, both outputs loaded and its own crossings, at a fixed 1 ps step. Both agree with the testbench within 0.5 % (670.15 and 744.70 ps in each, within 0.001 %).
 
 | pin | rise capacitance | range | fall capacitance | range |
 |---|--:|---|--:|---|
@@ -279,7 +279,11 @@ All at the kit's centre, 0.3294 ns and 64.8 fF. The reset rows are the slowest s
 
 The leakage states lie within 2 % of the kit's (3138 pW against the kit's 3177 pW with Q = 1 under CLK and D low, 2359 against 2393 pW with Q = 0). The clock pin's energy with no output switching is 6.20 fJ rising and 10.01 fJ falling at 18.6 ps.
 
-The cell took 1264 input edges a corner state, on a grid refined to 7 by 10, with 2 second runs and 37 windows lengthened at slow (41 at slow_hot10y), and 365 s of CPU at slow and 409 s at slow_hot10y on six workers. In sign-off (`signoff/ci.toml`) every item of the flip-flop passed. Its kit median at slow is 1.83 % over 840 entries. The worst point between grid points is CLK to Q rise at slow, 410.5 ps against 398.3 ps (+3.05 %, at 135.3 ps and 17.8 fF), and at slow_hot10y RESET_B to Q fall's slew, 37.04 ps against 38.00 ps (-2.52 %, at 251.7 ps and 2.4 fF).
+The cell takes 664 input edges a corner state on a grid refined to 7 by 10. In `make run` on d0dd7c8 (six workers) it took 209 s of CPU at slow, with 2 second runs and 19 windows lengthened, and 249 s at slow_hot10y. `make bench` on d0dd7c8 gives 254 s at slow with other runs on the host (`reports/bench.md`). With a run for each arc and only the measured output loaded, as first built, it took 1264 edges and 365 to 433 s at slow.
+
+In `signoff run signoff/ci.toml` on d0dd7c8 every item of the flip-flop passed. Its kit median at slow is 2.35 % over 840 entries. The worst point between grid points is CLK to Q_N fall's slew at slow, 60.32 ps against 61.31 ps (-1.61 %, at 485.1 ps and 2.4 fF), and at slow_hot10y CLK to Q_N rise, 835.1 ps against 846.0 ps (-1.29 %, at 1.885 ns and 31.2 fF).
+
+dfrbp_2, outside CI, was built at slow and slow_hot10y with the program of d0dd7c8 from a copy of `cells/cells.toml` with the same entry under its name. Sign-off passed it at both states (kit median 3.18 % at slow, worst point between grid points -1.01 % at slow and -0.84 % at slow_hot10y), and our own checks at slow passed on 86c8718, which covers the other output in a check's energy window (on d0dd7c8 they had failed for want of it). Its own checks at slow_hot10y stopped at the derate bound, which has no point to check in a run of the flip-flop alone.
 
 ## Corners and profiles
 
