@@ -198,7 +198,7 @@ The plan for the flip-flop dfrbp_1 went to review before it was built. These are
      - Pin capacitance has its own runs, charge over swing at the pin's source over the pin's ramp and a fixed 1 ns settling window, in every state of the other pins and the bit, with the nominal at a named state and the ranges over every state. The clock energy with no output switching uses the same window.
      - ``DfrbpChecks`` (D's capacitance against the check's own integration within 2 %); sign-off's capacitance comparison on dfrbp_1 in ``signoff/ci.toml``.
 
-Building it found one more case.
+Building it found two more cases.
 
 .. list-table::
    :header-rows: 1
@@ -212,6 +212,10 @@ Building it found one more case.
      - medium
      - The master loop's nets are steered to the level that D gives while the clock is low, and to the bit while it is high (``master`` in ``cells/cells.toml``). The testbench loads one circuit for each steer that it meets, at most four for dfrbp_1.
      - ``SteeredBit.AgedClockArcStartsHoldTheirBit``, which fails with the master steered to the bit.
+   * - With only the measured output loaded, the clock arc's Q rise at slow came out 2.1 % slower than sign-off's run at a grid point (513.0 against 502.4 ps at 640.8 ps and 6.6 fF), and on dfrbp_2, tried outside CI, a point between grid points was 4.91 % off. Sign-off loads both outputs with the index load, and a plain deck with Q_N loaded gave 501.7 ps.
+     - medium
+     - Both outputs carry the index load, and one run of each clock or reset event gives the arcs into Q and Q_N, its window and step taken for both outputs. Each arc carries the event's whole energy. The own energy check runs its deck the same way, and its window covers the other output.
+     - ``SecondDeck.ClockToOutputAndClearAtTheCentre`` (both outputs loaded); sign-off's arcs check on dfrbp_1 in ``signoff/ci.toml`` (worst point between grid points -1.61 % at slow); the trial of dfrbp_2 in the Method document.
 
 Review of the second plan
 -------------------------
