@@ -305,7 +305,7 @@ Each corner is built fresh and under each of the three profiles, twelve corner s
 
 Worked outside the model from the formulas above, the leo5y shifts are 28.50 and 16.20 mV, and `ShiftHandCalculation.Inv8UnderLeo5y` holds the model to them within 0.5 %.
 
-CI builds the nine cells at slow and slow_hot10y (`signoff/ci.toml`). It also builds a corner sample of six whole cells (inv_8, nor3_2, nand2_1, nor2_1, buf_1 and xor2_1) at typ and fast, fresh, and at slow under leo5y, a stress away from 125 C (`signoff/corners.toml`). The sample holds xor2_1 so that its libraries map the design's parity tree onto xor2_1 as the full library does. Without it the tree maps onto nor2_1 gates, and the timed paths then meet the load error described under mapping and timed paths. `make release` builds all ten cells at all twelve states (`signoff/snaq.toml`), four states at a time on two workers each. What CI leaves to the release is named on `signoff/pending`.
+CI builds the nine combinational cells and the flip-flop at slow and slow_hot10y (`signoff/ci.toml`). It also builds a corner sample of six whole cells (inv_8, nor3_2, nand2_1, nor2_1, buf_1 and xor2_1) at typ and fast, fresh, and at slow under leo5y, a stress away from 125 C (`signoff/corners.toml`). The sample holds xor2_1 so that its libraries map the design's parity tree onto xor2_1 as the full library does. Without it the tree maps onto nor2_1 gates, and the timed paths then meet the load error described under mapping and timed paths. `make release` builds the ten combinational cells at all twelve states (`signoff/snaq.toml`), four states at a time on two workers each, and leaves the flip-flop out. What CI leaves to the release is named on `signoff/pending`.
 
 ## Derates and findings
 
@@ -583,5 +583,14 @@ What the cuts are, none of which drops a cell, a side state, a grid point, a che
 | the unit tests compiled unoptimised | build |
 
 The timed paths cost more than on eccd675, because each path loads its deck twice and finds two operating points.
+
+The flip-flop joined CI on c3d719d. `.ci/run` on clean clones with an empty HOME, each pinned to two cores of its own, c3d719d beside 68c6f25 (started 90 s apart, so that their package installs do not collide), gave:
+
+| tree | `make check` wall | CPU (user and sys) | sign-off |
+|---|--:|--:|---|
+| 68c6f25 | 1552 s | 2902 s | SIGNOFF PASS, both configurations |
+| c3d719d | 2218 s | 3954 s | SIGNOFF PASS, both configurations |
+
+The last 11 minutes of c3d719d's run had the host to themselves, which lowers its figures a little. The CPU grew by 1052 s (36 %). Of that, the flip-flop's characterisation took 592 s (307 s at slow and 285 s at slow_hot10y in the first `.ci/run` of c3d719d, which took 2597 s of wall time and 4652 s of CPU alone on the host) and its own checks about 260 s. The rest is its sign-off items, findings shares and unit tests. CI stays under 45 minutes on two cores of this host, so the corner sample keeps its six cells.
 
 `make bench` (`reports/bench.md`) characterises slow fresh on two workers and prints what each cell cost. In `make bench` on ba3d6c2, whose report is committed with it, with another `make check` on the host for the first part of the run, the nine cells took 526 s of CPU, with 141 windows lengthened and no transient aborted. It also runs 20 fixed points of inv_8 and a22oi_1 once in one session and once as one `ngspice -b` process per point on the same deck template, and the process per point took 3.47 times the wall time, mostly in loading the models 20 times.
