@@ -591,6 +591,6 @@ The flip-flop joined CI on c3d719d. `.ci/run` on clean clones with an empty HOME
 | 68c6f25 | 1552 s | 2902 s | SIGNOFF PASS, both configurations |
 | c3d719d | 2218 s | 3954 s | SIGNOFF PASS, both configurations |
 
-The last 11 minutes of c3d719d's run had the host to themselves, which lowers its figures a little. The CPU grew by 1052 s (36 %). Of that, the flip-flop's characterisation took 592 s (307 s at slow and 285 s at slow_hot10y in the first `.ci/run` of c3d719d, which took 2597 s of wall time and 4652 s of CPU alone on the host) and its own checks about 260 s. The rest is its sign-off items, findings shares and unit tests. CI stays under 45 minutes on two cores of this host, so the corner sample keeps its six cells.
+The last 11 minutes of c3d719d's run had the host to themselves, which lowers its figures a little. The CPU grew by 1052 s (36 %). Of that, in the same run, the flip-flop's characterisation took 620 s (310 s at each state) and its own checks 317 s (149 s at slow and 168 s at slow_hot10y, the playback included). The rest is its sign-off items, findings shares and unit tests. A first `.ci/run` of c3d719d, alone on the host on cores 0 and 1, took 2597 s of wall time and 4652 s of CPU. CI stays under 45 minutes on two cores of this host, so the corner sample keeps its six cells.
 
 `make bench` (`reports/bench.md`) characterises slow fresh on two workers and prints what each cell cost. In `make bench` on ba3d6c2, whose report is committed with it, with another `make check` on the host for the first part of the run, the nine cells took 526 s of CPU, with 141 windows lengthened and no transient aborted. It also runs 20 fixed points of inv_8 and a22oi_1 once in one session and once as one `ngspice -b` process per point on the same deck template, and the process per point took 3.47 times the wall time, mostly in loading the models 20 times.
