@@ -254,7 +254,7 @@ With only the measured output loaded, as first built, the clock arc's Q rise at 
 
 ### Pins, leakage and energy
 
-D has no delay arc, and an edge of RESET_B rising or of the clock with D equal to Q switches no output, so each pin's capacitance comes from runs of its own: charge over swing at the pin's source, integrated over the pin's ramp at the kit's middle slew and a fixed window of 1 ns after it, less the settled currents, with every output at the least load, in every state of the other pins and the bit. The written `rise_capacitance` and `fall_capacitance` are those of the nominal state, in which every other pin is low, or high where low turns the reset on, and the bit is 0. The ranges cover every state. The clock pin's own `internal_power` (no related pin, over the kit's slews) is a clock edge with D equal to the bit, which switches no output, over the same fixed window, the mean of the two bits. The twelve leakage states are the kit's (inputs and bit), each from its steered operating point.
+D has no delay arc, and an edge of RESET_B rising or of the clock with D equal to Q switches no output, so each pin's capacitance comes from runs of its own: charge over swing at the pin's source, integrated over the pin's ramp at the kit's middle slew and a fixed window of 1 ns after it, less the settled currents, with every output at the least load, in every state of the other pins and the bit. The written `rise_capacitance` and `fall_capacitance` are those of the nominal state, in which every other pin is low, or high where low turns the reset on, and the bit is 0. The ranges cover every state. For RESET_B's rising edge, which starts with the reset on, the rule as built tests each other pin's low level with the reset still on, so it holds CLK and D high there, and that state gives RESET_B's written rise capacitance (4.065 fF at slow, within its range of 3.696 to 4.233 fF). CLK and D low, as meant, is still to be mended. The clock pin's own `internal_power` (no related pin, over the kit's slews) is a clock edge with D equal to the bit, which switches no output, over the same fixed window, the mean of the two bits. The twelve leakage states are the kit's (inputs and bit), each from its steered operating point.
 
 ### Measured at slow
 
