@@ -75,7 +75,7 @@ The committed samples in `lib/` come from two make targets. `make run` writes th
 | library | corner | profile | written by |
 |---|---|---|---|
 | `snaq_slow_1p08V_125C` | mos_ss, 1.08 V, 125 C | fresh | `make run` |
-| `snaq_slow_1p08V_125C_hot10y` | mos_ss, 1.08 V, 125 C | 10 years at 125 C, 20 % duty on every input | `make run` |
+| `snaq_slow_1p08V_125C_hot10y` | mos_ss, 1.08 V, 125 C | 10 years at 125 C, 20 % duty on every data input (dfrbp_1's clock at 50 %, its reset inactive) | `make run` |
 | `snaq_typ_1p20V_25C` | mos_tt, 1.20 V, 25 C | fresh | `make sample` |
 | `snaq_fast_1p32V_m40C` | mos_ff, 1.32 V, -40 C | fresh | `make sample` |
 | `snaq_slow_1p08V_125C_leo5y` | mos_ss, 1.08 V, 125 C | 5 years at 55 C, 50 % duty on every input | `make sample` |
