@@ -18,7 +18,7 @@ namespace snaq::verbs {
 namespace {
 
 // Each design has its own folder under build/paths/<state> and its own section of the report
-const std::vector<std::string> timed_designs = {"adder4_paths.toml", "chain16_paths.toml"};
+const std::vector<std::string> timed_designs = {"adder4_paths.toml", "chain16_paths.toml", "nand12_paths.toml"};
 
 struct Timing {
   const Project& project;

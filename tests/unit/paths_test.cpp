@@ -531,6 +531,23 @@ TEST(PathChain, CommittedDesignReadsItsCellsAndUnloadedEnd) {
   EXPECT_EQ(design.unloaded, std::vector<std::string>{"y"});
 }
 
+TEST(PathChain, LightChainReadsItsCellsAndUnloadedEnd) {
+  auto design = read_design(source_root / "tests/cases/designs/nand12_paths.toml");
+  EXPECT_EQ(design.top, "nand12");
+  EXPECT_EQ(design.verilog, source_root / "tests/cases/designs/nand12.v");
+  EXPECT_DOUBLE_EQ(design.input_slew, 100e-12);
+  EXPECT_DOUBLE_EQ(design.output_load, 5e-15);
+  ASSERT_EQ(design.paths.size(), 1u);
+  auto& chain = design.paths[0];
+  EXPECT_EQ(chain.from, "a");
+  EXPECT_EQ(chain.to, "y");
+  EXPECT_TRUE(chain.side.at("hi"));
+  EXPECT_FALSE(chain.side.at("lo"));
+  std::map<std::string, int> cells = {{"sg13g2_nand2_1", 35}};
+  EXPECT_EQ(design.cells, cells);
+  EXPECT_EQ(design.unloaded, std::vector<std::string>{"y"});
+}
+
 TEST(PathChain, BothDesignsReadInOrder) {
   auto folder = source_root / "tests/cases/designs";
   auto designs = read_designs({folder / "adder4_paths.toml", folder / "chain16_paths.toml"});
