@@ -115,8 +115,23 @@ const std::string& output_of(const Cell& cell, const SideState& state) {
   return state.output.empty() ? cell.output : state.output;
 }
 
+std::vector<std::map<std::string, bool>> held_states(const Cell& cell, const std::string& pin) {
+  if (cell.sequential()) throw Error(fmt::format("{}: held states are for combinational cells", cell.name));
+  if (std::find(cell.inputs.begin(), cell.inputs.end(), pin) == cell.inputs.end())
+    throw Error(fmt::format("{}: {} is not an input", cell.name, pin));
+  std::vector<std::map<std::string, bool>> held;
+  for (auto& low : input_vectors(cell.inputs)) {
+    if (low.at(pin)) continue;
+    auto high = low;
+    high[pin] = true;
+    if (cell.function.evaluate(low) == cell.function.evaluate(high)) held.push_back(low);
+  }
+  return held;
+}
+
 bool next_bit(const Cell& cell, const std::map<std::string, bool>& inputs, bool bit, const std::string& pin,
               bool level) {
+  if (!cell.sequential()) return bit;
   auto after = inputs;
   after[pin] = level;
   if (cell.cleared(after)) return false;

@@ -68,6 +68,11 @@ std::vector<SideState> side_states(const Cell& cell);
 // Every input vector of the cell, in binary counting order with the first input as the
 // most significant bit.
 std::vector<std::map<std::string, bool>> input_vectors(const std::vector<std::string>& inputs);
+
+// Every vector of a combinational cell's other inputs in which an edge of `pin` moves
+// no output, each with the pin low
+std::vector<std::map<std::string, bool>> held_states(const Cell& cell, const std::string& pin);
+
 std::string condition(const std::map<std::string, bool>& inputs, const std::vector<std::string>& order);
 
 }  // namespace snaq::characterise

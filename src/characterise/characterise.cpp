@@ -204,7 +204,8 @@ double timing_window(double delay, double edge, double lead) {
   return std::max(least_window, expected_window_margin * (std::max(delay, 0.0) + edge) - lead);
 }
 
-Capacitance pin_capacitance(const CellResult& result, const std::string& pin, double slew) {
+Capacitance pin_capacitance(const CellResult& result, const std::string& pin, double slew,
+                            const std::vector<std::array<double, 2>>& held) {
   auto& grid = result.grid;
   if (grid.slew.empty() || grid.load.empty()) throw Error(fmt::format("{}: empty grid", result.cell));
   if (std::find(grid.slew.begin(), grid.slew.end(), slew) == grid.slew.end())
@@ -212,40 +213,43 @@ Capacitance pin_capacitance(const CellResult& result, const std::string& pin, do
                             slew * 1e9));
   double least_load = grid.load.front();
 
-  Capacitance capacitance;
-  bool first = true;
+  // Points of each state that moves the output
+  std::vector<const std::map<PointKey, Point>*> switching;
   for (size_t state = 0; state < result.states.size(); ++state) {
     if (result.states[state].pin != pin) continue;
     if (state >= grid.points.size())
       throw Error(fmt::format("{} pin {}: no points for {}", result.cell, pin, result.states[state].key()));
-    auto& points = grid.points[state];
-    auto point_at = [&](double point_slew, double load) -> const Point& {
-      auto found = points.find({point_slew, load});
-      if (found == points.end())
-        throw Error(fmt::format("{} pin {} {}: no point at {}", result.cell, pin, result.states[state].key(),
-                                point_text(point_slew, load)));
-      return found->second;
-    };
-    for (double point_slew : grid.slew)
-      for (double load : grid.load) {
-        auto& point = point_at(point_slew, load);
-        double rise_value = point.input_capacitance[rise];
-        double fall_value = point.input_capacitance[fall];
-        if (first) {
-          auto& nominal = point_at(slew, least_load);
-          capacitance.rise = nominal.input_capacitance[rise];
-          capacitance.fall = nominal.input_capacitance[fall];
-          capacitance.rise_low = capacitance.rise_high = rise_value;
-          capacitance.fall_low = capacitance.fall_high = fall_value;
-          first = false;
-        }
-        capacitance.rise_low = std::min(capacitance.rise_low, rise_value);
-        capacitance.rise_high = std::max(capacitance.rise_high, rise_value);
-        capacitance.fall_low = std::min(capacitance.fall_low, fall_value);
-        capacitance.fall_high = std::max(capacitance.fall_high, fall_value);
-      }
+    switching.push_back(&grid.points[state]);
   }
-  if (first) throw Error(fmt::format("{} pin {}: no side state", result.cell, pin));
+  if (switching.empty()) throw Error(fmt::format("{} pin {}: no side state", result.cell, pin));
+  double count = static_cast<double>(switching.size() + held.size());
+
+  // Mean over every state at one point of the grid
+  auto mean_at = [&](double point_slew, double load) {
+    std::array<double, 2> sum = {0, 0};
+    for (size_t place = 0; place < switching.size(); ++place) {
+      auto found = switching[place]->find({point_slew, load});
+      if (found == switching[place]->end())
+        throw Error(fmt::format("{} pin {}: no point at {}", result.cell, pin, point_text(point_slew, load)));
+      for (auto edge : {rise, fall}) sum[edge] += found->second.input_capacitance[edge];
+    }
+    for (auto& figure : held)
+      for (auto edge : {rise, fall}) sum[edge] += figure[edge];
+    return std::array<double, 2>{sum[rise] / count, sum[fall] / count};
+  };
+
+  Capacitance capacitance;
+  auto nominal = mean_at(slew, least_load);
+  capacitance.rise = capacitance.rise_low = capacitance.rise_high = nominal[rise];
+  capacitance.fall = capacitance.fall_low = capacitance.fall_high = nominal[fall];
+  for (double point_slew : grid.slew)
+    for (double load : grid.load) {
+      auto mean = mean_at(point_slew, load);
+      capacitance.rise_low = std::min(capacitance.rise_low, mean[rise]);
+      capacitance.rise_high = std::max(capacitance.rise_high, mean[rise]);
+      capacitance.fall_low = std::min(capacitance.fall_low, mean[fall]);
+      capacitance.fall_high = std::max(capacitance.fall_high, mean[fall]);
+    }
   if (!(capacitance.rise > 0 && capacitance.fall > 0))
     throw Error(fmt::format("{} pin {}: input capacitance is not positive", result.cell, pin));
   return capacitance;
@@ -329,14 +333,21 @@ CellResult characterise_cell(spice::Session& session, const Cell& cell, const Co
 
   // Refinement can move the grid's middle slew, so the figure is read at the kit's own
   double middle_slew = slew_index.at(slew_index.size() / 2);
+  double least_load = load_index.front();
   if (!cell.sequential()) {
-    for (auto& pin : cell.inputs) result.capacitance[pin] = pin_capacitance(result, pin, middle_slew);
+    for (auto& pin : cell.inputs) {
+      auto states = held_states(cell, pin);
+      if (side_states(cell, pin).size() + states.size() != size_t{1} << (cell.inputs.size() - 1))
+        throw Error(fmt::format("{} pin {}: its side and held states do not cover the other inputs", cell.name, pin));
+      std::vector<std::array<double, 2>> held;
+      for (auto& before : states) held.push_back(testbench.held_capacitance(pin, before, middle_slew, least_load));
+      result.capacitance[pin] = pin_capacitance(result, pin, middle_slew, held);
+    }
     for (auto& inputs : input_vectors(cell.inputs)) result.leakage.push_back({inputs, testbench.leakage(inputs)});
     result.cost = testbench.cost();
     return result;
   }
 
-  double least_load = load_index.front();
   for (auto& pin : cell.inputs) result.capacitance[pin] = testbench.pin_capacitance(pin, middle_slew, least_load);
   for (double slew : slew_index) {
     result.quiet_slew.push_back(slew);

@@ -166,9 +166,11 @@ double net_charge(const std::vector<double>& time, const std::vector<double>& cu
                   double to, double before, double after);
 
 // A pin's rise and fall capacitance at `slew` (the kit's middle slew) and the least
-// load, the first state's, with the range over every point of its states. Each must be
-// positive.
-Capacitance pin_capacitance(const CellResult& result, const std::string& pin, double slew);
+// load: the mean over every state of the other inputs, where each state that moves the
+// output gives its point and each held state its figure in `held`. The range is that
+// mean's over the grid. Each must be positive.
+Capacitance pin_capacitance(const CellResult& result, const std::string& pin, double slew,
+                            const std::vector<std::array<double, 2>>& held);
 
 // For each side state, the flip-flop arc into its other output from the same pin and
 // side state, whose edges come from the same events

@@ -498,6 +498,15 @@ bool nominal_vector(const Cell& cell, const std::string& pin, const StoredVector
 
 }  // namespace
 
+std::array<double, 2> Testbench::held_capacitance(const std::string& pin, const std::map<std::string, bool>& before,
+                                                  double slew, double load) {
+  auto after = before;
+  after[pin] = true;
+  double rise_charge = quiet_edge(pin, before, false, slew, load).charge;
+  double fall_charge = quiet_edge(pin, after, false, slew, load).charge;
+  return {rise_charge / corner_.vdd, -fall_charge / corner_.vdd};
+}
+
 Capacitance Testbench::pin_capacitance(const std::string& pin, double slew, double load) {
   Capacitance capacitance;
   bool nominal[2] = {false, false};

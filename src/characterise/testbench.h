@@ -66,6 +66,12 @@ class Testbench {
   // the stored bit, with the nominal from the state that nominal_vector names
   Capacitance pin_capacitance(const std::string& pin, double slew, double load);
 
+  // A combinational pin's rise and fall capacitance in a state that holds the output:
+  // charge over swing at the pin's source over its edge and the fixed window, from
+  // `before` (the pin low) and back
+  std::array<double, 2> held_capacitance(const std::string& pin, const std::map<std::string, bool>& before, double slew,
+                                         double load);
+
   // Internal energy of a clock edge that switches no output, over the same fixed window:
   // the mean over the data levels equal to the stored bit, by clock edge
   std::array<double, 2> quiet_clock_energy(double slew, double load);

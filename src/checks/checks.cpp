@@ -768,28 +768,46 @@ std::vector<Comparison> capacitance_check(spice::Session& session, const charact
                                           const Written& written, const SettledStates& settled, double slew) {
   if (cell.sequential()) return sequential_capacitance(session, cell, written, settled, slew);
   auto& units = written.header.units;
+  double vdd = written.corner.vdd;
   std::vector<Comparison> comparisons;
   for (auto& pin : cell.inputs) {
-    auto state = characterise::side_states(cell, pin).front();
+    auto states = characterise::side_states(cell, pin);
+    auto held = characterise::held_states(cell, pin);
     auto delay = liberty::read_table(written.library, cell.name, cell.output, pin, "cell_rise");
     double load = delay.index2.front() * units.capacitance;
-    auto windows = written_windows(written, cell, state, slew, load, Span::energy);
 
+    // Mean over every state of the other inputs, as the product takes it
     for (bool input_rising : {true, false}) {
-      auto output = input_rising == state.positive ? characterise::rise : characterise::fall;
-      double step = check_step(written, cell, state, output, slew, load);
-      auto where = fmt::format("energy check {} {} at {}, input {}", cell.name, state.key(),
-                               characterise::point_text(slew, load), input_rising ? "rising" : "falling");
-      double charge = integrated_edge(session, cell, written, settled, arc_edge(cell, state, output), slew, load,
-                                      windows[output], step, where)
-                          .input_charge;
-      double simulated = (input_rising ? charge : -charge) / written.corner.vdd;
+      double sum = 0;
+      for (auto& state : states) {
+        auto output = input_rising == state.positive ? characterise::rise : characterise::fall;
+        auto windows = written_windows(written, cell, state, slew, load, Span::energy);
+        double step = check_step(written, cell, state, output, slew, load);
+        auto where = fmt::format("capacitance check {} {} at {}, input {}", cell.name, state.key(),
+                                 characterise::point_text(slew, load), input_rising ? "rising" : "falling");
+        double charge = integrated_edge(session, cell, written, settled, arc_edge(cell, state, output), slew, load,
+                                        windows[output], step, where)
+                            .input_charge;
+        sum += (input_rising ? charge : -charge) / vdd;
+      }
+      for (auto before : held) {
+        before[pin] = !input_rising;
+        auto where = fmt::format("capacitance check {} pin {} {} from {}", cell.name, pin,
+                                 input_rising ? "rising" : "falling", characterise::condition(before, cell.inputs));
+        double charge =
+            quiet_integrals(session, cell, written, settled, quiet_edge(cell, pin, {before, false}), slew, load, where)
+                .input_charge;
+        sum += (input_rising ? charge : -charge) / vdd;
+      }
+      double simulated = sum / static_cast<double>(states.size() + held.size());
 
       auto name = input_rising ? "rise_capacitance" : "fall_capacitance";
       double table = liberty::read_pin_number(written.library, cell.name, pin, name) * units.capacitance;
       comparisons.push_back({fmt::format("capacitance:{}/{}/{}", cell.name, pin, name),
-                             fmt::format("{} {} {} at {}, F", cell.name, pin, name, characterise::point_text(slew, load)), table,
-                             simulated, factor_text(capacitance_factor), within_factor(table, simulated, capacitance_factor)});
+                             fmt::format("{} {} {} at {}, mean of {} states, F", cell.name, pin, name,
+                                         characterise::point_text(slew, load), states.size() + held.size()),
+                             table, simulated, factor_text(capacitance_factor),
+                             within_factor(table, simulated, capacitance_factor)});
     }
   }
   return comparisons;

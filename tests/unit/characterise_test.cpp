@@ -240,7 +240,7 @@ CellResult capacitance_result(double nominal_rise, double nominal_fall) {
 }  // namespace
 
 TEST(PinCapacitance, MiddleSlewLeastLoadWithItsRange) {
-  auto capacitance = pin_capacitance(capacitance_result(22 * ff, 23 * ff), "A", 100 * ps);
+  auto capacitance = pin_capacitance(capacitance_result(22 * ff, 23 * ff), "A", 100 * ps, {});
   EXPECT_DOUBLE_EQ(capacitance.rise, 22 * ff);
   EXPECT_DOUBLE_EQ(capacitance.fall, 23 * ff);
   EXPECT_DOUBLE_EQ(capacitance.rise_low, 20.5 * ff);
@@ -260,7 +260,7 @@ TEST(PinCapacitance, KitMiddleSlewAfterRefinement) {
       point.input_capacitance[fall] = 25 * ff;
       result.grid.points[0][{slew, load}] = point;
     }
-  auto capacitance = pin_capacitance(result, "A", 100 * ps);
+  auto capacitance = pin_capacitance(result, "A", 100 * ps, {});
   EXPECT_DOUBLE_EQ(capacitance.rise, 22 * ff);
   EXPECT_DOUBLE_EQ(capacitance.fall, 23 * ff);
   EXPECT_DOUBLE_EQ(capacitance.rise_high, 24 * ff);
@@ -268,26 +268,102 @@ TEST(PinCapacitance, KitMiddleSlewAfterRefinement) {
 }
 
 TEST(PinCapacitance, EitherEdgeNotPositiveFails) {
-  EXPECT_THROW(pin_capacitance(capacitance_result(22 * ff, 0), "A", 100 * ps), snaq::Error);
-  EXPECT_THROW(pin_capacitance(capacitance_result(0, 23 * ff), "A", 100 * ps), snaq::Error);
-  EXPECT_THROW(pin_capacitance(capacitance_result(-1 * ff, 23 * ff), "A", 100 * ps), snaq::Error);
-  EXPECT_THROW(pin_capacitance(capacitance_result(0, 0), "A", 100 * ps), snaq::Error);
+  EXPECT_THROW(pin_capacitance(capacitance_result(22 * ff, 0), "A", 100 * ps, {}), snaq::Error);
+  EXPECT_THROW(pin_capacitance(capacitance_result(0, 23 * ff), "A", 100 * ps, {}), snaq::Error);
+  EXPECT_THROW(pin_capacitance(capacitance_result(-1 * ff, 23 * ff), "A", 100 * ps, {}), snaq::Error);
+  EXPECT_THROW(pin_capacitance(capacitance_result(0, 0), "A", 100 * ps, {}), snaq::Error);
 }
 
 TEST(PinCapacitance, UnknownPinOrMissingPointFails) {
-  EXPECT_THROW(pin_capacitance(capacitance_result(22 * ff, 23 * ff), "B", 100 * ps), snaq::Error);
+  EXPECT_THROW(pin_capacitance(capacitance_result(22 * ff, 23 * ff), "B", 100 * ps, {}), snaq::Error);
   auto holed = capacitance_result(22 * ff, 23 * ff);
   holed.grid.points[0].erase({1000 * ps, 100 * ff});
-  auto message = error_of([&] { pin_capacitance(holed, "A", 100 * ps); });
+  auto message = error_of([&] { pin_capacitance(holed, "A", 100 * ps, {}); });
   EXPECT_NE(message.find("sg13g2_inv_8 pin A"), std::string::npos) << message;
   EXPECT_NE(message.find("1 ns, 0.1 pF"), std::string::npos) << message;
+}
+
+// mux2_1's S has two states that move the output (A0 low with A1 high, and the other
+// way) and two held ones. Every figure differs, so a state left out or counted twice shows.
+TEST(PinCapacitance, MeanOverSwitchingAndHeldStates) {
+  Cell mux{"sg13g2_mux2_1", {"A0", "A1", "S"}, "X", Function::parse("(!S&A0)|(S&A1)")};
+  CellResult result;
+  result.cell = mux.name;
+  result.states = side_states(mux);
+  result.grid.slew = {10 * ps, 100 * ps};
+  result.grid.load = {1 * ff, 10 * ff};
+  result.grid.points.resize(result.states.size());
+  double value = 1 * ff;
+  for (size_t state = 0; state < result.states.size(); ++state)
+    for (double slew : result.grid.slew)
+      for (double load : result.grid.load) {
+        Point point;
+        point.input_capacitance[rise] = value += 1 * ff;
+        point.input_capacitance[fall] = value + 0.5 * ff;
+        result.grid.points[state][{slew, load}] = point;
+      }
+  std::vector<size_t> select;
+  for (size_t state = 0; state < result.states.size(); ++state)
+    if (result.states[state].pin == "S") select.push_back(state);
+  ASSERT_EQ(select.size(), 2u);
+  ASSERT_EQ(held_states(mux, "S").size(), 2u);
+
+  // By hand: the two states' points at 100 ps and 1 fF, and the held figures 3 and 5 fF
+  // rising, 4 and 7 fF falling
+  auto at = [&](size_t state, double slew, double load, Transition edge) {
+    return result.grid.points[state].at({slew, load}).input_capacitance[edge];
+  };
+  std::vector<std::array<double, 2>> held = {{3 * ff, 4 * ff}, {5 * ff, 7 * ff}};
+  auto capacitance = pin_capacitance(result, "S", 100 * ps, held);
+  EXPECT_DOUBLE_EQ(capacitance.rise, (at(select[0], 100 * ps, 1 * ff, rise) + at(select[1], 100 * ps, 1 * ff, rise) + 8 * ff) / 4);
+  EXPECT_DOUBLE_EQ(capacitance.fall, (at(select[0], 100 * ps, 1 * ff, fall) + at(select[1], 100 * ps, 1 * ff, fall) + 11 * ff) / 4);
+
+  // The range is the mean's over the grid, not a state's
+  double low = 1e9, high = 0;
+  for (double slew : result.grid.slew)
+    for (double load : result.grid.load) {
+      double mean = (at(select[0], slew, load, rise) + at(select[1], slew, load, rise) + 8 * ff) / 4;
+      low = std::min(low, mean);
+      high = std::max(high, mean);
+    }
+  EXPECT_DOUBLE_EQ(capacitance.rise_low, low);
+  EXPECT_DOUBLE_EQ(capacitance.rise_high, high);
+  EXPECT_LT(capacitance.rise_high - capacitance.rise_low, 4 * ff);
+
+  // Held figures in the other order give the same mean
+  auto swapped = pin_capacitance(result, "S", 100 * ps, {held[1], held[0]});
+  EXPECT_DOUBLE_EQ(swapped.rise, capacitance.rise);
+  EXPECT_DOUBLE_EQ(swapped.fall_high, capacitance.fall_high);
+}
+
+// Held states of each kind of cell, each with the pin low
+TEST(HeldStates, ThoseWhereThePinMovesNoOutput) {
+  Cell nand{"sg13g2_nand2_1", {"A", "B"}, "Y", Function::parse("!(A&B)")};
+  auto nand_held = held_states(nand, "A");
+  ASSERT_EQ(nand_held.size(), 1u);
+  EXPECT_FALSE(nand_held[0].at("A"));
+  EXPECT_FALSE(nand_held[0].at("B"));
+
+  Cell xor_cell{"sg13g2_xor2_1", {"A", "B"}, "X", Function::parse("A^B")};
+  EXPECT_TRUE(held_states(xor_cell, "A").empty());
+
+  Cell a22oi{"sg13g2_a22oi_1", {"A1", "A2", "B1", "B2"}, "Y", Function::parse("!((A1&A2)|(B1&B2))")};
+  auto held = held_states(a22oi, "A1");
+  EXPECT_EQ(held.size(), 5u);
+  EXPECT_EQ(held.size() + side_states(a22oi, "A1").size(), 8u);
+  for (auto& vector : held) {
+    EXPECT_FALSE(vector.at("A1"));
+    EXPECT_TRUE(!vector.at("A2") || (vector.at("B1") && vector.at("B2")));
+  }
+
+  EXPECT_THROW(held_states(nand, "C"), snaq::Error);
 }
 
 // A grid whose slews lack the kit's middle one fails naming the cell, the pin and the slew
 TEST(PinCapacitance, GridWithoutTheKitMiddleSlewFails) {
   auto result = capacitance_result(22 * ff, 23 * ff);
   result.grid.slew = {10 * ps, 1000 * ps};
-  auto message = error_of([&] { pin_capacitance(result, "A", 100 * ps); });
+  auto message = error_of([&] { pin_capacitance(result, "A", 100 * ps, {}); });
   EXPECT_NE(message.find("sg13g2_inv_8 pin A"), std::string::npos) << message;
   EXPECT_NE(message.find("middle slew 0.1 ns"), std::string::npos) << message;
 }

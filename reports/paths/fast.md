@@ -9,45 +9,45 @@ The design maps onto snaq_fast_1p32V_m40C as 39 cells (1 sg13g2_inv_8, 24 sg13g2
 
 | path | input | output | OpenSTA | ngspice | difference | within 10 % |
 |---|---|---|---|---|---|---|
-| carry | rise | rise | 345.1 ps | 322.1 ps | +7.16 % | yes |
-| carry | fall | fall | 373.3 ps | 347.6 ps | +7.37 % | yes |
-| parity | rise | rise | 279.4 ps | 274.6 ps | +1.74 % | yes |
-| parity | fall | fall | 255.8 ps | 235.1 ps | +8.83 % | yes |
-| select | rise | fall | 108.9 ps | 101.7 ps | +7.11 % | yes |
-| select | fall | rise | 103.2 ps | 95.4 ps | +8.24 % | yes |
+| carry | rise | rise | 328.3 ps | 322.1 ps | +1.95 % | yes |
+| carry | fall | fall | 356.4 ps | 347.6 ps | +2.52 % | yes |
+| parity | rise | rise | 275.2 ps | 274.6 ps | +0.22 % | yes |
+| parity | fall | fall | 252.5 ps | 235.1 ps | +7.42 % | yes |
+| select | rise | fall | 105.5 ps | 101.7 ps | +3.77 % | yes |
+| select | fall | rise | 98.7 ps | 95.4 ps | +3.45 % | yes |
 
 The arc that OpenSTA used at each stage, where "default" is the only arc of a cell with no `when` groups, and the same stage in ngspice, between the last crossings of its input and output:
 
 | path | output | instance | cell | from | to | when | OpenSTA | ngspice |
 |---|---|---|---|---|---|---|---|---|
-| carry | rise | _37_ | sg13g2_nand2_1 | A rise | Y fall | default | 54.3 ps | 49.6 ps |
-| carry | rise | _38_ | sg13g2_nand2_1 | B fall | Y rise | default | 46.7 ps | 41.7 ps |
-| carry | rise | _40_ | sg13g2_nand2_1 | A rise | Y fall | default | 38.8 ps | 36.5 ps |
-| carry | rise | _41_ | sg13g2_nand2_1 | B fall | Y rise | default | 43.1 ps | 39.3 ps |
-| carry | rise | _44_ | sg13g2_nand2_1 | A rise | Y fall | default | 38.2 ps | 36.4 ps |
-| carry | rise | _58_ | sg13g2_nand2_1 | B fall | Y rise | default | 43.1 ps | 39.3 ps |
-| carry | rise | _60_ | sg13g2_nand2_1 | A rise | Y fall | default | 38.2 ps | 36.5 ps |
-| carry | rise | _61_ | sg13g2_nand2_1 | B fall | Y rise | default | 42.7 ps | 42.9 ps |
-| carry | fall | _37_ | sg13g2_nand2_1 | A fall | Y rise | default | 42.9 ps | 38.6 ps |
-| carry | fall | _38_ | sg13g2_nand2_1 | B rise | Y fall | default | 59.0 ps | 53.2 ps |
-| carry | fall | _40_ | sg13g2_nand2_1 | A fall | Y rise | default | 33.2 ps | 31.8 ps |
-| carry | fall | _41_ | sg13g2_nand2_1 | B rise | Y fall | default | 57.6 ps | 51.3 ps |
-| carry | fall | _44_ | sg13g2_nand2_1 | A fall | Y rise | default | 33.2 ps | 31.8 ps |
-| carry | fall | _58_ | sg13g2_nand2_1 | B rise | Y fall | default | 57.6 ps | 51.4 ps |
-| carry | fall | _60_ | sg13g2_nand2_1 | A fall | Y rise | default | 33.2 ps | 31.8 ps |
-| carry | fall | _61_ | sg13g2_nand2_1 | B rise | Y fall | default | 56.8 ps | 57.6 ps |
-| parity | rise | _36_ | sg13g2_xor2_1 | B rise | X rise | !A | 128.7 ps | 121.9 ps |
-| parity | rise | _70_ | sg13g2_xor2_1 | A rise | X fall | B | 72.8 ps | 74.7 ps |
-| parity | rise | _71_ | sg13g2_xor2_1 | B fall | X rise | A | 77.9 ps | 78.0 ps |
-| parity | fall | _36_ | sg13g2_xor2_1 | B fall | X fall | !A | 106.1 ps | 101.0 ps |
-| parity | fall | _70_ | sg13g2_xor2_1 | A fall | X rise | B | 77.7 ps | 62.4 ps |
-| parity | fall | _71_ | sg13g2_xor2_1 | B rise | X fall | A | 72.1 ps | 71.7 ps |
-| select | fall | _33_ | sg13g2_inv_8 | A rise | Y fall | default | 29.4 ps | 26.1 ps |
-| select | fall | _64_ | sg13g2_nand2_1 | A fall | Y rise | default | 24.4 ps | 20.7 ps |
-| select | fall | _65_ | sg13g2_nand2_1 | B rise | Y fall | default | 55.1 ps | 54.9 ps |
-| select | rise | _33_ | sg13g2_inv_8 | A fall | Y rise | default | 28.4 ps | 25.3 ps |
-| select | rise | _64_ | sg13g2_nand2_1 | A rise | Y fall | default | 33.7 ps | 28.5 ps |
-| select | rise | _65_ | sg13g2_nand2_1 | B fall | Y rise | default | 41.1 ps | 41.5 ps |
+| carry | rise | _37_ | sg13g2_nand2_1 | A rise | Y fall | default | 52.3 ps | 49.6 ps |
+| carry | rise | _38_ | sg13g2_nand2_1 | B fall | Y rise | default | 44.3 ps | 41.7 ps |
+| carry | rise | _40_ | sg13g2_nand2_1 | A rise | Y fall | default | 36.5 ps | 36.5 ps |
+| carry | rise | _41_ | sg13g2_nand2_1 | B fall | Y rise | default | 40.7 ps | 39.3 ps |
+| carry | rise | _44_ | sg13g2_nand2_1 | A rise | Y fall | default | 36.0 ps | 36.4 ps |
+| carry | rise | _58_ | sg13g2_nand2_1 | B fall | Y rise | default | 40.7 ps | 39.3 ps |
+| carry | rise | _60_ | sg13g2_nand2_1 | A rise | Y fall | default | 36.0 ps | 36.5 ps |
+| carry | rise | _61_ | sg13g2_nand2_1 | B fall | Y rise | default | 41.9 ps | 42.9 ps |
+| carry | fall | _37_ | sg13g2_nand2_1 | A fall | Y rise | default | 41.2 ps | 38.6 ps |
+| carry | fall | _38_ | sg13g2_nand2_1 | B rise | Y fall | default | 56.3 ps | 53.2 ps |
+| carry | fall | _40_ | sg13g2_nand2_1 | A fall | Y rise | default | 31.0 ps | 31.8 ps |
+| carry | fall | _41_ | sg13g2_nand2_1 | B rise | Y fall | default | 54.8 ps | 51.3 ps |
+| carry | fall | _44_ | sg13g2_nand2_1 | A fall | Y rise | default | 31.0 ps | 31.8 ps |
+| carry | fall | _58_ | sg13g2_nand2_1 | B rise | Y fall | default | 54.8 ps | 51.4 ps |
+| carry | fall | _60_ | sg13g2_nand2_1 | A fall | Y rise | default | 31.0 ps | 31.8 ps |
+| carry | fall | _61_ | sg13g2_nand2_1 | B rise | Y fall | default | 56.3 ps | 57.6 ps |
+| parity | rise | _36_ | sg13g2_xor2_1 | B rise | X rise | !A | 126.1 ps | 121.9 ps |
+| parity | rise | _70_ | sg13g2_xor2_1 | A rise | X fall | B | 71.5 ps | 74.7 ps |
+| parity | rise | _71_ | sg13g2_xor2_1 | B fall | X rise | A | 77.6 ps | 78.0 ps |
+| parity | fall | _36_ | sg13g2_xor2_1 | B fall | X fall | !A | 105.0 ps | 101.0 ps |
+| parity | fall | _70_ | sg13g2_xor2_1 | A fall | X rise | B | 76.0 ps | 62.4 ps |
+| parity | fall | _71_ | sg13g2_xor2_1 | B rise | X fall | A | 71.5 ps | 71.7 ps |
+| select | fall | _33_ | sg13g2_inv_8 | A rise | Y fall | default | 27.7 ps | 26.1 ps |
+| select | fall | _64_ | sg13g2_nand2_1 | A fall | Y rise | default | 23.2 ps | 20.7 ps |
+| select | fall | _65_ | sg13g2_nand2_1 | B rise | Y fall | default | 54.6 ps | 54.9 ps |
+| select | rise | _33_ | sg13g2_inv_8 | A fall | Y rise | default | 26.4 ps | 25.3 ps |
+| select | rise | _64_ | sg13g2_nand2_1 | A rise | Y fall | default | 31.9 ps | 28.5 ps |
+| select | rise | _65_ | sg13g2_nand2_1 | B fall | Y rise | default | 40.3 ps | 41.5 ps |
 
 ## chain16
 
@@ -55,42 +55,80 @@ The design maps onto snaq_fast_1p32V_m40C as 81 cells (64 sg13g2_inv_8, 9 sg13g2
 
 | path | input | output | OpenSTA | ngspice | difference | within 10 % |
 |---|---|---|---|---|---|---|
-| chain | rise | rise | 8840.6 ps | 9304.3 ps | -4.98 % | yes |
-| chain | fall | fall | 5143.2 ps | 5306.1 ps | -3.07 % | yes |
+| chain | rise | rise | 8791.0 ps | 9304.3 ps | -5.52 % | yes |
+| chain | fall | fall | 5118.0 ps | 5306.1 ps | -3.55 % | yes |
 
 The arc that OpenSTA used at each stage, where "default" is the only arc of a cell with no `when` groups, and the same stage in ngspice, between the last crossings of its input and output:
 
 | path | output | instance | cell | from | to | when | OpenSTA | ngspice |
 |---|---|---|---|---|---|---|---|---|
-| chain | rise | s0 | sg13g2_nand2_1 | A rise | Y fall | default | 362.8 ps | 314.9 ps |
-| chain | rise | s1 | sg13g2_nor2_1 | A fall | Y rise | default | 546.0 ps | 568.5 ps |
-| chain | rise | s2 | sg13g2_nand2_1 | A rise | Y fall | default | 563.8 ps | 626.4 ps |
-| chain | rise | s3 | sg13g2_nor2_1 | A fall | Y rise | default | 566.3 ps | 576.7 ps |
-| chain | rise | s4 | sg13g2_nand2_1 | A rise | Y fall | default | 566.8 ps | 626.5 ps |
-| chain | rise | s5 | sg13g2_nor2_1 | A fall | Y rise | default | 566.7 ps | 576.6 ps |
-| chain | rise | s6 | sg13g2_nand2_1 | A rise | Y fall | default | 566.9 ps | 626.6 ps |
-| chain | rise | s7 | sg13g2_nor2_1 | A fall | Y rise | default | 566.8 ps | 576.6 ps |
-| chain | rise | s8 | sg13g2_nand2_1 | A rise | Y fall | default | 566.9 ps | 626.5 ps |
-| chain | rise | s9 | sg13g2_nor2_1 | A fall | Y rise | default | 566.8 ps | 576.7 ps |
-| chain | rise | s10 | sg13g2_nand2_1 | A rise | Y fall | default | 566.9 ps | 626.5 ps |
-| chain | rise | s11 | sg13g2_nor2_1 | A fall | Y rise | default | 566.8 ps | 576.6 ps |
-| chain | rise | s12 | sg13g2_nand2_1 | A rise | Y fall | default | 566.9 ps | 626.5 ps |
-| chain | rise | s13 | sg13g2_nor2_1 | A fall | Y rise | default | 566.8 ps | 576.7 ps |
-| chain | rise | s14 | sg13g2_nand2_1 | A rise | Y fall | default | 566.9 ps | 626.5 ps |
-| chain | rise | s15 | sg13g2_nor2_1 | A fall | Y rise | default | 566.8 ps | 575.5 ps |
-| chain | fall | s0 | sg13g2_nand2_1 | A fall | Y rise | default | 250.0 ps | 217.4 ps |
-| chain | fall | s1 | sg13g2_nor2_1 | A rise | Y fall | default | 314.4 ps | 343.5 ps |
-| chain | fall | s2 | sg13g2_nand2_1 | A fall | Y rise | default | 326.9 ps | 332.0 ps |
-| chain | fall | s3 | sg13g2_nor2_1 | A rise | Y fall | default | 325.1 ps | 345.9 ps |
-| chain | fall | s4 | sg13g2_nand2_1 | A fall | Y rise | default | 328.9 ps | 332.1 ps |
-| chain | fall | s5 | sg13g2_nor2_1 | A rise | Y fall | default | 325.5 ps | 346.0 ps |
-| chain | fall | s6 | sg13g2_nand2_1 | A fall | Y rise | default | 329.0 ps | 332.1 ps |
-| chain | fall | s7 | sg13g2_nor2_1 | A rise | Y fall | default | 325.5 ps | 345.9 ps |
-| chain | fall | s8 | sg13g2_nand2_1 | A fall | Y rise | default | 329.0 ps | 332.2 ps |
-| chain | fall | s9 | sg13g2_nor2_1 | A rise | Y fall | default | 325.5 ps | 345.9 ps |
-| chain | fall | s10 | sg13g2_nand2_1 | A fall | Y rise | default | 329.0 ps | 332.0 ps |
-| chain | fall | s11 | sg13g2_nor2_1 | A rise | Y fall | default | 325.5 ps | 346.0 ps |
-| chain | fall | s12 | sg13g2_nand2_1 | A fall | Y rise | default | 329.0 ps | 332.1 ps |
-| chain | fall | s13 | sg13g2_nor2_1 | A rise | Y fall | default | 325.5 ps | 345.9 ps |
-| chain | fall | s14 | sg13g2_nand2_1 | A fall | Y rise | default | 329.0 ps | 332.1 ps |
-| chain | fall | s15 | sg13g2_nor2_1 | A rise | Y fall | default | 325.5 ps | 345.0 ps |
+| chain | rise | s0 | sg13g2_nand2_1 | A rise | Y fall | default | 361.7 ps | 314.9 ps |
+| chain | rise | s1 | sg13g2_nor2_1 | A fall | Y rise | default | 542.6 ps | 568.5 ps |
+| chain | rise | s2 | sg13g2_nand2_1 | A rise | Y fall | default | 560.9 ps | 626.4 ps |
+| chain | rise | s3 | sg13g2_nor2_1 | A fall | Y rise | default | 562.7 ps | 576.7 ps |
+| chain | rise | s4 | sg13g2_nand2_1 | A rise | Y fall | default | 564.0 ps | 626.5 ps |
+| chain | rise | s5 | sg13g2_nor2_1 | A fall | Y rise | default | 563.1 ps | 576.6 ps |
+| chain | rise | s6 | sg13g2_nand2_1 | A rise | Y fall | default | 564.0 ps | 626.6 ps |
+| chain | rise | s7 | sg13g2_nor2_1 | A fall | Y rise | default | 563.2 ps | 576.6 ps |
+| chain | rise | s8 | sg13g2_nand2_1 | A rise | Y fall | default | 564.0 ps | 626.5 ps |
+| chain | rise | s9 | sg13g2_nor2_1 | A fall | Y rise | default | 563.2 ps | 576.7 ps |
+| chain | rise | s10 | sg13g2_nand2_1 | A rise | Y fall | default | 564.0 ps | 626.5 ps |
+| chain | rise | s11 | sg13g2_nor2_1 | A fall | Y rise | default | 563.2 ps | 576.6 ps |
+| chain | rise | s12 | sg13g2_nand2_1 | A rise | Y fall | default | 564.0 ps | 626.5 ps |
+| chain | rise | s13 | sg13g2_nor2_1 | A fall | Y rise | default | 563.2 ps | 576.7 ps |
+| chain | rise | s14 | sg13g2_nand2_1 | A rise | Y fall | default | 564.0 ps | 626.5 ps |
+| chain | rise | s15 | sg13g2_nor2_1 | A fall | Y rise | default | 563.2 ps | 575.5 ps |
+| chain | fall | s0 | sg13g2_nand2_1 | A fall | Y rise | default | 249.2 ps | 217.4 ps |
+| chain | fall | s1 | sg13g2_nor2_1 | A rise | Y fall | default | 312.7 ps | 343.5 ps |
+| chain | fall | s2 | sg13g2_nand2_1 | A fall | Y rise | default | 325.4 ps | 332.0 ps |
+| chain | fall | s3 | sg13g2_nor2_1 | A rise | Y fall | default | 323.3 ps | 345.9 ps |
+| chain | fall | s4 | sg13g2_nand2_1 | A fall | Y rise | default | 327.4 ps | 332.1 ps |
+| chain | fall | s5 | sg13g2_nor2_1 | A rise | Y fall | default | 323.7 ps | 346.0 ps |
+| chain | fall | s6 | sg13g2_nand2_1 | A fall | Y rise | default | 327.5 ps | 332.1 ps |
+| chain | fall | s7 | sg13g2_nor2_1 | A rise | Y fall | default | 323.7 ps | 345.9 ps |
+| chain | fall | s8 | sg13g2_nand2_1 | A fall | Y rise | default | 327.5 ps | 332.2 ps |
+| chain | fall | s9 | sg13g2_nor2_1 | A rise | Y fall | default | 323.7 ps | 345.9 ps |
+| chain | fall | s10 | sg13g2_nand2_1 | A fall | Y rise | default | 327.5 ps | 332.0 ps |
+| chain | fall | s11 | sg13g2_nor2_1 | A rise | Y fall | default | 323.7 ps | 346.0 ps |
+| chain | fall | s12 | sg13g2_nand2_1 | A fall | Y rise | default | 327.5 ps | 332.1 ps |
+| chain | fall | s13 | sg13g2_nor2_1 | A rise | Y fall | default | 323.7 ps | 345.9 ps |
+| chain | fall | s14 | sg13g2_nand2_1 | A fall | Y rise | default | 327.5 ps | 332.1 ps |
+| chain | fall | s15 | sg13g2_nor2_1 | A rise | Y fall | default | 323.7 ps | 345.0 ps |
+
+## nand12
+
+The design maps onto snaq_fast_1p32V_m40C as 35 cells (35 sg13g2_nand2_1). Every input has a slew of 100 ps and every output but y a load of 5 fF. An output with no load only observes its net.
+
+| path | input | output | OpenSTA | ngspice | difference | within 10 % |
+|---|---|---|---|---|---|---|
+| chain | rise | rise | 699.3 ps | 676.6 ps | +3.36 % | yes |
+| chain | fall | fall | 692.8 ps | 671.2 ps | +3.22 % | yes |
+
+The arc that OpenSTA used at each stage, where "default" is the only arc of a cell with no `when` groups, and the same stage in ngspice, between the last crossings of its input and output:
+
+| path | output | instance | cell | from | to | when | OpenSTA | ngspice |
+|---|---|---|---|---|---|---|---|---|
+| chain | rise | s0 | sg13g2_nand2_1 | B rise | Y fall | default | 77.0 ps | 72.3 ps |
+| chain | rise | s1 | sg13g2_nand2_1 | B fall | Y rise | default | 54.1 ps | 54.2 ps |
+| chain | rise | s2 | sg13g2_nand2_1 | B rise | Y fall | default | 62.6 ps | 59.8 ps |
+| chain | rise | s3 | sg13g2_nand2_1 | B fall | Y rise | default | 54.1 ps | 53.5 ps |
+| chain | rise | s4 | sg13g2_nand2_1 | B rise | Y fall | default | 62.6 ps | 59.7 ps |
+| chain | rise | s5 | sg13g2_nand2_1 | B fall | Y rise | default | 54.1 ps | 53.5 ps |
+| chain | rise | s6 | sg13g2_nand2_1 | B rise | Y fall | default | 62.6 ps | 59.7 ps |
+| chain | rise | s7 | sg13g2_nand2_1 | B fall | Y rise | default | 54.1 ps | 53.4 ps |
+| chain | rise | s8 | sg13g2_nand2_1 | B rise | Y fall | default | 62.6 ps | 59.7 ps |
+| chain | rise | s9 | sg13g2_nand2_1 | B fall | Y rise | default | 54.1 ps | 53.4 ps |
+| chain | rise | s10 | sg13g2_nand2_1 | B rise | Y fall | default | 62.6 ps | 59.7 ps |
+| chain | rise | s11 | sg13g2_nand2_1 | B fall | Y rise | default | 38.8 ps | 37.7 ps |
+| chain | fall | s0 | sg13g2_nand2_1 | B fall | Y rise | default | 65.7 ps | 63.0 ps |
+| chain | fall | s1 | sg13g2_nand2_1 | B rise | Y fall | default | 63.5 ps | 60.0 ps |
+| chain | fall | s2 | sg13g2_nand2_1 | B fall | Y rise | default | 54.1 ps | 53.5 ps |
+| chain | fall | s3 | sg13g2_nand2_1 | B rise | Y fall | default | 62.6 ps | 59.7 ps |
+| chain | fall | s4 | sg13g2_nand2_1 | B fall | Y rise | default | 54.1 ps | 53.4 ps |
+| chain | fall | s5 | sg13g2_nand2_1 | B rise | Y fall | default | 62.6 ps | 59.7 ps |
+| chain | fall | s6 | sg13g2_nand2_1 | B fall | Y rise | default | 54.1 ps | 53.5 ps |
+| chain | fall | s7 | sg13g2_nand2_1 | B rise | Y fall | default | 62.6 ps | 59.7 ps |
+| chain | fall | s8 | sg13g2_nand2_1 | B fall | Y rise | default | 54.1 ps | 53.4 ps |
+| chain | fall | s9 | sg13g2_nand2_1 | B rise | Y fall | default | 62.6 ps | 59.7 ps |
+| chain | fall | s10 | sg13g2_nand2_1 | B fall | Y rise | default | 54.1 ps | 53.4 ps |
+| chain | fall | s11 | sg13g2_nand2_1 | B rise | Y fall | default | 42.7 ps | 42.2 ps |

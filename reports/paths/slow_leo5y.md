@@ -9,45 +9,45 @@ The design maps onto snaq_slow_1p08V_125C_leo5y as 39 cells (1 sg13g2_inv_8, 24 
 
 | path | input | output | OpenSTA | ngspice | difference | within 10 % |
 |---|---|---|---|---|---|---|
-| carry | rise | rise | 845.5 ps | 778.8 ps | +8.56 % | yes |
-| carry | fall | fall | 923.7 ps | 856.8 ps | +7.80 % | yes |
-| parity | rise | rise | 703.5 ps | 686.4 ps | +2.48 % | yes |
-| parity | fall | fall | 624.2 ps | 567.7 ps | +9.94 % | yes |
-| select | rise | fall | 254.3 ps | 238.8 ps | +6.48 % | yes |
-| select | fall | rise | 246.4 ps | 229.1 ps | +7.56 % | yes |
+| carry | rise | rise | 803.4 ps | 778.8 ps | +3.15 % | yes |
+| carry | fall | fall | 883.3 ps | 856.8 ps | +3.09 % | yes |
+| parity | rise | rise | 691.4 ps | 686.4 ps | +0.73 % | yes |
+| parity | fall | fall | 615.1 ps | 567.7 ps | +8.34 % | yes |
+| select | rise | fall | 246.9 ps | 238.8 ps | +3.39 % | yes |
+| select | fall | rise | 236.6 ps | 229.1 ps | +3.27 % | yes |
 
 The arc that OpenSTA used at each stage, where "default" is the only arc of a cell with no `when` groups, and the same stage in ngspice, between the last crossings of its input and output:
 
 | path | output | instance | cell | from | to | when | OpenSTA | ngspice |
 |---|---|---|---|---|---|---|---|---|
-| carry | rise | _37_ | sg13g2_nand2_1 | A rise | Y fall | default | 101.1 ps | 93.4 ps |
-| carry | rise | _38_ | sg13g2_nand2_1 | B fall | Y rise | default | 115.8 ps | 98.5 ps |
-| carry | rise | _40_ | sg13g2_nand2_1 | A rise | Y fall | default | 97.6 ps | 91.1 ps |
-| carry | rise | _41_ | sg13g2_nand2_1 | B fall | Y rise | default | 110.7 ps | 99.8 ps |
-| carry | rise | _44_ | sg13g2_nand2_1 | A rise | Y fall | default | 96.9 ps | 91.2 ps |
-| carry | rise | _58_ | sg13g2_nand2_1 | B fall | Y rise | default | 110.7 ps | 99.8 ps |
-| carry | rise | _60_ | sg13g2_nand2_1 | A rise | Y fall | default | 96.9 ps | 91.2 ps |
-| carry | rise | _61_ | sg13g2_nand2_1 | B fall | Y rise | default | 115.6 ps | 113.8 ps |
-| carry | fall | _37_ | sg13g2_nand2_1 | A fall | Y rise | default | 85.5 ps | 78.9 ps |
-| carry | fall | _38_ | sg13g2_nand2_1 | B rise | Y fall | default | 144.2 ps | 121.4 ps |
-| carry | fall | _40_ | sg13g2_nand2_1 | A fall | Y rise | default | 89.6 ps | 86.2 ps |
-| carry | fall | _41_ | sg13g2_nand2_1 | B rise | Y fall | default | 139.6 ps | 124.8 ps |
-| carry | fall | _44_ | sg13g2_nand2_1 | A fall | Y rise | default | 89.6 ps | 86.3 ps |
-| carry | fall | _58_ | sg13g2_nand2_1 | B rise | Y fall | default | 139.6 ps | 124.8 ps |
-| carry | fall | _60_ | sg13g2_nand2_1 | A fall | Y rise | default | 89.6 ps | 86.3 ps |
-| carry | fall | _61_ | sg13g2_nand2_1 | B rise | Y fall | default | 146.2 ps | 148.2 ps |
-| parity | rise | _36_ | sg13g2_xor2_1 | B rise | X rise | !A | 291.6 ps | 272.4 ps |
-| parity | rise | _70_ | sg13g2_xor2_1 | A rise | X fall | B | 195.4 ps | 201.2 ps |
-| parity | rise | _71_ | sg13g2_xor2_1 | B fall | X rise | A | 216.4 ps | 212.8 ps |
-| parity | fall | _36_ | sg13g2_xor2_1 | B fall | X fall | !A | 231.6 ps | 218.7 ps |
-| parity | fall | _70_ | sg13g2_xor2_1 | A fall | X rise | B | 208.1 ps | 166.3 ps |
-| parity | fall | _71_ | sg13g2_xor2_1 | B rise | X fall | A | 184.5 ps | 182.7 ps |
-| select | fall | _33_ | sg13g2_inv_8 | A rise | Y fall | default | 56.3 ps | 50.8 ps |
-| select | fall | _64_ | sg13g2_nand2_1 | A fall | Y rise | default | 54.8 ps | 46.5 ps |
-| select | fall | _65_ | sg13g2_nand2_1 | B rise | Y fall | default | 143.1 ps | 141.5 ps |
-| select | rise | _33_ | sg13g2_inv_8 | A fall | Y rise | default | 60.1 ps | 55.0 ps |
-| select | rise | _64_ | sg13g2_nand2_1 | A rise | Y fall | default | 75.0 ps | 64.5 ps |
-| select | rise | _65_ | sg13g2_nand2_1 | B fall | Y rise | default | 111.3 ps | 109.6 ps |
+| carry | rise | _37_ | sg13g2_nand2_1 | A rise | Y fall | default | 97.4 ps | 93.4 ps |
+| carry | rise | _38_ | sg13g2_nand2_1 | B fall | Y rise | default | 109.5 ps | 98.5 ps |
+| carry | rise | _40_ | sg13g2_nand2_1 | A rise | Y fall | default | 91.8 ps | 91.1 ps |
+| carry | rise | _41_ | sg13g2_nand2_1 | B fall | Y rise | default | 104.6 ps | 99.8 ps |
+| carry | rise | _44_ | sg13g2_nand2_1 | A rise | Y fall | default | 91.1 ps | 91.2 ps |
+| carry | rise | _58_ | sg13g2_nand2_1 | B fall | Y rise | default | 104.6 ps | 99.8 ps |
+| carry | rise | _60_ | sg13g2_nand2_1 | A rise | Y fall | default | 91.1 ps | 91.2 ps |
+| carry | rise | _61_ | sg13g2_nand2_1 | B fall | Y rise | default | 113.1 ps | 113.8 ps |
+| carry | fall | _37_ | sg13g2_nand2_1 | A fall | Y rise | default | 82.6 ps | 78.9 ps |
+| carry | fall | _38_ | sg13g2_nand2_1 | B rise | Y fall | default | 137.4 ps | 121.4 ps |
+| carry | fall | _40_ | sg13g2_nand2_1 | A fall | Y rise | default | 84.3 ps | 86.2 ps |
+| carry | fall | _41_ | sg13g2_nand2_1 | B rise | Y fall | default | 132.9 ps | 124.8 ps |
+| carry | fall | _44_ | sg13g2_nand2_1 | A fall | Y rise | default | 84.3 ps | 86.3 ps |
+| carry | fall | _58_ | sg13g2_nand2_1 | B rise | Y fall | default | 132.9 ps | 124.8 ps |
+| carry | fall | _60_ | sg13g2_nand2_1 | A fall | Y rise | default | 84.3 ps | 86.3 ps |
+| carry | fall | _61_ | sg13g2_nand2_1 | B rise | Y fall | default | 144.6 ps | 148.2 ps |
+| parity | rise | _36_ | sg13g2_xor2_1 | B rise | X rise | !A | 285.0 ps | 272.4 ps |
+| parity | rise | _70_ | sg13g2_xor2_1 | A rise | X fall | B | 191.0 ps | 201.2 ps |
+| parity | rise | _71_ | sg13g2_xor2_1 | B fall | X rise | A | 215.4 ps | 212.8 ps |
+| parity | fall | _36_ | sg13g2_xor2_1 | B fall | X fall | !A | 229.1 ps | 218.7 ps |
+| parity | fall | _70_ | sg13g2_xor2_1 | A fall | X rise | B | 203.2 ps | 166.3 ps |
+| parity | fall | _71_ | sg13g2_xor2_1 | B rise | X fall | A | 182.7 ps | 182.7 ps |
+| select | fall | _33_ | sg13g2_inv_8 | A rise | Y fall | default | 53.6 ps | 50.8 ps |
+| select | fall | _64_ | sg13g2_nand2_1 | A fall | Y rise | default | 51.8 ps | 46.5 ps |
+| select | fall | _65_ | sg13g2_nand2_1 | B rise | Y fall | default | 141.4 ps | 141.5 ps |
+| select | rise | _33_ | sg13g2_inv_8 | A fall | Y rise | default | 56.9 ps | 55.0 ps |
+| select | rise | _64_ | sg13g2_nand2_1 | A rise | Y fall | default | 70.8 ps | 64.5 ps |
+| select | rise | _65_ | sg13g2_nand2_1 | B fall | Y rise | default | 109.0 ps | 109.6 ps |
 
 ## chain16
 
@@ -55,42 +55,80 @@ The design maps onto snaq_slow_1p08V_125C_leo5y as 81 cells (64 sg13g2_inv_8, 9 
 
 | path | input | output | OpenSTA | ngspice | difference | within 10 % |
 |---|---|---|---|---|---|---|
-| chain | rise | rise | 21664.1 ps | 22248.7 ps | -2.63 % | yes |
-| chain | fall | fall | 12479.5 ps | 12512.8 ps | -0.27 % | yes |
+| chain | rise | rise | 21541.4 ps | 22248.7 ps | -3.18 % | yes |
+| chain | fall | fall | 12415.5 ps | 12512.8 ps | -0.78 % | yes |
 
 The arc that OpenSTA used at each stage, where "default" is the only arc of a cell with no `when` groups, and the same stage in ngspice, between the last crossings of its input and output:
 
 | path | output | instance | cell | from | to | when | OpenSTA | ngspice |
 |---|---|---|---|---|---|---|---|---|
-| chain | rise | s0 | sg13g2_nand2_1 | A rise | Y fall | default | 758.5 ps | 598.5 ps |
-| chain | rise | s1 | sg13g2_nor2_1 | A fall | Y rise | default | 1371.3 ps | 1422.7 ps |
-| chain | rise | s2 | sg13g2_nand2_1 | A rise | Y fall | default | 1345.0 ps | 1431.3 ps |
-| chain | rise | s3 | sg13g2_nor2_1 | A fall | Y rise | default | 1439.0 ps | 1458.5 ps |
-| chain | rise | s4 | sg13g2_nand2_1 | A rise | Y fall | default | 1351.2 ps | 1431.4 ps |
-| chain | rise | s5 | sg13g2_nor2_1 | A fall | Y rise | default | 1440.4 ps | 1458.5 ps |
-| chain | rise | s6 | sg13g2_nand2_1 | A rise | Y fall | default | 1351.3 ps | 1431.4 ps |
-| chain | rise | s7 | sg13g2_nor2_1 | A fall | Y rise | default | 1440.4 ps | 1458.5 ps |
-| chain | rise | s8 | sg13g2_nand2_1 | A rise | Y fall | default | 1351.3 ps | 1431.4 ps |
-| chain | rise | s9 | sg13g2_nor2_1 | A fall | Y rise | default | 1440.4 ps | 1458.5 ps |
-| chain | rise | s10 | sg13g2_nand2_1 | A rise | Y fall | default | 1351.3 ps | 1431.4 ps |
-| chain | rise | s11 | sg13g2_nor2_1 | A fall | Y rise | default | 1440.4 ps | 1458.5 ps |
-| chain | rise | s12 | sg13g2_nand2_1 | A rise | Y fall | default | 1351.3 ps | 1431.4 ps |
-| chain | rise | s13 | sg13g2_nor2_1 | A fall | Y rise | default | 1440.4 ps | 1458.5 ps |
-| chain | rise | s14 | sg13g2_nand2_1 | A rise | Y fall | default | 1351.3 ps | 1431.4 ps |
-| chain | rise | s15 | sg13g2_nor2_1 | A fall | Y rise | default | 1440.4 ps | 1456.7 ps |
-| chain | fall | s0 | sg13g2_nand2_1 | A fall | Y rise | default | 523.2 ps | 435.4 ps |
-| chain | fall | s1 | sg13g2_nor2_1 | A rise | Y fall | default | 762.5 ps | 807.6 ps |
-| chain | fall | s2 | sg13g2_nand2_1 | A fall | Y rise | default | 804.6 ps | 798.7 ps |
-| chain | fall | s3 | sg13g2_nor2_1 | A rise | Y fall | default | 787.6 ps | 811.5 ps |
-| chain | fall | s4 | sg13g2_nand2_1 | A fall | Y rise | default | 811.4 ps | 798.8 ps |
-| chain | fall | s5 | sg13g2_nor2_1 | A rise | Y fall | default | 788.6 ps | 811.5 ps |
-| chain | fall | s6 | sg13g2_nand2_1 | A fall | Y rise | default | 811.7 ps | 798.8 ps |
-| chain | fall | s7 | sg13g2_nor2_1 | A rise | Y fall | default | 788.6 ps | 811.5 ps |
-| chain | fall | s8 | sg13g2_nand2_1 | A fall | Y rise | default | 811.7 ps | 798.8 ps |
-| chain | fall | s9 | sg13g2_nor2_1 | A rise | Y fall | default | 788.7 ps | 811.5 ps |
-| chain | fall | s10 | sg13g2_nand2_1 | A fall | Y rise | default | 811.7 ps | 798.8 ps |
-| chain | fall | s11 | sg13g2_nor2_1 | A rise | Y fall | default | 788.6 ps | 811.5 ps |
-| chain | fall | s12 | sg13g2_nand2_1 | A fall | Y rise | default | 811.7 ps | 798.8 ps |
-| chain | fall | s13 | sg13g2_nor2_1 | A rise | Y fall | default | 788.6 ps | 811.5 ps |
-| chain | fall | s14 | sg13g2_nand2_1 | A fall | Y rise | default | 811.7 ps | 798.8 ps |
-| chain | fall | s15 | sg13g2_nor2_1 | A rise | Y fall | default | 788.6 ps | 809.4 ps |
+| chain | rise | s0 | sg13g2_nand2_1 | A rise | Y fall | default | 755.8 ps | 598.5 ps |
+| chain | rise | s1 | sg13g2_nor2_1 | A fall | Y rise | default | 1362.8 ps | 1422.7 ps |
+| chain | rise | s2 | sg13g2_nand2_1 | A rise | Y fall | default | 1338.3 ps | 1431.3 ps |
+| chain | rise | s3 | sg13g2_nor2_1 | A fall | Y rise | default | 1429.8 ps | 1458.5 ps |
+| chain | rise | s4 | sg13g2_nand2_1 | A rise | Y fall | default | 1344.5 ps | 1431.4 ps |
+| chain | rise | s5 | sg13g2_nor2_1 | A fall | Y rise | default | 1431.2 ps | 1458.5 ps |
+| chain | rise | s6 | sg13g2_nand2_1 | A rise | Y fall | default | 1344.6 ps | 1431.4 ps |
+| chain | rise | s7 | sg13g2_nor2_1 | A fall | Y rise | default | 1431.2 ps | 1458.5 ps |
+| chain | rise | s8 | sg13g2_nand2_1 | A rise | Y fall | default | 1344.6 ps | 1431.4 ps |
+| chain | rise | s9 | sg13g2_nor2_1 | A fall | Y rise | default | 1431.2 ps | 1458.5 ps |
+| chain | rise | s10 | sg13g2_nand2_1 | A rise | Y fall | default | 1344.6 ps | 1431.4 ps |
+| chain | rise | s11 | sg13g2_nor2_1 | A fall | Y rise | default | 1431.2 ps | 1458.5 ps |
+| chain | rise | s12 | sg13g2_nand2_1 | A rise | Y fall | default | 1344.6 ps | 1431.4 ps |
+| chain | rise | s13 | sg13g2_nor2_1 | A fall | Y rise | default | 1431.2 ps | 1458.5 ps |
+| chain | rise | s14 | sg13g2_nand2_1 | A rise | Y fall | default | 1344.6 ps | 1431.4 ps |
+| chain | rise | s15 | sg13g2_nor2_1 | A fall | Y rise | default | 1431.2 ps | 1456.7 ps |
+| chain | fall | s0 | sg13g2_nand2_1 | A fall | Y rise | default | 521.3 ps | 435.4 ps |
+| chain | fall | s1 | sg13g2_nor2_1 | A rise | Y fall | default | 758.5 ps | 807.6 ps |
+| chain | fall | s2 | sg13g2_nand2_1 | A fall | Y rise | default | 800.6 ps | 798.7 ps |
+| chain | fall | s3 | sg13g2_nor2_1 | A rise | Y fall | default | 783.4 ps | 811.5 ps |
+| chain | fall | s4 | sg13g2_nand2_1 | A fall | Y rise | default | 807.4 ps | 798.8 ps |
+| chain | fall | s5 | sg13g2_nor2_1 | A rise | Y fall | default | 784.3 ps | 811.5 ps |
+| chain | fall | s6 | sg13g2_nand2_1 | A fall | Y rise | default | 807.6 ps | 798.8 ps |
+| chain | fall | s7 | sg13g2_nor2_1 | A rise | Y fall | default | 784.4 ps | 811.5 ps |
+| chain | fall | s8 | sg13g2_nand2_1 | A fall | Y rise | default | 807.6 ps | 798.8 ps |
+| chain | fall | s9 | sg13g2_nor2_1 | A rise | Y fall | default | 784.4 ps | 811.5 ps |
+| chain | fall | s10 | sg13g2_nand2_1 | A fall | Y rise | default | 807.6 ps | 798.8 ps |
+| chain | fall | s11 | sg13g2_nor2_1 | A rise | Y fall | default | 784.4 ps | 811.5 ps |
+| chain | fall | s12 | sg13g2_nand2_1 | A fall | Y rise | default | 807.6 ps | 798.8 ps |
+| chain | fall | s13 | sg13g2_nor2_1 | A rise | Y fall | default | 784.4 ps | 811.5 ps |
+| chain | fall | s14 | sg13g2_nand2_1 | A fall | Y rise | default | 807.6 ps | 798.8 ps |
+| chain | fall | s15 | sg13g2_nor2_1 | A rise | Y fall | default | 784.4 ps | 809.4 ps |
+
+## nand12
+
+The design maps onto snaq_slow_1p08V_125C_leo5y as 35 cells (35 sg13g2_nand2_1). Every input has a slew of 100 ps and every output but y a load of 5 fF. An output with no load only observes its net.
+
+| path | input | output | OpenSTA | ngspice | difference | within 10 % |
+|---|---|---|---|---|---|---|
+| chain | rise | rise | 1661.4 ps | 1662.6 ps | -0.07 % | yes |
+| chain | fall | fall | 1640.6 ps | 1644.5 ps | -0.23 % | yes |
+
+The arc that OpenSTA used at each stage, where "default" is the only arc of a cell with no `when` groups, and the same stage in ngspice, between the last crossings of its input and output:
+
+| path | output | instance | cell | from | to | when | OpenSTA | ngspice |
+|---|---|---|---|---|---|---|---|---|
+| chain | rise | s0 | sg13g2_nand2_1 | B rise | Y fall | default | 153.1 ps | 142.2 ps |
+| chain | rise | s1 | sg13g2_nand2_1 | B fall | Y rise | default | 131.0 ps | 132.6 ps |
+| chain | rise | s2 | sg13g2_nand2_1 | B rise | Y fall | default | 151.2 ps | 148.6 ps |
+| chain | rise | s3 | sg13g2_nand2_1 | B fall | Y rise | default | 131.0 ps | 135.8 ps |
+| chain | rise | s4 | sg13g2_nand2_1 | B rise | Y fall | default | 151.2 ps | 148.9 ps |
+| chain | rise | s5 | sg13g2_nand2_1 | B fall | Y rise | default | 131.0 ps | 135.8 ps |
+| chain | rise | s6 | sg13g2_nand2_1 | B rise | Y fall | default | 151.2 ps | 148.9 ps |
+| chain | rise | s7 | sg13g2_nand2_1 | B fall | Y rise | default | 131.0 ps | 135.8 ps |
+| chain | rise | s8 | sg13g2_nand2_1 | B rise | Y fall | default | 151.2 ps | 148.9 ps |
+| chain | rise | s9 | sg13g2_nand2_1 | B fall | Y rise | default | 131.0 ps | 135.8 ps |
+| chain | rise | s10 | sg13g2_nand2_1 | B rise | Y fall | default | 151.2 ps | 148.8 ps |
+| chain | rise | s11 | sg13g2_nand2_1 | B fall | Y rise | default | 97.5 ps | 100.7 ps |
+| chain | fall | s0 | sg13g2_nand2_1 | B fall | Y rise | default | 124.3 ps | 118.5 ps |
+| chain | fall | s1 | sg13g2_nand2_1 | B rise | Y fall | default | 149.8 ps | 142.0 ps |
+| chain | fall | s2 | sg13g2_nand2_1 | B fall | Y rise | default | 131.0 ps | 135.7 ps |
+| chain | fall | s3 | sg13g2_nand2_1 | B rise | Y fall | default | 151.2 ps | 148.8 ps |
+| chain | fall | s4 | sg13g2_nand2_1 | B fall | Y rise | default | 131.0 ps | 135.8 ps |
+| chain | fall | s5 | sg13g2_nand2_1 | B rise | Y fall | default | 151.2 ps | 148.8 ps |
+| chain | fall | s6 | sg13g2_nand2_1 | B fall | Y rise | default | 131.0 ps | 135.8 ps |
+| chain | fall | s7 | sg13g2_nand2_1 | B rise | Y fall | default | 151.2 ps | 148.8 ps |
+| chain | fall | s8 | sg13g2_nand2_1 | B fall | Y rise | default | 131.0 ps | 135.8 ps |
+| chain | fall | s9 | sg13g2_nand2_1 | B rise | Y fall | default | 151.2 ps | 148.8 ps |
+| chain | fall | s10 | sg13g2_nand2_1 | B fall | Y rise | default | 131.0 ps | 135.7 ps |
+| chain | fall | s11 | sg13g2_nand2_1 | B rise | Y fall | default | 106.8 ps | 109.8 ps |

@@ -9,45 +9,45 @@ The design maps onto snaq_typ_1p20V_25C as 39 cells (1 sg13g2_inv_8, 24 sg13g2_n
 
 | path | input | output | OpenSTA | ngspice | difference | within 10 % |
 |---|---|---|---|---|---|---|
-| carry | rise | rise | 509.5 ps | 472.5 ps | +7.83 % | yes |
-| carry | fall | fall | 548.5 ps | 510.3 ps | +7.50 % | yes |
-| parity | rise | rise | 421.9 ps | 413.7 ps | +1.98 % | yes |
-| parity | fall | fall | 378.0 ps | 347.2 ps | +8.88 % | yes |
-| select | rise | fall | 156.9 ps | 147.0 ps | +6.72 % | yes |
-| select | fall | rise | 151.6 ps | 140.5 ps | +7.92 % | yes |
+| carry | rise | rise | 483.5 ps | 472.5 ps | +2.33 % | yes |
+| carry | fall | fall | 523.8 ps | 510.3 ps | +2.66 % | yes |
+| parity | rise | rise | 415.0 ps | 413.7 ps | +0.31 % | yes |
+| parity | fall | fall | 373.0 ps | 347.2 ps | +7.44 % | yes |
+| select | rise | fall | 152.1 ps | 147.0 ps | +3.44 % | yes |
+| select | fall | rise | 145.1 ps | 140.5 ps | +3.29 % | yes |
 
 The arc that OpenSTA used at each stage, where "default" is the only arc of a cell with no `when` groups, and the same stage in ngspice, between the last crossings of its input and output:
 
 | path | output | instance | cell | from | to | when | OpenSTA | ngspice |
 |---|---|---|---|---|---|---|---|---|
-| carry | rise | _37_ | sg13g2_nand2_1 | A rise | Y fall | default | 70.8 ps | 65.2 ps |
-| carry | rise | _38_ | sg13g2_nand2_1 | B fall | Y rise | default | 68.5 ps | 60.4 ps |
-| carry | rise | _40_ | sg13g2_nand2_1 | A rise | Y fall | default | 57.8 ps | 54.2 ps |
-| carry | rise | _41_ | sg13g2_nand2_1 | B fall | Y rise | default | 65.5 ps | 59.1 ps |
-| carry | rise | _44_ | sg13g2_nand2_1 | A rise | Y fall | default | 57.4 ps | 54.2 ps |
-| carry | rise | _58_ | sg13g2_nand2_1 | B fall | Y rise | default | 65.5 ps | 59.1 ps |
-| carry | rise | _60_ | sg13g2_nand2_1 | A rise | Y fall | default | 57.4 ps | 54.2 ps |
-| carry | rise | _61_ | sg13g2_nand2_1 | B fall | Y rise | default | 66.6 ps | 66.1 ps |
-| carry | fall | _37_ | sg13g2_nand2_1 | A fall | Y rise | default | 59.7 ps | 54.4 ps |
-| carry | fall | _38_ | sg13g2_nand2_1 | B rise | Y fall | default | 85.5 ps | 75.1 ps |
-| carry | fall | _40_ | sg13g2_nand2_1 | A fall | Y rise | default | 51.1 ps | 48.8 ps |
-| carry | fall | _41_ | sg13g2_nand2_1 | B rise | Y fall | default | 82.9 ps | 74.4 ps |
-| carry | fall | _44_ | sg13g2_nand2_1 | A fall | Y rise | default | 51.1 ps | 48.8 ps |
-| carry | fall | _58_ | sg13g2_nand2_1 | B rise | Y fall | default | 82.9 ps | 74.3 ps |
-| carry | fall | _60_ | sg13g2_nand2_1 | A fall | Y rise | default | 51.1 ps | 48.8 ps |
-| carry | fall | _61_ | sg13g2_nand2_1 | B rise | Y fall | default | 84.2 ps | 85.7 ps |
-| parity | rise | _36_ | sg13g2_xor2_1 | B rise | X rise | !A | 185.9 ps | 174.6 ps |
-| parity | rise | _70_ | sg13g2_xor2_1 | A rise | X fall | B | 112.4 ps | 116.6 ps |
-| parity | rise | _71_ | sg13g2_xor2_1 | B fall | X rise | A | 123.6 ps | 122.6 ps |
-| parity | fall | _36_ | sg13g2_xor2_1 | B fall | X fall | !A | 150.9 ps | 143.2 ps |
-| parity | fall | _70_ | sg13g2_xor2_1 | A fall | X rise | B | 119.9 ps | 97.0 ps |
-| parity | fall | _71_ | sg13g2_xor2_1 | B rise | X fall | A | 107.2 ps | 107.0 ps |
-| select | fall | _33_ | sg13g2_inv_8 | A rise | Y fall | default | 39.8 ps | 35.6 ps |
-| select | fall | _64_ | sg13g2_nand2_1 | A fall | Y rise | default | 35.1 ps | 29.6 ps |
-| select | fall | _65_ | sg13g2_nand2_1 | B rise | Y fall | default | 82.0 ps | 81.9 ps |
-| select | rise | _33_ | sg13g2_inv_8 | A fall | Y rise | default | 40.7 ps | 36.6 ps |
-| select | rise | _64_ | sg13g2_nand2_1 | A rise | Y fall | default | 47.0 ps | 40.2 ps |
-| select | rise | _65_ | sg13g2_nand2_1 | B fall | Y rise | default | 63.9 ps | 63.7 ps |
+| carry | rise | _37_ | sg13g2_nand2_1 | A rise | Y fall | default | 68.1 ps | 65.2 ps |
+| carry | rise | _38_ | sg13g2_nand2_1 | B fall | Y rise | default | 64.6 ps | 60.4 ps |
+| carry | rise | _40_ | sg13g2_nand2_1 | A rise | Y fall | default | 54.2 ps | 54.2 ps |
+| carry | rise | _41_ | sg13g2_nand2_1 | B fall | Y rise | default | 61.7 ps | 59.1 ps |
+| carry | rise | _44_ | sg13g2_nand2_1 | A rise | Y fall | default | 53.9 ps | 54.2 ps |
+| carry | rise | _58_ | sg13g2_nand2_1 | B fall | Y rise | default | 61.7 ps | 59.1 ps |
+| carry | rise | _60_ | sg13g2_nand2_1 | A rise | Y fall | default | 53.9 ps | 54.2 ps |
+| carry | rise | _61_ | sg13g2_nand2_1 | B fall | Y rise | default | 65.2 ps | 66.1 ps |
+| carry | fall | _37_ | sg13g2_nand2_1 | A fall | Y rise | default | 57.4 ps | 54.4 ps |
+| carry | fall | _38_ | sg13g2_nand2_1 | B rise | Y fall | default | 81.4 ps | 75.1 ps |
+| carry | fall | _40_ | sg13g2_nand2_1 | A fall | Y rise | default | 48.0 ps | 48.8 ps |
+| carry | fall | _41_ | sg13g2_nand2_1 | B rise | Y fall | default | 78.9 ps | 74.4 ps |
+| carry | fall | _44_ | sg13g2_nand2_1 | A fall | Y rise | default | 48.0 ps | 48.8 ps |
+| carry | fall | _58_ | sg13g2_nand2_1 | B rise | Y fall | default | 78.9 ps | 74.3 ps |
+| carry | fall | _60_ | sg13g2_nand2_1 | A fall | Y rise | default | 48.0 ps | 48.8 ps |
+| carry | fall | _61_ | sg13g2_nand2_1 | B rise | Y fall | default | 83.3 ps | 85.7 ps |
+| parity | rise | _36_ | sg13g2_xor2_1 | B rise | X rise | !A | 182.0 ps | 174.6 ps |
+| parity | rise | _70_ | sg13g2_xor2_1 | A rise | X fall | B | 109.9 ps | 116.6 ps |
+| parity | rise | _71_ | sg13g2_xor2_1 | B fall | X rise | A | 123.1 ps | 122.6 ps |
+| parity | fall | _36_ | sg13g2_xor2_1 | B fall | X fall | !A | 149.4 ps | 143.2 ps |
+| parity | fall | _70_ | sg13g2_xor2_1 | A fall | X rise | B | 117.4 ps | 97.0 ps |
+| parity | fall | _71_ | sg13g2_xor2_1 | B rise | X fall | A | 106.3 ps | 107.0 ps |
+| select | fall | _33_ | sg13g2_inv_8 | A rise | Y fall | default | 37.8 ps | 35.6 ps |
+| select | fall | _64_ | sg13g2_nand2_1 | A fall | Y rise | default | 33.2 ps | 29.6 ps |
+| select | fall | _65_ | sg13g2_nand2_1 | B rise | Y fall | default | 81.1 ps | 81.9 ps |
+| select | rise | _33_ | sg13g2_inv_8 | A fall | Y rise | default | 38.1 ps | 36.6 ps |
+| select | rise | _64_ | sg13g2_nand2_1 | A rise | Y fall | default | 44.4 ps | 40.2 ps |
+| select | rise | _65_ | sg13g2_nand2_1 | B fall | Y rise | default | 62.6 ps | 63.7 ps |
 
 ## chain16
 
@@ -55,42 +55,80 @@ The design maps onto snaq_typ_1p20V_25C as 81 cells (64 sg13g2_inv_8, 9 sg13g2_n
 
 | path | input | output | OpenSTA | ngspice | difference | within 10 % |
 |---|---|---|---|---|---|---|
-| chain | rise | rise | 13067.0 ps | 13638.8 ps | -4.19 % | yes |
-| chain | fall | fall | 7591.4 ps | 7761.9 ps | -2.20 % | yes |
+| chain | rise | rise | 12992.0 ps | 13638.8 ps | -4.74 % | yes |
+| chain | fall | fall | 7552.9 ps | 7761.9 ps | -2.69 % | yes |
 
 The arc that OpenSTA used at each stage, where "default" is the only arc of a cell with no `when` groups, and the same stage in ngspice, between the last crossings of its input and output:
 
 | path | output | instance | cell | from | to | when | OpenSTA | ngspice |
 |---|---|---|---|---|---|---|---|---|
-| chain | rise | s0 | sg13g2_nand2_1 | A rise | Y fall | default | 483.6 ps | 401.4 ps |
-| chain | rise | s1 | sg13g2_nor2_1 | A fall | Y rise | default | 824.1 ps | 847.9 ps |
-| chain | rise | s2 | sg13g2_nand2_1 | A rise | Y fall | default | 814.9 ps | 902.8 ps |
-| chain | rise | s3 | sg13g2_nor2_1 | A fall | Y rise | default | 861.0 ps | 867.3 ps |
-| chain | rise | s4 | sg13g2_nand2_1 | A rise | Y fall | default | 818.9 ps | 902.9 ps |
-| chain | rise | s5 | sg13g2_nor2_1 | A fall | Y rise | default | 861.6 ps | 867.2 ps |
-| chain | rise | s6 | sg13g2_nand2_1 | A rise | Y fall | default | 819.0 ps | 902.9 ps |
-| chain | rise | s7 | sg13g2_nor2_1 | A fall | Y rise | default | 861.6 ps | 867.2 ps |
-| chain | rise | s8 | sg13g2_nand2_1 | A rise | Y fall | default | 819.0 ps | 902.9 ps |
-| chain | rise | s9 | sg13g2_nor2_1 | A fall | Y rise | default | 861.6 ps | 867.2 ps |
-| chain | rise | s10 | sg13g2_nand2_1 | A rise | Y fall | default | 819.0 ps | 902.9 ps |
-| chain | rise | s11 | sg13g2_nor2_1 | A fall | Y rise | default | 861.6 ps | 867.2 ps |
-| chain | rise | s12 | sg13g2_nand2_1 | A rise | Y fall | default | 819.0 ps | 902.9 ps |
-| chain | rise | s13 | sg13g2_nor2_1 | A fall | Y rise | default | 861.6 ps | 867.3 ps |
-| chain | rise | s14 | sg13g2_nand2_1 | A rise | Y fall | default | 819.0 ps | 902.9 ps |
-| chain | rise | s15 | sg13g2_nor2_1 | A fall | Y rise | default | 861.6 ps | 865.9 ps |
-| chain | fall | s0 | sg13g2_nand2_1 | A fall | Y rise | default | 349.2 ps | 296.9 ps |
-| chain | fall | s1 | sg13g2_nor2_1 | A rise | Y fall | default | 462.8 ps | 505.9 ps |
-| chain | fall | s2 | sg13g2_nand2_1 | A fall | Y rise | default | 487.6 ps | 486.0 ps |
-| chain | fall | s3 | sg13g2_nor2_1 | A rise | Y fall | default | 477.6 ps | 508.3 ps |
-| chain | fall | s4 | sg13g2_nand2_1 | A fall | Y rise | default | 490.7 ps | 486.1 ps |
-| chain | fall | s5 | sg13g2_nor2_1 | A rise | Y fall | default | 478.2 ps | 508.3 ps |
-| chain | fall | s6 | sg13g2_nand2_1 | A fall | Y rise | default | 490.8 ps | 486.1 ps |
-| chain | fall | s7 | sg13g2_nor2_1 | A rise | Y fall | default | 478.3 ps | 508.3 ps |
-| chain | fall | s8 | sg13g2_nand2_1 | A fall | Y rise | default | 490.8 ps | 486.1 ps |
-| chain | fall | s9 | sg13g2_nor2_1 | A rise | Y fall | default | 478.3 ps | 508.2 ps |
-| chain | fall | s10 | sg13g2_nand2_1 | A fall | Y rise | default | 490.8 ps | 486.1 ps |
-| chain | fall | s11 | sg13g2_nor2_1 | A rise | Y fall | default | 478.3 ps | 508.2 ps |
-| chain | fall | s12 | sg13g2_nand2_1 | A fall | Y rise | default | 490.8 ps | 486.1 ps |
-| chain | fall | s13 | sg13g2_nor2_1 | A rise | Y fall | default | 478.3 ps | 508.3 ps |
-| chain | fall | s14 | sg13g2_nand2_1 | A fall | Y rise | default | 490.8 ps | 486.1 ps |
-| chain | fall | s15 | sg13g2_nor2_1 | A rise | Y fall | default | 478.3 ps | 506.9 ps |
+| chain | rise | s0 | sg13g2_nand2_1 | A rise | Y fall | default | 482.0 ps | 401.4 ps |
+| chain | rise | s1 | sg13g2_nor2_1 | A fall | Y rise | default | 818.9 ps | 847.9 ps |
+| chain | rise | s2 | sg13g2_nand2_1 | A rise | Y fall | default | 810.7 ps | 902.8 ps |
+| chain | rise | s3 | sg13g2_nor2_1 | A fall | Y rise | default | 855.5 ps | 867.3 ps |
+| chain | rise | s4 | sg13g2_nand2_1 | A rise | Y fall | default | 814.6 ps | 902.9 ps |
+| chain | rise | s5 | sg13g2_nor2_1 | A fall | Y rise | default | 856.1 ps | 867.2 ps |
+| chain | rise | s6 | sg13g2_nand2_1 | A rise | Y fall | default | 814.7 ps | 902.9 ps |
+| chain | rise | s7 | sg13g2_nor2_1 | A fall | Y rise | default | 856.1 ps | 867.2 ps |
+| chain | rise | s8 | sg13g2_nand2_1 | A rise | Y fall | default | 814.7 ps | 902.9 ps |
+| chain | rise | s9 | sg13g2_nor2_1 | A fall | Y rise | default | 856.1 ps | 867.2 ps |
+| chain | rise | s10 | sg13g2_nand2_1 | A rise | Y fall | default | 814.7 ps | 902.9 ps |
+| chain | rise | s11 | sg13g2_nor2_1 | A fall | Y rise | default | 856.1 ps | 867.2 ps |
+| chain | rise | s12 | sg13g2_nand2_1 | A rise | Y fall | default | 814.7 ps | 902.9 ps |
+| chain | rise | s13 | sg13g2_nor2_1 | A fall | Y rise | default | 856.1 ps | 867.3 ps |
+| chain | rise | s14 | sg13g2_nand2_1 | A rise | Y fall | default | 814.7 ps | 902.9 ps |
+| chain | rise | s15 | sg13g2_nor2_1 | A fall | Y rise | default | 856.1 ps | 865.9 ps |
+| chain | fall | s0 | sg13g2_nand2_1 | A fall | Y rise | default | 348.0 ps | 296.9 ps |
+| chain | fall | s1 | sg13g2_nor2_1 | A rise | Y fall | default | 460.3 ps | 505.9 ps |
+| chain | fall | s2 | sg13g2_nand2_1 | A fall | Y rise | default | 485.3 ps | 486.0 ps |
+| chain | fall | s3 | sg13g2_nor2_1 | A rise | Y fall | default | 474.9 ps | 508.3 ps |
+| chain | fall | s4 | sg13g2_nand2_1 | A fall | Y rise | default | 488.4 ps | 486.1 ps |
+| chain | fall | s5 | sg13g2_nor2_1 | A rise | Y fall | default | 475.5 ps | 508.3 ps |
+| chain | fall | s6 | sg13g2_nand2_1 | A fall | Y rise | default | 488.6 ps | 486.1 ps |
+| chain | fall | s7 | sg13g2_nor2_1 | A rise | Y fall | default | 475.5 ps | 508.3 ps |
+| chain | fall | s8 | sg13g2_nand2_1 | A fall | Y rise | default | 488.6 ps | 486.1 ps |
+| chain | fall | s9 | sg13g2_nor2_1 | A rise | Y fall | default | 475.5 ps | 508.2 ps |
+| chain | fall | s10 | sg13g2_nand2_1 | A fall | Y rise | default | 488.6 ps | 486.1 ps |
+| chain | fall | s11 | sg13g2_nor2_1 | A rise | Y fall | default | 475.5 ps | 508.2 ps |
+| chain | fall | s12 | sg13g2_nand2_1 | A fall | Y rise | default | 488.6 ps | 486.1 ps |
+| chain | fall | s13 | sg13g2_nor2_1 | A rise | Y fall | default | 475.5 ps | 508.3 ps |
+| chain | fall | s14 | sg13g2_nand2_1 | A fall | Y rise | default | 488.6 ps | 486.1 ps |
+| chain | fall | s15 | sg13g2_nor2_1 | A rise | Y fall | default | 475.5 ps | 506.9 ps |
+
+## nand12
+
+The design maps onto snaq_typ_1p20V_25C as 35 cells (35 sg13g2_nand2_1). Every input has a slew of 100 ps and every output but y a load of 5 fF. An output with no load only observes its net.
+
+| path | input | output | OpenSTA | ngspice | difference | within 10 % |
+|---|---|---|---|---|---|---|
+| chain | rise | rise | 1005.2 ps | 992.4 ps | +1.29 % | yes |
+| chain | fall | fall | 996.8 ps | 985.9 ps | +1.11 % | yes |
+
+The arc that OpenSTA used at each stage, where "default" is the only arc of a cell with no `when` groups, and the same stage in ngspice, between the last crossings of its input and output:
+
+| path | output | instance | cell | from | to | when | OpenSTA | ngspice |
+|---|---|---|---|---|---|---|---|---|
+| chain | rise | s0 | sg13g2_nand2_1 | B rise | Y fall | default | 103.1 ps | 96.5 ps |
+| chain | rise | s1 | sg13g2_nand2_1 | B fall | Y rise | default | 79.1 ps | 79.0 ps |
+| chain | rise | s2 | sg13g2_nand2_1 | B rise | Y fall | default | 89.8 ps | 88.1 ps |
+| chain | rise | s3 | sg13g2_nand2_1 | B fall | Y rise | default | 79.1 ps | 79.7 ps |
+| chain | rise | s4 | sg13g2_nand2_1 | B rise | Y fall | default | 89.8 ps | 88.1 ps |
+| chain | rise | s5 | sg13g2_nand2_1 | B fall | Y rise | default | 79.1 ps | 79.7 ps |
+| chain | rise | s6 | sg13g2_nand2_1 | B rise | Y fall | default | 89.8 ps | 88.1 ps |
+| chain | rise | s7 | sg13g2_nand2_1 | B fall | Y rise | default | 79.1 ps | 79.7 ps |
+| chain | rise | s8 | sg13g2_nand2_1 | B rise | Y fall | default | 89.8 ps | 88.1 ps |
+| chain | rise | s9 | sg13g2_nand2_1 | B fall | Y rise | default | 79.1 ps | 79.7 ps |
+| chain | rise | s10 | sg13g2_nand2_1 | B rise | Y fall | default | 89.8 ps | 88.1 ps |
+| chain | rise | s11 | sg13g2_nand2_1 | B fall | Y rise | default | 57.5 ps | 57.5 ps |
+| chain | fall | s0 | sg13g2_nand2_1 | B fall | Y rise | default | 88.4 ps | 84.6 ps |
+| chain | fall | s1 | sg13g2_nand2_1 | B rise | Y fall | default | 91.0 ps | 86.5 ps |
+| chain | fall | s2 | sg13g2_nand2_1 | B fall | Y rise | default | 79.1 ps | 79.7 ps |
+| chain | fall | s3 | sg13g2_nand2_1 | B rise | Y fall | default | 89.8 ps | 88.1 ps |
+| chain | fall | s4 | sg13g2_nand2_1 | B fall | Y rise | default | 79.1 ps | 79.7 ps |
+| chain | fall | s5 | sg13g2_nand2_1 | B rise | Y fall | default | 89.8 ps | 88.1 ps |
+| chain | fall | s6 | sg13g2_nand2_1 | B fall | Y rise | default | 79.1 ps | 79.7 ps |
+| chain | fall | s7 | sg13g2_nand2_1 | B rise | Y fall | default | 89.8 ps | 88.1 ps |
+| chain | fall | s8 | sg13g2_nand2_1 | B fall | Y rise | default | 79.1 ps | 79.7 ps |
+| chain | fall | s9 | sg13g2_nand2_1 | B rise | Y fall | default | 89.8 ps | 88.1 ps |
+| chain | fall | s10 | sg13g2_nand2_1 | B fall | Y rise | default | 79.1 ps | 79.6 ps |
+| chain | fall | s11 | sg13g2_nand2_1 | B rise | Y fall | default | 62.6 ps | 63.9 ps |
