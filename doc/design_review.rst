@@ -145,7 +145,7 @@ The first ``make release`` (on 55c07e0) left two corner states unwritten and fai
 Found outside CI
 ----------------
 
-Runs of SNAQ on kit cells outside the CI set, a release run, a draw of mutants on 68c6f25 and a long loaded chain found five more faults.
+Runs of SNAQ on kit cells outside the CI set, a release run, a draw of mutants on 68c6f25, a long loaded chain and a light chain found six more faults.
 
 .. list-table::
    :header-rows: 1
@@ -175,6 +175,10 @@ Runs of SNAQ on kit cells outside the CI set, a release run, a draw of mutants o
      - high
      - Inputs follow an inverter's edge into a capacitor, declared to sign-off.
      - The chain in ``snaq paths``.
+   * - A twelve-stage nand2_1 chain at fanout 3 timed 11 to 15 % slow, as pin capacitance held Miller charge drawn after the net's delay threshold.
+     - high
+     - Capacitance is the mean over the other inputs' states.
+     - The light chain, ``snaq paths``.
 
 Review of the sequential plan
 -----------------------------

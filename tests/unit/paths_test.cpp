@@ -512,12 +512,15 @@ TEST(PathSettledStart, CarryFallAtSlow) {
 
 // The chain, a structural design beside the adder
 
-TEST(PathChain, CommittedDesignReadsItsCellsAndUnloadedEnd) {
-  auto design = read_design(source_root / "tests/cases/designs/chain16_paths.toml");
-  EXPECT_EQ(design.top, "chain16");
-  EXPECT_EQ(design.verilog, source_root / "tests/cases/designs/chain16.v");
+namespace {
+
+// One path from a to y with hi at 1 and lo at 0, a 100 ps input and y unloaded
+void expect_chain(const std::string& top, double output_load, const std::map<std::string, int>& cells) {
+  auto design = read_design(source_root / "tests/cases/designs" / (top + "_paths.toml"));
+  EXPECT_EQ(design.top, top);
+  EXPECT_EQ(design.verilog, source_root / "tests/cases/designs" / (top + ".v"));
   EXPECT_DOUBLE_EQ(design.input_slew, 100e-12);
-  EXPECT_DOUBLE_EQ(design.output_load, 10e-15);
+  EXPECT_DOUBLE_EQ(design.output_load, output_load);
   ASSERT_EQ(design.paths.size(), 1u);
   auto& chain = design.paths[0];
   EXPECT_EQ(chain.name, "chain");
@@ -526,26 +529,18 @@ TEST(PathChain, CommittedDesignReadsItsCellsAndUnloadedEnd) {
   ASSERT_EQ(chain.side.size(), 2u);
   EXPECT_TRUE(chain.side.at("hi"));
   EXPECT_FALSE(chain.side.at("lo"));
-  std::map<std::string, int> cells = {{"sg13g2_inv_8", 64}, {"sg13g2_nand2_1", 9}, {"sg13g2_nor2_1", 8}};
   EXPECT_EQ(design.cells, cells);
   EXPECT_EQ(design.unloaded, std::vector<std::string>{"y"});
 }
 
+}  // namespace
+
+TEST(PathChain, CommittedDesignReadsItsCellsAndUnloadedEnd) {
+  expect_chain("chain16", 10e-15, {{"sg13g2_inv_8", 64}, {"sg13g2_nand2_1", 9}, {"sg13g2_nor2_1", 8}});
+}
+
 TEST(PathChain, LightChainReadsItsCellsAndUnloadedEnd) {
-  auto design = read_design(source_root / "tests/cases/designs/nand12_paths.toml");
-  EXPECT_EQ(design.top, "nand12");
-  EXPECT_EQ(design.verilog, source_root / "tests/cases/designs/nand12.v");
-  EXPECT_DOUBLE_EQ(design.input_slew, 100e-12);
-  EXPECT_DOUBLE_EQ(design.output_load, 5e-15);
-  ASSERT_EQ(design.paths.size(), 1u);
-  auto& chain = design.paths[0];
-  EXPECT_EQ(chain.from, "a");
-  EXPECT_EQ(chain.to, "y");
-  EXPECT_TRUE(chain.side.at("hi"));
-  EXPECT_FALSE(chain.side.at("lo"));
-  std::map<std::string, int> cells = {{"sg13g2_nand2_1", 35}};
-  EXPECT_EQ(design.cells, cells);
-  EXPECT_EQ(design.unloaded, std::vector<std::string>{"y"});
+  expect_chain("nand12", 5e-15, {{"sg13g2_nand2_1", 35}});
 }
 
 TEST(PathChain, BothDesignsReadInOrder) {

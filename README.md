@@ -13,7 +13,7 @@ Two commands do all of it on a machine with the kit and the tools below:
 | `make run` | builds SNAQ and runs the main job: the driver waveform, then the `hot10y` profile at the slow corner, fresh and aged, with its derates and findings, into `build/` |
 | `make check` | the unit tests, the main job, the corner sample, our own checks on what they wrote, the timed paths, `signoff run` of `signoff/ci.toml` and `signoff/corners.toml`, the histograms and closed-form plots, and a comparison of the reports it wrote with the committed ones |
 
-`make release` builds the release into `build/` and runs `signoff run signoff/snaq.toml`, four corner states at a time on two workers each. It is not part of CI. Its findings, timed paths, closed-form tables and plots go to `reports/release/`, so that they never overwrite the reports that CI writes and compares. The ones committed there were written by `make release` on 83fe1e3, which ended in SIGNOFF PASS. Each finished step leaves a stamp in `build/release/`, and `make release` run again after a failure goes on from the stamps. Delete `build/release` to start it over. `make unit` builds and runs the unit tests alone. `make bench` measures what a corner state costs (see below). `.ci/run` installs the Debian packages, prints `signoff/pending`, calls `make check` and prints its wall time and its CPU time (user and sys, its children's included).
+`make release` builds the release into `build/` and runs `signoff run signoff/snaq.toml`, four corner states at a time on two workers each. It is not part of CI. Its findings, timed paths, closed-form tables and plots go to `reports/release/`, so that they never overwrite the reports that CI writes and compares. The ones committed there were written by `make release` on 087967d, which ended in SIGNOFF PASS. Each finished step leaves a stamp in `build/release/`, and `make release` run again after a failure goes on from the stamps. Delete `build/release` to start it over. `make unit` builds and runs the unit tests alone. `make bench` measures what a corner state costs (see below). `.ci/run` installs the Debian packages, prints `signoff/pending`, calls `make check` and prints its wall time and its CPU time (user and sys, its children's included).
 
 SNAQ needs:
 
@@ -80,4 +80,4 @@ The committed samples in `lib/` come from two make targets. `make run` writes th
 | `snaq_fast_1p32V_m40C` | mos_ff, 1.32 V, -40 C | fresh | `make sample` |
 | `snaq_slow_1p08V_125C_leo5y` | mos_ss, 1.08 V, 125 C | 5 years at 55 C, 50 % duty on every input | `make sample` |
 
-Every table point is driven by the driver waveform of `signoff/waveform.toml`, a gate's output edge scaled to the table's slew, which each library also gives as its `normalized_driver_waveform` and sign-off's configurations include. An aged library is characterised at its corner's own temperature, and the profile's stress temperature only sets the shift. Units and thresholds are read from the header of the kit's library at the same corner, each cell's index from its own tables there, and its area from the kit's LEF. Every value in a table is from our own ngspice runs. The Method document describes the method and its measured errors, and the Design review document the review of the plan and the faults found since.
+Every table point is driven by the driver waveform of `signoff/waveform.toml`, a gate's output edge scaled to the table's slew, which each library also gives as its `normalized_driver_waveform` and sign-off's configurations include. Each input pin of a combinational cell has the mean of its charge over the swing over every state of the other inputs as its capacitance. An aged library is characterised at its corner's own temperature, and the profile's stress temperature only sets the shift. Units and thresholds are read from the header of the kit's library at the same corner, each cell's index from its own tables there, and its area from the kit's LEF. Every value in a table is from our own ngspice runs. The Method document describes the method and its measured errors, and the Design review document the review of the plan and the faults found since.

@@ -110,12 +110,16 @@ Each input edge is its own transient, started from its own operating point, whic
 | step count | a transient whose stop time over its maximum step exceeds 127724 fails before it runs, naming the point, its count and the limit |
 | aborted transient | a run that ngspice ends short ("Timestep too small", or a last time point short of the stop time) runs again with the input edge later by 20 ps plus half the maximum step of `tran`, and the stop time later by as much, then with that maximum step times 0.999, then the cell fails naming the point and each try |
 | energy | supply energy from the start of the input edge to the output's 50 % crossing plus four of its 20 to 80 % times, less the settled supply current of the state before and after that crossing, less C*V^2 on a rising output |
-| input capacitance | charge from the input source from the start of the input edge to the later of its end and the energy window's end, less its settled current, over VDD; the figure at the kit's middle slew and least load, the range over the grid |
+| input capacitance | charge from the input source from the start of the input edge to the later of its end and the energy window's end, less its settled current, over VDD, in every state of the other inputs; the mean over the states at the kit's middle slew and least load, and the range of that mean over the grid |
 | leakage | supply current at the operating point of each input vector, times VDD |
 
 The energy window ends a fixed number of output edge times after the crossing, and not at the end of the run, because on nor3_2's falling output the supply keeps feeding the stack nodes for nanoseconds (we take it to be their junctions to the well).
 
 The input charge runs on to the end of the input edge where the energy window closes first. At a slow input the output switches while the input is still moving, and the window can close well before the input arrives. Over the whole swing the figure hardly depends on the slew, because the charge on the input node is set by the states before and after the edge. The figure is read at the kit's own middle slew, which refinement can move off the middle of the grid.
+
+A pin's charge depends on the other inputs. Where they let the output switch, the pin also carries the Miller charge of its gate to drain overlap, and where they hold the output it does not. Sign-off's own runs put nand2_1's A at slow between 2.153 and 3.556 fF over the two states of B (`signoff run signoff/ci.toml` in `make check` on the tree of 087967d). Each state that moves the output gives its figure at each point of its own grid. Each state that holds it runs an edge of its own at the kit's middle slew and least load, integrated over the edge and 1 ns after it. Liberty gives a pin one capacitance for every state, and we write the mean over the states, each counted once. OpenSTA takes the upper end of `rise_capacitance_range` and `fall_capacitance_range` for the latest arrival (OpenSTA 3.1.0 loaded each net of the light chain at fast with the sum of its pins' upper ends, measured while building on b658442), so the range is that of the mean over the grid, and not the spread over the states.
+
+The mean is also nearer than the switching state's figure to the load that sets a net's delay, because a fanout pin draws most of its Miller charge when its own output moves, after the driving net has crossed its delay threshold. On one stage of the light chain (Mapping and timed paths) at slow, driven by its own input edge, the stage took 140.8 ps with its real fanout, 164.7 ps into a 10.56 fF capacitor (the three pins' figures with their outputs switching) and 142.5 ps into 7.6 fF (`ngspice -b` on the kit netlists, measured while building on b658442, decks not committed). The charge up to the input's 50 % crossing alone, about three quarters of the whole, would fit that stage, but it also shortens the slews of heavily loaded nets. With that figure in place of the mean, the loaded chain came out 14.5 to 16.4 % fast at slow (`snaq paths --corner slow` on the seven cells of the timed designs, measured while building on b658442). Flip-flop pins keep the nominal state of the Sequential cells section.
 
 The window follows the energy window, because nothing after it enters a figure. ngspice's time points up to a given time do not depend on the stop time, but for its first step (a tenth of the shorter of the step and a hundredth of the stop time) and the last few steps before the stop. So a shorter run gives the same figures as a longer one, as long as it holds the energy window and the output settles within 1 % of its rail. Settling does not set the length, because four 20 to 80 % times are about 5.5 time constants of the output.
 
@@ -203,7 +207,7 @@ The waveform against a straight ramp, in slews from the 50 % crossing:
 | driver waveform | -1.13 | -0.69 | -0.48 | +0.52 | +0.80 | +1.68 | +2.42 |
 | straight ramp | -0.83 | -0.67 | -0.50 | +0.50 | +0.67 | +0.82 | +0.83 |
 
-Each stage drives a capacitor and not copies of itself, because the gate to drain charge of a fanout of gates pulls back on the net as they switch and slows the edge after its middle. That shape belongs to the net and not to the driver, and a lightly loaded net does not show it. The timed paths (the Mapping and timed paths section) hold the tables to both kinds of net, the adder's lightly loaded nets and the chain's nets loaded by four inv_8 inputs each.
+Each stage drives a capacitor and not copies of itself, because the gate to drain charge of a fanout of gates pulls back on the net as they switch and slows the edge after its middle. That shape belongs to the net and its fanout, and not to the driver. The timed paths (the Mapping and timed paths section) hold the tables to light and heavy nets: the adder's, the light chain's three input pins and the loaded chain's four inv_8 inputs.
 
 Four kit cells outside the CI set (a21oi_2, nand2_2, nor4_2 and and2_2), each added to a copy of `cells/cells.toml`, were characterised with the waveform at slow and slow_hot10y with the program of 83fe1e3. Every point completed, and `signoff run` of a configuration of the same form as `signoff/ci.toml` for the four ended SIGNOFF PASS, with a kit median of 2.42 % at slow and its worst item between grid points -2.44 % (a21oi_2's B1 rise delay when !A1&!A2, at 951.9 ps and 18.2 fF).
 
@@ -383,6 +387,10 @@ The adder's paths are short and lightly loaded, so we time a second design besid
 
 `synth/map.tcl` reads the library with `read_liberty -lib`, so the cells are black boxes and Yosys keeps every instance by its own name, inv_8 included. A mapping with any other count of any cell fails, naming the design file, and so does an `unloaded` name that is not an output of the mapped design. The chain goes through the same steps as the adder, in the same run, with the same 10 % bound and, at an aged state, the same derate bound. Each design has its own folder under `build/paths/` and its own section of the report.
 
+### The light chain
+
+A third design holds the tables to lightly loaded nets of the commonest gate (`tests/cases/designs/nand12.v`). Twelve nand2_1 stages are each switched on B with A high. Each of the first eleven drives the next stage's B pin and the A pins of two more nand2_1 with B high, whose outputs are design outputs and take a 5 fF load, so that every net holds three input pins and its slews stay near 100 ps at slow. The last stage drives one nand2_1 B pin with A low. The path runs from `a` to `y` with `hi` at 1 and `lo` at 0 (`tests/cases/designs/nand12_paths.toml`), with `y` unloaded and the mapping held to 35 nand2_1, as for the loaded chain.
+
 ## Studies
 
 `snaq study reference` runs the reference's experiments on the kit's cells and writes `reports/reference.md`, each figure of the reference beside ours. Its settings are in `studies/reference.toml`: the typ corner, ten years of stress at 125 C (our calibration temperature, so the 53.16 mV of Fig. 3 (a) comes back by construction), every input high half of the time, and the figures with their cells and the reference's own percentages where its text gives them. A delay is taken at the centre of the kit's index, rise for NBTI and fall for PBTI, and a figure is the largest increase over the cell's arcs. A run ages one mechanism (NBTI shifts every PMOS and leaves every NMOS source at 0 V, PBTI the reverse), both, or the named devices alone. Two gates have no kit cell, the reference's Y = !(A(B+C)+DE) of Fig. 9 and a three-input OAI for Table I, so `cells/studies.sp` builds them from the kit's LV devices with the sizes of a221oi_1 and o21ai_1, whose indices give their centre points (`cells/studies.toml`). Their functions are checked by the operating point of every input vector, and their aged netlists by the sense check, in `OwnGates.FunctionByOperatingPointAndSenseAtTypical`.
@@ -427,7 +435,7 @@ Our own checks (`snaq check`) compare what we wrote with second runs:
 |---|---|---|
 | time step | the four grid corners of every pin's slowest state (by its larger delay at the index centre) against a run with a 2 ps step, or a hundredth of the written output edge where that is shorter, stopped once the output has passed its far slew threshold | 0.5 % |
 | energy | rise and fall energy of every pin's slowest state at the least load and middle slew against a run whose supply charge ngspice's `meas` integrates, and the supply energy at two loads against (C2 - C1)*V^2 | factor 1.1, same sign |
-| capacitance | every input pin's rise and fall capacitance against the charge from its source that `meas` integrates in the same run over the same span, at the kit's middle slew and least load | factor 1.1 |
+| capacitance | every input pin's rise and fall capacitance against the mean over every state of the other inputs of the charge from its source that `meas` integrates over the same span as the product, at the kit's middle slew and least load | factor 1.1 |
 | leakage | every input state against an operating point of `decks/leakage.sp`, loaded once per cell with each input's level altered | factor 1.1 |
 | netlist sense | signs of the aged netlist's sources, and aged rise and fall delays above fresh at the kit index's centre | sign |
 | derate playback | for every arc and output edge, at three points off the kit index (a third along the slew interval and two thirds along the load interval, in intervals 1, 3 and the last), the fresh library's delay plus the derate, both looked up bilinearly, against a direct run of the aged netlist | 5 % or 2 ps |
@@ -453,39 +461,43 @@ In the same run, the worst time step was nor2_1 A's fall delay at 18.6 ps and 30
 
 The unit tests hold the shift hand calculations for inv_8 under hot10y and leo5y (0.5 %), the temperature law against its closed form at -40, 25, 85 and 125 C, the recursion against its closed form after 10^5 cycles at 83, 166 and 333 MHz (1 %), the per-pin stress of a22oi_1 and mux2_1 under unequal duties, internal nets included, the bilinear lookup off the grid, and the written inv_8 rise delay at 2.507 ns and 47.55 fF against a direct run. They also run the time-step check on the committed slow library's inv_8, and the derate playback and the findings check on its slow_hot10y library with inv_8 aged as `snaq age` ages it, so that a fault in a check's own code fails a unit test and not only `make check`.
 
-The timed paths (`snaq paths`, `reports/paths/`) gave, in the steps of `make check` run on 83fe1e3, against ngspice on the same cell netlists (the edge is the path input's):
+The timed paths (`snaq paths`, `reports/paths/`) gave, in the steps of `make check` run on the tree of 087967d (eight workers), against ngspice on the same cell netlists (the edge is the path input's):
 
 | path | edge | slow | slow_hot10y |
 |---|---|---|---|
-| carry | rise | 879.3 against 820.2 ps, +7.21 % | 1016.7 against 946.1 ps, +7.47 % |
-| carry | fall | 846.3 against 795.2 ps, +6.43 % | 949.3 against 892.1 ps, +6.42 % |
-| parity | rise | 604.4 against 589.6 ps, +2.51 % | 686.8 against 668.6 ps, +2.72 % |
-| parity | fall | 557.7 against 517.8 ps, +7.71 % | 637.9 against 589.9 ps, +8.12 % |
+| carry | rise | 838.3 against 820.2 ps, +2.21 % | 969.0 against 946.1 ps, +2.43 % |
+| carry | fall | 811.9 against 795.2 ps, +2.10 % | 909.7 against 892.1 ps, +1.98 % |
+| parity | rise | 598.9 against 589.6 ps, +1.58 % | 680.2 against 668.6 ps, +1.73 % |
+| parity | fall | 552.2 against 517.8 ps, +6.64 % | 631.3 against 589.9 ps, +7.00 % |
 | select | rise | 301.0 against 301.7 ps, -0.25 % | 339.3 against 340.2 ps, -0.26 % |
 | select | fall | 264.3 against 272.3 ps, -2.95 % | 298.3 against 307.3 ps, -2.94 % |
-| chain | rise | 20173.5 against 20788.5 ps, -2.96 % | 23417.3 against 23978.6 ps, -2.34 % |
-| chain | fall | 11715.6 against 11794.4 ps, -0.67 % | 13346.8 against 13333.1 ps, +0.10 % |
+| loaded chain | rise | 20059.5 against 20788.5 ps, -3.51 % | 23282.9 against 23978.6 ps, -2.90 % |
+| loaded chain | fall | 11655.4 against 11794.4 ps, -1.18 % | 13278.3 against 13333.1 ps, -0.41 % |
+| light chain | rise | 1559.6 against 1560.0 ps, -0.03 % | 1762.3 against 1766.6 ps, -0.25 % |
+| light chain | fall | 1539.3 against 1542.4 ps, -0.20 % | 1744.5 against 1751.6 ps, -0.41 % |
 
 On the corner sample's libraries (the same run), the adder mapped onto 39 cells (1 inv_8, 24 nand2_1, 14 xor2_1):
 
 | path | edge | typ | fast | slow_leo5y |
 |---|---|---|---|---|
-| carry | rise | 509.5 against 472.5 ps, +7.83 % | 345.1 against 322.1 ps, +7.16 % | 845.5 against 778.8 ps, +8.56 % |
-| carry | fall | 548.5 against 510.3 ps, +7.50 % | 373.3 against 347.6 ps, +7.37 % | 923.7 against 856.8 ps, +7.80 % |
-| parity | rise | 421.9 against 413.7 ps, +1.98 % | 279.4 against 274.6 ps, +1.74 % | 703.5 against 686.4 ps, +2.48 % |
-| parity | fall | 378.0 against 347.2 ps, +8.88 % | 255.8 against 235.1 ps, +8.83 % | 624.2 against 567.7 ps, +9.94 % |
-| select | rise | 156.9 against 147.0 ps, +6.72 % | 108.9 against 101.7 ps, +7.11 % | 254.3 against 238.8 ps, +6.48 % |
-| select | fall | 151.6 against 140.5 ps, +7.92 % | 103.2 against 95.4 ps, +8.24 % | 246.4 against 229.1 ps, +7.56 % |
-| chain | rise | 13067.0 against 13638.8 ps, -4.19 % | 8840.6 against 9304.3 ps, -4.98 % | 21664.1 against 22248.7 ps, -2.63 % |
-| chain | fall | 7591.4 against 7761.9 ps, -2.20 % | 5143.2 against 5306.1 ps, -3.07 % | 12479.5 against 12512.8 ps, -0.27 % |
+| carry | rise | 483.5 against 472.5 ps, +2.33 % | 328.3 against 322.1 ps, +1.95 % | 803.4 against 778.8 ps, +3.15 % |
+| carry | fall | 523.8 against 510.3 ps, +2.66 % | 356.4 against 347.6 ps, +2.52 % | 883.3 against 856.8 ps, +3.09 % |
+| parity | rise | 415.0 against 413.7 ps, +0.31 % | 275.2 against 274.6 ps, +0.22 % | 691.4 against 686.4 ps, +0.73 % |
+| parity | fall | 373.0 against 347.2 ps, +7.44 % | 252.5 against 235.1 ps, +7.42 % | 615.1 against 567.7 ps, +8.34 % |
+| select | rise | 152.1 against 147.0 ps, +3.44 % | 105.5 against 101.7 ps, +3.77 % | 246.9 against 238.8 ps, +3.39 % |
+| select | fall | 145.1 against 140.5 ps, +3.29 % | 98.7 against 95.4 ps, +3.45 % | 236.6 against 229.1 ps, +3.27 % |
+| loaded chain | rise | 12992.0 against 13638.8 ps, -4.74 % | 8791.0 against 9304.3 ps, -5.52 % | 21541.4 against 22248.7 ps, -3.18 % |
+| loaded chain | fall | 7552.9 against 7761.9 ps, -2.69 % | 5118.0 against 5306.1 ps, -3.55 % | 12415.5 against 12512.8 ps, -0.78 % |
+| light chain | rise | 1005.2 against 992.4 ps, +1.29 % | 699.3 against 676.6 ps, +3.36 % | 1661.4 against 1662.6 ps, -0.07 % |
+| light chain | fall | 996.8 against 985.9 ps, +1.11 % | 692.8 against 671.2 ps, +3.22 % | 1640.6 against 1644.5 ps, -0.23 % |
 
-OpenSTA times the adder slow of ngspice and the chain fast of it. The adder's worst edge, the parity's fall at slow_leo5y, is 0.06 points inside the bound.
+OpenSTA times most of the adder's edges slow of ngspice and the loaded chain fast. The light chain is within 0.41 % at the three slow states and 1.1 to 3.4 % slow at typ and fast. The worst edges are the parity's fall at slow_leo5y (+8.34 %) and the loaded chain's rise at fast (-5.52 %).
 
-In the same run, the two slow libraries map the design onto the same 32 cells (1 inv_8, 3 mux2_1, 11 nand2_1, 1 nor2_1, 2 o21ai_1, 14 xor2_1). OpenSTA is mostly slow of ngspice. Its stages are further off than its paths: on the parity path's fall at slow, xor2_1's A to X rising stage comes out 179.8 ps against 147.8 ps in ngspice, and the next stage 172.9 against 173.0 ps. We take part of this to be the load. Each input pin has one capacitance, which we measure with the cell's output switching, so it holds the Miller charge of the gate to drain overlap. A fanout whose output a side input holds still draws less. The error grows where such a fanout is a large pin. In a trial run of `snaq paths --corner typ` on a five-cell library (inv_8, nor3_2, nand2_1, nor2_1, buf_1), whose report was committed with ade0108, the parity tree mapped onto nor2_1 gates. The first one drove a nor3_2 input held by a controlling side input, and its stage took 120.3 ps in OpenSTA against 95.6 ps in ngspice. The parity path's fall came out 476.1 ps against 411.8 ps, 15.6 % slow. That library is not one that CI writes, and the case stands on `signoff/pending` as `study:blocked_fanout`.
+In the same run, the two slow libraries map the adder onto the same 32 cells (1 inv_8, 3 mux2_1, 11 nand2_1, 1 nor2_1, 2 o21ai_1, 14 xor2_1). Its stages are further off than its paths: on the parity path's fall at slow, xor2_1's A to X rising stage comes out 176.6 ps against 147.8 ps in ngspice, and the next stage 171.4 against 173.0 ps. xor2_1's output switches in every state of its other input, so the mean over the states leaves its pins' capacitance as it was. A trial of `snaq paths --corner typ` on a five-cell library (inv_8, nor3_2, nand2_1, nor2_1, buf_1), run with the program of 087967d in a scratch copy of the tree, maps the adder onto 91 cells, among them nor2_1 and nor3_2 gates with an input held by a controlling side input. Its parity fall came out 435.9 ps against 418.1 ps (+4.25 %), and every path of the three designs within -4.74 and +4.25 %. That library is not one that CI writes.
 
-On the chain at slow, OpenSTA is within 3.1 % of ngspice on every stage but the first. With the input falling, nand2_1's A to Y rising stage comes out 754.1 ps against 745.4 ps in ngspice and nor2_1's A to Y falling stage 747.6 against 771.6 ps. The first stage, driven by the 100 ps input edge and not by a 1 ns edge from the stage before it, is slow (491.4 against 410.4 ps). The internal slews at slow are about 0.9 and 1.2 ns at about 0.1 pF, inside the library's index.
+On the loaded chain at slow, every stage but the first is within 7.6 % of ngspice, the largest being nand2_1's A to Y falling stage with the input rising (1262.5 against 1365.4 ps). The first stage, driven by the 100 ps input edge and not by a 1 ns edge from the stage before it, is slow (489.6 against 410.4 ps with the input falling). The internal slews at slow are about 0.9 and 1.2 ns at about 0.1 pF, inside the library's index. On the light chain at slow every stage is within 5.3 % (nand2_1's B to Y falling stage, 141.9 against 134.8 ps).
 
-Each chain edge took 28 to 35 s of CPU at slow and slow_hot10y, against 2 to 5 s for an adder edge, with two states run side by side. The window of three times the longest arrival is 57.3 ns at slow, and the falling edge's output crosses its 50 % level at 12.0 ns. `ngspice -b` on the two slow decks gave the same delays at a stop of 28.9 ns (1.5 times the longest arrival plus four slews) in 16.8 and 14.5 s of CPU, against 30.3 and 35.1 s at the full window. We keep the window rule as it is.
+Each loaded chain edge took 28 to 35 s of CPU at slow and slow_hot10y, against 2 to 5 s for an adder edge, with two states run side by side. The window of three times the longest arrival is 57.3 ns at slow, and the falling edge's output crosses its 50 % level at 12.0 ns. `ngspice -b` on the two slow decks gave the same delays at a stop of 28.9 ns (1.5 times the longest arrival plus four slews) in 16.8 and 14.5 s of CPU, against 30.3 and 35.1 s at the full window. We keep the window rule as it is.
 
 ### Histogram, closed form and derate bound
 
@@ -535,24 +547,24 @@ The bound is safe and loose. It is meant for a first STA run, and the derate fil
 
 ## The release
 
-`make release` on 83fe1e3 wrote all twelve corner states with their derates, findings, own checks, timed paths, closed-form tables and plots in 44.1 minutes, on six cores (three states at a time on two workers each), and sign-off (`signoff run signoff/snaq.toml`) ended SIGNOFF PASS. A `.ci/run` shared the host on the other two cores for the whole run. Its reports are in `reports/release/`. No transient was aborted.
+`make release` on 087967d wrote all twelve corner states with their derates, findings, own checks, timed paths, closed-form tables and plots in 43.5 minutes, on six cores (three states at a time on two workers each), and sign-off (`signoff run signoff/snaq.toml`) ended SIGNOFF PASS. A `.ci/run` shared the host on the other two cores for the first 34 minutes. Its reports are in `reports/release/`. No transient was aborted.
 
 | corner state | own checks | worst arcs item between grid points | worst timed path |
 |---|---|---|---|
-| typ | 660, all passed | 2.90 %, 10.7 ps (inv_8 rise delay at 1885 ps, 140.7 fF) | parity fall, 363.0 against 337.8 ps, +7.46 % |
-| typ_hot10y | 1335, all passed | 2.70 %, 19.0 ps (a221oi_1 C1 default rise delay at 796.4 ps, 31.2 fF) | parity fall, 407.9 against 378.0 ps, +7.91 % |
-| typ_leo5y | 1335, all passed | 2.72 %, 1.8 ps (mux2_1 A1 rise slew when A0&S at 951.9 ps, 2.4 fF) | parity fall, 384.5 against 356.9 ps, +7.76 % |
-| typ_geo15y | 1335, all passed | 2.45 %, 5.7 ps (a22oi_1 B2 fall delay when !A1&A2&B1 at 1885 ps, 2.4 fF) | parity fall, 396.7 against 367.7 ps, +7.90 % |
-| slow | 660, all passed | 2.61 %, 3.8 ps (nand2_1 A rise delay at 485.1 ps, 2.4 fF) | parity fall, 557.7 against 517.8 ps, +7.71 % |
-| slow_hot10y | 1335, all passed | 3.37 %, 12.1 ps (xor2_1 A default fall delay at 135.3 ps, 31.2 fF) | parity fall, 637.9 against 589.9 ps, +8.12 % |
-| slow_leo5y | 1335, all passed | 2.81 %, 12.0 ps (inv_8 rise delay at 1885 ps, 70.8 fF) | parity fall, 596.4 against 552.0 ps, +8.04 % |
-| slow_geo15y | 1335, all passed | 3.00 %, 19.1 ps (inv_8 rise delay at 1885 ps, 140.7 fF) | parity fall, 618.6 against 571.7 ps, +8.21 % |
-| fast | 660, all passed | 3.55 %, 2.2 ps (inv_8 rise delay at 57.6 ps, 140.7 fF) | parity fall, 245.7 against 228.6 ps, +7.48 % |
-| fast_hot10y | 1335, all passed | 3.63 %, 1.4 ps (mux2_1 S default rise slew at 951.9 ps, 3.8 fF) | parity fall, 272.4 against 252.1 ps, +8.06 % |
-| fast_leo5y | 1335, all passed | 3.57 %, 0.6 ps (inv_8 fall delay at 38.1 ps, 9.7 fF) | parity fall, 258.3 against 239.7 ps, +7.79 % |
-| fast_geo15y | 1335, all passed | 2.67 %, 4.1 ps (inv_8 rise delay at 951.9 ps, 70.8 fF) | parity fall, 265.4 against 245.9 ps, +7.94 % |
+| typ | 660, all passed | 2.90 %, 10.7 ps (inv_8 rise delay at 1885 ps, 140.7 fF) | parity fall, 359.6 against 337.8 ps, +6.46 % |
+| typ_hot10y | 1335, all passed | 2.70 %, 19.0 ps (a221oi_1 C1 default rise delay at 796.4 ps, 31.2 fF) | parity fall, 403.9 against 378.0 ps, +6.86 % |
+| typ_leo5y | 1335, all passed | 2.72 %, 1.8 ps (mux2_1 A1 rise slew when A0&S at 951.9 ps, 2.4 fF) | parity fall, 380.9 against 356.9 ps, +6.74 % |
+| typ_geo15y | 1335, all passed | 2.45 %, 5.7 ps (a22oi_1 B2 fall delay when !A1&A2&B1 at 1885 ps, 2.4 fF) | parity fall, 393.0 against 367.7 ps, +6.89 % |
+| slow | 660, all passed | 2.61 %, 3.8 ps (nand2_1 A rise delay at 485.1 ps, 2.4 fF) | parity fall, 552.2 against 517.8 ps, +6.64 % |
+| slow_hot10y | 1335, all passed | 3.37 %, 12.1 ps (xor2_1 A default fall delay at 135.3 ps, 31.2 fF) | parity fall, 631.3 against 589.9 ps, +7.00 % |
+| slow_leo5y | 1335, all passed | 2.81 %, 12.0 ps (inv_8 rise delay at 1885 ps, 70.8 fF) | parity fall, 590.4 against 552.0 ps, +6.96 % |
+| slow_geo15y | 1335, all passed | 3.00 %, 19.1 ps (inv_8 rise delay at 1885 ps, 140.7 fF) | parity fall, 612.4 against 571.7 ps, +7.13 % |
+| fast | 660, all passed | 3.55 %, 2.2 ps (inv_8 rise delay at 57.6 ps, 140.7 fF) | parity fall, 243.5 against 228.6 ps, +6.52 % |
+| fast_hot10y | 1335, all passed | 3.63 %, 1.4 ps (mux2_1 S default rise slew at 951.9 ps, 3.8 fF) | parity fall, 269.9 against 252.1 ps, +7.07 % |
+| fast_leo5y | 1335, all passed | 3.57 %, 0.6 ps (inv_8 fall delay at 38.1 ps, 9.7 fF) | parity fall, 256.0 against 239.7 ps, +6.82 % |
+| fast_geo15y | 1335, all passed | 2.67 %, 4.1 ps (inv_8 rise delay at 951.9 ps, 70.8 fF) | parity fall, 263.0 against 245.9 ps, +6.97 % |
 
-The worst arcs item between grid points is taken here by its size against the bound, and for a default arc against its slowest state's run. The worst timed path is the parity path's fall at slow_geo15y (+8.21 %). The chain came out within -4.98 and +0.10 % at every state, and every path edge at every state is within its bound.
+The worst arcs item between grid points is taken here by its size against the bound, and for a default arc against its slowest state's run. The worst timed path is the parity path's fall at slow_geo15y (+7.13 %). The adder came out within -3.05 and +7.13 %, the loaded chain within -5.52 and -0.41 % and the light chain within -0.41 and +3.36 % at every state, and every path edge at every state is within its bound.
 
 In the same release, sign-off passed 7961 of 7961 arcs items and gave kit medians of 2.16 % at typ, 1.57 % at slow and 2.47 % at fast over the ten cells.
 
@@ -641,5 +653,7 @@ The driver waveform came with c200446. `.ci/run` on clean clones with an empty H
 | c200446 | 2473 s | 4163 s | SIGNOFF PASS, both configurations |
 
 The last 12 minutes of c200446's run had the host to themselves. The CPU grew by 1171 s (39 %). Of that, in the same runs, the characterisation took 600 s more (2099 s against 1499 s over the five states) and our own checks 223 s more (747 s against 524 s), because every run is longer by the waveform's tails. The chain's path runs took 281 s of ngspice CPU. Since then the five states' timed paths run two at a time (`PATH_STATES` in the Makefile), because each is one process.
+
+The light chain came with b658442 and the capacitance of the held states with 087967d. `.ci/run` on a clean clone of 087967d, with an empty HOME and pinned to two cores while `make release` ran on the other six, took 1950 s of wall time for `make check` and 3611 s of CPU (3494 s user and 117 s sys), with both sign-off configurations at SIGNOFF PASS. Each light chain edge took 1.3 to 2.3 s of CPU in that run.
 
 `make bench` (`reports/bench.md`) characterises slow fresh on two workers and prints what each cell cost. In `make bench` on ba3d6c2, whose report is committed with it, with another `make check` on the host for the first part of the run, the nine cells took 526 s of CPU, with 141 windows lengthened and no transient aborted. It also runs 20 fixed points of inv_8 and a22oi_1 once in one session and once as one `ngspice -b` process per point on the same deck template, and the process per point took 3.47 times the wall time, mostly in loading the models 20 times.

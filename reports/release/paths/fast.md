@@ -9,10 +9,10 @@ The design maps onto snaq_fast_1p32V_m40C as 32 cells (1 sg13g2_inv_8, 3 sg13g2_
 
 | path | input | output | OpenSTA | ngspice | difference | within 10 % |
 |---|---|---|---|---|---|---|
-| carry | rise | rise | 379.6 ps | 356.6 ps | +6.46 % | yes |
-| carry | fall | fall | 361.4 ps | 338.2 ps | +6.84 % | yes |
-| parity | rise | rise | 260.0 ps | 253.9 ps | +2.42 % | yes |
-| parity | fall | fall | 245.7 ps | 228.6 ps | +7.48 % | yes |
+| carry | rise | rise | 361.7 ps | 356.6 ps | +1.43 % | yes |
+| carry | fall | fall | 346.2 ps | 338.2 ps | +2.35 % | yes |
+| parity | rise | rise | 257.8 ps | 253.9 ps | +1.56 % | yes |
+| parity | fall | fall | 243.5 ps | 228.6 ps | +6.52 % | yes |
 | select | rise | fall | 135.3 ps | 135.6 ps | -0.23 % | yes |
 | select | fall | rise | 121.3 ps | 124.5 ps | -2.56 % | yes |
 
@@ -20,28 +20,28 @@ The arc that OpenSTA used at each stage, where "default" is the only arc of a ce
 
 | path | output | instance | cell | from | to | when | OpenSTA | ngspice |
 |---|---|---|---|---|---|---|---|---|
-| carry | rise | _26_ | sg13g2_inv_8 | A rise | Y fall | default | 26.1 ps | 24.5 ps |
-| carry | rise | _31_ | sg13g2_o21ai_1 | A1 fall | Y rise | !A2*B1 | 91.6 ps | 83.2 ps |
-| carry | rise | _33_ | sg13g2_nand2_1 | A rise | Y fall | default | 52.9 ps | 51.0 ps |
-| carry | rise | _34_ | sg13g2_nand2_1 | B fall | Y rise | default | 46.2 ps | 42.6 ps |
-| carry | rise | _37_ | sg13g2_nand2_1 | A rise | Y fall | default | 38.7 ps | 36.6 ps |
-| carry | rise | _46_ | sg13g2_nand2_1 | B fall | Y rise | default | 43.1 ps | 39.3 ps |
-| carry | rise | _48_ | sg13g2_nand2_1 | A rise | Y fall | default | 38.2 ps | 36.4 ps |
-| carry | rise | _49_ | sg13g2_nand2_1 | B fall | Y rise | default | 42.7 ps | 42.9 ps |
-| carry | fall | _26_ | sg13g2_inv_8 | A fall | Y rise | default | 24.8 ps | 23.5 ps |
-| carry | fall | _31_ | sg13g2_o21ai_1 | A1 rise | Y fall | !A2*B1 | 63.2 ps | 57.2 ps |
-| carry | fall | _33_ | sg13g2_nand2_1 | A fall | Y rise | default | 35.1 ps | 33.2 ps |
-| carry | fall | _34_ | sg13g2_nand2_1 | B rise | Y fall | default | 57.6 ps | 51.8 ps |
-| carry | fall | _37_ | sg13g2_nand2_1 | A fall | Y rise | default | 33.2 ps | 31.8 ps |
-| carry | fall | _46_ | sg13g2_nand2_1 | B rise | Y fall | default | 57.6 ps | 51.4 ps |
-| carry | fall | _48_ | sg13g2_nand2_1 | A fall | Y rise | default | 33.2 ps | 31.9 ps |
-| carry | fall | _49_ | sg13g2_nand2_1 | B rise | Y fall | default | 56.8 ps | 57.6 ps |
-| parity | rise | _30_ | sg13g2_xor2_1 | B rise | X rise | !A | 114.7 ps | 108.1 ps |
-| parity | rise | _56_ | sg13g2_xor2_1 | A rise | X fall | B | 68.2 ps | 67.7 ps |
-| parity | rise | _57_ | sg13g2_xor2_1 | B fall | X rise | A | 77.1 ps | 78.1 ps |
-| parity | fall | _30_ | sg13g2_xor2_1 | B fall | X fall | !A | 99.8 ps | 96.2 ps |
-| parity | fall | _56_ | sg13g2_xor2_1 | A fall | X rise | B | 74.4 ps | 60.7 ps |
-| parity | fall | _57_ | sg13g2_xor2_1 | B rise | X fall | A | 71.5 ps | 71.7 ps |
+| carry | rise | _26_ | sg13g2_inv_8 | A rise | Y fall | default | 25.7 ps | 24.5 ps |
+| carry | rise | _31_ | sg13g2_o21ai_1 | A1 fall | Y rise | !A2*B1 | 87.8 ps | 83.2 ps |
+| carry | rise | _33_ | sg13g2_nand2_1 | A rise | Y fall | default | 49.7 ps | 51.0 ps |
+| carry | rise | _34_ | sg13g2_nand2_1 | B fall | Y rise | default | 43.5 ps | 42.6 ps |
+| carry | rise | _37_ | sg13g2_nand2_1 | A rise | Y fall | default | 36.4 ps | 36.6 ps |
+| carry | rise | _46_ | sg13g2_nand2_1 | B fall | Y rise | default | 40.7 ps | 39.3 ps |
+| carry | rise | _48_ | sg13g2_nand2_1 | A rise | Y fall | default | 36.0 ps | 36.4 ps |
+| carry | rise | _49_ | sg13g2_nand2_1 | B fall | Y rise | default | 41.9 ps | 42.9 ps |
+| carry | fall | _26_ | sg13g2_inv_8 | A fall | Y rise | default | 24.4 ps | 23.5 ps |
+| carry | fall | _31_ | sg13g2_o21ai_1 | A1 rise | Y fall | !A2*B1 | 60.9 ps | 57.2 ps |
+| carry | fall | _33_ | sg13g2_nand2_1 | A fall | Y rise | default | 33.1 ps | 33.2 ps |
+| carry | fall | _34_ | sg13g2_nand2_1 | B rise | Y fall | default | 54.8 ps | 51.8 ps |
+| carry | fall | _37_ | sg13g2_nand2_1 | A fall | Y rise | default | 31.0 ps | 31.8 ps |
+| carry | fall | _46_ | sg13g2_nand2_1 | B rise | Y fall | default | 54.8 ps | 51.4 ps |
+| carry | fall | _48_ | sg13g2_nand2_1 | A fall | Y rise | default | 31.0 ps | 31.9 ps |
+| carry | fall | _49_ | sg13g2_nand2_1 | B rise | Y fall | default | 56.3 ps | 57.6 ps |
+| parity | rise | _30_ | sg13g2_xor2_1 | B rise | X rise | !A | 113.6 ps | 108.1 ps |
+| parity | rise | _56_ | sg13g2_xor2_1 | A rise | X fall | B | 67.3 ps | 67.7 ps |
+| parity | rise | _57_ | sg13g2_xor2_1 | B fall | X rise | A | 76.9 ps | 78.1 ps |
+| parity | fall | _30_ | sg13g2_xor2_1 | B fall | X fall | !A | 99.4 ps | 96.2 ps |
+| parity | fall | _56_ | sg13g2_xor2_1 | A fall | X rise | B | 73.2 ps | 60.7 ps |
+| parity | fall | _57_ | sg13g2_xor2_1 | B rise | X fall | A | 70.9 ps | 71.7 ps |
 | select | fall | _51_ | sg13g2_mux2_1 | S rise | X fall | A0*!A1 | 135.3 ps | 135.6 ps |
 | select | rise | _51_ | sg13g2_mux2_1 | S fall | X rise | A0*!A1 | 121.3 ps | 124.5 ps |
 
@@ -51,42 +51,80 @@ The design maps onto snaq_fast_1p32V_m40C as 81 cells (64 sg13g2_inv_8, 9 sg13g2
 
 | path | input | output | OpenSTA | ngspice | difference | within 10 % |
 |---|---|---|---|---|---|---|
-| chain | rise | rise | 8840.6 ps | 9304.3 ps | -4.98 % | yes |
-| chain | fall | fall | 5143.2 ps | 5306.1 ps | -3.07 % | yes |
+| chain | rise | rise | 8791.0 ps | 9304.3 ps | -5.52 % | yes |
+| chain | fall | fall | 5118.0 ps | 5306.1 ps | -3.55 % | yes |
 
 The arc that OpenSTA used at each stage, where "default" is the only arc of a cell with no `when` groups, and the same stage in ngspice, between the last crossings of its input and output:
 
 | path | output | instance | cell | from | to | when | OpenSTA | ngspice |
 |---|---|---|---|---|---|---|---|---|
-| chain | rise | s0 | sg13g2_nand2_1 | A rise | Y fall | default | 362.8 ps | 314.9 ps |
-| chain | rise | s1 | sg13g2_nor2_1 | A fall | Y rise | default | 546.0 ps | 568.5 ps |
-| chain | rise | s2 | sg13g2_nand2_1 | A rise | Y fall | default | 563.8 ps | 626.4 ps |
-| chain | rise | s3 | sg13g2_nor2_1 | A fall | Y rise | default | 566.3 ps | 576.7 ps |
-| chain | rise | s4 | sg13g2_nand2_1 | A rise | Y fall | default | 566.8 ps | 626.5 ps |
-| chain | rise | s5 | sg13g2_nor2_1 | A fall | Y rise | default | 566.7 ps | 576.6 ps |
-| chain | rise | s6 | sg13g2_nand2_1 | A rise | Y fall | default | 566.9 ps | 626.6 ps |
-| chain | rise | s7 | sg13g2_nor2_1 | A fall | Y rise | default | 566.8 ps | 576.6 ps |
-| chain | rise | s8 | sg13g2_nand2_1 | A rise | Y fall | default | 566.9 ps | 626.5 ps |
-| chain | rise | s9 | sg13g2_nor2_1 | A fall | Y rise | default | 566.8 ps | 576.7 ps |
-| chain | rise | s10 | sg13g2_nand2_1 | A rise | Y fall | default | 566.9 ps | 626.5 ps |
-| chain | rise | s11 | sg13g2_nor2_1 | A fall | Y rise | default | 566.8 ps | 576.6 ps |
-| chain | rise | s12 | sg13g2_nand2_1 | A rise | Y fall | default | 566.9 ps | 626.5 ps |
-| chain | rise | s13 | sg13g2_nor2_1 | A fall | Y rise | default | 566.8 ps | 576.7 ps |
-| chain | rise | s14 | sg13g2_nand2_1 | A rise | Y fall | default | 566.9 ps | 626.5 ps |
-| chain | rise | s15 | sg13g2_nor2_1 | A fall | Y rise | default | 566.8 ps | 575.5 ps |
-| chain | fall | s0 | sg13g2_nand2_1 | A fall | Y rise | default | 250.0 ps | 217.4 ps |
-| chain | fall | s1 | sg13g2_nor2_1 | A rise | Y fall | default | 314.4 ps | 343.5 ps |
-| chain | fall | s2 | sg13g2_nand2_1 | A fall | Y rise | default | 326.9 ps | 332.0 ps |
-| chain | fall | s3 | sg13g2_nor2_1 | A rise | Y fall | default | 325.1 ps | 345.9 ps |
-| chain | fall | s4 | sg13g2_nand2_1 | A fall | Y rise | default | 328.9 ps | 332.1 ps |
-| chain | fall | s5 | sg13g2_nor2_1 | A rise | Y fall | default | 325.5 ps | 346.0 ps |
-| chain | fall | s6 | sg13g2_nand2_1 | A fall | Y rise | default | 329.0 ps | 332.1 ps |
-| chain | fall | s7 | sg13g2_nor2_1 | A rise | Y fall | default | 325.5 ps | 345.9 ps |
-| chain | fall | s8 | sg13g2_nand2_1 | A fall | Y rise | default | 329.0 ps | 332.2 ps |
-| chain | fall | s9 | sg13g2_nor2_1 | A rise | Y fall | default | 325.5 ps | 345.9 ps |
-| chain | fall | s10 | sg13g2_nand2_1 | A fall | Y rise | default | 329.0 ps | 332.0 ps |
-| chain | fall | s11 | sg13g2_nor2_1 | A rise | Y fall | default | 325.5 ps | 346.0 ps |
-| chain | fall | s12 | sg13g2_nand2_1 | A fall | Y rise | default | 329.0 ps | 332.1 ps |
-| chain | fall | s13 | sg13g2_nor2_1 | A rise | Y fall | default | 325.5 ps | 345.9 ps |
-| chain | fall | s14 | sg13g2_nand2_1 | A fall | Y rise | default | 329.0 ps | 332.1 ps |
-| chain | fall | s15 | sg13g2_nor2_1 | A rise | Y fall | default | 325.5 ps | 345.0 ps |
+| chain | rise | s0 | sg13g2_nand2_1 | A rise | Y fall | default | 361.7 ps | 314.9 ps |
+| chain | rise | s1 | sg13g2_nor2_1 | A fall | Y rise | default | 542.6 ps | 568.5 ps |
+| chain | rise | s2 | sg13g2_nand2_1 | A rise | Y fall | default | 560.9 ps | 626.4 ps |
+| chain | rise | s3 | sg13g2_nor2_1 | A fall | Y rise | default | 562.7 ps | 576.7 ps |
+| chain | rise | s4 | sg13g2_nand2_1 | A rise | Y fall | default | 564.0 ps | 626.5 ps |
+| chain | rise | s5 | sg13g2_nor2_1 | A fall | Y rise | default | 563.1 ps | 576.6 ps |
+| chain | rise | s6 | sg13g2_nand2_1 | A rise | Y fall | default | 564.0 ps | 626.6 ps |
+| chain | rise | s7 | sg13g2_nor2_1 | A fall | Y rise | default | 563.2 ps | 576.6 ps |
+| chain | rise | s8 | sg13g2_nand2_1 | A rise | Y fall | default | 564.0 ps | 626.5 ps |
+| chain | rise | s9 | sg13g2_nor2_1 | A fall | Y rise | default | 563.2 ps | 576.7 ps |
+| chain | rise | s10 | sg13g2_nand2_1 | A rise | Y fall | default | 564.0 ps | 626.5 ps |
+| chain | rise | s11 | sg13g2_nor2_1 | A fall | Y rise | default | 563.2 ps | 576.6 ps |
+| chain | rise | s12 | sg13g2_nand2_1 | A rise | Y fall | default | 564.0 ps | 626.5 ps |
+| chain | rise | s13 | sg13g2_nor2_1 | A fall | Y rise | default | 563.2 ps | 576.7 ps |
+| chain | rise | s14 | sg13g2_nand2_1 | A rise | Y fall | default | 564.0 ps | 626.5 ps |
+| chain | rise | s15 | sg13g2_nor2_1 | A fall | Y rise | default | 563.2 ps | 575.5 ps |
+| chain | fall | s0 | sg13g2_nand2_1 | A fall | Y rise | default | 249.2 ps | 217.4 ps |
+| chain | fall | s1 | sg13g2_nor2_1 | A rise | Y fall | default | 312.7 ps | 343.5 ps |
+| chain | fall | s2 | sg13g2_nand2_1 | A fall | Y rise | default | 325.4 ps | 332.0 ps |
+| chain | fall | s3 | sg13g2_nor2_1 | A rise | Y fall | default | 323.3 ps | 345.9 ps |
+| chain | fall | s4 | sg13g2_nand2_1 | A fall | Y rise | default | 327.4 ps | 332.1 ps |
+| chain | fall | s5 | sg13g2_nor2_1 | A rise | Y fall | default | 323.7 ps | 346.0 ps |
+| chain | fall | s6 | sg13g2_nand2_1 | A fall | Y rise | default | 327.5 ps | 332.1 ps |
+| chain | fall | s7 | sg13g2_nor2_1 | A rise | Y fall | default | 323.7 ps | 345.9 ps |
+| chain | fall | s8 | sg13g2_nand2_1 | A fall | Y rise | default | 327.5 ps | 332.2 ps |
+| chain | fall | s9 | sg13g2_nor2_1 | A rise | Y fall | default | 323.7 ps | 345.9 ps |
+| chain | fall | s10 | sg13g2_nand2_1 | A fall | Y rise | default | 327.5 ps | 332.0 ps |
+| chain | fall | s11 | sg13g2_nor2_1 | A rise | Y fall | default | 323.7 ps | 346.0 ps |
+| chain | fall | s12 | sg13g2_nand2_1 | A fall | Y rise | default | 327.5 ps | 332.1 ps |
+| chain | fall | s13 | sg13g2_nor2_1 | A rise | Y fall | default | 323.7 ps | 345.9 ps |
+| chain | fall | s14 | sg13g2_nand2_1 | A fall | Y rise | default | 327.5 ps | 332.1 ps |
+| chain | fall | s15 | sg13g2_nor2_1 | A rise | Y fall | default | 323.7 ps | 345.0 ps |
+
+## nand12
+
+The design maps onto snaq_fast_1p32V_m40C as 35 cells (35 sg13g2_nand2_1). Every input has a slew of 100 ps and every output but y a load of 5 fF. An output with no load only observes its net.
+
+| path | input | output | OpenSTA | ngspice | difference | within 10 % |
+|---|---|---|---|---|---|---|
+| chain | rise | rise | 699.3 ps | 676.6 ps | +3.36 % | yes |
+| chain | fall | fall | 692.8 ps | 671.2 ps | +3.22 % | yes |
+
+The arc that OpenSTA used at each stage, where "default" is the only arc of a cell with no `when` groups, and the same stage in ngspice, between the last crossings of its input and output:
+
+| path | output | instance | cell | from | to | when | OpenSTA | ngspice |
+|---|---|---|---|---|---|---|---|---|
+| chain | rise | s0 | sg13g2_nand2_1 | B rise | Y fall | default | 77.0 ps | 72.3 ps |
+| chain | rise | s1 | sg13g2_nand2_1 | B fall | Y rise | default | 54.1 ps | 54.2 ps |
+| chain | rise | s2 | sg13g2_nand2_1 | B rise | Y fall | default | 62.6 ps | 59.8 ps |
+| chain | rise | s3 | sg13g2_nand2_1 | B fall | Y rise | default | 54.1 ps | 53.5 ps |
+| chain | rise | s4 | sg13g2_nand2_1 | B rise | Y fall | default | 62.6 ps | 59.7 ps |
+| chain | rise | s5 | sg13g2_nand2_1 | B fall | Y rise | default | 54.1 ps | 53.5 ps |
+| chain | rise | s6 | sg13g2_nand2_1 | B rise | Y fall | default | 62.6 ps | 59.7 ps |
+| chain | rise | s7 | sg13g2_nand2_1 | B fall | Y rise | default | 54.1 ps | 53.4 ps |
+| chain | rise | s8 | sg13g2_nand2_1 | B rise | Y fall | default | 62.6 ps | 59.7 ps |
+| chain | rise | s9 | sg13g2_nand2_1 | B fall | Y rise | default | 54.1 ps | 53.4 ps |
+| chain | rise | s10 | sg13g2_nand2_1 | B rise | Y fall | default | 62.6 ps | 59.7 ps |
+| chain | rise | s11 | sg13g2_nand2_1 | B fall | Y rise | default | 38.8 ps | 37.7 ps |
+| chain | fall | s0 | sg13g2_nand2_1 | B fall | Y rise | default | 65.7 ps | 63.0 ps |
+| chain | fall | s1 | sg13g2_nand2_1 | B rise | Y fall | default | 63.5 ps | 60.0 ps |
+| chain | fall | s2 | sg13g2_nand2_1 | B fall | Y rise | default | 54.1 ps | 53.5 ps |
+| chain | fall | s3 | sg13g2_nand2_1 | B rise | Y fall | default | 62.6 ps | 59.7 ps |
+| chain | fall | s4 | sg13g2_nand2_1 | B fall | Y rise | default | 54.1 ps | 53.4 ps |
+| chain | fall | s5 | sg13g2_nand2_1 | B rise | Y fall | default | 62.6 ps | 59.7 ps |
+| chain | fall | s6 | sg13g2_nand2_1 | B fall | Y rise | default | 54.1 ps | 53.5 ps |
+| chain | fall | s7 | sg13g2_nand2_1 | B rise | Y fall | default | 62.6 ps | 59.7 ps |
+| chain | fall | s8 | sg13g2_nand2_1 | B fall | Y rise | default | 54.1 ps | 53.4 ps |
+| chain | fall | s9 | sg13g2_nand2_1 | B rise | Y fall | default | 62.6 ps | 59.7 ps |
+| chain | fall | s10 | sg13g2_nand2_1 | B fall | Y rise | default | 54.1 ps | 53.4 ps |
+| chain | fall | s11 | sg13g2_nand2_1 | B rise | Y fall | default | 42.7 ps | 42.2 ps |

@@ -9,10 +9,10 @@ The design maps onto snaq_fast_1p32V_m40C_geo15y as 32 cells (1 sg13g2_inv_8, 3 
 
 | path | input | output | OpenSTA | ngspice | difference | within 10 % |
 |---|---|---|---|---|---|---|
-| carry | rise | rise | 408.1 ps | 382.9 ps | +6.60 % | yes |
-| carry | fall | fall | 387.3 ps | 362.4 ps | +6.87 % | yes |
-| parity | rise | rise | 281.9 ps | 275.0 ps | +2.51 % | yes |
-| parity | fall | fall | 265.4 ps | 245.9 ps | +7.94 % | yes |
+| carry | rise | rise | 388.6 ps | 382.9 ps | +1.48 % | yes |
+| carry | fall | fall | 370.7 ps | 362.4 ps | +2.30 % | yes |
+| parity | rise | rise | 279.5 ps | 275.0 ps | +1.64 % | yes |
+| parity | fall | fall | 263.0 ps | 245.9 ps | +6.97 % | yes |
 | select | rise | fall | 144.9 ps | 145.2 ps | -0.25 % | yes |
 | select | fall | rise | 131.3 ps | 134.8 ps | -2.60 % | yes |
 
@@ -20,28 +20,28 @@ The arc that OpenSTA used at each stage, where "default" is the only arc of a ce
 
 | path | output | instance | cell | from | to | when | OpenSTA | ngspice |
 |---|---|---|---|---|---|---|---|---|
-| carry | rise | _26_ | sg13g2_inv_8 | A rise | Y fall | default | 27.6 ps | 26.0 ps |
-| carry | rise | _31_ | sg13g2_o21ai_1 | A1 fall | Y rise | !A2*B1 | 98.6 ps | 89.7 ps |
-| carry | rise | _33_ | sg13g2_nand2_1 | A rise | Y fall | default | 56.8 ps | 54.4 ps |
-| carry | rise | _34_ | sg13g2_nand2_1 | B fall | Y rise | default | 50.3 ps | 46.2 ps |
-| carry | rise | _37_ | sg13g2_nand2_1 | A rise | Y fall | default | 41.2 ps | 38.8 ps |
-| carry | rise | _46_ | sg13g2_nand2_1 | B fall | Y rise | default | 46.6 ps | 42.5 ps |
-| carry | rise | _48_ | sg13g2_nand2_1 | A rise | Y fall | default | 40.7 ps | 38.7 ps |
-| carry | rise | _49_ | sg13g2_nand2_1 | B fall | Y rise | default | 46.4 ps | 46.5 ps |
-| carry | fall | _26_ | sg13g2_inv_8 | A fall | Y rise | default | 28.2 ps | 27.0 ps |
-| carry | fall | _31_ | sg13g2_o21ai_1 | A1 rise | Y fall | !A2*B1 | 66.0 ps | 59.4 ps |
-| carry | fall | _33_ | sg13g2_nand2_1 | A fall | Y rise | default | 38.7 ps | 36.6 ps |
-| carry | fall | _34_ | sg13g2_nand2_1 | B rise | Y fall | default | 60.5 ps | 54.2 ps |
-| carry | fall | _37_ | sg13g2_nand2_1 | A fall | Y rise | default | 36.7 ps | 35.2 ps |
-| carry | fall | _46_ | sg13g2_nand2_1 | B rise | Y fall | default | 60.5 ps | 53.9 ps |
-| carry | fall | _48_ | sg13g2_nand2_1 | A fall | Y rise | default | 36.7 ps | 35.2 ps |
-| carry | fall | _49_ | sg13g2_nand2_1 | B rise | Y fall | default | 60.0 ps | 61.0 ps |
-| parity | rise | _30_ | sg13g2_xor2_1 | B rise | X rise | !A | 123.6 ps | 116.6 ps |
-| parity | rise | _56_ | sg13g2_xor2_1 | A rise | X fall | B | 73.3 ps | 72.5 ps |
-| parity | rise | _57_ | sg13g2_xor2_1 | B fall | X rise | A | 85.0 ps | 85.9 ps |
-| parity | fall | _30_ | sg13g2_xor2_1 | B fall | X fall | !A | 107.1 ps | 103.3 ps |
-| parity | fall | _56_ | sg13g2_xor2_1 | A fall | X rise | B | 82.2 ps | 66.6 ps |
-| parity | fall | _57_ | sg13g2_xor2_1 | B rise | X fall | A | 76.0 ps | 75.9 ps |
+| carry | rise | _26_ | sg13g2_inv_8 | A rise | Y fall | default | 27.1 ps | 26.0 ps |
+| carry | rise | _31_ | sg13g2_o21ai_1 | A1 fall | Y rise | !A2*B1 | 94.5 ps | 89.7 ps |
+| carry | rise | _33_ | sg13g2_nand2_1 | A rise | Y fall | default | 53.3 ps | 54.4 ps |
+| carry | rise | _34_ | sg13g2_nand2_1 | B fall | Y rise | default | 47.3 ps | 46.2 ps |
+| carry | rise | _37_ | sg13g2_nand2_1 | A rise | Y fall | default | 38.7 ps | 38.8 ps |
+| carry | rise | _46_ | sg13g2_nand2_1 | B fall | Y rise | default | 43.9 ps | 42.5 ps |
+| carry | rise | _48_ | sg13g2_nand2_1 | A rise | Y fall | default | 38.2 ps | 38.7 ps |
+| carry | rise | _49_ | sg13g2_nand2_1 | B fall | Y rise | default | 45.5 ps | 46.5 ps |
+| carry | fall | _26_ | sg13g2_inv_8 | A fall | Y rise | default | 27.7 ps | 27.0 ps |
+| carry | fall | _31_ | sg13g2_o21ai_1 | A1 rise | Y fall | !A2*B1 | 63.5 ps | 59.4 ps |
+| carry | fall | _33_ | sg13g2_nand2_1 | A fall | Y rise | default | 36.5 ps | 36.6 ps |
+| carry | fall | _34_ | sg13g2_nand2_1 | B rise | Y fall | default | 57.6 ps | 54.2 ps |
+| carry | fall | _37_ | sg13g2_nand2_1 | A fall | Y rise | default | 34.2 ps | 35.2 ps |
+| carry | fall | _46_ | sg13g2_nand2_1 | B rise | Y fall | default | 57.6 ps | 53.9 ps |
+| carry | fall | _48_ | sg13g2_nand2_1 | A fall | Y rise | default | 34.2 ps | 35.2 ps |
+| carry | fall | _49_ | sg13g2_nand2_1 | B rise | Y fall | default | 59.5 ps | 61.0 ps |
+| parity | rise | _30_ | sg13g2_xor2_1 | B rise | X rise | !A | 122.5 ps | 116.6 ps |
+| parity | rise | _56_ | sg13g2_xor2_1 | A rise | X fall | B | 72.3 ps | 72.5 ps |
+| parity | rise | _57_ | sg13g2_xor2_1 | B fall | X rise | A | 84.7 ps | 85.9 ps |
+| parity | fall | _30_ | sg13g2_xor2_1 | B fall | X fall | !A | 106.7 ps | 103.3 ps |
+| parity | fall | _56_ | sg13g2_xor2_1 | A fall | X rise | B | 80.9 ps | 66.6 ps |
+| parity | fall | _57_ | sg13g2_xor2_1 | B rise | X fall | A | 75.4 ps | 75.9 ps |
 | select | fall | _51_ | sg13g2_mux2_1 | S rise | X fall | A0*!A1 | 144.9 ps | 145.2 ps |
 | select | rise | _51_ | sg13g2_mux2_1 | S fall | X rise | A0*!A1 | 131.3 ps | 134.8 ps |
 
@@ -51,42 +51,80 @@ The design maps onto snaq_fast_1p32V_m40C_geo15y as 81 cells (64 sg13g2_inv_8, 9
 
 | path | input | output | OpenSTA | ngspice | difference | within 10 % |
 |---|---|---|---|---|---|---|
-| chain | rise | rise | 9546.5 ps | 9989.3 ps | -4.43 % | yes |
-| chain | fall | fall | 5501.7 ps | 5642.6 ps | -2.50 % | yes |
+| chain | rise | rise | 9491.0 ps | 9989.3 ps | -4.99 % | yes |
+| chain | fall | fall | 5474.1 ps | 5642.6 ps | -2.99 % | yes |
 
 The arc that OpenSTA used at each stage, where "default" is the only arc of a cell with no `when` groups, and the same stage in ngspice, between the last crossings of its input and output:
 
 | path | output | instance | cell | from | to | when | OpenSTA | ngspice |
 |---|---|---|---|---|---|---|---|---|
-| chain | rise | s0 | sg13g2_nand2_1 | A rise | Y fall | default | 377.2 ps | 315.3 ps |
-| chain | rise | s1 | sg13g2_nor2_1 | A fall | Y rise | default | 596.5 ps | 632.6 ps |
-| chain | rise | s2 | sg13g2_nand2_1 | A rise | Y fall | default | 600.5 ps | 645.7 ps |
-| chain | rise | s3 | sg13g2_nor2_1 | A fall | Y rise | default | 621.0 ps | 645.9 ps |
-| chain | rise | s4 | sg13g2_nand2_1 | A rise | Y fall | default | 603.7 ps | 645.9 ps |
-| chain | rise | s5 | sg13g2_nor2_1 | A fall | Y rise | default | 621.4 ps | 646.0 ps |
-| chain | rise | s6 | sg13g2_nand2_1 | A rise | Y fall | default | 603.8 ps | 645.8 ps |
-| chain | rise | s7 | sg13g2_nor2_1 | A fall | Y rise | default | 621.4 ps | 646.0 ps |
-| chain | rise | s8 | sg13g2_nand2_1 | A rise | Y fall | default | 603.8 ps | 645.8 ps |
-| chain | rise | s9 | sg13g2_nor2_1 | A fall | Y rise | default | 621.4 ps | 646.0 ps |
-| chain | rise | s10 | sg13g2_nand2_1 | A rise | Y fall | default | 603.8 ps | 645.9 ps |
-| chain | rise | s11 | sg13g2_nor2_1 | A fall | Y rise | default | 621.4 ps | 646.0 ps |
-| chain | rise | s12 | sg13g2_nand2_1 | A rise | Y fall | default | 603.8 ps | 645.8 ps |
-| chain | rise | s13 | sg13g2_nor2_1 | A fall | Y rise | default | 621.4 ps | 646.0 ps |
-| chain | rise | s14 | sg13g2_nand2_1 | A rise | Y fall | default | 603.8 ps | 645.8 ps |
-| chain | rise | s15 | sg13g2_nor2_1 | A fall | Y rise | default | 621.4 ps | 644.8 ps |
-| chain | fall | s0 | sg13g2_nand2_1 | A fall | Y rise | default | 266.3 ps | 231.4 ps |
-| chain | fall | s1 | sg13g2_nor2_1 | A rise | Y fall | default | 333.6 ps | 359.5 ps |
-| chain | fall | s2 | sg13g2_nand2_1 | A fall | Y rise | default | 353.3 ps | 359.9 ps |
-| chain | fall | s3 | sg13g2_nor2_1 | A rise | Y fall | default | 344.7 ps | 361.8 ps |
-| chain | fall | s4 | sg13g2_nand2_1 | A fall | Y rise | default | 355.5 ps | 360.0 ps |
-| chain | fall | s5 | sg13g2_nor2_1 | A rise | Y fall | default | 345.1 ps | 361.7 ps |
-| chain | fall | s6 | sg13g2_nand2_1 | A fall | Y rise | default | 355.6 ps | 360.0 ps |
-| chain | fall | s7 | sg13g2_nor2_1 | A rise | Y fall | default | 345.1 ps | 361.9 ps |
-| chain | fall | s8 | sg13g2_nand2_1 | A fall | Y rise | default | 355.6 ps | 360.0 ps |
-| chain | fall | s9 | sg13g2_nor2_1 | A rise | Y fall | default | 345.1 ps | 361.8 ps |
-| chain | fall | s10 | sg13g2_nand2_1 | A fall | Y rise | default | 355.6 ps | 360.0 ps |
-| chain | fall | s11 | sg13g2_nor2_1 | A rise | Y fall | default | 345.1 ps | 361.8 ps |
-| chain | fall | s12 | sg13g2_nand2_1 | A fall | Y rise | default | 355.6 ps | 360.0 ps |
-| chain | fall | s13 | sg13g2_nor2_1 | A rise | Y fall | default | 345.1 ps | 361.9 ps |
-| chain | fall | s14 | sg13g2_nand2_1 | A fall | Y rise | default | 355.6 ps | 360.0 ps |
-| chain | fall | s15 | sg13g2_nor2_1 | A rise | Y fall | default | 345.1 ps | 360.8 ps |
+| chain | rise | s0 | sg13g2_nand2_1 | A rise | Y fall | default | 376.0 ps | 315.3 ps |
+| chain | rise | s1 | sg13g2_nor2_1 | A fall | Y rise | default | 592.7 ps | 632.6 ps |
+| chain | rise | s2 | sg13g2_nand2_1 | A rise | Y fall | default | 597.3 ps | 645.7 ps |
+| chain | rise | s3 | sg13g2_nor2_1 | A fall | Y rise | default | 616.9 ps | 645.9 ps |
+| chain | rise | s4 | sg13g2_nand2_1 | A rise | Y fall | default | 600.6 ps | 645.9 ps |
+| chain | rise | s5 | sg13g2_nor2_1 | A fall | Y rise | default | 617.4 ps | 646.0 ps |
+| chain | rise | s6 | sg13g2_nand2_1 | A rise | Y fall | default | 600.6 ps | 645.8 ps |
+| chain | rise | s7 | sg13g2_nor2_1 | A fall | Y rise | default | 617.4 ps | 646.0 ps |
+| chain | rise | s8 | sg13g2_nand2_1 | A rise | Y fall | default | 600.6 ps | 645.8 ps |
+| chain | rise | s9 | sg13g2_nor2_1 | A fall | Y rise | default | 617.4 ps | 646.0 ps |
+| chain | rise | s10 | sg13g2_nand2_1 | A rise | Y fall | default | 600.6 ps | 645.9 ps |
+| chain | rise | s11 | sg13g2_nor2_1 | A fall | Y rise | default | 617.4 ps | 646.0 ps |
+| chain | rise | s12 | sg13g2_nand2_1 | A rise | Y fall | default | 600.6 ps | 645.8 ps |
+| chain | rise | s13 | sg13g2_nor2_1 | A fall | Y rise | default | 617.4 ps | 646.0 ps |
+| chain | rise | s14 | sg13g2_nand2_1 | A rise | Y fall | default | 600.6 ps | 645.8 ps |
+| chain | rise | s15 | sg13g2_nor2_1 | A fall | Y rise | default | 617.4 ps | 644.8 ps |
+| chain | fall | s0 | sg13g2_nand2_1 | A fall | Y rise | default | 265.5 ps | 231.4 ps |
+| chain | fall | s1 | sg13g2_nor2_1 | A rise | Y fall | default | 331.7 ps | 359.5 ps |
+| chain | fall | s2 | sg13g2_nand2_1 | A fall | Y rise | default | 351.7 ps | 359.9 ps |
+| chain | fall | s3 | sg13g2_nor2_1 | A rise | Y fall | default | 342.8 ps | 361.8 ps |
+| chain | fall | s4 | sg13g2_nand2_1 | A fall | Y rise | default | 353.8 ps | 360.0 ps |
+| chain | fall | s5 | sg13g2_nor2_1 | A rise | Y fall | default | 343.2 ps | 361.7 ps |
+| chain | fall | s6 | sg13g2_nand2_1 | A fall | Y rise | default | 353.9 ps | 360.0 ps |
+| chain | fall | s7 | sg13g2_nor2_1 | A rise | Y fall | default | 343.2 ps | 361.9 ps |
+| chain | fall | s8 | sg13g2_nand2_1 | A fall | Y rise | default | 353.9 ps | 360.0 ps |
+| chain | fall | s9 | sg13g2_nor2_1 | A rise | Y fall | default | 343.2 ps | 361.8 ps |
+| chain | fall | s10 | sg13g2_nand2_1 | A fall | Y rise | default | 353.9 ps | 360.0 ps |
+| chain | fall | s11 | sg13g2_nor2_1 | A rise | Y fall | default | 343.2 ps | 361.8 ps |
+| chain | fall | s12 | sg13g2_nand2_1 | A fall | Y rise | default | 353.9 ps | 360.0 ps |
+| chain | fall | s13 | sg13g2_nor2_1 | A rise | Y fall | default | 343.2 ps | 361.9 ps |
+| chain | fall | s14 | sg13g2_nand2_1 | A fall | Y rise | default | 353.9 ps | 360.0 ps |
+| chain | fall | s15 | sg13g2_nor2_1 | A rise | Y fall | default | 343.2 ps | 360.8 ps |
+
+## nand12
+
+The design maps onto snaq_fast_1p32V_m40C_geo15y as 35 cells (35 sg13g2_nand2_1). Every input has a slew of 100 ps and every output but y a load of 5 fF. An output with no load only observes its net.
+
+| path | input | output | OpenSTA | ngspice | difference | within 10 % |
+|---|---|---|---|---|---|---|
+| chain | rise | rise | 748.4 ps | 724.7 ps | +3.27 % | yes |
+| chain | fall | fall | 742.4 ps | 719.9 ps | +3.12 % | yes |
+
+The arc that OpenSTA used at each stage, where "default" is the only arc of a cell with no `when` groups, and the same stage in ngspice, between the last crossings of its input and output:
+
+| path | output | instance | cell | from | to | when | OpenSTA | ngspice |
+|---|---|---|---|---|---|---|---|---|
+| chain | rise | s0 | sg13g2_nand2_1 | B rise | Y fall | default | 81.2 ps | 76.2 ps |
+| chain | rise | s1 | sg13g2_nand2_1 | B fall | Y rise | default | 58.7 ps | 58.8 ps |
+| chain | rise | s2 | sg13g2_nand2_1 | B rise | Y fall | default | 66.2 ps | 63.2 ps |
+| chain | rise | s3 | sg13g2_nand2_1 | B fall | Y rise | default | 58.7 ps | 58.1 ps |
+| chain | rise | s4 | sg13g2_nand2_1 | B rise | Y fall | default | 66.2 ps | 63.1 ps |
+| chain | rise | s5 | sg13g2_nand2_1 | B fall | Y rise | default | 58.7 ps | 58.2 ps |
+| chain | rise | s6 | sg13g2_nand2_1 | B rise | Y fall | default | 66.2 ps | 63.1 ps |
+| chain | rise | s7 | sg13g2_nand2_1 | B fall | Y rise | default | 58.7 ps | 58.1 ps |
+| chain | rise | s8 | sg13g2_nand2_1 | B rise | Y fall | default | 66.2 ps | 63.1 ps |
+| chain | rise | s9 | sg13g2_nand2_1 | B fall | Y rise | default | 58.7 ps | 58.1 ps |
+| chain | rise | s10 | sg13g2_nand2_1 | B rise | Y fall | default | 66.2 ps | 63.1 ps |
+| chain | rise | s11 | sg13g2_nand2_1 | B fall | Y rise | default | 42.6 ps | 41.5 ps |
+| chain | fall | s0 | sg13g2_nand2_1 | B fall | Y rise | default | 71.4 ps | 68.5 ps |
+| chain | fall | s1 | sg13g2_nand2_1 | B rise | Y fall | default | 67.1 ps | 63.2 ps |
+| chain | fall | s2 | sg13g2_nand2_1 | B fall | Y rise | default | 58.7 ps | 58.2 ps |
+| chain | fall | s3 | sg13g2_nand2_1 | B rise | Y fall | default | 66.2 ps | 63.1 ps |
+| chain | fall | s4 | sg13g2_nand2_1 | B fall | Y rise | default | 58.7 ps | 58.2 ps |
+| chain | fall | s5 | sg13g2_nand2_1 | B rise | Y fall | default | 66.2 ps | 63.1 ps |
+| chain | fall | s6 | sg13g2_nand2_1 | B fall | Y rise | default | 58.7 ps | 58.2 ps |
+| chain | fall | s7 | sg13g2_nand2_1 | B rise | Y fall | default | 66.2 ps | 63.1 ps |
+| chain | fall | s8 | sg13g2_nand2_1 | B fall | Y rise | default | 58.7 ps | 58.1 ps |
+| chain | fall | s9 | sg13g2_nand2_1 | B rise | Y fall | default | 66.2 ps | 63.1 ps |
+| chain | fall | s10 | sg13g2_nand2_1 | B fall | Y rise | default | 58.7 ps | 58.1 ps |
+| chain | fall | s11 | sg13g2_nand2_1 | B rise | Y fall | default | 45.5 ps | 45.1 ps |

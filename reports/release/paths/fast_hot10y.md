@@ -9,10 +9,10 @@ The design maps onto snaq_fast_1p32V_m40C_hot10y as 32 cells (1 sg13g2_inv_8, 3 
 
 | path | input | output | OpenSTA | ngspice | difference | within 10 % |
 |---|---|---|---|---|---|---|
-| carry | rise | rise | 418.5 ps | 392.2 ps | +6.71 % | yes |
-| carry | fall | fall | 394.3 ps | 368.8 ps | +6.93 % | yes |
-| parity | rise | rise | 283.8 ps | 276.8 ps | +2.53 % | yes |
-| parity | fall | fall | 272.4 ps | 252.1 ps | +8.06 % | yes |
+| carry | rise | rise | 398.6 ps | 392.2 ps | +1.64 % | yes |
+| carry | fall | fall | 377.5 ps | 368.8 ps | +2.35 % | yes |
+| parity | rise | rise | 281.3 ps | 276.8 ps | +1.62 % | yes |
+| parity | fall | fall | 269.9 ps | 252.1 ps | +7.07 % | yes |
 | select | rise | fall | 147.0 ps | 147.4 ps | -0.26 % | yes |
 | select | fall | rise | 134.5 ps | 138.0 ps | -2.48 % | yes |
 
@@ -20,28 +20,28 @@ The arc that OpenSTA used at each stage, where "default" is the only arc of a ce
 
 | path | output | instance | cell | from | to | when | OpenSTA | ngspice |
 |---|---|---|---|---|---|---|---|---|
-| carry | rise | _26_ | sg13g2_inv_8 | A rise | Y fall | default | 27.3 ps | 25.5 ps |
-| carry | rise | _31_ | sg13g2_o21ai_1 | A1 fall | Y rise | !A2*B1 | 102.8 ps | 93.5 ps |
-| carry | rise | _33_ | sg13g2_nand2_1 | A rise | Y fall | default | 57.1 ps | 54.7 ps |
-| carry | rise | _34_ | sg13g2_nand2_1 | B fall | Y rise | default | 52.4 ps | 48.1 ps |
-| carry | rise | _37_ | sg13g2_nand2_1 | A rise | Y fall | default | 41.5 ps | 39.1 ps |
-| carry | rise | _46_ | sg13g2_nand2_1 | B fall | Y rise | default | 48.3 ps | 44.1 ps |
-| carry | rise | _48_ | sg13g2_nand2_1 | A rise | Y fall | default | 40.9 ps | 38.9 ps |
-| carry | rise | _49_ | sg13g2_nand2_1 | B fall | Y rise | default | 48.2 ps | 48.3 ps |
-| carry | fall | _26_ | sg13g2_inv_8 | A fall | Y rise | default | 30.6 ps | 29.2 ps |
-| carry | fall | _31_ | sg13g2_o21ai_1 | A1 rise | Y fall | !A2*B1 | 65.8 ps | 59.0 ps |
-| carry | fall | _33_ | sg13g2_nand2_1 | A fall | Y rise | default | 40.4 ps | 38.2 ps |
-| carry | fall | _34_ | sg13g2_nand2_1 | B rise | Y fall | default | 60.5 ps | 54.0 ps |
-| carry | fall | _37_ | sg13g2_nand2_1 | A fall | Y rise | default | 38.3 ps | 36.8 ps |
-| carry | fall | _46_ | sg13g2_nand2_1 | B rise | Y fall | default | 60.5 ps | 53.8 ps |
-| carry | fall | _48_ | sg13g2_nand2_1 | A fall | Y rise | default | 38.3 ps | 36.7 ps |
-| carry | fall | _49_ | sg13g2_nand2_1 | B rise | Y fall | default | 60.1 ps | 61.1 ps |
-| parity | rise | _30_ | sg13g2_xor2_1 | B rise | X rise | !A | 123.6 ps | 116.6 ps |
-| parity | rise | _56_ | sg13g2_xor2_1 | A rise | X fall | B | 73.3 ps | 72.4 ps |
-| parity | rise | _57_ | sg13g2_xor2_1 | B fall | X rise | A | 86.9 ps | 87.8 ps |
-| parity | fall | _30_ | sg13g2_xor2_1 | B fall | X fall | !A | 111.6 ps | 107.6 ps |
-| parity | fall | _56_ | sg13g2_xor2_1 | A fall | X rise | B | 84.7 ps | 68.5 ps |
-| parity | fall | _57_ | sg13g2_xor2_1 | B rise | X fall | A | 76.1 ps | 76.0 ps |
+| carry | rise | _26_ | sg13g2_inv_8 | A rise | Y fall | default | 26.9 ps | 25.5 ps |
+| carry | rise | _31_ | sg13g2_o21ai_1 | A1 fall | Y rise | !A2*B1 | 98.5 ps | 93.5 ps |
+| carry | rise | _33_ | sg13g2_nand2_1 | A rise | Y fall | default | 53.8 ps | 54.7 ps |
+| carry | rise | _34_ | sg13g2_nand2_1 | B fall | Y rise | default | 49.3 ps | 48.1 ps |
+| carry | rise | _37_ | sg13g2_nand2_1 | A rise | Y fall | default | 38.9 ps | 39.1 ps |
+| carry | rise | _46_ | sg13g2_nand2_1 | B fall | Y rise | default | 45.5 ps | 44.1 ps |
+| carry | rise | _48_ | sg13g2_nand2_1 | A rise | Y fall | default | 38.4 ps | 38.9 ps |
+| carry | rise | _49_ | sg13g2_nand2_1 | B fall | Y rise | default | 47.2 ps | 48.3 ps |
+| carry | fall | _26_ | sg13g2_inv_8 | A fall | Y rise | default | 30.2 ps | 29.2 ps |
+| carry | fall | _31_ | sg13g2_o21ai_1 | A1 rise | Y fall | !A2*B1 | 63.3 ps | 59.0 ps |
+| carry | fall | _33_ | sg13g2_nand2_1 | A fall | Y rise | default | 38.0 ps | 38.2 ps |
+| carry | fall | _34_ | sg13g2_nand2_1 | B rise | Y fall | default | 57.5 ps | 54.0 ps |
+| carry | fall | _37_ | sg13g2_nand2_1 | A fall | Y rise | default | 35.7 ps | 36.8 ps |
+| carry | fall | _46_ | sg13g2_nand2_1 | B rise | Y fall | default | 57.5 ps | 53.8 ps |
+| carry | fall | _48_ | sg13g2_nand2_1 | A fall | Y rise | default | 35.7 ps | 36.7 ps |
+| carry | fall | _49_ | sg13g2_nand2_1 | B rise | Y fall | default | 59.5 ps | 61.1 ps |
+| parity | rise | _30_ | sg13g2_xor2_1 | B rise | X rise | !A | 122.4 ps | 116.6 ps |
+| parity | rise | _56_ | sg13g2_xor2_1 | A rise | X fall | B | 72.3 ps | 72.4 ps |
+| parity | rise | _57_ | sg13g2_xor2_1 | B fall | X rise | A | 86.6 ps | 87.8 ps |
+| parity | fall | _30_ | sg13g2_xor2_1 | B fall | X fall | !A | 111.2 ps | 107.6 ps |
+| parity | fall | _56_ | sg13g2_xor2_1 | A fall | X rise | B | 83.3 ps | 68.5 ps |
+| parity | fall | _57_ | sg13g2_xor2_1 | B rise | X fall | A | 75.4 ps | 76.0 ps |
 | select | fall | _51_ | sg13g2_mux2_1 | S rise | X fall | A0*!A1 | 147.0 ps | 147.4 ps |
 | select | rise | _51_ | sg13g2_mux2_1 | S fall | X rise | A0*!A1 | 134.5 ps | 138.0 ps |
 
@@ -51,42 +51,80 @@ The design maps onto snaq_fast_1p32V_m40C_hot10y as 81 cells (64 sg13g2_inv_8, 9
 
 | path | input | output | OpenSTA | ngspice | difference | within 10 % |
 |---|---|---|---|---|---|---|
-| chain | rise | rise | 9795.6 ps | 10250.1 ps | -4.43 % | yes |
-| chain | fall | fall | 5619.3 ps | 5754.7 ps | -2.35 % | yes |
+| chain | rise | rise | 9740.8 ps | 10250.1 ps | -4.97 % | yes |
+| chain | fall | fall | 5591.2 ps | 5754.7 ps | -2.84 % | yes |
 
 The arc that OpenSTA used at each stage, where "default" is the only arc of a cell with no `when` groups, and the same stage in ngspice, between the last crossings of its input and output:
 
 | path | output | instance | cell | from | to | when | OpenSTA | ngspice |
 |---|---|---|---|---|---|---|---|---|
-| chain | rise | s0 | sg13g2_nand2_1 | A rise | Y fall | default | 375.2 ps | 306.4 ps |
-| chain | rise | s1 | sg13g2_nor2_1 | A fall | Y rise | default | 622.0 ps | 680.4 ps |
-| chain | rise | s2 | sg13g2_nand2_1 | A rise | Y fall | default | 604.9 ps | 625.8 ps |
-| chain | rise | s3 | sg13g2_nor2_1 | A fall | Y rise | default | 649.3 ps | 697.7 ps |
-| chain | rise | s4 | sg13g2_nand2_1 | A rise | Y fall | default | 607.4 ps | 625.9 ps |
-| chain | rise | s5 | sg13g2_nor2_1 | A fall | Y rise | default | 649.9 ps | 697.7 ps |
-| chain | rise | s6 | sg13g2_nand2_1 | A rise | Y fall | default | 607.4 ps | 625.8 ps |
-| chain | rise | s7 | sg13g2_nor2_1 | A fall | Y rise | default | 649.9 ps | 697.7 ps |
-| chain | rise | s8 | sg13g2_nand2_1 | A rise | Y fall | default | 607.4 ps | 625.8 ps |
-| chain | rise | s9 | sg13g2_nor2_1 | A fall | Y rise | default | 649.9 ps | 697.7 ps |
-| chain | rise | s10 | sg13g2_nand2_1 | A rise | Y fall | default | 607.4 ps | 625.9 ps |
-| chain | rise | s11 | sg13g2_nor2_1 | A fall | Y rise | default | 649.9 ps | 697.7 ps |
-| chain | rise | s12 | sg13g2_nand2_1 | A rise | Y fall | default | 607.4 ps | 625.8 ps |
-| chain | rise | s13 | sg13g2_nor2_1 | A fall | Y rise | default | 649.9 ps | 697.7 ps |
-| chain | rise | s14 | sg13g2_nand2_1 | A rise | Y fall | default | 607.4 ps | 625.8 ps |
-| chain | rise | s15 | sg13g2_nor2_1 | A fall | Y rise | default | 649.9 ps | 696.4 ps |
-| chain | fall | s0 | sg13g2_nand2_1 | A fall | Y rise | default | 275.7 ps | 242.4 ps |
-| chain | fall | s1 | sg13g2_nor2_1 | A rise | Y fall | default | 336.8 ps | 358.5 ps |
-| chain | fall | s2 | sg13g2_nand2_1 | A fall | Y rise | default | 366.3 ps | 376.1 ps |
-| chain | fall | s3 | sg13g2_nor2_1 | A rise | Y fall | default | 346.6 ps | 360.3 ps |
-| chain | fall | s4 | sg13g2_nand2_1 | A fall | Y rise | default | 368.6 ps | 376.1 ps |
-| chain | fall | s5 | sg13g2_nor2_1 | A rise | Y fall | default | 347.0 ps | 360.3 ps |
-| chain | fall | s6 | sg13g2_nand2_1 | A fall | Y rise | default | 368.7 ps | 376.1 ps |
-| chain | fall | s7 | sg13g2_nor2_1 | A rise | Y fall | default | 347.0 ps | 360.3 ps |
-| chain | fall | s8 | sg13g2_nand2_1 | A fall | Y rise | default | 368.7 ps | 376.2 ps |
-| chain | fall | s9 | sg13g2_nor2_1 | A rise | Y fall | default | 347.0 ps | 360.3 ps |
-| chain | fall | s10 | sg13g2_nand2_1 | A fall | Y rise | default | 368.7 ps | 376.2 ps |
-| chain | fall | s11 | sg13g2_nor2_1 | A rise | Y fall | default | 347.0 ps | 360.2 ps |
-| chain | fall | s12 | sg13g2_nand2_1 | A fall | Y rise | default | 368.7 ps | 376.1 ps |
-| chain | fall | s13 | sg13g2_nor2_1 | A rise | Y fall | default | 347.0 ps | 360.3 ps |
-| chain | fall | s14 | sg13g2_nand2_1 | A fall | Y rise | default | 368.7 ps | 376.2 ps |
-| chain | fall | s15 | sg13g2_nor2_1 | A rise | Y fall | default | 347.0 ps | 359.2 ps |
+| chain | rise | s0 | sg13g2_nand2_1 | A rise | Y fall | default | 374.0 ps | 306.4 ps |
+| chain | rise | s1 | sg13g2_nor2_1 | A fall | Y rise | default | 618.1 ps | 680.4 ps |
+| chain | rise | s2 | sg13g2_nand2_1 | A rise | Y fall | default | 602.0 ps | 625.8 ps |
+| chain | rise | s3 | sg13g2_nor2_1 | A fall | Y rise | default | 645.1 ps | 697.7 ps |
+| chain | rise | s4 | sg13g2_nand2_1 | A rise | Y fall | default | 604.5 ps | 625.9 ps |
+| chain | rise | s5 | sg13g2_nor2_1 | A fall | Y rise | default | 645.7 ps | 697.7 ps |
+| chain | rise | s6 | sg13g2_nand2_1 | A rise | Y fall | default | 604.6 ps | 625.8 ps |
+| chain | rise | s7 | sg13g2_nor2_1 | A fall | Y rise | default | 645.7 ps | 697.7 ps |
+| chain | rise | s8 | sg13g2_nand2_1 | A rise | Y fall | default | 604.6 ps | 625.8 ps |
+| chain | rise | s9 | sg13g2_nor2_1 | A fall | Y rise | default | 645.7 ps | 697.7 ps |
+| chain | rise | s10 | sg13g2_nand2_1 | A rise | Y fall | default | 604.6 ps | 625.9 ps |
+| chain | rise | s11 | sg13g2_nor2_1 | A fall | Y rise | default | 645.7 ps | 697.7 ps |
+| chain | rise | s12 | sg13g2_nand2_1 | A rise | Y fall | default | 604.6 ps | 625.8 ps |
+| chain | rise | s13 | sg13g2_nor2_1 | A fall | Y rise | default | 645.7 ps | 697.7 ps |
+| chain | rise | s14 | sg13g2_nand2_1 | A rise | Y fall | default | 604.6 ps | 625.8 ps |
+| chain | rise | s15 | sg13g2_nor2_1 | A fall | Y rise | default | 645.7 ps | 696.4 ps |
+| chain | fall | s0 | sg13g2_nand2_1 | A fall | Y rise | default | 274.9 ps | 242.4 ps |
+| chain | fall | s1 | sg13g2_nor2_1 | A rise | Y fall | default | 334.9 ps | 358.5 ps |
+| chain | fall | s2 | sg13g2_nand2_1 | A fall | Y rise | default | 364.6 ps | 376.1 ps |
+| chain | fall | s3 | sg13g2_nor2_1 | A rise | Y fall | default | 344.7 ps | 360.3 ps |
+| chain | fall | s4 | sg13g2_nand2_1 | A fall | Y rise | default | 366.9 ps | 376.1 ps |
+| chain | fall | s5 | sg13g2_nor2_1 | A rise | Y fall | default | 345.1 ps | 360.3 ps |
+| chain | fall | s6 | sg13g2_nand2_1 | A fall | Y rise | default | 367.0 ps | 376.1 ps |
+| chain | fall | s7 | sg13g2_nor2_1 | A rise | Y fall | default | 345.1 ps | 360.3 ps |
+| chain | fall | s8 | sg13g2_nand2_1 | A fall | Y rise | default | 367.0 ps | 376.2 ps |
+| chain | fall | s9 | sg13g2_nor2_1 | A rise | Y fall | default | 345.1 ps | 360.3 ps |
+| chain | fall | s10 | sg13g2_nand2_1 | A fall | Y rise | default | 367.0 ps | 376.2 ps |
+| chain | fall | s11 | sg13g2_nor2_1 | A rise | Y fall | default | 345.1 ps | 360.2 ps |
+| chain | fall | s12 | sg13g2_nand2_1 | A fall | Y rise | default | 367.0 ps | 376.1 ps |
+| chain | fall | s13 | sg13g2_nor2_1 | A rise | Y fall | default | 345.1 ps | 360.3 ps |
+| chain | fall | s14 | sg13g2_nand2_1 | A fall | Y rise | default | 367.0 ps | 376.2 ps |
+| chain | fall | s15 | sg13g2_nor2_1 | A rise | Y fall | default | 345.1 ps | 359.2 ps |
+
+## nand12
+
+The design maps onto snaq_fast_1p32V_m40C_hot10y as 35 cells (35 sg13g2_nand2_1). Every input has a slew of 100 ps and every output but y a load of 5 fF. An output with no load only observes its net.
+
+| path | input | output | OpenSTA | ngspice | difference | within 10 % |
+|---|---|---|---|---|---|---|
+| chain | rise | rise | 761.5 ps | 737.7 ps | +3.23 % | yes |
+| chain | fall | fall | 757.1 ps | 734.7 ps | +3.05 % | yes |
+
+The arc that OpenSTA used at each stage, where "default" is the only arc of a cell with no `when` groups, and the same stage in ngspice, between the last crossings of its input and output:
+
+| path | output | instance | cell | from | to | when | OpenSTA | ngspice |
+|---|---|---|---|---|---|---|---|---|
+| chain | rise | s0 | sg13g2_nand2_1 | B rise | Y fall | default | 80.9 ps | 75.8 ps |
+| chain | rise | s1 | sg13g2_nand2_1 | B fall | Y rise | default | 60.9 ps | 61.0 ps |
+| chain | rise | s2 | sg13g2_nand2_1 | B rise | Y fall | default | 66.3 ps | 63.3 ps |
+| chain | rise | s3 | sg13g2_nand2_1 | B fall | Y rise | default | 60.9 ps | 60.4 ps |
+| chain | rise | s4 | sg13g2_nand2_1 | B rise | Y fall | default | 66.3 ps | 63.2 ps |
+| chain | rise | s5 | sg13g2_nand2_1 | B fall | Y rise | default | 60.9 ps | 60.4 ps |
+| chain | rise | s6 | sg13g2_nand2_1 | B rise | Y fall | default | 66.3 ps | 63.2 ps |
+| chain | rise | s7 | sg13g2_nand2_1 | B fall | Y rise | default | 60.9 ps | 60.4 ps |
+| chain | rise | s8 | sg13g2_nand2_1 | B rise | Y fall | default | 66.3 ps | 63.2 ps |
+| chain | rise | s9 | sg13g2_nand2_1 | B fall | Y rise | default | 60.9 ps | 60.4 ps |
+| chain | rise | s10 | sg13g2_nand2_1 | B rise | Y fall | default | 66.3 ps | 63.2 ps |
+| chain | rise | s11 | sg13g2_nand2_1 | B fall | Y rise | default | 44.5 ps | 43.3 ps |
+| chain | fall | s0 | sg13g2_nand2_1 | B fall | Y rise | default | 74.5 ps | 71.6 ps |
+| chain | fall | s1 | sg13g2_nand2_1 | B rise | Y fall | default | 67.2 ps | 63.1 ps |
+| chain | fall | s2 | sg13g2_nand2_1 | B fall | Y rise | default | 60.9 ps | 60.4 ps |
+| chain | fall | s3 | sg13g2_nand2_1 | B rise | Y fall | default | 66.3 ps | 63.2 ps |
+| chain | fall | s4 | sg13g2_nand2_1 | B fall | Y rise | default | 60.9 ps | 60.4 ps |
+| chain | fall | s5 | sg13g2_nand2_1 | B rise | Y fall | default | 66.3 ps | 63.2 ps |
+| chain | fall | s6 | sg13g2_nand2_1 | B fall | Y rise | default | 60.9 ps | 60.4 ps |
+| chain | fall | s7 | sg13g2_nand2_1 | B rise | Y fall | default | 66.3 ps | 63.2 ps |
+| chain | fall | s8 | sg13g2_nand2_1 | B fall | Y rise | default | 60.9 ps | 60.4 ps |
+| chain | fall | s9 | sg13g2_nand2_1 | B rise | Y fall | default | 66.3 ps | 63.2 ps |
+| chain | fall | s10 | sg13g2_nand2_1 | B fall | Y rise | default | 60.9 ps | 60.3 ps |
+| chain | fall | s11 | sg13g2_nand2_1 | B rise | Y fall | default | 45.6 ps | 45.3 ps |

@@ -9,10 +9,10 @@ The design maps onto snaq_fast_1p32V_m40C_leo5y as 32 cells (1 sg13g2_inv_8, 3 s
 
 | path | input | output | OpenSTA | ngspice | difference | within 10 % |
 |---|---|---|---|---|---|---|
-| carry | rise | rise | 398.0 ps | 373.4 ps | +6.61 % | yes |
-| carry | fall | fall | 378.2 ps | 353.8 ps | +6.91 % | yes |
-| parity | rise | rise | 274.0 ps | 267.4 ps | +2.47 % | yes |
-| parity | fall | fall | 258.3 ps | 239.7 ps | +7.79 % | yes |
+| carry | rise | rise | 378.9 ps | 373.4 ps | +1.48 % | yes |
+| carry | fall | fall | 362.1 ps | 353.8 ps | +2.35 % | yes |
+| parity | rise | rise | 271.6 ps | 267.4 ps | +1.60 % | yes |
+| parity | fall | fall | 256.0 ps | 239.7 ps | +6.82 % | yes |
 | select | rise | fall | 141.4 ps | 141.8 ps | -0.25 % | yes |
 | select | fall | rise | 127.7 ps | 131.1 ps | -2.59 % | yes |
 
@@ -20,28 +20,28 @@ The arc that OpenSTA used at each stage, where "default" is the only arc of a ce
 
 | path | output | instance | cell | from | to | when | OpenSTA | ngspice |
 |---|---|---|---|---|---|---|---|---|
-| carry | rise | _26_ | sg13g2_inv_8 | A rise | Y fall | default | 27.2 ps | 25.5 ps |
-| carry | rise | _31_ | sg13g2_o21ai_1 | A1 fall | Y rise | !A2*B1 | 96.1 ps | 87.3 ps |
-| carry | rise | _33_ | sg13g2_nand2_1 | A rise | Y fall | default | 55.5 ps | 53.2 ps |
-| carry | rise | _34_ | sg13g2_nand2_1 | B fall | Y rise | default | 48.8 ps | 44.9 ps |
-| carry | rise | _37_ | sg13g2_nand2_1 | A rise | Y fall | default | 40.3 ps | 38.0 ps |
-| carry | rise | _46_ | sg13g2_nand2_1 | B fall | Y rise | default | 45.3 ps | 41.4 ps |
-| carry | rise | _48_ | sg13g2_nand2_1 | A rise | Y fall | default | 39.8 ps | 37.9 ps |
-| carry | rise | _49_ | sg13g2_nand2_1 | B fall | Y rise | default | 45.1 ps | 45.2 ps |
-| carry | fall | _26_ | sg13g2_inv_8 | A fall | Y rise | default | 27.1 ps | 25.7 ps |
-| carry | fall | _31_ | sg13g2_o21ai_1 | A1 rise | Y fall | !A2*B1 | 65.0 ps | 58.6 ps |
-| carry | fall | _33_ | sg13g2_nand2_1 | A fall | Y rise | default | 37.4 ps | 35.4 ps |
-| carry | fall | _34_ | sg13g2_nand2_1 | B rise | Y fall | default | 59.5 ps | 53.3 ps |
-| carry | fall | _37_ | sg13g2_nand2_1 | A fall | Y rise | default | 35.4 ps | 34.0 ps |
-| carry | fall | _46_ | sg13g2_nand2_1 | B rise | Y fall | default | 59.5 ps | 53.0 ps |
-| carry | fall | _48_ | sg13g2_nand2_1 | A fall | Y rise | default | 35.4 ps | 34.0 ps |
-| carry | fall | _49_ | sg13g2_nand2_1 | B rise | Y fall | default | 58.9 ps | 59.8 ps |
-| parity | rise | _30_ | sg13g2_xor2_1 | B rise | X rise | !A | 120.3 ps | 113.5 ps |
-| parity | rise | _56_ | sg13g2_xor2_1 | A rise | X fall | B | 71.5 ps | 70.8 ps |
-| parity | rise | _57_ | sg13g2_xor2_1 | B fall | X rise | A | 82.2 ps | 83.1 ps |
-| parity | fall | _30_ | sg13g2_xor2_1 | B fall | X fall | !A | 104.5 ps | 100.8 ps |
-| parity | fall | _56_ | sg13g2_xor2_1 | A fall | X rise | B | 79.4 ps | 64.5 ps |
-| parity | fall | _57_ | sg13g2_xor2_1 | B rise | X fall | A | 74.4 ps | 74.4 ps |
+| carry | rise | _26_ | sg13g2_inv_8 | A rise | Y fall | default | 26.7 ps | 25.5 ps |
+| carry | rise | _31_ | sg13g2_o21ai_1 | A1 fall | Y rise | !A2*B1 | 92.1 ps | 87.3 ps |
+| carry | rise | _33_ | sg13g2_nand2_1 | A rise | Y fall | default | 52.0 ps | 53.2 ps |
+| carry | rise | _34_ | sg13g2_nand2_1 | B fall | Y rise | default | 45.9 ps | 44.9 ps |
+| carry | rise | _37_ | sg13g2_nand2_1 | A rise | Y fall | default | 37.8 ps | 38.0 ps |
+| carry | rise | _46_ | sg13g2_nand2_1 | B fall | Y rise | default | 42.8 ps | 41.4 ps |
+| carry | rise | _48_ | sg13g2_nand2_1 | A rise | Y fall | default | 37.4 ps | 37.9 ps |
+| carry | rise | _49_ | sg13g2_nand2_1 | B fall | Y rise | default | 44.2 ps | 45.2 ps |
+| carry | fall | _26_ | sg13g2_inv_8 | A fall | Y rise | default | 26.7 ps | 25.7 ps |
+| carry | fall | _31_ | sg13g2_o21ai_1 | A1 rise | Y fall | !A2*B1 | 62.6 ps | 58.6 ps |
+| carry | fall | _33_ | sg13g2_nand2_1 | A fall | Y rise | default | 35.2 ps | 35.4 ps |
+| carry | fall | _34_ | sg13g2_nand2_1 | B rise | Y fall | default | 56.6 ps | 53.3 ps |
+| carry | fall | _37_ | sg13g2_nand2_1 | A fall | Y rise | default | 33.1 ps | 34.0 ps |
+| carry | fall | _46_ | sg13g2_nand2_1 | B rise | Y fall | default | 56.6 ps | 53.0 ps |
+| carry | fall | _48_ | sg13g2_nand2_1 | A fall | Y rise | default | 33.1 ps | 34.0 ps |
+| carry | fall | _49_ | sg13g2_nand2_1 | B rise | Y fall | default | 58.3 ps | 59.8 ps |
+| parity | rise | _30_ | sg13g2_xor2_1 | B rise | X rise | !A | 119.3 ps | 113.5 ps |
+| parity | rise | _56_ | sg13g2_xor2_1 | A rise | X fall | B | 70.5 ps | 70.8 ps |
+| parity | rise | _57_ | sg13g2_xor2_1 | B fall | X rise | A | 81.9 ps | 83.1 ps |
+| parity | fall | _30_ | sg13g2_xor2_1 | B fall | X fall | !A | 104.1 ps | 100.8 ps |
+| parity | fall | _56_ | sg13g2_xor2_1 | A fall | X rise | B | 78.1 ps | 64.5 ps |
+| parity | fall | _57_ | sg13g2_xor2_1 | B rise | X fall | A | 73.8 ps | 74.4 ps |
 | select | fall | _51_ | sg13g2_mux2_1 | S rise | X fall | A0*!A1 | 141.4 ps | 141.8 ps |
 | select | rise | _51_ | sg13g2_mux2_1 | S fall | X rise | A0*!A1 | 127.7 ps | 131.1 ps |
 
@@ -51,42 +51,80 @@ The design maps onto snaq_fast_1p32V_m40C_leo5y as 81 cells (64 sg13g2_inv_8, 9 
 
 | path | input | output | OpenSTA | ngspice | difference | within 10 % |
 |---|---|---|---|---|---|---|
-| chain | rise | rise | 9292.3 ps | 9741.7 ps | -4.61 % | yes |
-| chain | fall | fall | 5373.8 ps | 5521.5 ps | -2.68 % | yes |
+| chain | rise | rise | 9238.3 ps | 9741.7 ps | -5.17 % | yes |
+| chain | fall | fall | 5346.1 ps | 5521.5 ps | -3.18 % | yes |
 
 The arc that OpenSTA used at each stage, where "default" is the only arc of a cell with no `when` groups, and the same stage in ngspice, between the last crossings of its input and output:
 
 | path | output | instance | cell | from | to | when | OpenSTA | ngspice |
 |---|---|---|---|---|---|---|---|---|
-| chain | rise | s0 | sg13g2_nand2_1 | A rise | Y fall | default | 372.1 ps | 314.7 ps |
-| chain | rise | s1 | sg13g2_nor2_1 | A fall | Y rise | default | 578.3 ps | 609.9 ps |
-| chain | rise | s2 | sg13g2_nand2_1 | A rise | Y fall | default | 587.3 ps | 638.2 ps |
-| chain | rise | s3 | sg13g2_nor2_1 | A fall | Y rise | default | 601.3 ps | 621.5 ps |
-| chain | rise | s4 | sg13g2_nand2_1 | A rise | Y fall | default | 590.4 ps | 638.3 ps |
-| chain | rise | s5 | sg13g2_nor2_1 | A fall | Y rise | default | 601.7 ps | 621.5 ps |
-| chain | rise | s6 | sg13g2_nand2_1 | A rise | Y fall | default | 590.5 ps | 638.3 ps |
-| chain | rise | s7 | sg13g2_nor2_1 | A fall | Y rise | default | 601.7 ps | 621.5 ps |
-| chain | rise | s8 | sg13g2_nand2_1 | A rise | Y fall | default | 590.5 ps | 638.3 ps |
-| chain | rise | s9 | sg13g2_nor2_1 | A fall | Y rise | default | 601.7 ps | 621.5 ps |
-| chain | rise | s10 | sg13g2_nand2_1 | A rise | Y fall | default | 590.5 ps | 638.2 ps |
-| chain | rise | s11 | sg13g2_nor2_1 | A fall | Y rise | default | 601.7 ps | 621.5 ps |
-| chain | rise | s12 | sg13g2_nand2_1 | A rise | Y fall | default | 590.5 ps | 638.2 ps |
-| chain | rise | s13 | sg13g2_nor2_1 | A fall | Y rise | default | 601.7 ps | 621.5 ps |
-| chain | rise | s14 | sg13g2_nand2_1 | A rise | Y fall | default | 590.5 ps | 638.2 ps |
-| chain | rise | s15 | sg13g2_nor2_1 | A fall | Y rise | default | 601.7 ps | 620.4 ps |
-| chain | fall | s0 | sg13g2_nand2_1 | A fall | Y rise | default | 260.4 ps | 226.4 ps |
-| chain | fall | s1 | sg13g2_nor2_1 | A rise | Y fall | default | 326.7 ps | 353.5 ps |
-| chain | fall | s2 | sg13g2_nand2_1 | A fall | Y rise | default | 343.8 ps | 350.1 ps |
-| chain | fall | s3 | sg13g2_nor2_1 | A rise | Y fall | default | 337.8 ps | 356.0 ps |
-| chain | fall | s4 | sg13g2_nand2_1 | A fall | Y rise | default | 345.9 ps | 350.2 ps |
-| chain | fall | s5 | sg13g2_nor2_1 | A rise | Y fall | default | 338.2 ps | 355.9 ps |
-| chain | fall | s6 | sg13g2_nand2_1 | A fall | Y rise | default | 346.0 ps | 350.2 ps |
-| chain | fall | s7 | sg13g2_nor2_1 | A rise | Y fall | default | 338.2 ps | 355.9 ps |
-| chain | fall | s8 | sg13g2_nand2_1 | A fall | Y rise | default | 346.0 ps | 350.2 ps |
-| chain | fall | s9 | sg13g2_nor2_1 | A rise | Y fall | default | 338.2 ps | 355.9 ps |
-| chain | fall | s10 | sg13g2_nand2_1 | A fall | Y rise | default | 346.0 ps | 350.2 ps |
-| chain | fall | s11 | sg13g2_nor2_1 | A rise | Y fall | default | 338.2 ps | 355.9 ps |
-| chain | fall | s12 | sg13g2_nand2_1 | A fall | Y rise | default | 346.0 ps | 350.2 ps |
-| chain | fall | s13 | sg13g2_nor2_1 | A rise | Y fall | default | 338.2 ps | 355.9 ps |
-| chain | fall | s14 | sg13g2_nand2_1 | A fall | Y rise | default | 346.0 ps | 350.2 ps |
-| chain | fall | s15 | sg13g2_nor2_1 | A rise | Y fall | default | 338.2 ps | 354.9 ps |
+| chain | rise | s0 | sg13g2_nand2_1 | A rise | Y fall | default | 370.9 ps | 314.7 ps |
+| chain | rise | s1 | sg13g2_nor2_1 | A fall | Y rise | default | 574.6 ps | 609.9 ps |
+| chain | rise | s2 | sg13g2_nand2_1 | A rise | Y fall | default | 584.2 ps | 638.2 ps |
+| chain | rise | s3 | sg13g2_nor2_1 | A fall | Y rise | default | 597.4 ps | 621.5 ps |
+| chain | rise | s4 | sg13g2_nand2_1 | A rise | Y fall | default | 587.3 ps | 638.3 ps |
+| chain | rise | s5 | sg13g2_nor2_1 | A fall | Y rise | default | 597.8 ps | 621.5 ps |
+| chain | rise | s6 | sg13g2_nand2_1 | A rise | Y fall | default | 587.4 ps | 638.3 ps |
+| chain | rise | s7 | sg13g2_nor2_1 | A fall | Y rise | default | 597.8 ps | 621.5 ps |
+| chain | rise | s8 | sg13g2_nand2_1 | A rise | Y fall | default | 587.4 ps | 638.3 ps |
+| chain | rise | s9 | sg13g2_nor2_1 | A fall | Y rise | default | 597.8 ps | 621.5 ps |
+| chain | rise | s10 | sg13g2_nand2_1 | A rise | Y fall | default | 587.4 ps | 638.2 ps |
+| chain | rise | s11 | sg13g2_nor2_1 | A fall | Y rise | default | 597.8 ps | 621.5 ps |
+| chain | rise | s12 | sg13g2_nand2_1 | A rise | Y fall | default | 587.4 ps | 638.2 ps |
+| chain | rise | s13 | sg13g2_nor2_1 | A fall | Y rise | default | 597.8 ps | 621.5 ps |
+| chain | rise | s14 | sg13g2_nand2_1 | A rise | Y fall | default | 587.4 ps | 638.2 ps |
+| chain | rise | s15 | sg13g2_nor2_1 | A fall | Y rise | default | 597.8 ps | 620.4 ps |
+| chain | fall | s0 | sg13g2_nand2_1 | A fall | Y rise | default | 259.6 ps | 226.4 ps |
+| chain | fall | s1 | sg13g2_nor2_1 | A rise | Y fall | default | 324.9 ps | 353.5 ps |
+| chain | fall | s2 | sg13g2_nand2_1 | A fall | Y rise | default | 342.2 ps | 350.1 ps |
+| chain | fall | s3 | sg13g2_nor2_1 | A rise | Y fall | default | 335.8 ps | 356.0 ps |
+| chain | fall | s4 | sg13g2_nand2_1 | A fall | Y rise | default | 344.3 ps | 350.2 ps |
+| chain | fall | s5 | sg13g2_nor2_1 | A rise | Y fall | default | 336.2 ps | 355.9 ps |
+| chain | fall | s6 | sg13g2_nand2_1 | A fall | Y rise | default | 344.4 ps | 350.2 ps |
+| chain | fall | s7 | sg13g2_nor2_1 | A rise | Y fall | default | 336.2 ps | 355.9 ps |
+| chain | fall | s8 | sg13g2_nand2_1 | A fall | Y rise | default | 344.4 ps | 350.2 ps |
+| chain | fall | s9 | sg13g2_nor2_1 | A rise | Y fall | default | 336.2 ps | 355.9 ps |
+| chain | fall | s10 | sg13g2_nand2_1 | A fall | Y rise | default | 344.4 ps | 350.2 ps |
+| chain | fall | s11 | sg13g2_nor2_1 | A rise | Y fall | default | 336.2 ps | 355.9 ps |
+| chain | fall | s12 | sg13g2_nand2_1 | A fall | Y rise | default | 344.4 ps | 350.2 ps |
+| chain | fall | s13 | sg13g2_nor2_1 | A rise | Y fall | default | 336.2 ps | 355.9 ps |
+| chain | fall | s14 | sg13g2_nand2_1 | A fall | Y rise | default | 344.4 ps | 350.2 ps |
+| chain | fall | s15 | sg13g2_nor2_1 | A rise | Y fall | default | 336.2 ps | 354.9 ps |
+
+## nand12
+
+The design maps onto snaq_fast_1p32V_m40C_leo5y as 35 cells (35 sg13g2_nand2_1). Every input has a slew of 100 ps and every output but y a load of 5 fF. An output with no load only observes its net.
+
+| path | input | output | OpenSTA | ngspice | difference | within 10 % |
+|---|---|---|---|---|---|---|
+| chain | rise | rise | 730.9 ps | 707.5 ps | +3.31 % | yes |
+| chain | fall | fall | 724.7 ps | 702.5 ps | +3.16 % | yes |
+
+The arc that OpenSTA used at each stage, where "default" is the only arc of a cell with no `when` groups, and the same stage in ngspice, between the last crossings of its input and output:
+
+| path | output | instance | cell | from | to | when | OpenSTA | ngspice |
+|---|---|---|---|---|---|---|---|---|
+| chain | rise | s0 | sg13g2_nand2_1 | B rise | Y fall | default | 79.7 ps | 74.8 ps |
+| chain | rise | s1 | sg13g2_nand2_1 | B fall | Y rise | default | 57.1 ps | 57.2 ps |
+| chain | rise | s2 | sg13g2_nand2_1 | B rise | Y fall | default | 64.9 ps | 62.0 ps |
+| chain | rise | s3 | sg13g2_nand2_1 | B fall | Y rise | default | 57.1 ps | 56.4 ps |
+| chain | rise | s4 | sg13g2_nand2_1 | B rise | Y fall | default | 64.9 ps | 61.9 ps |
+| chain | rise | s5 | sg13g2_nand2_1 | B fall | Y rise | default | 57.1 ps | 56.4 ps |
+| chain | rise | s6 | sg13g2_nand2_1 | B rise | Y fall | default | 64.9 ps | 61.9 ps |
+| chain | rise | s7 | sg13g2_nand2_1 | B fall | Y rise | default | 57.1 ps | 56.5 ps |
+| chain | rise | s8 | sg13g2_nand2_1 | B rise | Y fall | default | 64.9 ps | 61.9 ps |
+| chain | rise | s9 | sg13g2_nand2_1 | B fall | Y rise | default | 57.1 ps | 56.5 ps |
+| chain | rise | s10 | sg13g2_nand2_1 | B rise | Y fall | default | 64.9 ps | 61.9 ps |
+| chain | rise | s11 | sg13g2_nand2_1 | B fall | Y rise | default | 41.2 ps | 40.1 ps |
+| chain | fall | s0 | sg13g2_nand2_1 | B fall | Y rise | default | 69.3 ps | 66.5 ps |
+| chain | fall | s1 | sg13g2_nand2_1 | B rise | Y fall | default | 65.8 ps | 62.0 ps |
+| chain | fall | s2 | sg13g2_nand2_1 | B fall | Y rise | default | 57.1 ps | 56.5 ps |
+| chain | fall | s3 | sg13g2_nand2_1 | B rise | Y fall | default | 64.9 ps | 61.9 ps |
+| chain | fall | s4 | sg13g2_nand2_1 | B fall | Y rise | default | 57.1 ps | 56.5 ps |
+| chain | fall | s5 | sg13g2_nand2_1 | B rise | Y fall | default | 64.9 ps | 61.9 ps |
+| chain | fall | s6 | sg13g2_nand2_1 | B fall | Y rise | default | 57.1 ps | 56.5 ps |
+| chain | fall | s7 | sg13g2_nand2_1 | B rise | Y fall | default | 64.9 ps | 61.9 ps |
+| chain | fall | s8 | sg13g2_nand2_1 | B fall | Y rise | default | 57.1 ps | 56.5 ps |
+| chain | fall | s9 | sg13g2_nand2_1 | B rise | Y fall | default | 64.9 ps | 61.9 ps |
+| chain | fall | s10 | sg13g2_nand2_1 | B fall | Y rise | default | 57.1 ps | 56.4 ps |
+| chain | fall | s11 | sg13g2_nand2_1 | B rise | Y fall | default | 44.5 ps | 44.0 ps |

@@ -9,10 +9,10 @@ The design maps onto snaq_slow_1p08V_125C as 32 cells (1 sg13g2_inv_8, 3 sg13g2_
 
 | path | input | output | OpenSTA | ngspice | difference | within 10 % |
 |---|---|---|---|---|---|---|
-| carry | rise | rise | 879.3 ps | 820.2 ps | +7.21 % | yes |
-| carry | fall | fall | 846.3 ps | 795.2 ps | +6.43 % | yes |
-| parity | rise | rise | 604.4 ps | 589.6 ps | +2.51 % | yes |
-| parity | fall | fall | 557.7 ps | 517.8 ps | +7.71 % | yes |
+| carry | rise | rise | 838.3 ps | 820.2 ps | +2.21 % | yes |
+| carry | fall | fall | 811.9 ps | 795.2 ps | +2.10 % | yes |
+| parity | rise | rise | 598.9 ps | 589.6 ps | +1.58 % | yes |
+| parity | fall | fall | 552.2 ps | 517.8 ps | +6.64 % | yes |
 | select | rise | fall | 301.0 ps | 301.7 ps | -0.25 % | yes |
 | select | fall | rise | 264.3 ps | 272.3 ps | -2.95 % | yes |
 
@@ -20,28 +20,28 @@ The arc that OpenSTA used at each stage, where "default" is the only arc of a ce
 
 | path | output | instance | cell | from | to | when | OpenSTA | ngspice |
 |---|---|---|---|---|---|---|---|---|
-| carry | rise | _26_ | sg13g2_inv_8 | A rise | Y fall | default | 48.5 ps | 46.0 ps |
-| carry | rise | _31_ | sg13g2_o21ai_1 | A1 fall | Y rise | !A2*B1 | 199.3 ps | 181.0 ps |
-| carry | rise | _33_ | sg13g2_nand2_1 | A rise | Y fall | default | 126.5 ps | 121.4 ps |
-| carry | rise | _34_ | sg13g2_nand2_1 | B fall | Y rise | default | 111.5 ps | 101.0 ps |
-| carry | rise | _37_ | sg13g2_nand2_1 | A rise | Y fall | default | 92.4 ps | 86.3 ps |
-| carry | rise | _46_ | sg13g2_nand2_1 | B fall | Y rise | default | 102.9 ps | 92.8 ps |
-| carry | rise | _48_ | sg13g2_nand2_1 | A rise | Y fall | default | 91.2 ps | 86.0 ps |
-| carry | rise | _49_ | sg13g2_nand2_1 | B fall | Y rise | default | 107.0 ps | 105.6 ps |
-| carry | fall | _26_ | sg13g2_inv_8 | A fall | Y rise | default | 49.6 ps | 47.5 ps |
-| carry | fall | _31_ | sg13g2_o21ai_1 | A1 rise | Y fall | !A2*B1 | 140.4 ps | 126.7 ps |
-| carry | fall | _33_ | sg13g2_nand2_1 | A fall | Y rise | default | 87.5 ps | 83.5 ps |
-| carry | fall | _34_ | sg13g2_nand2_1 | B rise | Y fall | default | 132.8 ps | 119.9 ps |
-| carry | fall | _37_ | sg13g2_nand2_1 | A fall | Y rise | default | 82.3 ps | 79.2 ps |
-| carry | fall | _46_ | sg13g2_nand2_1 | B rise | Y fall | default | 132.8 ps | 118.7 ps |
-| carry | fall | _48_ | sg13g2_nand2_1 | A fall | Y rise | default | 82.3 ps | 79.2 ps |
-| carry | fall | _49_ | sg13g2_nand2_1 | B rise | Y fall | default | 138.6 ps | 140.4 ps |
-| parity | rise | _30_ | sg13g2_xor2_1 | B rise | X rise | !A | 240.2 ps | 224.9 ps |
-| parity | rise | _56_ | sg13g2_xor2_1 | A rise | X fall | B | 168.0 ps | 168.9 ps |
-| parity | rise | _57_ | sg13g2_xor2_1 | B fall | X rise | A | 196.2 ps | 195.8 ps |
-| parity | fall | _30_ | sg13g2_xor2_1 | B fall | X fall | !A | 205.0 ps | 197.0 ps |
-| parity | fall | _56_ | sg13g2_xor2_1 | A fall | X rise | B | 179.8 ps | 147.8 ps |
-| parity | fall | _57_ | sg13g2_xor2_1 | B rise | X fall | A | 172.9 ps | 173.0 ps |
+| carry | rise | _26_ | sg13g2_inv_8 | A rise | Y fall | default | 47.8 ps | 46.0 ps |
+| carry | rise | _31_ | sg13g2_o21ai_1 | A1 fall | Y rise | !A2*B1 | 191.2 ps | 181.0 ps |
+| carry | rise | _33_ | sg13g2_nand2_1 | A rise | Y fall | default | 119.3 ps | 121.4 ps |
+| carry | rise | _34_ | sg13g2_nand2_1 | B fall | Y rise | default | 105.3 ps | 101.0 ps |
+| carry | rise | _37_ | sg13g2_nand2_1 | A rise | Y fall | default | 86.9 ps | 86.3 ps |
+| carry | rise | _46_ | sg13g2_nand2_1 | B fall | Y rise | default | 97.2 ps | 92.8 ps |
+| carry | rise | _48_ | sg13g2_nand2_1 | A rise | Y fall | default | 85.8 ps | 86.0 ps |
+| carry | rise | _49_ | sg13g2_nand2_1 | B fall | Y rise | default | 104.7 ps | 105.6 ps |
+| carry | fall | _26_ | sg13g2_inv_8 | A fall | Y rise | default | 48.9 ps | 47.5 ps |
+| carry | fall | _31_ | sg13g2_o21ai_1 | A1 rise | Y fall | !A2*B1 | 135.2 ps | 126.7 ps |
+| carry | fall | _33_ | sg13g2_nand2_1 | A fall | Y rise | default | 82.5 ps | 83.5 ps |
+| carry | fall | _34_ | sg13g2_nand2_1 | B rise | Y fall | default | 126.5 ps | 119.9 ps |
+| carry | fall | _37_ | sg13g2_nand2_1 | A fall | Y rise | default | 77.5 ps | 79.2 ps |
+| carry | fall | _46_ | sg13g2_nand2_1 | B rise | Y fall | default | 126.5 ps | 118.7 ps |
+| carry | fall | _48_ | sg13g2_nand2_1 | A fall | Y rise | default | 77.5 ps | 79.2 ps |
+| carry | fall | _49_ | sg13g2_nand2_1 | B rise | Y fall | default | 137.1 ps | 140.4 ps |
+| parity | rise | _30_ | sg13g2_xor2_1 | B rise | X rise | !A | 237.6 ps | 224.9 ps |
+| parity | rise | _56_ | sg13g2_xor2_1 | A rise | X fall | B | 165.7 ps | 168.9 ps |
+| parity | rise | _57_ | sg13g2_xor2_1 | B fall | X rise | A | 195.6 ps | 195.8 ps |
+| parity | fall | _30_ | sg13g2_xor2_1 | B fall | X fall | !A | 204.2 ps | 197.0 ps |
+| parity | fall | _56_ | sg13g2_xor2_1 | A fall | X rise | B | 176.6 ps | 147.8 ps |
+| parity | fall | _57_ | sg13g2_xor2_1 | B rise | X fall | A | 171.4 ps | 173.0 ps |
 | select | fall | _51_ | sg13g2_mux2_1 | S rise | X fall | A0*!A1 | 301.0 ps | 301.7 ps |
 | select | rise | _51_ | sg13g2_mux2_1 | S fall | X rise | A0*!A1 | 264.3 ps | 272.3 ps |
 
@@ -51,42 +51,80 @@ The design maps onto snaq_slow_1p08V_125C as 81 cells (64 sg13g2_inv_8, 9 sg13g2
 
 | path | input | output | OpenSTA | ngspice | difference | within 10 % |
 |---|---|---|---|---|---|---|
-| chain | rise | rise | 20173.5 ps | 20788.5 ps | -2.96 % | yes |
-| chain | fall | fall | 11715.6 ps | 11794.4 ps | -0.67 % | yes |
+| chain | rise | rise | 20059.5 ps | 20788.5 ps | -3.51 % | yes |
+| chain | fall | fall | 11655.4 ps | 11794.4 ps | -1.18 % | yes |
 
 The arc that OpenSTA used at each stage, where "default" is the only arc of a cell with no `when` groups, and the same stage in ngspice, between the last crossings of its input and output:
 
 | path | output | instance | cell | from | to | when | OpenSTA | ngspice |
 |---|---|---|---|---|---|---|---|---|
-| chain | rise | s0 | sg13g2_nand2_1 | A rise | Y fall | default | 728.9 ps | 590.0 ps |
-| chain | rise | s1 | sg13g2_nor2_1 | A fall | Y rise | default | 1264.0 ps | 1305.7 ps |
-| chain | rise | s2 | sg13g2_nand2_1 | A rise | Y fall | default | 1269.2 ps | 1365.4 ps |
-| chain | rise | s3 | sg13g2_nor2_1 | A fall | Y rise | default | 1321.8 ps | 1333.7 ps |
-| chain | rise | s4 | sg13g2_nand2_1 | A rise | Y fall | default | 1275.1 ps | 1365.5 ps |
-| chain | rise | s5 | sg13g2_nor2_1 | A fall | Y rise | default | 1323.1 ps | 1333.7 ps |
-| chain | rise | s6 | sg13g2_nand2_1 | A rise | Y fall | default | 1275.2 ps | 1365.5 ps |
-| chain | rise | s7 | sg13g2_nor2_1 | A fall | Y rise | default | 1323.1 ps | 1333.7 ps |
-| chain | rise | s8 | sg13g2_nand2_1 | A rise | Y fall | default | 1275.2 ps | 1365.5 ps |
-| chain | rise | s9 | sg13g2_nor2_1 | A fall | Y rise | default | 1323.1 ps | 1333.7 ps |
-| chain | rise | s10 | sg13g2_nand2_1 | A rise | Y fall | default | 1275.2 ps | 1365.5 ps |
-| chain | rise | s11 | sg13g2_nor2_1 | A fall | Y rise | default | 1323.1 ps | 1333.7 ps |
-| chain | rise | s12 | sg13g2_nand2_1 | A rise | Y fall | default | 1275.2 ps | 1365.5 ps |
-| chain | rise | s13 | sg13g2_nor2_1 | A fall | Y rise | default | 1323.1 ps | 1333.7 ps |
-| chain | rise | s14 | sg13g2_nand2_1 | A rise | Y fall | default | 1275.2 ps | 1365.5 ps |
-| chain | rise | s15 | sg13g2_nor2_1 | A fall | Y rise | default | 1323.1 ps | 1332.0 ps |
-| chain | fall | s0 | sg13g2_nand2_1 | A fall | Y rise | default | 491.4 ps | 410.4 ps |
-| chain | fall | s1 | sg13g2_nor2_1 | A rise | Y fall | default | 720.1 ps | 767.5 ps |
-| chain | fall | s2 | sg13g2_nand2_1 | A fall | Y rise | default | 747.8 ps | 745.2 ps |
-| chain | fall | s3 | sg13g2_nor2_1 | A rise | Y fall | default | 746.6 ps | 771.6 ps |
-| chain | fall | s4 | sg13g2_nand2_1 | A fall | Y rise | default | 753.8 ps | 745.4 ps |
-| chain | fall | s5 | sg13g2_nor2_1 | A rise | Y fall | default | 747.5 ps | 771.6 ps |
-| chain | fall | s6 | sg13g2_nand2_1 | A fall | Y rise | default | 754.1 ps | 745.4 ps |
-| chain | fall | s7 | sg13g2_nor2_1 | A rise | Y fall | default | 747.6 ps | 771.6 ps |
-| chain | fall | s8 | sg13g2_nand2_1 | A fall | Y rise | default | 754.1 ps | 745.4 ps |
-| chain | fall | s9 | sg13g2_nor2_1 | A rise | Y fall | default | 747.6 ps | 771.6 ps |
-| chain | fall | s10 | sg13g2_nand2_1 | A fall | Y rise | default | 754.1 ps | 745.4 ps |
-| chain | fall | s11 | sg13g2_nor2_1 | A rise | Y fall | default | 747.6 ps | 771.6 ps |
-| chain | fall | s12 | sg13g2_nand2_1 | A fall | Y rise | default | 754.1 ps | 745.4 ps |
-| chain | fall | s13 | sg13g2_nor2_1 | A rise | Y fall | default | 747.6 ps | 771.6 ps |
-| chain | fall | s14 | sg13g2_nand2_1 | A fall | Y rise | default | 754.1 ps | 745.4 ps |
-| chain | fall | s15 | sg13g2_nor2_1 | A rise | Y fall | default | 747.6 ps | 769.6 ps |
+| chain | rise | s0 | sg13g2_nand2_1 | A rise | Y fall | default | 726.3 ps | 590.0 ps |
+| chain | rise | s1 | sg13g2_nor2_1 | A fall | Y rise | default | 1256.0 ps | 1305.7 ps |
+| chain | rise | s2 | sg13g2_nand2_1 | A rise | Y fall | default | 1262.5 ps | 1365.4 ps |
+| chain | rise | s3 | sg13g2_nor2_1 | A fall | Y rise | default | 1313.3 ps | 1333.7 ps |
+| chain | rise | s4 | sg13g2_nand2_1 | A rise | Y fall | default | 1268.9 ps | 1365.5 ps |
+| chain | rise | s5 | sg13g2_nor2_1 | A fall | Y rise | default | 1314.6 ps | 1333.7 ps |
+| chain | rise | s6 | sg13g2_nand2_1 | A rise | Y fall | default | 1269.0 ps | 1365.5 ps |
+| chain | rise | s7 | sg13g2_nor2_1 | A fall | Y rise | default | 1314.6 ps | 1333.7 ps |
+| chain | rise | s8 | sg13g2_nand2_1 | A rise | Y fall | default | 1269.0 ps | 1365.5 ps |
+| chain | rise | s9 | sg13g2_nor2_1 | A fall | Y rise | default | 1314.6 ps | 1333.7 ps |
+| chain | rise | s10 | sg13g2_nand2_1 | A rise | Y fall | default | 1269.0 ps | 1365.5 ps |
+| chain | rise | s11 | sg13g2_nor2_1 | A fall | Y rise | default | 1314.6 ps | 1333.7 ps |
+| chain | rise | s12 | sg13g2_nand2_1 | A rise | Y fall | default | 1269.0 ps | 1365.5 ps |
+| chain | rise | s13 | sg13g2_nor2_1 | A fall | Y rise | default | 1314.6 ps | 1333.7 ps |
+| chain | rise | s14 | sg13g2_nand2_1 | A rise | Y fall | default | 1269.0 ps | 1365.5 ps |
+| chain | rise | s15 | sg13g2_nor2_1 | A fall | Y rise | default | 1314.6 ps | 1332.0 ps |
+| chain | fall | s0 | sg13g2_nand2_1 | A fall | Y rise | default | 489.6 ps | 410.4 ps |
+| chain | fall | s1 | sg13g2_nor2_1 | A rise | Y fall | default | 716.0 ps | 767.5 ps |
+| chain | fall | s2 | sg13g2_nand2_1 | A fall | Y rise | default | 744.2 ps | 745.2 ps |
+| chain | fall | s3 | sg13g2_nor2_1 | A rise | Y fall | default | 742.6 ps | 771.6 ps |
+| chain | fall | s4 | sg13g2_nand2_1 | A fall | Y rise | default | 750.1 ps | 745.4 ps |
+| chain | fall | s5 | sg13g2_nor2_1 | A rise | Y fall | default | 743.5 ps | 771.6 ps |
+| chain | fall | s6 | sg13g2_nand2_1 | A fall | Y rise | default | 750.3 ps | 745.4 ps |
+| chain | fall | s7 | sg13g2_nor2_1 | A rise | Y fall | default | 743.5 ps | 771.6 ps |
+| chain | fall | s8 | sg13g2_nand2_1 | A fall | Y rise | default | 750.3 ps | 745.4 ps |
+| chain | fall | s9 | sg13g2_nor2_1 | A rise | Y fall | default | 743.5 ps | 771.6 ps |
+| chain | fall | s10 | sg13g2_nand2_1 | A fall | Y rise | default | 750.3 ps | 745.4 ps |
+| chain | fall | s11 | sg13g2_nor2_1 | A rise | Y fall | default | 743.5 ps | 771.6 ps |
+| chain | fall | s12 | sg13g2_nand2_1 | A fall | Y rise | default | 750.3 ps | 745.4 ps |
+| chain | fall | s13 | sg13g2_nor2_1 | A rise | Y fall | default | 743.5 ps | 771.6 ps |
+| chain | fall | s14 | sg13g2_nand2_1 | A fall | Y rise | default | 750.3 ps | 745.4 ps |
+| chain | fall | s15 | sg13g2_nor2_1 | A rise | Y fall | default | 743.5 ps | 769.6 ps |
+
+## nand12
+
+The design maps onto snaq_slow_1p08V_125C as 35 cells (35 sg13g2_nand2_1). Every input has a slew of 100 ps and every output but y a load of 5 fF. An output with no load only observes its net.
+
+| path | input | output | OpenSTA | ngspice | difference | within 10 % |
+|---|---|---|---|---|---|---|
+| chain | rise | rise | 1559.6 ps | 1560.0 ps | -0.03 % | yes |
+| chain | fall | fall | 1539.3 ps | 1542.4 ps | -0.20 % | yes |
+
+The arc that OpenSTA used at each stage, where "default" is the only arc of a cell with no `when` groups, and the same stage in ngspice, between the last crossings of its input and output:
+
+| path | output | instance | cell | from | to | when | OpenSTA | ngspice |
+|---|---|---|---|---|---|---|---|---|
+| chain | rise | s0 | sg13g2_nand2_1 | B rise | Y fall | default | 146.9 ps | 136.5 ps |
+| chain | rise | s1 | sg13g2_nand2_1 | B fall | Y rise | default | 121.6 ps | 123.1 ps |
+| chain | rise | s2 | sg13g2_nand2_1 | B rise | Y fall | default | 142.9 ps | 140.6 ps |
+| chain | rise | s3 | sg13g2_nand2_1 | B fall | Y rise | default | 121.6 ps | 125.9 ps |
+| chain | rise | s4 | sg13g2_nand2_1 | B rise | Y fall | default | 142.9 ps | 140.8 ps |
+| chain | rise | s5 | sg13g2_nand2_1 | B fall | Y rise | default | 121.6 ps | 125.9 ps |
+| chain | rise | s6 | sg13g2_nand2_1 | B rise | Y fall | default | 142.9 ps | 140.8 ps |
+| chain | rise | s7 | sg13g2_nand2_1 | B fall | Y rise | default | 121.6 ps | 125.9 ps |
+| chain | rise | s8 | sg13g2_nand2_1 | B rise | Y fall | default | 142.9 ps | 140.8 ps |
+| chain | rise | s9 | sg13g2_nand2_1 | B fall | Y rise | default | 121.6 ps | 125.9 ps |
+| chain | rise | s10 | sg13g2_nand2_1 | B rise | Y fall | default | 142.9 ps | 140.8 ps |
+| chain | rise | s11 | sg13g2_nand2_1 | B fall | Y rise | default | 89.9 ps | 92.7 ps |
+| chain | fall | s0 | sg13g2_nand2_1 | B fall | Y rise | default | 117.0 ps | 111.6 ps |
+| chain | fall | s1 | sg13g2_nand2_1 | B rise | Y fall | default | 141.9 ps | 134.8 ps |
+| chain | fall | s2 | sg13g2_nand2_1 | B fall | Y rise | default | 121.6 ps | 125.8 ps |
+| chain | fall | s3 | sg13g2_nand2_1 | B rise | Y fall | default | 142.9 ps | 140.8 ps |
+| chain | fall | s4 | sg13g2_nand2_1 | B fall | Y rise | default | 121.6 ps | 125.9 ps |
+| chain | fall | s5 | sg13g2_nand2_1 | B rise | Y fall | default | 142.9 ps | 140.8 ps |
+| chain | fall | s6 | sg13g2_nand2_1 | B fall | Y rise | default | 121.6 ps | 125.9 ps |
+| chain | fall | s7 | sg13g2_nand2_1 | B rise | Y fall | default | 142.9 ps | 140.8 ps |
+| chain | fall | s8 | sg13g2_nand2_1 | B fall | Y rise | default | 121.6 ps | 125.9 ps |
+| chain | fall | s9 | sg13g2_nand2_1 | B rise | Y fall | default | 142.9 ps | 140.8 ps |
+| chain | fall | s10 | sg13g2_nand2_1 | B fall | Y rise | default | 121.6 ps | 125.9 ps |
+| chain | fall | s11 | sg13g2_nand2_1 | B rise | Y fall | default | 100.4 ps | 103.2 ps |

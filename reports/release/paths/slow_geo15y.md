@@ -9,10 +9,10 @@ The design maps onto snaq_slow_1p08V_125C_geo15y as 32 cells (1 sg13g2_inv_8, 3 
 
 | path | input | output | OpenSTA | ngspice | difference | within 10 % |
 |---|---|---|---|---|---|---|
-| carry | rise | rise | 977.6 ps | 910.4 ps | +7.38 % | yes |
-| carry | fall | fall | 930.1 ps | 874.3 ps | +6.38 % | yes |
-| parity | rise | rise | 678.2 ps | 660.6 ps | +2.66 % | yes |
-| parity | fall | fall | 618.6 ps | 571.7 ps | +8.21 % | yes |
+| carry | rise | rise | 931.9 ps | 910.4 ps | +2.36 % | yes |
+| carry | fall | fall | 891.7 ps | 874.3 ps | +1.99 % | yes |
+| parity | rise | rise | 672.0 ps | 660.6 ps | +1.72 % | yes |
+| parity | fall | fall | 612.4 ps | 571.7 ps | +7.13 % | yes |
 | select | rise | fall | 330.6 ps | 331.4 ps | -0.26 % | yes |
 | select | fall | rise | 291.3 ps | 300.4 ps | -3.05 % | yes |
 
@@ -20,28 +20,28 @@ The arc that OpenSTA used at each stage, where "default" is the only arc of a ce
 
 | path | output | instance | cell | from | to | when | OpenSTA | ngspice |
 |---|---|---|---|---|---|---|---|---|
-| carry | rise | _26_ | sg13g2_inv_8 | A rise | Y fall | default | 52.3 ps | 49.8 ps |
-| carry | rise | _31_ | sg13g2_o21ai_1 | A1 fall | Y rise | !A2*B1 | 221.7 ps | 201.3 ps |
-| carry | rise | _33_ | sg13g2_nand2_1 | A rise | Y fall | default | 140.4 ps | 134.5 ps |
-| carry | rise | _34_ | sg13g2_nand2_1 | B fall | Y rise | default | 125.6 ps | 113.4 ps |
-| carry | rise | _37_ | sg13g2_nand2_1 | A rise | Y fall | default | 101.5 ps | 94.6 ps |
-| carry | rise | _46_ | sg13g2_nand2_1 | B fall | Y rise | default | 115.3 ps | 103.9 ps |
-| carry | rise | _48_ | sg13g2_nand2_1 | A rise | Y fall | default | 100.2 ps | 94.3 ps |
-| carry | rise | _49_ | sg13g2_nand2_1 | B fall | Y rise | default | 120.6 ps | 118.6 ps |
-| carry | fall | _26_ | sg13g2_inv_8 | A fall | Y rise | default | 56.5 ps | 54.4 ps |
-| carry | fall | _31_ | sg13g2_o21ai_1 | A1 rise | Y fall | !A2*B1 | 148.9 ps | 134.2 ps |
-| carry | fall | _33_ | sg13g2_nand2_1 | A fall | Y rise | default | 99.8 ps | 94.8 ps |
-| carry | fall | _34_ | sg13g2_nand2_1 | B rise | Y fall | default | 143.4 ps | 129.4 ps |
-| carry | fall | _37_ | sg13g2_nand2_1 | A fall | Y rise | default | 93.8 ps | 90.3 ps |
-| carry | fall | _46_ | sg13g2_nand2_1 | B rise | Y fall | default | 143.4 ps | 128.2 ps |
-| carry | fall | _48_ | sg13g2_nand2_1 | A fall | Y rise | default | 93.8 ps | 90.4 ps |
-| carry | fall | _49_ | sg13g2_nand2_1 | B rise | Y fall | default | 150.5 ps | 152.6 ps |
-| parity | rise | _30_ | sg13g2_xor2_1 | B rise | X rise | !A | 267.4 ps | 250.4 ps |
-| parity | rise | _56_ | sg13g2_xor2_1 | A rise | X fall | B | 186.2 ps | 186.8 ps |
-| parity | rise | _57_ | sg13g2_xor2_1 | B fall | X rise | A | 224.6 ps | 223.5 ps |
-| parity | fall | _30_ | sg13g2_xor2_1 | B fall | X fall | !A | 224.0 ps | 215.4 ps |
-| parity | fall | _56_ | sg13g2_xor2_1 | A fall | X rise | B | 205.2 ps | 167.8 ps |
-| parity | fall | _57_ | sg13g2_xor2_1 | B rise | X fall | A | 189.4 ps | 188.5 ps |
+| carry | rise | _26_ | sg13g2_inv_8 | A rise | Y fall | default | 51.6 ps | 49.8 ps |
+| carry | rise | _31_ | sg13g2_o21ai_1 | A1 fall | Y rise | !A2*B1 | 212.9 ps | 201.3 ps |
+| carry | rise | _33_ | sg13g2_nand2_1 | A rise | Y fall | default | 132.4 ps | 134.5 ps |
+| carry | rise | _34_ | sg13g2_nand2_1 | B fall | Y rise | default | 118.5 ps | 113.4 ps |
+| carry | rise | _37_ | sg13g2_nand2_1 | A rise | Y fall | default | 95.5 ps | 94.6 ps |
+| carry | rise | _46_ | sg13g2_nand2_1 | B fall | Y rise | default | 108.9 ps | 103.9 ps |
+| carry | rise | _48_ | sg13g2_nand2_1 | A rise | Y fall | default | 94.2 ps | 94.3 ps |
+| carry | rise | _49_ | sg13g2_nand2_1 | B fall | Y rise | default | 117.9 ps | 118.6 ps |
+| carry | fall | _26_ | sg13g2_inv_8 | A fall | Y rise | default | 55.8 ps | 54.4 ps |
+| carry | fall | _31_ | sg13g2_o21ai_1 | A1 rise | Y fall | !A2*B1 | 143.5 ps | 134.2 ps |
+| carry | fall | _33_ | sg13g2_nand2_1 | A fall | Y rise | default | 94.0 ps | 94.8 ps |
+| carry | fall | _34_ | sg13g2_nand2_1 | B rise | Y fall | default | 136.5 ps | 129.4 ps |
+| carry | fall | _37_ | sg13g2_nand2_1 | A fall | Y rise | default | 88.2 ps | 90.3 ps |
+| carry | fall | _46_ | sg13g2_nand2_1 | B rise | Y fall | default | 136.5 ps | 128.2 ps |
+| carry | fall | _48_ | sg13g2_nand2_1 | A fall | Y rise | default | 88.2 ps | 90.4 ps |
+| carry | fall | _49_ | sg13g2_nand2_1 | B rise | Y fall | default | 148.8 ps | 152.6 ps |
+| parity | rise | _30_ | sg13g2_xor2_1 | B rise | X rise | !A | 264.6 ps | 250.4 ps |
+| parity | rise | _56_ | sg13g2_xor2_1 | A rise | X fall | B | 183.6 ps | 186.8 ps |
+| parity | rise | _57_ | sg13g2_xor2_1 | B fall | X rise | A | 223.8 ps | 223.5 ps |
+| parity | fall | _30_ | sg13g2_xor2_1 | B fall | X fall | !A | 223.1 ps | 215.4 ps |
+| parity | fall | _56_ | sg13g2_xor2_1 | A fall | X rise | B | 201.6 ps | 167.8 ps |
+| parity | fall | _57_ | sg13g2_xor2_1 | B rise | X fall | A | 187.7 ps | 188.5 ps |
 | select | fall | _51_ | sg13g2_mux2_1 | S rise | X fall | A0*!A1 | 330.6 ps | 331.4 ps |
 | select | rise | _51_ | sg13g2_mux2_1 | S fall | X rise | A0*!A1 | 291.3 ps | 300.4 ps |
 
@@ -51,42 +51,80 @@ The design maps onto snaq_slow_1p08V_125C_geo15y as 81 cells (64 sg13g2_inv_8, 9
 
 | path | input | output | OpenSTA | ngspice | difference | within 10 % |
 |---|---|---|---|---|---|---|
-| chain | rise | rise | 22530.0 ps | 23091.6 ps | -2.43 % | yes |
-| chain | fall | fall | 12919.6 ps | 12927.3 ps | -0.06 % | yes |
+| chain | rise | rise | 22402.1 ps | 23091.6 ps | -2.99 % | yes |
+| chain | fall | fall | 12853.3 ps | 12927.3 ps | -0.57 % | yes |
 
 The arc that OpenSTA used at each stage, where "default" is the only arc of a cell with no `when` groups, and the same stage in ngspice, between the last crossings of its input and output:
 
 | path | output | instance | cell | from | to | when | OpenSTA | ngspice |
 |---|---|---|---|---|---|---|---|---|
-| chain | rise | s0 | sg13g2_nand2_1 | A rise | Y fall | default | 775.2 ps | 604.8 ps |
-| chain | rise | s1 | sg13g2_nor2_1 | A fall | Y rise | default | 1433.5 ps | 1487.6 ps |
-| chain | rise | s2 | sg13g2_nand2_1 | A rise | Y fall | default | 1389.1 ps | 1472.6 ps |
-| chain | rise | s3 | sg13g2_nor2_1 | A fall | Y rise | default | 1507.0 ps | 1527.4 ps |
-| chain | rise | s4 | sg13g2_nand2_1 | A rise | Y fall | default | 1395.6 ps | 1472.7 ps |
-| chain | rise | s5 | sg13g2_nor2_1 | A fall | Y rise | default | 1508.5 ps | 1527.4 ps |
-| chain | rise | s6 | sg13g2_nand2_1 | A rise | Y fall | default | 1395.7 ps | 1472.7 ps |
-| chain | rise | s7 | sg13g2_nor2_1 | A fall | Y rise | default | 1508.5 ps | 1527.4 ps |
-| chain | rise | s8 | sg13g2_nand2_1 | A rise | Y fall | default | 1395.7 ps | 1472.7 ps |
-| chain | rise | s9 | sg13g2_nor2_1 | A fall | Y rise | default | 1508.5 ps | 1527.4 ps |
-| chain | rise | s10 | sg13g2_nand2_1 | A rise | Y fall | default | 1395.7 ps | 1472.7 ps |
-| chain | rise | s11 | sg13g2_nor2_1 | A fall | Y rise | default | 1508.5 ps | 1527.4 ps |
-| chain | rise | s12 | sg13g2_nand2_1 | A rise | Y fall | default | 1395.7 ps | 1472.7 ps |
-| chain | rise | s13 | sg13g2_nor2_1 | A fall | Y rise | default | 1508.5 ps | 1527.4 ps |
-| chain | rise | s14 | sg13g2_nand2_1 | A rise | Y fall | default | 1395.7 ps | 1472.7 ps |
-| chain | rise | s15 | sg13g2_nor2_1 | A fall | Y rise | default | 1508.5 ps | 1525.6 ps |
-| chain | fall | s0 | sg13g2_nand2_1 | A fall | Y rise | default | 541.7 ps | 449.7 ps |
-| chain | fall | s1 | sg13g2_nor2_1 | A rise | Y fall | default | 785.6 ps | 831.5 ps |
-| chain | fall | s2 | sg13g2_nand2_1 | A fall | Y rise | default | 837.6 ps | 828.5 ps |
-| chain | fall | s3 | sg13g2_nor2_1 | A rise | Y fall | default | 811.4 ps | 835.4 ps |
-| chain | fall | s4 | sg13g2_nand2_1 | A fall | Y rise | default | 844.6 ps | 828.7 ps |
-| chain | fall | s5 | sg13g2_nor2_1 | A rise | Y fall | default | 812.4 ps | 835.4 ps |
-| chain | fall | s6 | sg13g2_nand2_1 | A fall | Y rise | default | 844.9 ps | 828.7 ps |
-| chain | fall | s7 | sg13g2_nor2_1 | A rise | Y fall | default | 812.4 ps | 835.4 ps |
-| chain | fall | s8 | sg13g2_nand2_1 | A fall | Y rise | default | 844.9 ps | 828.7 ps |
-| chain | fall | s9 | sg13g2_nor2_1 | A rise | Y fall | default | 812.4 ps | 835.4 ps |
-| chain | fall | s10 | sg13g2_nand2_1 | A fall | Y rise | default | 844.9 ps | 828.7 ps |
-| chain | fall | s11 | sg13g2_nor2_1 | A rise | Y fall | default | 812.4 ps | 835.4 ps |
-| chain | fall | s12 | sg13g2_nand2_1 | A fall | Y rise | default | 844.9 ps | 828.7 ps |
-| chain | fall | s13 | sg13g2_nor2_1 | A rise | Y fall | default | 812.4 ps | 835.4 ps |
-| chain | fall | s14 | sg13g2_nand2_1 | A fall | Y rise | default | 844.9 ps | 828.7 ps |
-| chain | fall | s15 | sg13g2_nor2_1 | A rise | Y fall | default | 812.4 ps | 833.3 ps |
+| chain | rise | s0 | sg13g2_nand2_1 | A rise | Y fall | default | 772.3 ps | 604.8 ps |
+| chain | rise | s1 | sg13g2_nor2_1 | A fall | Y rise | default | 1424.6 ps | 1487.6 ps |
+| chain | rise | s2 | sg13g2_nand2_1 | A rise | Y fall | default | 1382.2 ps | 1472.6 ps |
+| chain | rise | s3 | sg13g2_nor2_1 | A fall | Y rise | default | 1497.4 ps | 1527.4 ps |
+| chain | rise | s4 | sg13g2_nand2_1 | A rise | Y fall | default | 1388.6 ps | 1472.7 ps |
+| chain | rise | s5 | sg13g2_nor2_1 | A fall | Y rise | default | 1498.9 ps | 1527.4 ps |
+| chain | rise | s6 | sg13g2_nand2_1 | A rise | Y fall | default | 1388.7 ps | 1472.7 ps |
+| chain | rise | s7 | sg13g2_nor2_1 | A fall | Y rise | default | 1498.9 ps | 1527.4 ps |
+| chain | rise | s8 | sg13g2_nand2_1 | A rise | Y fall | default | 1388.7 ps | 1472.7 ps |
+| chain | rise | s9 | sg13g2_nor2_1 | A fall | Y rise | default | 1498.9 ps | 1527.4 ps |
+| chain | rise | s10 | sg13g2_nand2_1 | A rise | Y fall | default | 1388.7 ps | 1472.7 ps |
+| chain | rise | s11 | sg13g2_nor2_1 | A fall | Y rise | default | 1498.9 ps | 1527.4 ps |
+| chain | rise | s12 | sg13g2_nand2_1 | A rise | Y fall | default | 1388.7 ps | 1472.7 ps |
+| chain | rise | s13 | sg13g2_nor2_1 | A fall | Y rise | default | 1498.9 ps | 1527.4 ps |
+| chain | rise | s14 | sg13g2_nand2_1 | A rise | Y fall | default | 1388.7 ps | 1472.7 ps |
+| chain | rise | s15 | sg13g2_nor2_1 | A fall | Y rise | default | 1498.9 ps | 1525.6 ps |
+| chain | fall | s0 | sg13g2_nand2_1 | A fall | Y rise | default | 539.7 ps | 449.7 ps |
+| chain | fall | s1 | sg13g2_nor2_1 | A rise | Y fall | default | 781.5 ps | 831.5 ps |
+| chain | fall | s2 | sg13g2_nand2_1 | A fall | Y rise | default | 833.5 ps | 828.5 ps |
+| chain | fall | s3 | sg13g2_nor2_1 | A rise | Y fall | default | 807.0 ps | 835.4 ps |
+| chain | fall | s4 | sg13g2_nand2_1 | A fall | Y rise | default | 840.4 ps | 828.7 ps |
+| chain | fall | s5 | sg13g2_nor2_1 | A rise | Y fall | default | 808.0 ps | 835.4 ps |
+| chain | fall | s6 | sg13g2_nand2_1 | A fall | Y rise | default | 840.7 ps | 828.7 ps |
+| chain | fall | s7 | sg13g2_nor2_1 | A rise | Y fall | default | 808.0 ps | 835.4 ps |
+| chain | fall | s8 | sg13g2_nand2_1 | A fall | Y rise | default | 840.7 ps | 828.7 ps |
+| chain | fall | s9 | sg13g2_nor2_1 | A rise | Y fall | default | 808.0 ps | 835.4 ps |
+| chain | fall | s10 | sg13g2_nand2_1 | A fall | Y rise | default | 840.7 ps | 828.7 ps |
+| chain | fall | s11 | sg13g2_nor2_1 | A rise | Y fall | default | 808.0 ps | 835.4 ps |
+| chain | fall | s12 | sg13g2_nand2_1 | A fall | Y rise | default | 840.7 ps | 828.7 ps |
+| chain | fall | s13 | sg13g2_nor2_1 | A rise | Y fall | default | 808.0 ps | 835.4 ps |
+| chain | fall | s14 | sg13g2_nand2_1 | A fall | Y rise | default | 840.7 ps | 828.7 ps |
+| chain | fall | s15 | sg13g2_nor2_1 | A rise | Y fall | default | 808.0 ps | 833.3 ps |
+
+## nand12
+
+The design maps onto snaq_slow_1p08V_125C_geo15y as 35 cells (35 sg13g2_nand2_1). Every input has a slew of 100 ps and every output but y a load of 5 fF. An output with no load only observes its net.
+
+| path | input | output | OpenSTA | ngspice | difference | within 10 % |
+|---|---|---|---|---|---|---|
+| chain | rise | rise | 1719.4 ps | 1721.3 ps | -0.11 % | yes |
+| chain | fall | fall | 1698.4 ps | 1703.0 ps | -0.27 % | yes |
+
+The arc that OpenSTA used at each stage, where "default" is the only arc of a cell with no `when` groups, and the same stage in ngspice, between the last crossings of its input and output:
+
+| path | output | instance | cell | from | to | when | OpenSTA | ngspice |
+|---|---|---|---|---|---|---|---|---|
+| chain | rise | s0 | sg13g2_nand2_1 | B rise | Y fall | default | 156.6 ps | 145.3 ps |
+| chain | rise | s1 | sg13g2_nand2_1 | B fall | Y rise | default | 136.4 ps | 138.0 ps |
+| chain | rise | s2 | sg13g2_nand2_1 | B rise | Y fall | default | 155.8 ps | 153.3 ps |
+| chain | rise | s3 | sg13g2_nand2_1 | B fall | Y rise | default | 136.4 ps | 141.4 ps |
+| chain | rise | s4 | sg13g2_nand2_1 | B rise | Y fall | default | 155.8 ps | 153.5 ps |
+| chain | rise | s5 | sg13g2_nand2_1 | B fall | Y rise | default | 136.4 ps | 141.4 ps |
+| chain | rise | s6 | sg13g2_nand2_1 | B rise | Y fall | default | 155.8 ps | 153.5 ps |
+| chain | rise | s7 | sg13g2_nand2_1 | B fall | Y rise | default | 136.4 ps | 141.4 ps |
+| chain | rise | s8 | sg13g2_nand2_1 | B rise | Y fall | default | 155.8 ps | 153.5 ps |
+| chain | rise | s9 | sg13g2_nand2_1 | B fall | Y rise | default | 136.4 ps | 141.4 ps |
+| chain | rise | s10 | sg13g2_nand2_1 | B rise | Y fall | default | 155.8 ps | 153.4 ps |
+| chain | rise | s11 | sg13g2_nand2_1 | B fall | Y rise | default | 101.8 ps | 105.2 ps |
+| chain | fall | s0 | sg13g2_nand2_1 | B fall | Y rise | default | 128.5 ps | 122.5 ps |
+| chain | fall | s1 | sg13g2_nand2_1 | B rise | Y fall | default | 154.3 ps | 146.1 ps |
+| chain | fall | s2 | sg13g2_nand2_1 | B fall | Y rise | default | 136.4 ps | 141.3 ps |
+| chain | fall | s3 | sg13g2_nand2_1 | B rise | Y fall | default | 155.8 ps | 153.5 ps |
+| chain | fall | s4 | sg13g2_nand2_1 | B fall | Y rise | default | 136.4 ps | 141.4 ps |
+| chain | fall | s5 | sg13g2_nand2_1 | B rise | Y fall | default | 155.8 ps | 153.5 ps |
+| chain | fall | s6 | sg13g2_nand2_1 | B fall | Y rise | default | 136.4 ps | 141.4 ps |
+| chain | fall | s7 | sg13g2_nand2_1 | B rise | Y fall | default | 155.8 ps | 153.5 ps |
+| chain | fall | s8 | sg13g2_nand2_1 | B fall | Y rise | default | 136.4 ps | 141.4 ps |
+| chain | fall | s9 | sg13g2_nand2_1 | B rise | Y fall | default | 155.8 ps | 153.5 ps |
+| chain | fall | s10 | sg13g2_nand2_1 | B fall | Y rise | default | 136.4 ps | 141.4 ps |
+| chain | fall | s11 | sg13g2_nand2_1 | B rise | Y fall | default | 110.4 ps | 113.6 ps |

@@ -9,10 +9,10 @@ The design maps onto snaq_slow_1p08V_125C_hot10y as 32 cells (1 sg13g2_inv_8, 3 
 
 | path | input | output | OpenSTA | ngspice | difference | within 10 % |
 |---|---|---|---|---|---|---|
-| carry | rise | rise | 1016.7 ps | 946.1 ps | +7.47 % | yes |
-| carry | fall | fall | 949.3 ps | 892.1 ps | +6.42 % | yes |
-| parity | rise | rise | 686.8 ps | 668.6 ps | +2.72 % | yes |
-| parity | fall | fall | 637.9 ps | 589.9 ps | +8.12 % | yes |
+| carry | rise | rise | 969.0 ps | 946.1 ps | +2.43 % | yes |
+| carry | fall | fall | 909.7 ps | 892.1 ps | +1.98 % | yes |
+| parity | rise | rise | 680.2 ps | 668.6 ps | +1.73 % | yes |
+| parity | fall | fall | 631.3 ps | 589.9 ps | +7.00 % | yes |
 | select | rise | fall | 339.3 ps | 340.2 ps | -0.26 % | yes |
 | select | fall | rise | 298.3 ps | 307.3 ps | -2.94 % | yes |
 
@@ -20,28 +20,28 @@ The arc that OpenSTA used at each stage, where "default" is the only arc of a ce
 
 | path | output | instance | cell | from | to | when | OpenSTA | ngspice |
 |---|---|---|---|---|---|---|---|---|
-| carry | rise | _26_ | sg13g2_inv_8 | A rise | Y fall | default | 52.1 ps | 49.6 ps |
-| carry | rise | _31_ | sg13g2_o21ai_1 | A1 fall | Y rise | !A2*B1 | 235.3 ps | 213.7 ps |
-| carry | rise | _33_ | sg13g2_nand2_1 | A rise | Y fall | default | 143.1 ps | 137.0 ps |
-| carry | rise | _34_ | sg13g2_nand2_1 | B fall | Y rise | default | 133.1 ps | 119.6 ps |
-| carry | rise | _37_ | sg13g2_nand2_1 | A rise | Y fall | default | 103.0 ps | 96.1 ps |
-| carry | rise | _46_ | sg13g2_nand2_1 | B fall | Y rise | default | 121.2 ps | 109.3 ps |
-| carry | rise | _48_ | sg13g2_nand2_1 | A rise | Y fall | default | 101.8 ps | 95.8 ps |
-| carry | rise | _49_ | sg13g2_nand2_1 | B fall | Y rise | default | 127.0 ps | 125.0 ps |
-| carry | fall | _26_ | sg13g2_inv_8 | A fall | Y rise | default | 60.2 ps | 58.1 ps |
-| carry | fall | _31_ | sg13g2_o21ai_1 | A1 rise | Y fall | !A2*B1 | 148.1 ps | 133.3 ps |
-| carry | fall | _33_ | sg13g2_nand2_1 | A fall | Y rise | default | 104.9 ps | 99.4 ps |
-| carry | fall | _34_ | sg13g2_nand2_1 | B rise | Y fall | default | 143.7 ps | 129.7 ps |
-| carry | fall | _37_ | sg13g2_nand2_1 | A fall | Y rise | default | 98.7 ps | 94.8 ps |
-| carry | fall | _46_ | sg13g2_nand2_1 | B rise | Y fall | default | 143.7 ps | 128.6 ps |
-| carry | fall | _48_ | sg13g2_nand2_1 | A fall | Y rise | default | 98.7 ps | 94.8 ps |
-| carry | fall | _49_ | sg13g2_nand2_1 | B rise | Y fall | default | 151.1 ps | 153.2 ps |
-| parity | rise | _30_ | sg13g2_xor2_1 | B rise | X rise | !A | 268.9 ps | 251.7 ps |
-| parity | rise | _56_ | sg13g2_xor2_1 | A rise | X fall | B | 186.9 ps | 187.2 ps |
-| parity | rise | _57_ | sg13g2_xor2_1 | B fall | X rise | A | 231.1 ps | 229.7 ps |
-| parity | fall | _30_ | sg13g2_xor2_1 | B fall | X fall | !A | 235.7 ps | 226.7 ps |
-| parity | fall | _56_ | sg13g2_xor2_1 | A fall | X rise | B | 212.2 ps | 174.0 ps |
-| parity | fall | _57_ | sg13g2_xor2_1 | B rise | X fall | A | 190.0 ps | 189.2 ps |
+| carry | rise | _26_ | sg13g2_inv_8 | A rise | Y fall | default | 51.5 ps | 49.6 ps |
+| carry | rise | _31_ | sg13g2_o21ai_1 | A1 fall | Y rise | !A2*B1 | 225.9 ps | 213.7 ps |
+| carry | rise | _33_ | sg13g2_nand2_1 | A rise | Y fall | default | 134.8 ps | 137.0 ps |
+| carry | rise | _34_ | sg13g2_nand2_1 | B fall | Y rise | default | 125.6 ps | 119.6 ps |
+| carry | rise | _37_ | sg13g2_nand2_1 | A rise | Y fall | default | 97.0 ps | 96.1 ps |
+| carry | rise | _46_ | sg13g2_nand2_1 | B fall | Y rise | default | 114.4 ps | 109.3 ps |
+| carry | rise | _48_ | sg13g2_nand2_1 | A rise | Y fall | default | 95.7 ps | 95.8 ps |
+| carry | rise | _49_ | sg13g2_nand2_1 | B fall | Y rise | default | 124.1 ps | 125.0 ps |
+| carry | fall | _26_ | sg13g2_inv_8 | A fall | Y rise | default | 59.5 ps | 58.1 ps |
+| carry | fall | _31_ | sg13g2_o21ai_1 | A1 rise | Y fall | !A2*B1 | 142.6 ps | 133.3 ps |
+| carry | fall | _33_ | sg13g2_nand2_1 | A fall | Y rise | default | 98.9 ps | 99.4 ps |
+| carry | fall | _34_ | sg13g2_nand2_1 | B rise | Y fall | default | 136.8 ps | 129.7 ps |
+| carry | fall | _37_ | sg13g2_nand2_1 | A fall | Y rise | default | 92.9 ps | 94.8 ps |
+| carry | fall | _46_ | sg13g2_nand2_1 | B rise | Y fall | default | 136.8 ps | 128.6 ps |
+| carry | fall | _48_ | sg13g2_nand2_1 | A fall | Y rise | default | 92.9 ps | 94.8 ps |
+| carry | fall | _49_ | sg13g2_nand2_1 | B rise | Y fall | default | 149.3 ps | 153.2 ps |
+| parity | rise | _30_ | sg13g2_xor2_1 | B rise | X rise | !A | 266.0 ps | 251.7 ps |
+| parity | rise | _56_ | sg13g2_xor2_1 | A rise | X fall | B | 184.0 ps | 187.2 ps |
+| parity | rise | _57_ | sg13g2_xor2_1 | B fall | X rise | A | 230.2 ps | 229.7 ps |
+| parity | fall | _30_ | sg13g2_xor2_1 | B fall | X fall | !A | 234.7 ps | 226.7 ps |
+| parity | fall | _56_ | sg13g2_xor2_1 | A fall | X rise | B | 208.3 ps | 174.0 ps |
+| parity | fall | _57_ | sg13g2_xor2_1 | B rise | X fall | A | 188.2 ps | 189.2 ps |
 | select | fall | _51_ | sg13g2_mux2_1 | S rise | X fall | A0*!A1 | 339.3 ps | 340.2 ps |
 | select | rise | _51_ | sg13g2_mux2_1 | S fall | X rise | A0*!A1 | 298.3 ps | 307.3 ps |
 
@@ -51,42 +51,80 @@ The design maps onto snaq_slow_1p08V_125C_hot10y as 81 cells (64 sg13g2_inv_8, 9
 
 | path | input | output | OpenSTA | ngspice | difference | within 10 % |
 |---|---|---|---|---|---|---|
-| chain | rise | rise | 23417.3 ps | 23978.6 ps | -2.34 % | yes |
-| chain | fall | fall | 13346.8 ps | 13333.1 ps | +0.10 % | yes |
+| chain | rise | rise | 23282.9 ps | 23978.6 ps | -2.90 % | yes |
+| chain | fall | fall | 13278.3 ps | 13333.1 ps | -0.41 % | yes |
 
 The arc that OpenSTA used at each stage, where "default" is the only arc of a cell with no `when` groups, and the same stage in ngspice, between the last crossings of its input and output:
 
 | path | output | instance | cell | from | to | when | OpenSTA | ngspice |
 |---|---|---|---|---|---|---|---|---|
-| chain | rise | s0 | sg13g2_nand2_1 | A rise | Y fall | default | 769.7 ps | 590.9 ps |
-| chain | rise | s1 | sg13g2_nor2_1 | A fall | Y rise | default | 1517.5 ps | 1591.0 ps |
-| chain | rise | s2 | sg13g2_nand2_1 | A rise | Y fall | default | 1408.8 ps | 1474.1 ps |
-| chain | rise | s3 | sg13g2_nor2_1 | A fall | Y rise | default | 1602.7 ps | 1640.0 ps |
-| chain | rise | s4 | sg13g2_nand2_1 | A rise | Y fall | default | 1415.4 ps | 1474.1 ps |
-| chain | rise | s5 | sg13g2_nor2_1 | A fall | Y rise | default | 1604.3 ps | 1640.0 ps |
-| chain | rise | s6 | sg13g2_nand2_1 | A rise | Y fall | default | 1415.5 ps | 1474.1 ps |
-| chain | rise | s7 | sg13g2_nor2_1 | A fall | Y rise | default | 1604.3 ps | 1640.0 ps |
-| chain | rise | s8 | sg13g2_nand2_1 | A rise | Y fall | default | 1415.5 ps | 1474.1 ps |
-| chain | rise | s9 | sg13g2_nor2_1 | A fall | Y rise | default | 1604.3 ps | 1640.0 ps |
-| chain | rise | s10 | sg13g2_nand2_1 | A rise | Y fall | default | 1415.5 ps | 1474.1 ps |
-| chain | rise | s11 | sg13g2_nor2_1 | A fall | Y rise | default | 1604.3 ps | 1640.0 ps |
-| chain | rise | s12 | sg13g2_nand2_1 | A rise | Y fall | default | 1415.5 ps | 1474.1 ps |
-| chain | rise | s13 | sg13g2_nor2_1 | A fall | Y rise | default | 1604.3 ps | 1640.0 ps |
-| chain | rise | s14 | sg13g2_nand2_1 | A rise | Y fall | default | 1415.5 ps | 1474.1 ps |
-| chain | rise | s15 | sg13g2_nor2_1 | A fall | Y rise | default | 1604.3 ps | 1637.9 ps |
-| chain | fall | s0 | sg13g2_nand2_1 | A fall | Y rise | default | 571.9 ps | 477.7 ps |
-| chain | fall | s1 | sg13g2_nor2_1 | A rise | Y fall | default | 798.3 ps | 845.6 ps |
-| chain | fall | s2 | sg13g2_nand2_1 | A fall | Y rise | default | 881.5 ps | 867.1 ps |
-| chain | fall | s3 | sg13g2_nor2_1 | A rise | Y fall | default | 822.6 ps | 848.7 ps |
-| chain | fall | s4 | sg13g2_nand2_1 | A fall | Y rise | default | 888.4 ps | 867.3 ps |
-| chain | fall | s5 | sg13g2_nor2_1 | A rise | Y fall | default | 823.4 ps | 848.7 ps |
-| chain | fall | s6 | sg13g2_nand2_1 | A fall | Y rise | default | 888.6 ps | 867.3 ps |
-| chain | fall | s7 | sg13g2_nor2_1 | A rise | Y fall | default | 823.5 ps | 848.7 ps |
-| chain | fall | s8 | sg13g2_nand2_1 | A fall | Y rise | default | 888.7 ps | 867.3 ps |
-| chain | fall | s9 | sg13g2_nor2_1 | A rise | Y fall | default | 823.5 ps | 848.7 ps |
-| chain | fall | s10 | sg13g2_nand2_1 | A fall | Y rise | default | 888.7 ps | 867.3 ps |
-| chain | fall | s11 | sg13g2_nor2_1 | A rise | Y fall | default | 823.5 ps | 848.7 ps |
-| chain | fall | s12 | sg13g2_nand2_1 | A fall | Y rise | default | 888.7 ps | 867.3 ps |
-| chain | fall | s13 | sg13g2_nor2_1 | A rise | Y fall | default | 823.5 ps | 848.7 ps |
-| chain | fall | s14 | sg13g2_nand2_1 | A fall | Y rise | default | 888.7 ps | 867.3 ps |
-| chain | fall | s15 | sg13g2_nor2_1 | A rise | Y fall | default | 823.5 ps | 846.5 ps |
+| chain | rise | s0 | sg13g2_nand2_1 | A rise | Y fall | default | 766.8 ps | 590.9 ps |
+| chain | rise | s1 | sg13g2_nor2_1 | A fall | Y rise | default | 1508.0 ps | 1591.0 ps |
+| chain | rise | s2 | sg13g2_nand2_1 | A rise | Y fall | default | 1401.6 ps | 1474.1 ps |
+| chain | rise | s3 | sg13g2_nor2_1 | A fall | Y rise | default | 1592.4 ps | 1640.0 ps |
+| chain | rise | s4 | sg13g2_nand2_1 | A rise | Y fall | default | 1408.2 ps | 1474.1 ps |
+| chain | rise | s5 | sg13g2_nor2_1 | A fall | Y rise | default | 1594.0 ps | 1640.0 ps |
+| chain | rise | s6 | sg13g2_nand2_1 | A rise | Y fall | default | 1408.3 ps | 1474.1 ps |
+| chain | rise | s7 | sg13g2_nor2_1 | A fall | Y rise | default | 1594.0 ps | 1640.0 ps |
+| chain | rise | s8 | sg13g2_nand2_1 | A rise | Y fall | default | 1408.3 ps | 1474.1 ps |
+| chain | rise | s9 | sg13g2_nor2_1 | A fall | Y rise | default | 1594.0 ps | 1640.0 ps |
+| chain | rise | s10 | sg13g2_nand2_1 | A rise | Y fall | default | 1408.3 ps | 1474.1 ps |
+| chain | rise | s11 | sg13g2_nor2_1 | A fall | Y rise | default | 1594.0 ps | 1640.0 ps |
+| chain | rise | s12 | sg13g2_nand2_1 | A rise | Y fall | default | 1408.3 ps | 1474.1 ps |
+| chain | rise | s13 | sg13g2_nor2_1 | A fall | Y rise | default | 1594.0 ps | 1640.0 ps |
+| chain | rise | s14 | sg13g2_nand2_1 | A rise | Y fall | default | 1408.3 ps | 1474.1 ps |
+| chain | rise | s15 | sg13g2_nor2_1 | A fall | Y rise | default | 1594.0 ps | 1637.9 ps |
+| chain | fall | s0 | sg13g2_nand2_1 | A fall | Y rise | default | 569.9 ps | 477.7 ps |
+| chain | fall | s1 | sg13g2_nor2_1 | A rise | Y fall | default | 794.0 ps | 845.6 ps |
+| chain | fall | s2 | sg13g2_nand2_1 | A fall | Y rise | default | 877.1 ps | 867.1 ps |
+| chain | fall | s3 | sg13g2_nor2_1 | A rise | Y fall | default | 818.1 ps | 848.7 ps |
+| chain | fall | s4 | sg13g2_nand2_1 | A fall | Y rise | default | 884.0 ps | 867.3 ps |
+| chain | fall | s5 | sg13g2_nor2_1 | A rise | Y fall | default | 819.0 ps | 848.7 ps |
+| chain | fall | s6 | sg13g2_nand2_1 | A fall | Y rise | default | 884.2 ps | 867.3 ps |
+| chain | fall | s7 | sg13g2_nor2_1 | A rise | Y fall | default | 819.0 ps | 848.7 ps |
+| chain | fall | s8 | sg13g2_nand2_1 | A fall | Y rise | default | 884.2 ps | 867.3 ps |
+| chain | fall | s9 | sg13g2_nor2_1 | A rise | Y fall | default | 819.0 ps | 848.7 ps |
+| chain | fall | s10 | sg13g2_nand2_1 | A fall | Y rise | default | 884.2 ps | 867.3 ps |
+| chain | fall | s11 | sg13g2_nor2_1 | A rise | Y fall | default | 819.0 ps | 848.7 ps |
+| chain | fall | s12 | sg13g2_nand2_1 | A fall | Y rise | default | 884.2 ps | 867.3 ps |
+| chain | fall | s13 | sg13g2_nor2_1 | A rise | Y fall | default | 819.0 ps | 848.7 ps |
+| chain | fall | s14 | sg13g2_nand2_1 | A fall | Y rise | default | 884.2 ps | 867.3 ps |
+| chain | fall | s15 | sg13g2_nor2_1 | A rise | Y fall | default | 819.0 ps | 846.5 ps |
+
+## nand12
+
+The design maps onto snaq_slow_1p08V_125C_hot10y as 35 cells (35 sg13g2_nand2_1). Every input has a slew of 100 ps and every output but y a load of 5 fF. An output with no load only observes its net.
+
+| path | input | output | OpenSTA | ngspice | difference | within 10 % |
+|---|---|---|---|---|---|---|
+| chain | rise | rise | 1762.3 ps | 1766.6 ps | -0.25 % | yes |
+| chain | fall | fall | 1744.5 ps | 1751.6 ps | -0.41 % | yes |
+
+The arc that OpenSTA used at each stage, where "default" is the only arc of a cell with no `when` groups, and the same stage in ngspice, between the last crossings of its input and output:
+
+| path | output | instance | cell | from | to | when | OpenSTA | ngspice |
+|---|---|---|---|---|---|---|---|---|
+| chain | rise | s0 | sg13g2_nand2_1 | B rise | Y fall | default | 155.9 ps | 144.6 ps |
+| chain | rise | s1 | sg13g2_nand2_1 | B fall | Y rise | default | 143.1 ps | 144.4 ps |
+| chain | rise | s2 | sg13g2_nand2_1 | B rise | Y fall | default | 156.8 ps | 154.8 ps |
+| chain | rise | s3 | sg13g2_nand2_1 | B fall | Y rise | default | 143.1 ps | 148.2 ps |
+| chain | rise | s4 | sg13g2_nand2_1 | B rise | Y fall | default | 156.8 ps | 155.0 ps |
+| chain | rise | s5 | sg13g2_nand2_1 | B fall | Y rise | default | 143.1 ps | 148.2 ps |
+| chain | rise | s6 | sg13g2_nand2_1 | B rise | Y fall | default | 156.8 ps | 154.9 ps |
+| chain | rise | s7 | sg13g2_nand2_1 | B fall | Y rise | default | 143.1 ps | 148.2 ps |
+| chain | rise | s8 | sg13g2_nand2_1 | B rise | Y fall | default | 156.8 ps | 155.0 ps |
+| chain | rise | s9 | sg13g2_nand2_1 | B fall | Y rise | default | 143.1 ps | 148.2 ps |
+| chain | rise | s10 | sg13g2_nand2_1 | B rise | Y fall | default | 156.8 ps | 154.8 ps |
+| chain | rise | s11 | sg13g2_nand2_1 | B fall | Y rise | default | 107.0 ps | 110.5 ps |
+| chain | fall | s0 | sg13g2_nand2_1 | B fall | Y rise | default | 135.0 ps | 128.7 ps |
+| chain | fall | s1 | sg13g2_nand2_1 | B rise | Y fall | default | 155.5 ps | 147.3 ps |
+| chain | fall | s2 | sg13g2_nand2_1 | B fall | Y rise | default | 143.1 ps | 148.0 ps |
+| chain | fall | s3 | sg13g2_nand2_1 | B rise | Y fall | default | 156.8 ps | 154.9 ps |
+| chain | fall | s4 | sg13g2_nand2_1 | B fall | Y rise | default | 143.1 ps | 148.2 ps |
+| chain | fall | s5 | sg13g2_nand2_1 | B rise | Y fall | default | 156.8 ps | 155.0 ps |
+| chain | fall | s6 | sg13g2_nand2_1 | B fall | Y rise | default | 143.1 ps | 148.2 ps |
+| chain | fall | s7 | sg13g2_nand2_1 | B rise | Y fall | default | 156.8 ps | 154.9 ps |
+| chain | fall | s8 | sg13g2_nand2_1 | B fall | Y rise | default | 143.1 ps | 148.2 ps |
+| chain | fall | s9 | sg13g2_nand2_1 | B rise | Y fall | default | 156.8 ps | 155.0 ps |
+| chain | fall | s10 | sg13g2_nand2_1 | B fall | Y rise | default | 143.1 ps | 148.1 ps |
+| chain | fall | s11 | sg13g2_nand2_1 | B rise | Y fall | default | 111.6 ps | 115.2 ps |

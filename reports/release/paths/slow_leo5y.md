@@ -9,10 +9,10 @@ The design maps onto snaq_slow_1p08V_125C_leo5y as 32 cells (1 sg13g2_inv_8, 3 s
 
 | path | input | output | OpenSTA | ngspice | difference | within 10 % |
 |---|---|---|---|---|---|---|
-| carry | rise | rise | 941.5 ps | 877.4 ps | +7.31 % | yes |
-| carry | fall | fall | 899.7 ps | 845.6 ps | +6.39 % | yes |
-| parity | rise | rise | 651.0 ps | 634.5 ps | +2.60 % | yes |
-| parity | fall | fall | 596.4 ps | 552.0 ps | +8.04 % | yes |
+| carry | rise | rise | 897.6 ps | 877.4 ps | +2.30 % | yes |
+| carry | fall | fall | 862.7 ps | 845.6 ps | +2.02 % | yes |
+| parity | rise | rise | 645.0 ps | 634.5 ps | +1.66 % | yes |
+| parity | fall | fall | 590.4 ps | 552.0 ps | +6.96 % | yes |
 | select | rise | fall | 319.8 ps | 320.6 ps | -0.26 % | yes |
 | select | fall | rise | 281.5 ps | 290.3 ps | -3.02 % | yes |
 
@@ -20,28 +20,28 @@ The arc that OpenSTA used at each stage, where "default" is the only arc of a ce
 
 | path | output | instance | cell | from | to | when | OpenSTA | ngspice |
 |---|---|---|---|---|---|---|---|---|
-| carry | rise | _26_ | sg13g2_inv_8 | A rise | Y fall | default | 50.9 ps | 48.4 ps |
-| carry | rise | _31_ | sg13g2_o21ai_1 | A1 fall | Y rise | !A2*B1 | 213.5 ps | 193.9 ps |
-| carry | rise | _33_ | sg13g2_nand2_1 | A rise | Y fall | default | 135.2 ps | 129.6 ps |
-| carry | rise | _34_ | sg13g2_nand2_1 | B fall | Y rise | default | 120.4 ps | 108.9 ps |
-| carry | rise | _37_ | sg13g2_nand2_1 | A rise | Y fall | default | 98.2 ps | 91.6 ps |
-| carry | rise | _46_ | sg13g2_nand2_1 | B fall | Y rise | default | 110.7 ps | 99.9 ps |
-| carry | rise | _48_ | sg13g2_nand2_1 | A rise | Y fall | default | 96.9 ps | 91.3 ps |
-| carry | rise | _49_ | sg13g2_nand2_1 | B fall | Y rise | default | 115.6 ps | 113.9 ps |
-| carry | fall | _26_ | sg13g2_inv_8 | A fall | Y rise | default | 54.1 ps | 52.0 ps |
-| carry | fall | _31_ | sg13g2_o21ai_1 | A1 rise | Y fall | !A2*B1 | 145.9 ps | 131.4 ps |
-| carry | fall | _33_ | sg13g2_nand2_1 | A fall | Y rise | default | 95.3 ps | 90.7 ps |
-| carry | fall | _34_ | sg13g2_nand2_1 | B rise | Y fall | default | 139.6 ps | 125.9 ps |
-| carry | fall | _37_ | sg13g2_nand2_1 | A fall | Y rise | default | 89.6 ps | 86.3 ps |
-| carry | fall | _46_ | sg13g2_nand2_1 | B rise | Y fall | default | 139.6 ps | 124.8 ps |
-| carry | fall | _48_ | sg13g2_nand2_1 | A fall | Y rise | default | 89.6 ps | 86.3 ps |
-| carry | fall | _49_ | sg13g2_nand2_1 | B rise | Y fall | default | 146.2 ps | 148.2 ps |
-| parity | rise | _30_ | sg13g2_xor2_1 | B rise | X rise | !A | 257.4 ps | 241.0 ps |
-| parity | rise | _56_ | sg13g2_xor2_1 | A rise | X fall | B | 179.5 ps | 180.2 ps |
-| parity | rise | _57_ | sg13g2_xor2_1 | B fall | X rise | A | 214.1 ps | 213.3 ps |
-| parity | fall | _30_ | sg13g2_xor2_1 | B fall | X fall | !A | 217.1 ps | 208.7 ps |
-| parity | fall | _56_ | sg13g2_xor2_1 | A fall | X rise | B | 195.9 ps | 160.4 ps |
-| parity | fall | _57_ | sg13g2_xor2_1 | B rise | X fall | A | 183.4 ps | 182.9 ps |
+| carry | rise | _26_ | sg13g2_inv_8 | A rise | Y fall | default | 50.3 ps | 48.4 ps |
+| carry | rise | _31_ | sg13g2_o21ai_1 | A1 fall | Y rise | !A2*B1 | 204.9 ps | 193.9 ps |
+| carry | rise | _33_ | sg13g2_nand2_1 | A rise | Y fall | default | 127.5 ps | 129.6 ps |
+| carry | rise | _34_ | sg13g2_nand2_1 | B fall | Y rise | default | 113.7 ps | 108.9 ps |
+| carry | rise | _37_ | sg13g2_nand2_1 | A rise | Y fall | default | 92.3 ps | 91.6 ps |
+| carry | rise | _46_ | sg13g2_nand2_1 | B fall | Y rise | default | 104.6 ps | 99.9 ps |
+| carry | rise | _48_ | sg13g2_nand2_1 | A rise | Y fall | default | 91.1 ps | 91.3 ps |
+| carry | rise | _49_ | sg13g2_nand2_1 | B fall | Y rise | default | 113.1 ps | 113.9 ps |
+| carry | fall | _26_ | sg13g2_inv_8 | A fall | Y rise | default | 53.4 ps | 52.0 ps |
+| carry | fall | _31_ | sg13g2_o21ai_1 | A1 rise | Y fall | !A2*B1 | 140.5 ps | 131.4 ps |
+| carry | fall | _33_ | sg13g2_nand2_1 | A fall | Y rise | default | 89.8 ps | 90.7 ps |
+| carry | fall | _34_ | sg13g2_nand2_1 | B rise | Y fall | default | 132.9 ps | 125.9 ps |
+| carry | fall | _37_ | sg13g2_nand2_1 | A fall | Y rise | default | 84.3 ps | 86.3 ps |
+| carry | fall | _46_ | sg13g2_nand2_1 | B rise | Y fall | default | 132.9 ps | 124.8 ps |
+| carry | fall | _48_ | sg13g2_nand2_1 | A fall | Y rise | default | 84.3 ps | 86.3 ps |
+| carry | fall | _49_ | sg13g2_nand2_1 | B rise | Y fall | default | 144.6 ps | 148.2 ps |
+| parity | rise | _30_ | sg13g2_xor2_1 | B rise | X rise | !A | 254.7 ps | 241.0 ps |
+| parity | rise | _56_ | sg13g2_xor2_1 | A rise | X fall | B | 177.0 ps | 180.2 ps |
+| parity | rise | _57_ | sg13g2_xor2_1 | B fall | X rise | A | 213.4 ps | 213.3 ps |
+| parity | fall | _30_ | sg13g2_xor2_1 | B fall | X fall | !A | 216.2 ps | 208.7 ps |
+| parity | fall | _56_ | sg13g2_xor2_1 | A fall | X rise | B | 192.5 ps | 160.4 ps |
+| parity | fall | _57_ | sg13g2_xor2_1 | B rise | X fall | A | 181.7 ps | 182.9 ps |
 | select | fall | _51_ | sg13g2_mux2_1 | S rise | X fall | A0*!A1 | 319.8 ps | 320.6 ps |
 | select | rise | _51_ | sg13g2_mux2_1 | S fall | X rise | A0*!A1 | 281.5 ps | 290.3 ps |
 
@@ -51,42 +51,80 @@ The design maps onto snaq_slow_1p08V_125C_leo5y as 81 cells (64 sg13g2_inv_8, 9 
 
 | path | input | output | OpenSTA | ngspice | difference | within 10 % |
 |---|---|---|---|---|---|---|
-| chain | rise | rise | 21664.1 ps | 22248.7 ps | -2.63 % | yes |
-| chain | fall | fall | 12479.5 ps | 12512.8 ps | -0.27 % | yes |
+| chain | rise | rise | 21541.4 ps | 22248.7 ps | -3.18 % | yes |
+| chain | fall | fall | 12415.5 ps | 12512.8 ps | -0.78 % | yes |
 
 The arc that OpenSTA used at each stage, where "default" is the only arc of a cell with no `when` groups, and the same stage in ngspice, between the last crossings of its input and output:
 
 | path | output | instance | cell | from | to | when | OpenSTA | ngspice |
 |---|---|---|---|---|---|---|---|---|
-| chain | rise | s0 | sg13g2_nand2_1 | A rise | Y fall | default | 758.5 ps | 598.5 ps |
-| chain | rise | s1 | sg13g2_nor2_1 | A fall | Y rise | default | 1371.3 ps | 1422.7 ps |
-| chain | rise | s2 | sg13g2_nand2_1 | A rise | Y fall | default | 1345.0 ps | 1431.3 ps |
-| chain | rise | s3 | sg13g2_nor2_1 | A fall | Y rise | default | 1439.0 ps | 1458.5 ps |
-| chain | rise | s4 | sg13g2_nand2_1 | A rise | Y fall | default | 1351.2 ps | 1431.4 ps |
-| chain | rise | s5 | sg13g2_nor2_1 | A fall | Y rise | default | 1440.4 ps | 1458.5 ps |
-| chain | rise | s6 | sg13g2_nand2_1 | A rise | Y fall | default | 1351.3 ps | 1431.4 ps |
-| chain | rise | s7 | sg13g2_nor2_1 | A fall | Y rise | default | 1440.4 ps | 1458.5 ps |
-| chain | rise | s8 | sg13g2_nand2_1 | A rise | Y fall | default | 1351.3 ps | 1431.4 ps |
-| chain | rise | s9 | sg13g2_nor2_1 | A fall | Y rise | default | 1440.4 ps | 1458.5 ps |
-| chain | rise | s10 | sg13g2_nand2_1 | A rise | Y fall | default | 1351.3 ps | 1431.4 ps |
-| chain | rise | s11 | sg13g2_nor2_1 | A fall | Y rise | default | 1440.4 ps | 1458.5 ps |
-| chain | rise | s12 | sg13g2_nand2_1 | A rise | Y fall | default | 1351.3 ps | 1431.4 ps |
-| chain | rise | s13 | sg13g2_nor2_1 | A fall | Y rise | default | 1440.4 ps | 1458.5 ps |
-| chain | rise | s14 | sg13g2_nand2_1 | A rise | Y fall | default | 1351.3 ps | 1431.4 ps |
-| chain | rise | s15 | sg13g2_nor2_1 | A fall | Y rise | default | 1440.4 ps | 1456.7 ps |
-| chain | fall | s0 | sg13g2_nand2_1 | A fall | Y rise | default | 523.2 ps | 435.4 ps |
-| chain | fall | s1 | sg13g2_nor2_1 | A rise | Y fall | default | 762.5 ps | 807.6 ps |
-| chain | fall | s2 | sg13g2_nand2_1 | A fall | Y rise | default | 804.6 ps | 798.7 ps |
-| chain | fall | s3 | sg13g2_nor2_1 | A rise | Y fall | default | 787.6 ps | 811.5 ps |
-| chain | fall | s4 | sg13g2_nand2_1 | A fall | Y rise | default | 811.4 ps | 798.8 ps |
-| chain | fall | s5 | sg13g2_nor2_1 | A rise | Y fall | default | 788.6 ps | 811.5 ps |
-| chain | fall | s6 | sg13g2_nand2_1 | A fall | Y rise | default | 811.7 ps | 798.8 ps |
-| chain | fall | s7 | sg13g2_nor2_1 | A rise | Y fall | default | 788.6 ps | 811.5 ps |
-| chain | fall | s8 | sg13g2_nand2_1 | A fall | Y rise | default | 811.7 ps | 798.8 ps |
-| chain | fall | s9 | sg13g2_nor2_1 | A rise | Y fall | default | 788.7 ps | 811.5 ps |
-| chain | fall | s10 | sg13g2_nand2_1 | A fall | Y rise | default | 811.7 ps | 798.8 ps |
-| chain | fall | s11 | sg13g2_nor2_1 | A rise | Y fall | default | 788.6 ps | 811.5 ps |
-| chain | fall | s12 | sg13g2_nand2_1 | A fall | Y rise | default | 811.7 ps | 798.8 ps |
-| chain | fall | s13 | sg13g2_nor2_1 | A rise | Y fall | default | 788.6 ps | 811.5 ps |
-| chain | fall | s14 | sg13g2_nand2_1 | A fall | Y rise | default | 811.7 ps | 798.8 ps |
-| chain | fall | s15 | sg13g2_nor2_1 | A rise | Y fall | default | 788.6 ps | 809.4 ps |
+| chain | rise | s0 | sg13g2_nand2_1 | A rise | Y fall | default | 755.8 ps | 598.5 ps |
+| chain | rise | s1 | sg13g2_nor2_1 | A fall | Y rise | default | 1362.8 ps | 1422.7 ps |
+| chain | rise | s2 | sg13g2_nand2_1 | A rise | Y fall | default | 1338.3 ps | 1431.3 ps |
+| chain | rise | s3 | sg13g2_nor2_1 | A fall | Y rise | default | 1429.8 ps | 1458.5 ps |
+| chain | rise | s4 | sg13g2_nand2_1 | A rise | Y fall | default | 1344.5 ps | 1431.4 ps |
+| chain | rise | s5 | sg13g2_nor2_1 | A fall | Y rise | default | 1431.2 ps | 1458.5 ps |
+| chain | rise | s6 | sg13g2_nand2_1 | A rise | Y fall | default | 1344.6 ps | 1431.4 ps |
+| chain | rise | s7 | sg13g2_nor2_1 | A fall | Y rise | default | 1431.2 ps | 1458.5 ps |
+| chain | rise | s8 | sg13g2_nand2_1 | A rise | Y fall | default | 1344.6 ps | 1431.4 ps |
+| chain | rise | s9 | sg13g2_nor2_1 | A fall | Y rise | default | 1431.2 ps | 1458.5 ps |
+| chain | rise | s10 | sg13g2_nand2_1 | A rise | Y fall | default | 1344.6 ps | 1431.4 ps |
+| chain | rise | s11 | sg13g2_nor2_1 | A fall | Y rise | default | 1431.2 ps | 1458.5 ps |
+| chain | rise | s12 | sg13g2_nand2_1 | A rise | Y fall | default | 1344.6 ps | 1431.4 ps |
+| chain | rise | s13 | sg13g2_nor2_1 | A fall | Y rise | default | 1431.2 ps | 1458.5 ps |
+| chain | rise | s14 | sg13g2_nand2_1 | A rise | Y fall | default | 1344.6 ps | 1431.4 ps |
+| chain | rise | s15 | sg13g2_nor2_1 | A fall | Y rise | default | 1431.2 ps | 1456.7 ps |
+| chain | fall | s0 | sg13g2_nand2_1 | A fall | Y rise | default | 521.3 ps | 435.4 ps |
+| chain | fall | s1 | sg13g2_nor2_1 | A rise | Y fall | default | 758.5 ps | 807.6 ps |
+| chain | fall | s2 | sg13g2_nand2_1 | A fall | Y rise | default | 800.6 ps | 798.7 ps |
+| chain | fall | s3 | sg13g2_nor2_1 | A rise | Y fall | default | 783.4 ps | 811.5 ps |
+| chain | fall | s4 | sg13g2_nand2_1 | A fall | Y rise | default | 807.4 ps | 798.8 ps |
+| chain | fall | s5 | sg13g2_nor2_1 | A rise | Y fall | default | 784.3 ps | 811.5 ps |
+| chain | fall | s6 | sg13g2_nand2_1 | A fall | Y rise | default | 807.6 ps | 798.8 ps |
+| chain | fall | s7 | sg13g2_nor2_1 | A rise | Y fall | default | 784.4 ps | 811.5 ps |
+| chain | fall | s8 | sg13g2_nand2_1 | A fall | Y rise | default | 807.6 ps | 798.8 ps |
+| chain | fall | s9 | sg13g2_nor2_1 | A rise | Y fall | default | 784.4 ps | 811.5 ps |
+| chain | fall | s10 | sg13g2_nand2_1 | A fall | Y rise | default | 807.6 ps | 798.8 ps |
+| chain | fall | s11 | sg13g2_nor2_1 | A rise | Y fall | default | 784.4 ps | 811.5 ps |
+| chain | fall | s12 | sg13g2_nand2_1 | A fall | Y rise | default | 807.6 ps | 798.8 ps |
+| chain | fall | s13 | sg13g2_nor2_1 | A rise | Y fall | default | 784.4 ps | 811.5 ps |
+| chain | fall | s14 | sg13g2_nand2_1 | A fall | Y rise | default | 807.6 ps | 798.8 ps |
+| chain | fall | s15 | sg13g2_nor2_1 | A rise | Y fall | default | 784.4 ps | 809.4 ps |
+
+## nand12
+
+The design maps onto snaq_slow_1p08V_125C_leo5y as 35 cells (35 sg13g2_nand2_1). Every input has a slew of 100 ps and every output but y a load of 5 fF. An output with no load only observes its net.
+
+| path | input | output | OpenSTA | ngspice | difference | within 10 % |
+|---|---|---|---|---|---|---|
+| chain | rise | rise | 1661.4 ps | 1662.6 ps | -0.07 % | yes |
+| chain | fall | fall | 1640.6 ps | 1644.5 ps | -0.23 % | yes |
+
+The arc that OpenSTA used at each stage, where "default" is the only arc of a cell with no `when` groups, and the same stage in ngspice, between the last crossings of its input and output:
+
+| path | output | instance | cell | from | to | when | OpenSTA | ngspice |
+|---|---|---|---|---|---|---|---|---|
+| chain | rise | s0 | sg13g2_nand2_1 | B rise | Y fall | default | 153.1 ps | 142.2 ps |
+| chain | rise | s1 | sg13g2_nand2_1 | B fall | Y rise | default | 131.0 ps | 132.6 ps |
+| chain | rise | s2 | sg13g2_nand2_1 | B rise | Y fall | default | 151.2 ps | 148.6 ps |
+| chain | rise | s3 | sg13g2_nand2_1 | B fall | Y rise | default | 131.0 ps | 135.8 ps |
+| chain | rise | s4 | sg13g2_nand2_1 | B rise | Y fall | default | 151.2 ps | 148.9 ps |
+| chain | rise | s5 | sg13g2_nand2_1 | B fall | Y rise | default | 131.0 ps | 135.8 ps |
+| chain | rise | s6 | sg13g2_nand2_1 | B rise | Y fall | default | 151.2 ps | 148.9 ps |
+| chain | rise | s7 | sg13g2_nand2_1 | B fall | Y rise | default | 131.0 ps | 135.8 ps |
+| chain | rise | s8 | sg13g2_nand2_1 | B rise | Y fall | default | 151.2 ps | 148.9 ps |
+| chain | rise | s9 | sg13g2_nand2_1 | B fall | Y rise | default | 131.0 ps | 135.8 ps |
+| chain | rise | s10 | sg13g2_nand2_1 | B rise | Y fall | default | 151.2 ps | 148.8 ps |
+| chain | rise | s11 | sg13g2_nand2_1 | B fall | Y rise | default | 97.5 ps | 100.7 ps |
+| chain | fall | s0 | sg13g2_nand2_1 | B fall | Y rise | default | 124.3 ps | 118.5 ps |
+| chain | fall | s1 | sg13g2_nand2_1 | B rise | Y fall | default | 149.8 ps | 142.0 ps |
+| chain | fall | s2 | sg13g2_nand2_1 | B fall | Y rise | default | 131.0 ps | 135.7 ps |
+| chain | fall | s3 | sg13g2_nand2_1 | B rise | Y fall | default | 151.2 ps | 148.8 ps |
+| chain | fall | s4 | sg13g2_nand2_1 | B fall | Y rise | default | 131.0 ps | 135.8 ps |
+| chain | fall | s5 | sg13g2_nand2_1 | B rise | Y fall | default | 151.2 ps | 148.8 ps |
+| chain | fall | s6 | sg13g2_nand2_1 | B fall | Y rise | default | 131.0 ps | 135.8 ps |
+| chain | fall | s7 | sg13g2_nand2_1 | B rise | Y fall | default | 151.2 ps | 148.8 ps |
+| chain | fall | s8 | sg13g2_nand2_1 | B fall | Y rise | default | 131.0 ps | 135.8 ps |
+| chain | fall | s9 | sg13g2_nand2_1 | B rise | Y fall | default | 151.2 ps | 148.8 ps |
+| chain | fall | s10 | sg13g2_nand2_1 | B fall | Y rise | default | 131.0 ps | 135.7 ps |
+| chain | fall | s11 | sg13g2_nand2_1 | B rise | Y fall | default | 106.8 ps | 109.8 ps |

@@ -9,10 +9,10 @@ The design maps onto snaq_typ_1p20V_25C as 32 cells (1 sg13g2_inv_8, 3 sg13g2_mu
 
 | path | input | output | OpenSTA | ngspice | difference | within 10 % |
 |---|---|---|---|---|---|---|
-| carry | rise | rise | 569.0 ps | 531.5 ps | +7.06 % | yes |
-| carry | fall | fall | 531.3 ps | 498.4 ps | +6.58 % | yes |
-| parity | rise | rise | 390.7 ps | 381.9 ps | +2.31 % | yes |
-| parity | fall | fall | 363.0 ps | 337.8 ps | +7.46 % | yes |
+| carry | rise | rise | 541.8 ps | 531.5 ps | +1.93 % | yes |
+| carry | fall | fall | 509.0 ps | 498.4 ps | +2.12 % | yes |
+| parity | rise | rise | 387.3 ps | 381.9 ps | +1.42 % | yes |
+| parity | fall | fall | 359.6 ps | 337.8 ps | +6.46 % | yes |
 | select | rise | fall | 199.4 ps | 199.9 ps | -0.25 % | yes |
 | select | fall | rise | 175.6 ps | 180.7 ps | -2.82 % | yes |
 
@@ -20,28 +20,28 @@ The arc that OpenSTA used at each stage, where "default" is the only arc of a ce
 
 | path | output | instance | cell | from | to | when | OpenSTA | ngspice |
 |---|---|---|---|---|---|---|---|---|
-| carry | rise | _26_ | sg13g2_inv_8 | A rise | Y fall | default | 35.7 ps | 33.7 ps |
-| carry | rise | _31_ | sg13g2_o21ai_1 | A1 fall | Y rise | !A2*B1 | 135.2 ps | 122.5 ps |
-| carry | rise | _33_ | sg13g2_nand2_1 | A rise | Y fall | default | 79.4 ps | 76.9 ps |
-| carry | rise | _34_ | sg13g2_nand2_1 | B fall | Y rise | default | 71.2 ps | 64.4 ps |
-| carry | rise | _37_ | sg13g2_nand2_1 | A rise | Y fall | default | 58.0 ps | 54.4 ps |
-| carry | rise | _46_ | sg13g2_nand2_1 | B fall | Y rise | default | 65.5 ps | 59.2 ps |
-| carry | rise | _48_ | sg13g2_nand2_1 | A rise | Y fall | default | 57.4 ps | 54.2 ps |
-| carry | rise | _49_ | sg13g2_nand2_1 | B fall | Y rise | default | 66.6 ps | 66.1 ps |
-| carry | fall | _26_ | sg13g2_inv_8 | A fall | Y rise | default | 35.9 ps | 34.2 ps |
-| carry | fall | _31_ | sg13g2_o21ai_1 | A1 rise | Y fall | !A2*B1 | 89.1 ps | 80.6 ps |
-| carry | fall | _33_ | sg13g2_nand2_1 | A fall | Y rise | default | 53.9 ps | 51.0 ps |
-| carry | fall | _34_ | sg13g2_nand2_1 | B rise | Y fall | default | 82.9 ps | 74.9 ps |
-| carry | fall | _37_ | sg13g2_nand2_1 | A fall | Y rise | default | 51.1 ps | 48.8 ps |
-| carry | fall | _46_ | sg13g2_nand2_1 | B rise | Y fall | default | 82.9 ps | 74.4 ps |
-| carry | fall | _48_ | sg13g2_nand2_1 | A fall | Y rise | default | 51.1 ps | 48.8 ps |
-| carry | fall | _49_ | sg13g2_nand2_1 | B rise | Y fall | default | 84.2 ps | 85.7 ps |
-| parity | rise | _30_ | sg13g2_xor2_1 | B rise | X rise | !A | 164.7 ps | 154.7 ps |
-| parity | rise | _56_ | sg13g2_xor2_1 | A rise | X fall | B | 103.6 ps | 104.5 ps |
-| parity | rise | _57_ | sg13g2_xor2_1 | B fall | X rise | A | 122.4 ps | 122.7 ps |
-| parity | fall | _30_ | sg13g2_xor2_1 | B fall | X fall | !A | 141.9 ps | 136.7 ps |
-| parity | fall | _56_ | sg13g2_xor2_1 | A fall | X rise | B | 114.6 ps | 94.0 ps |
-| parity | fall | _57_ | sg13g2_xor2_1 | B rise | X fall | A | 106.4 ps | 107.0 ps |
+| carry | rise | _26_ | sg13g2_inv_8 | A rise | Y fall | default | 35.2 ps | 33.7 ps |
+| carry | rise | _31_ | sg13g2_o21ai_1 | A1 fall | Y rise | !A2*B1 | 129.7 ps | 122.5 ps |
+| carry | rise | _33_ | sg13g2_nand2_1 | A rise | Y fall | default | 74.6 ps | 76.9 ps |
+| carry | rise | _34_ | sg13g2_nand2_1 | B fall | Y rise | default | 67.0 ps | 64.4 ps |
+| carry | rise | _37_ | sg13g2_nand2_1 | A rise | Y fall | default | 54.5 ps | 54.4 ps |
+| carry | rise | _46_ | sg13g2_nand2_1 | B fall | Y rise | default | 61.7 ps | 59.2 ps |
+| carry | rise | _48_ | sg13g2_nand2_1 | A rise | Y fall | default | 53.9 ps | 54.2 ps |
+| carry | rise | _49_ | sg13g2_nand2_1 | B fall | Y rise | default | 65.2 ps | 66.1 ps |
+| carry | fall | _26_ | sg13g2_inv_8 | A fall | Y rise | default | 35.4 ps | 34.2 ps |
+| carry | fall | _31_ | sg13g2_o21ai_1 | A1 rise | Y fall | !A2*B1 | 85.8 ps | 80.6 ps |
+| carry | fall | _33_ | sg13g2_nand2_1 | A fall | Y rise | default | 50.8 ps | 51.0 ps |
+| carry | fall | _34_ | sg13g2_nand2_1 | B rise | Y fall | default | 78.9 ps | 74.9 ps |
+| carry | fall | _37_ | sg13g2_nand2_1 | A fall | Y rise | default | 48.0 ps | 48.8 ps |
+| carry | fall | _46_ | sg13g2_nand2_1 | B rise | Y fall | default | 78.9 ps | 74.4 ps |
+| carry | fall | _48_ | sg13g2_nand2_1 | A fall | Y rise | default | 48.0 ps | 48.8 ps |
+| carry | fall | _49_ | sg13g2_nand2_1 | B rise | Y fall | default | 83.3 ps | 85.7 ps |
+| parity | rise | _30_ | sg13g2_xor2_1 | B rise | X rise | !A | 163.1 ps | 154.7 ps |
+| parity | rise | _56_ | sg13g2_xor2_1 | A rise | X fall | B | 102.1 ps | 104.5 ps |
+| parity | rise | _57_ | sg13g2_xor2_1 | B fall | X rise | A | 122.0 ps | 122.7 ps |
+| parity | fall | _30_ | sg13g2_xor2_1 | B fall | X fall | !A | 141.4 ps | 136.7 ps |
+| parity | fall | _56_ | sg13g2_xor2_1 | A fall | X rise | B | 112.7 ps | 94.0 ps |
+| parity | fall | _57_ | sg13g2_xor2_1 | B rise | X fall | A | 105.5 ps | 107.0 ps |
 | select | fall | _51_ | sg13g2_mux2_1 | S rise | X fall | A0*!A1 | 199.4 ps | 199.9 ps |
 | select | rise | _51_ | sg13g2_mux2_1 | S fall | X rise | A0*!A1 | 175.6 ps | 180.7 ps |
 
@@ -51,42 +51,80 @@ The design maps onto snaq_typ_1p20V_25C as 81 cells (64 sg13g2_inv_8, 9 sg13g2_n
 
 | path | input | output | OpenSTA | ngspice | difference | within 10 % |
 |---|---|---|---|---|---|---|
-| chain | rise | rise | 13067.0 ps | 13638.8 ps | -4.19 % | yes |
-| chain | fall | fall | 7591.4 ps | 7761.9 ps | -2.20 % | yes |
+| chain | rise | rise | 12992.0 ps | 13638.8 ps | -4.74 % | yes |
+| chain | fall | fall | 7552.9 ps | 7761.9 ps | -2.69 % | yes |
 
 The arc that OpenSTA used at each stage, where "default" is the only arc of a cell with no `when` groups, and the same stage in ngspice, between the last crossings of its input and output:
 
 | path | output | instance | cell | from | to | when | OpenSTA | ngspice |
 |---|---|---|---|---|---|---|---|---|
-| chain | rise | s0 | sg13g2_nand2_1 | A rise | Y fall | default | 483.6 ps | 401.4 ps |
-| chain | rise | s1 | sg13g2_nor2_1 | A fall | Y rise | default | 824.1 ps | 847.9 ps |
-| chain | rise | s2 | sg13g2_nand2_1 | A rise | Y fall | default | 814.9 ps | 902.8 ps |
-| chain | rise | s3 | sg13g2_nor2_1 | A fall | Y rise | default | 861.0 ps | 867.3 ps |
-| chain | rise | s4 | sg13g2_nand2_1 | A rise | Y fall | default | 818.9 ps | 902.9 ps |
-| chain | rise | s5 | sg13g2_nor2_1 | A fall | Y rise | default | 861.6 ps | 867.2 ps |
-| chain | rise | s6 | sg13g2_nand2_1 | A rise | Y fall | default | 819.0 ps | 902.9 ps |
-| chain | rise | s7 | sg13g2_nor2_1 | A fall | Y rise | default | 861.6 ps | 867.2 ps |
-| chain | rise | s8 | sg13g2_nand2_1 | A rise | Y fall | default | 819.0 ps | 902.9 ps |
-| chain | rise | s9 | sg13g2_nor2_1 | A fall | Y rise | default | 861.6 ps | 867.2 ps |
-| chain | rise | s10 | sg13g2_nand2_1 | A rise | Y fall | default | 819.0 ps | 902.9 ps |
-| chain | rise | s11 | sg13g2_nor2_1 | A fall | Y rise | default | 861.6 ps | 867.2 ps |
-| chain | rise | s12 | sg13g2_nand2_1 | A rise | Y fall | default | 819.0 ps | 902.9 ps |
-| chain | rise | s13 | sg13g2_nor2_1 | A fall | Y rise | default | 861.6 ps | 867.3 ps |
-| chain | rise | s14 | sg13g2_nand2_1 | A rise | Y fall | default | 819.0 ps | 902.9 ps |
-| chain | rise | s15 | sg13g2_nor2_1 | A fall | Y rise | default | 861.6 ps | 865.9 ps |
-| chain | fall | s0 | sg13g2_nand2_1 | A fall | Y rise | default | 349.2 ps | 296.9 ps |
-| chain | fall | s1 | sg13g2_nor2_1 | A rise | Y fall | default | 462.8 ps | 505.9 ps |
-| chain | fall | s2 | sg13g2_nand2_1 | A fall | Y rise | default | 487.6 ps | 486.0 ps |
-| chain | fall | s3 | sg13g2_nor2_1 | A rise | Y fall | default | 477.6 ps | 508.3 ps |
-| chain | fall | s4 | sg13g2_nand2_1 | A fall | Y rise | default | 490.7 ps | 486.1 ps |
-| chain | fall | s5 | sg13g2_nor2_1 | A rise | Y fall | default | 478.2 ps | 508.3 ps |
-| chain | fall | s6 | sg13g2_nand2_1 | A fall | Y rise | default | 490.8 ps | 486.1 ps |
-| chain | fall | s7 | sg13g2_nor2_1 | A rise | Y fall | default | 478.3 ps | 508.3 ps |
-| chain | fall | s8 | sg13g2_nand2_1 | A fall | Y rise | default | 490.8 ps | 486.1 ps |
-| chain | fall | s9 | sg13g2_nor2_1 | A rise | Y fall | default | 478.3 ps | 508.2 ps |
-| chain | fall | s10 | sg13g2_nand2_1 | A fall | Y rise | default | 490.8 ps | 486.1 ps |
-| chain | fall | s11 | sg13g2_nor2_1 | A rise | Y fall | default | 478.3 ps | 508.2 ps |
-| chain | fall | s12 | sg13g2_nand2_1 | A fall | Y rise | default | 490.8 ps | 486.1 ps |
-| chain | fall | s13 | sg13g2_nor2_1 | A rise | Y fall | default | 478.3 ps | 508.3 ps |
-| chain | fall | s14 | sg13g2_nand2_1 | A fall | Y rise | default | 490.8 ps | 486.1 ps |
-| chain | fall | s15 | sg13g2_nor2_1 | A rise | Y fall | default | 478.3 ps | 506.9 ps |
+| chain | rise | s0 | sg13g2_nand2_1 | A rise | Y fall | default | 482.0 ps | 401.4 ps |
+| chain | rise | s1 | sg13g2_nor2_1 | A fall | Y rise | default | 818.9 ps | 847.9 ps |
+| chain | rise | s2 | sg13g2_nand2_1 | A rise | Y fall | default | 810.7 ps | 902.8 ps |
+| chain | rise | s3 | sg13g2_nor2_1 | A fall | Y rise | default | 855.5 ps | 867.3 ps |
+| chain | rise | s4 | sg13g2_nand2_1 | A rise | Y fall | default | 814.6 ps | 902.9 ps |
+| chain | rise | s5 | sg13g2_nor2_1 | A fall | Y rise | default | 856.1 ps | 867.2 ps |
+| chain | rise | s6 | sg13g2_nand2_1 | A rise | Y fall | default | 814.7 ps | 902.9 ps |
+| chain | rise | s7 | sg13g2_nor2_1 | A fall | Y rise | default | 856.1 ps | 867.2 ps |
+| chain | rise | s8 | sg13g2_nand2_1 | A rise | Y fall | default | 814.7 ps | 902.9 ps |
+| chain | rise | s9 | sg13g2_nor2_1 | A fall | Y rise | default | 856.1 ps | 867.2 ps |
+| chain | rise | s10 | sg13g2_nand2_1 | A rise | Y fall | default | 814.7 ps | 902.9 ps |
+| chain | rise | s11 | sg13g2_nor2_1 | A fall | Y rise | default | 856.1 ps | 867.2 ps |
+| chain | rise | s12 | sg13g2_nand2_1 | A rise | Y fall | default | 814.7 ps | 902.9 ps |
+| chain | rise | s13 | sg13g2_nor2_1 | A fall | Y rise | default | 856.1 ps | 867.3 ps |
+| chain | rise | s14 | sg13g2_nand2_1 | A rise | Y fall | default | 814.7 ps | 902.9 ps |
+| chain | rise | s15 | sg13g2_nor2_1 | A fall | Y rise | default | 856.1 ps | 865.9 ps |
+| chain | fall | s0 | sg13g2_nand2_1 | A fall | Y rise | default | 348.0 ps | 296.9 ps |
+| chain | fall | s1 | sg13g2_nor2_1 | A rise | Y fall | default | 460.3 ps | 505.9 ps |
+| chain | fall | s2 | sg13g2_nand2_1 | A fall | Y rise | default | 485.3 ps | 486.0 ps |
+| chain | fall | s3 | sg13g2_nor2_1 | A rise | Y fall | default | 474.9 ps | 508.3 ps |
+| chain | fall | s4 | sg13g2_nand2_1 | A fall | Y rise | default | 488.4 ps | 486.1 ps |
+| chain | fall | s5 | sg13g2_nor2_1 | A rise | Y fall | default | 475.5 ps | 508.3 ps |
+| chain | fall | s6 | sg13g2_nand2_1 | A fall | Y rise | default | 488.6 ps | 486.1 ps |
+| chain | fall | s7 | sg13g2_nor2_1 | A rise | Y fall | default | 475.5 ps | 508.3 ps |
+| chain | fall | s8 | sg13g2_nand2_1 | A fall | Y rise | default | 488.6 ps | 486.1 ps |
+| chain | fall | s9 | sg13g2_nor2_1 | A rise | Y fall | default | 475.5 ps | 508.2 ps |
+| chain | fall | s10 | sg13g2_nand2_1 | A fall | Y rise | default | 488.6 ps | 486.1 ps |
+| chain | fall | s11 | sg13g2_nor2_1 | A rise | Y fall | default | 475.5 ps | 508.2 ps |
+| chain | fall | s12 | sg13g2_nand2_1 | A fall | Y rise | default | 488.6 ps | 486.1 ps |
+| chain | fall | s13 | sg13g2_nor2_1 | A rise | Y fall | default | 475.5 ps | 508.3 ps |
+| chain | fall | s14 | sg13g2_nand2_1 | A fall | Y rise | default | 488.6 ps | 486.1 ps |
+| chain | fall | s15 | sg13g2_nor2_1 | A rise | Y fall | default | 475.5 ps | 506.9 ps |
+
+## nand12
+
+The design maps onto snaq_typ_1p20V_25C as 35 cells (35 sg13g2_nand2_1). Every input has a slew of 100 ps and every output but y a load of 5 fF. An output with no load only observes its net.
+
+| path | input | output | OpenSTA | ngspice | difference | within 10 % |
+|---|---|---|---|---|---|---|
+| chain | rise | rise | 1005.2 ps | 992.4 ps | +1.29 % | yes |
+| chain | fall | fall | 996.8 ps | 985.9 ps | +1.11 % | yes |
+
+The arc that OpenSTA used at each stage, where "default" is the only arc of a cell with no `when` groups, and the same stage in ngspice, between the last crossings of its input and output:
+
+| path | output | instance | cell | from | to | when | OpenSTA | ngspice |
+|---|---|---|---|---|---|---|---|---|
+| chain | rise | s0 | sg13g2_nand2_1 | B rise | Y fall | default | 103.1 ps | 96.5 ps |
+| chain | rise | s1 | sg13g2_nand2_1 | B fall | Y rise | default | 79.1 ps | 79.0 ps |
+| chain | rise | s2 | sg13g2_nand2_1 | B rise | Y fall | default | 89.8 ps | 88.1 ps |
+| chain | rise | s3 | sg13g2_nand2_1 | B fall | Y rise | default | 79.1 ps | 79.7 ps |
+| chain | rise | s4 | sg13g2_nand2_1 | B rise | Y fall | default | 89.8 ps | 88.1 ps |
+| chain | rise | s5 | sg13g2_nand2_1 | B fall | Y rise | default | 79.1 ps | 79.7 ps |
+| chain | rise | s6 | sg13g2_nand2_1 | B rise | Y fall | default | 89.8 ps | 88.1 ps |
+| chain | rise | s7 | sg13g2_nand2_1 | B fall | Y rise | default | 79.1 ps | 79.7 ps |
+| chain | rise | s8 | sg13g2_nand2_1 | B rise | Y fall | default | 89.8 ps | 88.1 ps |
+| chain | rise | s9 | sg13g2_nand2_1 | B fall | Y rise | default | 79.1 ps | 79.7 ps |
+| chain | rise | s10 | sg13g2_nand2_1 | B rise | Y fall | default | 89.8 ps | 88.1 ps |
+| chain | rise | s11 | sg13g2_nand2_1 | B fall | Y rise | default | 57.5 ps | 57.5 ps |
+| chain | fall | s0 | sg13g2_nand2_1 | B fall | Y rise | default | 88.4 ps | 84.6 ps |
+| chain | fall | s1 | sg13g2_nand2_1 | B rise | Y fall | default | 91.0 ps | 86.5 ps |
+| chain | fall | s2 | sg13g2_nand2_1 | B fall | Y rise | default | 79.1 ps | 79.7 ps |
+| chain | fall | s3 | sg13g2_nand2_1 | B rise | Y fall | default | 89.8 ps | 88.1 ps |
+| chain | fall | s4 | sg13g2_nand2_1 | B fall | Y rise | default | 79.1 ps | 79.7 ps |
+| chain | fall | s5 | sg13g2_nand2_1 | B rise | Y fall | default | 89.8 ps | 88.1 ps |
+| chain | fall | s6 | sg13g2_nand2_1 | B fall | Y rise | default | 79.1 ps | 79.7 ps |
+| chain | fall | s7 | sg13g2_nand2_1 | B rise | Y fall | default | 89.8 ps | 88.1 ps |
+| chain | fall | s8 | sg13g2_nand2_1 | B fall | Y rise | default | 79.1 ps | 79.7 ps |
+| chain | fall | s9 | sg13g2_nand2_1 | B rise | Y fall | default | 89.8 ps | 88.1 ps |
+| chain | fall | s10 | sg13g2_nand2_1 | B fall | Y rise | default | 79.1 ps | 79.6 ps |
+| chain | fall | s11 | sg13g2_nand2_1 | B rise | Y fall | default | 62.6 ps | 63.9 ps |

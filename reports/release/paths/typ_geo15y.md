@@ -9,10 +9,10 @@ The design maps onto snaq_typ_1p20V_25C_geo15y as 32 cells (1 sg13g2_inv_8, 3 sg
 
 | path | input | output | OpenSTA | ngspice | difference | within 10 % |
 |---|---|---|---|---|---|---|
-| carry | rise | rise | 622.0 ps | 580.1 ps | +7.22 % | yes |
-| carry | fall | fall | 576.4 ps | 540.9 ps | +6.56 % | yes |
-| parity | rise | rise | 430.6 ps | 420.2 ps | +2.47 % | yes |
-| parity | fall | fall | 396.7 ps | 367.7 ps | +7.90 % | yes |
+| carry | rise | rise | 592.7 ps | 580.1 ps | +2.18 % | yes |
+| carry | fall | fall | 552.2 ps | 540.9 ps | +2.08 % | yes |
+| parity | rise | rise | 426.8 ps | 420.2 ps | +1.57 % | yes |
+| parity | fall | fall | 393.0 ps | 367.7 ps | +6.89 % | yes |
 | select | rise | fall | 216.0 ps | 216.5 ps | -0.26 % | yes |
 | select | fall | rise | 191.4 ps | 197.2 ps | -2.93 % | yes |
 
@@ -20,28 +20,28 @@ The arc that OpenSTA used at each stage, where "default" is the only arc of a ce
 
 | path | output | instance | cell | from | to | when | OpenSTA | ngspice |
 |---|---|---|---|---|---|---|---|---|
-| carry | rise | _26_ | sg13g2_inv_8 | A rise | Y fall | default | 38.5 ps | 36.4 ps |
-| carry | rise | _31_ | sg13g2_o21ai_1 | A1 fall | Y rise | !A2*B1 | 147.9 ps | 134.1 ps |
-| carry | rise | _33_ | sg13g2_nand2_1 | A rise | Y fall | default | 87.0 ps | 83.8 ps |
-| carry | rise | _34_ | sg13g2_nand2_1 | B fall | Y rise | default | 78.6 ps | 70.9 ps |
-| carry | rise | _37_ | sg13g2_nand2_1 | A rise | Y fall | default | 62.5 ps | 58.7 ps |
-| carry | rise | _46_ | sg13g2_nand2_1 | B fall | Y rise | default | 72.0 ps | 65.0 ps |
-| carry | rise | _48_ | sg13g2_nand2_1 | A rise | Y fall | default | 61.9 ps | 58.5 ps |
-| carry | rise | _49_ | sg13g2_nand2_1 | B fall | Y rise | default | 73.6 ps | 72.8 ps |
-| carry | fall | _26_ | sg13g2_inv_8 | A fall | Y rise | default | 41.2 ps | 39.4 ps |
-| carry | fall | _31_ | sg13g2_o21ai_1 | A1 rise | Y fall | !A2*B1 | 93.8 ps | 84.5 ps |
-| carry | fall | _33_ | sg13g2_nand2_1 | A fall | Y rise | default | 60.3 ps | 57.0 ps |
-| carry | fall | _34_ | sg13g2_nand2_1 | B rise | Y fall | default | 88.4 ps | 79.7 ps |
-| carry | fall | _37_ | sg13g2_nand2_1 | A fall | Y rise | default | 57.1 ps | 54.7 ps |
-| carry | fall | _46_ | sg13g2_nand2_1 | B rise | Y fall | default | 88.4 ps | 79.1 ps |
-| carry | fall | _48_ | sg13g2_nand2_1 | A fall | Y rise | default | 57.1 ps | 54.7 ps |
-| carry | fall | _49_ | sg13g2_nand2_1 | B rise | Y fall | default | 90.2 ps | 91.8 ps |
-| parity | rise | _30_ | sg13g2_xor2_1 | B rise | X rise | !A | 180.1 ps | 169.1 ps |
-| parity | rise | _56_ | sg13g2_xor2_1 | A rise | X fall | B | 113.2 ps | 113.8 ps |
-| parity | rise | _57_ | sg13g2_xor2_1 | B fall | X rise | A | 137.2 ps | 137.3 ps |
-| parity | fall | _30_ | sg13g2_xor2_1 | B fall | X fall | !A | 153.5 ps | 147.9 ps |
-| parity | fall | _56_ | sg13g2_xor2_1 | A fall | X rise | B | 128.4 ps | 104.8 ps |
-| parity | fall | _57_ | sg13g2_xor2_1 | B rise | X fall | A | 114.9 ps | 115.0 ps |
+| carry | rise | _26_ | sg13g2_inv_8 | A rise | Y fall | default | 37.9 ps | 36.4 ps |
+| carry | rise | _31_ | sg13g2_o21ai_1 | A1 fall | Y rise | !A2*B1 | 141.9 ps | 134.1 ps |
+| carry | rise | _33_ | sg13g2_nand2_1 | A rise | Y fall | default | 81.7 ps | 83.8 ps |
+| carry | rise | _34_ | sg13g2_nand2_1 | B fall | Y rise | default | 74.1 ps | 70.9 ps |
+| carry | rise | _37_ | sg13g2_nand2_1 | A rise | Y fall | default | 58.9 ps | 58.7 ps |
+| carry | rise | _46_ | sg13g2_nand2_1 | B fall | Y rise | default | 67.9 ps | 65.0 ps |
+| carry | rise | _48_ | sg13g2_nand2_1 | A rise | Y fall | default | 58.3 ps | 58.5 ps |
+| carry | rise | _49_ | sg13g2_nand2_1 | B fall | Y rise | default | 72.0 ps | 72.8 ps |
+| carry | fall | _26_ | sg13g2_inv_8 | A fall | Y rise | default | 40.6 ps | 39.4 ps |
+| carry | fall | _31_ | sg13g2_o21ai_1 | A1 rise | Y fall | !A2*B1 | 90.3 ps | 84.5 ps |
+| carry | fall | _33_ | sg13g2_nand2_1 | A fall | Y rise | default | 56.7 ps | 57.0 ps |
+| carry | fall | _34_ | sg13g2_nand2_1 | B rise | Y fall | default | 84.0 ps | 79.7 ps |
+| carry | fall | _37_ | sg13g2_nand2_1 | A fall | Y rise | default | 53.7 ps | 54.7 ps |
+| carry | fall | _46_ | sg13g2_nand2_1 | B rise | Y fall | default | 84.0 ps | 79.1 ps |
+| carry | fall | _48_ | sg13g2_nand2_1 | A fall | Y rise | default | 53.7 ps | 54.7 ps |
+| carry | fall | _49_ | sg13g2_nand2_1 | B rise | Y fall | default | 89.2 ps | 91.8 ps |
+| parity | rise | _30_ | sg13g2_xor2_1 | B rise | X rise | !A | 178.4 ps | 169.1 ps |
+| parity | rise | _56_ | sg13g2_xor2_1 | A rise | X fall | B | 111.6 ps | 113.8 ps |
+| parity | rise | _57_ | sg13g2_xor2_1 | B fall | X rise | A | 136.8 ps | 137.3 ps |
+| parity | fall | _30_ | sg13g2_xor2_1 | B fall | X fall | !A | 152.9 ps | 147.9 ps |
+| parity | fall | _56_ | sg13g2_xor2_1 | A fall | X rise | B | 126.3 ps | 104.8 ps |
+| parity | fall | _57_ | sg13g2_xor2_1 | B rise | X fall | A | 113.9 ps | 115.0 ps |
 | select | fall | _51_ | sg13g2_mux2_1 | S rise | X fall | A0*!A1 | 216.0 ps | 216.5 ps |
 | select | rise | _51_ | sg13g2_mux2_1 | S fall | X rise | A0*!A1 | 191.4 ps | 197.2 ps |
 
@@ -51,42 +51,80 @@ The design maps onto snaq_typ_1p20V_25C_geo15y as 81 cells (64 sg13g2_inv_8, 9 s
 
 | path | input | output | OpenSTA | ngspice | difference | within 10 % |
 |---|---|---|---|---|---|---|
-| chain | rise | rise | 14337.3 ps | 14882.9 ps | -3.67 % | yes |
-| chain | fall | fall | 8235.8 ps | 8368.9 ps | -1.59 % | yes |
+| chain | rise | rise | 14254.5 ps | 14882.9 ps | -4.22 % | yes |
+| chain | fall | fall | 8194.0 ps | 8368.9 ps | -2.09 % | yes |
 
 The arc that OpenSTA used at each stage, where "default" is the only arc of a cell with no `when` groups, and the same stage in ngspice, between the last crossings of its input and output:
 
 | path | output | instance | cell | from | to | when | OpenSTA | ngspice |
 |---|---|---|---|---|---|---|---|---|
-| chain | rise | s0 | sg13g2_nand2_1 | A rise | Y fall | default | 508.2 ps | 407.2 ps |
-| chain | rise | s1 | sg13g2_nor2_1 | A fall | Y rise | default | 915.3 ps | 951.5 ps |
-| chain | rise | s2 | sg13g2_nand2_1 | A rise | Y fall | default | 880.8 ps | 953.8 ps |
-| chain | rise | s3 | sg13g2_nor2_1 | A fall | Y rise | default | 959.1 ps | 978.4 ps |
-| chain | rise | s4 | sg13g2_nand2_1 | A rise | Y fall | default | 885.6 ps | 953.8 ps |
-| chain | rise | s5 | sg13g2_nor2_1 | A fall | Y rise | default | 959.9 ps | 978.4 ps |
-| chain | rise | s6 | sg13g2_nand2_1 | A rise | Y fall | default | 885.7 ps | 953.9 ps |
-| chain | rise | s7 | sg13g2_nor2_1 | A fall | Y rise | default | 960.0 ps | 978.4 ps |
-| chain | rise | s8 | sg13g2_nand2_1 | A rise | Y fall | default | 885.7 ps | 953.9 ps |
-| chain | rise | s9 | sg13g2_nor2_1 | A fall | Y rise | default | 960.0 ps | 978.4 ps |
-| chain | rise | s10 | sg13g2_nand2_1 | A rise | Y fall | default | 885.7 ps | 953.9 ps |
-| chain | rise | s11 | sg13g2_nor2_1 | A fall | Y rise | default | 960.0 ps | 978.3 ps |
-| chain | rise | s12 | sg13g2_nand2_1 | A rise | Y fall | default | 885.7 ps | 953.9 ps |
-| chain | rise | s13 | sg13g2_nor2_1 | A fall | Y rise | default | 960.0 ps | 978.4 ps |
-| chain | rise | s14 | sg13g2_nand2_1 | A rise | Y fall | default | 885.7 ps | 953.8 ps |
-| chain | rise | s15 | sg13g2_nor2_1 | A fall | Y rise | default | 960.0 ps | 977.0 ps |
-| chain | fall | s0 | sg13g2_nand2_1 | A fall | Y rise | default | 377.3 ps | 319.8 ps |
-| chain | fall | s1 | sg13g2_nor2_1 | A rise | Y fall | default | 497.4 ps | 538.8 ps |
-| chain | fall | s2 | sg13g2_nand2_1 | A fall | Y rise | default | 534.6 ps | 532.1 ps |
-| chain | fall | s3 | sg13g2_nor2_1 | A rise | Y fall | default | 513.3 ps | 541.0 ps |
-| chain | fall | s4 | sg13g2_nand2_1 | A fall | Y rise | default | 538.1 ps | 532.1 ps |
-| chain | fall | s5 | sg13g2_nor2_1 | A rise | Y fall | default | 514.0 ps | 541.0 ps |
-| chain | fall | s6 | sg13g2_nand2_1 | A fall | Y rise | default | 538.2 ps | 532.2 ps |
-| chain | fall | s7 | sg13g2_nor2_1 | A rise | Y fall | default | 514.0 ps | 541.0 ps |
-| chain | fall | s8 | sg13g2_nand2_1 | A fall | Y rise | default | 538.2 ps | 532.1 ps |
-| chain | fall | s9 | sg13g2_nor2_1 | A rise | Y fall | default | 514.0 ps | 541.0 ps |
-| chain | fall | s10 | sg13g2_nand2_1 | A fall | Y rise | default | 538.2 ps | 532.2 ps |
-| chain | fall | s11 | sg13g2_nor2_1 | A rise | Y fall | default | 514.0 ps | 541.0 ps |
-| chain | fall | s12 | sg13g2_nand2_1 | A fall | Y rise | default | 538.2 ps | 532.2 ps |
-| chain | fall | s13 | sg13g2_nor2_1 | A rise | Y fall | default | 514.0 ps | 541.0 ps |
-| chain | fall | s14 | sg13g2_nand2_1 | A fall | Y rise | default | 538.2 ps | 532.1 ps |
-| chain | fall | s15 | sg13g2_nor2_1 | A rise | Y fall | default | 514.0 ps | 539.5 ps |
+| chain | rise | s0 | sg13g2_nand2_1 | A rise | Y fall | default | 506.4 ps | 407.2 ps |
+| chain | rise | s1 | sg13g2_nor2_1 | A fall | Y rise | default | 909.6 ps | 951.5 ps |
+| chain | rise | s2 | sg13g2_nand2_1 | A rise | Y fall | default | 876.2 ps | 953.8 ps |
+| chain | rise | s3 | sg13g2_nor2_1 | A fall | Y rise | default | 953.0 ps | 978.4 ps |
+| chain | rise | s4 | sg13g2_nand2_1 | A rise | Y fall | default | 880.9 ps | 953.8 ps |
+| chain | rise | s5 | sg13g2_nor2_1 | A fall | Y rise | default | 953.8 ps | 978.4 ps |
+| chain | rise | s6 | sg13g2_nand2_1 | A rise | Y fall | default | 881.0 ps | 953.9 ps |
+| chain | rise | s7 | sg13g2_nor2_1 | A fall | Y rise | default | 953.9 ps | 978.4 ps |
+| chain | rise | s8 | sg13g2_nand2_1 | A rise | Y fall | default | 881.0 ps | 953.9 ps |
+| chain | rise | s9 | sg13g2_nor2_1 | A fall | Y rise | default | 953.9 ps | 978.4 ps |
+| chain | rise | s10 | sg13g2_nand2_1 | A rise | Y fall | default | 881.0 ps | 953.9 ps |
+| chain | rise | s11 | sg13g2_nor2_1 | A fall | Y rise | default | 953.9 ps | 978.3 ps |
+| chain | rise | s12 | sg13g2_nand2_1 | A rise | Y fall | default | 881.0 ps | 953.9 ps |
+| chain | rise | s13 | sg13g2_nor2_1 | A fall | Y rise | default | 953.9 ps | 978.4 ps |
+| chain | rise | s14 | sg13g2_nand2_1 | A rise | Y fall | default | 881.0 ps | 953.8 ps |
+| chain | rise | s15 | sg13g2_nor2_1 | A fall | Y rise | default | 953.9 ps | 977.0 ps |
+| chain | fall | s0 | sg13g2_nand2_1 | A fall | Y rise | default | 376.1 ps | 319.8 ps |
+| chain | fall | s1 | sg13g2_nor2_1 | A rise | Y fall | default | 494.7 ps | 538.8 ps |
+| chain | fall | s2 | sg13g2_nand2_1 | A fall | Y rise | default | 532.2 ps | 532.1 ps |
+| chain | fall | s3 | sg13g2_nor2_1 | A rise | Y fall | default | 510.4 ps | 541.0 ps |
+| chain | fall | s4 | sg13g2_nand2_1 | A fall | Y rise | default | 535.6 ps | 532.1 ps |
+| chain | fall | s5 | sg13g2_nor2_1 | A rise | Y fall | default | 511.1 ps | 541.0 ps |
+| chain | fall | s6 | sg13g2_nand2_1 | A fall | Y rise | default | 535.7 ps | 532.2 ps |
+| chain | fall | s7 | sg13g2_nor2_1 | A rise | Y fall | default | 511.1 ps | 541.0 ps |
+| chain | fall | s8 | sg13g2_nand2_1 | A fall | Y rise | default | 535.7 ps | 532.1 ps |
+| chain | fall | s9 | sg13g2_nor2_1 | A rise | Y fall | default | 511.1 ps | 541.0 ps |
+| chain | fall | s10 | sg13g2_nand2_1 | A fall | Y rise | default | 535.7 ps | 532.2 ps |
+| chain | fall | s11 | sg13g2_nor2_1 | A rise | Y fall | default | 511.1 ps | 541.0 ps |
+| chain | fall | s12 | sg13g2_nand2_1 | A fall | Y rise | default | 535.7 ps | 532.2 ps |
+| chain | fall | s13 | sg13g2_nor2_1 | A rise | Y fall | default | 511.1 ps | 541.0 ps |
+| chain | fall | s14 | sg13g2_nand2_1 | A fall | Y rise | default | 535.7 ps | 532.1 ps |
+| chain | fall | s15 | sg13g2_nor2_1 | A rise | Y fall | default | 511.1 ps | 539.5 ps |
+
+## nand12
+
+The design maps onto snaq_typ_1p20V_25C_geo15y as 35 cells (35 sg13g2_nand2_1). Every input has a slew of 100 ps and every output but y a load of 5 fF. An output with no load only observes its net.
+
+| path | input | output | OpenSTA | ngspice | difference | within 10 % |
+|---|---|---|---|---|---|---|
+| chain | rise | rise | 1088.5 ps | 1077.3 ps | +1.04 % | yes |
+| chain | fall | fall | 1080.3 ps | 1071.2 ps | +0.84 % | yes |
+
+The arc that OpenSTA used at each stage, where "default" is the only arc of a cell with no `when` groups, and the same stage in ngspice, between the last crossings of its input and output:
+
+| path | output | instance | cell | from | to | when | OpenSTA | ngspice |
+|---|---|---|---|---|---|---|---|---|
+| chain | rise | s0 | sg13g2_nand2_1 | B rise | Y fall | default | 109.2 ps | 102.1 ps |
+| chain | rise | s1 | sg13g2_nand2_1 | B fall | Y rise | default | 87.0 ps | 86.8 ps |
+| chain | rise | s2 | sg13g2_nand2_1 | B rise | Y fall | default | 96.0 ps | 94.5 ps |
+| chain | rise | s3 | sg13g2_nand2_1 | B fall | Y rise | default | 87.0 ps | 87.9 ps |
+| chain | rise | s4 | sg13g2_nand2_1 | B rise | Y fall | default | 96.0 ps | 94.6 ps |
+| chain | rise | s5 | sg13g2_nand2_1 | B fall | Y rise | default | 87.0 ps | 87.9 ps |
+| chain | rise | s6 | sg13g2_nand2_1 | B rise | Y fall | default | 96.0 ps | 94.6 ps |
+| chain | rise | s7 | sg13g2_nand2_1 | B fall | Y rise | default | 87.0 ps | 87.9 ps |
+| chain | rise | s8 | sg13g2_nand2_1 | B rise | Y fall | default | 96.0 ps | 94.6 ps |
+| chain | rise | s9 | sg13g2_nand2_1 | B fall | Y rise | default | 87.0 ps | 87.9 ps |
+| chain | rise | s10 | sg13g2_nand2_1 | B rise | Y fall | default | 96.0 ps | 94.5 ps |
+| chain | rise | s11 | sg13g2_nand2_1 | B fall | Y rise | default | 64.0 ps | 64.1 ps |
+| chain | fall | s0 | sg13g2_nand2_1 | B fall | Y rise | default | 96.3 ps | 92.2 ps |
+| chain | fall | s1 | sg13g2_nand2_1 | B rise | Y fall | default | 97.4 ps | 92.3 ps |
+| chain | fall | s2 | sg13g2_nand2_1 | B fall | Y rise | default | 87.0 ps | 87.8 ps |
+| chain | fall | s3 | sg13g2_nand2_1 | B rise | Y fall | default | 96.0 ps | 94.6 ps |
+| chain | fall | s4 | sg13g2_nand2_1 | B fall | Y rise | default | 87.0 ps | 87.9 ps |
+| chain | fall | s5 | sg13g2_nand2_1 | B rise | Y fall | default | 96.0 ps | 94.6 ps |
+| chain | fall | s6 | sg13g2_nand2_1 | B fall | Y rise | default | 87.0 ps | 87.9 ps |
+| chain | fall | s7 | sg13g2_nand2_1 | B rise | Y fall | default | 96.0 ps | 94.6 ps |
+| chain | fall | s8 | sg13g2_nand2_1 | B fall | Y rise | default | 87.0 ps | 87.9 ps |
+| chain | fall | s9 | sg13g2_nand2_1 | B rise | Y fall | default | 96.0 ps | 94.6 ps |
+| chain | fall | s10 | sg13g2_nand2_1 | B fall | Y rise | default | 87.0 ps | 87.8 ps |
+| chain | fall | s11 | sg13g2_nand2_1 | B rise | Y fall | default | 67.3 ps | 69.2 ps |

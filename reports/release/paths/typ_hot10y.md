@@ -9,10 +9,10 @@ The design maps onto snaq_typ_1p20V_25C_hot10y as 32 cells (1 sg13g2_inv_8, 3 sg
 
 | path | input | output | OpenSTA | ngspice | difference | within 10 % |
 |---|---|---|---|---|---|---|
-| carry | rise | rise | 642.1 ps | 598.4 ps | +7.30 % | yes |
-| carry | fall | fall | 587.5 ps | 551.1 ps | +6.60 % | yes |
-| parity | rise | rise | 434.8 ps | 424.1 ps | +2.52 % | yes |
-| parity | fall | fall | 407.9 ps | 378.0 ps | +7.91 % | yes |
+| carry | rise | rise | 611.9 ps | 598.4 ps | +2.25 % | yes |
+| carry | fall | fall | 562.6 ps | 551.1 ps | +2.09 % | yes |
+| parity | rise | rise | 430.8 ps | 424.1 ps | +1.57 % | yes |
+| parity | fall | fall | 403.9 ps | 378.0 ps | +6.86 % | yes |
 | select | rise | fall | 220.4 ps | 221.0 ps | -0.26 % | yes |
 | select | fall | rise | 196.1 ps | 201.8 ps | -2.83 % | yes |
 
@@ -20,28 +20,28 @@ The arc that OpenSTA used at each stage, where "default" is the only arc of a ce
 
 | path | output | instance | cell | from | to | when | OpenSTA | ngspice |
 |---|---|---|---|---|---|---|---|---|
-| carry | rise | _26_ | sg13g2_inv_8 | A rise | Y fall | default | 38.3 ps | 36.1 ps |
-| carry | rise | _31_ | sg13g2_o21ai_1 | A1 fall | Y rise | !A2*B1 | 155.5 ps | 141.0 ps |
-| carry | rise | _33_ | sg13g2_nand2_1 | A rise | Y fall | default | 88.3 ps | 84.8 ps |
-| carry | rise | _34_ | sg13g2_nand2_1 | B fall | Y rise | default | 82.5 ps | 74.3 ps |
-| carry | rise | _37_ | sg13g2_nand2_1 | A rise | Y fall | default | 63.1 ps | 59.3 ps |
-| carry | rise | _46_ | sg13g2_nand2_1 | B fall | Y rise | default | 75.1 ps | 67.8 ps |
-| carry | rise | _48_ | sg13g2_nand2_1 | A rise | Y fall | default | 62.5 ps | 59.1 ps |
-| carry | rise | _49_ | sg13g2_nand2_1 | B fall | Y rise | default | 76.9 ps | 76.1 ps |
-| carry | fall | _26_ | sg13g2_inv_8 | A fall | Y rise | default | 44.1 ps | 42.4 ps |
-| carry | fall | _31_ | sg13g2_o21ai_1 | A1 rise | Y fall | !A2*B1 | 93.4 ps | 83.9 ps |
-| carry | fall | _33_ | sg13g2_nand2_1 | A fall | Y rise | default | 63.0 ps | 59.5 ps |
-| carry | fall | _34_ | sg13g2_nand2_1 | B rise | Y fall | default | 88.5 ps | 79.7 ps |
-| carry | fall | _37_ | sg13g2_nand2_1 | A fall | Y rise | default | 59.8 ps | 57.1 ps |
-| carry | fall | _46_ | sg13g2_nand2_1 | B rise | Y fall | default | 88.5 ps | 79.2 ps |
-| carry | fall | _48_ | sg13g2_nand2_1 | A fall | Y rise | default | 59.8 ps | 57.2 ps |
-| carry | fall | _49_ | sg13g2_nand2_1 | B rise | Y fall | default | 90.5 ps | 92.1 ps |
-| parity | rise | _30_ | sg13g2_xor2_1 | B rise | X rise | !A | 180.7 ps | 169.6 ps |
-| parity | rise | _56_ | sg13g2_xor2_1 | A rise | X fall | B | 113.5 ps | 113.8 ps |
-| parity | rise | _57_ | sg13g2_xor2_1 | B fall | X rise | A | 140.7 ps | 140.6 ps |
-| parity | fall | _30_ | sg13g2_xor2_1 | B fall | X fall | !A | 160.5 ps | 154.6 ps |
-| parity | fall | _56_ | sg13g2_xor2_1 | A fall | X rise | B | 132.3 ps | 108.1 ps |
-| parity | fall | _57_ | sg13g2_xor2_1 | B rise | X fall | A | 115.1 ps | 115.3 ps |
+| carry | rise | _26_ | sg13g2_inv_8 | A rise | Y fall | default | 37.7 ps | 36.1 ps |
+| carry | rise | _31_ | sg13g2_o21ai_1 | A1 fall | Y rise | !A2*B1 | 149.1 ps | 141.0 ps |
+| carry | rise | _33_ | sg13g2_nand2_1 | A rise | Y fall | default | 82.9 ps | 84.8 ps |
+| carry | rise | _34_ | sg13g2_nand2_1 | B fall | Y rise | default | 77.8 ps | 74.3 ps |
+| carry | rise | _37_ | sg13g2_nand2_1 | A rise | Y fall | default | 59.5 ps | 59.3 ps |
+| carry | rise | _46_ | sg13g2_nand2_1 | B fall | Y rise | default | 70.8 ps | 67.8 ps |
+| carry | rise | _48_ | sg13g2_nand2_1 | A rise | Y fall | default | 58.9 ps | 59.1 ps |
+| carry | rise | _49_ | sg13g2_nand2_1 | B fall | Y rise | default | 75.2 ps | 76.1 ps |
+| carry | fall | _26_ | sg13g2_inv_8 | A fall | Y rise | default | 43.5 ps | 42.4 ps |
+| carry | fall | _31_ | sg13g2_o21ai_1 | A1 rise | Y fall | !A2*B1 | 89.9 ps | 83.9 ps |
+| carry | fall | _33_ | sg13g2_nand2_1 | A fall | Y rise | default | 59.3 ps | 59.5 ps |
+| carry | fall | _34_ | sg13g2_nand2_1 | B rise | Y fall | default | 84.1 ps | 79.7 ps |
+| carry | fall | _37_ | sg13g2_nand2_1 | A fall | Y rise | default | 56.1 ps | 57.1 ps |
+| carry | fall | _46_ | sg13g2_nand2_1 | B rise | Y fall | default | 84.1 ps | 79.2 ps |
+| carry | fall | _48_ | sg13g2_nand2_1 | A fall | Y rise | default | 56.1 ps | 57.2 ps |
+| carry | fall | _49_ | sg13g2_nand2_1 | B rise | Y fall | default | 89.4 ps | 92.1 ps |
+| parity | rise | _30_ | sg13g2_xor2_1 | B rise | X rise | !A | 178.9 ps | 169.6 ps |
+| parity | rise | _56_ | sg13g2_xor2_1 | A rise | X fall | B | 111.7 ps | 113.8 ps |
+| parity | rise | _57_ | sg13g2_xor2_1 | B fall | X rise | A | 140.1 ps | 140.6 ps |
+| parity | fall | _30_ | sg13g2_xor2_1 | B fall | X fall | !A | 159.8 ps | 154.6 ps |
+| parity | fall | _56_ | sg13g2_xor2_1 | A fall | X rise | B | 130.1 ps | 108.1 ps |
+| parity | fall | _57_ | sg13g2_xor2_1 | B rise | X fall | A | 114.1 ps | 115.3 ps |
 | select | fall | _51_ | sg13g2_mux2_1 | S rise | X fall | A0*!A1 | 220.4 ps | 221.0 ps |
 | select | rise | _51_ | sg13g2_mux2_1 | S fall | X rise | A0*!A1 | 196.1 ps | 201.8 ps |
 
@@ -51,42 +51,80 @@ The design maps onto snaq_typ_1p20V_25C_hot10y as 81 cells (64 sg13g2_inv_8, 9 s
 
 | path | input | output | OpenSTA | ngspice | difference | within 10 % |
 |---|---|---|---|---|---|---|
-| chain | rise | rise | 14812.8 ps | 15362.6 ps | -3.58 % | yes |
-| chain | fall | fall | 8462.8 ps | 8579.4 ps | -1.36 % | yes |
+| chain | rise | rise | 14726.3 ps | 15362.6 ps | -4.14 % | yes |
+| chain | fall | fall | 8419.8 ps | 8579.4 ps | -1.86 % | yes |
 
 The arc that OpenSTA used at each stage, where "default" is the only arc of a cell with no `when` groups, and the same stage in ngspice, between the last crossings of its input and output:
 
 | path | output | instance | cell | from | to | when | OpenSTA | ngspice |
 |---|---|---|---|---|---|---|---|---|
-| chain | rise | s0 | sg13g2_nand2_1 | A rise | Y fall | default | 505.2 ps | 397.2 ps |
-| chain | rise | s1 | sg13g2_nor2_1 | A fall | Y rise | default | 960.8 ps | 1020.8 ps |
-| chain | rise | s2 | sg13g2_nand2_1 | A rise | Y fall | default | 891.1 ps | 938.6 ps |
-| chain | rise | s3 | sg13g2_nor2_1 | A fall | Y rise | default | 1010.5 ps | 1053.7 ps |
-| chain | rise | s4 | sg13g2_nand2_1 | A rise | Y fall | default | 895.9 ps | 938.6 ps |
-| chain | rise | s5 | sg13g2_nor2_1 | A fall | Y rise | default | 1011.5 ps | 1053.7 ps |
-| chain | rise | s6 | sg13g2_nand2_1 | A rise | Y fall | default | 896.1 ps | 938.6 ps |
-| chain | rise | s7 | sg13g2_nor2_1 | A fall | Y rise | default | 1011.5 ps | 1053.7 ps |
-| chain | rise | s8 | sg13g2_nand2_1 | A rise | Y fall | default | 896.1 ps | 938.6 ps |
-| chain | rise | s9 | sg13g2_nor2_1 | A fall | Y rise | default | 1011.5 ps | 1053.7 ps |
-| chain | rise | s10 | sg13g2_nand2_1 | A rise | Y fall | default | 896.1 ps | 938.6 ps |
-| chain | rise | s11 | sg13g2_nor2_1 | A fall | Y rise | default | 1011.5 ps | 1053.7 ps |
-| chain | rise | s12 | sg13g2_nand2_1 | A rise | Y fall | default | 896.1 ps | 938.6 ps |
-| chain | rise | s13 | sg13g2_nor2_1 | A fall | Y rise | default | 1011.5 ps | 1053.7 ps |
-| chain | rise | s14 | sg13g2_nand2_1 | A rise | Y fall | default | 896.1 ps | 938.6 ps |
-| chain | rise | s15 | sg13g2_nor2_1 | A fall | Y rise | default | 1011.5 ps | 1052.1 ps |
-| chain | fall | s0 | sg13g2_nand2_1 | A fall | Y rise | default | 393.9 ps | 336.9 ps |
-| chain | fall | s1 | sg13g2_nor2_1 | A rise | Y fall | default | 504.0 ps | 542.6 ps |
-| chain | fall | s2 | sg13g2_nand2_1 | A fall | Y rise | default | 558.0 ps | 555.8 ps |
-| chain | fall | s3 | sg13g2_nor2_1 | A rise | Y fall | default | 519.1 ps | 544.3 ps |
-| chain | fall | s4 | sg13g2_nand2_1 | A fall | Y rise | default | 561.4 ps | 555.9 ps |
-| chain | fall | s5 | sg13g2_nor2_1 | A rise | Y fall | default | 519.7 ps | 544.3 ps |
-| chain | fall | s6 | sg13g2_nand2_1 | A fall | Y rise | default | 561.5 ps | 555.9 ps |
-| chain | fall | s7 | sg13g2_nor2_1 | A rise | Y fall | default | 519.8 ps | 544.3 ps |
-| chain | fall | s8 | sg13g2_nand2_1 | A fall | Y rise | default | 561.6 ps | 555.9 ps |
-| chain | fall | s9 | sg13g2_nor2_1 | A rise | Y fall | default | 519.8 ps | 544.3 ps |
-| chain | fall | s10 | sg13g2_nand2_1 | A fall | Y rise | default | 561.6 ps | 555.9 ps |
-| chain | fall | s11 | sg13g2_nor2_1 | A rise | Y fall | default | 519.8 ps | 544.3 ps |
-| chain | fall | s12 | sg13g2_nand2_1 | A fall | Y rise | default | 561.6 ps | 555.9 ps |
-| chain | fall | s13 | sg13g2_nor2_1 | A rise | Y fall | default | 519.8 ps | 544.3 ps |
-| chain | fall | s14 | sg13g2_nand2_1 | A fall | Y rise | default | 561.6 ps | 555.9 ps |
-| chain | fall | s15 | sg13g2_nor2_1 | A rise | Y fall | default | 519.8 ps | 542.9 ps |
+| chain | rise | s0 | sg13g2_nand2_1 | A rise | Y fall | default | 503.4 ps | 397.2 ps |
+| chain | rise | s1 | sg13g2_nor2_1 | A fall | Y rise | default | 954.8 ps | 1020.8 ps |
+| chain | rise | s2 | sg13g2_nand2_1 | A rise | Y fall | default | 886.3 ps | 938.6 ps |
+| chain | rise | s3 | sg13g2_nor2_1 | A fall | Y rise | default | 1004.1 ps | 1053.7 ps |
+| chain | rise | s4 | sg13g2_nand2_1 | A rise | Y fall | default | 891.2 ps | 938.6 ps |
+| chain | rise | s5 | sg13g2_nor2_1 | A fall | Y rise | default | 1005.0 ps | 1053.7 ps |
+| chain | rise | s6 | sg13g2_nand2_1 | A rise | Y fall | default | 891.3 ps | 938.6 ps |
+| chain | rise | s7 | sg13g2_nor2_1 | A fall | Y rise | default | 1005.0 ps | 1053.7 ps |
+| chain | rise | s8 | sg13g2_nand2_1 | A rise | Y fall | default | 891.3 ps | 938.6 ps |
+| chain | rise | s9 | sg13g2_nor2_1 | A fall | Y rise | default | 1005.0 ps | 1053.7 ps |
+| chain | rise | s10 | sg13g2_nand2_1 | A rise | Y fall | default | 891.3 ps | 938.6 ps |
+| chain | rise | s11 | sg13g2_nor2_1 | A fall | Y rise | default | 1005.0 ps | 1053.7 ps |
+| chain | rise | s12 | sg13g2_nand2_1 | A rise | Y fall | default | 891.3 ps | 938.6 ps |
+| chain | rise | s13 | sg13g2_nor2_1 | A fall | Y rise | default | 1005.0 ps | 1053.7 ps |
+| chain | rise | s14 | sg13g2_nand2_1 | A rise | Y fall | default | 891.3 ps | 938.6 ps |
+| chain | rise | s15 | sg13g2_nor2_1 | A fall | Y rise | default | 1005.0 ps | 1052.1 ps |
+| chain | fall | s0 | sg13g2_nand2_1 | A fall | Y rise | default | 392.6 ps | 336.9 ps |
+| chain | fall | s1 | sg13g2_nor2_1 | A rise | Y fall | default | 501.2 ps | 542.6 ps |
+| chain | fall | s2 | sg13g2_nand2_1 | A fall | Y rise | default | 555.4 ps | 555.8 ps |
+| chain | fall | s3 | sg13g2_nor2_1 | A rise | Y fall | default | 516.2 ps | 544.3 ps |
+| chain | fall | s4 | sg13g2_nand2_1 | A fall | Y rise | default | 558.8 ps | 555.9 ps |
+| chain | fall | s5 | sg13g2_nor2_1 | A rise | Y fall | default | 516.8 ps | 544.3 ps |
+| chain | fall | s6 | sg13g2_nand2_1 | A fall | Y rise | default | 558.9 ps | 555.9 ps |
+| chain | fall | s7 | sg13g2_nor2_1 | A rise | Y fall | default | 516.8 ps | 544.3 ps |
+| chain | fall | s8 | sg13g2_nand2_1 | A fall | Y rise | default | 559.0 ps | 555.9 ps |
+| chain | fall | s9 | sg13g2_nor2_1 | A rise | Y fall | default | 516.8 ps | 544.3 ps |
+| chain | fall | s10 | sg13g2_nand2_1 | A fall | Y rise | default | 559.0 ps | 555.9 ps |
+| chain | fall | s11 | sg13g2_nor2_1 | A rise | Y fall | default | 516.8 ps | 544.3 ps |
+| chain | fall | s12 | sg13g2_nand2_1 | A fall | Y rise | default | 559.0 ps | 555.9 ps |
+| chain | fall | s13 | sg13g2_nor2_1 | A rise | Y fall | default | 516.8 ps | 544.3 ps |
+| chain | fall | s14 | sg13g2_nand2_1 | A fall | Y rise | default | 559.0 ps | 555.9 ps |
+| chain | fall | s15 | sg13g2_nor2_1 | A rise | Y fall | default | 516.8 ps | 542.9 ps |
+
+## nand12
+
+The design maps onto snaq_typ_1p20V_25C_hot10y as 35 cells (35 sg13g2_nand2_1). Every input has a slew of 100 ps and every output but y a load of 5 fF. An output with no load only observes its net.
+
+| path | input | output | OpenSTA | ngspice | difference | within 10 % |
+|---|---|---|---|---|---|---|
+| chain | rise | rise | 1110.9 ps | 1100.7 ps | +0.92 % | yes |
+| chain | fall | fall | 1104.9 ps | 1097.1 ps | +0.72 % | yes |
+
+The arc that OpenSTA used at each stage, where "default" is the only arc of a cell with no `when` groups, and the same stage in ngspice, between the last crossings of its input and output:
+
+| path | output | instance | cell | from | to | when | OpenSTA | ngspice |
+|---|---|---|---|---|---|---|---|---|
+| chain | rise | s0 | sg13g2_nand2_1 | B rise | Y fall | default | 108.8 ps | 101.7 ps |
+| chain | rise | s1 | sg13g2_nand2_1 | B fall | Y rise | default | 90.7 ps | 90.4 ps |
+| chain | rise | s2 | sg13g2_nand2_1 | B rise | Y fall | default | 96.3 ps | 95.1 ps |
+| chain | rise | s3 | sg13g2_nand2_1 | B fall | Y rise | default | 90.7 ps | 91.6 ps |
+| chain | rise | s4 | sg13g2_nand2_1 | B rise | Y fall | default | 96.3 ps | 95.1 ps |
+| chain | rise | s5 | sg13g2_nand2_1 | B fall | Y rise | default | 90.7 ps | 91.6 ps |
+| chain | rise | s6 | sg13g2_nand2_1 | B rise | Y fall | default | 96.3 ps | 95.1 ps |
+| chain | rise | s7 | sg13g2_nand2_1 | B fall | Y rise | default | 90.7 ps | 91.6 ps |
+| chain | rise | s8 | sg13g2_nand2_1 | B rise | Y fall | default | 96.3 ps | 95.1 ps |
+| chain | rise | s9 | sg13g2_nand2_1 | B fall | Y rise | default | 90.7 ps | 91.6 ps |
+| chain | rise | s10 | sg13g2_nand2_1 | B rise | Y fall | default | 96.3 ps | 95.1 ps |
+| chain | rise | s11 | sg13g2_nand2_1 | B fall | Y rise | default | 67.0 ps | 67.0 ps |
+| chain | fall | s0 | sg13g2_nand2_1 | B fall | Y rise | default | 100.6 ps | 96.4 ps |
+| chain | fall | s1 | sg13g2_nand2_1 | B rise | Y fall | default | 97.8 ps | 92.6 ps |
+| chain | fall | s2 | sg13g2_nand2_1 | B fall | Y rise | default | 90.7 ps | 91.5 ps |
+| chain | fall | s3 | sg13g2_nand2_1 | B rise | Y fall | default | 96.3 ps | 95.1 ps |
+| chain | fall | s4 | sg13g2_nand2_1 | B fall | Y rise | default | 90.7 ps | 91.6 ps |
+| chain | fall | s5 | sg13g2_nand2_1 | B rise | Y fall | default | 96.3 ps | 95.1 ps |
+| chain | fall | s6 | sg13g2_nand2_1 | B fall | Y rise | default | 90.7 ps | 91.6 ps |
+| chain | fall | s7 | sg13g2_nand2_1 | B rise | Y fall | default | 96.3 ps | 95.1 ps |
+| chain | fall | s8 | sg13g2_nand2_1 | B fall | Y rise | default | 90.7 ps | 91.6 ps |
+| chain | fall | s9 | sg13g2_nand2_1 | B rise | Y fall | default | 96.3 ps | 95.1 ps |
+| chain | fall | s10 | sg13g2_nand2_1 | B fall | Y rise | default | 90.7 ps | 91.5 ps |
+| chain | fall | s11 | sg13g2_nand2_1 | B rise | Y fall | default | 67.8 ps | 69.8 ps |

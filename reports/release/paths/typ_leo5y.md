@@ -9,10 +9,10 @@ The design maps onto snaq_typ_1p20V_25C_leo5y as 32 cells (1 sg13g2_inv_8, 3 sg1
 
 | path | input | output | OpenSTA | ngspice | difference | within 10 % |
 |---|---|---|---|---|---|---|
-| carry | rise | rise | 602.8 ps | 562.4 ps | +7.17 % | yes |
-| carry | fall | fall | 560.2 ps | 525.7 ps | +6.56 % | yes |
-| parity | rise | rise | 416.0 ps | 406.2 ps | +2.41 % | yes |
-| parity | fall | fall | 384.5 ps | 356.9 ps | +7.76 % | yes |
+| carry | rise | rise | 574.2 ps | 562.4 ps | +2.10 % | yes |
+| carry | fall | fall | 536.6 ps | 525.7 ps | +2.09 % | yes |
+| parity | rise | rise | 412.4 ps | 406.2 ps | +1.51 % | yes |
+| parity | fall | fall | 380.9 ps | 356.9 ps | +6.74 % | yes |
 | select | rise | fall | 210.0 ps | 210.5 ps | -0.25 % | yes |
 | select | fall | rise | 185.8 ps | 191.3 ps | -2.89 % | yes |
 
@@ -20,28 +20,28 @@ The arc that OpenSTA used at each stage, where "default" is the only arc of a ce
 
 | path | output | instance | cell | from | to | when | OpenSTA | ngspice |
 |---|---|---|---|---|---|---|---|---|
-| carry | rise | _26_ | sg13g2_inv_8 | A rise | Y fall | default | 37.5 ps | 35.4 ps |
-| carry | rise | _31_ | sg13g2_o21ai_1 | A1 fall | Y rise | !A2*B1 | 143.3 ps | 129.9 ps |
-| carry | rise | _33_ | sg13g2_nand2_1 | A rise | Y fall | default | 84.2 ps | 81.3 ps |
-| carry | rise | _34_ | sg13g2_nand2_1 | B fall | Y rise | default | 75.9 ps | 68.6 ps |
-| carry | rise | _37_ | sg13g2_nand2_1 | A rise | Y fall | default | 60.9 ps | 57.2 ps |
-| carry | rise | _46_ | sg13g2_nand2_1 | B fall | Y rise | default | 69.6 ps | 62.9 ps |
-| carry | rise | _48_ | sg13g2_nand2_1 | A rise | Y fall | default | 60.3 ps | 57.0 ps |
-| carry | rise | _49_ | sg13g2_nand2_1 | B fall | Y rise | default | 71.1 ps | 70.3 ps |
-| carry | fall | _26_ | sg13g2_inv_8 | A fall | Y rise | default | 39.3 ps | 37.6 ps |
-| carry | fall | _31_ | sg13g2_o21ai_1 | A1 rise | Y fall | !A2*B1 | 92.1 ps | 83.1 ps |
-| carry | fall | _33_ | sg13g2_nand2_1 | A fall | Y rise | default | 58.0 ps | 54.8 ps |
-| carry | fall | _34_ | sg13g2_nand2_1 | B rise | Y fall | default | 86.4 ps | 78.0 ps |
-| carry | fall | _37_ | sg13g2_nand2_1 | A fall | Y rise | default | 54.9 ps | 52.6 ps |
-| carry | fall | _46_ | sg13g2_nand2_1 | B rise | Y fall | default | 86.4 ps | 77.4 ps |
-| carry | fall | _48_ | sg13g2_nand2_1 | A fall | Y rise | default | 54.9 ps | 52.6 ps |
-| carry | fall | _49_ | sg13g2_nand2_1 | B rise | Y fall | default | 88.1 ps | 89.6 ps |
-| parity | rise | _30_ | sg13g2_xor2_1 | B rise | X rise | !A | 174.5 ps | 163.9 ps |
-| parity | rise | _56_ | sg13g2_xor2_1 | A rise | X fall | B | 109.7 ps | 110.4 ps |
-| parity | rise | _57_ | sg13g2_xor2_1 | B fall | X rise | A | 131.8 ps | 131.9 ps |
-| parity | fall | _30_ | sg13g2_xor2_1 | B fall | X fall | !A | 149.3 ps | 143.8 ps |
-| parity | fall | _56_ | sg13g2_xor2_1 | A fall | X rise | B | 123.4 ps | 100.9 ps |
-| parity | fall | _57_ | sg13g2_xor2_1 | B rise | X fall | A | 111.8 ps | 112.1 ps |
+| carry | rise | _26_ | sg13g2_inv_8 | A rise | Y fall | default | 36.9 ps | 35.4 ps |
+| carry | rise | _31_ | sg13g2_o21ai_1 | A1 fall | Y rise | !A2*B1 | 137.5 ps | 129.9 ps |
+| carry | rise | _33_ | sg13g2_nand2_1 | A rise | Y fall | default | 79.1 ps | 81.3 ps |
+| carry | rise | _34_ | sg13g2_nand2_1 | B fall | Y rise | default | 71.5 ps | 68.6 ps |
+| carry | rise | _37_ | sg13g2_nand2_1 | A rise | Y fall | default | 57.4 ps | 57.2 ps |
+| carry | rise | _46_ | sg13g2_nand2_1 | B fall | Y rise | default | 65.6 ps | 62.9 ps |
+| carry | rise | _48_ | sg13g2_nand2_1 | A rise | Y fall | default | 56.7 ps | 57.0 ps |
+| carry | rise | _49_ | sg13g2_nand2_1 | B fall | Y rise | default | 69.5 ps | 70.3 ps |
+| carry | fall | _26_ | sg13g2_inv_8 | A fall | Y rise | default | 38.7 ps | 37.6 ps |
+| carry | fall | _31_ | sg13g2_o21ai_1 | A1 rise | Y fall | !A2*B1 | 88.7 ps | 83.1 ps |
+| carry | fall | _33_ | sg13g2_nand2_1 | A fall | Y rise | default | 54.6 ps | 54.8 ps |
+| carry | fall | _34_ | sg13g2_nand2_1 | B rise | Y fall | default | 82.2 ps | 78.0 ps |
+| carry | fall | _37_ | sg13g2_nand2_1 | A fall | Y rise | default | 51.6 ps | 52.6 ps |
+| carry | fall | _46_ | sg13g2_nand2_1 | B rise | Y fall | default | 82.2 ps | 77.4 ps |
+| carry | fall | _48_ | sg13g2_nand2_1 | A fall | Y rise | default | 51.6 ps | 52.6 ps |
+| carry | fall | _49_ | sg13g2_nand2_1 | B rise | Y fall | default | 87.0 ps | 89.6 ps |
+| parity | rise | _30_ | sg13g2_xor2_1 | B rise | X rise | !A | 172.9 ps | 163.9 ps |
+| parity | rise | _56_ | sg13g2_xor2_1 | A rise | X fall | B | 108.1 ps | 110.4 ps |
+| parity | rise | _57_ | sg13g2_xor2_1 | B fall | X rise | A | 131.4 ps | 131.9 ps |
+| parity | fall | _30_ | sg13g2_xor2_1 | B fall | X fall | !A | 148.7 ps | 143.8 ps |
+| parity | fall | _56_ | sg13g2_xor2_1 | A fall | X rise | B | 121.3 ps | 100.9 ps |
+| parity | fall | _57_ | sg13g2_xor2_1 | B rise | X fall | A | 110.8 ps | 112.1 ps |
 | select | fall | _51_ | sg13g2_mux2_1 | S rise | X fall | A0*!A1 | 210.0 ps | 210.5 ps |
 | select | rise | _51_ | sg13g2_mux2_1 | S fall | X rise | A0*!A1 | 185.8 ps | 191.3 ps |
 
@@ -51,42 +51,80 @@ The design maps onto snaq_typ_1p20V_25C_leo5y as 81 cells (64 sg13g2_inv_8, 9 sg
 
 | path | input | output | OpenSTA | ngspice | difference | within 10 % |
 |---|---|---|---|---|---|---|
-| chain | rise | rise | 13874.1 ps | 14430.6 ps | -3.86 % | yes |
-| chain | fall | fall | 8002.2 ps | 8148.7 ps | -1.80 % | yes |
+| chain | rise | rise | 13794.1 ps | 14430.6 ps | -4.41 % | yes |
+| chain | fall | fall | 7961.5 ps | 8148.7 ps | -2.30 % | yes |
 
 The arc that OpenSTA used at each stage, where "default" is the only arc of a cell with no `when` groups, and the same stage in ngspice, between the last crossings of its input and output:
 
 | path | output | instance | cell | from | to | when | OpenSTA | ngspice |
 |---|---|---|---|---|---|---|---|---|
-| chain | rise | s0 | sg13g2_nand2_1 | A rise | Y fall | default | 499.4 ps | 404.6 ps |
-| chain | rise | s1 | sg13g2_nor2_1 | A fall | Y rise | default | 882.1 ps | 914.5 ps |
-| chain | rise | s2 | sg13g2_nand2_1 | A rise | Y fall | default | 856.7 ps | 934.4 ps |
-| chain | rise | s3 | sg13g2_nor2_1 | A fall | Y rise | default | 923.3 ps | 938.8 ps |
-| chain | rise | s4 | sg13g2_nand2_1 | A rise | Y fall | default | 861.2 ps | 934.5 ps |
-| chain | rise | s5 | sg13g2_nor2_1 | A fall | Y rise | default | 924.1 ps | 938.7 ps |
-| chain | rise | s6 | sg13g2_nand2_1 | A rise | Y fall | default | 861.3 ps | 934.5 ps |
-| chain | rise | s7 | sg13g2_nor2_1 | A fall | Y rise | default | 924.1 ps | 938.8 ps |
-| chain | rise | s8 | sg13g2_nand2_1 | A rise | Y fall | default | 861.3 ps | 934.5 ps |
-| chain | rise | s9 | sg13g2_nor2_1 | A fall | Y rise | default | 924.1 ps | 938.8 ps |
-| chain | rise | s10 | sg13g2_nand2_1 | A rise | Y fall | default | 861.3 ps | 934.5 ps |
-| chain | rise | s11 | sg13g2_nor2_1 | A fall | Y rise | default | 924.1 ps | 938.7 ps |
-| chain | rise | s12 | sg13g2_nand2_1 | A rise | Y fall | default | 861.3 ps | 934.5 ps |
-| chain | rise | s13 | sg13g2_nor2_1 | A fall | Y rise | default | 924.1 ps | 938.8 ps |
-| chain | rise | s14 | sg13g2_nand2_1 | A rise | Y fall | default | 861.3 ps | 934.5 ps |
-| chain | rise | s15 | sg13g2_nor2_1 | A fall | Y rise | default | 924.1 ps | 937.4 ps |
-| chain | fall | s0 | sg13g2_nand2_1 | A fall | Y rise | default | 367.1 ps | 311.5 ps |
-| chain | fall | s1 | sg13g2_nor2_1 | A rise | Y fall | default | 484.9 ps | 526.6 ps |
-| chain | fall | s2 | sg13g2_nand2_1 | A fall | Y rise | default | 517.6 ps | 515.6 ps |
-| chain | fall | s3 | sg13g2_nor2_1 | A rise | Y fall | default | 500.4 ps | 528.9 ps |
-| chain | fall | s4 | sg13g2_nand2_1 | A fall | Y rise | default | 520.9 ps | 515.7 ps |
-| chain | fall | s5 | sg13g2_nor2_1 | A rise | Y fall | default | 501.0 ps | 528.8 ps |
-| chain | fall | s6 | sg13g2_nand2_1 | A fall | Y rise | default | 521.0 ps | 515.7 ps |
-| chain | fall | s7 | sg13g2_nor2_1 | A rise | Y fall | default | 501.1 ps | 528.8 ps |
-| chain | fall | s8 | sg13g2_nand2_1 | A fall | Y rise | default | 521.0 ps | 515.7 ps |
-| chain | fall | s9 | sg13g2_nor2_1 | A rise | Y fall | default | 501.1 ps | 528.8 ps |
-| chain | fall | s10 | sg13g2_nand2_1 | A fall | Y rise | default | 521.0 ps | 515.8 ps |
-| chain | fall | s11 | sg13g2_nor2_1 | A rise | Y fall | default | 501.1 ps | 528.8 ps |
-| chain | fall | s12 | sg13g2_nand2_1 | A fall | Y rise | default | 521.0 ps | 515.8 ps |
-| chain | fall | s13 | sg13g2_nor2_1 | A rise | Y fall | default | 501.1 ps | 528.8 ps |
-| chain | fall | s14 | sg13g2_nand2_1 | A fall | Y rise | default | 521.0 ps | 515.8 ps |
-| chain | fall | s15 | sg13g2_nor2_1 | A rise | Y fall | default | 501.1 ps | 527.4 ps |
+| chain | rise | s0 | sg13g2_nand2_1 | A rise | Y fall | default | 497.7 ps | 404.6 ps |
+| chain | rise | s1 | sg13g2_nor2_1 | A fall | Y rise | default | 876.6 ps | 914.5 ps |
+| chain | rise | s2 | sg13g2_nand2_1 | A rise | Y fall | default | 852.3 ps | 934.4 ps |
+| chain | rise | s3 | sg13g2_nor2_1 | A fall | Y rise | default | 917.4 ps | 938.8 ps |
+| chain | rise | s4 | sg13g2_nand2_1 | A rise | Y fall | default | 856.7 ps | 934.5 ps |
+| chain | rise | s5 | sg13g2_nor2_1 | A fall | Y rise | default | 918.2 ps | 938.7 ps |
+| chain | rise | s6 | sg13g2_nand2_1 | A rise | Y fall | default | 856.8 ps | 934.5 ps |
+| chain | rise | s7 | sg13g2_nor2_1 | A fall | Y rise | default | 918.2 ps | 938.8 ps |
+| chain | rise | s8 | sg13g2_nand2_1 | A rise | Y fall | default | 856.8 ps | 934.5 ps |
+| chain | rise | s9 | sg13g2_nor2_1 | A fall | Y rise | default | 918.2 ps | 938.8 ps |
+| chain | rise | s10 | sg13g2_nand2_1 | A rise | Y fall | default | 856.8 ps | 934.5 ps |
+| chain | rise | s11 | sg13g2_nor2_1 | A fall | Y rise | default | 918.2 ps | 938.7 ps |
+| chain | rise | s12 | sg13g2_nand2_1 | A rise | Y fall | default | 856.8 ps | 934.5 ps |
+| chain | rise | s13 | sg13g2_nor2_1 | A fall | Y rise | default | 918.2 ps | 938.8 ps |
+| chain | rise | s14 | sg13g2_nand2_1 | A rise | Y fall | default | 856.8 ps | 934.5 ps |
+| chain | rise | s15 | sg13g2_nor2_1 | A fall | Y rise | default | 918.2 ps | 937.4 ps |
+| chain | fall | s0 | sg13g2_nand2_1 | A fall | Y rise | default | 365.9 ps | 311.5 ps |
+| chain | fall | s1 | sg13g2_nor2_1 | A rise | Y fall | default | 482.2 ps | 526.6 ps |
+| chain | fall | s2 | sg13g2_nand2_1 | A fall | Y rise | default | 515.2 ps | 515.6 ps |
+| chain | fall | s3 | sg13g2_nor2_1 | A rise | Y fall | default | 497.5 ps | 528.9 ps |
+| chain | fall | s4 | sg13g2_nand2_1 | A fall | Y rise | default | 518.5 ps | 515.7 ps |
+| chain | fall | s5 | sg13g2_nor2_1 | A rise | Y fall | default | 498.2 ps | 528.8 ps |
+| chain | fall | s6 | sg13g2_nand2_1 | A fall | Y rise | default | 518.6 ps | 515.7 ps |
+| chain | fall | s7 | sg13g2_nor2_1 | A rise | Y fall | default | 498.2 ps | 528.8 ps |
+| chain | fall | s8 | sg13g2_nand2_1 | A fall | Y rise | default | 518.6 ps | 515.7 ps |
+| chain | fall | s9 | sg13g2_nor2_1 | A rise | Y fall | default | 498.2 ps | 528.8 ps |
+| chain | fall | s10 | sg13g2_nand2_1 | A fall | Y rise | default | 518.6 ps | 515.8 ps |
+| chain | fall | s11 | sg13g2_nor2_1 | A rise | Y fall | default | 498.2 ps | 528.8 ps |
+| chain | fall | s12 | sg13g2_nand2_1 | A fall | Y rise | default | 518.6 ps | 515.8 ps |
+| chain | fall | s13 | sg13g2_nor2_1 | A rise | Y fall | default | 498.2 ps | 528.8 ps |
+| chain | fall | s14 | sg13g2_nand2_1 | A fall | Y rise | default | 518.6 ps | 515.8 ps |
+| chain | fall | s15 | sg13g2_nor2_1 | A rise | Y fall | default | 498.2 ps | 527.4 ps |
+
+## nand12
+
+The design maps onto snaq_typ_1p20V_25C_leo5y as 35 cells (35 sg13g2_nand2_1). Every input has a slew of 100 ps and every output but y a load of 5 fF. An output with no load only observes its net.
+
+| path | input | output | OpenSTA | ngspice | difference | within 10 % |
+|---|---|---|---|---|---|---|
+| chain | rise | rise | 1058.4 ps | 1046.7 ps | +1.13 % | yes |
+| chain | fall | fall | 1050.1 ps | 1040.4 ps | +0.93 % | yes |
+
+The arc that OpenSTA used at each stage, where "default" is the only arc of a cell with no `when` groups, and the same stage in ngspice, between the last crossings of its input and output:
+
+| path | output | instance | cell | from | to | when | OpenSTA | ngspice |
+|---|---|---|---|---|---|---|---|---|
+| chain | rise | s0 | sg13g2_nand2_1 | B rise | Y fall | default | 107.0 ps | 100.1 ps |
+| chain | rise | s1 | sg13g2_nand2_1 | B fall | Y rise | default | 84.2 ps | 84.0 ps |
+| chain | rise | s2 | sg13g2_nand2_1 | B rise | Y fall | default | 93.8 ps | 92.2 ps |
+| chain | rise | s3 | sg13g2_nand2_1 | B fall | Y rise | default | 84.2 ps | 84.9 ps |
+| chain | rise | s4 | sg13g2_nand2_1 | B rise | Y fall | default | 93.8 ps | 92.2 ps |
+| chain | rise | s5 | sg13g2_nand2_1 | B fall | Y rise | default | 84.2 ps | 84.9 ps |
+| chain | rise | s6 | sg13g2_nand2_1 | B rise | Y fall | default | 93.8 ps | 92.2 ps |
+| chain | rise | s7 | sg13g2_nand2_1 | B fall | Y rise | default | 84.2 ps | 84.9 ps |
+| chain | rise | s8 | sg13g2_nand2_1 | B rise | Y fall | default | 93.8 ps | 92.2 ps |
+| chain | rise | s9 | sg13g2_nand2_1 | B fall | Y rise | default | 84.2 ps | 84.9 ps |
+| chain | rise | s10 | sg13g2_nand2_1 | B rise | Y fall | default | 93.8 ps | 92.2 ps |
+| chain | rise | s11 | sg13g2_nand2_1 | B fall | Y rise | default | 61.7 ps | 61.7 ps |
+| chain | fall | s0 | sg13g2_nand2_1 | B fall | Y rise | default | 93.5 ps | 89.5 ps |
+| chain | fall | s1 | sg13g2_nand2_1 | B rise | Y fall | default | 95.1 ps | 90.2 ps |
+| chain | fall | s2 | sg13g2_nand2_1 | B fall | Y rise | default | 84.2 ps | 84.9 ps |
+| chain | fall | s3 | sg13g2_nand2_1 | B rise | Y fall | default | 93.8 ps | 92.3 ps |
+| chain | fall | s4 | sg13g2_nand2_1 | B fall | Y rise | default | 84.2 ps | 84.9 ps |
+| chain | fall | s5 | sg13g2_nand2_1 | B rise | Y fall | default | 93.8 ps | 92.2 ps |
+| chain | fall | s6 | sg13g2_nand2_1 | B fall | Y rise | default | 84.2 ps | 84.9 ps |
+| chain | fall | s7 | sg13g2_nand2_1 | B rise | Y fall | default | 93.8 ps | 92.2 ps |
+| chain | fall | s8 | sg13g2_nand2_1 | B fall | Y rise | default | 84.2 ps | 84.9 ps |
+| chain | fall | s9 | sg13g2_nand2_1 | B rise | Y fall | default | 93.8 ps | 92.2 ps |
+| chain | fall | s10 | sg13g2_nand2_1 | B fall | Y rise | default | 84.2 ps | 84.9 ps |
+| chain | fall | s11 | sg13g2_nand2_1 | B rise | Y fall | default | 65.6 ps | 67.3 ps |
